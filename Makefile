@@ -1,0 +1,32 @@
+# yardclock
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: sim test pytest signoff plots clean
+
+# Typical-corner loop on transistors, then the plots
+sim:
+	$(SIGNOFF) sim signoff/yardclock.toml loop --corner tt
+	$(SIGNOFF) sim signoff/yardclock.toml vco --corner tt
+	$(PYTHON) -m model.plots build/signoff doc/plots
+
+# Everything that CI runs
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,101 @@
+"""ngspice runs for command benches"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+
+_FAILURE = re.compile(r"timestep too small|singular matrix|no such vector", re.IGNORECASE)
+_MEASURE = re.compile(
+    r"^\s*([A-Za-z_][\w.]*)\s*=\s*"
+    r"([-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf))(?![\w.])",
+    re.IGNORECASE)
+
+
+def header_and_netlist():
+    """Return the header and netlist paths that signoff hands to a command bench."""
+    paths = []
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(variable)
+        if not value:
+            raise RuntimeError(f"{variable} is not set")
+        path = Path(value)
+        if not path.is_file():
+            raise RuntimeError(f"{variable} names a missing file: {path}")
+        paths.append(path.resolve())
+    return paths[0], paths[1]
+
+
+def _offending_line(text):
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.lower().startswith("error"):
+            return stripped
+        if "failed" in stripped.lower() and "meas" in stripped.lower():
+            return stripped
+        if _FAILURE.search(stripped):
+            return stripped
+    return None
+
+
+def run(deck, folder, name):
+    """Write folder/name.sp, run ngspice in batch mode and return the log path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+
+    # Write deck and init file
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck_path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    if log_path.exists():
+        log_path.unlink()
+
+    # Run ngspice
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck_path.name, "-o", log_path.name],
+            cwd=folder, env=environment, capture_output=True, text=True)
+    except OSError as error:
+        raise RuntimeError(f"{folder}: ngspice could not start: {error}") from error
+
+    # Check exit and log
+    log = log_path.read_text(errors="replace") if log_path.is_file() else ""
+    offending = _offending_line(log) or _offending_line(result.stderr) or _offending_line(result.stdout)
+    if result.returncode != 0:
+        detail = offending or (result.stderr.strip().splitlines() or ["no message"])[-1]
+        raise RuntimeError(f"{folder}: ngspice exited with {result.returncode} on {name}.sp: {detail}")
+    if not log_path.is_file():
+        raise RuntimeError(f"{folder}: ngspice wrote no log for {name}.sp")
+    if offending:
+        raise RuntimeError(f"{folder}: {name}.log: {offending}")
+    return log_path
+
+
+def measures(log, required=()):
+    """Return every `name = number` figure in a log, raising if a required one is absent."""
+    log = Path(log)
+    if isinstance(required, str):
+        required = [required]
+    if not log.is_file():
+        raise RuntimeError(f"{log}: no such log")
+
+    # Parse figures
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = _MEASURE.match(line)
+        if match:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise RuntimeError(f"{log}: {match.group(1)} is not a finite number: {line.strip()}")
+            found[match.group(1)] = value
+
+    # Check required names
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise RuntimeError(f"{log}: missing measures: {', '.join(missing)}")
+    return found

@@ -1,0 +1,106 @@
+# Run helper tests
+import math
+from pathlib import Path
+
+import pytest
+
+from model import spicerun, waveform
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def deck(name):
+    return (CASES / f"{name}.sp").read_text()
+
+
+# Real ngspice runs
+
+def test_rc_delay_matches_time_constant(tmp_path):
+    log = spicerun.run(deck("run_rc"), tmp_path, "rc")
+    figures = spicerun.measures(log, required=["delay_ps"])
+    assert figures["delay_ps"] == pytest.approx(1e3 * math.log(2), rel=0.01)
+    assert (tmp_path / ".spiceinit").read_text().splitlines()[0] == "set num_threads=1"
+
+
+@pytest.mark.parametrize("name", ["rc_pairs.txt", "rc_single.txt"])
+def test_rc_waveform_agrees_with_measure(tmp_path, name):
+    log = spicerun.run(deck("run_rc"), tmp_path, "rc")
+    delay_ps = spicerun.measures(log, required=["delay_ps"])["delay_ps"]
+    t, (vin, vout) = waveform.read_wrdata(tmp_path / name, 2)
+    edges = waveform.crossings(t, vin, 0.5), waveform.crossings(t, vout, 0.5)
+    assert 1e12 * (edges[1][0] - edges[0][0]) == pytest.approx(delay_ps, rel=1e-3)
+
+
+def test_failed_measure_raises(tmp_path):
+    with pytest.raises(RuntimeError, match="lost_ns"):
+        spicerun.run(deck("run_failed_measure"), tmp_path, "lost")
+
+
+def test_syntax_error_raises(tmp_path):
+    with pytest.raises(RuntimeError, match="exited with"):
+        spicerun.run(deck("run_syntax_error"), tmp_path, "broken")
+
+
+# Log scanning and parsing
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22",
+    "Warning: singular matrix:  check node out",
+    "Error: no such vector v(nope)",
+    " .meas tran bad trig v(in) val=5 rise=1 targ v(out) val=0.5 rise=1 failed!",
+])
+def test_offending_lines_are_found(line):
+    assert spicerun._offending_line(f"tpd = 1e-9\n{line}\nend\n") == line.strip()
+
+
+def test_clean_log_passes():
+    assert spicerun._offending_line("gain = 3.5\nNo. of Data Rows : 2032\n") is None
+
+
+def test_measures_parse_first_number(tmp_path):
+    log = tmp_path / "sample.log"
+    log.write_text("tpd                 =  2.316825e-11 targ=  1.7e-09 trig=  1.0e-09\n"
+                   "f_ghz = 4.012\n"
+                   "Total analysis time (seconds) = 0.0132\n")
+    figures = spicerun.measures(log, required="f_ghz")
+    assert figures["tpd"] == 2.316825e-11 and figures["f_ghz"] == 4.012
+    assert "Total" not in figures
+
+
+def test_measures_missing_required(tmp_path):
+    log = tmp_path / "sample.log"
+    log.write_text("tpd = 1e-9\n")
+    with pytest.raises(RuntimeError, match="f_ghz"):
+        spicerun.measures(log, required=["tpd", "f_ghz"])
+
+
+def test_measures_reject_nan_and_missing_log(tmp_path):
+    log = tmp_path / "sample.log"
+    log.write_text("tpd = nan\n")
+    with pytest.raises(RuntimeError, match="finite"):
+        spicerun.measures(log)
+    with pytest.raises(RuntimeError, match="no such log"):
+        spicerun.measures(tmp_path / "absent.log")
+
+
+# Signoff environment
+
+def test_header_and_netlist(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert spicerun.header_and_netlist() == (header, netlist)
+
+
+def test_header_and_netlist_unset_or_missing(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_NETLIST is not set"):
+        spicerun.header_and_netlist()
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(RuntimeError, match="SIGNOFF_NETLIST names a missing file"):
+        spicerun.header_and_netlist()
