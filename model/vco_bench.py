@@ -1,0 +1,346 @@
+"""Oscillator tuning bench"""
+
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import spicerun
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = tuple(range(16))
+GRID = (0.4, 0.5, 0.75, 1.05, 1.3, 1.4)
+WINDOW = (0.4, 1.4)
+GAIN_SPAN = (0.45, 1.35)
+DRIFT_GRID = (0.3, 0.6, 0.9, 1.2, 1.5)
+DRIFT_TEMPS = (-40.0, 125.0)
+F_TARGET = 4.0e9
+STEP = 1.25e-12
+STOP = 4.3e-9
+SETTLE = 2.8e-9
+RISES = 5
+KICK = 14e-3
+CTAP_START = 0.8
+
+
+def sweep_deck(header, netlist, points, step, temperature=None):
+    """One ngspice session that runs every (code, vctl) point in turn."""
+    # A later .temp overrides the header's own, where .options temp= does not.
+    options = None if temperature is None else f".temp {temperature:g}"
+    lines = [
+        "* oscillator sweep",
+        f'.include "{header}"',
+        options,
+        f'.include "{netlist}"',
+        f'.include "{ROOT}/spice/yc_vco.spice"',
+        "",
+        "* supply, bias and control",
+        ".param bit0=0 bit1=0 bit2=0 bit3=0 vctl_v=0.9",
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias",
+        "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xpreload ibias_pre ibias_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "vctl vctl 0 {vctl_v}",
+        "vb0 b0 0 {bit0*vdd}",
+        "vb1 b1 0 {bit1*vdd}",
+        "vb2 b2 0 {bit2*vdd}",
+        "vb3 b3 0 {bit3*vdd}",
+        "",
+        "* oscillator with its divider and buffer loads",
+        "xvco vdd 0 vctl b0 b1 b2 b3 pbias tank_p tank_n yc_vco",
+        "xdiv vdd 0 tank_p tank_n div2 nbias yc_div2_cml",
+        "xtspc div2 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6",
+        "xbuf vdd 0 tank_p tank_n clk_p clk_n nbias yc_outbuf",
+        "xpad_p clk_p 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07",
+        "xpad_n clk_n 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07",
+        "",
+        "* Start near the running common mode and kick the tank once.",
+        "* A differential .ic would put a large DC current into the coil at t = 0.",
+        f".ic v(xvco.ctap)={CTAP_START}",
+        f"ikick tank_p tank_n pulse(0 {KICK:g} 0 10p 10p 40p 1)",
+        ".options method=trap",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+    ]
+    for index, (code, vctl) in enumerate(points):
+        lines += [f"alterparam bit{bit}={code >> bit & 1}" for bit in range(4)]
+        lines += [
+            f"alterparam vctl_v={vctl:.6g}",
+            "reset",
+            f"tran {step:.6g} {STOP:.6g} 0 {step:.6g}",
+            f"meas tran t_first when v(tank_p)=v(tank_n) rise=1 td={SETTLE:.6g}",
+            f"meas tran t_last when v(tank_p)=v(tank_n) rise={RISES} td={SETTLE:.6g}",
+            f"meas tran swing pp v(tank_p) from={SETTLE:.6g} to={STOP:.6g}",
+            f"meas tran level avg v(tank_p) from={SETTLE:.6g} to={STOP:.6g}",
+            f"meas tran gate_p avg v(xvco.xbank.var_p) from={SETTLE:.6g} to={STOP:.6g}",
+            f"meas tran gate_n avg v(xvco.xbank.var_n) from={SETTLE:.6g} to={STOP:.6g}",
+            f"let f_{index} = {RISES - 1}/(t_last-t_first)",
+            f"let amp_{index} = swing/2",
+            f"let cm_{index} = level",
+            f"let gate_{index} = (gate_p+gate_n)/2",
+            f"print f_{index} amp_{index} cm_{index} gate_{index}",
+            f"echo point {index} of {len(points)} done",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(line for line in lines if line is not None)
+
+
+def parse_points(figures, points):
+    """Return [(vctl, gate offset, f, amplitude, common mode)] for each point, in order."""
+    rows = []
+    for index, (code, vctl) in enumerate(points):
+        names = [f"f_{index}", f"amp_{index}", f"cm_{index}", f"gate_{index}"]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise RuntimeError(f"code {code} at {vctl} V: no {', '.join(missing)} in the log")
+        frequency = figures[names[0]]
+        if not 1e9 < frequency < 10e9:
+            raise RuntimeError(f"code {code} at {vctl} V: {frequency:.4g} Hz is no oscillation")
+        rows.append((vctl, figures[names[3]], frequency, figures[names[1]], figures[names[2]]))
+    return rows
+
+
+def settled_curve(rows):
+    """Return (vctl, f) in rising vctl with each run placed at its settled control voltage.
+
+    The varactor gates sit behind MIM couplers and 20 kohm, which settle over tens of ns.
+    A run that ends with gate offset e therefore runs as the settled oscillator does at vctl - e.
+    """
+    if len(rows) < 2:
+        raise ValueError(f"a curve needs 2 runs, got {len(rows)}")
+    placed = sorted((vctl - offset, frequency) for vctl, offset, frequency, *_ in rows)
+    vctl = np.array([point[0] for point in placed])
+    frequency = np.array([point[1] for point in placed])
+    if np.any(np.diff(vctl) <= 0):
+        raise ValueError(f"settled control voltages repeat or cross: {vctl}")
+    return vctl, frequency
+
+
+def interpolate(vctl, frequency, at):
+    """Return f at the voltage `at`, linear between neighbours and beyond the ends."""
+    vctl = np.asarray(vctl, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if vctl.size < 2:
+        raise ValueError("interpolation needs 2 points")
+    upper = int(np.clip(np.searchsorted(vctl, at), 1, vctl.size - 1))
+    lower = upper - 1
+    slope = (frequency[upper] - frequency[lower]) / (vctl[upper] - vctl[lower])
+    return float(frequency[lower] + slope * (at - vctl[lower]))
+
+
+def crossing_voltage(vctl, frequency, target):
+    """Return the control voltage where the curve passes target, interpolated linearly."""
+    vctl = np.asarray(vctl, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if vctl.size < 2 or vctl.shape != frequency.shape:
+        raise ValueError("a crossing needs 2 points of matching voltage and frequency")
+    for index in range(vctl.size - 1):
+        low, high = sorted((frequency[index], frequency[index + 1]))
+        if low <= target <= high and frequency[index] != frequency[index + 1]:
+            share = (target - frequency[index]) / (frequency[index + 1] - frequency[index])
+            return float(vctl[index] + share * (vctl[index + 1] - vctl[index]))
+    raise ValueError(f"{target / 1e9:.4f} GHz is outside {frequency.min() / 1e9:.4f} "
+                     f"to {frequency.max() / 1e9:.4f} GHz")
+
+
+def gain_at(vctl, frequency, at):
+    """Return df/dvctl in Hz/V at `at` from the segment that holds it."""
+    vctl = np.asarray(vctl, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if not vctl[0] <= at <= vctl[-1]:
+        raise ValueError(f"{at} V is outside {vctl[0]} to {vctl[-1]} V")
+    upper = int(np.clip(np.searchsorted(vctl, at), 1, vctl.size - 1))
+    return float((frequency[upper] - frequency[upper - 1]) / (vctl[upper] - vctl[upper - 1]))
+
+
+def band_figures(table, codes=CODES, window=WINDOW):
+    """Coverage, overlap and band steps from table[(code, vctl)] -> Hz.
+
+    A lower code runs faster. The overlap of codes c and c + 1 is the top of the slower band
+    less the bottom of the faster one, as a share of the shift between band centres.
+    """
+    low, high = window
+    grid = {}
+    for code in codes:
+        voltages = sorted(vctl for entry, vctl in table if entry == code and low <= vctl <= high)
+        if not voltages or voltages[0] != low or voltages[-1] != high:
+            raise ValueError(f"code {code} lacks runs at both {low} and {high} V")
+        grid[code] = [table[(code, vctl)] for vctl in voltages]
+    everything = [frequency for values in grid.values() for frequency in values]
+
+    # Overlap and step between neighbours
+    overlaps, steps = [], []
+    for fast, slow in zip(codes[:-1], codes[1:]):
+        step = 0.5 * ((table[(fast, low)] - table[(slow, low)]) + (table[(fast, high)] - table[(slow, high)]))
+        if step <= 0:
+            raise ValueError(f"code {slow} is not slower than code {fast}")
+        overlap = max(grid[slow]) - min(grid[fast])
+        overlaps.append(overlap / step)
+        steps.append(step)
+    return {
+        "f_lowest": min(everything),
+        "f_highest": max(everything),
+        "overlap_steps": min(overlaps),
+        "step_min": min(steps),
+        "step_max": max(steps),
+    }
+
+
+def gain_figures(table, codes=CODES, span=GAIN_SPAN):
+    """Least and greatest |K| in Hz/V over span, from neighbouring grid points of each code."""
+    gains = []
+    for code in codes:
+        voltages = sorted(vctl for entry, vctl in table if entry == code)
+        for lower, upper in zip(voltages[:-1], voltages[1:]):
+            middle = 0.5 * (lower + upper)
+            if span[0] - 1e-9 <= middle <= span[1] + 1e-9:
+                gains.append(abs(table[(code, upper)] - table[(code, lower)]) / (upper - lower))
+    if not gains:
+        raise ValueError(f"no grid segment centred within {span[0]} to {span[1]} V")
+    return min(gains), max(gains)
+
+
+def _simulate(folder, points, step, temperature, name):
+    header, netlist = spicerun.header_and_netlist()
+    deck = sweep_deck(header, netlist, points, step, temperature)
+    log = spicerun.run(deck, folder, name)
+    return parse_points(spicerun.measures(log), points)
+
+
+def _settled_table(points, rows, extra):
+    """Map each requested point to its settled frequency; extra holds the helper runs."""
+    by_code = {}
+    for (code, _), row in zip(points + extra, rows):
+        by_code.setdefault(code, []).append(row)
+    curves = {code: settled_curve(code_rows) for code, code_rows in by_code.items()}
+    return {(code, vctl): interpolate(*curves[code], vctl) for code, vctl in points}
+
+
+def _with_neighbours(points):
+    """Add a run 50 mV either side of any code that has fewer than 2 points."""
+    counts = {}
+    for code, vctl in points:
+        counts.setdefault(code, set()).add(vctl)
+    extra = []
+    for code, voltages in counts.items():
+        if len(voltages) < 2:
+            vctl = next(iter(voltages))
+            extra += [(code, vctl - 0.05), (code, vctl + 0.05)]
+    return extra
+
+
+def measure_frequencies(folder, points, step=STEP, temperature=None, rows_out=None):
+    """Return {(code, vctl): Hz} at the settled state, run in one ngspice session."""
+    points = [(int(code), float(vctl)) for code, vctl in points]
+    if not points:
+        raise ValueError("no points to measure")
+    extra = _with_neighbours(points)
+    name = "sweep" if temperature is None else f"sweep_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
+    rows = _simulate(Path(folder), points + extra, step, temperature, name)
+    table = _settled_table(points, rows, extra)
+    if rows_out is not None:
+        rows_out.extend(zip(points + extra, rows))
+    return table
+
+
+def lock_voltage(folder, code, f_target_hz, step=STEP, temperature=None, grid=DRIFT_GRID):
+    """Return the settled control voltage at which code runs at f_target_hz."""
+    table = measure_frequencies(folder, [(code, vctl) for vctl in grid], step, temperature)
+    voltages = sorted(vctl for entry, vctl in table if entry == code)
+    return crossing_voltage(voltages, [table[(code, vctl)] for vctl in voltages], f_target_hz)
+
+
+def _curve(table, code):
+    voltages = sorted(vctl for entry, vctl in table if entry == code)
+    return np.array(voltages), np.array([table[(code, vctl)] for vctl in voltages])
+
+
+def lock_code(table, target=F_TARGET, centre=0.9):
+    """The code whose lock voltage for target lies nearest the window centre."""
+    best = None
+    for code in sorted({code for code, _ in table}):
+        try:
+            vctl = crossing_voltage(*_curve(table, code), target)
+        except ValueError:
+            continue
+        if best is None or abs(vctl - centre) < abs(best[1] - centre):
+            best = (code, vctl)
+    if best is None:
+        raise ValueError(f"no code reaches {target / 1e9:.3f} GHz")
+    return best
+
+
+def write_table(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "vctl_v", "frequency_hz", "gate_offset_v", "amplitude_v", "common_mode_v"])
+        for (code, vctl), (_, offset, frequency, amplitude, level) in rows:
+            writer.writerow([code, f"{vctl:.4f}", f"{frequency:.6f}", f"{offset:.5f}",
+                             f"{amplitude:.4f}", f"{level:.4f}"])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    temperature = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None
+    print(f"vco: corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, "
+          f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C", flush=True)
+
+    # Sweep every code over the window
+    points = [(code, vctl) for code in CODES for vctl in GRID]
+    print(f"vco: running {len(points)} points in one session", flush=True)
+    rows = []
+    table = measure_frequencies(folder, points, STEP, rows_out=rows)
+    write_table(folder / "vco_table.csv", rows)
+
+    # Coverage, overlap and gain
+    bands = band_figures(table)
+    k_min, k_max = gain_figures(table)
+    print(f"f_lowest_ghz = {bands['f_lowest'] / 1e9:.5f}")
+    print(f"f_highest_ghz = {bands['f_highest'] / 1e9:.5f}")
+    print(f"overlap_steps = {bands['overlap_steps']:.4f}")
+    print(f"step_min_mhz = {bands['step_min'] / 1e6:.3f}")
+    print(f"step_max_mhz = {bands['step_max'] / 1e6:.3f}")
+    print(f"k_min_mhz_per_v = {k_min / 1e6:.2f}")
+    print(f"k_max_mhz_per_v = {k_max / 1e6:.2f}")
+    for code in CODES:
+        vctl, frequency = _curve(table, code)
+        try:
+            at = crossing_voltage(vctl, frequency, F_TARGET)
+        except ValueError:
+            print(f"vco: code {code} does not reach {F_TARGET / 1e9:.1f} GHz within the window", flush=True)
+            continue
+        print(f"k_code{code}_mhz_per_v = {abs(gain_at(vctl, frequency, at)) / 1e6:.2f}")
+    sys.stdout.flush()
+
+    # Pick the 27 C lock code near the code found here
+    here_code, here_vctl = lock_code(table)
+    print(f"vco: code {here_code} locks at {here_vctl:.4f} V here", flush=True)
+    nearby = [code for code in CODES if abs(code - here_code) <= 2]
+    room = measure_frequencies(folder, [(code, vctl) for code in nearby for vctl in (0.75, 1.05)],
+                               STEP, temperature=27.0)
+    code, room_vctl = lock_code(room)
+    print(f"vco: code {code} locks at {room_vctl:.4f} V at 27 C", flush=True)
+
+    # Lock voltage at both temperature ends
+    ends = {}
+    for end in DRIFT_TEMPS:
+        ends[end] = lock_voltage(folder, code, F_TARGET, STEP, temperature=end)
+        print(f"vco: code {code} locks at {ends[end]:.4f} V at {end:g} C", flush=True)
+    print(f"lock_code = {code}")
+    print(f"lock_27c_v = {room_vctl:.4f}")
+    print(f"lock_cold_v = {ends[DRIFT_TEMPS[0]]:.4f}")
+    print(f"lock_hot_v = {ends[DRIFT_TEMPS[1]]:.4f}")
+    print(f"s_drift_v = {abs(ends[DRIFT_TEMPS[1]] - ends[DRIFT_TEMPS[0]]):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, KeyError) as error:
+        print(f"vco: failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,107 @@
+* yc_cp current-steering charge pump
+.subckt yc_cp vdd vss up upb dn dnb out ibias t0 t1 t2 t3
+
+* Take the reference current
+xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=3 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 $ 20 uA, 1.6 units wide
+
+* Sink mirror, twelve fixed units
+xsink1 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, 12.5 uA, long for output resistance over 0.45 to 1.35 V
+xsink2 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink3 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink4 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink5 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink6 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink7 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink8 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink9 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink10 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink11 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink12 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Mirror one unit into the source diode
+xpleg pg ibias vss vss sky130_fd_pr__nfet_01v8 w=8.1 l=3 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 $ one unit made 1.25% wide to centre the match over 0.45 to 1.35 V
+xpref pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ source unit, 12.5 uA
+
+* Source mirror, twelve fixed units
+xsrc1 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ unit, 12.5 uA, wide to stay saturated at 0.3 V
+xsrc2 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xsrc3 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xsrc4 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xsrc5 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xsrc6 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xsrc7 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xsrc8 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xsrc9 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xsrc10 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xsrc11 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xsrc12 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+
+* Invert the trim bits
+xtinv0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static logic, minimum size
+xtinv0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv1p t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtinv1n t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv2p t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtinv2n t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtinv3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Switch the trim legs
+* t3 weighs -8 steps of 6.25 uA, so its legs are on while t3 is low and the all-zero code gives 16 units
+xnt0m1 nt0 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 units, 6.25 uA
+xnt0s ns t0 nt0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpt0m1 pt0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+xpt0s ps t0b pt0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnt1m1 nt1 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit, 12.5 uA
+xnt1s ns t1 nt1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpt1m1 pt1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xpt1s ps t1b pt1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnt2m1 nt2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 units, 25 uA
+xnt2m2 nt2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnt2s ns t2 nt2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpt2m1 pt2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xpt2m2 pt2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xpt2s ps t2b pt2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnt3m1 nt3 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units, 50 uA
+xnt3m2 nt3 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnt3m3 nt3 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnt3m4 nt3 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnt3s ns t3b nt3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpt3m1 pt3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xpt3m2 pt3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xpt3m3 pt3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xpt3m4 pt3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xpt3s ps t3 pt3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Drive the switches
+* Unequal pull strengths move the crossover so that each steering pair makes before it breaks
+xdrvup gu up vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ fast fall, slow rise for the PMOS pair
+xdrvun gu up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrvubp gud upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdrvubn gud upb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrvdp gd dnb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast rise, slow fall for the NMOS pair
+xdrvdn gd dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdrvdbp gdd dn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrvdbn gdd dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Steer each current to out or to the dummy branch
+xswup out gu ps vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 200 uA at 0.3 V overdrive
+xswupd dummy gud ps vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xswdn out gd ns vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ lvt keeps the gate drive at out 1.35 V
+xswdnd dummy gdd ns vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* Hold the dummy branch at out
+* Two five-transistor amplifiers in parallel cover 0.45 to 1.35 V, the NMOS pair at the top and the PMOS pair at the bottom
+xbtn bn ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ three units, 37.5 uA tail
+xbn1 bnd out bn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair, on above 0.65 V
+xbn2 dummy dummy bn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbn3 bnd bnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt load keeps the pair out of triode at 1.35 V
+xbn4 dummy bnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbtp bp pg vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=2 nf=6 ad=15.66 as=20.88 pd=109.74 ps=146.32 $ three units, 37.5 uA tail
+xbp1 bpd out bp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt pair, on below 1.2 V
+xbp2 dummy dummy bp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbp3 bpd bpd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt load keeps the pair out of triode at 0.45 V
+xbp4 dummy bpd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcd dummy vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF carries the pulse currents, the buffer restores the level
+
+.ends yc_cp

@@ -1,0 +1,33 @@
+* yc_preset temperature-tracking control preset
+.subckt yc_preset vdd vss en vctl ibias
+
+* Current reference
+xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA unit for every mirror below
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA amplifier tail
+xsink vp ibias vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 50 uA, pulls the filter down from the top of the window
+xfeed pref ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the sources out of triode at 1.71 V
+xpsrc vrep pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into the replica
+xpoff fb pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA through the offset resistor
+
+* Varactor threshold replica
+xrep vss vss vrep vrep sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ varactor length and finger width, own well
+
+* Follower amplifier
+xinp o1 vrep tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair for a 0.8 to 1.2 V input
+xinn d1 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xld1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xld2 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrv vp o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 40 uA at the load density, sources well over 100 uA
+xcc o1 vp sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ Miller compensation
+
+* Offset trim
+xoff fb vp vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm, 0.1 V below the replica; trim by length
+
+* Preset switch
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswn vctl en vp vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ 340 ohm at tt with xswp, small against the filter's 8.5 kohm
+xswp vctl enb vp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ l=0.5 cuts the off leakage at 125 C tenfold against l=0.35
+
+.ends
