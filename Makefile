@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Typical-corner loop on transistors, then the plots
 sim:
 	$(SIGNOFF) sim signoff/yardclock.toml loop --corner tt
-	$(SIGNOFF) sim signoff/yardclock.toml vco --corner tt
+	$(SIGNOFF) sim signoff/yardclock.toml vco --corner tt --at temp=27
 	$(PYTHON) -m model.plots build/signoff doc/plots
 
 # Everything that CI runs

@@ -116,16 +116,18 @@ def main():
 
     # Find a feedback edge with the pump held off
     print("loop: pre-run with the pump held off", flush=True)
-    spicerun.run(loop_deck(vdd, code, vlock, PRE_RUN, 0.0, PRE_RUN, "pre.txt"), folder, "pre")
+    spicerun.run(loop_deck(vdd, code, vlock, PRE_RUN, 2 * PRE_RUN, PRE_RUN, "pre.txt"), folder, "pre")
     _, _, fb_edges = rising_edges(folder / "pre.txt", 1)
     settled = fb_edges[fb_edges > PRE_RUN / 2]
     if settled.size == 0:
         raise RuntimeError(f"{folder}: no feedback edge after {PRE_RUN / 2 * 1e9:.0f} ns in the pre-run")
     anchor = settled[0]
 
-    # Release the pump half a cycle ahead, with the reference late by LATE
+    # Release the pump half a cycle ahead, with the first reference edge late by LATE
+    # The reference stays low until then in both runs, so that they match up to the release.
+    # Otherwise a CML divider that leaves its balanced state on numerical noise can start at another phase.
     release = anchor - 0.5 / F_REF
-    ref_delay = (anchor + LATE - EDGE / 2) % (1 / F_REF)
+    ref_delay = anchor + LATE - EDGE / 2
     print(f"loop: feedback edge at {anchor * 1e9:.3f} ns, release at {release * 1e9:.3f} ns", flush=True)
     print(f"loop: closed-loop run of {STOP * 1e6:.1f} us", flush=True)
     log = spicerun.run(loop_deck(vdd, code, vlock, release, ref_delay, STOP, "loop.txt"), folder, "loop")
@@ -138,6 +140,9 @@ def main():
     errors = waveform.phase_errors(ref_edges, fb_edges)
     if errors.size < SETTLED_CYCLES + 2:
         raise RuntimeError(f"{folder}: only {errors.size} reference edges after release")
+    if abs(errors[0] + LATE) > 0.1 * LATE:
+        raise RuntimeError(f"{folder}: the first phase error is {errors[0] * 1e12:.1f} ps, "
+                           f"not -{LATE * 1e12:.0f} ps, so the run did not start as the pre-run foretold")
     vctl = np.interp(ref_edges, time, columns[2])
     np.savetxt(folder / "trajectory.csv", np.column_stack([ref_edges, errors, vctl]),
                delimiter=",", header="t_ref_s,phase_error_s,vctl_v", comments="")

@@ -31,7 +31,7 @@ def lock_transient(trajectory, out):
     lower.axhline(25, color="gray", linewidth=0.8, linestyle="--")
     lower.axhline(-25, color="gray", linewidth=0.8, linestyle="--")
     lower.set_ylabel("t_fb - t_ref (ps)")
-    lower.set_xlabel("time after release (us)")
+    lower.set_xlabel("time (us)")
     lower.grid(True, alpha=0.3)
     upper.set_title("Lock from a 300 ps step, transistors, tt")
     figure.tight_layout()
@@ -43,7 +43,7 @@ def tuning_curves(table, out):
     curves = {}
     with open(table, newline="") as stream:
         for row in csv.DictReader(stream):
-            curves.setdefault(int(row["code"]), []).append((float(row["vctl_v"]), float(row["f_hz"])))
+            curves.setdefault(int(row["code"]), []).append((float(row["vctl_v"]), float(row["frequency_hz"])))
     if not curves:
         raise ValueError(f"{table} holds no tuning points")
 
@@ -57,7 +57,7 @@ def tuning_curves(table, out):
     axes.axhspan(3.9, 4.1, color="gray", alpha=0.15)
     axes.set_xlabel("vctl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning curves by band code, schematic, tt")
+    axes.set_title("Tuning curves by band code, schematic, tt, 27 C")
     axes.legend(title="code", ncol=4, fontsize=7)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -69,9 +69,9 @@ def main(build="build/signoff", out="doc/plots"):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     print("plots: lock transient", flush=True)
-    lock_transient(find_one(build, "*sim.loop*/spec/loop/tt*/trajectory.csv"), out / "lock_transient_tt.png")
+    lock_transient(find_one(build, "*sim.loop*/spec/loop/tt/trajectory.csv"), out / "lock_transient_tt.png")
     print("plots: tuning curves", flush=True)
-    tuning_curves(find_one(build, "*sim.vco*/spec/vco/tt*/tuning.csv"), out / "tuning_curves_tt.png")
+    tuning_curves(find_one(build, "*sim.vco*/spec/vco/tt_temp_27*/vco_table.csv"), out / "tuning_curves_tt.png")
     return 0
 
 

@@ -76,6 +76,10 @@ def spur_dbc(gain_hz_per_v, amplitude_v, f_ref):
     return 20 * math.log10(gain_hz_per_v * amplitude_v / (2 * f_ref))
 
 
+class NoLockPoint(RuntimeError):
+    """No skew within the search range leaves the pump without net charge."""
+
+
 def zero_crossing(first, second):
     """Skew at which the charge per cycle, linear between two (skew, charge) runs, is zero."""
     (skew_a, charge_a), (skew_b, charge_b) = first, second
@@ -98,13 +102,13 @@ def find_lock_skew(measure, skews=SEARCH_SKEWS, limit=SKEW_LIMIT, tolerance=CHAR
     while charge_low * charge_high > 0:
         if charge_low < 0 and charge_high < 0:
             if low <= -limit:
-                raise RuntimeError(f"no lock point, the charge stays negative down to {low * 1e12:.0f} ps")
+                raise NoLockPoint(f"no lock point, the charge stays negative down to {low * 1e12:.0f} ps")
             high, charge_high = low, charge_low
             low = max(2 * low, -limit)
             charge_low = measure(low)
         else:
             if high >= limit:
-                raise RuntimeError(f"no lock point, the charge stays positive up to {high * 1e12:.0f} ps")
+                raise NoLockPoint(f"no lock point, the charge stays positive up to {high * 1e12:.0f} ps")
             low, charge_low = high, charge_high
             high = min(2 * high, limit)
             charge_high = measure(high)
@@ -227,7 +231,15 @@ def main():
         print(f"spur: skew {skew * 1e12:.2f} ps gives {charge * 1e15:.3f} fC a cycle", flush=True)
         return charge
 
-    skew, _ = find_lock_skew(measure)
+    # A pump that cannot balance leaves the loop unlocked, so the spur has no value and the row fails
+    try:
+        skew, _ = find_lock_skew(measure)
+    except NoLockPoint as error:
+        print(f"spur: {error}; the loop cannot lock", flush=True)
+        print(f"lock_v = {vlock:.4f}")
+        print(f"k_mhz_per_v = {gain / 1e6:.2f}")
+        print("spur_dbc = nan")
+        return 0
 
     # Settle at that skew and take the ripple
     print(f"spur: running {RUN_CYCLES} cycles at {skew * 1e12:.2f} ps", flush=True)

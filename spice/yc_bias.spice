@@ -9,7 +9,7 @@ xcore4 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 p
 xrs src vss vss sky130_fd_pr__res_high_po w=1.41 l=8.95 $ sets 50 uA at tt
 
 * Start-up
-xsu1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA
+xsu1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA; l=20 has a negative Pclm at ss and -40 C
 xsu2 kick nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers xsu1 once nbias is up
 xsu3 pbias kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pbias down until nbias is up
 

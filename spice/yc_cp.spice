@@ -4,7 +4,7 @@
 * Take the reference current
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=3 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 $ 20 uA, 1.6 units wide
 
-* Sink mirror, twelve fixed units
+* Sink with twelve fixed units
 xsink1 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, 12.5 uA, long for output resistance over 0.45 to 1.35 V
 xsink2 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsink3 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -22,7 +22,7 @@ xsink12 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd
 xpleg pg ibias vss vss sky130_fd_pr__nfet_01v8 w=8.1 l=3 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 $ one unit made 1.25% wide to centre the match over 0.45 to 1.35 V
 xpref pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ source unit, 12.5 uA
 
-* Source mirror, twelve fixed units
+* Source with twelve fixed units
 xsrc1 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ unit, 12.5 uA, wide to stay saturated at 0.3 V
 xsrc2 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
 xsrc3 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16

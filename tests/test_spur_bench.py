@@ -160,12 +160,13 @@ def test_search_finds_a_zero_behind_a_flat_stretch():
 
 
 def test_search_without_a_zero_fails():
-    with pytest.raises(RuntimeError):
+    with pytest.raises(spur_bench.NoLockPoint):
         spur_bench.find_lock_skew(lambda skew: -1e-12)
-    with pytest.raises(RuntimeError):
+    with pytest.raises(spur_bench.NoLockPoint):
         spur_bench.find_lock_skew(lambda skew: 1e-12)
 
 
 def test_search_with_the_wrong_sign_fails():
-    with pytest.raises(RuntimeError):
+    with pytest.raises(RuntimeError) as caught:
         spur_bench.find_lock_skew(linear_charge(0.0, slope=0.2e-3))
+    assert not isinstance(caught.value, spur_bench.NoLockPoint)

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan.
+Each fault below comes with the case that shows it, its severity, the fix that was taken into the plan,
+and the test or run that covers it in this project. "Not built yet" means that the part which the test
+needs comes later, and the part is then listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the band fixed, vctl must follow the whole lock-voltage drift S (about 0.25 V). The
+       window budget held only the tracking residual, so at K of 195 MHz/V the span needed was
+       1.04 to 1.13 V against 0.9 V.
+     - High
+     - Budget in volts: (step + 2 x search error) / K_min + S + U must stay within 0.9 V, so K_min
+       of at least 205 MHz/V at S = 0.30 V. Vp(T) follows the varactor threshold through a
+       pfet_01v8 diode replica.
+     - The ``vco`` bench prints ``s_drift_v`` at every corner, and ``tb_preset`` prints Vp at
+       both temperature ends (schematic). The hold rows of the model are not built yet.
+   * - R2
+     - The bandwidth row is the closed-loop -3 dB figure, but the crossover was sized instead. With
+       14 kohm, 15 pF and 1 pF the -3 dB point was 5.1 to 5.6 MHz, and the margin fell to 52 to 55
+       degrees with 5 ns of delay and the varactor on vctl.
+     - High
+     - Closed-loop -3 dB aimed at 3.0 MHz with R of about 8.5 kohm, C1 of 45 pF and C2 of 1.9 pF
+       counting the whole vctl node.
+     - ``tb_lpf`` prints the zero, the pole and the total capacitance (schematic). The model's
+       bandwidth and margin rows are not built yet.
+   * - R3
+     - Nothing stopped the detector while the preset was on, so the pump pulled vctl through the
+       preset switch and a band 40 MHz slow could count 128 and send the search the wrong way.
+     - High
+     - A ``pump_en`` output of the logic and an ``en`` input on yc_pfd that holds it in reset while
+       the preset is on. Both are released together.
+     - ``r3_hold``: detector, pump, preset and filter at tt with the feedback 1% slow and ``en``
+       low, printing ``hold_error_mv`` (schematic). The model's search case is not built yet.
+   * - R4
+     - At a fixed output frequency K does not depend on the band code, so a band-indexed pump table
+       corrected nothing, while K does vary about 1.5 to 1 with vctl on a plain MOS varactor.
+     - High
+     - A fixed pump code with the signed TRIM offset, and a varactor split into sections biased at
+       offsets so that K stays within 15% from 0.45 to 1.35 V.
+     - The ``vco`` bench prints K at the 4.0 GHz point of every code, and its spread over the
+       window (schematic). The split varactor is not built yet, so the spread is still open.
+   * - R5
+     - From code 8 the search reached code 0 without measuring it, so cal_fail stayed low at ss,
+       125 C and 128.1 MHz, and a right code 15 at ff was flagged.
+     - Medium
+     - A fifth window measures a final code of 0 or 15, and cal_fail is set only if that code is
+       still on the wrong side, or if lock has not risen 6 us after release with a comparator
+       asserted.
+     - Logic bench cases with the target beyond each end. Not built yet.
+   * - R6
+     - One slip of the feedback is half a count of the halved clock, so a one-count tolerance let
+       three or four slips pass, and the lock flag read high at a 5 MHz offset.
+     - Medium
+     - The lock detector counts the feedback at full rate through a Gray code with zero tolerance,
+       and sets a sticky ``lost_lock`` bit.
+     - Logic bench cases with one injected slip at each phase of the halved clock, and one with a
+       5 MHz offset. Not built yet.
+   * - R7
+     - Only the reference passed an input gate, and skew plus reset delay times pump mismatch already
+       used 20 ps of the 25 ps lock row.
+     - Medium
+     - Identical input gates on ref and fb, and an offset budget of 15 ps (5 ps of skew, about 120
+       ps of reset, at most 4% mismatch from 0.45 to 1.35 V).
+     - ``r7_offset`` prints the locked offset at vctl 0.45 and 1.35 V at tt, and the ``loop``
+       bench gives the settled phase error (schematic).
+   * - R8
+     - Trapezoidal integration at a 5 ps step lowers a 4 GHz oscillator by about 5 MHz, and a start
+       that far off moved the phase-error trajectory by 17 to 22% of the step.
+     - Medium
+     - Coverage figures use a step of 1.25 ps or less, and the oscillator runs that start the loop
+       use the loop's own level netlist, loads and 5 ps step.
+     - ``r8_step`` prints the frequency at 5, 2, 1 and 0.5 ps steps and ``converge_mhz``
+       (schematic). The agreement run with a 20 mV start error needs the model, not built yet.
+
+Second review
+-------------
+
+A second review of the plan worked six more cases by reading. Each is kept here with what was done. A
+rule for a part that is not built yet is the rule that part must follow, and its case stands in
+``signoff/pending`` until a test covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Covered by
+   * - S1
+     - In lock, fb and ref rise within 15 ps of each other, so the lock detector samples the Gray
+       count of the feedback just as it changes. As the package warms, the skew of the two clock
+       trees can cross the sampling flop's aperture, and a count that steps by 1 or 3 looks like a
+       slip and drops lock.
+     - Medium
+     - The full-rate feedback counter is clocked on the falling edge of fb_clk, about 4 ns from the
+       sampling edge, and the crossing and both clock latencies are constrained to keep that margin.
+     - Logic and flow. Not built yet.
+   * - S2
+     - An error below 1/128 of the frequency (31 MHz at 4 GHz) slips less often than the 128
+       reference cycles that lock needs, so lock rises and falls for ever on an unlocked loop, and
+       the 6 us cal_fail check sees it rise.
+     - Medium
+     - The lock detector is held in reset while pump_en is low. Once lock falls it stays low until a
+       restart, and cal_fail is set if a comparator output is asserted then.
+     - Logic bench case with a band 20 MHz short at the window edge. Not built yet.
+   * - S3
+     - A count of 127 or 128 in the search picks one of two codes whose lock voltages differ by about
+       0.16 V, and a hold run from one starting phase sees only one of them.
+     - Medium
+     - Each hold case is run on every final code that a count error of one can give, and the
+       lowest and highest vctl over all of them are reported.
+     - Model hold runs. Not built yet.
+   * - S4
+     - With varactor gates biased through resistors, the tank's common mode no longer sets the lock
+       voltage, so an nfet term in the Vp replica tracks falsely, and a gate bias from a supply
+       divider moves the lock voltage with the supply.
+     - Medium
+     - The varactor gates are held at vss through res_high_po, with no supply divider, and the
+       replica is the pfet diode alone with the same gate and well connection. A supply change after
+       the search still needs the hold runs.
+     - Lock voltage of band 7 at tt for 1.71 and 1.89 V (``oscillator supply case`` below). The
+       hold runs with a supply step are not built yet.
+   * - S5
+     - agreement_pct compares trajectories only, so a transistor loop with 1.4 times the model's gain
+       reads about 15% and passes, while its bandwidth is over the limit.
+     - Medium
+     - The figure is the larger of the trajectory difference and the difference in loop gain found
+       by fitting the model's gain to the transistor trajectory.
+     - Loop bench with the model. Not built yet.
+   * - S6
+     - A search that rightly ends at code 15 can count 128 or 129 again in the fifth window, which
+       sets cal_fail although the loop locks.
+     - Medium
+     - At code 15, cal_fail is set only if the fifth count is 131 or more. Code 0 keeps its test.
+     - Logic bench case with code 15 right at the fast corner. Not built yet.

@@ -1,0 +1,183 @@
+Design failures
+===============
+
+Each note gives what broke, its cause and its fix. They are kept so that you do not step into the same
+hole twice. Figures are from schematic runs at the corner named.
+
+Closed loop
+-----------
+
+- The behavioural loop first stopped in its operating point with "Too many iteration passes in event-driven
+  circuits". Both flip-flops had their set and reset inputs tied to one node, so the reset fed back on
+  itself. Set is now tied low and reset comes from the AND of the two outputs.
+
+- The behavioural loop settled with the feedback 9 to 22 ps late. The bridges into the digital
+  flip-flops switched at 1.0 V on the 200 ps reference edge, against the 0.9 V at which the phase error is
+  taken. The thresholds now sit at 0.89 and 0.91 V, and the remaining offset of the behavioural detector
+  is about 9 ps.
+
+- The first swap (oscillator, bank, coil, dividers, output buffer and bias on transistors, with the
+  detector, pump and filter still behavioural) started 34 MHz below 4.0 GHz at the voltage read off an
+  early oscillator sweep, which had used 1.25 ps steps and 30 fF stand-ins for the divider and buffer
+  inputs. The loop still locked, about 10 ps off from the behavioural detector. The loop bench now takes
+  its start voltage from runs of the loop's own level netlist, real loads and 5 ps step.
+
+Oscillator, coil and bank
+-------------------------
+
+- The varactor gates were first tied straight to the tank. With the tank near 0.8 V, a
+  pfet_01v8 with its wells on vctl passes its capacitance minimum near vctl 1.1 V, so the
+  tuning curve folded over inside the 0.4 to 1.4 V window and the gain changed sign at the
+  low end. The gates are now coupled through 2.6 pF MIM capacitors and held at vss through
+  20 kohm res_high_po, which places the inversion edge near vctl 0.95 V.
+
+- A differential ``.ic`` on tank_p and tank_n made the operating point drive about 150 mA
+  through the 2.7 ohm coil. The first cycles then rang far above the supply and some codes
+  stopped with "timestep too small". The benches now set only the tap voltage with ``.ic``
+  and start the tank with a single 40 ps current kick.
+
+- Repeated ``tran`` runs after ``alter`` in one ngspice session started from a wrong
+  operating point (tank_p at -0.95 V) and reported frequencies for a different state. The
+  sweep now changes its source values with ``alterparam`` followed by ``reset``.
+
+- ``.options temp=`` placed after a header that holds ``.temp`` had no effect, so the drift
+  runs stayed at the header's temperature. A second ``.temp`` line after the header
+  overrides it, and the bench uses that.
+
+- The varactor gate network settles over about 60 ns, far longer than a 4 ns run. Runs
+  ended with gate offsets of up to 40 mV, worth about 10 MHz. Each run is now placed at
+  vctl less its measured mean gate voltage, which is exact for the varactor, and the
+  requested points are interpolated from those placements.
+
+- The first pair (nfet_01v8_lvt 20/0.15) gave only 0.2 V single-ended swing because its
+  output conductance loaded the tank. At 40/0.3 the swing is 0.3 to 0.5 V over the codes.
+
+- ngspice control vectors made after one ``ac`` run are not visible after the next, so the
+  bank bench's derived figures failed. It now keeps each result in a ``set`` variable.
+
+- The VCO bench aborted at the ss corner before its first point. yc_bias places its start-up
+  pull-up (pfet_01v8, w 0.42 um, l 20 um) in a model bin whose Pclm is negative at ss, and
+  BSIM4 stops on that parameter check. The oscillator figures at ss were taken with a
+  diode-connected pbias stand-in until yc_bias moves that device to a valid size.
+
+Feedback divider
+----------------
+
+- The first CML divider used nfet_01v8 pairs with the clock gates biased at 1.0 V, and its latches never left the balanced state (0.15 V swing, 2 GHz output missing). The clock pair left the 400 uA tails at 0.15 V drain voltage, in triode, and the latch gain stayed near one. The pairs were changed to nfet_01v8_lvt, the loads raised to 1.5 kohm and the clock gate bias to 1.2 V.
+- At ss, 125 C and 3.4 GHz with 0.3 V of drive, the divider started from its symmetric operating point and stayed balanced for the whole run, while a current kick made it divide. The balanced state was stable because the hold pair (3 um) was narrower than the data pair (4 um). With the hold pair widened to 6 um the divider starts and divides at every corner from 3.4 to 4.6 GHz and 0.2 to 0.6 V of drive.
+- The single self-biased inverter that converts the CML output to CMOS gave only 0.31 to 1.13 V at ss, -40 C and 1.71 V, with a 38% duty at mid-supply. Its gain at 2 GHz was too low with the TSPC input as its load. Widening it to 4 um and 8 um with a 100 fF coupling capacitor gave 0.02 to 1.50 V and a 44 to 48% duty there, and a two-inverter version was rejected because its small first stage was weaker still at that corner.
+- A .meas with a differential vector (v(inp,inn)) fails in ngspice with "no such vector". The input crossings are measured single-ended at the common mode, which is exact because the divider's input is AC-coupled.
+
+Detector, pump and filter
+-------------------------
+
+- Runt pulses from the plain nine-gate detector. With the reset NAND driving the
+  latch gates directly, the in-phase dn pulse peaked at 1.26 V and the pump switches
+  never turned fully on. The reset path was too fast for the output drivers. Two
+  inverters after the reset gate now set a pulse of about 200 ps that reaches the rail.
+
+- Dummy branch ran to a supply rail. In a steering pump the dummy node must source or
+  sink the whole current of the side that is steered to out, which the buffer (37.5 uA
+  tails) cannot do. A 2 pF MIM on the dummy node now carries the pulse charge, and the
+  buffer only restores the level. A DC bench that holds only up or only dn on is still
+  valid for the output currents, but not for the dummy voltage.
+
+- Up current fell by 6.6% at ss, out 1.35 V. At 1.71 V only 0.36 V is left for the
+  PMOS source and its switch. The source units were widened to w=36 l=2 (moderate
+  inversion) and the PMOS switch to w=16, which brought the worst mismatch to -2.8% over
+  the three corners.
+
+- Static offset of 30 to 40 ps at 0.9 V. The standard-Vt NMOS out switch sat with its
+  source at 0.75 V, so body effect turned it off early on the falling edge, and each
+  steering pair went through a moment with both switches off. The NMOS switches are now
+  nfet_01v8_lvt, and local inverters with unequal pull strengths drive each pair so that
+  it makes before it breaks. The offset at 0.9 V fell to about -7 ps.
+
+- Offset still too large at the window ends. r7_offset gives +58 ps at 0.45 V and
+  -41 ps at 1.35 V at tt, against the 15 ps budget. The dummy node sits 25 mV above out
+  at 0.45 V and 21 mV below at 1.35 V, and the source node capacitance (about 19 PMOS
+  units) turns that into charge on each switching event. This is not fixed yet.
+
+- Filter resistance read as 1 kohm. tb_lpf first took R from the real part of the
+  admittance at 10 GHz, where the bank's varactor loss dominates. R and C1 are now taken
+  from the series branch at 1 MHz after removing C2.
+
+- Ripple read 0.9% low. Removing a least-squares line over whole cycles also removes
+  part of the fundamental, because a sine and a ramp are not orthogonal. The drift line is
+  now fitted through the cycle means, which hold no periodic content.
+
+- Values lost between operating points in a control block. Each op makes a new plot,
+  so a vector computed after the first op is gone after the second. Values that must
+  survive are kept in shell variables (set name = "$&vector").
+
+- Lock search diverged on the faulty pump. With the sink mirror doubled, the dummy
+  node collapses and every switching event costs about 400 fC, so the charge hardly
+  changes with skew near zero and a secant step jumped to 12 ns. The spur bench now
+  widens a bracket in steps of two up to 3.5 ns and then closes in by false position,
+  and it fails with "no lock point" when the charge never changes sign.
+
+- Lock code outside the searched codes at ff. The spur bench first looked for the
+  4 GHz code among codes 6 to 10 only, and at ff, -40 C no code there reached 4 GHz (the
+  lock code is 14). It now measures all sixteen codes at 0.75 and 1.05 V.
+
+Bias and preset
+---------------
+
+- The first start-up device of yc_bias connected pbias to nbias, and at ss, 1.71 V and -40 °C the DC
+  operating point held the core at 0.3 uA with the start-up device fully on. The device turned the two diodes into one
+  pfet and nfet stack, which needs more than 1.71 V to conduct when cold. The start-up device now pulls
+  pbias to vss instead, and the bench starts at every corner and at ss with -40 °C.
+- The preset switch first used pfet_01v8_lvt at l=0.15, and ngspice stopped with "could not find a
+  valid modelname". The kit bins pfet_01v8_lvt from l=0.35 only, so the device was lengthened.
+- At l=0.35 the lvt pfet of the preset switch leaked 0.74 nA at 125 °C with vctl at 1.4 V, close to
+  the 1 nA limit. At l=0.5 (and w=48 to keep the on-resistance near 340 ohm) the leakage fell to
+  0.07 nA.
+- The preset cannot settle vctl to 1 mV within 0.5 us, because C1 of the loop filter charges through
+  the filter's own 8.5 kohm (383 ns). The follower was given a 50 uA sink and a low-resistance switch,
+  and vctl now settles in 0.84 to 1.96 us over corners. The remaining time is set by the filter.
+- A replica stack of an nfet_01v8_lvt diode and a pfet_01v8 diode in series needs 1.5 V at tt and
+  1.75 V at ff and -40 °C, which the supply cannot carry with a current source above it. The drawn
+  bank also biases the varactor gates at vss through resistors, so the tank common mode does not set
+  the lock voltage. The replica is the pfet diode alone, with the offset subtracted by a resistor in
+  the follower's feedback.
+
+Output buffer and window comparator
+-----------------------------------
+
+- Device comments written with ``*`` after the instance broke the netlist read.
+  ngspice treats only ``$`` and ``;`` as inline comment markers, so the words of the comment were taken as more nodes and a subcircuit name (``load``).
+  Inline comments now start with ``$``.
+
+- The output buffer tail sat in triode.
+  With the pair gates at 0.4 vdd the tail had 60 mV across it and the buffer drew 1.85 mA instead of 3 mA at tt, and at 0.62 vdd it still fell to 2.3 mA at ss.
+  The gate divider now sits at 0.71 vdd, which leaves 0.26 V on the tail at ss and 0.37 V at tt.
+
+- The first window comparator tripped 40 mV early on the hi side and had no headroom on the lo side.
+  pfet_01v8 at about 1 uA/um needs a source-gate voltage of 1.26 to 1.35 V, which pushed the hi input pair into triode and put the lo PMOS pair's tail above vdd.
+  Every PMOS of the comparators is now pfet_01v8_lvt (0.42 to 0.83 V at the same density), and the DC trip points land within 0.5 mV of the string taps.
+
+- Deck-level ``.meas`` refused a measured value as ``td`` or ``val`` (``Undefined parameter``), and ``v(outp,outn)`` is not a vector inside ``WHEN``.
+  The judged duty measure now uses ``when v(outp)=v(outn)`` with fixed ``td`` and wraps the high time by one period in a ternary ``param`` when the first fall comes before the first rise.
+  tb_outbuf needs measured levels for the 20 to 80 % rise, so it measures in a ``.control`` block with ``$&`` substitution.
+
+- The window trip points read about 3 mV late with a 45 mV/us ramp, because the 5 uA comparators take about 80 ns to decide.
+  The bench ramp was slowed to 18 mV/us, and the transient trip points then agree with DC sweeps within 2 mV.
+
+Run helpers
+-----------
+
+- A ``wrdata`` in a ``.control`` block without ``run`` wrote nothing and logged
+  "Error: no such vector". In batch mode the control block is executed before the
+  deck's own analysis, so the block must start the analysis with ``run`` itself.
+
+- With ``run`` in the control block, ``ngspice -b`` ran the transient a second time
+  after the block ended, which doubled the run time and printed every measure twice.
+  Ending the control block with ``quit`` stops the second run.
+
+- A ``let`` on the result of a ``.meas`` line failed with "RHS invalid" because
+  dot-line measures are not vectors in the control block. The measure was moved into
+  the control block (``meas tran ...``) and scaled there with ``let`` before ``print``.
+
+- ``ngspice -b`` exited with status 0 after a failed measure and kept going. The run
+  helper therefore scans the log for error, failed-measure, time-step and singular
+  matrix lines and raises on the first one.
