@@ -6,37 +6,37 @@
 .include ../spice/yc_bias.spice
 .param vdd=1.8
 
-* Supply and references
+* Power the block and its references
 vsup vdd 0 {vdd}
 xbias vdd 0 nbias pbias icp ipre yc_bias
 xbias0 vdd 0 nbias0 pbias0 icp0 ipre0 yc_bias
 xcpd0 icp0 icp0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Reference, and a feedback 1% slow
+* Drive ref, and fb 1% slow
 vref refp 0 pulse(0 {vdd} 2n 200p 200p 3.8n 8n)
 rref refp ref 50
 vfb fbp 0 pulse(0 {vdd} 2n 200p 200p 3.84n 8.08n)
 rfb fbp fb 50
 
-* Preset on, detector held in reset
+* Turn the preset on and hold the detector in reset
 vpre prep 0 {vdd}
 rpre prep preset 50
 ven enp 0 0
 ren enp en 50
 
-* Detector, pump, preset and filter
+* Wire the detector, pump, preset and filter
 xpfd vdd 0 ref fb en up upb dn dnb yc_pfd
 xcp vdd 0 dn dnb up upb vctl icp 0 0 0 0 yc_cp
 xpre vdd 0 preset vctl ipre yc_preset
 xlpf vctl 0 yc_lpf
 
-* Same preset and filter with no pump, as the reference level
+* Repeat the preset and filter with no pump, as the reference level
 xpre0 vdd 0 preset vp ipre0 yc_preset
 xlpf0 vp 0 yc_lpf
 
 .tran 5p 400n
 
-* Deviation from the preset level over 50 reference cycles
+* Measure the deviation from the preset level over 50 reference cycles
 .meas tran vp_v avg v(vp) from=0 to=400n
 .meas tran dev_max max par('v(vctl)-v(vp)') from=0 to=400n
 .meas tran dev_min min par('v(vctl)-v(vp)') from=0 to=400n

@@ -5,19 +5,19 @@
 .include ../spice/yc_bias.spice
 .param vdd=1.8 skew=0 vlock=0.9
 
-* Supply and pump reference
+* Power the pump and its reference
 vsup vdd 0 {vdd}
 xbias vdd 0 nbias pbias icp ipre yc_bias
 xpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Reference and feedback, the feedback late by skew
+* Drive ref, and fb late by skew
 vref refp 0 pulse(0 {vdd} 2n 200p 200p 3.8n 8n)
 rref refp ref 50
 vfb fbp 0 pulse(0 {vdd} {2n+skew} 200p 200p 3.8n 8n)
 rfb fbp fb 50
 ven en 0 {vdd}
 
-* Detector, pump and filter wired as in the loop, with an ammeter into the filter
+* Wire the detector, pump and filter as in the loop, with an ammeter into the filter
 xpfd vdd 0 ref fb en up upb dn dnb yc_pfd
 xcp vdd 0 dn dnb up upb out icp 0 0 0 0 yc_cp
 vam out vctl 0
@@ -29,7 +29,7 @@ xlpf vctl 0 yc_lpf
 .control
 set num_threads=1
 
-* Net charge per cycle at two skews, at each end of the window
+* Measure the net charge at two skews, at each end of the window
 foreach vl 0.45 1.35
   alterparam vlock=$vl
   alterparam skew=-30p
@@ -43,7 +43,7 @@ foreach vl 0.45 1.35
   meas tran qb integ i(vam) from=14n to=46n
   set qhigh = "$&qb"
 
-  * Skew at which the charge crosses zero
+  * Interpolate the zero crossing
   let offset = -30 + 60 * $qlow / ($qlow - $qhigh)
   let charge_fc = $qlow * 1e15 / 4
   let slope = ($qhigh - $qlow) * 1e15 / 4 / 60
