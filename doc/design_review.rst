@@ -131,8 +131,9 @@ rule for a part that is not built yet is the rule that part must follow, and its
      - The varactor gates are held at vss through res_high_po, with no supply divider, and the
        replica is the pfet diode alone with the same gate and well connection. A supply change after
        the search still needs the hold runs.
-     - Lock voltage of band 7 at tt for 1.71 and 1.89 V (``oscillator supply case`` below). The
-       hold runs with a supply step are not built yet.
+     - The lock voltage of band 7 at tt and 27 C, from the oscillator sweep of the ``vco`` bench on
+       the schematic, is 0.8708 V at 1.71 V and 0.8722 V at 1.89 V. The hold runs with a supply step
+       are not built yet.
    * - S5
      - agreement_pct compares trajectories only, so a transistor loop with 1.4 times the model's gain
        reads about 15% and passes, while its bandwidth is over the limit.

@@ -22,6 +22,22 @@ Closed loop
   inputs. The loop still locked, about 10 ps off from the behavioural detector. The loop bench now takes
   its start voltage from runs of the loop's own level netlist, real loads and 5 ps step.
 
+- The first loop run at ss began 2.2 ns off instead of 300 ps. The pre-run that finds a feedback edge
+  had its reference toggling at another phase than the main run, and the CML divider, which leaves
+  its balanced operating point on numerical noise, started at another phase in each. The reference now
+  stays low until its first edge after the release in both runs, and the bench fails when the first
+  phase error is more than 10% away from the 300 ps it asked for.
+
+- The loop at ss settled 13.5 ps late from the 300 ps start, and 2.6 ps late from a 2.2 ns start, at
+  the same vctl of 0.81 V. The pump's static offset depends on how well its dummy branch follows out
+  (see the pump notes), so the settled error carries part of its history. It is within the 25 ps row,
+  and the pump's offset is listed as open.
+
+- The spur bench stopped with an error when a faulty pump could not balance at any skew, which the
+  planted-fault check counts as a crash and not as a catch. A pump that cannot balance leaves the loop
+  unlocked, so the bench now prints the spur as having no value (nan) and exits normally, and the row
+  fails. A failed simulation still stops the bench with an error.
+
 Oscillator, coil and bank
 -------------------------
 
@@ -136,10 +152,14 @@ Bias and preset
   the filter's own 8.5 kohm (383 ns). The follower was given a 50 uA sink and a low-resistance switch,
   and vctl now settles in 0.84 to 1.96 us over corners. The remaining time is set by the filter.
 - A replica stack of an nfet_01v8_lvt diode and a pfet_01v8 diode in series needs 1.5 V at tt and
-  1.75 V at ff and -40 °C, which the supply cannot carry with a current source above it. The drawn
+  1.75 V at ff and -40 °C, which the supply cannot carry with a current source above it. The
   bank also biases the varactor gates at vss through resistors, so the tank common mode does not set
   the lock voltage. The replica is the pfet diode alone, with the offset subtracted by a resistor in
   the follower's feedback.
+
+- The start-up pull-up of yc_bias (pfet_01v8 w=0.42 l=20) stopped every run at ss and -40 C with
+  "Pclm is not positive", a model bin edge of the PDK. At l=15 it runs at every corner, and its
+  pull-up current is still well under 1 uA.
 
 Output buffer and window comparator
 -----------------------------------

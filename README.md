@@ -19,8 +19,8 @@ The figures below are from the schematic (the layout of the bank is not drawn ye
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| Settled phase error, closed loop on transistors | ≤ 25 ps | 3.3 ps | schematic, `signoff sim signoff/yardclock.toml loop --corner tt` |
-| Power of the whole IP | ≤ 36 mW | 15.9 mW | schematic, same loop run |
+| Settled phase error, closed loop on transistors | ≤ 25 ps | 3.3 ps (tt), 13.5 ps (ss), 1.7 ps (ff) | schematic, `signoff sim signoff/yardclock.toml loop --corner tt` (and ss, ff) |
+| Power of the whole IP | ≤ 36 mW | 15.9 mW (tt) | schematic, same loop run |
 | Lowest frequency within 0.4 to 1.4 V | ≤ 3.9 GHz | 3.614 GHz (tt, 125 °C) | schematic, `signoff sim signoff/yardclock.toml vco --corner tt` |
 | Highest frequency within 0.4 to 1.4 V | ≥ 4.1 GHz | 4.355 GHz (tt, 125 °C) | schematic, same vco run |
 | Band overlap | ≥ 0.333 steps | 4.74 steps | schematic, same vco run |

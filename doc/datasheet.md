@@ -33,8 +33,8 @@ Every figure is from the schematic with junction areas and estimated wire loads,
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Settled phase error, closed loop | ≤ 25 ps | 3.3 ps | LOOP_SS | LOOP_FF | `signoff sim signoff/yardclock.toml loop --corner C` |
-| Power | ≤ 36 mW | 15.9 mW | | | same, tt |
+| Settled phase error, closed loop | ≤ 25 ps | 3.3 ps | 13.5 ps | 1.7 ps | `signoff sim signoff/yardclock.toml loop --corner C` |
+| Power | ≤ 36 mW | 15.9 mW | 14.2 mW | 17.2 mW | same |
 | Reference spur | ≤ -40 dBc | -69.3 dBc | -70.3 dBc | -71.0 dBc | `signoff sim signoff/yardclock.toml spur --corner C` |
 | Lowest frequency, -40 / 125 °C | ≤ 3.9 GHz | 3.632 / 3.614 GHz | | 3.833 / 3.802 GHz | `signoff sim signoff/yardclock.toml vco --corner C` |
 | Highest frequency, -40 / 125 °C | ≥ 4.1 GHz | 4.432 / 4.355 GHz | | 4.640 / 4.541 GHz | same |
