@@ -1,6 +1,6 @@
 yardclock behavioural loop at the typical corner
-* Not judged. It closes the loop of yc_pll with ideal blocks, and is the
-* starting point from which each block was swapped for its transistor version.
+* Not judged. It closes the loop of yc_pll with ideal blocks, and is where the blocks
+* were swapped for their transistor versions (see the closed-loop failure notes).
 .param vdd=1.8
 .param fref=125e6 kvco=-245e6 vlock=0.9 f0=4.0e9 icp=200e-6
 .param tdelay=200p

@@ -15,21 +15,24 @@ The oscillator's frequency falls as vctl rises, because the varactor's wells sit
 
 ## Results
 
-The figures below are from the schematic (the layout of the bank is not drawn yet), at the typical corner (tt, 1.8 V, 27 °C) unless the row says otherwise. Each names the run that made it. A `signoff sim` run is a design run and not a sign-off.
+The figures below are from the schematic with junction areas and estimated wire loads (the layout of the bank is not drawn yet). The rows come from the CI run of `make test` on this machine, which ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C); each figure is the worst over the corners and temperatures that its row names.
 
-| Row | Limit | Figure | Source and run |
+| Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Settled phase error, closed loop on transistors | ≤ 25 ps | 3.3 ps (tt), 13.5 ps (ss), 1.7 ps (ff) | schematic, `signoff sim signoff/yardclock.toml loop --corner tt` (and ss, ff) |
-| Power of the whole IP | ≤ 36 mW | 15.9 mW (tt) | schematic, same loop run |
-| Lowest frequency within 0.4 to 1.4 V | ≤ 3.9 GHz | 3.614 GHz (tt, 125 °C) | schematic, `signoff sim signoff/yardclock.toml vco --corner tt` |
-| Highest frequency within 0.4 to 1.4 V | ≥ 4.1 GHz | 4.355 GHz (tt, 125 °C) | schematic, same vco run |
-| Band overlap | ≥ 0.333 steps | 4.74 steps | schematic, same vco run |
-| Reference spur | ≤ -40 dBc | -69.3 dBc (tt), -70.3 dBc (ss) | schematic, `signoff sim signoff/yardclock.toml spur --corner tt` and `--corner ss` |
-| Output duty cycle, 30 mismatch samples | 47 to 53% | 49.16 to 50.80% | schematic, `signoff sim signoff/yardclock.toml buffer --corner tt` |
+| Settled phase error, closed loop on transistors, tt | ≤ 25 ps | 4.1 ps | tt |
+| Settled phase error, closed loop on transistors | ≤ 25 ps | 13.5 ps (tt 4.1, ff 4.3) | ss |
+| Power of the whole IP | ≤ 36 mW | 15.9 mW | tt |
+| Lowest frequency within 0.4 to 1.4 V | ≤ 3.9 GHz | 3.833 GHz | ff, -40 °C |
+| Highest frequency within 0.4 to 1.4 V | ≥ 4.1 GHz | 4.168 GHz | ss, 125 °C |
+| Band overlap | ≥ 0.333 steps | 4.41 steps | ss, 125 °C |
+| Reference spur | ≤ -40 dBc | -69.5 dBc | tt |
+| Output duty cycle, 30 mismatch samples | 47 to 53% | 49.16 to 50.80% | tt |
 | Bandwidth, phase margin, jitter, hold, lock time | see the specification | not built | model, pending |
 | Model agreement | ≤ 20% | not built | model, pending |
 
-Block figures at tt from their own benches:
+The planted fault (the pump's sink mirror with twice its unit count) turns the spur row from met to failing in the same run.
+
+Block figures at tt from their own benches (`signoff sim signoff/yardclock.toml NAME --corner tt`, schematic):
 
 | Block | Figure | Value |
 |---|---|---|
@@ -61,7 +64,7 @@ signoff sim signoff/yardclock.toml tb_div2_cml --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) installs the Python packages and runs `make test`. It took CI_TIME on this machine (8 cores).
+CI (`.ci/run`) installs the Python packages and runs `make test`. It took 1897 s (32 minutes) on this machine with 8 cores, most of it in the three closed-loop runs (about 20 minutes each, in parallel) and the planted fault.
 
 ## Files
 
@@ -77,6 +80,8 @@ CI (`.ci/run`) installs the Python packages and runs `make test`. It took CI_TIM
 ## Loop run
 
 The loop bench finds the preset voltage Vp of the corner, runs the band search on the oscillator's own level netlist at Vp (a code is kept while the oscillator is still fast), predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step, and then simulates the whole IP on transistors for 1.5 µs. The pump is released half a reference cycle before a feedback edge, with the reference 300 ps late. The phase error is the largest |t_fb - t_ref| at the detector's ports over the last 16 reference cycles.
+
+The lock transient is from the tt loop run of that CI run, and the tuning curves from `signoff sim signoff/yardclock.toml vco --corner tt --at temp=27` (both schematic).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)

@@ -29,28 +29,28 @@ yardclock multiplies a 125 MHz CMOS reference by 32 to give a 3.9 to 4.1 GHz dif
 
 ## Results
 
-Every figure is from the schematic with junction areas and estimated wire loads, and from the run named beside it. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
+Every figure is from the schematic with junction areas and estimated wire loads, from the CI run of `signoff run signoff/yardclock.toml`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Settled phase error, closed loop | ≤ 25 ps | 3.3 ps | 13.5 ps | 1.7 ps | `signoff sim signoff/yardclock.toml loop --corner C` |
-| Power | ≤ 36 mW | 15.9 mW | 14.2 mW | 17.2 mW | same |
-| Reference spur | ≤ -40 dBc | -69.3 dBc | -70.3 dBc | -71.0 dBc | `signoff sim signoff/yardclock.toml spur --corner C` |
-| Lowest frequency, -40 / 125 °C | ≤ 3.9 GHz | 3.632 / 3.614 GHz | | 3.833 / 3.802 GHz | `signoff sim signoff/yardclock.toml vco --corner C` |
-| Highest frequency, -40 / 125 °C | ≥ 4.1 GHz | 4.432 / 4.355 GHz | | 4.640 / 4.541 GHz | same |
-| Band overlap | ≥ 0.333 steps | 4.74 steps | | 4.99 steps | same |
-| Duty cycle, 30 mismatch samples | 47 to 53% | 49.16 to 50.80% | | | `signoff sim signoff/yardclock.toml buffer --corner tt` |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Settled phase error, closed loop | ≤ 25 ps | 4.1 ps | 13.5 ps | 4.3 ps |
+| Power (judged at tt) | ≤ 36 mW | 15.9 mW | 14.2 mW | 17.2 mW |
+| Reference spur | ≤ -40 dBc | -69.5 dBc | -70.3 dBc | -71.0 dBc |
+| Lowest frequency, -40 / 125 °C | ≤ 3.9 GHz | 3.632 / 3.614 GHz | 3.451 / 3.446 GHz | 3.833 / 3.802 GHz |
+| Highest frequency, -40 / 125 °C | ≥ 4.1 GHz | 4.431 / 4.355 GHz | 4.221 / 4.168 GHz | 4.640 / 4.541 GHz |
+| Band overlap, -40 / 125 °C | ≥ 0.333 steps | 5.35 / 4.74 | 4.71 / 4.41 | 5.82 / 4.99 |
+| Duty cycle, 30 mismatch samples | 47 to 53% | 49.16 to 50.80% | | |
 
-The ss coverage figures come from the CI run, which also repeats every figure above (see the README).
+The loop runs searched band 6 at tt, band 1 at ss and band 12 at ff. The settled error is mostly the static offset of the detector and pump at the lock voltage, which is largest at ss.
 
 ## Tuning
 
-At tt and 27 °C the bank spans 3.62 to 4.40 GHz over the window in steps of 31 to 44 MHz. Band 7 locks at 4.0 GHz at 0.870 V, and its lock voltage moves from 1.007 V at -40 °C to 0.662 V at 125 °C (S = 0.345 V). The preset voltage Vp moves from 1.034 V to 0.731 V over the same span, so it follows all but about 0.04 V of that drift. The gain at the 4.0 GHz points is 198 to 355 MHz/V over codes 4 to 9 and falls towards the window ends, because the varactor is still one section.
+From `signoff sim signoff/yardclock.toml vco --corner tt --at temp=27` (schematic), at tt and 27 °C the bank spans 3.62 to 4.40 GHz over the window in steps of 31 to 44 MHz. Band 7 locks at 4.0 GHz at 0.870 V, and its lock voltage moves from 1.007 V at -40 °C to 0.662 V at 125 °C (S = 0.345 V). The preset voltage Vp of `tb_preset` moves from 1.034 V to 0.731 V over the same span, so it follows all but about 0.04 V of that drift. The gain at the 4.0 GHz points is 198 to 355 MHz/V over codes 4 to 9 and falls towards the window ends, because the varactor is still one section.
 
 ![Tuning curves at tt](plots/tuning_curves_tt.png)
 
 ## Lock
 
-The loop run starts in the searched band at the predicted lock voltage with the reference 300 ps late, and settles within about 0.6 µs.
+The loop run starts in the searched band at the predicted lock voltage with the reference 300 ps late. In the tt run of CI the phase error stays within 25 ps from 0.21 µs after the release, and settles at 4.1 ps.
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
