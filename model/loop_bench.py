@@ -97,9 +97,25 @@ quit
 """
 
 
-def rising_edges(record, column):
-    time, columns = waveform.read_wrdata(record, 3)
-    return time, columns, waveform.crossings(time, columns[column], 0.5 * float(os.environ["SIGNOFF_VDD"]))
+def settled_errors(ref_edges, fb_edges, late=LATE, cycles=SETTLED_CYCLES):
+    """Phase error at each reference edge, and the largest |t_fb - t_ref| over the last cycles.
+
+    The first error must be the step asked for (feedback early by late), or the run did not start as planned.
+    """
+    errors = waveform.phase_errors(ref_edges, fb_edges)
+    if errors.size < cycles + 2:
+        raise ValueError(f"only {errors.size} reference edges after release, {cycles + 2} needed")
+    if abs(errors[0] + late) > 0.1 * late:
+        raise ValueError(f"the first phase error is {errors[0] * 1e12:.1f} ps, not {-late * 1e12:.0f} ps, "
+                         "so the run did not start as the pre-run foretold")
+    return errors, float(np.max(np.abs(errors[-cycles:])))
+
+
+def supply_power(i_vdd, vdd):
+    """Power drawn from a supply whose ngspice current i(vdd) is negative while it delivers."""
+    if i_vdd > 0:
+        raise ValueError(f"the supply takes in {i_vdd * 1e3:.3f} mA, so the sign or the source is wrong")
+    return -i_vdd * vdd
 
 
 def main():
@@ -117,7 +133,8 @@ def main():
     # Find a feedback edge with the pump held off
     print("loop: pre-run with the pump held off", flush=True)
     spicerun.run(loop_deck(vdd, code, vlock, PRE_RUN, 2 * PRE_RUN, PRE_RUN, "pre.txt"), folder, "pre")
-    _, _, fb_edges = rising_edges(folder / "pre.txt", 1)
+    time, columns = waveform.read_wrdata(folder / "pre.txt", 3)
+    fb_edges = waveform.crossings(time, columns[1], 0.5 * vdd)
     settled = fb_edges[fb_edges > PRE_RUN / 2]
     if settled.size == 0:
         raise RuntimeError(f"{folder}: no feedback edge after {PRE_RUN / 2 * 1e9:.0f} ns in the pre-run")
@@ -131,18 +148,14 @@ def main():
     print(f"loop: feedback edge at {anchor * 1e9:.3f} ns, release at {release * 1e9:.3f} ns", flush=True)
     print(f"loop: closed-loop run of {STOP * 1e6:.1f} us", flush=True)
     log = spicerun.run(loop_deck(vdd, code, vlock, release, ref_delay, STOP, "loop.txt"), folder, "loop")
-    current = -spicerun.measures(log, required=["i_vdd_avg"])["i_vdd_avg"]
+    power = supply_power(spicerun.measures(log, required=["i_vdd_avg"])["i_vdd_avg"], vdd)
 
     # Phase error at the detector's ports
-    time, columns, ref_edges = rising_edges(folder / "loop.txt", 0)
+    time, columns = waveform.read_wrdata(folder / "loop.txt", 3)
+    ref_edges = waveform.crossings(time, columns[0], 0.5 * vdd)
     fb_edges = waveform.crossings(time, columns[1], 0.5 * vdd)
     ref_edges = ref_edges[ref_edges > release]
-    errors = waveform.phase_errors(ref_edges, fb_edges)
-    if errors.size < SETTLED_CYCLES + 2:
-        raise RuntimeError(f"{folder}: only {errors.size} reference edges after release")
-    if abs(errors[0] + LATE) > 0.1 * LATE:
-        raise RuntimeError(f"{folder}: the first phase error is {errors[0] * 1e12:.1f} ps, "
-                           f"not -{LATE * 1e12:.0f} ps, so the run did not start as the pre-run foretold")
+    errors, worst = settled_errors(ref_edges, fb_edges)
     vctl = np.interp(ref_edges, time, columns[2])
     np.savetxt(folder / "trajectory.csv", np.column_stack([ref_edges, errors, vctl]),
                delimiter=",", header="t_ref_s,phase_error_s,vctl_v", comments="")
@@ -152,8 +165,8 @@ def main():
     print(f"vlock_predicted_v = {vlock:.5f}")
     print(f"vctl_end_v = {vctl[-1]:.5f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"phase_error_ps = {np.max(np.abs(errors[-SETTLED_CYCLES:])) * 1e12:.3f}")
-    print(f"power_mw = {current * vdd * 1e3:.3f}")
+    print(f"phase_error_ps = {worst * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
     return 0
 
 
