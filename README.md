@@ -64,7 +64,7 @@ signoff sim signoff/yardclock.toml tb_div2_cml --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) installs the Python packages and runs `make test`. It took 1897 s (32 minutes) on this machine with 8 cores, most of it in the three closed-loop runs (about 20 minutes each, in parallel) and the planted fault.
+CI (`.ci/run`) installs the Python packages and runs `make test`. It took 1858 to 1897 s (about 31 minutes) over two runs on this machine with 8 cores, most of it in the three closed-loop runs (about 20 minutes each, in parallel) and the planted fault.
 
 ## Files
 
