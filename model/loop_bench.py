@@ -1,34 +1,76 @@
 """Closed loop on transistors"""
 
+import math
 import os
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 from model import spicerun, vco_bench, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 125e6
+PERIOD = 1 / F_REF
 F_TARGET = 32 * F_REF
 STEP = 5e-12
-STOP = 1.5e-6
 LATE = 300e-12
-SETTLED_CYCLES = 16
-PRE_RUN = 40e-9
 EDGE = 200e-12
+HOLD = 64e-9
+SETTLING_CYCLES = 48
+SETTLED_CYCLES = 16
+KICK = 14e-3
+CTAP_START = 0.8
+GATES = ("xpll.xvco.xbank.var_p", "xpll.xvco.xbank.var_n")
+FILTER_NODE = "xpll.xlpf.mid"
+OSCILLATOR_STOP = 5.2e-9
+OSCILLATOR_SETTLE = 3e-9
+OSCILLATOR_RISES = 8
+SEARCH_OFFSET = 0.05
+COARSE_GRID = (0.3, 0.6, 0.9, 1.2, 1.5)
+FINE_SPAN = 0.03
+GAIN_RANGE = (0.25, 4.0)
+START_ERROR = "LOOP_START_ERROR_MV"
+
+
+def subckt_ports(path, cell):
+    """Port names of cell from its .subckt line in path, continuation lines included."""
+    lines = Path(path).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
+            continue
+        for more in lines[index + 1:]:
+            if not more.startswith("+"):
+                break
+            words += more[1:].split()
+        return [word for word in words[2:] if "=" not in word]
+    raise RuntimeError(f"{path}: no .subckt {cell}")
+
+
+def instance(label, cell, ports, connections):
+    """An instance line that wires each port by name, failing on a port the bench does not know."""
+    missing = [port for port in ports if port not in connections]
+    if missing:
+        raise RuntimeError(f"{cell} has ports the bench does not know: {', '.join(missing)}")
+    return f"{label} {' '.join(connections[port] for port in ports)} {cell}"
 
 
 def preset_voltage(folder, vdd):
     """Vp(T) from the bias and the preset at this corner, with the filter as its load."""
     header, netlist = spicerun.header_and_netlist()
+    connections = {"vdd": "vdd", "vss": "0", "en": "vdd", "vctl": "vctl", "ibias": "ibias_pre",
+                   "level_low": "level_low", "level_high": "level_high"}
+    preset = instance("xpreset", "yc_preset", subckt_ports(netlist, "yc_preset"), connections)
     deck = f"""* preset voltage
 .include "{header}"
 .include "{netlist}"
 vdd vdd 0 {vdd}
 xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias
-xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xpreset vdd 0 vdd vctl ibias_pre yc_preset
+xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+{preset}
 xlpf vctl 0 yc_lpf
 .control
 set num_threads=1
@@ -43,22 +85,17 @@ quit
     return spicerun.measures(log, required=["vp_v"])["vp_v"]
 
 
-def searched_band(folder, vp):
-    """The code that the band search keeps: the highest code still fast at Vp, from code 8 down by halves."""
-    code = 0
-    for bit in (8, 4, 2, 1):
-        trial = code | bit
-        frequency = vco_bench.measure_frequencies(folder, [(trial, vp)], step=STEP)[(trial, vp)]
-        print(f"search: code {trial} runs at {frequency / 1e9:.4f} GHz at Vp", flush=True)
-        if frequency >= F_TARGET:
-            code = trial
-    return code
-
-
-def loop_deck(vdd, code, vlock, release, ref_delay, stop, record):
-    """The whole IP as one netlist, with the logic's outputs held or released as the sequencer would."""
+def level_netlist(vdd, reference, enable, bits=("b0", "b1", "b2", "b3")):
+    """The IP at its loop level with the bench's sources and next-stage loads."""
     header, netlist = spicerun.header_and_netlist()
-    bits = " ".join("vdd" if code >> index & 1 else "0" for index in range(4))
+    ports = subckt_ports(ROOT / "spice" / "yc_pll.spice", "yc_pll")
+    connections = {"vdd": "vdd", "vss": "0", "ref_in": "ref", "pump_en": "pump_en", "preset": "0",
+                   "t0": "0", "t1": "0", "t2": "0", "t3": "0"}
+    connections.update({f"b{index}": bit for index, bit in enumerate(bits)})
+    outputs = [port for port in ("fb", "hi", "lo", "gain_low", "gain_high") if port in ports]
+    connections.update({port: port for port in ["clk_p", "clk_n"] + outputs})
+    pll = instance("xpll", "yc_pll", ports, connections)
+    loads = "\n".join(f"clogic_{port} {port} 0 2f" for port in outputs)
     return f"""* yardclock loop
 .include "{header}"
 .include "{netlist}"
@@ -67,34 +104,209 @@ def loop_deck(vdd, code, vlock, release, ref_delay, stop, record):
 
 * supply and reference through 50 ohm
 vdd vdd 0 {vdd}
-vref refsrc 0 pulse(0 {vdd} {ref_delay:.6e} {EDGE:.3e} {EDGE:.3e} {0.5 / F_REF - EDGE:.6e} {1 / F_REF:.6e})
+vref refsrc 0 {reference}
 rref refsrc ref 50
-
-* sequencer outputs: preset off, band held, pump released once
-ven ensrc 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})
+ven ensrc 0 {enable}
 ren ensrc pump_en 1k
-xpll vdd 0 ref pump_en 0 {bits} 0 0 0 0 clk_p clk_n fb hi lo yc_pll
+{pll}
 
 * next stages: pad driver inputs and logic inputs
 cpad_p clk_p 0 100f
 cpad_n clk_n 0 100f
-clogic_fb fb 0 2f
-clogic_hi hi 0 2f
-clogic_lo lo 0 2f
+{loads}
 
-* start at the predicted lock voltage, with the tank kicked
-.ic v(xpll.vctl)={vlock:.5f} v(xpll.tank_p)=1.0
+* Start the tank with one current kick and the tap near its running level.
+* A differential .ic would drive a large DC current into the coil at t = 0.
+ikick xpll.tank_p xpll.tank_n pulse(0 {KICK:g} 0 10p 10p 40p 1)
 .options method=trap
+"""
+
+
+def oscillator_deck(vdd, points, gate_start=0.0):
+    """Free-running oscillator of the loop deck at each (code, vctl), pump and reference held off."""
+    gates = " ".join(f"v({gate})={gate_start:.5f}" for gate in GATES)
+    lines = [
+        level_netlist(vdd, "0", "0"),
+        "* bench control voltage and band",
+        "* The source holds the filter's capacitor node, so that vctl keeps its own ripple and the",
+        "* pump's off-state current as in the loop run. Each run is placed at its measured mean vctl.",
+        ".param bit0=0 bit1=0 bit2=0 bit3=0 vctl_v=0.9",
+        f"vhold {FILTER_NODE} 0 {{vctl_v}}",
+        "vb0 b0 0 {bit0*vdd}",
+        "vb1 b1 0 {bit1*vdd}",
+        "vb2 b2 0 {bit2*vdd}",
+        "vb3 b3 0 {bit3*vdd}",
+        f".ic v(xpll.xvco.ctap)={CTAP_START} {gates}",
+        f".save v(xpll.tank_p) v(xpll.tank_n) v(xpll.vctl) v({GATES[0]}) v({GATES[1]})",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+    ]
+    for index, (code, vctl) in enumerate(points):
+        lines += [f"alterparam bit{bit}={code >> bit & 1}" for bit in range(4)]
+        lines += [
+            f"alterparam vctl_v={vctl:.6g}",
+            "reset",
+            f"tran {STEP:.6g} {OSCILLATOR_STOP:.6g} 0 {STEP:.6g}",
+            f"meas tran t_first when v(xpll.tank_p)=v(xpll.tank_n) rise=1 td={OSCILLATOR_SETTLE:.6g}",
+            f"meas tran t_last when v(xpll.tank_p)=v(xpll.tank_n) rise={OSCILLATOR_RISES} "
+            f"td={OSCILLATOR_SETTLE:.6g}",
+            f"meas tran gate_p avg v({GATES[0]}) from={OSCILLATOR_SETTLE:.6g} to={OSCILLATOR_STOP:.6g}",
+            f"meas tran gate_n avg v({GATES[1]}) from={OSCILLATOR_SETTLE:.6g} to={OSCILLATOR_STOP:.6g}",
+            f"meas tran vctl_{index} avg v(xpll.vctl) from={OSCILLATOR_SETTLE:.6g} to={OSCILLATOR_STOP:.6g}",
+            f"let f_{index} = {OSCILLATOR_RISES - 1}/(t_last-t_first)",
+            f"let gate_{index} = (gate_p+gate_n)/2",
+            f"print f_{index} gate_{index}",
+            f"echo point {index + 1} of {len(points)} done",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def oscillator_rows(figures, points):
+    """[(mean vctl, gate offset, f)] for each point, in order, from the session's figures."""
+    rows = []
+    for index, (code, vctl) in enumerate(points):
+        names = [f"vctl_{index}", f"gate_{index}", f"f_{index}"]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise RuntimeError(f"code {code} at {vctl} V: no {', '.join(missing)} in the log")
+        frequency = figures[names[2]]
+        if not 1e9 < frequency < 10e9:
+            raise RuntimeError(f"code {code} at {vctl} V: {frequency:.4g} Hz is no oscillation")
+        if abs(figures[names[0]] - vctl) > 0.1:
+            raise RuntimeError(f"code {code}: vctl sat at {figures[names[0]]:.4f} V, not near {vctl} V")
+        rows.append((figures[names[0]], figures[names[1]], frequency))
+    return rows
+
+
+def run_oscillator(folder, vdd, points, name, gate_start=0.0):
+    log = spicerun.run(oscillator_deck(vdd, points, gate_start), folder, name)
+    return oscillator_rows(spicerun.measures(log), points)
+
+
+def settled_frequency(rows, at):
+    """Frequency of the settled oscillator at the control voltage at, from runs placed by their gate offset."""
+    return vco_bench.interpolate(*vco_bench.settled_curve(rows), at)
+
+
+def searched_band(folder, vdd, vp):
+    """The code that the band search keeps: the highest code still fast at Vp, from code 8 down by halves."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        trial = code | bit
+        rows = run_oscillator(folder, vdd, [(trial, vp), (trial, vp + SEARCH_OFFSET)], f"search_{trial}")
+        frequency = settled_frequency(rows, vp)
+        print(f"loop: search code {trial} runs at {frequency / 1e9:.4f} GHz at Vp", flush=True)
+        if frequency >= F_TARGET:
+            code = trial
+    return code
+
+
+def line_crossing(voltages, frequencies, target):
+    """The voltage at which the straight line through two (vctl, f) points reaches target."""
+    (v0, v1), (f0, f1) = voltages, frequencies
+    if f0 == f1 or v0 == v1:
+        raise ValueError(f"the points ({v0}, {f0}) and ({v1}, {f1}) set no slope")
+    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+
+
+def start_point(folder, vdd, code, target=F_TARGET):
+    """The settled lock voltage of code at target, and the gate voltage that starts the gates settled.
+
+    A coarse grid finds the crossing, and two runs FINE_SPAN either side place it, because the
+    gain changes several times over across the window.
+    """
+    rows = run_oscillator(folder, vdd, [(code, vctl) for vctl in COARSE_GRID], "start_coarse")
+    coarse = vco_bench.crossing_voltage(*vco_bench.settled_curve(rows), target)
+    kick = float(np.interp(coarse, *zip(*sorted((row[0], row[1]) for row in rows))))
+
+    # Refine next to the crossing
+    # Start the gates against the offset that the tank's start leaves on them, so that the fine
+    # runs lean little on their placement.
+    points = [(code, coarse - FINE_SPAN), (code, coarse + FINE_SPAN)]
+    fine = run_oscillator(folder, vdd, points, "start_fine", gate_start=-kick)
+    placed = [vctl - offset for vctl, offset, _ in fine]
+    vctl = line_crossing(placed, [frequency for *_, frequency in fine], target)
+    if abs(vctl - coarse) > 2 * FINE_SPAN:
+        raise ValueError(f"the fine runs put the lock voltage at {vctl:.4f} V, "
+                         f"too far from the coarse {coarse:.4f} V")
+    return vctl, -kick - float(np.mean([offset for _, offset, _ in fine]))
+
+
+def loop_deck(vdd, code, vstart, gate_start, stop, record):
+    """The whole IP in one run: a hold with the pump off, then the release, placed by the control block.
+
+    The control block stops at HOLD, reads the feedback phase, and sets the reference and the pump
+    enable so that the pump is released half a cycle before a feedback edge and the reference
+    arrives LATE after it. The run then resumes, so the oscillator is never restarted.
+    """
+    bits = ["vdd" if code >> index & 1 else "0" for index in range(4)]
+    half = vdd / 2
+    unplaced = 1.0
+    reference = f"pulse(0 {vdd} {unplaced} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
+    enable = f"pwl(0 0 {unplaced} 0 {unplaced + EDGE} {vdd})"
+    gates = " ".join(f"v({gate})={gate_start:.5f}" for gate in GATES)
+    return f"""{level_netlist(vdd, reference, enable, bits)}
+* start at the predicted lock voltage
+* The pump stays off until HOLD while the tank, the varactor gates and the charge that the tank's
+* start draws from vctl settle. The gates start against the offset that the oscillator runs measured.
+.ic v(xpll.vctl)={vstart:.5f} v(xpll.xvco.ctap)={CTAP_START} {gates}
+.save v(ref) v(fb) v(xpll.vctl) i(vdd) v({GATES[0]}) v({GATES[1]})
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 .control
 set num_threads=1
+set numdgt=12
+stop when time = {HOLD:.6e}
 run
-meas tran i_vdd_avg avg i(vdd) from={stop - 200e-9:.6e} to={stop:.6e}
-wrdata {record} v(ref) v(fb) v(xpll.vctl)
+
+* find the feedback phase at the end of the hold
+meas tran hold_fb_first when v(fb)={half} rise=1 td={HOLD - 2.5 * PERIOD:.6e}
+meas tran hold_fb_second when v(fb)={half} rise=2 td={HOLD - 2.5 * PERIOD:.6e}
+meas tran hold_fb_last when v(fb)={half} rise=last
+let hold_period = hold_fb_second - hold_fb_first
+let hold_cycles = ceil(({HOLD + PERIOD / 2 + 50e-12:.6e} - hold_fb_last) / hold_period)
+let anchor = hold_fb_last + hold_cycles * hold_period
+let release = anchor - {PERIOD / 2:.6e}
+let release_end = release + {EDGE:.3e}
+let reference_delay = anchor + {LATE - EDGE / 2:.6e}
+print anchor release reference_delay
+
+* release the pump and start the reference
+alter @vref[pulse] = [ 0 {vdd} $&reference_delay {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
+alter @ven[pwl] = [ 0 0 $&release 0 $&release_end {vdd} ]
+resume
+
+meas tran i_vdd_avg avg i(vdd) from={stop - SETTLED_CYCLES * PERIOD:.6e} to={stop:.6e}
+wrdata {record} v(ref) v(fb) v(xpll.vctl) v({GATES[0]}) v({GATES[1]})
 quit
 .endc
 .end
 """
+
+
+def run_length():
+    """Stop time: the hold, up to one cycle to the release, and the settling and judged cycles."""
+    return HOLD + PERIOD + (SETTLING_CYCLES + SETTLED_CYCLES + 1) * PERIOD
+
+
+def period_error(fb_edges, release, period=PERIOD):
+    """Feedback period less the reference period, over the last feedback cycle before release."""
+    edges = np.sort(np.asarray(fb_edges, dtype=float).ravel())
+    edges = edges[edges < release]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} feedback edges before the release at {release * 1e9:.3f} ns, 2 needed")
+    return float(edges[-1] - edges[-2] - period)
+
+
+def mean_before(time, values, end, span=PERIOD):
+    """Mean of a waveform over the span that ends at end, weighted by time."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= end - span or end > time[-1]:
+        raise ValueError(f"the waveform covers {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
+                         f"not {(end - span) * 1e9:.3f} to {end * 1e9:.3f} ns")
+    grid = np.linspace(end - span, end, 401)
+    return float(np.mean(np.interp(grid, time, values)))
 
 
 def settled_errors(ref_edges, fb_edges, late=LATE, cycles=SETTLED_CYCLES):
@@ -107,7 +319,7 @@ def settled_errors(ref_edges, fb_edges, late=LATE, cycles=SETTLED_CYCLES):
         raise ValueError(f"only {errors.size} reference edges after release, {cycles + 2} needed")
     if abs(errors[0] + late) > 0.1 * late:
         raise ValueError(f"the first phase error is {errors[0] * 1e12:.1f} ps, not {-late * 1e12:.0f} ps, "
-                         "so the run did not start as the pre-run foretold")
+                         "so the reference was not placed as the hold foretold")
     return errors, float(np.max(np.abs(errors[-cycles:])))
 
 
@@ -118,61 +330,186 @@ def supply_power(i_vdd, vdd):
     return -i_vdd * vdd
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def trajectory(values, name, step=LATE):
+    """A phase-error trajectory as a checked array that starts at -step within 10%."""
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2:
+        raise ValueError(f"the {name} trajectory must be a list of at least 2 errors, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"the {name} trajectory holds a value that is not a finite number")
+    if abs(array[0] + step) > 0.1 * step:
+        raise ValueError(f"the {name} trajectory starts at {array[0] * 1e12:.1f} ps, not {-step * 1e12:.0f} ps")
+    return array
 
-    # Find the band and its lock voltage
+
+def trajectory_difference(transistor, model, step=LATE):
+    """Largest difference between two trajectories at the same reference edges, in percent of the step."""
+    transistor = trajectory(transistor, "transistor", step)
+    model = trajectory(model, "model", step)
+    if transistor.size != model.size:
+        raise ValueError(f"the transistor trajectory has {transistor.size} edges and the model {model.size}")
+    return float(100 * np.max(np.abs(transistor - model)) / step)
+
+
+def fit_gain_scale(transistor, simulate, step=LATE, bounds=GAIN_RANGE):
+    """The loop-gain scale at which simulate(scale) comes closest to the transistor trajectory.
+
+    The fit minimises the sum of squared differences over log(scale), first on a grid and then
+    between the neighbours of the best grid point. A best point at either end of the range fails.
+    """
+    target = trajectory(transistor, "transistor", step)
+
+    def cost(log_scale):
+        trial = trajectory(simulate(math.exp(log_scale)), "model", step)
+        if trial.size != target.size:
+            raise ValueError(f"the model gave {trial.size} edges for {target.size}")
+        return float(np.sum((trial - target) ** 2))
+
+    # Search the grid
+    grid = np.linspace(math.log(bounds[0]), math.log(bounds[1]), 17)
+    costs = [cost(point) for point in grid]
+    best = int(np.argmin(costs))
+    if best in (0, grid.size - 1):
+        raise ValueError(f"no gain scale within {bounds[0]} to {bounds[1]} fits the transistor trajectory")
+
+    # Refine between neighbours
+    result = minimize_scalar(cost, bounds=(grid[best - 1], grid[best + 1]), method="bounded",
+                             options={"xatol": 1e-5})
+    return math.exp(result.x)
+
+
+def agreement(transistor, model, scale, step=LATE):
+    """agreement_pct: the larger of the trajectory difference and the fitted gain's distance from 1."""
+    if not (math.isfinite(scale) and scale > 0):
+        raise ValueError(f"the fitted gain scale {scale} is not a positive number")
+    return max(trajectory_difference(transistor, model, step), 100 * abs(scale - 1))
+
+
+def start_error():
+    """The deliberate start error in volts, from LOOP_START_ERROR_MV (zero when it is not set)."""
+    text = os.environ.get(START_ERROR, "").strip()
+    if not text:
+        return 0.0
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{START_ERROR} = {text!r} is not a number of millivolts") from None
+    if not math.isfinite(value) or abs(value) > 100:
+        raise ValueError(f"{START_ERROR} = {text} mV is outside -100 to 100 mV")
+    return value / 1e3
+
+
+def transistor_loop(folder, vdd, offset=0.0):
+    """Search, start point and the closed-loop run; returns the figures and the phase-error trajectory."""
     print("loop: preset voltage", flush=True)
     vp = preset_voltage(folder, vdd)
     print(f"loop: Vp {vp:.4f} V", flush=True)
-    code = searched_band(folder, vp)
-    vlock = vco_bench.lock_voltage(folder, code, F_TARGET, step=STEP)
-    print(f"loop: band {code}, predicted lock voltage {vlock:.4f} V", flush=True)
+    code = searched_band(folder, vdd, vp)
+    vlock, gate_start = start_point(folder, vdd, code)
+    vstart = vlock + offset
+    print(f"loop: band {code}, predicted lock voltage {vlock:.4f} V, start at {vstart:.4f} V, "
+          f"gates started at {gate_start * 1e3:.1f} mV", flush=True)
 
-    # Find a feedback edge with the pump held off
-    print("loop: pre-run with the pump held off", flush=True)
-    spicerun.run(loop_deck(vdd, code, vlock, PRE_RUN, 2 * PRE_RUN, PRE_RUN, "pre.txt"), folder, "pre")
-    time, columns = waveform.read_wrdata(folder / "pre.txt", 3)
-    fb_edges = waveform.crossings(time, columns[1], 0.5 * vdd)
-    settled = fb_edges[fb_edges > PRE_RUN / 2]
-    if settled.size == 0:
-        raise RuntimeError(f"{folder}: no feedback edge after {PRE_RUN / 2 * 1e9:.0f} ns in the pre-run")
-    anchor = settled[0]
-
-    # Release the pump half a cycle ahead, with the first reference edge late by LATE
-    # The reference stays low until then in both runs, so that they match up to the release.
-    # Otherwise a CML divider that leaves its balanced state on numerical noise can start at another phase.
-    release = anchor - 0.5 / F_REF
-    ref_delay = anchor + LATE - EDGE / 2
-    print(f"loop: feedback edge at {anchor * 1e9:.3f} ns, release at {release * 1e9:.3f} ns", flush=True)
-    print(f"loop: closed-loop run of {STOP * 1e6:.1f} us", flush=True)
-    log = spicerun.run(loop_deck(vdd, code, vlock, release, ref_delay, STOP, "loop.txt"), folder, "loop")
-    power = supply_power(spicerun.measures(log, required=["i_vdd_avg"])["i_vdd_avg"], vdd)
+    # Hold, release and settle in one run
+    stop = run_length()
+    print(f"loop: closed-loop run of {stop * 1e9:.0f} ns, the pump held off for the first "
+          f"{HOLD * 1e9:.0f} ns", flush=True)
+    began = clock.perf_counter()
+    log = spicerun.run(loop_deck(vdd, code, vstart, gate_start, stop, "loop.txt"), folder, "loop")
+    seconds = clock.perf_counter() - began
+    figures = spicerun.measures(log, required=["release", "i_vdd_avg"])
+    release = figures["release"]
+    print(f"loop: released at {release * 1e9:.3f} ns, run took {seconds:.0f} s", flush=True)
 
     # Phase error at the detector's ports
-    time, columns = waveform.read_wrdata(folder / "loop.txt", 3)
+    time, columns = waveform.read_wrdata(folder / "loop.txt", 5)
+    if time[-1] < stop - 2 * STEP:
+        raise RuntimeError(f"{folder}: the loop run ended at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     ref_edges = waveform.crossings(time, columns[0], 0.5 * vdd)
     fb_edges = waveform.crossings(time, columns[1], 0.5 * vdd)
+    fb_error = period_error(fb_edges, release)
+    gate_release = mean_before(time, 0.5 * (columns[3] + columns[4]), release)
     ref_edges = ref_edges[ref_edges > release]
     errors, worst = settled_errors(ref_edges, fb_edges)
-    vctl = np.interp(ref_edges, time, columns[2])
+    vctl = np.array([mean_before(time, columns[2], edge) for edge in ref_edges])
     np.savetxt(folder / "trajectory.csv", np.column_stack([ref_edges, errors, vctl]),
                delimiter=",", header="t_ref_s,phase_error_s,vctl_v", comments="")
 
-    print(f"band = {code}")
-    print(f"vp_v = {vp:.5f}")
-    print(f"vlock_predicted_v = {vlock:.5f}")
-    print(f"vctl_end_v = {vctl[-1]:.5f}")
-    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"phase_error_ps = {worst * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    figures = {
+        "band": code,
+        "vp_v": vp,
+        "vlock_predicted_v": vlock,
+        "vstart_v": vstart,
+        "start_error_mv": offset * 1e3,
+        "release_ns": release * 1e9,
+        "period_error_ps": fb_error * 1e12,
+        "gate_release_mv": gate_release * 1e3,
+        "vctl_end_v": vctl[-1],
+        "initial_error_ps": errors[0] * 1e12,
+        "phase_error_ps": worst * 1e12,
+        "power_mw": supply_power(figures["i_vdd_avg"], vdd) * 1e3,
+        "ngspice_step_s": seconds,
+    }
+    return figures, errors
+
+
+def model_comparison(parameters, errors, band, vlock, temperature, offset=0.0, trim=0):
+    """Trajectory difference, fitted gain and agreement_pct against model.loop.phase_step."""
+    from model import loop
+
+    def simulate(scale):
+        return loop.phase_step(parameters, band, vlock, temperature, LATE, errors.size,
+                               trim=trim, gain_scale=scale, start_offset_v=offset)
+
+    # Time one model step
+    began = clock.perf_counter()
+    model = trajectory(simulate(1.0), "model")
+    seconds = clock.perf_counter() - began
+
+    # Fit the gain and compare
+    scale = fit_gain_scale(errors, simulate)
+    fitted = trajectory(simulate(scale), "fitted model")
+    return {
+        "trajectory_difference_pct": trajectory_difference(errors, model),
+        "gain_scale": scale,
+        "agreement_pct": agreement(errors, model, scale),
+        "model_step_s": seconds,
+    }, np.column_stack([errors, model, fitted])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    offset = start_error()
+    print(f"loop: corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, {vdd} V, {temperature:g} C", flush=True)
+
+    # Model parameters from the block runs
+    from model import params
+    print("loop: model parameters from the block runs", flush=True)
+    parameters = params.measure(folder / "model")
+    parameters.save(folder / "parameters.json")
+
+    # Whole transistor deck
+    figures, errors = transistor_loop(folder, vdd, offset)
+    for name in ("phase_error_ps", "power_mw", "period_error_ps"):
+        print(f"{name} = {figures[name]:.3f}", flush=True)
+
+    # Model on the same step
+    print("loop: model phase step and gain fit", flush=True)
+    comparison, table = model_comparison(parameters, errors, figures["band"], figures["vlock_predicted_v"],
+                                         temperature, offset)
+    np.savetxt(folder / "comparison.csv", table, delimiter=",",
+               header="transistor_s,model_s,model_fitted_s", comments="")
+    for name, value in {**figures, **comparison}.items():
+        if name not in ("phase_error_ps", "power_mw", "period_error_ps"):
+            print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RuntimeError, ValueError, KeyError) as error:
+    except (RuntimeError, ValueError, KeyError, ImportError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -67,3 +67,198 @@ def test_supply_power_sign():
     assert loop_bench.supply_power(-8.8e-3, 1.8) == pytest.approx(15.84e-3)
     with pytest.raises(ValueError):
         loop_bench.supply_power(8.8e-3, 1.8)
+
+
+# Period error before release
+
+def test_period_error_takes_last_cycle_before_release():
+    edges = [10e-9, 18e-9, 26.003e-9, 34.010e-9]
+    assert loop_bench.period_error(edges, 30e-9) == pytest.approx(3e-12, abs=1e-16)
+    assert loop_bench.period_error(edges, 40e-9) == pytest.approx(7e-12, abs=1e-16)
+    assert loop_bench.period_error(edges[::-1], 30e-9) == pytest.approx(3e-12, abs=1e-16)
+
+
+def test_period_error_sign_follows_a_slow_feedback():
+    fast = [0.0, PERIOD - 4e-12]
+    slow = [0.0, PERIOD + 4e-12]
+    assert loop_bench.period_error(fast, 1e-6) == pytest.approx(-4e-12, abs=1e-16)
+    assert loop_bench.period_error(slow, 1e-6) == pytest.approx(4e-12, abs=1e-16)
+
+
+def test_period_error_needs_two_edges():
+    with pytest.raises(ValueError, match="1 feedback edges"):
+        loop_bench.period_error([10e-9, 18e-9], 12e-9)
+
+
+# Mean before release
+
+def test_mean_before_of_a_ramp():
+    time = np.linspace(0.0, 100e-9, 1001)
+    ramp = time / 100e-9
+    assert loop_bench.mean_before(time, ramp, 50e-9) == pytest.approx(0.46, abs=1e-9)
+    assert loop_bench.mean_before(time, 2 * ramp, 50e-9, span=20e-9) == pytest.approx(0.8, abs=1e-9)
+
+
+def test_mean_before_outside_the_record_fails():
+    time = np.linspace(10e-9, 100e-9, 91)
+    with pytest.raises(ValueError, match="covers"):
+        loop_bench.mean_before(time, np.ones_like(time), 15e-9)
+    with pytest.raises(ValueError, match="covers"):
+        loop_bench.mean_before(time, np.ones_like(time), 120e-9)
+
+
+# Start point
+
+def test_line_crossing_known_answer():
+    assert loop_bench.line_crossing([0.9, 1.0], [4.02e9, 3.99e9], 4.0e9) == pytest.approx(0.9 + 0.2 / 3)
+    assert loop_bench.line_crossing([1.0, 0.9], [3.99e9, 4.02e9], 4.0e9) == pytest.approx(0.9 + 0.2 / 3)
+
+
+def test_line_crossing_without_slope_fails():
+    with pytest.raises(ValueError, match="no slope"):
+        loop_bench.line_crossing([0.9, 1.0], [4.0e9, 4.0e9], 4.0e9)
+
+
+def test_settled_frequency_places_runs_by_gate_offset():
+    rows = [(0.9, 0.01, 4.00e9), (0.95, 0.01, 3.99e9)]
+    assert loop_bench.settled_frequency(rows, 0.9) == pytest.approx(3.998e9, rel=1e-9)
+    assert loop_bench.settled_frequency(rows[::-1], 0.9) == pytest.approx(3.998e9, rel=1e-9)
+
+
+def test_oscillator_rows_known_and_garbled():
+    points = [(6, 0.9), (6, 0.95)]
+    figures = {"f_0": 4.01e9, "gate_0": 0.012, "vctl_0": 0.897,
+               "f_1": 3.99e9, "gate_1": 0.011, "vctl_1": 0.948}
+    assert loop_bench.oscillator_rows(figures, points) == [(0.897, 0.012, 4.01e9), (0.948, 0.011, 3.99e9)]
+    with pytest.raises(RuntimeError, match="no gate_1"):
+        loop_bench.oscillator_rows({key: value for key, value in figures.items() if key != "gate_1"}, points)
+    with pytest.raises(RuntimeError, match="no oscillation"):
+        loop_bench.oscillator_rows({**figures, "f_1": 2e6}, points)
+    with pytest.raises(RuntimeError, match="sat at 0.4000"):
+        loop_bench.oscillator_rows({**figures, "vctl_0": 0.4}, points)
+
+
+# Deliberate start error
+
+@pytest.mark.parametrize("text, volts", [("", 0.0), ("20", 0.02), ("-20", -0.02), (" 5.5 ", 0.0055)])
+def test_start_error_reads_millivolts(monkeypatch, text, volts):
+    monkeypatch.setenv(loop_bench.START_ERROR, text)
+    assert loop_bench.start_error() == pytest.approx(volts)
+
+
+@pytest.mark.parametrize("text", ["twenty", "nan", "500"])
+def test_start_error_rejects_garbage(monkeypatch, text):
+    monkeypatch.setenv(loop_bench.START_ERROR, text)
+    with pytest.raises(ValueError):
+        loop_bench.start_error()
+
+
+# Model agreement, against a linear stand-in for the model's phase step
+
+def stand_in(scale, cycles=60, step=300e-12):
+    """A type-2 loop sampled once a reference cycle, with its gain multiplied by scale."""
+    error, integral, errors = -step, 0.0, []
+    for _ in range(cycles):
+        errors.append(error)
+        integral += 0.02 * scale * error
+        error = error - 0.25 * scale * error - integral
+    return np.array(errors)
+
+
+def test_stand_in_settles():
+    errors = stand_in(1.0)
+    assert errors[0] == pytest.approx(-300e-12)
+    assert np.max(np.abs(errors[-16:])) < 10e-12
+
+
+def test_trajectory_difference_known_answer_in_both_orders():
+    transistor = stand_in(1.0)
+    for index in (1, -1):
+        model = transistor.copy()
+        model[index] += 15e-12
+        assert loop_bench.trajectory_difference(transistor, model) == pytest.approx(5.0)
+        assert loop_bench.trajectory_difference(model, transistor) == pytest.approx(5.0)
+
+
+def test_trajectory_difference_doubles_with_the_gap():
+    transistor = stand_in(1.0)
+    single = loop_bench.trajectory_difference(transistor, transistor + 6e-12 * (np.arange(60) > 0))
+    double = loop_bench.trajectory_difference(transistor, transistor + 12e-12 * (np.arange(60) > 0))
+    assert double == pytest.approx(2 * single) and single == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("scale", [0.6, 1.0, 1.37, 2.2])
+def test_gain_fit_recovers_a_known_scale(scale):
+    assert loop_bench.fit_gain_scale(stand_in(scale), stand_in) == pytest.approx(scale, rel=1e-3)
+
+
+def test_gain_fit_at_the_range_end_fails():
+    with pytest.raises(ValueError, match="no gain scale"):
+        loop_bench.fit_gain_scale(stand_in(6.0), stand_in)
+
+
+def test_gain_fit_rejects_a_model_of_another_length():
+    with pytest.raises(ValueError, match="edges for"):
+        loop_bench.fit_gain_scale(stand_in(1.0), lambda scale: stand_in(scale, cycles=40))
+
+
+def test_agreement_takes_the_larger_difference():
+    transistor = stand_in(1.0)
+    model = transistor + 9e-12 * (np.arange(60) > 0)
+    assert loop_bench.agreement(transistor, model, 1.05) == pytest.approx(5.0)
+    assert loop_bench.agreement(transistor, model, 0.9) == pytest.approx(10.0)
+    assert loop_bench.agreement(transistor, model, 1.18) == pytest.approx(18.0)
+
+
+def test_agreement_rejects_a_bad_scale():
+    with pytest.raises(ValueError, match="gain scale"):
+        loop_bench.agreement(stand_in(1.0), stand_in(1.0), float("nan"))
+    with pytest.raises(ValueError, match="gain scale"):
+        loop_bench.agreement(stand_in(1.0), stand_in(1.0), -1.0)
+
+
+@pytest.mark.parametrize("values, message", [
+    ([-300e-12], "at least 2"),
+    ([[-300e-12, 0.0]], "at least 2"),
+    ([-300e-12, float("nan")], "finite"),
+    ([300e-12, 0.0], "starts at 300.0 ps"),
+    ([-150e-12, 0.0], "starts at -150.0 ps"),
+])
+def test_garbled_trajectory_fails(values, message):
+    with pytest.raises(ValueError, match=message):
+        loop_bench.trajectory_difference(values, stand_in(1.0, cycles=len(values)))
+
+
+def test_trajectories_of_unequal_length_fail():
+    with pytest.raises(ValueError, match="60 edges and the model 40"):
+        loop_bench.trajectory_difference(stand_in(1.0), stand_in(1.0, cycles=40))
+
+
+# Instances wired by port name
+
+def test_ports_follow_continuation_lines(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* cells\n.subckt yc_other a b\n.ends\n.subckt yc_preset vdd vss en\n+ vctl ibias"
+                    " level_low level_high w=1\n.ends yc_preset\n")
+    ports = loop_bench.subckt_ports(path, "yc_preset")
+    assert ports == ["vdd", "vss", "en", "vctl", "ibias", "level_low", "level_high"]
+    with pytest.raises(RuntimeError, match="no .subckt yc_pll"):
+        loop_bench.subckt_ports(path, "yc_pll")
+
+
+def test_instance_wires_by_name_and_rejects_unknown_ports():
+    connections = {"vdd": "vdd", "vss": "0", "vctl": "node"}
+    assert loop_bench.instance("x1", "yc_lpf", ["vctl", "vss"], connections) == "x1 node 0 yc_lpf"
+    with pytest.raises(RuntimeError, match="bias_out"):
+        loop_bench.instance("x1", "yc_lpf", ["vctl", "bias_out"], connections)
+
+
+def test_level_netlist_takes_the_pll_ports(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    text = loop_bench.level_netlist(1.8, "0", "0")
+    line = next(line for line in text.splitlines() if line.startswith("xpll "))
+    ports = loop_bench.subckt_ports(loop_bench.ROOT / "spice" / "yc_pll.spice", "yc_pll")
+    assert len(line.split()) == len(ports) + 2
+    assert line.split()[1:4] == ["vdd", "0", "ref"]
