@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 import time as clock
 from pathlib import Path
@@ -33,6 +34,8 @@ COARSE_GRID = (0.3, 0.6, 0.9, 1.2, 1.5)
 FINE_SPAN = 0.03
 GAIN_RANGE = (0.25, 4.0)
 START_ERROR = "LOOP_START_ERROR_MV"
+TRIM_PACKAGE = ROOT / "rtl" / "yc_pkg.sv"
+OUTCOMES = ("below", "between", "above")
 
 
 def subckt_ports(path, cell):
@@ -85,12 +88,41 @@ quit
     return spicerun.measures(log, required=["vp_v"])["vp_v"]
 
 
+def trim_table(path=TRIM_PACKAGE):
+    """The logic's reset trim table {outcome: signed code} from its package's TRIM_ localparams."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"{path}: no trim table, although yc_pll has gain comparators")
+    text = path.read_text()
+    table = {}
+    for outcome in OUTCOMES:
+        match = re.search(rf"TRIM_{outcome.upper()}\s*=\s*(-?)\s*4'(s?)([dbh])([0-9a-fA-F_]+)\s*;", text)
+        if not match:
+            raise RuntimeError(f"{path}: no 4-bit TRIM_{outcome.upper()} value")
+        sign, _, radix, digits = match.groups()
+        value = int(digits.replace("_", ""), {"d": 10, "b": 2, "h": 16}[radix])
+        if radix != "d" and 7 < value < 16:
+            value -= 16
+        value = -value if sign else value
+        if not -8 <= value <= 7:
+            raise RuntimeError(f"{path}: TRIM_{outcome.upper()} = {value} is outside -8 to 7")
+        table[outcome] = value
+    return table
+
+
+def trim_bits(code):
+    """t0..t3 of a signed 4-bit trim code, t3 weighing -8."""
+    if int(code) != code or not -8 <= code <= 7:
+        raise ValueError(f"trim code {code!r} is not a signed 4-bit number")
+    return [int(code) >> bit & 1 for bit in range(4)]
+
+
 def level_netlist(vdd, reference, enable, bits=("b0", "b1", "b2", "b3")):
     """The IP at its loop level with the bench's sources and next-stage loads."""
     header, netlist = spicerun.header_and_netlist()
     ports = subckt_ports(ROOT / "spice" / "yc_pll.spice", "yc_pll")
     connections = {"vdd": "vdd", "vss": "0", "ref_in": "ref", "pump_en": "pump_en", "preset": "0",
-                   "t0": "0", "t1": "0", "t2": "0", "t3": "0"}
+                   "t0": "t0", "t1": "t1", "t2": "t2", "t3": "t3"}
     connections.update({f"b{index}": bit for index, bit in enumerate(bits)})
     outputs = [port for port in ("fb", "hi", "lo", "gain_low", "gain_high") if port in ports]
     connections.update({port: port for port in ["clk_p", "clk_n"] + outputs})
@@ -108,6 +140,10 @@ vref refsrc 0 {reference}
 rref refsrc ref 50
 ven ensrc 0 {enable}
 ren ensrc pump_en 1k
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
 {pll}
 
 * next stages: pad driver inputs and logic inputs
@@ -234,7 +270,26 @@ def start_point(folder, vdd, code, target=F_TARGET):
     return vctl, -kick - float(np.mean([offset for _, offset, _ in fine]))
 
 
-def loop_deck(vdd, code, vstart, gate_start, stop, record):
+def trim_control(vdd, table):
+    """Control lines that read the gain comparators at HOLD and set the pump trim as the sequencer would."""
+    half = vdd / 2
+    if table is None:
+        return "let trim_code = 0\nprint trim_code"
+    pick = " + ".join(f"{{}} * (outcome eq {index})" for index in range(len(OUTCOMES)))
+    lines = [
+        f"meas tran gain_low_v avg v(gain_low) from={HOLD - PERIOD:.6e} to={HOLD:.6e}",
+        f"meas tran gain_high_v avg v(gain_high) from={HOLD - PERIOD:.6e} to={HOLD:.6e}",
+        f"let outcome = (gain_low_v gt {half}) + (gain_high_v gt {half})",
+        "let trim_code = " + pick.format(*(table[outcome] for outcome in OUTCOMES)),
+        "print outcome trim_code",
+    ]
+    for bit in range(4):
+        levels = [vdd * trim_bits(table[outcome])[bit] for outcome in OUTCOMES]
+        lines += [f"let trim_{bit} = " + pick.format(*levels), f"alter vt{bit} dc = $&trim_{bit}"]
+    return "\n".join(lines)
+
+
+def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None):
     """The whole IP in one run: a hold with the pump off, then the release, placed by the control block.
 
     The control block stops at HOLD, reads the feedback phase, and sets the reference and the pump
@@ -271,6 +326,9 @@ let release = anchor - {PERIOD / 2:.6e}
 let release_end = release + {EDGE:.3e}
 let reference_delay = anchor + {LATE - EDGE / 2:.6e}
 print anchor release reference_delay
+
+* set the trim from the gain comparators
+{trim_control(vdd, table)}
 
 * release the pump and start the reference
 alter @vref[pulse] = [ 0 {vdd} $&reference_delay {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
@@ -410,16 +468,24 @@ def transistor_loop(folder, vdd, offset=0.0):
     print(f"loop: band {code}, predicted lock voltage {vlock:.4f} V, start at {vstart:.4f} V, "
           f"gates started at {gate_start * 1e3:.1f} mV", flush=True)
 
+    # Trim table, where the loop level has gain comparators
+    ports = subckt_ports(ROOT / "spice" / "yc_pll.spice", "yc_pll")
+    table = trim_table() if "gain_low" in ports else None
+    if table is None:
+        print("loop: yc_pll has no gain comparators, so the pump runs at trim 0", flush=True)
+
     # Hold, release and settle in one run
     stop = run_length()
     print(f"loop: closed-loop run of {stop * 1e9:.0f} ns, the pump held off for the first "
           f"{HOLD * 1e9:.0f} ns", flush=True)
     began = clock.perf_counter()
-    log = spicerun.run(loop_deck(vdd, code, vstart, gate_start, stop, "loop.txt"), folder, "loop")
+    deck = loop_deck(vdd, code, vstart, gate_start, stop, "loop.txt", table)
+    log = spicerun.run(deck, folder, "loop")
     seconds = clock.perf_counter() - began
-    figures = spicerun.measures(log, required=["release", "i_vdd_avg"])
+    figures = spicerun.measures(log, required=["release", "i_vdd_avg", "trim_code"])
     release = figures["release"]
-    print(f"loop: released at {release * 1e9:.3f} ns, run took {seconds:.0f} s", flush=True)
+    trim = int(round(figures["trim_code"]))
+    print(f"loop: released at {release * 1e9:.3f} ns with trim {trim}, run took {seconds:.0f} s", flush=True)
 
     # Phase error at the detector's ports
     time, columns = waveform.read_wrdata(folder / "loop.txt", 5)
@@ -437,6 +503,7 @@ def transistor_loop(folder, vdd, offset=0.0):
 
     figures = {
         "band": code,
+        "trim": trim,
         "vp_v": vp,
         "vlock_predicted_v": vlock,
         "vstart_v": vstart,
@@ -498,7 +565,7 @@ def main():
     # Model on the same step
     print("loop: model phase step and gain fit", flush=True)
     comparison, table = model_comparison(parameters, errors, figures["band"], figures["vlock_predicted_v"],
-                                         temperature, offset)
+                                         temperature, offset, figures["trim"])
     np.savetxt(folder / "comparison.csv", table, delimiter=",",
                header="transistor_s,model_s,model_fitted_s", comments="")
     for name, value in {**figures, **comparison}.items():

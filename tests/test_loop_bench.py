@@ -262,3 +262,59 @@ def test_level_netlist_takes_the_pll_ports(monkeypatch, tmp_path):
     ports = loop_bench.subckt_ports(loop_bench.ROOT / "spice" / "yc_pll.spice", "yc_pll")
     assert len(line.split()) == len(ports) + 2
     assert line.split()[1:4] == ["vdd", "0", "ref"]
+
+
+# Pump trim from the logic's table
+
+PACKAGE = """package yc_pkg;
+  localparam logic signed [3:0] TRIM_BELOW = -4'sd3;
+  localparam logic signed [3:0] TRIM_BETWEEN = 4'sd0;
+  localparam logic signed [3:0] TRIM_ABOVE = 4'sd5;
+endpackage
+"""
+
+
+def test_trim_table_reads_signed_codes(tmp_path):
+    path = tmp_path / "yc_pkg.sv"
+    path.write_text(PACKAGE)
+    assert loop_bench.trim_table(path) == {"below": -3, "between": 0, "above": 5}
+    path.write_text(PACKAGE.replace("-4'sd3", "4'b1101").replace("4'sd5", "4'sh9"))
+    assert loop_bench.trim_table(path) == {"below": -3, "between": 0, "above": -7}
+
+
+@pytest.mark.parametrize("text, message", [
+    (PACKAGE.replace("TRIM_ABOVE", "TRIM_HIGH"), "TRIM_ABOVE"),
+    (PACKAGE.replace("4'sd5", "4'sd9"), "outside"),
+    (PACKAGE.replace("4'sd5", "five"), "TRIM_ABOVE"),
+])
+def test_trim_table_garbled_fails(tmp_path, text, message):
+    path = tmp_path / "yc_pkg.sv"
+    path.write_text(text)
+    with pytest.raises(RuntimeError, match=message):
+        loop_bench.trim_table(path)
+
+
+def test_trim_table_missing_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="no trim table"):
+        loop_bench.trim_table(tmp_path / "yc_pkg.sv")
+
+
+@pytest.mark.parametrize("code, bits", [(1, [1, 0, 0, 0]), (4, [0, 0, 1, 0]), (-8, [0, 0, 0, 1]),
+                                        (7, [1, 1, 1, 0]), (-1, [1, 1, 1, 1]), (-3, [1, 0, 1, 1])])
+def test_trim_bits_are_twos_complement_from_t0(code, bits):
+    assert loop_bench.trim_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [8, -9, 1.5])
+def test_trim_bits_reject_other_codes(code):
+    with pytest.raises(ValueError):
+        loop_bench.trim_bits(code)
+
+
+def test_trim_control_picks_by_outcome():
+    text = loop_bench.trim_control(1.8, {"below": -3, "between": 0, "above": 5})
+    assert "let trim_code = -3 * (outcome eq 0) + 0 * (outcome eq 1) + 5 * (outcome eq 2)" in text
+    assert "let trim_0 = 1.8 * (outcome eq 0) + 0.0 * (outcome eq 1) + 1.8 * (outcome eq 2)" in text
+    assert "let trim_3 = 1.8 * (outcome eq 0) + 0.0 * (outcome eq 1) + 0.0 * (outcome eq 2)" in text
+    assert "let outcome = (gain_low_v gt 0.9) + (gain_high_v gt 0.9)" in text
+    assert loop_bench.trim_control(1.8, None) == "let trim_code = 0\nprint trim_code"
