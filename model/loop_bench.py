@@ -88,9 +88,9 @@ quit
     return spicerun.measures(log, required=["vp_v"])["vp_v"]
 
 
-def trim_table(path=TRIM_PACKAGE):
+def trim_table(path=None):
     """The logic's reset trim table {outcome: signed code} from its package's TRIM_ localparams."""
-    path = Path(path)
+    path = Path(TRIM_PACKAGE if path is None else path)
     if not path.is_file():
         raise RuntimeError(f"{path}: no trim table, although yc_pll has gain comparators")
     text = path.read_text()
@@ -307,7 +307,7 @@ def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None):
 * The pump stays off until HOLD while the tank, the varactor gates and the charge that the tank's
 * start draws from vctl settle. The gates start against the offset that the oscillator runs measured.
 .ic v(xpll.vctl)={vstart:.5f} v(xpll.xvco.ctap)={CTAP_START} {gates}
-.save v(ref) v(fb) v(xpll.vctl) i(vdd) v({GATES[0]}) v({GATES[1]})
+.save v(ref) v(fb) v(xpll.vctl) i(vdd) v({GATES[0]}) v({GATES[1]}){"" if table is None else " v(gain_low) v(gain_high)"}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 .control
 set num_threads=1

@@ -318,3 +318,15 @@ def test_trim_control_picks_by_outcome():
     assert "let trim_3 = 1.8 * (outcome eq 0) + 0.0 * (outcome eq 1) + 0.0 * (outcome eq 2)" in text
     assert "let outcome = (gain_low_v gt 0.9) + (gain_high_v gt 0.9)" in text
     assert loop_bench.trim_control(1.8, None) == "let trim_code = 0\nprint trim_code"
+
+
+def test_loop_deck_saves_what_the_trim_step_reads(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    table = {"below": -7, "between": -7, "above": 0}
+    deck = loop_bench.loop_deck(1.8, 6, 0.95, 0.0, 600e-9, "loop.txt", table)
+    saved = next(line for line in deck.splitlines() if line.startswith(".save")).split()
+    assert "v(gain_low)" in saved and "v(gain_high)" in saved
+    plain = loop_bench.loop_deck(1.8, 6, 0.95, 0.0, 600e-9, "loop.txt")
+    assert "gain_low" not in plain
