@@ -292,9 +292,10 @@ def trim_control(vdd, table):
 def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None):
     """The whole IP in one run: a hold with the pump off, then the release, placed by the control block.
 
-    The control block stops at HOLD, reads the feedback phase, and sets the reference and the pump
-    enable so that the pump is released half a cycle before a feedback edge and the reference
-    arrives LATE after it. The run then resumes, so the oscillator is never restarted.
+    The control block stops at HOLD, reads the feedback phase and the gain comparators, sets the
+    pump trim, and places the reference and the pump enable so that the pump is released half a
+    cycle before a feedback edge and the reference arrives LATE after it. The run then resumes, so
+    the oscillator is never restarted.
     """
     bits = ["vdd" if code >> index & 1 else "0" for index in range(4)]
     half = vdd / 2
