@@ -1,35 +1,48 @@
-* yc_lpf impedance on the control node
+* yc_lpf and the whole control node
 .include ../spice/yc_lpf.spice
+.include ../spice/yc_vco_core.spice
+.include ../spice/yc_coil.spice
 .include ../spice/yc_bank.spice
-.param vdd=1.8
+.include ../spice/yc_bias.spice
+.include ../spice/yc_preset.spice
+.include ../spice/yc_cp.spice
+.param vctl_v=1.4
 
-* Set band code 8
-vsup vdd 0 {vdd}
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 {vdd}
-
-* Load vctl with the bank's varactor at the tank's common mode
-vtp tank_p 0 0.8
-vtn tank_n 0 0.8
-xbank tank_p tank_n vctl b0 b1 b2 b3 vdd 0 yc_bank
-
-* Drive the filter with a test current, vctl held at 0.9 V through 1 Gohm
+* Drive the filter alone with a test current, held at 0.9 V through 1 Gohm
 xlpf vctl 0 yc_lpf
 itest 0 vctl dc 0 ac 1
 vhold hold 0 0.9
 rhold hold vctl 1g
 
+* Bias for the loads on the second node
+vsup vdd 0 {vdd}
+xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias
+
+* Load a second node as vctl is loaded in yc_pll, filter aside
+* The oscillator is not running, so the tank sits at its operating point and the gates at vss.
+vload node 0 dc {vctl_v} ac 1
+xcore vdd 0 ctap tank_p tank_n pbias yc_vco_core
+xcoil tank_p tank_n ctap 0 yc_coil
+xbank tank_p tank_n node 0 0 0 vdd vdd 0 yc_bank
+cw_tank_p tank_p 0 15f
+cw_tank_n tank_n 0 15f
+cw_ctap ctap 0 10f
+cw_vco node 0 10f
+cw_pll node 0 25f
+xpreset vdd 0 0 node ibias_pre level_low level_high yc_preset
+xcp vdd 0 0 vdd 0 vdd node ibias_cp 0 0 0 0 yc_cp
+
 .control
 set num_threads=1
+set numdgt=6
+
+* Sweep the filter
 ac dec 20 1k 1g
 
-* Read C2 at 1 GHz and the total at 1 kHz
+* Read C2 at 1 GHz
 let y = 1 / v(vctl)
 let w = 2 * pi * real(frequency)
 let last = length(frequency) - 1
-let c_total_pf = 1e12 * imag(y[0]) / w[0]
 let c2_pf = 1e12 * imag(y[last]) / w[last]
 
 * Read R and C1 from the series branch at 1 MHz, the sixtieth point
@@ -42,7 +55,28 @@ let c1_pf = -1e12 / (w[60] * imag(zs))
 * Compute the zero and pole
 let fz_mhz = 1e3 / (2 * pi * r_kohm * c1_pf)
 let fp_mhz = fz_mhz * (c1_pf + c2_pf) / c2_pf
-print f_check_mhz r_kohm c1_pf c2_pf c_total_pf fz_mhz fp_mhz
+print f_check_mhz r_kohm c1_pf c2_pf fz_mhz fp_mhz
+set c2_keep = $&c2_pf
+
+* Load at the bottom and middle of the window, at 2 MHz
+alterparam vctl_v=0.5
+reset
+ac lin 1 2e6 2e6
+let load_0p5_pf = -1e12 * imag(i(vload)) / (2 * pi * 2e6)
+print load_0p5_pf
+alterparam vctl_v=0.9
+reset
+ac lin 1 2e6 2e6
+let load_0p9_pf = -1e12 * imag(i(vload)) / (2 * pi * 2e6)
+print load_0p9_pf
+
+* Whole node at the top, where the varactor is largest
+alterparam vctl_v=1.4
+reset
+ac lin 1 2e6 2e6
+let load_1p4_pf = -1e12 * imag(i(vload)) / (2 * pi * 2e6)
+let vctl_node_pf = load_1p4_pf + $c2_keep
+print load_1p4_pf vctl_node_pf
 .endc
 
 .end

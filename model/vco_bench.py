@@ -23,14 +23,18 @@ SETTLE = 2.8e-9
 RISES = 5
 KICK = 14e-3
 CTAP_START = 0.8
+F_TOP = 4.1e9
+F_BOTTOM = 3.9e9
+COUNT = 4.1e9 / 128
+GAIN_OFFSETS = (-0.2, 0.0, 0.3)
+GAIN_HALF = 0.025
 
 
-def sweep_deck(header, netlist, points, step, temperature=None):
-    """One ngspice session that runs every (code, vctl) point in turn."""
+def oscillator_lines(header, netlist, temperature=None):
+    """Deck lines up to .control: yc_vco with its bias, divider and buffer loads, kicked at t = 0."""
     # A later .temp overrides the header's own, where .options temp= does not.
     options = None if temperature is None else f".temp {temperature:g}"
     lines = [
-        "* oscillator sweep",
         f'.include "{header}"',
         options,
         f'.include "{netlist}"',
@@ -42,7 +46,6 @@ def sweep_deck(header, netlist, points, step, temperature=None):
         "xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias",
         "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xpreload ibias_pre ibias_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "vctl vctl 0 {vctl_v}",
         "vb0 b0 0 {bit0*vdd}",
         "vb1 b1 0 {bit1*vdd}",
         "vb2 b2 0 {bit2*vdd}",
@@ -62,6 +65,14 @@ def sweep_deck(header, netlist, points, step, temperature=None):
         f"ikick tank_p tank_n pulse(0 {KICK:g} 0 10p 10p 40p 1)",
         ".options method=trap",
         "",
+    ]
+    return [line for line in lines if line is not None]
+
+
+def sweep_deck(header, netlist, points, step, temperature=None):
+    """One ngspice session that runs every (code, vctl) point in turn."""
+    lines = ["* oscillator sweep"] + oscillator_lines(header, netlist, temperature) + [
+        "vctl vctl 0 {vctl_v}",
         ".control",
         "set num_threads=1",
         "set numdgt=12",
@@ -86,7 +97,7 @@ def sweep_deck(header, netlist, points, step, temperature=None):
             f"echo point {index} of {len(points)} done",
         ]
     lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(line for line in lines if line is not None)
+    return "\n".join(lines)
 
 
 def parse_points(figures, points):
@@ -204,6 +215,90 @@ def gain_figures(table, codes=CODES, span=GAIN_SPAN):
     return min(gains), max(gains)
 
 
+def signed_gain_extreme(table, codes=CODES, window=WINDOW):
+    """Largest signed K in Hz/V over the window, and its code, from neighbouring points of each code."""
+    best = None
+    for code in codes:
+        voltages = sorted(vctl for entry, vctl in table if entry == code and window[0] <= vctl <= window[1])
+        for lower, upper in zip(voltages[:-1], voltages[1:]):
+            gain = (table[(code, upper)] - table[(code, lower)]) / (upper - lower)
+            if best is None or gain > best[0]:
+                best = (gain, code)
+    if best is None:
+        raise ValueError(f"no code has 2 points within {window[0]} to {window[1]} V")
+    return best
+
+
+def local_gain(table, code, centre, half=GAIN_HALF):
+    """Signed K in Hz/V of one code from the points half a span either side of centre."""
+    keys = [(code, round(centre - half, 6)), (code, round(centre + half, 6))]
+    missing = [key for key in keys if key not in table]
+    if missing:
+        raise ValueError(f"code {code}: no run at {', '.join(f'{vctl:.3f} V' for _, vctl in missing)}")
+    return (table[keys[1]] - table[keys[0]]) / (2 * half)
+
+
+def searched_code(frequencies, target=F_TARGET):
+    """The code that a binary search from code 8 keeps: the highest code still at or above target."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        trial = code | bit
+        if trial not in frequencies:
+            raise ValueError(f"no frequency for code {trial} at Vp")
+        if frequencies[trial] >= target:
+            code = trial
+    return code
+
+
+def band_end_figures(f_code0, f_code15, step_min):
+    """Code 0 at Vp in Hz, and the room left below 3.9 GHz plus the smallest step for code 15, in Hz."""
+    if step_min <= 0:
+        raise ValueError(f"a band step of {step_min / 1e6:.1f} MHz is not a step")
+    return f_code0, F_BOTTOM + step_min - f_code15
+
+
+def tracking_residual(lock_cold, lock_hot, vp_cold, vp_hot):
+    """U, the share of the lock-voltage drift that the preset does not follow."""
+    return abs((lock_hot - lock_cold) - (vp_hot - vp_cold))
+
+
+def preset_deck(header, netlist, temperature=None):
+    """Operating point of the preset switched onto the filter, with its gain comparator levels."""
+    options = None if temperature is None else f".temp {temperature:g}"
+    lines = [
+        "* preset voltage",
+        f'.include "{header}"',
+        options,
+        f'.include "{netlist}"',
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias",
+        "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xpreset vdd 0 vdd vctl ibias_pre level_low level_high yc_preset",
+        "xlpf vctl 0 yc_lpf",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let vp_v = v(vctl)",
+        "let level_low_v = v(level_low)",
+        "let level_high_v = v(level_high)",
+        "print vp_v level_low_v level_high_v",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(line for line in lines if line is not None)
+
+
+def preset_levels(folder, temperature=None):
+    """(Vp, level_low, level_high) in volts at the corner, or at the temperature given."""
+    header, netlist = spicerun.header_and_netlist()
+    name = "preset" if temperature is None else f"preset_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
+    log = spicerun.run(preset_deck(header, netlist, temperature), folder, name)
+    figures = spicerun.measures(log, required=["vp_v", "level_low_v", "level_high_v"])
+    return figures["vp_v"], figures["level_low_v"], figures["level_high_v"]
+
+
 def _simulate(folder, points, step, temperature, name):
     header, netlist = spicerun.header_and_netlist()
     deck = sweep_deck(header, netlist, points, step, temperature)
@@ -285,39 +380,71 @@ def write_table(path, rows):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    temperature = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None
     print(f"vco: corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, "
           f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C", flush=True)
 
-    # Sweep every code over the window
-    points = [(code, vctl) for code in CODES for vctl in GRID]
+    # Find the preset voltage and levels
+    vp, level_low, level_high = preset_levels(folder)
+    print(f"vco: Vp {vp:.4f} V, levels {level_low:.4f} and {level_high:.4f} V", flush=True)
+
+    # Sweep every code over the window, and the band ends at Vp
+    points = [(code, vctl) for code in CODES for vctl in GRID] + [(0, vp), (15, vp)]
     print(f"vco: running {len(points)} points in one session", flush=True)
     rows = []
     table = measure_frequencies(folder, points, STEP, rows_out=rows)
     write_table(folder / "vco_table.csv", rows)
+    grid = {key: value for key, value in table.items() if key[1] in GRID}
 
     # Coverage, overlap and gain
-    bands = band_figures(table)
-    k_min, k_max = gain_figures(table)
+    bands = band_figures(grid)
+    k_least, k_peak = gain_figures(grid)
+    k_fold, fold_code = signed_gain_extreme(grid)
     print(f"f_lowest_ghz = {bands['f_lowest'] / 1e9:.5f}")
     print(f"f_highest_ghz = {bands['f_highest'] / 1e9:.5f}")
     print(f"overlap_steps = {bands['overlap_steps']:.4f}")
     print(f"step_min_mhz = {bands['step_min'] / 1e6:.3f}")
     print(f"step_max_mhz = {bands['step_max'] / 1e6:.3f}")
-    print(f"k_min_mhz_per_v = {k_min / 1e6:.2f}")
-    print(f"k_max_mhz_per_v = {k_max / 1e6:.2f}")
+    print(f"k_least_mhz_per_v = {k_least / 1e6:.2f}")
+    print(f"k_peak_mhz_per_v = {k_peak / 1e6:.2f}")
+    print(f"vco: least negative K is on code {fold_code}", flush=True)
+    print(f"k_max_mhz_per_v = {k_fold / 1e6:.2f}")
     for code in CODES:
-        vctl, frequency = _curve(table, code)
+        vctl, frequency = _curve(grid, code)
         try:
             at = crossing_voltage(vctl, frequency, F_TARGET)
         except ValueError:
             print(f"vco: code {code} does not reach {F_TARGET / 1e9:.1f} GHz within the window", flush=True)
             continue
         print(f"k_code{code}_mhz_per_v = {abs(gain_at(vctl, frequency, at)) / 1e6:.2f}")
+
+    # Band ends at Vp
+    f_code0, margin = band_end_figures(table[(0, vp)], table[(15, vp)], bands["step_min"])
+    print(f"vp_v = {vp:.4f}")
+    print(f"level_low_v = {level_low:.4f}")
+    print(f"level_high_v = {level_high:.4f}")
+    print(f"f_code0_vp_ghz = {f_code0 / 1e9:.5f}")
+    print(f"f_code15_vp_ghz = {table[(15, vp)] / 1e9:.5f}")
+    print(f"code15_margin_mhz = {margin / 1e6:.3f}")
+    sys.stdout.flush()
+
+    # Gain about Vp on the searched code
+    at_vp = {code: interpolate(*_curve(grid, code), vp) for code in CODES}
+    at_vp.update({0: table[(0, vp)], 15: table[(15, vp)]})
+    searched = searched_code(at_vp)
+    print(f"vco: the search keeps code {searched} at Vp", flush=True)
+    centres = [round(vp + offset, 6) for offset in GAIN_OFFSETS]
+    near = [(searched, round(centre + sign * GAIN_HALF, 6)) for centre in centres for sign in (-1, 1)]
+    near_table = measure_frequencies(folder, near, STEP)
+    gains = [local_gain(near_table, searched, centre) for centre in centres]
+    print(f"search_code = {searched}")
+    for name, gain in zip(("k_below", "k_at_vp", "k_above"), gains):
+        print(f"{name}_mhz_per_v = {abs(gain) / 1e6:.2f}")
+    print(f"k_below_ratio = {gains[0] / gains[1]:.4f}")
+    print(f"k_above_ratio = {gains[2] / gains[1]:.4f}")
     sys.stdout.flush()
 
     # Pick the 27 C lock code near the code found here
-    here_code, here_vctl = lock_code(table)
+    here_code, here_vctl = lock_code(grid)
     print(f"vco: code {here_code} locks at {here_vctl:.4f} V here", flush=True)
     nearby = [code for code in CODES if abs(code - here_code) <= 2]
     room = measure_frequencies(folder, [(code, vctl) for code in nearby for vctl in (0.75, 1.05)],
@@ -325,16 +452,21 @@ def main():
     code, room_vctl = lock_code(room)
     print(f"vco: code {code} locks at {room_vctl:.4f} V at 27 C", flush=True)
 
-    # Lock voltage at both temperature ends
-    ends = {}
+    # Lock voltage and Vp at both temperature ends
+    ends, presets = {}, {}
     for end in DRIFT_TEMPS:
         ends[end] = lock_voltage(folder, code, F_TARGET, STEP, temperature=end)
-        print(f"vco: code {code} locks at {ends[end]:.4f} V at {end:g} C", flush=True)
+        presets[end] = preset_levels(folder, end)[0]
+        print(f"vco: code {code} locks at {ends[end]:.4f} V at {end:g} C, Vp {presets[end]:.4f} V", flush=True)
+    cold, hot = DRIFT_TEMPS
     print(f"lock_code = {code}")
     print(f"lock_27c_v = {room_vctl:.4f}")
-    print(f"lock_cold_v = {ends[DRIFT_TEMPS[0]]:.4f}")
-    print(f"lock_hot_v = {ends[DRIFT_TEMPS[1]]:.4f}")
-    print(f"s_drift_v = {abs(ends[DRIFT_TEMPS[1]] - ends[DRIFT_TEMPS[0]]):.4f}")
+    print(f"lock_cold_v = {ends[cold]:.4f}")
+    print(f"lock_hot_v = {ends[hot]:.4f}")
+    print(f"vp_cold_v = {presets[cold]:.4f}")
+    print(f"vp_hot_v = {presets[hot]:.4f}")
+    print(f"s_drift_v = {abs(ends[hot] - ends[cold]):.4f}")
+    print(f"u_residual_v = {tracking_residual(ends[cold], ends[hot], presets[cold], presets[hot]):.4f}")
     return 0
 
 

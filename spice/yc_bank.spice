@@ -2,8 +2,8 @@
 .subckt yc_bank tank_p tank_n vctl b0 b1 b2 b3 vdd vss
 
 * Bit 0, one unit
-xcp0 tank_p sw_p0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF unit, about 36 MHz a step at 4 GHz
-xcn0 tank_n sw_n0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcp0 tank_p sw_p0 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36 $ 57 fF unit, about 40 MHz a step at 4 GHz
+xcn0 tank_n sw_n0 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
 xsw0 sw_p0 b0 sw_n0 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ Q near 40 when on
 xrp0 sw_p0 off0 vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm holds the off switch at vdd
 xrn0 sw_n0 off0 vss sky130_fd_pr__res_high_po w=0.35 l=10
@@ -11,8 +11,8 @@ xip0 off0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 xin0 off0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bit 1, two units
-xcp1 tank_p sw_p1 sky130_fd_pr__cap_mim_m3_1 w=7.071 l=7.071 $ twice the unit area
-xcn1 tank_n sw_n1 sky130_fd_pr__cap_mim_m3_1 w=7.071 l=7.071
+xcp1 tank_p sw_p1 sky130_fd_pr__cap_mim_m3_1 w=7.58 l=7.58 $ twice the unit area
+xcn1 tank_n sw_n1 sky130_fd_pr__cap_mim_m3_1 w=7.58 l=7.58
 xsw1 sw_p1 b1 sw_n1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ width scales with the capacitor
 xrp1 sw_p1 off1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrn1 sw_n1 off1 vss sky130_fd_pr__res_high_po w=0.35 l=10
@@ -20,8 +20,8 @@ xip1 off1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 xin1 off1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bit 2, four units
-xcp2 tank_p sw_p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ four times the unit area
-xcn2 tank_n sw_n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcp2 tank_p sw_p2 sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 $ four times the unit area
+xcn2 tank_n sw_n2 sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72
 xsw2 sw_p2 b2 sw_n2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 xrp2 sw_p2 off2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrn2 sw_n2 off2 vss sky130_fd_pr__res_high_po w=0.35 l=10
@@ -29,8 +29,8 @@ xip2 off2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 xin2 off2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bit 3, eight units
-xcp3 tank_p sw_p3 sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14 $ eight times the unit area
-xcn3 tank_n sw_n3 sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
+xcp3 tank_p sw_p3 sky130_fd_pr__cap_mim_m3_1 w=15.16 l=15.16 $ eight times the unit area
+xcn3 tank_n sw_n3 sky130_fd_pr__cap_mim_m3_1 w=15.16 l=15.16
 xsw3 sw_p3 b3 sw_n3 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 xrp3 sw_p3 off3 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrn3 sw_n3 off3 vss sky130_fd_pr__res_high_po w=0.35 l=10
@@ -44,10 +44,12 @@ xccp tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, about four time
 xccn tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xvp vctl var_p vctl vctl sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ inversion edge near vctl 0.95 V
 xvn vctl var_n vctl vctl sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
-xrvp var_p vss vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm, under 1% of tank loss
-xrvn var_n vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+xvlp vctl var_p vctl vctl sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=9.57 pd=63.48 ps=69.96
+xvln vctl var_n vctl vctl sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=9.57 pd=63.48 ps=69.96
+xrvp var_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3 $ 1 kohm, settles the gates within 10 ns
+xrvn var_n vss vss sky130_fd_pr__res_high_po w=1.41 l=3
 
 * Fixed capacitance
-xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ 840 fF balances the ss and ff coverage margins
+xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=19.24 l=19.24 $ 740 fF balances code 0 at ss against code 15 at ff
 
 .ends yc_bank

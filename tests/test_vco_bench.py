@@ -212,3 +212,84 @@ def test_convergence_known_answer():
 def test_convergence_missing_run_fails():
     with pytest.raises(ValueError, match="0p5ps"):
         r8_bench.convergence({"1ps": 4.0e9})
+
+
+# Sign of K over the window
+
+def test_signed_gain_extreme_finds_a_fold():
+    table = {(0, 0.4): 4.100e9, (0, 0.5): 4.103e9, (0, 1.4): 3.9e9,
+             (1, 0.4): 4.060e9, (1, 0.5): 4.055e9, (1, 1.4): 3.8e9}
+    gain, code = vco_bench.signed_gain_extreme(table, codes=(0, 1))
+    # Code 0 rises by 3 MHz over 0.1 V
+    assert code == 0 and gain == pytest.approx(30e6)
+
+
+@pytest.mark.parametrize("first, second", [(-120e6, -40e6), (-40e6, -120e6)])
+def test_signed_gain_extreme_in_either_order(first, second):
+    table = {}
+    for code, gain in ((0, first), (1, second)):
+        for vctl in (0.4, 0.9, 1.4):
+            table[(code, vctl)] = 4.2e9 - code * 40e6 + gain * (vctl - 0.4)
+    gain, code = vco_bench.signed_gain_extreme(table, codes=(0, 1))
+    assert gain == pytest.approx(-40e6)
+    assert code == (0 if first > second else 1)
+
+
+def test_signed_gain_extreme_ignores_points_outside_the_window():
+    table = {(0, 0.3): 4.0e9, (0, 0.4): 4.1e9, (0, 1.4): 3.9e9}
+    gain, _ = vco_bench.signed_gain_extreme(table, codes=(0,))
+    assert gain == pytest.approx(-200e6)
+
+
+def test_signed_gain_extreme_with_one_point_fails():
+    with pytest.raises(ValueError, match="2 points"):
+        vco_bench.signed_gain_extreme({(0, 0.9): 4.0e9}, codes=(0,))
+
+
+# Gain about Vp, band ends and tracking
+
+def test_local_gain_sign_and_size():
+    table = {(7, 0.675): 4.010e9, (7, 0.725): 4.000e9}
+    assert vco_bench.local_gain(table, 7, 0.7) == pytest.approx(-200e6)
+
+
+def test_local_gain_missing_point_fails():
+    with pytest.raises(ValueError, match="code 7"):
+        vco_bench.local_gain({(7, 0.675): 4.0e9}, 7, 0.7)
+
+
+def test_searched_code_keeps_the_highest_fast_code():
+    frequencies = {code: 4.3e9 - 40e6 * code for code in range(16)}
+    # Codes 0 to 7 run at or above 4.02 GHz, code 8 at 3.98 GHz
+    assert vco_bench.searched_code(frequencies, 4.0e9) == 7
+    assert vco_bench.searched_code(frequencies, 4.5e9) == 0
+    assert vco_bench.searched_code(frequencies, 3.0e9) == 15
+
+
+def test_searched_code_missing_code_fails():
+    with pytest.raises(ValueError, match="code 8"):
+        vco_bench.searched_code({0: 4.3e9}, 4.0e9)
+
+
+def test_band_end_figures_known_answer():
+    f_code0, margin = vco_bench.band_end_figures(4.08e9, 3.91e9, 35e6)
+    assert f_code0 == 4.08e9
+    assert margin == pytest.approx(25e6)
+
+
+def test_band_end_figures_reject_a_bad_step():
+    with pytest.raises(ValueError):
+        vco_bench.band_end_figures(4.08e9, 3.91e9, -35e6)
+
+
+def test_tracking_residual_in_both_directions():
+    # The lock voltage falls 0.345 V from cold to hot, Vp falls 0.30 V
+    assert vco_bench.tracking_residual(1.00, 0.655, 0.97, 0.67) == pytest.approx(0.045)
+    assert vco_bench.tracking_residual(1.00, 0.655, 0.97, 0.58) == pytest.approx(0.045)
+
+
+def test_preset_deck_reads_both_levels():
+    deck = vco_bench.preset_deck("/h.spice", "/n.spice", temperature=-40.0)
+    assert ".temp -40" in deck
+    assert "level_low level_high yc_preset" in deck
+    assert "print vp_v level_low_v level_high_v" in deck
