@@ -10,7 +10,7 @@ vsup vdd 0 {vdd}
 * Bias and preset under test
 xbias vdd 0 nbias pbias icp ipre yc_bias
 xcpd icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdut vdd 0 en vctl ipre yc_preset
+xdut vdd 0 en vctl ipre level_low level_high yc_preset
 xlpf vctl 0 yc_lpf
 
 * Enable from the sequencer
@@ -25,11 +25,11 @@ xdis vctl dis 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.
 * Leakage copies, held off with vctl forced
 xbias04 vdd 0 nbias04 pbias04 icp04 ipre04 yc_bias
 xcpd04 icp04 icp04 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoff04 vdd 0 enoff vctl04 ipre04 yc_preset
+xoff04 vdd 0 enoff vctl04 ipre04 low04 high04 yc_preset
 vctl04 vctl04 0 0.4
 xbias14 vdd 0 nbias14 pbias14 icp14 ipre14 yc_bias
 xcpd14 icp14 icp14 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoff14 vdd 0 enoff vctl14 ipre14 yc_preset
+xoff14 vdd 0 enoff vctl14 ipre14 low14 high14 yc_preset
 vctl14 vctl14 0 1.4
 venoff enoffp 0 0
 renoff enoffp enoff 50
@@ -39,9 +39,13 @@ renoff enoffp enoff 50
 .control
 run
 
-* Final value with the switch on
+* Final value with the switch on, and the levels about it
 meas tran vctl_end avg v(vctl) from=5.5u to=6u
+meas tran low_end avg v(level_low) from=5.5u to=6u
+meas tran high_end avg v(level_high) from=5.5u to=6u
 let vp_v = vctl_end
+let level_low_offset_v = low_end - vctl_end
+let level_high_offset_v = high_end - vctl_end
 
 * Settling to 1 mV after the enable edge
 let band_low = vctl_end - 1m
@@ -65,7 +69,7 @@ let leak_04_na = abs(i04) * 1e9
 let leak_14_na = abs(i14) * 1e9
 
 echo "preset bench done"
-print vp_v settle_ns leak_04_na leak_14_na
+print vp_v level_low_offset_v level_high_offset_v settle_ns leak_04_na leak_14_na
 .endc
 
 .end

@@ -32,6 +32,6 @@ xc1u24 mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1u25 mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Filter the ripple
-xc2 vctl vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.21 pF, the varactor (0.65 pF at 0.9 V) and wiring bring vctl to about 1.9 pF
+xc2 vctl vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ 0.12 pF, the varactor at the top of the window brings vctl to 1.9 pF
 
 .ends yc_lpf

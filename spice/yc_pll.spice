@@ -1,6 +1,6 @@
 * yardclock loop level
 
-.subckt yc_pll vdd vss ref_in pump_en preset b0 b1 b2 b3 t0 t1 t2 t3 clk_p clk_n fb hi lo
+.subckt yc_pll vdd vss ref_in pump_en preset b0 b1 b2 b3 t0 t1 t2 t3 clk_p clk_n fb hi lo gain_low gain_high
 
 * bias
 xbias vdd vss nbias pbias ibias_cp ibias_pre yc_bias
@@ -12,7 +12,7 @@ xcp vdd vss dn dnb up upb vctl ibias_cp t0 t1 t2 t3 yc_cp
 
 * filter and preset
 xlpf vctl vss yc_lpf
-xpreset vdd vss preset vctl ibias_pre yc_preset
+xpreset vdd vss preset vctl ibias_pre level_low level_high yc_preset
 
 * oscillator with coil and bank
 xvco vdd vss vctl b0 b1 b2 b3 pbias tank_p tank_n yc_vco
@@ -22,9 +22,9 @@ xdiv2 vdd vss tank_p tank_n div2 nbias yc_div2_cml
 xdiv4 vdd vss div2 div4 yc_div2_tspc
 xdiv32 vdd vss div4 fb yc_div8
 
-* output buffer and window comparator
+* output buffer, window and gain comparators
 xbuf vdd vss tank_p tank_n clk_p clk_n nbias yc_outbuf
-xwindow vdd vss vctl hi lo nbias yc_window
+xwindow vdd vss vctl hi lo nbias level_low level_high gain_low gain_high yc_window
 
 * estimated wire loads
 cw_vctl vctl vss 25f
@@ -40,5 +40,7 @@ cw_nbias nbias vss 40f
 cw_pbias pbias vss 20f
 cw_icp ibias_cp vss 15f
 cw_ipre ibias_pre vss 15f
+cw_level_low level_low vss 20f
+cw_level_high level_high vss 20f
 
 .ends yc_pll

@@ -22,14 +22,14 @@ xdrv vp o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=3
 xcc o1 vp sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ Miller compensation
 
 * Offset trim
-xoff fb vp vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm, 0.1 V below the replica; trim by length
+xoff fb vp vss sky130_fd_pr__res_high_po w=1.41 l=63 $ 15 kohm, 0.15 V below the replica, centres the hold range near 0.9 V
 
 * Gain comparator levels
-* Each level is a fixed current through a res_high_po above or below vp, so it follows the replica.
-xphigh level_high pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
-xrhigh level_high vp vss sky130_fd_pr__res_high_po w=1.41 l=63 $ 15 kohm, 0.15 V above vp
-xrlow vp level_low vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm, 0.1 V below vp
-xnlow level_low ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA
+* A fixed current through res_high_po above vp, so both levels follow the replica.
+* They bracket the part of the lock span where the gain falls off above the varactor's edge.
+xplevel level_high pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+xrhigh level_high level_low vss sky130_fd_pr__res_high_po w=1.41 l=50.4 $ 12 kohm, level_high 0.22 V above vp
+xrlow level_low vp vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm, level_low 0.1 V above vp
 
 * Preset switch
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
