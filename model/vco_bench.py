@@ -21,7 +21,9 @@ STEP = 1.25e-12
 STOP = 4.3e-9
 SETTLE = 2.8e-9
 RISES = 5
-KICK = 14e-3
+KICK = 5e-3
+WINDOW_EDGE = 0.5e-9
+GROWTH_MIN = 0.98
 CTAP_START = 0.8
 F_TOP = 4.1e9
 F_BOTTOM = 3.9e9
@@ -59,7 +61,7 @@ def oscillator_lines(header, netlist, temperature=None):
         "xpad_p clk_p 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07",
         "xpad_n clk_n 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07",
         "",
-        "* Start near the running common mode and kick the tank once.",
+        "* Start near the running common mode and kick the tank once, below its running amplitude.",
         "* A differential .ic would put a large DC current into the coil at t = 0.",
         f".ic v(xvco.ctap)={CTAP_START}",
         f"ikick tank_p tank_n pulse(0 {KICK:g} 0 10p 10p 40p 1)",
@@ -86,6 +88,8 @@ def sweep_deck(header, netlist, points, step, temperature=None):
             f"meas tran t_first when v(tank_p)=v(tank_n) rise=1 td={SETTLE:.6g}",
             f"meas tran t_last when v(tank_p)=v(tank_n) rise={RISES} td={SETTLE:.6g}",
             f"meas tran swing pp v(tank_p) from={SETTLE:.6g} to={STOP:.6g}",
+            f"meas tran swing_early pp v(tank_p) from={SETTLE:.6g} to={SETTLE + WINDOW_EDGE:.6g}",
+            f"meas tran swing_late pp v(tank_p) from={STOP - WINDOW_EDGE:.6g} to={STOP:.6g}",
             f"meas tran level avg v(tank_p) from={SETTLE:.6g} to={STOP:.6g}",
             f"meas tran gate_p avg v(xvco.xbank.var_p) from={SETTLE:.6g} to={STOP:.6g}",
             f"meas tran gate_n avg v(xvco.xbank.var_n) from={SETTLE:.6g} to={STOP:.6g}",
@@ -93,7 +97,8 @@ def sweep_deck(header, netlist, points, step, temperature=None):
             f"let amp_{index} = swing/2",
             f"let cm_{index} = level",
             f"let gate_{index} = (gate_p+gate_n)/2",
-            f"print f_{index} amp_{index} cm_{index} gate_{index}",
+            f"let grow_{index} = swing_late/swing_early",
+            f"print f_{index} amp_{index} cm_{index} gate_{index} grow_{index}",
             f"echo point {index} of {len(points)} done",
         ]
     lines += ["quit", ".endc", ".end", ""]
@@ -101,16 +106,23 @@ def sweep_deck(header, netlist, points, step, temperature=None):
 
 
 def parse_points(figures, points):
-    """Return [(vctl, gate offset, f, amplitude, common mode)] for each point, in order."""
+    """Return [(vctl, gate offset, f, amplitude, common mode)] for each point, in order.
+
+    The kick starts the tank below its running amplitude, so a swing that shrinks over the run
+    is a ring-down, and its frequency is not the oscillator's.
+    """
     rows = []
     for index, (code, vctl) in enumerate(points):
-        names = [f"f_{index}", f"amp_{index}", f"cm_{index}", f"gate_{index}"]
+        names = [f"f_{index}", f"amp_{index}", f"cm_{index}", f"gate_{index}", f"grow_{index}"]
         missing = [name for name in names if name not in figures]
         if missing:
             raise RuntimeError(f"code {code} at {vctl} V: no {', '.join(missing)} in the log")
         frequency = figures[names[0]]
         if not 1e9 < frequency < 10e9:
             raise RuntimeError(f"code {code} at {vctl} V: {frequency:.4g} Hz is no oscillation")
+        if figures[names[4]] < GROWTH_MIN:
+            raise RuntimeError(f"code {code} at {vctl} V: the swing falls to {figures[names[4]]:.3f} of its "
+                               "early value, so the oscillator does not sustain")
         rows.append((vctl, figures[names[3]], frequency, figures[names[1]], figures[names[2]]))
     return rows
 

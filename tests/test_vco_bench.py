@@ -160,8 +160,8 @@ def test_neighbours_added_for_a_lone_point():
 
 def test_parse_points_reads_each_index(tmp_path):
     log = tmp_path / "sweep.log"
-    log.write_text("f_0 = 4.1e9\namp_0 = 0.4\ncm_0 = 0.8\ngate_0 = 0.01\n"
-                   "f_1 = 3.9e9\namp_1 = 0.3\ncm_1 = 0.82\ngate_1 = -0.02\n")
+    log.write_text("f_0 = 4.1e9\namp_0 = 0.4\ncm_0 = 0.8\ngate_0 = 0.01\ngrow_0 = 1.02\n"
+                   "f_1 = 3.9e9\namp_1 = 0.3\ncm_1 = 0.82\ngate_1 = -0.02\ngrow_1 = 1.0\n")
     rows = vco_bench.parse_points(spicerun.measures(log), [(0, 0.4), (15, 1.4)])
     assert rows[0] == (0.4, 0.01, 4.1e9, 0.4, 0.8)
     assert rows[1] == (1.4, -0.02, 3.9e9, 0.3, 0.82)
@@ -169,7 +169,7 @@ def test_parse_points_reads_each_index(tmp_path):
 
 def test_parse_points_missing_figure_fails(tmp_path):
     log = tmp_path / "sweep.log"
-    log.write_text("f_0 = 4.1e9\namp_0 = 0.4\ncm_0 = 0.8\n")
+    log.write_text("f_0 = 4.1e9\namp_0 = 0.4\ncm_0 = 0.8\ngrow_0 = 1.0\n")
     with pytest.raises(RuntimeError, match="gate_0"):
         vco_bench.parse_points(spicerun.measures(log), [(0, 0.4)])
 
@@ -182,9 +182,26 @@ def test_parse_points_garbled_log_fails(tmp_path):
 
 
 def test_parse_points_rejects_a_dead_oscillator():
-    figures = {"f_0": 1.0e6, "amp_0": 0.0, "cm_0": 0.6, "gate_0": 0.0}
+    figures = {"f_0": 1.0e6, "amp_0": 0.0, "cm_0": 0.6, "gate_0": 0.0, "grow_0": 1.0}
     with pytest.raises(RuntimeError, match="no oscillation"):
         vco_bench.parse_points(figures, [(0, 0.4)])
+
+
+def test_parse_points_rejects_a_ring_down():
+    # A tank that loses 5% of its swing in 1.5 ns still reads a clean frequency
+    figures = {"f_0": 3.7e9, "amp_0": 0.1, "cm_0": 0.9, "gate_0": 0.0, "grow_0": 0.95}
+    with pytest.raises(RuntimeError, match="does not sustain"):
+        vco_bench.parse_points(figures, [(15, 1.4)])
+
+
+def test_parse_points_accepts_a_growing_swing():
+    figures = {"f_0": 3.7e9, "amp_0": 0.1, "cm_0": 0.9, "gate_0": 0.0, "grow_0": 1.3}
+    assert vco_bench.parse_points(figures, [(15, 1.4)])[0][2] == 3.7e9
+
+
+def test_deck_measures_the_swing_at_both_ends():
+    deck = vco_bench.sweep_deck("/h.spice", "/n.spice", [(15, 1.4)], 1.25e-12)
+    assert "let grow_0 = swing_late/swing_early" in deck
 
 
 # Deck
