@@ -11,10 +11,12 @@ xpsrc vrep pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16
 xpoff fb pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA through the offset resistor
 
 * Varactor threshold replica
-xrep vss vss vrep vrep sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ varactor length and finger width, own well
+* It runs at 31 nA/um, a sixteenth of the first cut's density, so that its Vsg falls 0.35 V from
+* -40 to 125 C like the lock voltage with the running tank's swing on the varactor.
+xrep vss vss vrep vrep sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.85 pd=338.9 ps=349.8 $ varactor length and finger width, own well
 
 * Follower amplifier
-xinp o1 vrep tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair for a 0.8 to 1.2 V input
+xinp o1 vrep tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair for a 0.6 to 1.05 V input
 xinn d1 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xld1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xld2 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -22,7 +24,7 @@ xdrv vp o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=3
 xcc o1 vp sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ Miller compensation
 
 * Offset trim
-xoff fb vp vss sky130_fd_pr__res_high_po w=1.41 l=63 $ 15 kohm, 0.15 V below the replica, centres the hold range near 0.9 V
+xoff fb vp vss sky130_fd_pr__res_high_po w=1.41 l=3 $ 1 kohm, 10 mV below the replica, centres the hold range near 0.9 V
 
 * Gain comparator levels
 * A fixed current through res_high_po above vp, so both levels follow the replica.
