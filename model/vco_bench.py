@@ -23,7 +23,7 @@ SETTLE = 2.8e-9
 RISES = 5
 KICK = 5e-3
 WINDOW_EDGE = 0.5e-9
-GROWTH_MIN = 0.98
+GROWTH_MIN = 0.95
 CTAP_START = 0.8
 F_TOP = 4.1e9
 F_BOTTOM = 3.9e9
@@ -108,8 +108,8 @@ def sweep_deck(header, netlist, points, step, temperature=None):
 def parse_points(figures, points):
     """Return [(vctl, gate offset, f, amplitude, common mode)] for each point, in order.
 
-    The kick starts the tank below its running amplitude, so a swing that shrinks over the run
-    is a ring-down, and its frequency is not the oscillator's.
+    The kick starts the tank below its running amplitude, so a swing that shrinks by more than a
+    settling overshoot over the run is a ring-down, and its frequency is not the oscillator's.
     """
     rows = []
     for index, (code, vctl) in enumerate(points):

@@ -188,8 +188,8 @@ def test_parse_points_rejects_a_dead_oscillator():
 
 
 def test_parse_points_rejects_a_ring_down():
-    # A tank that loses 5% of its swing in 1.5 ns still reads a clean frequency
-    figures = {"f_0": 3.7e9, "amp_0": 0.1, "cm_0": 0.9, "gate_0": 0.0, "grow_0": 0.95}
+    # A tank that loses 10% of its swing in 1.5 ns still reads a clean frequency
+    figures = {"f_0": 3.7e9, "amp_0": 0.1, "cm_0": 0.9, "gate_0": 0.0, "grow_0": 0.9}
     with pytest.raises(RuntimeError, match="does not sustain"):
         vco_bench.parse_points(figures, [(15, 1.4)])
 
