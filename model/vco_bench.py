@@ -25,9 +25,7 @@ KICK = 5e-3
 WINDOW_EDGE = 0.5e-9
 GROWTH_MIN = 0.95
 CTAP_START = 0.8
-F_TOP = 4.1e9
 F_BOTTOM = 3.9e9
-COUNT = 4.1e9 / 128
 GAIN_OFFSETS = (-0.2, 0.0, 0.3)
 GAIN_HALF = 0.025
 
@@ -130,8 +128,9 @@ def parse_points(figures, points):
 def settled_curve(rows):
     """Return (vctl, f) in rising vctl with each run placed at its settled control voltage.
 
-    The varactor gates sit behind MIM couplers and 20 kohm, which settle over tens of ns.
-    A run that ends with gate offset e therefore runs as the settled oscillator does at vctl - e.
+    The varactor gates sit behind MIM couplers and 1 kohm, and still carry part of the start-up
+    step while the frequency is read. A run with gate offset e runs as the settled oscillator
+    does at vctl - e.
     """
     if len(rows) < 2:
         raise ValueError(f"a curve needs 2 runs, got {len(rows)}")
