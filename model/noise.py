@@ -346,6 +346,7 @@ def closed_loop(offsets, loop, sources):
         "filter_resistor": sources["filter"] * resistor_share * tuning * high_pass,
         "gate_resistors": sources["gates"] * gate_tuning * high_pass,
         "reference_path": sources["reference"] * (2 * np.pi * carrier) ** 2 * low_pass,
+        "divider": sources["divider"] * (2 * np.pi * carrier) ** 2 * low_pass,
     }
     for name, density in shaped.items():
         if np.any(~np.isfinite(density)) or np.any(density < 0):
@@ -717,6 +718,125 @@ def pump_deck(header, netlist, temperature, trim, hold_v):
     return "\n".join(line for line in lines if line is not None)
 
 
+DIVIDER_STAGES = (
+    ("yc_div2_cml", "out", "cml_out"),
+    ("yc_div2_tspc", "out", "tspc_out"),
+    ("yc_div8", "sb1", "xdiv8.sb1"),
+    ("yc_div8", "sb2", "xdiv8.sb2"),
+    ("yc_div8", "sb3", "xdiv8.sb3"),
+    ("yc_div8", "out", "fb"),
+)
+
+
+def inverter(netlist_text, cell, node):
+    """(nfet tokens, pfet tokens) of the static inverter in cell that drives node."""
+    _, body = _subckt(netlist_text, cell)
+    devices = _devices(body)
+    pulls = {}
+    for tokens in devices:
+        model = next((token for token in tokens[5:] if token.startswith("sky130_")), "")
+        if tokens[1] != node:
+            continue
+        if "nfet" in model and tokens[3] == "vss":
+            pulls.setdefault("n", []).append(tokens)
+        elif "pfet" in model and tokens[3] == "vdd":
+            pulls.setdefault("p", []).append(tokens)
+    if len(pulls.get("n", [])) != 1 or len(pulls.get("p", [])) != 1 or pulls["n"][0][2] != pulls["p"][0][2]:
+        raise ValueError(f"{cell}: {node} is not driven by one static inverter")
+    return pulls["n"][0], pulls["p"][0]
+
+
+def divider_deck(header, netlist, temperature, stages):
+    """The divider chain from a 4 GHz tank into the detector, and each stage's inverter held at mid-rail."""
+    lines = [
+        "* divider edge noise",
+        f'.include "{header}"',
+        _temperature_line(temperature),
+        f'.include "{netlist}"',
+        "",
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 nbias pbias icp ipre yc_bias",
+        "xcpl icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "",
+        "* tank stand-in at 4 GHz through 50 ohm",
+        f"vtp tps 0 sin(0.8 0.4 {32 * F_REF:g})",
+        f"vtn tns 0 sin(0.8 -0.4 {32 * F_REF:g})",
+        f"rtp tps tank_p {SOURCE_OHMS}",
+        f"rtn tns tank_n {SOURCE_OHMS}",
+        "",
+        "* divider chain with the detector as its load",
+        "xcml vdd 0 tank_p tank_n cml_out nbias yc_div2_cml",
+        "xtspc vdd 0 cml_out tspc_out yc_div2_tspc",
+        "xdiv8 vdd 0 tspc_out fb yc_div8",
+        "xpfd vdd 0 vdd fb vdd up upb dn dnb yc_pfd",
+        "",
+        "* each stage's devices, one pulling at a time, output held at mid-rail",
+    ]
+    for index, (nfet, pfet) in enumerate(stages):
+        lines += [
+            " ".join([f"xfall{index}", f"fall{index}", "vdd", "0", "0"] + nfet[5:]),
+            f"vfall{index} fall{index} 0 {{vdd/2}}",
+            f"hfall{index} fallnoise{index} 0 vfall{index} 1",
+            " ".join([f"xrise{index}", f"rise{index}", "0", "vdd", "vdd"] + pfet[5:]),
+            f"vrise{index} rise{index} 0 {{vdd/2}}",
+            f"hrise{index} risenoise{index} 0 vrise{index} 1",
+        ]
+    lines += [
+        "vac acin 0 0 ac 1",
+        "rac acin 0 1k",
+        ".options method=trap",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+        "tran 2p 16n 0 2p",
+    ]
+    for index, (_, _, node) in enumerate(DIVIDER_STAGES[:len(stages)]):
+        for edge in ("rise", "fall"):
+            lines += [
+                f"meas tran {edge}_a{index} when v({node})={'0.7' if edge == 'rise' else '1.1'} {edge}=last",
+                f"meas tran {edge}_b{index} when v({node})={'1.1' if edge == 'rise' else '0.7'} {edge}=last",
+                f"let {edge}_slope{index} = 0.4 / ({edge}_b{index} - {edge}_a{index})",
+                f"print {edge}_slope{index}",
+            ]
+    lines.append("op")
+    for index in range(len(stages)):
+        lines += [f"let fall_current{index} = abs(i(vfall{index}))",
+                  f"let rise_current{index} = abs(i(vrise{index}))",
+                  f"print fall_current{index} rise_current{index}"]
+    for index in range(len(stages)):
+        for edge in ("rise", "fall"):
+            lines += [f"noise v({edge}noise{index}) vac dec 1 1e9 1e10", "setplot previous",
+                      f"let {edge}_white{index} = onoise_spectrum[0]^2", f"print {edge}_white{index}"]
+    lines += ["echo divider done", "quit", ".endc", ".end", ""]
+    return "\n".join(line for line in lines if line is not None)
+
+
+def worst_edge(rise, fall):
+    """The larger of the rising and falling edge's jitter."""
+    return max(rise, fall)
+
+
+def divider_noise(folder, temperature):
+    """rms edge jitter of the feedback edge from the static inverters along the divider chain."""
+    folder = Path(folder)
+    header, netlist = spicerun.header_and_netlist()
+    netlist_text = Path(netlist).read_text()
+    stages = [inverter(netlist_text, cell, node) for cell, node, _ in DIVIDER_STAGES]
+    print(f"noise: divider chain, {len(stages)} inverter stages", flush=True)
+    log = spicerun.run(divider_deck(header, netlist, temperature, stages), folder, "divider")
+    names = [f"{edge}_{kind}{index}" for index in range(len(stages)) for edge in ("rise", "fall")
+             for kind in ("slope", "current", "white")]
+    figures = spicerun.measures(log, names)
+    variance = 0.0
+    for index in range(len(stages)):
+        jitters = [edge_jitter(figures[f"{edge}_white{index}"], figures[f"{edge}_current{index}"],
+                               figures[f"{edge}_slope{index}"]) for edge in ("rise", "fall")]
+        variance += worst_edge(*jitters) ** 2
+    return math.sqrt(variance)
+
+
 # Run parsing
 
 def _read_spectrum(path, count):
@@ -882,6 +1002,7 @@ def budget(folder, parameters, band, vctl, temperature, trim):
     # Oscillator and pump runs
     oscillator = oscillator_noise(folder / "oscillator", band, vctl, temperature)
     pump = pump_noise(folder / "pump", trim, temperature, hold_v=vctl)
+    divider = divider_noise(folder / "divider", temperature)
     pulse = loop["reset_pulse_s"] or pump["reset_pulse_s"]
     duty = pulse * loop["f_ref_hz"]
 
@@ -897,6 +1018,7 @@ def budget(folder, parameters, band, vctl, temperature, trim):
         "gates": np.exp(np.interp(np.log(offsets), np.log(gate_frequency), np.log(gate_density))),
         # Both detector inputs carry the same gate
         "reference": np.full(offsets.shape, 2 * edge),
+        "divider": np.full(offsets.shape, edge_density(divider, loop["f_ref_hz"])),
     }
     shaped = closed_loop(offsets, loop, sources)
     carrier = loop["divide"] * loop["f_ref_hz"]
@@ -930,6 +1052,7 @@ def budget(folder, parameters, band, vctl, temperature, trim):
         "tank_ohm": oscillator["r_tank_ohm"],
         "reset_pulse_s": pulse,
         "gate_jitter_s": pump["gate_jitter_s"],
+        "divider_jitter_s": divider,
         "pump_white_a2_hz": pump["white"],
         "pump_flicker_a2": pump["flicker"],
         "oscillator_terms": oscillator["terms"],

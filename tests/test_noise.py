@@ -362,3 +362,21 @@ def test_core_without_a_pair_fails():
 def test_gate_resistors_of_the_bank():
     text = (ROOT / "spice" / "yc_bank.spice").read_text()
     assert sorted(noise.gate_resistors(text)) == [("var_n", "xrvn"), ("var_p", "xrvp")]
+
+
+def test_divider_inverters_are_found():
+    text = (ROOT / "spice" / "yc_div8.spice").read_text()
+    nfet, pfet = noise.inverter(text, "yc_div8", "out")
+    assert (nfet[0], pfet[0]) == ("xobn", "xobp")
+    assert nfet[2] == pfet[2] == "sb3"
+
+
+def test_clocked_node_is_not_an_inverter():
+    text = (ROOT / "spice" / "yc_div8.spice").read_text()
+    with pytest.raises(ValueError):
+        noise.inverter(text, "yc_div8", "m1")
+
+
+def test_worst_edge_in_both_orders():
+    assert noise.worst_edge(1e-13, 2e-13) == 2e-13
+    assert noise.worst_edge(2e-13, 1e-13) == 2e-13
