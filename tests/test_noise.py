@@ -265,7 +265,7 @@ LOOP = dict(noise.NOMINAL_LOOP)
 
 def test_reference_noise_is_multiplied_in_band_and_filtered_out_of_band():
     offsets = np.array([1e4, 60e6])
-    sources = {name: np.zeros(2) for name in ("oscillator", "pump", "filter", "gates")}
+    sources = {name: np.zeros(2) for name in ("oscillator", "pump", "filter", "gates", "divider")}
     sources["reference"] = np.full(2, 1e-30)
     shaped = noise.closed_loop(offsets, LOOP, sources)["reference_path"]
     assert shaped[0] == pytest.approx((2 * np.pi * 4e9) ** 2 * 1e-30, rel=0.01)
@@ -274,7 +274,7 @@ def test_reference_noise_is_multiplied_in_band_and_filtered_out_of_band():
 
 def test_oscillator_noise_is_suppressed_in_band_and_passed_out_of_band():
     offsets = np.array([1e4, 60e6])
-    sources = {name: np.zeros(2) for name in ("pump", "filter", "gates", "reference")}
+    sources = {name: np.zeros(2) for name in ("pump", "filter", "gates", "reference", "divider")}
     sources["oscillator"] = np.full(2, 1e-10)
     shaped = noise.closed_loop(offsets, LOOP, sources)["oscillator"]
     assert shaped[0] < 1e-4 * 1e-10
@@ -284,7 +284,7 @@ def test_oscillator_noise_is_suppressed_in_band_and_passed_out_of_band():
 def test_pump_noise_in_band_is_divided_by_the_detector_gain():
     # Far inside the loop the output follows i_n / (Icp / 2 pi) times N
     offsets = np.array([1e3])
-    sources = {name: np.zeros(1) for name in ("oscillator", "filter", "gates", "reference")}
+    sources = {name: np.zeros(1) for name in ("oscillator", "filter", "gates", "reference", "divider")}
     sources["pump"] = np.full(1, 1e-22)
     shaped = noise.closed_loop(offsets, LOOP, sources)["pump"]
     expected = 1e-22 * (2 * np.pi * 32 / LOOP["icp_a"]) ** 2
@@ -371,10 +371,13 @@ def test_divider_inverters_are_found():
     assert nfet[2] == pfet[2] == "sb3"
 
 
-def test_clocked_node_is_not_an_inverter():
+def test_node_without_an_inverter_fails():
     text = (ROOT / "spice" / "yc_div8.spice").read_text()
+    # pu1 has only a pull-up, and the output stage of a missing cell has nothing
     with pytest.raises(ValueError):
-        noise.inverter(text, "yc_div8", "m1")
+        noise.inverter(text, "yc_div8", "pu1")
+    with pytest.raises(ValueError):
+        noise.inverter(text, "yc_div4", "out")
 
 
 def test_worst_edge_in_both_orders():
