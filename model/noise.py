@@ -1089,10 +1089,11 @@ def main():
     print(f"free_running_1mhz_dbc_hz = {result['free_running_1mhz_dbc_hz']:.2f}")
     print(f"reset_pulse_ps = {result['reset_pulse_s'] * 1e12:.1f}")
     print(f"jitter_ps = {result['jitter_ps']:.4f}")
+    names = list(result["by_source"])
     np.savetxt(folder / "phase_noise.csv",
-               np.column_stack([result["offsets_hz"], result["total_dbc_hz"]]
-                               + [result["by_source"][name] for name in result["by_source"]]),
-               delimiter=",", header=",".join(["offset_hz", "total"] + list(result["by_source"])), comments="")
+               np.column_stack([result["offsets_hz"], result["total_dbc_hz"], result["free_running_dbc_hz"]]
+                               + [result["by_source"][name] for name in names]),
+               delimiter=",", header=",".join(["offset_hz", "total", "free_running"] + names), comments="")
     return 0
 
 
