@@ -24,6 +24,7 @@ TAP_KICKS = 12
 TANK_CHARGE = 10e-15
 TAP_CHARGE = 20e-15
 KICK_WIDTH = 4e-12
+SWEEP_CYCLES = 1.25
 BIAS_POINTS = 24
 ISF_HARMONICS = 7
 
@@ -193,9 +194,28 @@ def rising_crossings(time, value):
     return np.array(found)
 
 
+def amplitude_ratio(time, value, split, stop):
+    """Peak amplitude of value in the last stretch before stop over that in the stretch before it."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    span = stop - split
+    early = (time >= split - span) & (time < split)
+    late = (time >= split) & (time <= stop)
+    if early.sum() < 4 or late.sum() < 4:
+        raise ValueError("too few samples to compare the amplitude")
+    first = 0.5 * (value[early].max() - value[early].min())
+    if first <= 0:
+        raise ValueError("no swing in the earlier stretch")
+    return 0.5 * (value[late].max() - value[late].min()) / first
+
+
 def kick_times(start, period, count, gap_cycles):
-    """Kick centres that step through the cycle by 1/count of a period each time."""
-    return start + np.arange(count) * (gap_cycles + 1.0 / count) * period
+    """Kick centres that step through 1.25 cycles in all.
+
+    The quarter cycle of overlap keeps the whole cycle covered while the varactor gates still
+    settle and the period drifts by a few tenths of a percent.
+    """
+    return start + np.arange(count) * (gap_cycles + SWEEP_CYCLES / count) * period
 
 
 def isf_from_runs(crossings_plus, crossings_minus, kicks, charges):
@@ -209,14 +229,17 @@ def isf_from_runs(crossings_plus, crossings_minus, kicks, charges):
     plus = np.asarray(crossings_plus, dtype=float)
     minus = np.asarray(crossings_minus, dtype=float)
     kicks = np.asarray(kicks, dtype=float)
-    count = min(plus.size, minus.size)
-    if count < 8 or kicks.size < 1:
-        raise ValueError(f"{count} crossings and {kicks.size} kicks are too few")
-    plus, minus = plus[:count], minus[:count]
-    middle = 0.5 * (plus + minus)
-    period = float(np.median(np.diff(middle)))
-    if np.any(np.abs(plus - minus) > 0.25 * period):
+    if min(plus.size, minus.size) < 8 or kicks.size < 1:
+        raise ValueError(f"{min(plus.size, minus.size)} crossings and {kicks.size} kicks are too few")
+
+    # Pair each crossing with the nearest one of the other run
+    period = float(np.median(np.diff(minus)))
+    nearest = np.clip(np.searchsorted(plus, minus), 1, plus.size - 1)
+    nearest = np.where(np.abs(plus[nearest - 1] - minus) < np.abs(plus[nearest] - minus), nearest - 1, nearest)
+    plus = plus[nearest]
+    if np.any(np.abs(plus - minus)[minus > kicks[0] - 2 * period] > 0.25 * period):
         raise ValueError("the kicked runs drift apart by more than a quarter period")
+    middle = 0.5 * (plus + minus)
     charges = np.broadcast_to(np.asarray(charges, dtype=float), kicks.shape)
     if np.any(charges == 0):
         raise ValueError("kick charge must not be zero")
@@ -246,6 +269,10 @@ def fourier_fit(x, values, harmonics=ISF_HARMONICS):
     harmonics = min(harmonics, (x.size - 1) // 2)
     if harmonics < 1:
         raise ValueError(f"{x.size} samples cannot carry a Fourier fit")
+    ordered = np.sort(np.mod(x, 2 * np.pi))
+    gap = np.max(np.diff(np.append(ordered, ordered[0] + 2 * np.pi)))
+    if gap > np.pi / harmonics:
+        raise ValueError(f"samples leave a gap of {gap:.2f} rad in the cycle, too wide for {harmonics} harmonics")
     columns = [np.ones_like(x)]
     for order in range(1, harmonics + 1):
         columns += [np.cos(order * x), np.sin(order * x)]
@@ -485,6 +512,8 @@ def kick_signs(count):
 
 
 def _pwl(times, charge):
+    if len(times) == 0:
+        return "dc 0"
     peak = 2 * charge / KICK_WIDTH
     points = ["0 0"]
     for centre, sign in zip(times, kick_signs(len(times))):
@@ -493,7 +522,8 @@ def _pwl(times, charge):
     return "pwl(" + " ".join(points) + ")"
 
 
-def kick_deck(header, netlist, band, vctl, temperature, tank_kicks, tap_kicks, stop):
+def kick_deck(header, netlist, band, vctl, temperature, tank_kicks, tap_kicks, stop,
+              runs=((1, "plus"), (-1, "minus"))):
     """The oscillator of yc_vco with its loads, kicked at tank_p and then at the coil tap."""
     lines = [
         "* kicked oscillator",
@@ -527,7 +557,7 @@ def kick_deck(header, netlist, band, vctl, temperature, tank_kicks, tap_kicks, s
         "set num_threads=1",
         "set numdgt=12",
     ]
-    for sign, name in ((1, "plus"), (-1, "minus")):
+    for sign, name in runs:
         lines += [
             f"alterparam kick_sign={sign}",
             "reset",
@@ -897,8 +927,19 @@ def oscillator_noise(folder, band, vctl, temperature):
     gate_frequency, gate_columns = _read_spectrum(folder / "gate_noise.txt", len(gate_vectors))
     gate_density = np.sqrt(sum(column ** 2 for column in gate_columns))
 
-    # Kick the running oscillator, stepping through the cycle at the opened loop's frequency
-    period = 1 / f_open
+    # Measure the running period, which the opened loop gives only to a few percent
+    spicerun.run(kick_deck(header, netlist, band, vctl, temperature, [], [], FIRST_KICK, runs=((0, "free"),)),
+                 folder, "free")
+    time_free, free = waveform.read_wrdata(folder / "kick_free.txt", 4)
+    running = rising_crossings(time_free, free[0] - free[1])
+    running = running[running > FIRST_KICK / 2]
+    decay = amplitude_ratio(time_free, free[0] - free[1], 0.75 * FIRST_KICK, FIRST_KICK)
+    if running.size < 4 or decay < 0.9:
+        raise RuntimeError(f"the oscillator does not sustain oscillation at band {band} and {vctl} V: "
+                           f"its amplitude falls to {decay:.2f} of itself in {FIRST_KICK / 4 * 1e9:.1f} ns")
+    period = float(np.mean(np.diff(running[-4:])))
+
+    # Kick the running oscillator, stepping through the cycle
     tank_kicks = kick_times(FIRST_KICK, period, TANK_KICKS, KICK_GAP_CYCLES)
     tap_start = tank_kicks[-1] + (KICK_GAP_CYCLES + 1) * period
     tap_kicks = kick_times(tap_start, period, TAP_KICKS, KICK_GAP_CYCLES)

@@ -383,3 +383,28 @@ def test_node_without_an_inverter_fails():
 def test_worst_edge_in_both_orders():
     assert noise.worst_edge(1e-13, 2e-13) == 2e-13
     assert noise.worst_edge(2e-13, 1e-13) == 2e-13
+
+
+def test_decaying_ring_is_told_from_a_running_oscillator():
+    time = np.linspace(0, 4e-9, 4001)
+    running = 0.4 * np.sin(2 * np.pi * 4e9 * time)
+    decaying = running * np.exp(-time / 5e-9)
+    assert noise.amplitude_ratio(time, running, 3e-9, 4e-9) == pytest.approx(1.0, abs=0.01)
+    assert noise.amplitude_ratio(time, decaying, 3e-9, 4e-9) == pytest.approx(math.exp(-0.2), abs=0.01)
+    with pytest.raises(ValueError):
+        noise.amplitude_ratio(time, np.zeros(time.shape), 3e-9, 4e-9)
+
+
+def test_kicks_leaving_part_of_the_cycle_fail():
+    x = np.linspace(0, np.pi, 24)
+    with pytest.raises(ValueError):
+        noise.fourier_fit(x, np.cos(x))
+
+
+def test_an_extra_early_crossing_does_not_shift_the_pairing():
+    def sensitivity(x):
+        return 4e11 * np.cos(x)
+    kicks, signs, (plus, minus) = synthetic_runs(sensitivity, 10e-15)
+    padded = np.concatenate(([plus[0] - 130e-12], plus))
+    x, g = noise.isf_from_runs(padded, minus, kicks, 10e-15 * signs)
+    assert np.allclose(g, sensitivity(x), rtol=0, atol=1e-3 * 4e11)
