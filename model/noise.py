@@ -305,12 +305,6 @@ def cyclostationary_terms(sensitivity, white, flicker):
     return float(np.mean(sensitivity ** 2 * white)), float(np.mean(sensitivity * np.sqrt(flicker)) ** 2)
 
 
-def phase_noise_dbc(white, flicker, offsets):
-    """L(f) of S_phi(f) = (white + flicker / f) / (2 pi f)^2."""
-    offsets = np.asarray(offsets, dtype=float)
-    return 10 * np.log10(0.5 * (white + flicker / offsets) / (2 * np.pi * offsets) ** 2)
-
-
 # Loop transfer
 
 def loop_gain(offsets, icp_a, kvco_hz_per_v, r_ohm, c1_f, c2_f, divide=32, delay_s=5e-9,
@@ -1054,6 +1048,8 @@ def budget(folder, parameters, band, vctl, temperature, trim):
     edge = edge_density(pump["gate_jitter_s"], loop["f_ref_hz"])
     sources = {
         "oscillator": 2 * 10 ** (free / 10),
+        # Both pump currents reach the filter only during the detector's overlap pulse, so white
+        # noise scales with the duty and the slow flicker with its square
         "pump": duty * pump["white"] + duty ** 2 * pump["flicker"] / offsets,
         "filter": np.full(offsets.shape, 4 * BOLTZMANN * kelvin * loop["r_ohm"]),
         "gates": np.exp(np.interp(np.log(offsets), np.log(gate_frequency), np.log(gate_density))),
