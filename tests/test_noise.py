@@ -408,3 +408,42 @@ def test_an_extra_early_crossing_does_not_shift_the_pairing():
     padded = np.concatenate(([plus[0] - 130e-12], plus))
     x, g = noise.isf_from_runs(padded, minus, kicks, 10e-15 * signs)
     assert np.allclose(g, sensitivity(x), rtol=0, atol=1e-3 * 4e11)
+
+
+# Decks
+
+def pwl_charges(source_line):
+    """Charge of each triangular pulse in a kick source, with kick_sign = 1."""
+    body = source_line.split("pwl(")[1].rstrip(")")
+    values = [token.replace("{kick_sign*", "").rstrip("}") for token in body.split()]
+    points = np.array([float(value) for value in values]).reshape(-1, 2)
+    charges = []
+    for start in range(1, points.shape[0], 3):
+        time, current = points[start:start + 3, 0], points[start:start + 3, 1]
+        charges.append(np.trapezoid(current, time) if hasattr(np, "trapezoid") else np.trapz(current, time))
+    return np.array(charges)
+
+
+def test_kick_deck_carries_each_charge_once_with_alternating_signs():
+    tank = noise.kick_times(4e-9, 250e-12, 4, 6)
+    tap = noise.kick_times(12e-9, 250e-12, 2, 6)
+    deck = noise.kick_deck("header.spice", "cells.spice", 8, 0.9, 27.0, tank, tap, 16e-9)
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("ikick")}
+    assert np.allclose(pwl_charges(lines["ikick_tank"]), noise.TANK_CHARGE * np.array([1, -1, 1, -1]), rtol=1e-6)
+    assert np.allclose(pwl_charges(lines["ikick_tap"]), noise.TAP_CHARGE * np.array([1, -1]), rtol=1e-6)
+    assert lines["ikick_tank"].split()[1:3] == ["0", "tank_p"]
+    assert "alterparam kick_sign=-1" in deck and "wrdata kick_minus.txt" in deck
+
+
+def test_kicks_sweep_more_than_one_cycle():
+    period = 250e-12
+    kicks = noise.kick_times(4e-9, period, 24, 6)
+    phases = (kicks - 4e-9) / period % 1.0
+    assert np.ptp(np.unwrap(2 * np.pi * phases)) / (2 * np.pi) == pytest.approx(noise.SWEEP_CYCLES * 23 / 24, rel=1e-6)
+
+
+def test_bias_deck_holds_every_point():
+    points = [(0.8, 0.8, 0.79), (0.9, 0.7, 0.81), (1.0, 0.6, 0.83)]
+    deck = noise.bias_deck("header.spice", "cells.spice", 27.0, points, ["onoise.m.xcore.xpos.mx"])
+    assert deck.count("noise v(sum) vtp") == 3
+    assert "alter vtn dc = 0.6" in deck and "wrdata bias_02.txt" in deck
