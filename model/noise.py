@@ -23,6 +23,7 @@ TANK_KICKS = 24
 TAP_KICKS = 12
 TANK_CHARGE = 10e-15
 TAP_CHARGE = 20e-15
+PUSH_CURRENT = 100e-6
 KICK_WIDTH = 4e-12
 SWEEP_CYCLES = 1.25
 BIAS_POINTS = 24
@@ -517,7 +518,7 @@ def _pwl(times, charge):
 
 
 def kick_deck(header, netlist, band, vctl, temperature, tank_kicks, tap_kicks, stop,
-              runs=((1, "plus"), (-1, "minus"))):
+              runs=((1, "plus", 0.0), (-1, "minus", 0.0))):
     """The oscillator of yc_vco with its loads, kicked at tank_p and then at the coil tap."""
     lines = [
         "* kicked oscillator",
@@ -525,7 +526,7 @@ def kick_deck(header, netlist, band, vctl, temperature, tank_kicks, tap_kicks, s
         _temperature_line(temperature),
         f'.include "{netlist}"',
         f'.include "{ROOT}/spice/yc_vco.spice"',
-        ".param kick_sign=1",
+        ".param kick_sign=1 push=0",
         "",
         "* supply, bias, control and band",
     ]
@@ -545,15 +546,17 @@ def kick_deck(header, netlist, band, vctl, temperature, tank_kicks, tap_kicks, s
         "* charge kicks",
         f"ikick_tank 0 tank_p {_pwl(tank_kicks, TANK_CHARGE)}",
         f"ikick_tap 0 xvco.ctap {_pwl(tap_kicks, TAP_CHARGE)}",
+        "ipush 0 xvco.ctap dc {push}",
         ".options method=trap",
         "",
         ".control",
         "set num_threads=1",
         "set numdgt=12",
     ]
-    for sign, name in runs:
+    for sign, name, push in runs:
         lines += [
             f"alterparam kick_sign={sign}",
+            f"alterparam push={push:g}",
             "reset",
             f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
             f"wrdata kick_{name}.txt v(tank_p) v(tank_n) v(xvco.ctap) v(pbias)",
@@ -922,9 +925,11 @@ def oscillator_noise(folder, band, vctl, temperature):
     gate_density = np.sqrt(sum(column ** 2 for column in gate_columns))
 
     # Measure the running period, which the opened loop gives only to a few percent
-    spicerun.run(kick_deck(header, netlist, band, vctl, temperature, [], [], FIRST_KICK, runs=((0, "free"),)),
+    free_runs = ((0, "free", 0.0), (0, "pushed", PUSH_CURRENT))
+    spicerun.run(kick_deck(header, netlist, band, vctl, temperature, [], [], FIRST_KICK, runs=free_runs),
                  folder, "free")
     time_free, free = waveform.read_wrdata(folder / "kick_free.txt", 4)
+    time_pushed, pushed = waveform.read_wrdata(folder / "kick_pushed.txt", 4)
     running = rising_crossings(time_free, free[0] - free[1])
     running = running[running > FIRST_KICK / 2]
     decay = amplitude_ratio(time_free, free[0] - free[1], 0.75 * FIRST_KICK, FIRST_KICK)
@@ -932,6 +937,13 @@ def oscillator_noise(folder, band, vctl, temperature):
         raise RuntimeError(f"the oscillator does not sustain oscillation at band {band} and {vctl} V: "
                            f"its amplitude falls to {decay:.2f} of itself in {FIRST_KICK / 4 * 1e9:.1f} ns")
     period = float(np.mean(np.diff(running[-4:])))
+
+    # Push the tap with a steady current to check the tap sensitivity's mean
+    moved = rising_crossings(time_pushed, pushed[0] - pushed[1])
+    moved = moved[moved > FIRST_KICK / 2]
+    if moved.size < 4:
+        raise RuntimeError("the pushed run does not oscillate")
+    pushing = (1 / np.mean(np.diff(moved)) - 1 / np.mean(np.diff(running))) / PUSH_CURRENT
 
     # Kick the running oscillator, stepping through the cycle
     tank_kicks = kick_times(FIRST_KICK, period, TANK_KICKS, KICK_GAP_CYCLES)
@@ -992,11 +1004,15 @@ def oscillator_noise(folder, band, vctl, temperature):
     factor, corner = fit_leeson(white, flicker, f0, q, power, temperature)
     print(f"noise: Q {q:.2f} at {f_open / 1e9:.4f} GHz, tank {r_tank:.0f} ohm, F {factor:.2f}, "
           f"1/f^3 corner {corner / 1e3:.0f} kHz", flush=True)
+    tap_mean = float(np.mean(tap_isf(np.linspace(0, 2 * np.pi, 64, endpoint=False)))) / (2 * np.pi)
+    print(f"noise: tap pushing {pushing * 1e-9:.2f} MHz/mA from a steady {PUSH_CURRENT * 1e6:.0f} uA, "
+          f"{tap_mean * 1e-9:.2f} MHz/mA from the kicks' mean", flush=True)
     return {
         "f0_hz": f0, "q": q, "f_open_hz": f_open, "r_tank_ohm": r_tank, "power_w": power,
         "amplitude_v": amplitude, "factor": factor, "corner_hz": corner, "white": white, "flicker": flicker,
         "terms": terms, "tank_isf": (tank_x, tank_g), "tap_isf": (tap_x, tap_g),
         "gate_noise": (gate_frequency, gate_density ** 2),
+        "pushing_hz_per_a": pushing, "isf_pushing_hz_per_a": tap_mean,
     }
 
 
@@ -1027,7 +1043,12 @@ def pump_noise(folder, trim, temperature, hold_v=CP_HOLD_V):
 
 
 def budget(folder, parameters, band, vctl, temperature, trim):
-    """Closed-loop phase noise by source and the integrated jitter, from simulated sensitivities and device noise."""
+    """Closed-loop phase noise by source and the integrated jitter, from simulated sensitivities and device noise.
+
+    parameters gives the loop at this operating point through noise_inputs(band, vctl, temperature,
+    trim), or as attributes or keys: f_ref_hz, icp_a, kvco_hz_per_v, r_ohm, c1_f, c2_f, alpha,
+    tau_s, and optionally divide, delay_s and reset_pulse_s (measured here when absent or zero).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     loop = _loop_values(parameters, band, vctl, temperature, trim)
@@ -1095,6 +1116,8 @@ def budget(folder, parameters, band, vctl, temperature, trim):
         "oscillator_terms": oscillator["terms"],
         "tank_isf": oscillator["tank_isf"],
         "tap_isf": oscillator["tap_isf"],
+        "pushing_hz_per_a": oscillator["pushing_hz_per_a"],
+        "isf_pushing_hz_per_a": oscillator["isf_pushing_hz_per_a"],
     }
 
 
@@ -1125,6 +1148,8 @@ def main():
     print(f"carrier_dbm = {10 * math.log10(result['power_w'] / 1e-3):.2f}")
     print(f"free_running_1mhz_dbc_hz = {result['free_running_1mhz_dbc_hz']:.2f}")
     print(f"reset_pulse_ps = {result['reset_pulse_s'] * 1e12:.1f}")
+    print(f"tap_pushing_mhz_per_ma = {result['pushing_hz_per_a'] * 1e-9:.3f}")
+    print(f"tap_isf_mean_mhz_per_ma = {result['isf_pushing_hz_per_a'] * 1e-9:.3f}")
     print(f"jitter_ps = {result['jitter_ps']:.4f}")
     names = list(result["by_source"])
     np.savetxt(folder / "phase_noise.csv",
