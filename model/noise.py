@@ -123,7 +123,7 @@ def fit_leeson(white, flicker, f0, q, power_w, temperature_c):
     if white <= 0 or flicker < 0:
         raise ValueError(f"white term {white} must be positive and flicker term {flicker} not negative")
     kelvin = temperature_c + 273.15
-    # Leeson's 1/f^2 region: L = 2FkT/Ps (f0 / 2Qf)^2 = white / (2 (2 pi f)^2)
+    # Match Leeson's 1/f^2 region, 2FkT/Ps (f0 / 2Qf)^2, to white / (2 (2 pi f)^2)
     factor = white * power_w * q ** 2 / (4 * math.pi ** 2 * BOLTZMANN * kelvin * f0 ** 2)
     return factor, flicker / white
 
@@ -245,10 +245,10 @@ def isf_from_runs(crossings_plus, crossings_minus, kicks, charges):
     if np.any(charges == 0):
         raise ValueError("kick charge must not be zero")
 
-    # Phase difference at each crossing
+    # Take the phase difference at each crossing
     difference = -2 * math.pi * (plus - minus) / period
 
-    # Step across each kick, read just before the next
+    # Read the step across each kick just before the next one
     ends = np.append(kicks[1:], middle[-1] + 0.5 * period)
     phases, sensitivities = [], []
     for kick, end, charge in zip(kicks, ends, charges):
@@ -975,7 +975,7 @@ def oscillator_noise(folder, band, vctl, temperature):
     print(f"noise: oscillator runs at {f0 / 1e9:.4f} GHz with {amplitude * 1e3:.0f} mV differential amplitude",
           flush=True)
 
-    # Noise of the core at each bias point
+    # Run the core's noise at each bias point
     vectors = [_noise_vector("xcore", name, _device_model(netlist_text, name)) for name in pair]
     points = list(zip(tank_p, tank_n, tap))
     print(f"noise: core noise at {len(points)} bias points", flush=True)
@@ -1055,14 +1055,14 @@ def budget(folder, parameters, band, vctl, temperature, trim):
     kelvin = temperature + 273.15
     offsets = OFFSETS
 
-    # Oscillator and pump runs
+    # Run the oscillator, pump and divider decks
     oscillator = oscillator_noise(folder / "oscillator", band, vctl, temperature)
     pump = pump_noise(folder / "pump", trim, temperature, hold_v=vctl)
     divider = divider_noise(folder / "divider", temperature)
     pulse = loop["reset_pulse_s"] or pump["reset_pulse_s"]
     duty = pulse * loop["f_ref_hz"]
 
-    # Input densities
+    # Gather the input densities
     free = leeson(offsets, oscillator["f0_hz"], oscillator["q"], oscillator["power_w"], oscillator["factor"],
                   oscillator["corner_hz"], temperature)
     gate_frequency, gate_density = oscillator["gate_noise"]
@@ -1121,8 +1121,8 @@ def budget(folder, parameters, band, vctl, temperature, trim):
     }
 
 
-# Stand-in loop values for the bench's own runs: the loop targets of the architecture, and the
-# first cut's gate network (20 kohm with 2.6 pF couplers), until the model's measured parameters land.
+# The bench's own runs use the architecture's loop targets and the first cut's gate network
+# (20 kohm with 2.6 pF couplers), not measured values.
 NOMINAL_LOOP = {
     "f_ref_hz": F_REF, "icp_a": 200e-6, "kvco_hz_per_v": 245e6, "r_ohm": 8.5e3, "c1_f": 45e-12,
     "c2_f": 1.9e-12, "alpha": 0.2, "tau_s": 65e-9, "divide": 32, "delay_s": 5e-9,

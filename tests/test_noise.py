@@ -447,3 +447,17 @@ def test_bias_deck_holds_every_point():
     deck = noise.bias_deck("header.spice", "cells.spice", 27.0, points, ["onoise.m.xcore.xpos.mx"])
     assert deck.count("noise v(sum) vtp") == 3
     assert "alter vtn dc = 0.6" in deck and "wrdata bias_02.txt" in deck
+
+
+def test_noise_table_with_missing_columns_fails(tmp_path):
+    table = tmp_path / "bias_00.txt"
+    table.write_text("1e3 1e-9 1e3 2e-10\n1e4 5e-10 1e4 1e-10\n")
+    frequency, columns = noise._read_spectrum(table, 2)
+    assert frequency.tolist() == [1e3, 1e4] and columns[1][0] == 2e-10
+    with pytest.raises(RuntimeError):
+        noise._read_spectrum(table, 3)
+    with pytest.raises(RuntimeError):
+        noise._read_spectrum(tmp_path / "absent.txt", 1)
+    table.write_text("1e3 nan\n1e4 1e-10\n")
+    with pytest.raises(RuntimeError):
+        noise._read_spectrum(table, 1)
