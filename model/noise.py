@@ -1,5 +1,6 @@
 """Phase noise budget"""
 
+import json
 import math
 import os
 import re
@@ -1042,6 +1043,20 @@ def pump_noise(folder, trim, temperature, hold_v=CP_HOLD_V):
     return {"white": white, "flicker": flicker, "reset_pulse_s": pulse, "gate_jitter_s": gate_sigma}
 
 
+def _source_name(parameters):
+    source = parameters.get("source") if isinstance(parameters, dict) else getattr(parameters, "source", None)
+    return str(source) if source else "loop values given by the caller"
+
+
+def write_table(folder, offsets, total_dbc, free_dbc, by_source, run):
+    """phase_noise.csv with L(f) by source, and phase_noise.json naming the run."""
+    names = list(by_source)
+    np.savetxt(Path(folder) / "phase_noise.csv",
+               np.column_stack([offsets, total_dbc, free_dbc] + [by_source[name] for name in names]),
+               delimiter=",", header=",".join(["offset_hz", "total", "free_running"] + names), comments="")
+    (Path(folder) / "phase_noise.json").write_text(json.dumps(run, indent=1) + "\n")
+
+
 def budget(folder, parameters, band, vctl, temperature, trim):
     """Closed-loop phase noise by source and the integrated jitter, from simulated sensitivities and device noise.
 
@@ -1086,6 +1101,10 @@ def budget(folder, parameters, band, vctl, temperature, trim):
     by_source = {name: 10 * np.log10(np.maximum(density, 1e-300) / 2) for name, density in shaped.items()}
     total_dbc = 10 * np.log10(total / 2)
     jitter = jitter_seconds(offsets, total_dbc, carrier)
+    write_table(folder, offsets, total_dbc, free, by_source, {
+        "corner": os.environ.get("SIGNOFF_CORNER", "unknown"), "band": band, "vctl_v": vctl,
+        "temperature_c": temperature, "trim": trim, "loop": _source_name(parameters),
+        "jitter_ps": jitter * 1e12})
     jitter_by_source = {}
     for name, density in shaped.items():
         if np.all(density == 0):
@@ -1124,7 +1143,7 @@ def budget(folder, parameters, band, vctl, temperature, trim):
 # The bench's own runs use the architecture's loop targets and the first cut's gate network
 # (20 kohm with 2.6 pF couplers), not measured values.
 NOMINAL_LOOP = {
-    "f_ref_hz": F_REF, "icp_a": 200e-6, "kvco_hz_per_v": 245e6, "r_ohm": 8.5e3, "c1_f": 45e-12,
+    "source": "the architecture's loop targets", "f_ref_hz": F_REF, "icp_a": 200e-6, "kvco_hz_per_v": 245e6, "r_ohm": 8.5e3, "c1_f": 45e-12,
     "c2_f": 1.9e-12, "alpha": 0.2, "tau_s": 65e-9, "divide": 32, "delay_s": 5e-9,
 }
 
@@ -1151,11 +1170,6 @@ def main():
     print(f"tap_pushing_mhz_per_ma = {result['pushing_hz_per_a'] * 1e-9:.3f}")
     print(f"tap_isf_mean_mhz_per_ma = {result['isf_pushing_hz_per_a'] * 1e-9:.3f}")
     print(f"jitter_ps = {result['jitter_ps']:.4f}")
-    names = list(result["by_source"])
-    np.savetxt(folder / "phase_noise.csv",
-               np.column_stack([result["offsets_hz"], result["total_dbc_hz"], result["free_running_dbc_hz"]]
-                               + [result["by_source"][name] for name in names]),
-               delimiter=",", header=",".join(["offset_hz", "total", "free_running"] + names), comments="")
     return 0
 
 

@@ -1,5 +1,6 @@
 """Phase noise plot"""
 
+import json
 import sys
 from pathlib import Path
 
@@ -33,7 +34,19 @@ def read_run(path):
     return data
 
 
-def draw(data, out, carrier=32 * noise.F_REF):
+def read_description(path):
+    """The run named in phase_noise.json beside the table."""
+    path = Path(path).with_name("phase_noise.json")
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: the table has no description of its run")
+    run = json.loads(path.read_text())
+    missing = [key for key in ("corner", "band", "vctl_v", "temperature_c", "trim", "loop") if key not in run]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    return run
+
+
+def draw(data, run, out, carrier=32 * noise.F_REF):
     offsets = data["offset_hz"]
     figure, axes = plt.subplots(figsize=(6.4, 4.8), dpi=80)
 
@@ -54,12 +67,13 @@ def draw(data, out, carrier=32 * noise.F_REF):
     axes.set_ylim(-180, -60)
     axes.set_xlabel("offset from 4 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title("Closed-loop phase noise by source, tt, 27 C (model estimate)", fontsize=10)
+    axes.set_title(f"Closed-loop phase noise by source, {run['corner']}, {run['temperature_c']:g} C (model estimate)",
+                   fontsize=10)
     axes.grid(True, which="both", alpha=0.25)
     axes.legend(fontsize=7, loc="lower left", framealpha=0.9)
     figure.tight_layout(rect=(0, 0.06, 1, 1))
-    figure.text(0.01, 0.01, "Run: the noise bench at tt on the schematic, band 8 at 0.9 V, trim 0, with the "
-                "architecture's loop targets.\nJitter is integrated from 10 kHz to 62.5 MHz (shaded).",
+    figure.text(0.01, 0.01, f"Run at {run['corner']} on the schematic, band {run['band']} at {run['vctl_v']:g} V, "
+                f"trim {run['trim']}, with {run['loop']}.\nJitter is integrated from 10 kHz to 62.5 MHz (shaded).",
                 fontsize=7, va="bottom")
     figure.savefig(out)
     plt.close(figure)
@@ -68,8 +82,9 @@ def draw(data, out, carrier=32 * noise.F_REF):
 def main(run=RUN, out=OUT):
     print(f"noise plot: reading {run}", flush=True)
     data = read_run(run)
+    description = read_description(run)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    draw(data, out)
+    draw(data, description, out)
     print(f"noise plot: wrote {out}", flush=True)
     return 0
 
