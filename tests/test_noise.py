@@ -461,3 +461,10 @@ def test_noise_table_with_missing_columns_fails(tmp_path):
     table.write_text("1e3 nan\n1e4 1e-10\n")
     with pytest.raises(RuntimeError):
         noise._read_spectrum(table, 1)
+
+
+@pytest.mark.parametrize("trim, bits", [(0, "0000"), (-8, "0001"), (7, "1110"), (-1, "1111")])
+def test_pump_deck_sets_the_signed_trim(trim, bits):
+    deck = noise.pump_deck("header.spice", "cells.spice", 27.0, trim, 0.9)
+    levels = {line.split()[0]: line.split()[3] for line in deck.splitlines() if line.startswith("vt")}
+    assert "".join("1" if levels[f"vt{bit}"] == "{1*vdd}" else "0" for bit in range(4)) == bits
