@@ -2,6 +2,7 @@
 
 import json
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -71,10 +72,11 @@ def draw(data, run, out, carrier=32 * noise.F_REF):
                    fontsize=10)
     axes.grid(True, which="both", alpha=0.25)
     axes.legend(fontsize=7, loc="lower left", framealpha=0.9)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    figure.text(0.01, 0.01, f"Run at {run['corner']} on the schematic, band {run['band']} at {run['vctl_v']:g} V, "
-                f"trim {run['trim']}, with {run['loop']}.\nJitter is integrated from 10 kHz to 62.5 MHz (shaded).",
-                fontsize=7, va="bottom")
+    note = (f"Run at {run['corner']} on the schematic, band {run['band']} at {run['vctl_v']:.3f} V, "
+            f"trim {run['trim']}, with {run['loop']}. Jitter is integrated from 10 kHz to 62.5 MHz (shaded).")
+    lines = textwrap.wrap(note, 110)
+    figure.tight_layout(rect=(0, 0.025 * (len(lines) + 1), 1, 1))
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=7, va="bottom")
     figure.savefig(out)
     plt.close(figure)
 
