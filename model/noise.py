@@ -17,6 +17,8 @@ BAND = (10e3, 62.5e6)
 OFFSETS = np.logspace(3, 8, 201)
 
 # Kicked oscillator run
+# At tt a 10-cycle gap gave the same rms sensitivity and a 10% lower mean, and twice the charge
+# gave the same sensitivity, so the shorter gap is kept for run time.
 STEP = 1.25e-12
 FIRST_KICK = 4e-9
 KICK_GAP_CYCLES = 6
