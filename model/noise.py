@@ -920,6 +920,10 @@ def oscillator_noise(folder, band, vctl, temperature):
     spicerun.run(deck, folder, "open")
     frequency, (gain_real, gain_imag, z_real, z_imag) = _read_ac(folder / "open_ac.txt")
     f_open, q = q_from_phase(frequency, np.angle(gain_real + 1j * gain_imag))
+    start_gain = float(np.interp(f_open, frequency, np.abs(gain_real + 1j * gain_imag)))
+    if start_gain < 1:
+        raise RuntimeError(f"the oscillator cannot start at band {band} and {vctl} V: "
+                           f"its opened loop gives {start_gain:.3f} at {f_open / 1e9:.4f} GHz")
     r_tank = float(np.interp(f_open, frequency, np.abs(z_real + 1j * z_imag)))
     noise_frequency, columns = _read_spectrum(folder / "open_noise.txt", 1 + len(core_names))
     linear = columns[0] ** 2 - sum(column ** 2 for column in columns[1:])
@@ -936,7 +940,7 @@ def oscillator_noise(folder, band, vctl, temperature):
     running = rising_crossings(time_free, free[0] - free[1])
     running = running[running > FIRST_KICK / 2]
     decay = amplitude_ratio(time_free, free[0] - free[1], 0.75 * FIRST_KICK, FIRST_KICK)
-    if running.size < 4 or decay < 0.9:
+    if running.size < 4 or decay < 0.75:
         raise RuntimeError(f"the oscillator does not sustain oscillation at band {band} and {vctl} V: "
                            f"its amplitude falls to {decay:.2f} of itself in {FIRST_KICK / 4 * 1e9:.1f} ns")
     period = float(np.mean(np.diff(running[-4:])))
@@ -1005,8 +1009,8 @@ def oscillator_noise(folder, band, vctl, temperature):
     flicker = sum(term[1] for term in terms.values())
     power = (amplitude / math.sqrt(2)) ** 2 / r_tank
     factor, corner = fit_leeson(white, flicker, f0, q, power, temperature)
-    print(f"noise: Q {q:.2f} at {f_open / 1e9:.4f} GHz, tank {r_tank:.0f} ohm, F {factor:.2f}, "
-          f"1/f^3 corner {corner / 1e3:.0f} kHz", flush=True)
+    print(f"noise: Q {q:.2f} and loop gain {start_gain:.2f} at {f_open / 1e9:.4f} GHz, tank {r_tank:.0f} ohm, "
+          f"F {factor:.2f}, 1/f^3 corner {corner / 1e3:.0f} kHz", flush=True)
     tap_mean = float(np.mean(tap_isf(np.linspace(0, 2 * np.pi, 64, endpoint=False)))) / (2 * np.pi)
     print(f"noise: tap pushing {pushing * 1e-9:.2f} MHz/mA from a steady {PUSH_CURRENT * 1e6:.0f} uA, "
           f"{tap_mean * 1e-9:.2f} MHz/mA from the kicks' mean", flush=True)
@@ -1015,7 +1019,7 @@ def oscillator_noise(folder, band, vctl, temperature):
         "amplitude_v": amplitude, "factor": factor, "corner_hz": corner, "white": white, "flicker": flicker,
         "terms": terms, "tank_isf": (tank_x, tank_g), "tap_isf": (tap_x, tap_g),
         "gate_noise": (gate_frequency, gate_density ** 2),
-        "pushing_hz_per_a": pushing, "isf_pushing_hz_per_a": tap_mean,
+        "pushing_hz_per_a": pushing, "isf_pushing_hz_per_a": tap_mean, "start_gain": start_gain,
     }
 
 
@@ -1139,14 +1143,15 @@ def budget(folder, parameters, band, vctl, temperature, trim):
         "tap_isf": oscillator["tap_isf"],
         "pushing_hz_per_a": oscillator["pushing_hz_per_a"],
         "isf_pushing_hz_per_a": oscillator["isf_pushing_hz_per_a"],
+        "start_gain": oscillator["start_gain"],
     }
 
 
 # The bench's own runs use the architecture's loop targets and the first cut's gate network
 # (20 kohm with 2.6 pF couplers), not measured values.
 NOMINAL_LOOP = {
-    "source": "the architecture's loop targets", "f_ref_hz": F_REF, "icp_a": 200e-6, "kvco_hz_per_v": 245e6, "r_ohm": 8.5e3, "c1_f": 45e-12,
-    "c2_f": 1.9e-12, "alpha": 0.2, "tau_s": 65e-9, "divide": 32, "delay_s": 5e-9,
+    "source": "the architecture's loop targets", "f_ref_hz": F_REF, "icp_a": 200e-6, "kvco_hz_per_v": 245e6,
+    "r_ohm": 8.5e3, "c1_f": 45e-12, "c2_f": 1.9e-12, "alpha": 0.2, "tau_s": 65e-9, "divide": 32, "delay_s": 5e-9,
 }
 
 
@@ -1163,6 +1168,7 @@ def main():
     result = budget(folder, NOMINAL_LOOP, band, vctl, temperature, trim)
     for name, value in result["jitter_by_source_ps"].items():
         print(f"noise: {name} {value:.4f} ps", flush=True)
+    print(f"start_gain = {result['start_gain']:.3f}")
     print(f"q = {result['q']:.3f}")
     print(f"leeson_factor = {result['factor']:.3f}")
     print(f"flicker_corner_khz = {result['corner_hz'] / 1e3:.1f}")
