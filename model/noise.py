@@ -1163,6 +1163,7 @@ def main():
           f"{os.environ.get('SIGNOFF_VDD', '?')} V, {temperature:g} C, band {band}, vctl {vctl} V, trim {trim}",
           flush=True)
     print("noise: loop values are the architecture's targets, not measured ones", flush=True)
+    print("noise: every figure is a model estimate from simulated sensitivities and device noise", flush=True)
 
     # Run the budget
     result = budget(folder, NOMINAL_LOOP, band, vctl, temperature, trim)
