@@ -418,7 +418,7 @@ def open_core(netlist_text):
     ports, body = _subckt(netlist_text, "yc_vco_core")
     pair = [tokens for tokens in _devices(body)
             if {tokens[1], tokens[2]} == {"tank_p", "tank_n"}]
-    if len(pair) != 2 or {tokens[1] for tokens in pair} != {"tank_p", "tank_n"}:
+    if {tokens[1] for tokens in pair} != {"tank_p", "tank_n"}:
         raise ValueError("yc_vco_core holds no cross-coupled pair between tank_p and tank_n")
     lines = [f".subckt yc_vco_core_open {' '.join(ports)} drive_p drive_n hold"]
     for line in body.splitlines():
@@ -432,6 +432,14 @@ def open_core(netlist_text):
     lines.append(".ends yc_vco_core_open")
     names = [tokens[0] for tokens in _devices(body)]
     return "\n".join(lines), [tokens[0] for tokens in pair], names
+
+
+def pair_sides(netlist_text):
+    """Names of the pair devices whose drains are on tank_p and on tank_n."""
+    _, body = _subckt(netlist_text, "yc_vco_core")
+    pair = [tokens for tokens in _devices(body) if {tokens[1], tokens[2]} == {"tank_p", "tank_n"}]
+    return ([tokens[0] for tokens in pair if tokens[1] == "tank_p"],
+            [tokens[0] for tokens in pair if tokens[1] == "tank_n"])
 
 
 def open_level(level_text):
@@ -462,14 +470,19 @@ def _device_model(netlist_text, instance):
 
 
 def gate_resistors(netlist_text):
-    """(gate node, resistor instance) of every varactor in yc_bank: a pfet with drain, source and well on vctl."""
+    """(gate node, resistor instance) of each varactor gate in yc_bank.
+
+    A varactor is a pfet with drain, source and well on vctl, and several sections may share a gate.
+    """
     _, body = _subckt(netlist_text, "yc_bank")
     devices = _devices(body)
-    gates = [tokens[2] for tokens in devices
-             if "pfet" in " ".join(tokens[5:]) and tokens[1] == tokens[3] == tokens[4] == "vctl"]
+    gates = []
+    for tokens in devices:
+        if "pfet" in " ".join(tokens[5:]) and tokens[1] == tokens[3] == tokens[4] == "vctl" and tokens[2] not in gates:
+            gates.append(tokens[2])
     found = [(gate, tokens[0]) for gate in gates for tokens in devices
              if "res_" in " ".join(tokens) and gate in tokens[1:3]]
-    if not gates or len(found) < len(gates):
+    if not gates or {gate for gate, _ in found} != set(gates):
         raise ValueError("yc_bank holds no varactor gate with its own resistor")
     return found
 
@@ -904,7 +917,7 @@ def oscillator_noise(folder, band, vctl, temperature):
     header, netlist = spicerun.header_and_netlist()
     netlist_text = Path(netlist).read_text()
     level_text = (ROOT / "spice" / "yc_vco.spice").read_text()
-    core_text, pair, core_names = open_core(netlist_text)
+    core_text, _, core_names = open_core(netlist_text)
     level_open, core_instance = open_level(level_text)
 
     # Open the loop for Q, the tank resistance and the stationary tank noise
@@ -983,15 +996,18 @@ def oscillator_noise(folder, band, vctl, temperature):
           flush=True)
 
     # Run the core's noise at each bias point
-    vectors = [_noise_vector("xcore", name, _device_model(netlist_text, name)) for name in pair]
+    drains_p, drains_n = pair_sides(netlist_text)
+    vectors = [_noise_vector("xcore", name, _device_model(netlist_text, name)) for name in drains_p + drains_n]
     points = list(zip(tank_p, tank_n, tap))
     print(f"noise: core noise at {len(points)} bias points", flush=True)
     spicerun.run(bias_deck(header, netlist, temperature, points, vectors), folder, "bias")
     sources = {"pair_p": ([], []), "pair_n": ([], []), "tap": ([], [])}
     for index in range(len(points)):
-        noise_at, (total, positive, negative) = _read_spectrum(folder / f"bias_{index:02d}.txt", 3)
-        rest = np.maximum(total ** 2 - positive ** 2 - negative ** 2, 0.0)
-        for name, density in (("pair_p", positive ** 2), ("pair_n", negative ** 2), ("tap", rest)):
+        noise_at, columns = _read_spectrum(folder / f"bias_{index:02d}.txt", 1 + len(vectors))
+        positive = sum(column ** 2 for column in columns[1:1 + len(drains_p)])
+        negative = sum(column ** 2 for column in columns[1 + len(drains_p):])
+        rest = np.maximum(columns[0] ** 2 - positive - negative, 0.0)
+        for name, density in (("pair_p", positive), ("pair_n", negative), ("tap", rest)):
             white, flicker = white_and_flicker(noise_at, density)
             sources[name][0].append(white)
             sources[name][1].append(flicker)
