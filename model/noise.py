@@ -495,7 +495,7 @@ def _temperature_line(temperature):
     return None if temperature is None else f".temp {temperature:g}"
 
 
-def _oscillator_lines(band, vctl, prefix=""):
+def _oscillator_lines(band, vctl):
     lines = [
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias",
