@@ -28,7 +28,8 @@ LABELS = {
 def read_run(path):
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such run; run `signoff sim signoff/yardclock.toml noise --corner tt` first")
+        raise FileNotFoundError(f"{path}: no such run; run the noise bench "
+                                "(signoff sim signoff/yardclock.toml noise --corner tt) first")
     data = np.genfromtxt(path, delimiter=",", names=True)
     if data.size < 2 or "offset_hz" not in data.dtype.names or "total" not in data.dtype.names:
         raise ValueError(f"{path} holds no phase noise table")
