@@ -18,8 +18,9 @@ OFFSETS = np.logspace(3, 8, 201)
 
 # Kicked oscillator run
 # At tt a 10-cycle gap gave the same rms sensitivity and a 10% lower mean, and twice the charge
-# gave the same sensitivity, so the shorter gap is kept for run time.
-STEP = 1.25e-12
+# gave the same sensitivity, so the shorter gap is kept for run time. The two runs' difference
+# cancels most of the integration error, and a 2 ps step moved F by 0.4% from 1.25 ps.
+STEP = 2e-12
 FIRST_KICK = 4e-9
 KICK_GAP_CYCLES = 6
 TANK_KICKS = 24
@@ -761,6 +762,7 @@ def pump_deck(header, netlist, temperature, trim, hold_v):
     return "\n".join(line for line in lines if line is not None)
 
 
+DIVIDER_STOP = 16e-9
 DIVIDER_STAGES = (
     ("yc_div2_cml", "out", "cml_out"),
     ("yc_div2_tspc", "out", "tspc_out"),
@@ -833,7 +835,7 @@ def divider_deck(header, netlist, temperature, stages):
         ".control",
         "set num_threads=1",
         "set numdgt=10",
-        "tran 2p 16n 0 2p",
+        f"tran 2p {DIVIDER_STOP:g} 0 2p",
     ]
     for index, (_, _, node) in enumerate(DIVIDER_STAGES[:len(stages)]):
         for edge in ("rise", "fall"):
