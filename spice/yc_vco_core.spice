@@ -1,14 +1,9 @@
 * LC oscillator core
 .subckt yc_vco_core vdd vss ctap tank_p tank_n pbias
 
-* Tail gate filter
-* The mirror multiplies the bias block's flicker noise by 120, so it is filtered at 0.8 MHz here.
-xrtail pbias tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, no DC current
-xctail tail_gate vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-
 * Tail source
 * 6 mA at 120 x the 50 uA reference width, enough loop gain to start code 15 at ss and 125 C
-xtail ctap tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=1 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.4
+xtail ctap pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=1 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.4
 
 * Cross-coupled pair
 * 0.3 um length to cut output conductance
