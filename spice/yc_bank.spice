@@ -40,7 +40,7 @@ xin3 off3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 * Varactor
 * The gates are coupled through MIM and held at vss, because a pfet_01v8 gate at the
 * tank's common mode would pass its capacitance minimum inside the control window.
-xccp tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, about four times the varactor
+xccp tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, about three times both sections at their largest
 xccn tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xvp vctl var_p vctl vctl sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ inversion edge near vctl 0.95 V
 xvn vctl var_n vctl vctl sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
