@@ -329,4 +329,5 @@ def test_loop_deck_saves_what_the_trim_step_reads(monkeypatch, tmp_path):
     saved = next(line for line in deck.splitlines() if line.startswith(".save")).split()
     assert "v(gain_low)" in saved and "v(gain_high)" in saved
     plain = loop_bench.loop_deck(1.8, 6, 0.95, 0.0, 600e-9, "loop.txt")
-    assert "gain_low" not in plain
+    saved = next(line for line in plain.splitlines() if line.startswith(".save")).split()
+    assert "v(gain_low)" not in saved and "trim_code = 0" in plain
