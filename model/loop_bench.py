@@ -247,8 +247,16 @@ def line_crossing(voltages, frequencies, target):
     return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
 
 
+def start_sag(points, rows):
+    """Mean of the held filter voltage less the measured mean vctl over oscillator runs."""
+    if not points or len(points) != len(rows):
+        raise ValueError(f"{len(points)} points and {len(rows)} runs do not pair up")
+    return float(np.mean([vctl - row[0] for (_, vctl), row in zip(points, rows)]))
+
+
 def start_point(folder, vdd, code, target=F_TARGET):
-    """The settled lock voltage of code at target, and the gate voltage that starts the gates settled.
+    """The settled lock voltage of code at target, the gate voltage that starts the gates settled,
+    and the sag that the tank's start leaves on vctl.
 
     A coarse grid finds the crossing, and two runs FINE_SPAN either side place it, because the
     gain changes several times over across the window.
@@ -267,7 +275,7 @@ def start_point(folder, vdd, code, target=F_TARGET):
     if abs(vctl - coarse) > 2 * FINE_SPAN:
         raise ValueError(f"the fine runs put the lock voltage at {vctl:.4f} V, "
                          f"too far from the coarse {coarse:.4f} V")
-    return vctl, -kick - float(np.mean([offset for _, offset, _ in fine]))
+    return vctl, -kick - float(np.mean([offset for _, offset, _ in fine])), start_sag(points, fine)
 
 
 def trim_control(vdd, table):
@@ -289,7 +297,7 @@ def trim_control(vdd, table):
     return "\n".join(lines)
 
 
-def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None):
+def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0):
     """The whole IP in one run: a hold with the pump off, then the release, placed by the control block.
 
     The control block stops at HOLD, reads the feedback phase and the gain comparators, sets the
@@ -306,8 +314,9 @@ def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None):
     return f"""{level_netlist(vdd, reference, enable, bits)}
 * start at the predicted lock voltage
 * The pump stays off until HOLD while the tank, the varactor gates and the charge that the tank's
-* start draws from vctl settle. The gates start against the offset that the oscillator runs measured.
-.ic v(xpll.vctl)={vstart:.5f} v(xpll.xvco.ctap)={CTAP_START} {gates}
+* start draws from vctl settle. The gates and vctl start against the offsets that the oscillator
+* runs measured, because vctl recovers through the filter resistor over tens of ns.
+.ic v(xpll.vctl)={vstart + sag:.5f} v({FILTER_NODE})={vstart:.5f} v(xpll.xvco.ctap)={CTAP_START} {gates}
 .save v(ref) v(fb) v(xpll.vctl) i(vdd) v({GATES[0]}) v({GATES[1]}){"" if table is None else " v(gain_low) v(gain_high)"}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 .control
@@ -464,10 +473,10 @@ def transistor_loop(folder, vdd, offset=0.0):
     vp = preset_voltage(folder, vdd)
     print(f"loop: Vp {vp:.4f} V", flush=True)
     code = searched_band(folder, vdd, vp)
-    vlock, gate_start = start_point(folder, vdd, code)
+    vlock, gate_start, sag = start_point(folder, vdd, code)
     vstart = vlock + offset
     print(f"loop: band {code}, predicted lock voltage {vlock:.4f} V, start at {vstart:.4f} V, "
-          f"gates started at {gate_start * 1e3:.1f} mV", flush=True)
+          f"gates started at {gate_start * 1e3:.1f} mV, vctl {sag * 1e3:.1f} mV above", flush=True)
 
     # Trim table, where the loop level has gain comparators
     ports = subckt_ports(ROOT / "spice" / "yc_pll.spice", "yc_pll")
@@ -480,7 +489,7 @@ def transistor_loop(folder, vdd, offset=0.0):
     print(f"loop: closed-loop run of {stop * 1e9:.0f} ns, the pump held off for the first "
           f"{HOLD * 1e9:.0f} ns", flush=True)
     began = clock.perf_counter()
-    deck = loop_deck(vdd, code, vstart, gate_start, stop, "loop.txt", table)
+    deck = loop_deck(vdd, code, vstart, gate_start, stop, "loop.txt", table, sag)
     log = spicerun.run(deck, folder, "loop")
     seconds = clock.perf_counter() - began
     figures = spicerun.measures(log, required=["release", "i_vdd_avg", "trim_code"])

@@ -331,3 +331,13 @@ def test_loop_deck_saves_what_the_trim_step_reads(monkeypatch, tmp_path):
     plain = loop_bench.loop_deck(1.8, 6, 0.95, 0.0, 600e-9, "loop.txt")
     saved = next(line for line in plain.splitlines() if line.startswith(".save")).split()
     assert "v(gain_low)" not in saved and "trim_code = 0" in plain
+
+
+def test_start_sag_is_held_voltage_less_measured():
+    points = [(10, 1.05), (10, 1.11)]
+    rows = [(1.00, 0.0, 4.02e9), (1.08, 0.0, 3.99e9)]
+    assert loop_bench.start_sag(points, rows) == pytest.approx(0.04)
+    assert loop_bench.start_sag(points[::-1], rows[::-1]) == pytest.approx(0.04)
+    assert loop_bench.start_sag([(10, 0.95)], [(1.0, 0.0, 4e9)]) == pytest.approx(-0.05)
+    with pytest.raises(ValueError, match="pair up"):
+        loop_bench.start_sag(points, rows[:1])
