@@ -8,9 +8,9 @@ module yc_lock_detector
   input  logic rst_n,
   input  logic enable,
   input  logic arm,
+  input  logic cal_fail,
   output logic lock,
-  output logic lost_lock,
-  output logic fall
+  output logic lost_lock
 );
 
   logic                  fall_rst_n;
@@ -23,7 +23,6 @@ module yc_lock_detector
   logic [SLIP_WIDTH-1:0] edges;
   logic [6:0]            clean;
   logic                  armed;
-  logic                  fallen;
   logic                  slip;
 
   // Retime the feedback reset onto the falling edge
@@ -67,35 +66,28 @@ module yc_lock_detector
     else previous <= binary;
   end
 
-  // Hold in reset while the pump is off, and keep lock low after a fall
+  // Hold in reset while the pump is off, and keep lock low after a fall or a failed calibration
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       clean <= '0;
       armed <= 1'b0;
-      fallen <= 1'b0;
       lock <= 1'b0;
       lost_lock <= 1'b0;
-      fall <= 1'b0;
     end else if (!enable) begin
       clean <= '0;
       armed <= 1'b0;
-      fallen <= 1'b0;
       lock <= 1'b0;
       lost_lock <= 1'b0;
-      fall <= 1'b0;
     end else begin
-      fall <= 1'b0;
       if (arm) begin
         armed <= 1'b1;
         clean <= '0;
-      end else if (armed && !fallen) begin
+      end else if (armed && !lost_lock && !cal_fail) begin
         if (slip) begin
           clean <= '0;
           if (lock) begin
             lock <= 1'b0;
-            fallen <= 1'b1;
             lost_lock <= 1'b1;
-            fall <= 1'b1;
           end
         end else if (clean == 7'(LOCK_CYCLES - 1)) begin
           lock <= 1'b1;

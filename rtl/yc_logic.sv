@@ -32,7 +32,6 @@ module yc_logic
   logic signed [3:0]      trim;
   logic                   arm;
   logic                   lost_lock;
-  logic                   lock_fall;
   logic                   alarm;
   logic                   cal_done;
   logic                   cal_fail;
@@ -82,9 +81,9 @@ module yc_logic
     .rst_n    (clk_rst_n),
     .enable   (pump_en),
     .arm      (arm),
+    .cal_fail (cal_fail),
     .lock     (lock),
-    .lost_lock(lost_lock),
-    .fall     (lock_fall)
+    .lost_lock(lost_lock)
   );
 
   yc_sequencer sequencer (
@@ -100,7 +99,7 @@ module yc_logic
     .trim_between    (trim_between),
     .trim_above      (trim_above),
     .lock            (lock),
-    .lock_fall       (lock_fall),
+    .lost_lock       (lost_lock),
     .code            (code),
     .trim            (trim),
     .preset          (preset),

@@ -14,7 +14,7 @@ module yc_sequencer
   input  logic signed [3:0]      trim_between,
   input  logic signed [3:0]      trim_above,
   input  logic                   lock,
-  input  logic                   lock_fall,
+  input  logic                   lost_lock,
   output logic [3:0]             code,
   output logic signed [3:0]      trim,
   output logic                   preset,
@@ -171,10 +171,10 @@ module yc_sequencer
       // Count the time since release
       if (pump_en && since_release != 9'(FAIL_CYCLES)) since_release <= since_release + 1'b1;
 
-      // Fail when lock never rises, or falls, with vctl at a window edge
+      // Fail when lock never rises, or has fallen, with vctl at a window edge
       if (lock) lock_seen <= 1'b1;
       if (since_release == 9'(FAIL_CYCLES) && !lock_seen && !lock && (hi || lo)) cal_fail <= 1'b1;
-      if (lock_fall && (hi || lo)) cal_fail <= 1'b1;
+      if (lost_lock && (hi || lo)) cal_fail <= 1'b1;
     end
   end
 

@@ -1,7 +1,7 @@
 """Self-checking cases of the start-up logic around the loop"""
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 
 from tb.checks import Checks
 from tb.driver import DIVIDE, Driver, EdgeLog, FixedFeedback, Registers, now
@@ -9,6 +9,9 @@ from tb.plant import CORNERS, TARGETS, corner_loop, preset_frequencies, searched
 from tb.trim_table import read_trim_table
 
 CYCLE_PS = 16000
+PRESET_CYCLES = 128
+SETTLE_CYCLES = 16
+WINDOW_CYCLES = 128
 LOCK_LIMIT_US = 20.0
 CTRL, BAND, TRIM, STATUS = range(4)
 TRIM_TABLE = read_trim_table()
@@ -37,6 +40,10 @@ class Bench:
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
         self.release = now()
+
+        # Skip the reset synchronisers, which ignore register writes
+        for _ in range(4):
+            await FallingEdge(dut.clk)
 
     async def wait_us(self, microseconds):
         await Timer(round(microseconds * 1e6), unit="ps")
@@ -128,19 +135,30 @@ async def beyond_bank(dut, end):
 # Fifth window at each bank end with an exact count
 
 @cocotb.test()
-@cocotb.parametrize(case=[("top", 130.0, 0), ("top", 131.4, 1), ("bottom", 127.0, 0), ("bottom", 124.5, 1)])
+@cocotb.parametrize(case=[("top", 130, 0), ("top", 131, 1), ("bottom", 127, 0), ("bottom", 126, 0),
+                          ("bottom", 125, 1)])
 async def fifth_window(dut, case):
     end, count, fail = case
-    checks = Checks(dut, f"fifth_window/{end}/{count:g}")
+    checks = Checks(dut, f"fifth_window/{end}/{count}")
     f_ref = 125e6
     bench = Bench(dut, FixedFeedback(f_ref * count / 128, f_ref))
     await bench.start()
-    await bench.wait_us(13.0)
+
+    # Wait for the release that follows the fifth window
+    await First(RisingEdge(dut.pump_en), Timer(20, unit="us"))
+    released = bench.since_release_us(now())
+    search_us = (PRESET_CYCLES + 5 * (SETTLE_CYCLES + WINDOW_CYCLES)) * CYCLE_PS * 1e-6
+    checks.expect(abs(released - search_us) < 0.1, "release after five windows",
+                  f"at {released:.3f} us, expected {search_us:.3f} us")
+    await bench.wait_us(0.1)
     status = await bench.status()
     band = dut.band.value.to_unsigned()
     checks.expect(band == (15 if end == "top" else 0), "search ends at the bank end", f"band {band}")
     checks.expect(status["cal_fail"] == fail, f"cal_fail {'set' if fail else 'clear'} after the fifth window",
                   f"status {status}")
+    if fail:
+        await bench.wait_us(3.0)
+        checks.expect(not bench.logs["lock"].rises(), "lock never rises after a failed calibration")
     checks.finish()
 
 
@@ -215,50 +233,57 @@ async def offset_5mhz(dut):
     checks.finish()
 
 
-# A band 20 MHz short with vctl at its lower limit
+# Feedback that the search can place, then a fixed offset after release
+
+class BandFeedback(FixedFeedback):
+    """Bands 80 MHz apart around the target until release, then the target plus an offset."""
+
+    def __init__(self, f_ref, offset):
+        super().__init__(f_ref, f_ref)
+        self.target = DIVIDE * f_ref
+        self.offset = offset
+
+    def cycle(self, band, trim, preset, pump_en):
+        if preset:
+            self.f_fb = (self.target + (7.5 - band) * 80e6) / DIVIDE
+        else:
+            self.f_fb = (self.target + self.offset) / DIVIDE
+        return super().cycle(band, trim, preset, pump_en)
+
+
+# A band 20 MHz short with vctl at its lower limit, so that lock rises between slips
 
 @cocotb.test()
 async def band_short(dut):
     checks = Checks(dut, "band_short")
     f_ref = 125e6
-    feedback = FixedFeedback((4.0e9 - 20e6) / DIVIDE, f_ref)
+    feedback = BandFeedback(f_ref, -20e6)
     bench = Bench(dut, feedback)
     await bench.start()
     await RisingEdge(dut.pump_en)
     feedback.lo = True
     await bench.wait_us(15.0)
     rises = bench.logs["lock"].rises()
-    checks.expect(len(rises) <= 1, "lock rises at most once", f"rises {rises}")
+    falls = bench.logs["lock"].falls()
+    checks.expect(len(rises) == 1 and len(falls) == 1, "lock rises once and falls once",
+                  f"rises {rises}, falls {falls}")
     checks.expect(dut.lock.value == 0, "lock low at the end")
     status = await bench.status()
-    checks.expect(status["cal_fail"] == 1, "cal_fail set", f"status {status}")
-    checks.expect(dut.band.value.to_unsigned() == 0, "band held at code 0")
+    checks.expect(status["lost_lock"] == 1 and status["cal_fail"] == 1, "lost_lock and cal_fail set",
+                  f"status {status}")
+    checks.expect(dut.band.value.to_unsigned() == 7, "band held at the searched code 7",
+                  f"band {dut.band.value}")
     checks.finish()
 
 
 # Lock that never rises, with and without a window comparator asserted
-
-class BandFeedback(FixedFeedback):
-    """Feedback that follows the band until release, then runs 40 MHz fast of the target."""
-
-    def __init__(self, f_ref):
-        super().__init__(f_ref, f_ref)
-        self.target = DIVIDE * f_ref
-
-    def cycle(self, band, trim, preset, pump_en):
-        if preset:
-            self.f_fb = (self.target + (7.5 - band) * 40e6) / DIVIDE
-        else:
-            self.f_fb = (self.target + 40e6) / DIVIDE
-        return super().cycle(band, trim, preset, pump_en)
-
 
 @cocotb.test()
 @cocotb.parametrize(hi=[True, False])
 async def no_lock(dut, hi):
     checks = Checks(dut, f"no_lock/{'hi' if hi else 'inside'}")
     f_ref = 125e6
-    feedback = BandFeedback(f_ref)
+    feedback = BandFeedback(f_ref, 40e6)
     bench = Bench(dut, feedback)
     await bench.start()
     fail_log = EdgeLog(dut.sequencer.cal_fail)

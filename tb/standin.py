@@ -103,8 +103,11 @@ class StandInLoop:
             self.integral = self.curve.vp
             self.vctl = self.curve.vp
         else:
-            self.phase = (self.phase - self.curve.gain * R * charge / DIVIDE) % 1.0
-            self.integral = min(max(self.integral + charge / (C1 + C2), VCTL_MIN), VCTL_MAX)
+            # Drop the resistor's kick at a rail, where the pump has no headroom left to push further.
+            free = self.integral + charge / (C1 + C2)
+            self.integral = min(max(free, VCTL_MIN), VCTL_MAX)
+            if self.integral == free:
+                self.phase = (self.phase - self.curve.gain * R * charge / DIVIDE) % 1.0
             self.vctl = self.integral
         self.phase_error = edges[0] if edges and edges[0] < period / 2 else (edges[-1] - period if edges else 0.0)
         self.update_comparators()
