@@ -1,0 +1,108 @@
+# Tests of the logic testbench helpers
+
+import pytest
+
+from tb import closed_loop, plant, trim_table
+
+PACKAGE = """package yc_pkg;
+  localparam logic signed [3:0] TRIM_BELOW = -4'sd3;
+  localparam logic signed [3:0] TRIM_BETWEEN = 4'sd0;
+  localparam logic signed [3:0] TRIM_ABOVE = 4'sd5;
+endpackage
+"""
+
+RESULTS = """<testsuites>
+  <testsuite name="all">
+    <testcase name="search_lock/corner=tt" classname="tb.logic_cases"/>
+    <testcase name="beyond_bank/end=top" classname="tb.logic_cases"><failure message="x"/></testcase>
+    <testcase name="restart" classname="tb.logic_cases"><error message="y"/></testcase>
+  </testsuite>
+</testsuites>
+"""
+
+
+def test_trim_table_in_outcome_order(tmp_path):
+    path = tmp_path / "yc_pkg.sv"
+    path.write_text(PACKAGE)
+    assert trim_table.read_trim_table(path) == (-3, 0, 5)
+    lines = PACKAGE.splitlines()
+    path.write_text("\n".join([lines[0], lines[3], lines[2], lines[1], lines[4]]))
+    assert trim_table.read_trim_table(path) == (-3, 0, 5)
+
+
+@pytest.mark.parametrize("text", [
+    PACKAGE.replace("TRIM_ABOVE", "TRIM_OVER"),
+    PACKAGE.replace("4'sd5", "4'sd9"),
+    PACKAGE.replace("-4'sd3", "-4'sd9"),
+    PACKAGE + "localparam logic signed [3:0] TRIM_BELOW = 4'sd1;\n",
+    "",
+])
+def test_trim_table_garbled_fails(tmp_path, text):
+    path = tmp_path / "yc_pkg.sv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        trim_table.read_trim_table(path)
+
+
+def test_trim_table_of_the_project_reads():
+    assert len(trim_table.read_trim_table()) == 3
+
+
+def test_results_read_with_failures_and_errors(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    assert closed_loop.read_results(path) == [
+        ("search_lock/corner=tt", True), ("beyond_bank/end=top", False), ("restart", False)]
+
+
+def test_results_missing_or_empty_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        closed_loop.read_results(tmp_path / "none.xml")
+    empty = tmp_path / "empty.xml"
+    empty.write_text("<testsuites><testsuite name='all'/></testsuites>")
+    with pytest.raises(ValueError):
+        closed_loop.read_results(empty)
+    garbled = tmp_path / "garbled.xml"
+    garbled.write_text("<testsuites><testcase name='a'>")
+    with pytest.raises(Exception):
+        closed_loop.read_results(garbled)
+
+
+def test_searched_codes_known_answer():
+    f_ref = 125e6
+    target = plant.DIVIDE * f_ref
+
+    # Code 5 is the last code above the target, and code 6 is 1.28 counts slow
+    frequencies = [target + (5.5 - code) * 80e6 for code in range(16)]
+    assert plant.searched_codes(frequencies, f_ref) == [5]
+
+    # Code 6 within one count below the target can be kept as well
+    frequencies = [target + (5.9 - code) * 40e6 for code in range(16)]
+    assert plant.searched_codes(frequencies, f_ref) == [5, 6]
+
+
+def test_searched_codes_at_the_bank_ends():
+    f_ref = 125e6
+    target = plant.DIVIDE * f_ref
+    assert plant.searched_codes([target + 900e6 - code * 40e6 for code in range(16)], f_ref) == [15]
+    assert plant.searched_codes([target - 100e6 - code * 40e6 for code in range(16)], f_ref) == [0]
+
+
+def test_stand_in_bank_falls_with_code_and_vctl():
+    loop = plant.corner_loop("tt", 125e6)
+    curve = loop.curve
+    assert curve.frequency(0, 0.9) - curve.frequency(1, 0.9) == pytest.approx(curve.step)
+    assert curve.frequency(8, 1.0) < curve.frequency(8, 0.8)
+
+
+def test_stand_in_loop_locks_on_a_reachable_band():
+    f_ref = 125e6
+    loop = plant.corner_loop("tt", f_ref)
+    code = plant.searched_codes(plant.preset_frequencies(lambda: plant.corner_loop("tt", f_ref)), f_ref)[0]
+    for _ in range(40):
+        loop.cycle(code, 0, True, False)
+    for _ in range(600):
+        edges = loop.cycle(code, 0, False, True)
+    assert len(edges) == 1
+    assert abs(loop.phase_error) < 50e-12
+    assert loop.frequency == pytest.approx(plant.DIVIDE * f_ref, rel=1e-4)
