@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tb import closed_loop
+from tb import closed_loop, plant
 
 ROOT = Path(__file__).resolve().parent.parent
 RESET_TOP = "yc_reset_test"
@@ -84,7 +84,7 @@ def main():
     print(f"logic: {unknown} output bits unknown after reset", flush=True)
 
     # Self-checking cases around the loop
-    print("logic: cocotb cases around the loop", flush=True)
+    print(f"logic: cocotb cases, the corner cases on the {plant.source()}", flush=True)
     checks = folder / "checks.jsonl"
     checks.unlink(missing_ok=True)
     results = closed_loop.run(folder / "cocotb", CASES_MODULE, {"YC_CHECKS": str(checks)}, "logic_cases.xml")

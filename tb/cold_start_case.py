@@ -36,7 +36,7 @@ async def cold_start(dut):
     release = now()
     step_us = 0.5
     elapsed = 0.0
-    while not lock.rises() and elapsed < LIMIT_US:
+    while not lock.rises() and not int(dut.sequencer.cal_fail.value) and elapsed < LIMIT_US:
         await Timer(round(step_us * 1e6), unit="ps")
         elapsed += step_us
 

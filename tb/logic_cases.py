@@ -5,7 +5,8 @@ from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 
 from tb.checks import Checks
 from tb.driver import DIVIDE, Driver, EdgeLog, FixedFeedback, Registers, now
-from tb.plant import CORNERS, TARGETS, corner_loop, preset_frequencies, searched_codes
+from tb.plant import (CORNERS, TARGETS, corner_loop, model_temperatures, preset_frequencies, searched_codes,
+                      stand_in)
 from tb.trim_table import read_trim_table
 
 CYCLE_PS = 16000
@@ -15,6 +16,7 @@ WINDOW_CYCLES = 128
 LOCK_LIMIT_US = 20.0
 CTRL, BAND, TRIM, STATUS = range(4)
 TRIM_TABLE = read_trim_table()
+TEMPERATURES = model_temperatures()
 WATCHED = ("lock", "band", "preset", "pump_en", "drift_alarm", "icp_trim")
 
 
@@ -100,12 +102,12 @@ async def lock_and_hold(bench, checks, codes, hold_us=4.0):
 # Search and lock at each corner and target
 
 @cocotb.test()
-@cocotb.parametrize(corner=list(CORNERS), target=list(TARGETS))
-async def search_lock(dut, corner, target):
+@cocotb.parametrize(corner=list(CORNERS), target=list(TARGETS), temperature=list(TEMPERATURES))
+async def search_lock(dut, corner, target, temperature):
     f_ref = target / DIVIDE
-    checks = Checks(dut, f"search_lock/{corner}/{target_name(f_ref)}")
-    codes = searched_codes(preset_frequencies(lambda: corner_loop(corner, f_ref)), f_ref)
-    bench = Bench(dut, corner_loop(corner, f_ref))
+    checks = Checks(dut, f"search_lock/{corner}/{target_name(f_ref)}/{temperature:g}C")
+    codes = searched_codes(preset_frequencies(lambda: corner_loop(corner, f_ref, temperature)), f_ref)
+    bench = Bench(dut, corner_loop(corner, f_ref, temperature))
     await bench.start()
     await lock_and_hold(bench, checks, codes)
     checks.finish()
@@ -162,19 +164,16 @@ async def fifth_window(dut, case):
     checks.finish()
 
 
-# Model cases at the bank ends that must not fail
+# Bank ends that must not fail: code 15 fast by 1.5 counts at ff, code 0 slow by 0.7 counts at ss
 
 @cocotb.test()
-@cocotb.parametrize(case=[("ff", 3.9e9, 15), ("ss", 4.1e9, 0)])
+@cocotb.parametrize(case=[("ff", 15, 129.5, TEMPERATURES[0]), ("ss", 0, 127.3, TEMPERATURES[-1])])
 async def bank_end_right(dut, case):
-    corner, target, end = case
-    f_ref = target / DIVIDE
-    checks = Checks(dut, f"bank_end_right/{corner}/{target_name(f_ref)}")
-    frequencies = preset_frequencies(lambda: corner_loop(corner, f_ref))
-    count = 128 * frequencies[end] / (DIVIDE * f_ref)
-    checks.expect(abs(count - (129 if end == 15 else 127)) < 1.5, "model puts the end code near the limit",
-                  f"code {end} counts {count:.2f} at Vp")
-    bench = Bench(dut, corner_loop(corner, f_ref))
+    corner, end, count, temperature = case
+    frequencies = preset_frequencies(lambda: corner_loop(corner, 125e6, temperature))
+    f_ref = frequencies[end] * WINDOW_CYCLES / count / DIVIDE
+    checks = Checks(dut, f"bank_end_right/{corner}/code{end}/{count:g}")
+    bench = Bench(dut, corner_loop(corner, f_ref, temperature))
     await bench.start()
     await lock_and_hold(bench, checks, [end])
     checks.finish()
@@ -187,7 +186,7 @@ async def bank_end_right(dut, case):
 async def single_slip(dut, kind, phase):
     checks = Checks(dut, f"single_slip/{kind}/{phase}")
     f_ref = 125e6
-    bench = Bench(dut, corner_loop("tt", f_ref))
+    bench = Bench(dut, stand_in("tt", f_ref))
     await bench.start()
     await bench.wait_us(LOCK_LIMIT_US)
     rise = bench.logs["lock"].first(1)
@@ -310,7 +309,7 @@ async def no_lock(dut, hi):
 async def drift_edge(dut, edge):
     checks = Checks(dut, f"drift_edge/{edge}")
     f_ref = 125e6
-    loop = corner_loop("tt", f_ref)
+    loop = stand_in("tt", f_ref)
     bench = Bench(dut, loop)
     await bench.start()
     await bench.wait_us(LOCK_LIMIT_US)
@@ -390,16 +389,17 @@ async def drift_filter(dut, edge):
     checks.finish()
 
 
-# Each gain-comparator outcome selects its own table entry
+# Each gain-comparator outcome selects its own table entry, and the impossible 10 reads as between
 
 @cocotb.test()
-@cocotb.parametrize(outcome=[0, 1, 2])
-async def gain_outcome(dut, outcome):
-    checks = Checks(dut, f"gain_outcome/{outcome}")
+@cocotb.parametrize(bits=[0b00, 0b01, 0b11, 0b10])
+async def gain_outcome(dut, bits):
+    checks = Checks(dut, f"gain_outcome/{bits:02b}")
+    outcome = {0b00: 0, 0b01: 1, 0b11: 2, 0b10: 1}[bits]
     entries = (-3, 2, 5)
     f_ref = 125e6
     feedback = FixedFeedback(f_ref, f_ref)
-    feedback.gain = (0b00, 0b01, 0b11)[outcome]
+    feedback.gain = bits
     bench = Bench(dut, feedback)
     await bench.start()
     for index, entry in enumerate(entries):
@@ -423,9 +423,9 @@ async def gain_outcome(dut, outcome):
 async def band_override(dut):
     checks = Checks(dut, "band_override")
     f_ref = 125e6
-    codes = searched_codes(preset_frequencies(lambda: corner_loop("tt", f_ref)), f_ref)
+    codes = searched_codes(preset_frequencies(lambda: stand_in("tt", f_ref)), f_ref)
     code = max(codes) + 1
-    bench = Bench(dut, corner_loop("tt", f_ref))
+    bench = Bench(dut, stand_in("tt", f_ref))
     await bench.start()
     await bench.registers.write(BAND, code)
     await bench.registers.write(CTRL, 0x01)
@@ -450,7 +450,7 @@ async def band_override(dut):
 async def trim_override(dut):
     checks = Checks(dut, "trim_override")
     f_ref = 125e6
-    bench = Bench(dut, corner_loop("tt", f_ref))
+    bench = Bench(dut, stand_in("tt", f_ref))
     await bench.start()
     await bench.wait_us(LOCK_LIMIT_US)
     checks.expect(dut.lock.value == 1, "locked before the override")
@@ -474,8 +474,8 @@ async def trim_override(dut):
 async def restart(dut):
     checks = Checks(dut, "restart")
     f_ref = 125e6
-    codes = searched_codes(preset_frequencies(lambda: corner_loop("tt", f_ref)), f_ref)
-    bench = Bench(dut, corner_loop("tt", f_ref))
+    codes = searched_codes(preset_frequencies(lambda: stand_in("tt", f_ref)), f_ref)
+    bench = Bench(dut, stand_in("tt", f_ref))
     await bench.start()
     await bench.wait_us(LOCK_LIMIT_US)
     checks.expect(dut.lock.value == 1, "locked before the restart")
