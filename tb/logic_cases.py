@@ -83,6 +83,10 @@ async def lock_and_hold(bench, checks, codes, hold_us=4.0):
                   f"lock at {lock_us if lock_us is None else round(lock_us, 3)} us")
     band = dut.band.value.to_unsigned()
     checks.expect(band in codes, "band is one that the search may keep", f"band {band}, allowed {codes}")
+    preset_fall = bench.logs["preset"].first(0, after=bench.release)
+    pump_rise = bench.logs["pump_en"].first(1, after=bench.release)
+    checks.expect(preset_fall is not None and preset_fall == pump_rise, "preset and pump released together",
+                  f"preset falls at {preset_fall}, pump_en rises at {pump_rise}")
     status = await bench.status()
     checks.expect(status["cal_done"] == 1 and status["cal_fail"] == 0, "cal_done set, cal_fail clear",
                   f"status {status}")
