@@ -47,16 +47,18 @@ class FixedFeedback:
         self.vctl = float("nan")
         self.phase_error = 0.0
 
-        # Time of the next feedback edge after the current reference edge
+        # Loop time at the current reference edge, and the next feedback edge after it
+        self.time = 0.0
         self.next_edge = delay
 
     def cycle(self, band, trim, preset, pump_en):
         period = 1.0 / self.f_ref
         edges = []
         while self.next_edge < period:
-            edges.append(self.next_edge)
+            edges.append(self.time + self.next_edge)
             self.next_edge += 1.0 / self.f_fb
         self.next_edge -= period
+        self.time += period
         self.frequency = self.f_fb * DIVIDE
         return edges
 
@@ -137,8 +139,9 @@ class Driver:
         pump_en = bool(resolved(dut.pump_en, 0))
         phase = resolved(dut.clk, 0)
 
-        # Advance the loop one reference period
-        edges = list(self.loop.cycle(band, trim, preset, pump_en))
+        # Advance the loop one reference period, taking its edges from the loop's own time of this edge
+        origin = self.loop.time
+        edges = [edge - origin for edge in self.loop.cycle(band, trim, preset, pump_en)]
         half = DIVIDE / 2 / self.loop.frequency if self.loop.frequency > 0 else period / 2
 
         # Inject a slip where asked

@@ -53,7 +53,8 @@ class StandInLoop:
         self.level_low = curve.vp - 0.1
         self.level_high = curve.vp + 0.2
 
-        # Feedback phase in feedback cycles, and the detector's state (+1 up, -1 down)
+        # Loop time, feedback phase in feedback cycles, and the detector's state (+1 up, -1 down)
+        self.time = 0.0
         self.phase = 0.5
         self.state = 0
         self.update_comparators()
@@ -111,4 +112,6 @@ class StandInLoop:
             self.vctl = self.integral
         self.phase_error = edges[0] if edges and edges[0] < period / 2 else (edges[-1] - period if edges else 0.0)
         self.update_comparators()
-        return edges
+        start = self.time
+        self.time += period
+        return [start + edge for edge in edges]

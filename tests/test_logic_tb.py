@@ -102,7 +102,23 @@ def test_stand_in_loop_locks_on_a_reachable_band():
     for _ in range(40):
         loop.cycle(code, 0, True, False)
     for _ in range(600):
+        start = loop.time
         edges = loop.cycle(code, 0, False, True)
     assert len(edges) == 1
+    assert start <= edges[0] < loop.time
     assert abs(loop.phase_error) < 50e-12
     assert loop.frequency == pytest.approx(plant.DIVIDE * f_ref, rel=1e-4)
+
+
+def test_fixed_feedback_counts_and_times():
+    from tb.driver import FixedFeedback
+
+    feedback = FixedFeedback(125e6 * 130 / 128, 125e6)
+    edges = []
+    for _ in range(128):
+        start = feedback.time
+        cycle = feedback.cycle(8, 0, True, False)
+        assert all(start <= edge < feedback.time for edge in cycle)
+        edges += cycle
+    assert len(edges) == 130
+    assert edges[0] == pytest.approx(1e-9)
