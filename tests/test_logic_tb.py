@@ -122,3 +122,16 @@ def test_fixed_feedback_counts_and_times():
         edges += cycle
     assert len(edges) == 130
     assert edges[0] == pytest.approx(1e-9)
+
+
+def test_case_paths_need_every_corner_or_none(tmp_path, monkeypatch):
+    monkeypatch.setattr(plant, "CASES", tmp_path)
+    assert plant.case_paths() is None
+    assert plant.model_temperatures() == (27.0,)
+    (tmp_path / "loop_tt.json").write_text("{}")
+    with pytest.raises(FileNotFoundError):
+        plant.case_paths()
+    for corner in ("ss", "ff"):
+        (tmp_path / f"loop_{corner}.json").write_text("{}")
+    assert sorted(plant.case_paths()) == ["ff", "ss", "tt"]
+    assert plant.model_temperatures() == (-40.0, 125.0)
