@@ -63,9 +63,10 @@ def misses(records, cases):
     return failed
 
 
-def run_reset_test(folder):
-    """Compile and run the Icarus reset test, and return its log."""
-    sources = [str(path) for path in closed_loop.sources()] + [str(RESET_BENCH)]
+def run_reset_test(folder, design=None):
+    """Compile and run the Icarus reset test on the design's sources (rtl/ by default), and return its log."""
+    design = closed_loop.sources() if design is None else design
+    sources = [str(path) for path in design] + [str(RESET_BENCH)]
     image = folder / "reset_test.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", RESET_TOP] + sources,
                    check=True, cwd=folder)
