@@ -1,12 +1,11 @@
 // Start-up logic constants
 package yc_pkg;
 
-  // Trim table reset values, one pump code per gain outcome.
-  // The loop model's hold runs chose them to bring the bandwidth near 3 MHz. No hold case
-  // locked above level_high, so that entry stays at the nominal current.
-  localparam logic signed [3:0] TRIM_BELOW = -4'sd7;
-  localparam logic signed [3:0] TRIM_BETWEEN = -4'sd7;
-  localparam logic signed [3:0] TRIM_ABOVE = 4'sd0;
+  // Trim table reset values, one pump code per gain outcome, chosen from the loop
+  // model's hold runs to bring the bandwidth near 3 MHz
+  localparam logic signed [3:0] TRIM_BELOW = -4'sd6;
+  localparam logic signed [3:0] TRIM_BETWEEN = -4'sd5;
+  localparam logic signed [3:0] TRIM_ABOVE = -4'sd2;
 
   // Sequencer timing in ref/2 cycles
   localparam int PRESET_CYCLES = 128;

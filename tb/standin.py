@@ -50,8 +50,8 @@ class StandInLoop:
         self.hi = False
         self.lo = False
         self.gain = 0
-        self.level_low = curve.vp + 0.10
-        self.level_high = curve.vp + 0.22
+        self.level_low = curve.vp + 0.11
+        self.level_high = curve.vp + 0.24
 
         # Loop time, feedback phase in feedback cycles, and the detector's state (+1 up, -1 down)
         self.time = 0.0
