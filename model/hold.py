@@ -1,0 +1,216 @@
+"""Temperature hold runs"""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from model import linear, params
+from model.loop import Loop
+
+ROOT = Path(__file__).resolve().parent.parent
+PACKAGE = ROOT / "rtl" / "yc_pkg.sv"
+SUPPLY_LOW, SUPPLY_HIGH = 1.71, 1.89
+PRESET_CYCLES = 64
+ACQUIRE_CYCLES = 256
+LOCK_CYCLES = 128
+SETTLE_CYCLES = 512
+RAMP_CYCLES = 4000
+LOOP_DELAY = 5e-9
+BANDWIDTH_TARGET = 3.0e6
+OUTCOMES = ("below", "between", "above")
+
+# Reset values of the trim table, used where the logic's package is not in the tree
+TRIM_TABLE = {"below": 0, "between": 0, "above": 0}
+
+
+def outcome(gain):
+    """Name of a gain-comparator reading; the impossible 10 reads as between."""
+    return {0: "below", 1: "between", 2: "between", 3: "above"}[gain]
+
+
+def read_trim_table(path=PACKAGE):
+    """TRIM_BELOW, TRIM_BETWEEN and TRIM_ABOVE from the logic's package, or the model's own table."""
+    path = Path(path)
+    if not path.is_file():
+        return dict(TRIM_TABLE), "the model's own table"
+    text = path.read_text()
+    table = {}
+    for name in OUTCOMES:
+        match = re.search(rf"TRIM_{name.upper()}\s*=\s*(-?)\s*(?:4'sd|4'd)?(\d+)", text)
+        if not match:
+            raise ValueError(f"{path}: no TRIM_{name.upper()}")
+        value = int(match.group(2)) * (-1 if match.group(1) else 1)
+        if value not in params.TRIMS:
+            raise ValueError(f"{path}: TRIM_{name.upper()} = {value} is outside the signed 4-bit range")
+        table[name] = value
+    return table, "rtl/yc_pkg.sv"
+
+
+@dataclass
+class LockPoint:
+    label: str
+    band: int
+    trim: int
+    vctl: float
+    temperature: float
+    vdd: float
+
+
+@dataclass
+class HoldRun:
+    target: float
+    start: float
+    band: int
+    outcome: str = ""
+    trim: int = 0
+    cal_fail: bool = False
+    slips: int = 0
+    vctl_min: float = math.inf
+    vctl_max: float = -math.inf
+    points: list = field(default_factory=list)
+
+
+def loop_figures(parameters, point, trim=None):
+    """(bandwidth Hz, phase margin deg) of the linear loop at a lock point."""
+    trim = point.trim if trim is None else trim
+    gain = abs(parameters.gain(point.band, point.vctl, point.temperature))
+    source, sink = parameters.pump_currents(trim, point.vctl)
+    alpha, tau = parameters.gate_network(point.vctl, point.temperature)
+    arguments = dict(icp_a=0.5 * (source + sink), kvco_hz_per_v=gain, r_ohm=parameters.filter["r_ohm"],
+                     c1_f=parameters.filter["c1_f"], c2_f=parameters.node_capacitance(point.vctl, point.temperature),
+                     divide=params.DIVIDE, delay_s=LOOP_DELAY, alpha=alpha, tau_s=tau)
+    return linear.bandwidth_hz(**arguments), linear.phase_margin_deg(**arguments)
+
+
+def searched_codes(parameters, target, temperature, vdd):
+    """Final codes that a count error of one can give, with the bank at this supply."""
+    shift = parameters.supply_shift(temperature, vdd)
+    frequencies = np.array(parameters.band_frequencies(temperature)) + shift
+    codes = params.reachable_codes(list(frequencies), target)
+    return codes, list(frequencies)
+
+
+def _hold(loop, cycles, run, band, record=True):
+    for _ in range(cycles):
+        loop.cycle(band, run.trim, False, True)
+        if record:
+            run.vctl_min = min(run.vctl_min, loop.vctl)
+            run.vctl_max = max(run.vctl_max, loop.vctl)
+
+
+def _ramp(loop, begin, end, run, band):
+    for index in range(1, RAMP_CYCLES + 1):
+        loop.temperature = begin + (end - begin) * index / RAMP_CYCLES
+        _hold(loop, 1, run, band)
+
+
+def hold_run(parameters, target, start, band, table):
+    """Release at Vp(start), set the trim, step the supply, then ramp to the other end and back."""
+    other = params.ENDS[1] if start == params.ENDS[0] else params.ENDS[0]
+    run = HoldRun(target=target, start=start, band=band)
+    loop = Loop(parameters, start, target / params.DIVIDE, vdd=SUPPLY_LOW)
+
+    # Preset, then release preset and pump together
+    for _ in range(PRESET_CYCLES):
+        loop.cycle(band, 0, True, False)
+    for _ in range(ACQUIRE_CYCLES):
+        loop.cycle(band, 0, False, True)
+
+    # Set the trim from the gain comparators and wait for lock
+    run.outcome = outcome(loop.gain)
+    run.trim = table[run.outcome]
+    _hold(loop, LOCK_CYCLES, run, band, record=False)
+    loop.slips = 0
+
+    # Supply step and back, then the ramp
+    def point(label):
+        run.points.append(LockPoint(label, band, run.trim, loop.vctl - loop.gate, loop.temperature, loop.vdd))
+
+    _hold(loop, SETTLE_CYCLES, run, band)
+    point("released")
+    loop.vdd = SUPPLY_HIGH
+    _hold(loop, SETTLE_CYCLES, run, band)
+    point("supply high")
+    loop.vdd = SUPPLY_LOW
+    _hold(loop, SETTLE_CYCLES, run, band)
+    _ramp(loop, start, other, run, band)
+    _hold(loop, SETTLE_CYCLES, run, band)
+    point("far end")
+    _ramp(loop, other, start, run, band)
+    _hold(loop, SETTLE_CYCLES, run, band)
+    point("back")
+    run.slips = loop.slips
+    return run
+
+
+def hold_runs(parameters, table=None, report=print):
+    """Every hold case: three targets, both search ends, every code a count error of one gives."""
+    table = dict(TRIM_TABLE) if table is None else table
+    runs = []
+    for target in params.TARGETS:
+        for start in params.ENDS:
+            codes, frequencies = searched_codes(parameters, target, start, SUPPLY_LOW)
+            for band in codes:
+                count = params.window_count(frequencies[band], target)
+                if (band == 15 and math.floor(count) >= 131) or (band == 0 and math.floor(count) <= 125):
+                    run = HoldRun(target=target, start=start, band=band, cal_fail=True, slips=1)
+                    report(f"hold: {target / 1e9:.1f} GHz searched at {start:g} C ends at code {band} "
+                           f"with a count of {count:.1f}, so calibration fails")
+                    runs.append(run)
+                    continue
+                run = hold_run(parameters, target, start, band, table)
+                report(f"hold: {target / 1e9:.1f} GHz from {start:g} C on code {band}, {run.outcome}, trim "
+                       f"{run.trim}: vctl {run.vctl_min:.3f} to {run.vctl_max:.3f} V, {run.slips} slips")
+                runs.append(run)
+    return runs
+
+
+def choose_trims(groups, target=BANDWIDTH_TARGET):
+    """Trim code for each gain outcome that keeps the bandwidth nearest target at all its points.
+
+    groups maps an outcome to a list of (parameters, lock point) pairs, from every corner.
+    """
+    table = {}
+    for name in OUTCOMES:
+        pairs = groups.get(name, [])
+        if not pairs:
+            table[name] = 0
+            continue
+        best = None
+        for trim in params.TRIMS:
+            spread = max(abs(math.log(loop_figures(parameters, point, trim)[0] / target)) for parameters, point in pairs)
+            if best is None or spread < best[1]:
+                best = (trim, spread)
+        table[name] = best[0]
+    return table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Choose the trim table from saved loop parameters")
+    parser.add_argument("cases", nargs="+", help="LoopParameters JSON files, one for each corner")
+    arguments = parser.parse_args(argv)
+
+    # Gather lock points by gain outcome over every corner
+    groups = {}
+    for path in arguments.cases:
+        parameters = params.LoopParameters.load(path)
+        print(f"trims: hold runs at {parameters.corner}", flush=True)
+        for run in hold_runs(parameters, report=lambda line: print(line, flush=True)):
+            groups.setdefault(run.outcome, []).extend((parameters, point) for point in run.points)
+    table = choose_trims(groups)
+    for name in OUTCOMES:
+        print(f"trim_{name} = {table[name]}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError) as error:
+        print(f"trims: failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,258 @@
+"""Cycle-by-cycle loop model"""
+
+import math
+
+import numpy as np
+
+from model import waveform
+from model.params import DIVIDE, F_REF
+
+SUBSTEP = 0.5e-9
+TABLE_STEP = 2e-3
+TABLE_TEMPERATURE_STEP = 0.1
+TABLE_SUPPLY_STEP = 1e-3
+UPDATE_VOLTAGE_STEP = 5e-3
+
+
+class Loop:
+    """Detector, pump, filter, varactor gates and oscillator, advanced one reference cycle a time.
+
+    The detector is the tri-state kind: a reference edge sets up, a feedback edge sets down, and
+    both together reset. Because the oscillator gain is negative, up makes the pump sink.
+    """
+
+    def __init__(self, parameters, temperature, f_ref, vdd=1.8, vctl=None):
+        self.parameters = parameters
+        self.temperature = float(temperature)
+        self.vdd = float(vdd)
+        self.f_ref = float(f_ref)
+        if not self.f_ref > 0:
+            raise ValueError(f"reference frequency {f_ref!r} must be positive")
+        start = parameters.preset_voltage(self.temperature) if vctl is None else float(vctl)
+
+        # Filter, gates and oscillator phase
+        self.vctl = start
+        self.middle = start
+        self.gate = 0.0
+        self.phase = 0.0
+        self.time = 0.0
+        self.state = 0
+        self.slips = 0
+        self.gain_scale = 1.0
+        self.fb_edges = []
+        self.phase_error = 0.0
+        self.band = None
+        self._table_key = None
+        self._update_key = None
+
+        # Comparators
+        self.hi = False
+        self.lo = False
+        self.gain = 0
+        self._gain_bits = [False, False]
+        self._compare()
+        self.frequency = float(self._frequency(np.array([self.vctl]))[0])
+
+    # Slowly varying parameters
+
+    def _frequency(self, vctl):
+        table_key = (self.band, round(self.temperature / TABLE_TEMPERATURE_STEP),
+                     round(self.vdd / TABLE_SUPPLY_STEP))
+        if table_key != self._table_key:
+            band = 8 if self.band is None else self.band
+            grid = np.arange(-0.5, self.vdd + 0.5 + TABLE_STEP, TABLE_STEP)
+            self._grid = grid
+            self._table = self.parameters.frequency(band, grid, self.temperature, self.vdd)
+            self._table_key = table_key
+        return np.interp(vctl, self._grid, self._table)
+
+    def _update(self, trim):
+        key = (trim, round(self.vctl / UPDATE_VOLTAGE_STEP), round(self.temperature / TABLE_TEMPERATURE_STEP))
+        if key == self._update_key:
+            return
+        parameters = self.parameters
+        self._update_key = key
+        self.c1 = parameters.filter["c1_f"]
+        self.r = parameters.filter["r_ohm"]
+        self.c2 = parameters.node_capacitance(self.vctl, self.temperature)
+        self.alpha, self.tau = parameters.gate_network(self.vctl, self.temperature)
+        self.source, self.sink = parameters.pump_currents(trim, self.vctl)
+
+    def _compare(self):
+        thresholds = self.parameters.thresholds(self.temperature)
+        on, off = thresholds["hi"]
+        self.hi = self.vctl >= on if not self.hi else self.vctl > off
+        on, off = thresholds["lo"]
+        self.lo = self.vctl <= on if not self.lo else self.vctl < off
+        for index, name in enumerate(("gain_low", "gain_high")):
+            on, off = thresholds[name]
+            bit = self._gain_bits[index]
+            self._gain_bits[index] = self.vctl >= on if not bit else self.vctl > off
+        self.gain = int(self._gain_bits[0]) + 2 * int(self._gain_bits[1])
+
+    # Closed-form segments
+
+    def _segment(self, times, current, preset_voltage):
+        """(vctl, middle, gate) at times after now, with a constant pump current and the preset on or off."""
+        c1, c2, r = self.c1, self.c2, self.r
+        v2, v1, g0 = self.vctl, self.middle, self.gate
+        if preset_voltage is None:
+            total = c1 + c2
+            lag = r * c1 * c2 / total
+            charge = c1 * v1 + c2 * v2
+            settled = current * lag / c2
+            start = v2 - v1
+            decay = np.exp(-times / lag)
+            difference = settled + (start - settled) * decay
+            charge_now = charge + current * times
+            vctl = (charge_now + c1 * difference) / total
+            middle = (charge_now - c2 * difference) / total
+            rates = [(current / total, 0.0), (-c1 * (start - settled) / (lag * total), -1 / lag)]
+        else:
+            conductance = 1 / self.parameters.preset["resistance_ohm"]
+            matrix = np.array([[-(1 / r + conductance) / c2, 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]])
+            drive = np.array([(current + conductance * preset_voltage) / c2, 0.0])
+            steady = -np.linalg.solve(matrix, drive)
+            values, vectors = np.linalg.eig(matrix)
+            weights = np.linalg.solve(vectors, np.array([v2, v1]) - steady)
+            terms = vectors * weights
+            exponentials = np.exp(np.outer(times, values.real))
+            vctl = steady[0] + exponentials @ terms[0]
+            middle = steady[1] + exponentials @ terms[1]
+            rates = [(terms[0][index] * values[index].real, values[index].real) for index in range(2)]
+
+        # Gates follow alpha of every change in vctl and return with tau
+        gate = g0 * np.exp(-times / self.tau) if self.tau > 0 else np.zeros_like(times)
+        if self.alpha > 0 and self.tau > 0:
+            for amplitude, rate in rates:
+                if rate == 0.0:
+                    gate = gate + self.alpha * amplitude * self.tau * (1 - np.exp(-times / self.tau))
+                    continue
+                denominator = rate + 1 / self.tau
+                if abs(denominator) < 1e-6 / self.tau:
+                    gate = gate + self.alpha * amplitude * times * np.exp(-times / self.tau)
+                else:
+                    gate = gate + self.alpha * amplitude / denominator * (np.exp(rate * times) - np.exp(-times / self.tau))
+        return vctl, middle, gate
+
+    def _advance(self, duration, current, preset_voltage, target):
+        """Run up to duration; stop early where the phase reaches target. Returns the time run."""
+        steps = max(2, int(math.ceil(duration / SUBSTEP)))
+        times = np.linspace(0.0, duration, steps + 1)
+        vctl, middle, gate = self._segment(times, current, preset_voltage)
+        frequency = self._frequency(vctl - gate) / DIVIDE
+        phase = self.phase + np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(times))])
+        run = duration
+        if phase[-1] >= target:
+            index = int(np.searchsorted(phase, target))
+            index = max(index, 1)
+            rate = frequency[index - 1]
+            run = times[index - 1] + (target - phase[index - 1]) / rate
+            run = min(max(run, 0.0), duration)
+            vctl, middle, gate = self._segment(np.array([run]), current, preset_voltage)
+            end_phase = target
+        else:
+            vctl, middle, gate = vctl[-1:], middle[-1:], gate[-1:]
+            end_phase = phase[-1]
+
+        # Keep vctl within the rails the pump can reach
+        self.vctl = float(min(max(vctl[-1], 0.0), self.vdd))
+        self.middle = float(middle[-1])
+        self.gate = float(gate[-1])
+        self.phase = float(end_phase)
+        self.time += run
+        return run
+
+    def _current(self, pump_en):
+        if not pump_en or self.state == 0:
+            return 0.0
+        scale = self.gain_scale
+        return -scale * self.sink if self.state > 0 else scale * self.source
+
+    # One reference cycle
+
+    def reference_edge(self, pump_en):
+        if not pump_en:
+            self.state = 0
+        elif self.state < 0:
+            self.state = 0
+        elif self.state == 0:
+            self.state = 1
+        else:
+            self.slips += 1
+
+    def feedback_edge(self, pump_en):
+        if not pump_en:
+            self.state = 0
+        elif self.state > 0:
+            self.state = 0
+        elif self.state == 0:
+            self.state = -1
+        else:
+            self.slips += 1
+
+    def run_until(self, stop, trim, preset, pump_en):
+        """Advance to time stop, handling feedback edges; returns their times."""
+        edges = []
+        preset_voltage = self.parameters.preset_voltage(self.temperature) if preset else None
+        while self.time < stop - 1e-18:
+            self._update(trim)
+            target = math.floor(self.phase + 1e-12) + 1
+            self._advance(stop - self.time, self._current(pump_en), preset_voltage, target)
+            if self.phase >= target - 1e-12 and self.time < stop - 1e-18 or self.phase == target:
+                edges.append(self.time)
+                self.feedback_edge(pump_en)
+        self.fb_edges.extend(edges)
+        return edges
+
+    def cycle(self, band, trim, preset, pump_en):
+        """One reference cycle from the reference edge now; returns its feedback edge times."""
+        if band != self.band:
+            self.band = int(band)
+            self._table_key = None
+        start = self.time
+        previous = self.fb_edges[-1] if self.fb_edges else None
+        self.reference_edge(pump_en)
+        edges = self.run_until(start + 1 / self.f_ref, int(trim), bool(preset), bool(pump_en))
+
+        # Error against the nearer feedback edge
+        candidates = [edge for edge in (previous, edges[0] if edges else None) if edge is not None]
+        if candidates:
+            nearest = min(candidates, key=lambda edge: abs(edge - start))
+            self.phase_error = nearest - start
+        self.frequency = float(self._frequency(np.array([self.vctl - self.gate]))[0])
+        self._compare()
+        return edges
+
+
+def phase_step(parameters, band, vctl, temperature, step_s, cycles, trim=0, gain_scale=1.0):
+    """Phase error t_fb - t_ref in s at each reference edge after the reference is made late by step_s.
+
+    The loop starts with settled gates and the feedback edge step_s ahead of the first reference
+    edge, so the first error is -step_s.
+    """
+    if cycles < 1 or int(cycles) != cycles:
+        raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
+    if not math.isfinite(step_s) or abs(step_s) >= 0.5 / F_REF:
+        raise ValueError(f"step {step_s!r} s must lie within half a reference period")
+    loop = Loop(parameters, temperature, F_REF, vdd=parameters.vdd, vctl=vctl)
+    loop.gain_scale = float(gain_scale)
+    loop.band = int(band)
+    loop._update(int(trim))
+    rate = float(loop._frequency(np.array([vctl]))[0]) / DIVIDE
+
+    # Place the first feedback edge step_s before the first reference edge
+    if step_s > 0:
+        loop.time = -step_s
+        loop.fb_edges.append(-step_s)
+        loop.feedback_edge(True)
+        loop.run_until(0.0, int(trim), False, True)
+    else:
+        loop.phase = step_s * rate
+
+    # Run the cycles and measure at the detector's inputs
+    references = []
+    for _ in range(int(cycles)):
+        references.append(loop.time)
+        loop.cycle(band, trim, False, True)
+    return waveform.phase_errors(np.array(references), np.array(loop.fb_edges))

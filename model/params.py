@@ -1,0 +1,720 @@
+"""Loop parameters from block runs"""
+
+import json
+import math
+import os
+import re
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import least_squares
+
+from model import spicerun, vco_bench
+
+ROOT = Path(__file__).resolve().parent.parent
+DIVIDE = 32
+F_REF = 125e6
+TARGETS = (3.9e9, 4.0e9, 4.1e9)
+ENDS = (-40.0, 125.0)
+PRESET_TEMPERATURES = (-40.0, 27.0, 125.0)
+CODES = tuple(range(16))
+TRIMS = tuple(range(-8, 8))
+PUMP_VOLTAGES = (0.45, 0.9, 1.35)
+CURVE_GRID = (0.3, 0.5, 0.7, 1.1, 1.3, 1.5)
+PRESET_SPAN = 0.05
+LOAD_GRID = (0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35, 1.5)
+LOAD_FREQUENCY = 2e6
+GATE_FIT_TOP = 2e8
+GATE_FIT_ERROR = 0.15
+SUPPLIES = (1.71, 1.89)
+TEST_CURRENT = 10e-6
+RAMP = (0.3, 1.5)
+RAMP_US = 60
+WINDOW_EDGES = 128
+COUNT_ERROR = 1
+ASSUMED_LEVELS = {"low": -0.1, "high": 0.15}
+ASSUMED_HYSTERESIS = 0.01
+
+
+# Search rules shared with the logic
+
+def window_count(frequency, f_target):
+    """Halved-feedback edges in a 128-cycle ref/2 window, without the count error."""
+    return WINDOW_EDGES * frequency / f_target
+
+
+def reachable_codes(frequencies, f_target, error=COUNT_ERROR):
+    """Final codes of the binary search from code 8 when any count may be off by error.
+
+    A count of 128 or more reads fast and keeps the trial bit, so the code rises and the
+    search keeps the highest code still fast. frequencies[code] is the band at the preset.
+    """
+    if len(frequencies) != len(CODES):
+        raise ValueError(f"{len(frequencies)} band frequencies, {len(CODES)} needed")
+    finals = set()
+
+    def descend(code, bit):
+        if bit == 0:
+            finals.add(code)
+            return
+        trial = code | bit
+        count = window_count(frequencies[trial], f_target)
+        if count + error >= WINDOW_EDGES:
+            descend(trial, bit >> 1)
+        if count - error < WINDOW_EDGES:
+            descend(code, bit >> 1)
+
+    descend(0, 8)
+    return sorted(finals)
+
+
+# Parameter set
+
+@dataclass
+class LoopParameters:
+    source: str
+    corner: str
+    vdd: float
+    temperature: float
+    preset: dict
+    bank: dict
+    curves: list
+    supply: dict
+    pump: dict
+    filter: dict
+    node: dict
+    window: dict
+    _cache: dict = field(default_factory=dict, repr=False, compare=False)
+
+    # Save and load
+
+    def save(self, path):
+        data = {key: value for key, value in asdict(self).items() if key != "_cache"}
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ValueError(f"{path}: no such parameter file")
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path}: not JSON: {error}") from None
+        names = [name for name in cls.__dataclass_fields__ if name != "_cache"]
+        missing = [name for name in names if name not in data]
+        if missing:
+            raise ValueError(f"{path}: missing {', '.join(missing)}")
+        if not isinstance(data["source"], str) or not data["source"].strip():
+            raise ValueError(f"{path}: the source field must name the run")
+        parameters = cls(**{name: data[name] for name in names})
+        parameters.check()
+        return parameters
+
+    def check(self):
+        """Raise on a parameter set that cannot describe a working loop."""
+        for name, value in self.filter.items():
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ValueError(f"filter {name} is {value!r}")
+        for table in ("source_a", "sink_a"):
+            values = np.asarray(self.pump[table], dtype=float)
+            if values.shape != (len(TRIMS), len(PUMP_VOLTAGES)) or not np.all(values > 0):
+                raise ValueError(f"pump {table} must be positive, {len(TRIMS)} by {len(PUMP_VOLTAGES)}")
+        for entry in self.bank["frequency_hz"]:
+            if len(entry) != len(CODES) or not all(1e9 < value < 1e10 for value in entry):
+                raise ValueError("the bank table needs an oscillation for every code")
+        if not self.curves:
+            raise ValueError("no tuning curve")
+        for curve in self.curves:
+            vctl = np.asarray(curve["vctl"], dtype=float)
+            if vctl.size < 3 or np.any(np.diff(vctl) <= 0) or len(curve["frequency_hz"]) != vctl.size:
+                raise ValueError(f"curve of code {curve['code']} at {curve['temperature']} C is garbled")
+
+    # Preset and comparators
+
+    def preset_voltage(self, temperature):
+        return float(_line(self.preset["temperatures"], self.preset["voltage"], temperature))
+
+    def thresholds(self, temperature):
+        """(on, off) trip points in volts of the window and gain comparators.
+
+        hi and the gain comparators assert as vctl rises through on, lo as it falls through on.
+        The gain levels follow the replica with temperature. Where the preset has no level
+        outputs, the levels are placed at fixed offsets from Vp(T) (see assumed_levels).
+        """
+        window = self.window
+        levels = {}
+        for name in ("low", "high"):
+            level = self.preset.get(f"level_{name}")
+            if level is None:
+                at = self.preset_voltage(temperature) + ASSUMED_LEVELS[name]
+                levels[name] = (at, at - ASSUMED_HYSTERESIS)
+                continue
+            shift = _line(self.preset["temperatures"], level, temperature) - \
+                _line(self.preset["temperatures"], level, self.temperature)
+            levels[name] = (window[f"gain_{name}_on"] + shift, window[f"gain_{name}_off"] + shift)
+        return {
+            "hi": (window["hi_on"], window["hi_off"]),
+            "lo": (window["lo_on"], window["lo_off"]),
+            "gain_low": levels["low"],
+            "gain_high": levels["high"],
+        }
+
+    @property
+    def assumed_levels(self):
+        return self.preset.get("level_low") is None or self.preset.get("level_high") is None
+
+    # Bank and tuning curves
+
+    def band_frequencies(self, temperature):
+        """Frequency of every code at Vp(T), linear in temperature between the ends."""
+        table = np.asarray(self.bank["frequency_hz"], dtype=float)
+        return [float(_line(self.bank["temperatures"], table[:, code], temperature)) for code in CODES]
+
+    def _curve(self, code, end):
+        key = ("curve", code, end)
+        if key not in self._cache:
+            own = [curve for curve in self.curves if curve["code"] == code and curve["temperature"] == end]
+            if own:
+                vctl = np.asarray(own[0]["vctl"], dtype=float)
+                frequency = np.asarray(own[0]["frequency_hz"], dtype=float)
+            else:
+                vctl, frequency = self._shifted_curve(code, end)
+            self._cache[key] = (vctl, PchipInterpolator(vctl, frequency, extrapolate=False),
+                                frequency)
+        return self._cache[key]
+
+    def _shifted_curve(self, code, end):
+        """A code without its own curve takes the nearest measured one, shifted by its bank offset.
+
+        1/f^2 is the tank's capacitance times L, so a band change adds a constant to it.
+        """
+        measured = [curve for curve in self.curves if curve["temperature"] == end]
+        if not measured:
+            raise ValueError(f"no tuning curve at {end} C")
+        nearest = min(measured, key=lambda curve: abs(curve["code"] - code))
+        vctl = np.asarray(nearest["vctl"], dtype=float)
+        frequency = np.asarray(nearest["frequency_hz"], dtype=float)
+        index = self.bank["temperatures"].index(end)
+        reference = float(PchipInterpolator(vctl, frequency)(self.preset_voltage(end)))
+        offset = self.bank["frequency_hz"][index][code] ** -2 - reference ** -2
+        return vctl, (frequency ** -2 + offset) ** -0.5
+
+    def _end_frequency(self, code, end, vctl):
+        grid, curve, values = self._curve(code, end)
+        vctl = np.asarray(vctl, dtype=float)
+        result = curve(np.clip(vctl, grid[0], grid[-1]))
+        low_slope = (values[1] - values[0]) / (grid[1] - grid[0])
+        high_slope = (values[-1] - values[-2]) / (grid[-1] - grid[-2])
+        result = np.where(vctl < grid[0], values[0] + low_slope * (vctl - grid[0]), result)
+        return np.where(vctl > grid[-1], values[-1] + high_slope * (vctl - grid[-1]), result)
+
+    def frequency(self, code, vctl, temperature, vdd=None):
+        """Settled oscillator frequency in Hz at the varactor's control voltage.
+
+        Between the ends the curves are blended at equal distance from Vp(T), because the
+        preset follows the varactor's edge and a plain blend at fixed vctl would smear it.
+        """
+        low, high = self.bank["temperatures"]
+        share = (temperature - low) / (high - low)
+        preset = self.preset_voltage(temperature)
+        cold = self._end_frequency(code, low, np.asarray(vctl) - preset + self.preset_voltage(low))
+        hot = self._end_frequency(code, high, np.asarray(vctl) - preset + self.preset_voltage(high))
+        frequency = (1 - share) * cold + share * hot
+        if vdd is not None:
+            frequency = frequency + self.supply_shift(temperature, vdd)
+        return frequency
+
+    def supply_shift(self, temperature, vdd):
+        """Frequency change in Hz from the corner's supply to vdd."""
+        return float(_line(self.supply["temperatures"], self.supply["hz_per_v"], temperature) * (vdd - self.vdd))
+
+    def gain(self, code, vctl, temperature, step=5e-3):
+        """df/dvctl in Hz/V, negative where the frequency falls with vctl."""
+        return float((self.frequency(code, vctl + step, temperature) -
+                      self.frequency(code, vctl - step, temperature)) / (2 * step))
+
+    # Pump, filter and vctl node
+
+    def pump_currents(self, trim, vctl):
+        """(source, sink) magnitudes in A at a trim code and control voltage, flat beyond the table."""
+        if trim not in TRIMS:
+            raise ValueError(f"trim {trim} is outside {TRIMS[0]} to {TRIMS[-1]}")
+        row = TRIMS.index(trim)
+        voltages = self.pump["vctl"]
+        return (float(np.interp(vctl, voltages, self.pump["source_a"][row])),
+                float(np.interp(vctl, voltages, self.pump["sink_a"][row])))
+
+    def node_capacitance(self, vctl, temperature):
+        """C2 of the filter plus everything else on vctl at the loop's crossover."""
+        load = _blend(self.node, "capacitance_f", vctl, temperature, self.preset_voltage)
+        return self.filter["c2_f"] + load + self.node["wire_f"]
+
+    def gate_network(self, vctl, temperature):
+        """(alpha, tau) of the varactor gates at this control voltage."""
+        return (_blend(self.node, "alpha", vctl, temperature, self.preset_voltage),
+                _blend(self.node, "tau_s", vctl, temperature, self.preset_voltage))
+
+
+def _line(xs, ys, x):
+    """Piecewise-linear through (xs, ys), extended linearly beyond the ends."""
+    xs = np.asarray(xs, dtype=float)
+    ys = np.asarray(ys, dtype=float)
+    if x <= xs[0]:
+        return ys[0] + (ys[1] - ys[0]) / (xs[1] - xs[0]) * (x - xs[0])
+    if x >= xs[-1]:
+        return ys[-1] + (ys[-1] - ys[-2]) / (xs[-1] - xs[-2]) * (x - xs[-1])
+    return float(np.interp(x, xs, ys))
+
+
+def _blend(table, name, vctl, temperature, preset_voltage):
+    """Value of table[name] at vctl, blended between the ends at equal distance from Vp."""
+    low, high = table["temperatures"]
+    share = min(max((temperature - low) / (high - low), 0.0), 1.0)
+    preset = preset_voltage(temperature)
+    values = []
+    for index, end in enumerate((low, high)):
+        at = vctl - preset + preset_voltage(end)
+        values.append(float(np.interp(at, table["vctl"], table[name][index])))
+    return (1 - share) * values[0] + share * values[1]
+
+
+# Netlist helpers
+
+def subckt_ports(text, name):
+    """Ports of subcircuit name in a netlist, continuation lines included."""
+    lines = text.replace("\n+", " ").splitlines()
+    for line in lines:
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1] == name:
+            return [token for token in tokens[2:] if "=" not in token]
+    raise ValueError(f"no subcircuit {name}")
+
+
+def instance(label, cell, ports, connections):
+    """An instance line with every port connected by name; an unknown port fails."""
+    unknown = [port for port in ports if port not in connections]
+    if unknown:
+        raise ValueError(f"{cell} has ports that the model bench does not know: {', '.join(unknown)}")
+    return f"{label} " + " ".join(connections[port] for port in ports) + f" {cell}"
+
+
+def _wire_load():
+    """The estimated wire load on vctl at the loop level."""
+    text = (ROOT / "spice" / "yc_pll.spice").read_text()
+    match = re.search(r"^cw_vctl\s+vctl\s+vss\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ValueError("spice/yc_pll.spice has no cw_vctl wire load")
+    value = match.group(1).lower()
+    scale = {"f": 1e-15, "p": 1e-12}.get(value[-1])
+    if scale is None:
+        raise ValueError(f"cw_vctl value {value} has no f or p unit")
+    return float(value[:-1]) * scale
+
+
+class Blocks:
+    """Deck fragments for the corner's cells, connected by port name."""
+
+    def __init__(self, header, netlist):
+        self.header = header
+        self.netlist = netlist
+        text = Path(netlist).read_text()
+        self.ports = {cell: subckt_ports(text, cell) for cell in
+                      ("yc_bias", "yc_cp", "yc_lpf", "yc_preset", "yc_window")}
+        self.ports["yc_vco"] = subckt_ports((ROOT / "spice" / "yc_vco.spice").read_text(), "yc_vco")
+        self.levels = "level_low" in self.ports["yc_preset"]
+        self.gains = "gain_low" in self.ports["yc_window"]
+
+    def top(self, title):
+        return [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"',
+                f'.include "{ROOT}/spice/yc_vco.spice"', "", "vdd vdd 0 {vdd}",
+                "xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias"]
+
+    def preset(self, enable):
+        connections = dict(vdd="vdd", vss="0", en=enable, vctl="vctl", ibias="ibias_pre",
+                           level_low="level_low", level_high="level_high")
+        return instance("xpreset", "yc_preset", self.ports["yc_preset"], connections)
+
+    def window(self):
+        connections = dict(vdd="vdd", vss="0", vctl="vctl", hi="hi", lo="lo", nbias="nbias",
+                           level_low="level_low", level_high="level_high",
+                           gain_low="gain_low", gain_high="gain_high")
+        return instance("xwindow", "yc_window", self.ports["yc_window"], connections)
+
+    def pump(self, out="vctl", bits="0 0 0 0", switches=("0", "vdd", "0", "vdd")):
+        trim = dict(zip(("t0", "t1", "t2", "t3"), bits.split()))
+        up, upb, dn, dnb = switches
+        connections = dict(vdd="vdd", vss="0", up=up, upb=upb, dn=dn, dnb=dnb, out=out,
+                           ibias="ibias_cp", **trim)
+        return instance("xcp", "yc_cp", self.ports["yc_cp"], connections)
+
+    def vco(self, code):
+        connections = dict(vdd="vdd", vss="0", vctl="vctl", pbias="pbias", tank_p="tank_p", tank_n="tank_n",
+                           **{f"b{bit}": ("vdd" if code >> bit & 1 else "0") for bit in range(4)})
+        return instance("xvco", "yc_vco", self.ports["yc_vco"], connections)
+
+    def logic_loads(self):
+        nodes = ["hi", "lo"] + (["gain_low", "gain_high"] if self.gains else [])
+        return [f"xlogic_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2" for node in nodes]
+
+
+# Static runs: preset, window, pump and filter
+
+def preset_run(blocks, folder):
+    """Vp and the replica levels at three temperatures, and the preset's output resistance."""
+    lines = blocks.top("preset at three temperatures") + [
+        "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        blocks.preset("vdd"), "xlpf vctl 0 yc_lpf", "itest 0 vctl dc 0",
+        ".control", "set num_threads=1", "set numdgt=8"]
+    for index, temperature in enumerate(PRESET_TEMPERATURES):
+        lines += [f"option temp={temperature:g}", "alter itest dc=0", "op", f"let vp_{index} = v(vctl)",
+                  f"print vp_{index}"]
+        if blocks.levels:
+            lines += [f"let low_{index} = v(level_low)", f"let high_{index} = v(level_high)",
+                      f"print low_{index} high_{index}"]
+        lines += [f"alter itest dc={TEST_CURRENT:g}", "op", f"let vq_{index} = v(vctl)", f"print vq_{index}"]
+    lines += ["quit", ".endc", ".end"]
+    figures = spicerun.measures(spicerun.run("\n".join(lines), folder, "preset"))
+    count = len(PRESET_TEMPERATURES)
+    names = [f"vp_{i}" for i in range(count)] + [f"vq_{i}" for i in range(count)]
+    if blocks.levels:
+        names += [f"{kind}_{i}" for kind in ("low", "high") for i in range(count)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RuntimeError(f"preset run lacks {', '.join(missing)}")
+    resistance = max((figures[f"vq_{i}"] - figures[f"vp_{i}"]) / TEST_CURRENT for i in range(count))
+    if resistance <= 0:
+        raise RuntimeError(f"preset output resistance {resistance:.3g} ohm is not positive")
+    preset = {
+        "temperatures": list(PRESET_TEMPERATURES),
+        "voltage": [figures[f"vp_{i}"] for i in range(count)],
+        "resistance_ohm": resistance,
+        "level_low": [figures[f"low_{i}"] for i in range(count)] if blocks.levels else None,
+        "level_high": [figures[f"high_{i}"] for i in range(count)] if blocks.levels else None,
+    }
+    return preset
+
+
+def trip_points(sweep, output, level):
+    """vctl where output crosses level on the up sweep, then on the down sweep.
+
+    sweep[output] holds (vctl, output) arrays for the up sweep and then the down sweep.
+    """
+    (up_v, up_out), (down_v, down_out) = sweep[output]
+    points = []
+    for vctl, values in ((up_v, up_out), (down_v, down_out)):
+        above = values > level
+        changes = np.nonzero(above[1:] != above[:-1])[0]
+        if changes.size != 1:
+            raise RuntimeError(f"{output} crosses {level:.3g} V {changes.size} times in one sweep")
+        index = changes[0]
+        share = (level - values[index]) / (values[index + 1] - values[index])
+        points.append(float(vctl[index] + share * (vctl[index + 1] - vctl[index])))
+    return points[0], points[1]
+
+
+def _columns(path, count):
+    """Columns of a wr_singlescale file, the sweep first; a sweep may run downward."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"{path}: no such file")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != count + 1 or table.shape[0] < 2:
+        raise RuntimeError(f"{path}: {table.shape[1]} columns where {count + 1} are needed")
+    return table[:, 0], [table[:, index + 1] for index in range(count)]
+
+
+def window_run(blocks, folder, vdd, preset):
+    """Trip points of the window and gain comparators from a slow ramp up and down.
+
+    The replica levels come in from sources at the preset's own values at this temperature,
+    because a DC sweep falls back on gmin stepping at every point and loses the hysteresis.
+    """
+    outputs = ["hi", "lo"] + (["gain_low", "gain_high"] if blocks.gains else [])
+    levels = []
+    if blocks.gains:
+        for name in ("low", "high"):
+            at = float(_line(preset["temperatures"], preset[f"level_{name}"],
+                             float(os.environ.get("SIGNOFF_TEMP", "27"))))
+            levels.append(f"vlevel_{name} level_{name} 0 dc {at:.6f}")
+    lines = blocks.top("window and gain comparators") + [
+        "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xpreload ibias_pre ibias_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        *levels, blocks.window(), *blocks.logic_loads(),
+        f"vsweep vctl 0 pwl(0 {RAMP[0]} 2u {RAMP[0]} {2 + RAMP_US}u {RAMP[1]} {4 + RAMP_US}u {RAMP[1]} "
+        f"{4 + 2 * RAMP_US}u {RAMP[0]})",
+        ".control", "set num_threads=1", "set wr_singlescale",
+        f"tran 20n {4 + 2 * RAMP_US}u 0 20n",
+        f"wrdata window.txt v(vctl) {' '.join(f'v({name})' for name in outputs)}",
+        "quit", ".endc", ".end"]
+    spicerun.run("\n".join(lines), folder, "window")
+    time, columns = _columns(Path(folder) / "window.txt", len(outputs) + 1)
+    rising = time < (3 + RAMP_US) * 1e-6
+    sweep = {name: [(columns[0][rising], columns[index + 1][rising]),
+                    (columns[0][~rising], columns[index + 1][~rising])]
+             for index, name in enumerate(outputs)}
+    window = {}
+    window["hi_on"], window["hi_off"] = trip_points(sweep, "hi", vdd / 2)
+    window["lo_off"], window["lo_on"] = trip_points(sweep, "lo", vdd / 2)
+    if blocks.gains:
+        for name in ("low", "high"):
+            window[f"gain_{name}_on"], window[f"gain_{name}_off"] = trip_points(sweep, f"gain_{name}", vdd / 2)
+    return window
+
+
+def pump_run(blocks, folder):
+    """Source and sink currents at every trim code and a few control voltages."""
+    lines = blocks.top("pump currents") + [
+        "xpreload ibias_pre ibias_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        ".param t0=0 t1=0 t2=0 t3=0 up=0 dn=0",
+        "vt0 t0 0 {t0*vdd}", "vt1 t1 0 {t1*vdd}", "vt2 t2 0 {t2*vdd}", "vt3 t3 0 {t3*vdd}",
+        "vup up 0 {up*vdd}", "vupb upb 0 {(1-up)*vdd}", "vdn dn 0 {dn*vdd}", "vdnb dnb 0 {(1-dn)*vdd}",
+        blocks.pump(out="out", bits="t0 t1 t2 t3", switches=("up", "upb", "dn", "dnb")),
+        "vout out 0 dc 0.9",
+        ".control", "set num_threads=1", "set numdgt=8"]
+    start, stop = PUMP_VOLTAGES[0], PUMP_VOLTAGES[-1]
+    step = PUMP_VOLTAGES[1] - PUMP_VOLTAGES[0]
+    for trim in TRIMS:
+        bits = trim & 0xF
+        for kind, up, dn in (("source", 1, 0), ("sink", 0, 1)):
+            lines += [f"alterparam t{bit}={bits >> bit & 1}" for bit in range(4)]
+            lines += [f"alterparam up={up}", f"alterparam dn={dn}", "reset",
+                      f"dc vout {start:g} {stop:g} {step:g}"]
+            for index in range(len(PUMP_VOLTAGES)):
+                name = f"{kind}_{trim + 8}_{index}"
+                lines += [f"let {name} = i(vout)[{index}]", f"print {name}"]
+    lines += ["quit", ".endc", ".end"]
+    figures = spicerun.measures(spicerun.run("\n".join(lines), folder, "pump"))
+    pump = {"trims": list(TRIMS), "vctl": list(PUMP_VOLTAGES), "source_a": [], "sink_a": []}
+    for trim in TRIMS:
+        source, sink = [], []
+        for index in range(len(PUMP_VOLTAGES)):
+            for kind, row in (("source", source), ("sink", sink)):
+                name = f"{kind}_{trim + 8}_{index}"
+                if name not in figures:
+                    raise RuntimeError(f"pump run lacks {name}")
+                row.append(figures[name])
+        # The supply's current flows into out while the pump sources, so i(vout) is positive then.
+        if min(source) <= 0 or max(sink) >= 0:
+            raise RuntimeError(f"trim {trim}: source {source} and sink {sink} A have the wrong sign")
+        pump["source_a"].append(source)
+        pump["sink_a"].append([-value for value in sink])
+    return pump
+
+
+def fit_filter(frequency, admittance):
+    """R, C1 and C2 from Y(s) = s C2 + s C1 / (1 + s R C1)."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.size < 6 or frequency.shape != admittance.shape or not np.all(np.isfinite(admittance)):
+        raise ValueError("the filter fit needs 6 or more finite admittance points")
+    s = 2j * np.pi * frequency
+
+    # Start from the ends of the sweep
+    total = admittance[0].imag / (2 * np.pi * frequency[0])
+    c2 = admittance[-1].imag / (2 * np.pi * frequency[-1])
+    resistance = 1 / max(admittance[-1].real, 1e-12)
+    if not (total > c2 > 0 and resistance > 0):
+        raise ValueError(f"the admittance does not look like a loop filter (C {total:.3g}, {c2:.3g} F)")
+    start = np.log([resistance, total - c2, c2])
+
+    def residual(logs):
+        r, c1, c2 = np.exp(logs)
+        model = s * c2 + s * c1 / (1 + s * r * c1)
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, start, xtol=1e-12, ftol=1e-12)
+    worst = float(np.max(np.abs(residual(result.x))))
+    if worst > 0.03:
+        raise ValueError(f"the filter fit misses its admittance by {worst:.1%}")
+    r, c1, c2 = np.exp(result.x)
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2)}
+
+
+def filter_run(blocks, folder):
+    lines = blocks.top("filter admittance")[:4] + [
+        "vin vctl 0 dc 0.9 ac 1", "xlpf vctl 0 yc_lpf",
+        ".control", "set num_threads=1", "set wr_singlescale", "ac dec 10 1e4 1e9",
+        "wrdata filter.txt real(-i(vin)) imag(-i(vin))", "quit", ".endc", ".end"]
+    spicerun.run("\n".join(lines), folder, "filter")
+    frequency, (real, imaginary) = _columns(Path(folder) / "filter.txt", 2)
+    return fit_filter(frequency, real + 1j * imaginary)
+
+
+def fit_gate(frequency, transfer, top_hz=GATE_FIT_TOP):
+    """alpha and tau from the gate's share of a control step, H(s) = s alpha tau / (1 + s tau).
+
+    The fit stops a decade above the corner, or at top_hz, since the tank lifts the gate's
+    phase from about 100 MHz.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequency.size < 6 or frequency.shape != transfer.shape or not np.all(np.isfinite(transfer)):
+        raise ValueError("the gate fit needs 6 or more finite points")
+
+    # Estimate the corner from the plateau below top_hz
+    top = float(np.max(np.abs(transfer[frequency <= top_hz]))) if np.any(frequency <= top_hz) else 0.0
+    if not 0 < top < 1:
+        raise ValueError(f"the gate follows {top:.3g} of the control step, outside (0, 1)")
+    corner = float(frequency[np.nonzero(np.abs(transfer) >= top / math.sqrt(2))[0][0]])
+    keep = frequency <= min(top_hz, 10 * corner)
+    if np.count_nonzero(keep) < 6:
+        raise ValueError(f"only {np.count_nonzero(keep)} points below {min(top_hz, 10 * corner):.3g} Hz")
+    s = 2j * np.pi * frequency[keep]
+    measured = transfer[keep]
+
+    def residual(logs):
+        alpha, tau = np.exp(logs)
+        error = s * alpha * tau / (1 + s * tau) - measured
+        return np.concatenate([error.real, error.imag]) / top
+
+    result = least_squares(residual, np.log([top, 1 / (2 * np.pi * corner)]), xtol=1e-12, ftol=1e-12)
+    alpha, tau = np.exp(result.x)
+    worst = float(np.max(np.abs(residual(result.x))))
+    if worst > GATE_FIT_ERROR or not 0 < alpha < 1:
+        raise ValueError(f"the gate network does not fit a single pole (alpha {alpha:.3g}, error {worst:.1%})")
+    return float(alpha), float(tau)
+
+
+def load_run(blocks, folder):
+    """Capacitance on vctl at the crossover, and the gate network, with every block on vctl but the filter."""
+    lines = blocks.top("vctl node load") + [
+        blocks.vco(8), blocks.pump(), blocks.preset("0"), blocks.window(), *blocks.logic_loads(),
+        "vctl vctl 0 dc 0.9 ac 1",
+        ".control", "set num_threads=1", "set wr_singlescale"]
+    for end_index, end in enumerate(ENDS):
+        lines.append(f"option temp={end:g}")
+        for index, vctl in enumerate(LOAD_GRID):
+            lines += [f"alter vctl dc={vctl:g}", "ac dec 10 1e5 1e10",
+                      f"wrdata load_{end_index}_{index}.txt real(-i(vctl)) imag(-i(vctl)) "
+                      "real(v(xvco.xbank.var_p)) imag(v(xvco.xbank.var_p))"]
+    lines += ["quit", ".endc", ".end"]
+    spicerun.run("\n".join(lines), folder, "load")
+    load = {"temperatures": list(ENDS), "vctl": list(LOAD_GRID), "capacitance_f": [], "alpha": [], "tau_s": [],
+            "wire_f": _wire_load(), "frequency_hz": LOAD_FREQUENCY}
+    for end_index in range(len(ENDS)):
+        capacitance, alphas, taus = [], [], []
+        for index in range(len(LOAD_GRID)):
+            frequency, (real, imaginary, gate_real, gate_imaginary) = _columns(
+                Path(folder) / f"load_{end_index}_{index}.txt", 4)
+            admittance = np.interp(LOAD_FREQUENCY, frequency, imaginary)
+            capacitance.append(float(admittance / (2 * np.pi * LOAD_FREQUENCY)))
+            alpha, tau = fit_gate(frequency, gate_real + 1j * gate_imaginary)
+            alphas.append(alpha)
+            taus.append(tau)
+        load["capacitance_f"].append(capacitance)
+        load["alpha"].append(alphas)
+        load["tau_s"].append(taus)
+    return load
+
+
+# Oscillator runs
+
+def _settled(rows, code):
+    return vco_bench.settled_curve([row for (entry, _), row in rows if entry == code])
+
+
+def bank_run(folder, preset):
+    """Every code at Vp(T) at both ends, from runs 50 mV either side of Vp."""
+    rows = {}
+    table = []
+    for end in ENDS:
+        vp = float(_line(preset["temperatures"], preset["voltage"], end))
+        points = [(code, vp + sign * PRESET_SPAN) for code in CODES for sign in (-1, 1)]
+        print(f"model: {len(points)} oscillator runs at Vp {vp:.3f} V, {end:g} C", flush=True)
+        found = []
+        vco_bench.measure_frequencies(folder, points, temperature=end, rows_out=found)
+        rows[end] = found
+        table.append([vco_bench.interpolate(*_settled(found, code), vp) for code in CODES])
+    return {"temperatures": list(ENDS), "frequency_hz": table}, rows
+
+
+def curve_run(folder, codes, bank_rows):
+    """Tuning curves of the codes near lock at both ends, with the bank runs beside Vp."""
+    curves = []
+    for end in ENDS:
+        points = [(code, vctl) for code in codes for vctl in CURVE_GRID]
+        print(f"model: {len(points)} oscillator runs for codes {codes} at {end:g} C", flush=True)
+        found = []
+        vco_bench.measure_frequencies(folder, points, temperature=end, rows_out=found)
+        for code in codes:
+            rows = found + [entry for entry in bank_rows[end] if entry[0][0] == code]
+            vctl, frequency = _settled(rows, code)
+            curves.append({"code": code, "temperature": end, "vctl": vctl.tolist(),
+                           "frequency_hz": frequency.tolist()})
+    return curves
+
+
+def supply_run(folder, bank, preset, code):
+    """Frequency change with the supply at Vp, at both ends."""
+    header, netlist = spicerun.header_and_netlist()
+    slopes = []
+    for end in ENDS:
+        vp = float(_line(preset["temperatures"], preset["voltage"], end))
+        frequencies = []
+        for supply in SUPPLIES:
+            points = [(code, vp - PRESET_SPAN), (code, vp + PRESET_SPAN)]
+            deck = vco_bench.sweep_deck(header, netlist, points, vco_bench.STEP, end)
+            if "vdd vdd 0 {vdd}" not in deck:
+                raise RuntimeError("the oscillator deck has changed, so the supply cannot be set")
+            deck = deck.replace("vdd vdd 0 {vdd}", f"vdd vdd 0 {supply:g}")
+            name = f"supply_{end:+.0f}c_{supply:.2f}v".replace("+", "p").replace("-", "m").replace(".", "p")
+            log = spicerun.run(deck, folder, name)
+            rows = vco_bench.parse_points(spicerun.measures(log), points)
+            frequencies.append(vco_bench.interpolate(*vco_bench.settled_curve(rows), vp))
+        slopes.append((frequencies[1] - frequencies[0]) / (SUPPLIES[1] - SUPPLIES[0]))
+        print(f"model: code {code} moves {slopes[-1] / 1e6:.2f} MHz/V with the supply at {end:g} C", flush=True)
+    return {"temperatures": list(ENDS), "hz_per_v": slopes, "code": code}
+
+
+def near_codes(bank):
+    """Every final code of a search with a count error of one, at either end and every target."""
+    codes = set()
+    for frequencies in bank["frequency_hz"]:
+        for target in TARGETS:
+            codes.update(reachable_codes(frequencies, target))
+    return sorted(codes)
+
+
+# Whole measurement
+
+def measure(folder):
+    """Run the block decks at the corner in folder and return its LoopParameters."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = spicerun.header_and_netlist()
+    blocks = Blocks(header, netlist)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not (math.isfinite(vdd) and math.isfinite(temperature)):
+        raise RuntimeError("SIGNOFF_VDD and SIGNOFF_TEMP must name the corner")
+
+    # Static blocks
+    print("model: preset, window, pump and filter", flush=True)
+    preset = preset_run(blocks, folder)
+    window = window_run(blocks, folder, vdd, preset)
+    pump = pump_run(blocks, folder)
+    loop_filter = filter_run(blocks, folder)
+    print("model: vctl load and gate network", flush=True)
+    load = load_run(blocks, folder)
+
+    # Oscillator
+    bank, bank_rows = bank_run(folder, preset)
+    codes = near_codes(bank)
+    curves = curve_run(folder, codes, bank_rows)
+    supply = supply_run(folder, bank, preset, codes[len(codes) // 2])
+
+    try:
+        run = str(folder.resolve().relative_to(ROOT))
+    except ValueError:
+        run = str(folder.resolve())
+    source = f"model bench at corner {corner} ({vdd:g} V, {temperature:g} C), run folder {run}"
+    parameters = LoopParameters(source=source, corner=corner, vdd=vdd, temperature=temperature, preset=preset,
+                                bank=bank, curves=curves, supply=supply, pump=pump, filter=loop_filter,
+                                node=load, window=window)
+    parameters.check()
+    return parameters

@@ -1,0 +1,116 @@
+# Tests of the cycle-by-cycle loop model
+import numpy as np
+import pytest
+from scipy import signal
+
+from loop_fixture import synthetic
+from model import loop
+
+STEP = 300e-12
+PERIOD = 8e-9
+
+
+def linear_error(current=200e-6, gain=250e6, c2=1.9e-12, cycles=300):
+    """Phase error after a phase step of the continuous type-2 loop, at the reference edges."""
+    r, c1, divide = 8.5e3, 45e-12, 32
+    lag = r * c1 * c2 / (c1 + c2)
+    numerator = [current * gain / divide * r * c1, current * gain / divide]
+    denominator = [(c1 + c2) * lag, c1 + c2, 0, 0]
+    system = signal.lti(denominator, np.polyadd(denominator, numerator))
+    times = np.arange(cycles) * PERIOD
+    _, response = signal.step(system, T=times)
+    return -STEP * response
+
+
+# Known answers
+
+def test_phase_step_follows_the_linear_loop():
+    errors = loop.phase_step(synthetic(), 8, 0.9, 27.0, STEP, 300)
+    assert errors[0] == pytest.approx(-STEP, abs=1e-15)
+    assert np.max(np.abs(errors - linear_error())) < 0.06 * STEP
+    assert abs(errors[-1]) < 0.01 * STEP
+
+
+def test_double_pump_current_is_seen():
+    # Sampling shows more at twice the bandwidth, so the match is looser
+    errors = loop.phase_step(synthetic(current=400e-6), 8, 0.9, 27.0, STEP, 300)
+    assert np.max(np.abs(errors - linear_error(current=400e-6))) < 0.08 * STEP
+    assert np.max(np.abs(errors - linear_error())) > 0.15 * STEP
+
+
+def test_gain_scale_acts_as_loop_gain():
+    scaled = loop.phase_step(synthetic(), 8, 0.9, 27.0, STEP, 300, gain_scale=2.0)
+    doubled = loop.phase_step(synthetic(current=400e-6), 8, 0.9, 27.0, STEP, 300)
+    assert np.max(np.abs(scaled - doubled)) < 1e-13
+
+
+def test_early_reference_mirrors_the_late_one():
+    late = loop.phase_step(synthetic(), 8, 0.9, 27.0, STEP, 200)
+    early = loop.phase_step(synthetic(), 8, 0.9, 27.0, -STEP, 200)
+    assert early[0] == pytest.approx(STEP, rel=1e-3)
+    assert np.max(np.abs(early + late)) < 0.03 * STEP
+
+
+def test_unequal_pump_currents_leave_a_static_offset():
+    # Sinking less than sourcing needs a longer up pulse, so the feedback settles late
+    parameters = synthetic(mismatch=0.1)
+    errors = loop.phase_step(parameters, 8, 0.9, 27.0, STEP, 600)
+    assert errors[-1] > 0
+    assert abs(errors[-1]) < 2e-12
+
+
+def test_wrong_gain_sign_runs_away():
+    errors = loop.phase_step(synthetic(gain=+250e6), 8, 0.9, 27.0, STEP, 300)
+    assert np.max(np.abs(errors[50:])) > STEP
+
+
+def test_frequency_offset_pulls_in_and_vctl_settles():
+    model = loop.Loop(synthetic(), 27.0, 125e6, vctl=0.96)
+    for _ in range(1500):
+        model.cycle(8, 0, False, True)
+    assert model.vctl == pytest.approx(0.9, abs=2e-3)
+    assert abs(model.phase_error) < 2e-12
+    assert model.slips == 0
+
+
+def test_preset_holds_vctl_and_counts_frequency():
+    model = loop.Loop(synthetic(), 27.0, 125e6, vctl=1.2)
+    edges = []
+    for _ in range(256):
+        edges += model.cycle(7, 0, True, False)
+    assert model.vctl == pytest.approx(0.9, abs=1e-3)
+    # Code 7 runs 40 MHz fast at Vp, so 256 reference cycles hold about 258.5 feedback edges
+    assert 257 <= len(edges) <= 260
+
+
+def test_comparators_follow_vctl():
+    model = loop.Loop(synthetic(), 27.0, 125e6, vctl=0.45)
+    assert model.lo and not model.hi and model.gain == 0
+    model = loop.Loop(synthetic(), 27.0, 125e6, vctl=0.95)
+    assert model.gain == 1
+    model = loop.Loop(synthetic(), 27.0, 125e6, vctl=1.35)
+    assert model.hi and not model.lo and model.gain == 3
+
+
+def test_large_offset_slips():
+    model = loop.Loop(synthetic(), 27.0, 125e6, vctl=1.7)
+    for _ in range(50):
+        model.cycle(8, 0, False, True)
+    assert model.slips > 0
+
+
+# Garbled inputs
+
+def test_bad_step_fails():
+    with pytest.raises(ValueError, match="half a reference period"):
+        loop.phase_step(synthetic(), 8, 0.9, 27.0, 5e-9, 10)
+
+
+def test_bad_cycle_count_fails():
+    with pytest.raises(ValueError, match="cycles"):
+        loop.phase_step(synthetic(), 8, 0.9, 27.0, STEP, 0)
+
+
+def test_bad_trim_fails():
+    with pytest.raises(ValueError, match="trim"):
+        loop.phase_step(synthetic(), 8, 0.9, 27.0, STEP, 10, trim=9)
