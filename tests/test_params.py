@@ -1,0 +1,217 @@
+# Tests of the loop parameter fits and tables
+import json
+import math
+
+import numpy as np
+import pytest
+
+from loop_fixture import synthetic
+from model import params
+
+
+# Filter fit
+
+def filter_admittance(r, c1, c2, frequency):
+    s = 2j * np.pi * frequency
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+def test_filter_fit_known_answer():
+    frequency = np.logspace(4, 9, 51)
+    fit = params.fit_filter(frequency, filter_admittance(8.5e3, 45e-12, 1.2e-12, frequency))
+    assert fit["r_ohm"] == pytest.approx(8.5e3, rel=1e-4)
+    assert fit["c1_f"] == pytest.approx(45e-12, rel=1e-4)
+    assert fit["c2_f"] == pytest.approx(1.2e-12, rel=1e-4)
+
+
+def test_filter_fit_keeps_c1_and_c2_apart():
+    frequency = np.logspace(4, 9, 51)
+    fit = params.fit_filter(frequency, filter_admittance(4.25e3, 2.4e-12, 90e-12, frequency))
+    assert fit["c1_f"] == pytest.approx(2.4e-12, rel=1e-3)
+    assert fit["c2_f"] == pytest.approx(90e-12, rel=1e-3)
+
+
+def test_filter_fit_rejects_a_plain_capacitor():
+    frequency = np.logspace(4, 9, 51)
+    with pytest.raises(ValueError):
+        params.fit_filter(frequency, 2j * np.pi * frequency * 45e-12 + 1e-3 * np.sin(frequency))
+
+
+def test_filter_fit_rejects_nan():
+    frequency = np.logspace(4, 9, 51)
+    admittance = filter_admittance(8.5e3, 45e-12, 1.2e-12, frequency)
+    admittance[10] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        params.fit_filter(frequency, admittance)
+
+
+# Gate network fit
+
+def gate_transfer(alpha, tau, frequency):
+    s = 2j * np.pi * frequency
+    return s * alpha * tau / (1 + s * tau)
+
+
+@pytest.mark.parametrize("alpha, tau", [(0.2, 65e-9), (0.08, 6.5e-9)])
+def test_gate_fit_known_answer(alpha, tau):
+    frequency = np.logspace(5, 10, 51)
+    fitted = params.fit_gate(frequency, gate_transfer(alpha, tau, frequency))
+    assert fitted[0] == pytest.approx(alpha, rel=1e-3)
+    assert fitted[1] == pytest.approx(tau, rel=1e-3)
+
+
+def test_gate_fit_rejects_gain_above_one():
+    frequency = np.logspace(5, 10, 51)
+    with pytest.raises(ValueError, match="outside"):
+        params.fit_gate(frequency, gate_transfer(1.5, 65e-9, frequency))
+
+
+def test_gate_fit_rejects_two_poles():
+    frequency = np.logspace(5, 10, 51)
+    s = 2j * np.pi * frequency
+    with pytest.raises(ValueError, match="single pole"):
+        params.fit_gate(frequency, gate_transfer(0.2, 65e-9, frequency) / (1 + s * 20e-9) ** 2)
+
+
+# Comparator trip points
+
+def comparator_sweep(on, off, inverted=False):
+    up = np.linspace(0.3, 1.5, 601)
+    down = up[::-1]
+    if inverted:
+        return {"out": [(up, np.where(up < on, 1.8, 0.0)), (down, np.where(down < off, 1.8, 0.0))]}
+    return {"out": [(up, np.where(up > on, 1.8, 0.0)), (down, np.where(down > off, 1.8, 0.0))]}
+
+
+def test_trip_points_in_sweep_order():
+    up, down = params.trip_points(comparator_sweep(1.30, 1.27), "out", 0.9)
+    assert up == pytest.approx(1.30, abs=2e-3)
+    assert down == pytest.approx(1.27, abs=2e-3)
+
+
+def test_trip_points_of_an_inverted_output():
+    up, down = params.trip_points(comparator_sweep(0.53, 0.50, inverted=True), "out", 0.9)
+    assert up == pytest.approx(0.53, abs=2e-3)
+    assert down == pytest.approx(0.50, abs=2e-3)
+
+
+def test_trip_points_reject_a_stuck_output():
+    sweep = comparator_sweep(1.30, 1.27)
+    sweep["out"][0] = (sweep["out"][0][0], np.zeros(601))
+    with pytest.raises(RuntimeError, match="0 times"):
+        params.trip_points(sweep, "out", 0.9)
+
+
+# Search rules
+
+def bank(step=40e6, top=4.3e9):
+    return [top - step * code for code in params.CODES]
+
+
+def test_search_keeps_highest_code_still_fast():
+    # 4.0 GHz sits between code 7 (4.02) and 8 (3.98): only 7 counts 128 or more with no error
+    assert params.reachable_codes(bank(), 4.0e9, error=0) == [7]
+
+
+def test_count_error_adds_the_neighbours():
+    codes = params.reachable_codes(bank(), 4.0e9)
+    assert 7 in codes and 6 in codes and 8 in codes
+    assert all(5 <= code <= 9 for code in codes)
+
+
+def test_search_reaches_both_ends():
+    assert params.reachable_codes(bank(), 3.0e9, error=0) == [15]
+    assert params.reachable_codes(bank(), 5.0e9, error=0) == [0]
+
+
+def test_search_rejects_a_short_bank():
+    with pytest.raises(ValueError, match="16 needed"):
+        params.reachable_codes(bank()[:8], 4.0e9)
+
+
+# Netlist helpers
+
+NETLIST = """* cells
+.subckt yc_cp vdd vss up upb dn dnb out ibias
++ t0 t1 t2 t3
+.ends
+.subckt yc_lpf vctl vss
+.ends
+"""
+
+
+def test_ports_with_continuation():
+    assert params.subckt_ports(NETLIST, "yc_cp") == \
+        ["vdd", "vss", "up", "upb", "dn", "dnb", "out", "ibias", "t0", "t1", "t2", "t3"]
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(ValueError, match="yc_pfd"):
+        params.subckt_ports(NETLIST, "yc_pfd")
+
+
+def test_instance_by_name_and_unknown_port():
+    assert params.instance("xlpf", "yc_lpf", ["vctl", "vss"], {"vss": "0", "vctl": "n1"}) == "xlpf n1 0 yc_lpf"
+    with pytest.raises(ValueError, match="gate_bias"):
+        params.instance("xb", "yc_bank", ["vctl", "gate_bias"], {"vctl": "vctl"})
+
+
+# Tables and their file
+
+def test_curve_blend_follows_the_preset():
+    parameters = synthetic(drift=-0.002)
+    # Halfway in temperature the curve has moved with Vp, so 4.0 GHz still sits at Vp
+    middle = 0.5 * (params.ENDS[0] + params.ENDS[1])
+    vp = parameters.preset_voltage(middle)
+    assert float(parameters.frequency(8, vp, middle)) == pytest.approx(4.0e9, rel=1e-6)
+    assert parameters.gain(8, vp, middle) == pytest.approx(-250e6, rel=1e-3)
+
+
+def test_code_without_curve_is_shifted_by_its_bank_offset():
+    parameters = synthetic()
+    parameters.curves = [curve for curve in parameters.curves if curve["code"] == 8]
+    frequency = float(parameters.frequency(6, 0.9, 27.0))
+    assert frequency == pytest.approx(4.08e9, rel=1e-6)
+    # The shift is constant in 1/f^2, so the faster band has the larger gain
+    assert abs(parameters.gain(6, 0.9, 27.0)) > abs(parameters.gain(8, 0.9, 27.0))
+
+
+def test_pump_table_in_both_directions():
+    parameters = synthetic(mismatch=0.1)
+    source, sink = parameters.pump_currents(-8, 0.9)
+    assert sink == pytest.approx(100e-6)
+    assert source == pytest.approx(110e-6)
+    assert parameters.pump_currents(7, 0.9)[1] == pytest.approx(287.5e-6)
+
+
+def test_save_and_load(tmp_path):
+    path = tmp_path / "loop.json"
+    synthetic().save(path)
+    loaded = params.LoopParameters.load(path)
+    assert loaded.source == "synthetic loop for tests"
+    assert loaded.filter == synthetic().filter
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("pump"), "missing pump"),
+    (lambda data: data.update(source=""), "source"),
+    (lambda data: data["filter"].update(r_ohm=-1.0), "r_ohm"),
+    (lambda data: data["pump"]["sink_a"][3].__setitem__(1, 0.0), "sink_a"),
+    (lambda data: data["curves"][0]["vctl"].reverse(), "garbled"),
+])
+def test_garbled_file_fails(tmp_path, change, message):
+    path = tmp_path / "loop.json"
+    synthetic().save(path)
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match=message):
+        params.LoopParameters.load(path)
+
+
+def test_truncated_file_fails(tmp_path):
+    path = tmp_path / "loop.json"
+    synthetic().save(path)
+    path.write_text(path.read_text()[:200])
+    with pytest.raises(ValueError, match="not JSON"):
+        params.LoopParameters.load(path)
