@@ -20,7 +20,6 @@ ACQUIRE_CYCLES = 256
 LOCK_CYCLES = 128
 SETTLE_CYCLES = 512
 RAMP_CYCLES = 4000
-LOOP_DELAY = 5e-9
 BANDWIDTH_TARGET = 3.0e6
 OUTCOMES = ("below", "between", "above")
 
@@ -78,12 +77,8 @@ class HoldRun:
 def loop_figures(parameters, point, trim=None):
     """(bandwidth Hz, phase margin deg) of the linear loop at a lock point."""
     trim = point.trim if trim is None else trim
-    gain = abs(parameters.gain(point.band, point.vctl, point.temperature))
-    source, sink = parameters.pump_currents(trim, point.vctl)
-    alpha, tau = parameters.gate_network(point.vctl, point.temperature)
-    arguments = dict(icp_a=0.5 * (source + sink), kvco_hz_per_v=gain, r_ohm=parameters.filter["r_ohm"],
-                     c1_f=parameters.filter["c1_f"], c2_f=parameters.node_capacitance(point.vctl, point.temperature),
-                     divide=params.DIVIDE, delay_s=LOOP_DELAY, alpha=alpha, tau_s=tau)
+    arguments = parameters.noise_inputs(point.band, point.vctl, point.temperature, trim)
+    del arguments["f_ref_hz"]
     return linear.bandwidth_hz(**arguments), linear.phase_margin_deg(**arguments)
 
 

@@ -39,6 +39,7 @@ class Loop:
         self.state = 0
         self.slips = 0
         self.gain_scale = 1.0
+        self.frequency_offset = 0.0
         self.fb_edges = []
         self.phase_error = 0.0
         self.band = None
@@ -64,7 +65,7 @@ class Loop:
             self._grid = grid
             self._table = self.parameters.frequency(band, grid, self.temperature, self.vdd)
             self._table_key = table_key
-        return np.interp(vctl, self._grid, self._table)
+        return np.interp(vctl, self._grid, self._table) + self.frequency_offset
 
     def _update(self, trim):
         key = (trim, round(self.vctl / UPDATE_VOLTAGE_STEP), round(self.temperature / TABLE_TEMPERATURE_STEP))
@@ -206,7 +207,10 @@ class Loop:
         return edges
 
     def cycle(self, band, trim, preset, pump_en):
-        """One reference cycle from the reference edge now; returns its feedback edge times."""
+        """One reference cycle from the reference edge now.
+
+        Returns the feedback edge times in the cycle, in seconds after its reference edge.
+        """
         if band != self.band:
             self.band = int(band)
             self._table_key = None
@@ -222,24 +226,27 @@ class Loop:
             self.phase_error = nearest - start
         self.frequency = float(self._frequency(np.array([self.vctl - self.gate]))[0])
         self._compare()
-        return edges
+        return [edge - start for edge in edges]
 
 
-def phase_step(parameters, band, vctl, temperature, step_s, cycles, trim=0, gain_scale=1.0):
+def phase_step(parameters, band, vctl, temperature, step_s, cycles, trim=0, gain_scale=1.0, start_offset_v=0.0):
     """Phase error t_fb - t_ref in s at each reference edge after the reference is made late by step_s.
 
-    The loop starts with settled gates and the feedback edge step_s ahead of the first reference
-    edge, so the first error is -step_s.
+    The oscillator is shifted so that it runs at exactly 32 f_ref at vctl, because the transistor
+    run starts at its own predicted lock voltage. The loop starts start_offset_v away from that
+    point with settled gates, and with the feedback edge step_s ahead of the first reference edge,
+    so the first error is -step_s.
     """
     if cycles < 1 or int(cycles) != cycles:
         raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
     if not math.isfinite(step_s) or abs(step_s) >= 0.5 / F_REF:
         raise ValueError(f"step {step_s!r} s must lie within half a reference period")
-    loop = Loop(parameters, temperature, F_REF, vdd=parameters.vdd, vctl=vctl)
+    loop = Loop(parameters, temperature, F_REF, vdd=parameters.vdd, vctl=vctl + start_offset_v)
     loop.gain_scale = float(gain_scale)
     loop.band = int(band)
     loop._update(int(trim))
-    rate = float(loop._frequency(np.array([vctl]))[0]) / DIVIDE
+    loop.frequency_offset = DIVIDE * F_REF - float(loop._frequency(np.array([vctl]))[0])
+    rate = float(loop._frequency(np.array([vctl + start_offset_v]))[0]) / DIVIDE
 
     # Place the first feedback edge step_s before the first reference edge
     if step_s > 0:

@@ -34,6 +34,7 @@ RAMP = (0.3, 1.5)
 RAMP_US = 60
 WINDOW_EDGES = 128
 COUNT_ERROR = 1
+LOOP_DELAY = 5e-9
 ASSUMED_LEVELS = {"low": -0.1, "high": 0.15}
 ASSUMED_HYSTERESIS = 0.01
 
@@ -251,6 +252,15 @@ class LoopParameters:
         """C2 of the filter plus everything else on vctl at the loop's crossover."""
         load = _blend(self.node, "capacitance_f", vctl, temperature, self.preset_voltage)
         return self.filter["c2_f"] + load + self.node["wire_f"]
+
+    def noise_inputs(self, band, vctl, temperature, trim):
+        """The linear loop's inputs at one operating point, in SI units."""
+        source, sink = self.pump_currents(trim, vctl)
+        alpha, tau = self.gate_network(vctl, temperature)
+        return {"f_ref_hz": F_REF, "icp_a": 0.5 * (source + sink), "kvco_hz_per_v": abs(self.gain(band, vctl, temperature)),
+                "r_ohm": self.filter["r_ohm"], "c1_f": self.filter["c1_f"],
+                "c2_f": self.node_capacitance(vctl, temperature), "alpha": alpha, "tau_s": tau,
+                "divide": DIVIDE, "delay_s": LOOP_DELAY}
 
     def gate_network(self, vctl, temperature):
         """(alpha, tau) of the varactor gates at this control voltage."""

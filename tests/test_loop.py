@@ -24,6 +24,19 @@ def linear_error(current=200e-6, gain=250e6, c2=1.9e-12, cycles=300):
 
 # Known answers
 
+def test_start_offset_pulls_back_to_the_lock_point():
+    # A start 20 mV above lock runs 5 MHz slow, so the feedback falls behind before it recovers
+    errors = loop.phase_step(synthetic(), 8, 0.9, 27.0, STEP, 600, start_offset_v=0.02)
+    assert np.max(errors) > 0
+    assert abs(errors[-1]) < 2e-12
+
+
+def test_phase_step_starts_in_lock_off_the_table():
+    # The table puts 4.0 GHz at 0.9 V, so a start at 0.95 V is moved onto 32 f_ref
+    here = loop.phase_step(synthetic(), 8, 0.95, 27.0, STEP, 300)
+    assert np.max(np.abs(here - linear_error())) < 0.06 * STEP
+
+
 def test_phase_step_follows_the_linear_loop():
     errors = loop.phase_step(synthetic(), 8, 0.9, 27.0, STEP, 300)
     assert errors[0] == pytest.approx(-STEP, abs=1e-15)
@@ -78,6 +91,7 @@ def test_preset_holds_vctl_and_counts_frequency():
     edges = []
     for _ in range(256):
         edges += model.cycle(7, 0, True, False)
+    assert all(0 <= edge < 8e-9 for edge in edges)
     assert model.vctl == pytest.approx(0.9, abs=1e-3)
     # Code 7 runs 40 MHz fast at Vp, so 256 reference cycles hold about 258.5 feedback edges
     assert 257 <= len(edges) <= 260
