@@ -7,9 +7,9 @@ import numpy as np
 from model import waveform
 from model.params import DIVIDE, F_REF
 
-SUBSTEP = 0.5e-9
+SUBSTEP = 1e-9
 TABLE_STEP = 2e-3
-TABLE_TEMPERATURE_STEP = 0.1
+TABLE_TEMPERATURE_STEP = 0.5
 TABLE_SUPPLY_STEP = 1e-3
 UPDATE_VOLTAGE_STEP = 5e-3
 
@@ -45,6 +45,7 @@ class Loop:
         self.band = None
         self._table_key = None
         self._update_key = None
+        self._threshold_key = None
 
         # Comparators
         self.hi = False
@@ -80,7 +81,11 @@ class Loop:
         self.source, self.sink = parameters.pump_currents(trim, self.vctl)
 
     def _compare(self):
-        thresholds = self.parameters.thresholds(self.temperature)
+        key = round(self.temperature / TABLE_TEMPERATURE_STEP)
+        if key != self._threshold_key:
+            self._thresholds = self.parameters.thresholds(self.temperature)
+            self._threshold_key = key
+        thresholds = self._thresholds
         on, off = thresholds["hi"]
         self.hi = self.vctl >= on if not self.hi else self.vctl > off
         on, off = thresholds["lo"]
@@ -200,7 +205,7 @@ class Loop:
             self._update(trim)
             target = math.floor(self.phase + 1e-12) + 1
             self._advance(stop - self.time, self._current(pump_en), preset_voltage, target)
-            if self.phase >= target - 1e-12 and self.time < stop - 1e-18 or self.phase == target:
+            if self.phase >= target:
                 edges.append(self.time)
                 self.feedback_edge(pump_en)
         self.fb_edges.extend(edges)
@@ -209,7 +214,8 @@ class Loop:
     def cycle(self, band, trim, preset, pump_en):
         """One reference cycle from the reference edge now.
 
-        Returns the feedback edge times in the cycle, in seconds after its reference edge.
+        Returns the feedback edge times in the cycle on the loop's own clock, which reads
+        .time at the cycle's reference edge.
         """
         if band != self.band:
             self.band = int(band)
@@ -226,7 +232,7 @@ class Loop:
             self.phase_error = nearest - start
         self.frequency = float(self._frequency(np.array([self.vctl - self.gate]))[0])
         self._compare()
-        return [edge - start for edge in edges]
+        return edges
 
 
 def phase_step(parameters, band, vctl, temperature, step_s, cycles, trim=0, gain_scale=1.0, start_offset_v=0.0):

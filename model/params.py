@@ -627,29 +627,65 @@ def _settled(rows, code):
     return vco_bench.settled_curve([row for (entry, _), row in rows if entry == code])
 
 
+def oscillator_rows(folder, points, temperature, name, supply=None):
+    """Raw (point, row) pairs of one oscillator session, row as vco_bench.parse_points gives it."""
+    header, netlist = spicerun.header_and_netlist()
+    deck = vco_bench.sweep_deck(header, netlist, points, vco_bench.STEP, temperature)
+    if supply is not None:
+        if "vdd vdd 0 {vdd}" not in deck:
+            raise RuntimeError("the oscillator deck has changed, so the supply cannot be set")
+        deck = deck.replace("vdd vdd 0 {vdd}", f"vdd vdd 0 {supply:g}")
+    log = spicerun.run(deck, folder, name)
+    return list(zip(points, vco_bench.parse_points(spicerun.measures(log), points)))
+
+
+def _name(kind, temperature, supply=None):
+    name = f"{kind}_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
+    return name if supply is None else f"{name}_{supply:.2f}v".replace(".", "p")
+
+
 def bank_run(folder, preset):
-    """Every code at Vp(T) at both ends, from runs 50 mV either side of Vp."""
+    """One run of every code at Vp(T) at both ends; each row keeps its gate offset."""
     rows = {}
+    for end in ENDS:
+        vp = float(_line(preset["temperatures"], preset["voltage"], end))
+        points = [(code, vp) for code in CODES]
+        print(f"model: {len(points)} oscillator runs at Vp {vp:.3f} V, {end:g} C", flush=True)
+        rows[end] = oscillator_rows(folder, points, end, _name("bank", end))
+    return rows
+
+
+def settle_bank(bank_rows, curves, preset):
+    """Frequency of every code at Vp(T), each run moved to Vp along the nearest measured curve.
+
+    A run whose gates still sit e above their settled level runs as the settled oscillator does
+    at vctl - e, so it is moved by K e, with K from a curve at this end.
+    """
     table = []
     for end in ENDS:
         vp = float(_line(preset["temperatures"], preset["voltage"], end))
-        points = [(code, vp + sign * PRESET_SPAN) for code in CODES for sign in (-1, 1)]
-        print(f"model: {len(points)} oscillator runs at Vp {vp:.3f} V, {end:g} C", flush=True)
-        found = []
-        vco_bench.measure_frequencies(folder, points, temperature=end, rows_out=found)
-        rows[end] = found
-        table.append([vco_bench.interpolate(*_settled(found, code), vp) for code in CODES])
-    return {"temperatures": list(ENDS), "frequency_hz": table}, rows
+        measured = {curve["code"]: curve for curve in curves if curve["temperature"] == end}
+        if not measured:
+            raise RuntimeError(f"no tuning curve at {end:g} C to settle the bank runs")
+        row = []
+        for (code, vctl), (_, offset, frequency, *_) in bank_rows[end]:
+            nearest = measured[min(measured, key=lambda other: abs(other - code))]
+            if code in measured:
+                row.append(float(PchipInterpolator(nearest["vctl"], nearest["frequency_hz"])(vp)))
+                continue
+            slope = vco_bench.gain_at(nearest["vctl"], nearest["frequency_hz"], vp)
+            row.append(frequency + slope * offset)
+        table.append(row)
+    return {"temperatures": list(ENDS), "frequency_hz": table}
 
 
 def curve_run(folder, codes, bank_rows):
-    """Tuning curves of the codes near lock at both ends, with the bank runs beside Vp."""
+    """Tuning curves of the codes near lock at both ends, with the bank run at Vp."""
     curves = []
     for end in ENDS:
         points = [(code, vctl) for code in codes for vctl in CURVE_GRID]
         print(f"model: {len(points)} oscillator runs for codes {codes} at {end:g} C", flush=True)
-        found = []
-        vco_bench.measure_frequencies(folder, points, temperature=end, rows_out=found)
+        found = oscillator_rows(folder, points, end, _name("curve", end))
         for code in codes:
             rows = found + [entry for entry in bank_rows[end] if entry[0][0] == code]
             vctl, frequency = _settled(rows, code)
@@ -658,34 +694,33 @@ def curve_run(folder, codes, bank_rows):
     return curves
 
 
-def supply_run(folder, bank, preset, code):
-    """Frequency change with the supply at Vp, at both ends."""
-    header, netlist = spicerun.header_and_netlist()
+def supply_run(folder, preset, code):
+    """Frequency change with the supply at Vp, at both ends.
+
+    Both runs start alike, so their gate offsets match and cancel in the difference.
+    """
     slopes = []
     for end in ENDS:
         vp = float(_line(preset["temperatures"], preset["voltage"], end))
         frequencies = []
         for supply in SUPPLIES:
-            points = [(code, vp - PRESET_SPAN), (code, vp + PRESET_SPAN)]
-            deck = vco_bench.sweep_deck(header, netlist, points, vco_bench.STEP, end)
-            if "vdd vdd 0 {vdd}" not in deck:
-                raise RuntimeError("the oscillator deck has changed, so the supply cannot be set")
-            deck = deck.replace("vdd vdd 0 {vdd}", f"vdd vdd 0 {supply:g}")
-            name = f"supply_{end:+.0f}c_{supply:.2f}v".replace("+", "p").replace("-", "m").replace(".", "p")
-            log = spicerun.run(deck, folder, name)
-            rows = vco_bench.parse_points(spicerun.measures(log), points)
-            frequencies.append(vco_bench.interpolate(*vco_bench.settled_curve(rows), vp))
+            rows = oscillator_rows(folder, [(code, vp)], end, _name("supply", end, supply), supply)
+            frequencies.append(rows[0][1][2])
         slopes.append((frequencies[1] - frequencies[0]) / (SUPPLIES[1] - SUPPLIES[0]))
         print(f"model: code {code} moves {slopes[-1] / 1e6:.2f} MHz/V with the supply at {end:g} C", flush=True)
     return {"temperatures": list(ENDS), "hz_per_v": slopes, "code": code}
 
 
-def near_codes(bank):
-    """Every final code of a search with a count error of one, at either end and every target."""
+def near_codes(bank_rows):
+    """Every final code of a search with a count error of one, at either end and every target.
+
+    The raw runs are not yet moved to Vp, so the count error is widened by half a count.
+    """
     codes = set()
-    for frequencies in bank["frequency_hz"]:
+    for end in ENDS:
+        frequencies = [row[2] for _, row in bank_rows[end]]
         for target in TARGETS:
-            codes.update(reachable_codes(frequencies, target))
+            codes.update(reachable_codes(frequencies, target, COUNT_ERROR + 0.5))
     return sorted(codes)
 
 
@@ -713,10 +748,11 @@ def measure(folder):
     load = load_run(blocks, folder)
 
     # Oscillator
-    bank, bank_rows = bank_run(folder, preset)
-    codes = near_codes(bank)
+    bank_rows = bank_run(folder, preset)
+    codes = near_codes(bank_rows)
     curves = curve_run(folder, codes, bank_rows)
-    supply = supply_run(folder, bank, preset, codes[len(codes) // 2])
+    bank = settle_bank(bank_rows, curves, preset)
+    supply = supply_run(folder, preset, codes[len(codes) // 2])
 
     try:
         run = str(folder.resolve().relative_to(ROOT))

@@ -90,8 +90,10 @@ def test_preset_holds_vctl_and_counts_frequency():
     model = loop.Loop(synthetic(), 27.0, 125e6, vctl=1.2)
     edges = []
     for _ in range(256):
-        edges += model.cycle(7, 0, True, False)
-    assert all(0 <= edge < 8e-9 for edge in edges)
+        start = model.time
+        cycle = model.cycle(7, 0, True, False)
+        assert all(start <= edge < start + 8e-9 for edge in cycle)
+        edges += cycle
     assert model.vctl == pytest.approx(0.9, abs=1e-3)
     # Code 7 runs 40 MHz fast at Vp, so 256 reference cycles hold about 258.5 feedback edges
     assert 257 <= len(edges) <= 260
