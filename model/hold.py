@@ -143,11 +143,11 @@ def hold_run(parameters, target, start, band, table):
     return run
 
 
-def hold_runs(parameters, table=None, report=print):
+def hold_runs(parameters, table=None, report=print, targets=params.TARGETS):
     """Every hold case: three targets, both search ends, every code a count error of one gives."""
     table = dict(TRIM_TABLE) if table is None else table
     runs = []
-    for target in params.TARGETS:
+    for target in targets:
         for start in params.ENDS:
             codes, frequencies = searched_codes(parameters, target, start, SUPPLY_LOW)
             for band in codes:
