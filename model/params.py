@@ -34,6 +34,7 @@ RAMP = (0.3, 1.5)
 RAMP_US = 60
 WINDOW_EDGES = 128
 COUNT_ERROR = 1
+SETTLING_MARGIN = 0.35
 LOOP_DELAY = 5e-9
 ASSUMED_LEVELS = {"low": -0.1, "high": 0.15}
 ASSUMED_HYSTERESIS = 0.01
@@ -365,6 +366,20 @@ class Blocks:
                            **{f"b{bit}": ("vdd" if code >> bit & 1 else "0") for bit in range(4)})
         return instance("xvco", "yc_vco", self.ports["yc_vco"], connections)
 
+    def level_sources(self, preset, temperature):
+        """Sources on the gain comparators' level inputs at the preset's levels.
+
+        A preset without level outputs gets them at the model's assumed offsets from Vp.
+        """
+        lines = []
+        for name in ("low", "high"):
+            if preset.get(f"level_{name}") is None:
+                at = float(_line(preset["temperatures"], preset["voltage"], temperature)) + ASSUMED_LEVELS[name]
+            else:
+                at = float(_line(preset["temperatures"], preset[f"level_{name}"], temperature))
+            lines.append(f"vlevel_{name} level_{name} 0 dc {at:.6f}")
+        return lines
+
     def logic_loads(self):
         nodes = ["hi", "lo"] + (["gain_low", "gain_high"] if self.gains else [])
         return [f"xlogic_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2" for node in nodes]
@@ -443,12 +458,7 @@ def window_run(blocks, folder, vdd, preset):
     because a DC sweep falls back on gmin stepping at every point and loses the hysteresis.
     """
     outputs = ["hi", "lo"] + (["gain_low", "gain_high"] if blocks.gains else [])
-    levels = []
-    if blocks.gains:
-        for name in ("low", "high"):
-            at = float(_line(preset["temperatures"], preset[f"level_{name}"],
-                             float(os.environ.get("SIGNOFF_TEMP", "27"))))
-            levels.append(f"vlevel_{name} level_{name} 0 dc {at:.6f}")
+    levels = blocks.level_sources(preset, float(os.environ.get("SIGNOFF_TEMP", "27"))) if blocks.gains else []
     lines = blocks.top("window and gain comparators") + [
         "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xpreload ibias_pre ibias_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
@@ -589,10 +599,11 @@ def fit_gate(frequency, transfer, top_hz=GATE_FIT_TOP):
     return float(alpha), float(tau)
 
 
-def load_run(blocks, folder):
+def load_run(blocks, folder, preset):
     """Capacitance on vctl at the crossover, and the gate network, with every block on vctl but the filter."""
+    levels = blocks.level_sources(preset, 27.0) if blocks.gains and not blocks.levels else []
     lines = blocks.top("vctl node load") + [
-        blocks.vco(8), blocks.pump(), blocks.preset("0"), blocks.window(), *blocks.logic_loads(),
+        blocks.vco(8), blocks.pump(), blocks.preset("0"), blocks.window(), *blocks.logic_loads(), *levels,
         "vctl vctl 0 dc 0.9 ac 1",
         ".control", "set num_threads=1", "set wr_singlescale"]
     for end_index, end in enumerate(ENDS):
@@ -694,18 +705,18 @@ def curve_run(folder, codes, bank_rows):
     return curves
 
 
-def supply_run(folder, preset, code):
-    """Frequency change with the supply at Vp, at both ends.
-
-    Both runs start alike, so their gate offsets match and cancel in the difference.
-    """
+def supply_run(folder, preset, code, curves):
+    """Frequency change with the supply at Vp, at both ends, each run moved to its settled gates."""
     slopes = []
     for end in ENDS:
         vp = float(_line(preset["temperatures"], preset["voltage"], end))
+        curve = [curve for curve in curves if curve["code"] == code and curve["temperature"] == end][0]
+        gain = vco_bench.gain_at(curve["vctl"], curve["frequency_hz"], vp)
         frequencies = []
         for supply in SUPPLIES:
             rows = oscillator_rows(folder, [(code, vp)], end, _name("supply", end, supply), supply)
-            frequencies.append(rows[0][1][2])
+            _, offset, frequency, *_ = rows[0][1]
+            frequencies.append(frequency + gain * offset)
         slopes.append((frequencies[1] - frequencies[0]) / (SUPPLIES[1] - SUPPLIES[0]))
         print(f"model: code {code} moves {slopes[-1] / 1e6:.2f} MHz/V with the supply at {end:g} C", flush=True)
     return {"temperatures": list(ENDS), "hz_per_v": slopes, "code": code}
@@ -714,13 +725,13 @@ def supply_run(folder, preset, code):
 def near_codes(bank_rows):
     """Every final code of a search with a count error of one, at either end and every target.
 
-    The raw runs are not yet moved to Vp, so the count error is widened by half a count.
+    The raw runs are not yet moved to Vp, so the count error is widened by SETTLING_MARGIN.
     """
     codes = set()
     for end in ENDS:
         frequencies = [row[2] for _, row in bank_rows[end]]
         for target in TARGETS:
-            codes.update(reachable_codes(frequencies, target, COUNT_ERROR + 0.5))
+            codes.update(reachable_codes(frequencies, target, COUNT_ERROR + SETTLING_MARGIN))
     return sorted(codes)
 
 
@@ -745,14 +756,14 @@ def measure(folder):
     pump = pump_run(blocks, folder)
     loop_filter = filter_run(blocks, folder)
     print("model: vctl load and gate network", flush=True)
-    load = load_run(blocks, folder)
+    load = load_run(blocks, folder, preset)
 
     # Oscillator
     bank_rows = bank_run(folder, preset)
     codes = near_codes(bank_rows)
     curves = curve_run(folder, codes, bank_rows)
     bank = settle_bank(bank_rows, curves, preset)
-    supply = supply_run(folder, preset, codes[len(codes) // 2])
+    supply = supply_run(folder, preset, codes[len(codes) // 2], curves)
 
     try:
         run = str(folder.resolve().relative_to(ROOT))
