@@ -66,8 +66,12 @@ def lock_time(folder, parameters_path, parameters):
                                     str(Path(folder) / "cold_start.json"), str(Path(folder) / "cold_start"))
     print(f"model: cold start ends on code {result['band']}, trim {result['trim']}, "
           f"cal_fail {result['cal_fail']}", flush=True)
-    if result["cal_fail"]:
-        raise RuntimeError("the cold start sets cal_fail")
+
+    # A start that never locks has no lock time, so the row fails on nan
+    if result["cal_fail"] or result["lock_time_us"] is None:
+        print("model: the cold start did not lock", flush=True)
+        print("lock_time_us = nan", flush=True)
+        return
     print(f"lock_time_us = {result['lock_time_us']:.3f}", flush=True)
 
 
