@@ -203,7 +203,7 @@ class Loop:
         preset_voltage = self.parameters.preset_voltage(self.temperature) if preset else None
         while self.time < stop - 1e-18:
             self._update(trim)
-            target = math.floor(self.phase + 1e-12) + 1
+            target = math.floor(self.phase) + 1
             self._advance(stop - self.time, self._current(pump_en), preset_voltage, target)
             if self.phase >= target:
                 edges.append(self.time)

@@ -130,3 +130,12 @@ def test_bad_cycle_count_fails():
 def test_bad_trim_fails():
     with pytest.raises(ValueError, match="trim"):
         loop.phase_step(synthetic(), 8, 0.9, 27.0, STEP, 10, trim=9)
+
+
+def test_edges_on_the_reference_edge_stay_locked():
+    # At exactly 32 f_ref every feedback edge lands on a cycle boundary, where rounding once skipped an edge
+    model = loop.Loop(synthetic(), 27.0, 125e6, vctl=0.9)
+    for _ in range(2000):
+        model.cycle(8, 0, False, True)
+    assert model.vctl == pytest.approx(0.9, abs=1e-3)
+    assert len(model.fb_edges) in (1999, 2000, 2001)
