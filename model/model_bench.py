@@ -13,7 +13,7 @@ from model import hold, params
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-RUNS = ROOT / "build" / "signoff" / "yardclock.sim.model" / "spec" / "model"
+RUNS = ROOT / "build" / "signoff"
 CORNERS = ("tt", "ss", "ff")
 COLD_START_TARGET = 4.0e9
 
@@ -76,9 +76,12 @@ def lock_time(folder, parameters_path, parameters):
 
 
 def copy_cases(runs=RUNS, cases=CASES):
-    """Copy each corner's saved parameters from its model bench run into tests/cases."""
+    """Copy each corner's saved parameters from its newest model bench run into tests/cases."""
     for corner in CORNERS:
-        source = Path(runs) / corner / f"loop_{corner}.json"
+        found = sorted(Path(runs).glob(f"*/spec/model/{corner}/loop_{corner}.json"), key=lambda path: path.stat().st_mtime)
+        if not found:
+            raise ValueError(f"no model bench run at corner {corner} under {runs}")
+        source = found[-1]
         parameters = params.LoopParameters.load(source)
         if parameters.corner != corner:
             raise ValueError(f"{source} holds corner {parameters.corner}, not {corner}")

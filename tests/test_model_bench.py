@@ -21,10 +21,11 @@ def copy_setup(tmp_path, corners):
     runs, cases = tmp_path / "runs", tmp_path / "cases"
     cases.mkdir()
     for folder, corner in corners.items():
-        (runs / folder).mkdir(parents=True)
+        run = runs / "yardclock.sim.model" / "spec" / "model" / folder
+        run.mkdir(parents=True)
         parameters = synthetic()
         parameters.corner = corner
-        parameters.save(runs / folder / f"loop_{folder}.json")
+        parameters.save(run / f"loop_{folder}.json")
     return runs, cases
 
 
@@ -42,5 +43,5 @@ def test_case_of_the_wrong_corner_fails(tmp_path):
 
 def test_missing_corner_fails(tmp_path):
     runs, cases = copy_setup(tmp_path, {"tt": "tt", "ff": "ff"})
-    with pytest.raises(ValueError, match="no such parameter file"):
+    with pytest.raises(ValueError, match="no model bench run at corner ss"):
         model_bench.copy_cases(runs, cases)
