@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 from model import hold, params
+from model.loop import Loop
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -24,6 +25,17 @@ def available(module):
         return importlib.util.find_spec(module) is not None
     except ModuleNotFoundError:
         return False
+
+
+def preset_settling(parameters, start=0.4, band=8, tolerance=1e-3, limit=2000):
+    """Time in s for the preset to bring vctl from start to within tolerance of Vp, in the model."""
+    loop = Loop(parameters, parameters.temperature, params.F_REF, vdd=parameters.vdd, vctl=start)
+    target = parameters.preset_voltage(parameters.temperature)
+    for _ in range(limit):
+        loop.cycle(band, 0, True, False)
+        if abs(loop.vctl - target) < tolerance and abs(loop.middle - target) < tolerance:
+            return loop.time
+    raise RuntimeError(f"the preset leaves vctl {loop.vctl - target:+.4f} V off Vp after {limit} cycles")
 
 
 def lock_point_lines(parameters, runs):
@@ -106,6 +118,7 @@ def bench():
     print(f"filter_r_kohm = {parameters.filter['r_ohm'] / 1e3:.3f}")
     print(f"filter_c1_pf = {parameters.filter['c1_f'] * 1e12:.3f}")
     print(f"filter_c2_pf = {parameters.filter['c2_f'] * 1e12:.4f}")
+    print(f"preset_settle_us = {preset_settling(parameters) * 1e6:.3f}")
     if parameters.assumed_levels:
         print("model: the preset has no gain levels, so the gain comparators sit at Vp - 0.1 V and Vp + 0.15 V",
               flush=True)

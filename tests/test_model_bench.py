@@ -45,3 +45,10 @@ def test_missing_corner_fails(tmp_path):
     runs, cases = copy_setup(tmp_path, {"tt": "tt", "ff": "ff"})
     with pytest.raises(ValueError, match="no model bench run at corner ss"):
         model_bench.copy_cases(runs, cases)
+
+
+def test_preset_settling_follows_the_filter():
+    # C1 charges through the filter's 8.5 kohm and the preset's 400 ohm, 0.40 us a time constant,
+    # and 0.5 V to 1 mV takes ln(500) of them
+    settle = model_bench.preset_settling(synthetic())
+    assert settle == pytest.approx(0.40e-6 * 6.2, rel=0.1)
