@@ -23,7 +23,6 @@ CODES = tuple(range(16))
 TRIMS = tuple(range(-8, 8))
 PUMP_VOLTAGES = (0.45, 0.9, 1.35)
 CURVE_GRID = (0.3, 0.5, 0.7, 1.1, 1.3, 1.5)
-PRESET_SPAN = 0.05
 LOAD_GRID = (0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35, 1.5)
 LOAD_FREQUENCY = 2e6
 GATE_FIT_TOP = 2e8
