@@ -759,6 +759,8 @@ def measure(folder):
 
     # Oscillator
     bank_rows = bank_run(folder, preset)
+    swing = min(row[3] for rows in bank_rows.values() for _, row in rows)
+    print(f"model: the smallest tank amplitude at the end of a bank run is {swing:.3f} V", flush=True)
     codes = near_codes(bank_rows)
     curves = curve_run(folder, codes, bank_rows)
     bank = settle_bank(bank_rows, curves, preset)
