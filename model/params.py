@@ -26,7 +26,7 @@ CURVE_GRID = (0.3, 0.5, 0.7, 1.1, 1.3, 1.5)
 LOAD_GRID = (0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35, 1.5)
 LOAD_FREQUENCY = 2e6
 GATE_FIT_TOP = 2e8
-GATE_FIT_ERROR = 0.15
+GATE_FIT_ERROR = 0.2
 SUPPLIES = (1.71, 1.89)
 TEST_CURRENT = 10e-6
 RAMP = (0.3, 1.5)
@@ -566,8 +566,8 @@ def filter_run(blocks, folder):
 def fit_gate(frequency, transfer, top_hz=GATE_FIT_TOP):
     """alpha and tau from the gate's share of a control step, H(s) = s alpha tau / (1 + s tau).
 
-    The fit stops a decade above the corner, or at top_hz, since the tank lifts the gate's
-    phase from about 100 MHz.
+    The fit stops at three times the corner, or at top_hz, since the tank lifts the gate's
+    phase from about 100 MHz. Only the doublet's effect near the loop's crossover matters.
     """
     frequency = np.asarray(frequency, dtype=float)
     transfer = np.asarray(transfer, dtype=complex)
@@ -579,9 +579,9 @@ def fit_gate(frequency, transfer, top_hz=GATE_FIT_TOP):
     if not 0 < top < 1:
         raise ValueError(f"the gate follows {top:.3g} of the control step, outside (0, 1)")
     corner = float(frequency[np.nonzero(np.abs(transfer) >= top / math.sqrt(2))[0][0]])
-    keep = frequency <= min(top_hz, 10 * corner)
+    keep = frequency <= min(top_hz, 3 * corner)
     if np.count_nonzero(keep) < 6:
-        raise ValueError(f"only {np.count_nonzero(keep)} points below {min(top_hz, 10 * corner):.3g} Hz")
+        raise ValueError(f"only {np.count_nonzero(keep)} points below {min(top_hz, 3 * corner):.3g} Hz")
     s = 2j * np.pi * frequency[keep]
     measured = transfer[keep]
 
