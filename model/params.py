@@ -770,7 +770,7 @@ def measure(folder):
         run = str(folder.resolve().relative_to(ROOT))
     except ValueError:
         run = str(folder.resolve())
-    source = f"model bench at corner {corner} ({vdd:g} V, {temperature:g} C), run folder {run}"
+    source = f"model bench run at corner {corner} ({vdd:g} V, {temperature:g} C) in {run}"
     parameters = LoopParameters(source=source, corner=corner, vdd=vdd, temperature=temperature, preset=preset,
                                 bank=bank, curves=curves, supply=supply, pump=pump, filter=loop_filter,
                                 node=load, window=window)
