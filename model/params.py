@@ -22,7 +22,7 @@ PRESET_TEMPERATURES = (-40.0, 27.0, 125.0)
 CODES = tuple(range(16))
 TRIMS = tuple(range(-8, 8))
 PUMP_VOLTAGES = (0.45, 0.9, 1.35)
-CURVE_GRID = (0.3, 0.5, 0.7, 1.1, 1.3, 1.5)
+CURVE_OFFSETS = (-0.3, -0.15, 0.15, 0.3, 0.45)
 LOAD_GRID = (0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35, 1.5)
 LOAD_FREQUENCY = 2e6
 GATE_FIT_TOP = 2e8
@@ -689,11 +689,15 @@ def settle_bank(bank_rows, curves, preset):
     return {"temperatures": list(ENDS), "frequency_hz": table}
 
 
-def curve_run(folder, codes, bank_rows):
-    """Tuning curves of the codes near lock at both ends, with the bank run at Vp."""
+def curve_run(folder, codes, bank_rows, preset):
+    """Tuning curves of the codes near lock at both ends, with the bank run at Vp.
+
+    The points sit at fixed offsets from Vp(T), since lock points keep their place relative to it.
+    """
     curves = []
     for end in ENDS:
-        points = [(code, vctl) for code in codes for vctl in CURVE_GRID]
+        vp = float(_line(preset["temperatures"], preset["voltage"], end))
+        points = [(code, round(vp + offset, 6)) for code in codes for offset in CURVE_OFFSETS]
         print(f"model: {len(points)} oscillator runs for codes {codes} at {end:g} C", flush=True)
         found = oscillator_rows(folder, points, end, _name("curve", end))
         for code in codes:
@@ -762,7 +766,7 @@ def measure(folder):
     swing = min(row[3] for rows in bank_rows.values() for _, row in rows)
     print(f"model: the smallest tank amplitude at the end of a bank run is {swing:.3f} V", flush=True)
     codes = near_codes(bank_rows)
-    curves = curve_run(folder, codes, bank_rows)
+    curves = curve_run(folder, codes, bank_rows, preset)
     bank = settle_bank(bank_rows, curves, preset)
     supply = supply_run(folder, preset, codes[len(codes) // 2], curves)
 
