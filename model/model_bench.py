@@ -2,13 +2,12 @@
 
 import argparse
 import importlib.util
-import math
 import os
 import sys
 import time
 from pathlib import Path
 
-from model import hold, params
+from model import hold, noise, params
 from model.loop import Loop
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,11 +53,7 @@ def lock_point_lines(parameters, runs):
 
 
 def jitter(folder, parameters, runs):
-    """Jitter from the noise budget at the 4.0 GHz lock point searched at the corner's own end."""
-    if not available("model.noise"):
-        print("model: the noise budget (model.noise) is not in this tree, so no jitter_ps is printed", flush=True)
-        return
-    from model import noise
+    """Jitter from the noise budget at the 4.0 GHz lock point searched nearest the corner's temperature."""
     run = min((run for run in runs if run.target == COLD_START_TARGET and run.points),
               key=lambda run: abs(run.start - parameters.temperature))
     point = run.points[0]

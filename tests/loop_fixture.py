@@ -26,7 +26,6 @@ def synthetic(gain=GAIN, step=40e6, alpha=0.0, tau=0.0, c2=1.9e-12, current=200e
                            "frequency_hz": frequency.tolist()})
             row.append(4.0e9 - step * (code - 8))
         bank.append(row)
-    trims = len(params.TRIMS)
     scale = [[(1 + trim * 0.0625) * current] * 3 for trim in params.TRIMS]
     return params.LoopParameters(
         source="synthetic loop for tests", corner="tt", vdd=1.8, temperature=27.0,

@@ -1,6 +1,5 @@
 # Tests of the loop parameter fits and tables
 import json
-import math
 
 import numpy as np
 import pytest
