@@ -78,7 +78,7 @@ class Loop:
         self.r = parameters.filter["r_ohm"]
         self.c2 = parameters.node_capacitance(self.vctl, self.temperature)
         self.alpha, self.tau = parameters.gate_network(self.vctl, self.temperature)
-        self.source, self.sink = parameters.pump_currents(trim, self.vctl)
+        self.source, self.sink = parameters.pump_currents(trim, self.vctl, self.temperature)
 
     def _compare(self):
         key = round(self.temperature / TABLE_TEMPERATURE_STEP)

@@ -119,10 +119,12 @@ class LoopParameters:
         for name, value in self.filter.items():
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"filter {name} is {value!r}")
+        shape = (len(self.pump.get("temperatures", [])), len(TRIMS), len(PUMP_VOLTAGES))
         for table in ("source_a", "sink_a"):
             values = np.asarray(self.pump[table], dtype=float)
-            if values.shape != (len(TRIMS), len(PUMP_VOLTAGES)) or not np.all(values > 0):
-                raise ValueError(f"pump {table} must be positive, {len(TRIMS)} by {len(PUMP_VOLTAGES)}")
+            if shape[0] < 2 or values.shape != shape or not np.all(values > 0):
+                raise ValueError(f"pump {table} must be positive, at 2 or more temperatures, "
+                                 f"{len(TRIMS)} trims by {len(PUMP_VOLTAGES)} voltages")
         for entry in self.bank["frequency_hz"]:
             if len(entry) != len(CODES) or not all(1e9 < value < 1e10 for value in entry):
                 raise ValueError("the bank table needs an oscillation for every code")
@@ -239,14 +241,21 @@ class LoopParameters:
 
     # Pump, filter and vctl node
 
-    def pump_currents(self, trim, vctl):
-        """(source, sink) magnitudes in A at a trim code and control voltage, flat beyond the table."""
+    def pump_currents(self, trim, vctl, temperature):
+        """(source, sink) magnitudes in A at a trim code and control voltage, flat beyond the table.
+
+        Between the temperature ends the currents are linear in temperature.
+        """
         if trim not in TRIMS:
             raise ValueError(f"trim {trim} is outside {TRIMS[0]} to {TRIMS[-1]}")
         row = TRIMS.index(trim)
         voltages = self.pump["vctl"]
-        return (float(np.interp(vctl, voltages, self.pump["source_a"][row])),
-                float(np.interp(vctl, voltages, self.pump["sink_a"][row])))
+        currents = []
+        for table in ("source_a", "sink_a"):
+            ends = [float(np.interp(vctl, voltages, self.pump[table][index][row]))
+                    for index in range(len(self.pump["temperatures"]))]
+            currents.append(float(_line(self.pump["temperatures"], ends, temperature)))
+        return currents[0], currents[1]
 
     def node_capacitance(self, vctl, temperature):
         """C2 of the filter plus everything else on vctl at the loop's crossover."""
@@ -255,7 +264,7 @@ class LoopParameters:
 
     def noise_inputs(self, band, vctl, temperature, trim):
         """The linear loop's inputs at one operating point, in SI units."""
-        source, sink = self.pump_currents(trim, vctl)
+        source, sink = self.pump_currents(trim, vctl, temperature)
         alpha, tau = self.gate_network(vctl, temperature)
         return {"f_ref_hz": F_REF, "icp_a": 0.5 * (source + sink), "kvco_hz_per_v": abs(self.gain(band, vctl, temperature)),
                 "r_ohm": self.filter["r_ohm"], "c1_f": self.filter["c1_f"],
@@ -484,7 +493,7 @@ def window_run(blocks, folder, vdd, preset):
 
 
 def pump_run(blocks, folder):
-    """Source and sink currents at every trim code and a few control voltages."""
+    """Source and sink currents at every trim code, a few control voltages and both temperature ends."""
     lines = blocks.top("pump currents") + [
         "xpreload ibias_pre ibias_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         ".param t0=0 t1=0 t2=0 t3=0 up=0 dn=0",
@@ -495,31 +504,38 @@ def pump_run(blocks, folder):
         ".control", "set num_threads=1", "set numdgt=8"]
     start, stop = PUMP_VOLTAGES[0], PUMP_VOLTAGES[-1]
     step = PUMP_VOLTAGES[1] - PUMP_VOLTAGES[0]
-    for trim in TRIMS:
-        bits = trim & 0xF
-        for kind, up, dn in (("source", 1, 0), ("sink", 0, 1)):
-            lines += [f"alterparam t{bit}={bits >> bit & 1}" for bit in range(4)]
-            lines += [f"alterparam up={up}", f"alterparam dn={dn}", "reset",
-                      f"dc vout {start:g} {stop:g} {step:g}"]
-            for index in range(len(PUMP_VOLTAGES)):
-                name = f"{kind}_{trim + 8}_{index}"
-                lines += [f"let {name} = i(vout)[{index}]", f"print {name}"]
+
+    # Set the temperature after every reset, which would otherwise restore the header's
+    for end_index, end in enumerate(ENDS):
+        for trim in TRIMS:
+            bits = trim & 0xF
+            for kind, up, dn in (("source", 1, 0), ("sink", 0, 1)):
+                lines += [f"alterparam t{bit}={bits >> bit & 1}" for bit in range(4)]
+                lines += [f"alterparam up={up}", f"alterparam dn={dn}", "reset", f"option temp={end:g}",
+                          f"dc vout {start:g} {stop:g} {step:g}"]
+                for index in range(len(PUMP_VOLTAGES)):
+                    name = f"{kind}_{end_index}_{trim + 8}_{index}"
+                    lines += [f"let {name} = i(vout)[{index}]", f"print {name}"]
     lines += ["quit", ".endc", ".end"]
     figures = spicerun.measures(spicerun.run("\n".join(lines), folder, "pump"))
-    pump = {"trims": list(TRIMS), "vctl": list(PUMP_VOLTAGES), "source_a": [], "sink_a": []}
-    for trim in TRIMS:
-        source, sink = [], []
-        for index in range(len(PUMP_VOLTAGES)):
-            for kind, row in (("source", source), ("sink", sink)):
-                name = f"{kind}_{trim + 8}_{index}"
-                if name not in figures:
-                    raise RuntimeError(f"pump run lacks {name}")
-                row.append(figures[name])
-        # The supply's current flows into out while the pump sources, so i(vout) is positive then.
-        if min(source) <= 0 or max(sink) >= 0:
-            raise RuntimeError(f"trim {trim}: source {source} and sink {sink} A have the wrong sign")
-        pump["source_a"].append(source)
-        pump["sink_a"].append([-value for value in sink])
+    pump = {"temperatures": list(ENDS), "trims": list(TRIMS), "vctl": list(PUMP_VOLTAGES), "source_a": [], "sink_a": []}
+    for end_index, end in enumerate(ENDS):
+        sources, sinks = [], []
+        for trim in TRIMS:
+            source, sink = [], []
+            for index in range(len(PUMP_VOLTAGES)):
+                for kind, row in (("source", source), ("sink", sink)):
+                    name = f"{kind}_{end_index}_{trim + 8}_{index}"
+                    if name not in figures:
+                        raise RuntimeError(f"pump run lacks {name}")
+                    row.append(figures[name])
+            # The supply's current flows into out while the pump sources, so i(vout) is positive then.
+            if min(source) <= 0 or max(sink) >= 0:
+                raise RuntimeError(f"trim {trim} at {end:g} C: source {source} and sink {sink} A have the wrong sign")
+            sources.append(source)
+            sinks.append([-value for value in sink])
+        pump["source_a"].append(sources)
+        pump["sink_a"].append(sinks)
     return pump
 
 

@@ -177,10 +177,19 @@ def test_code_without_curve_is_shifted_by_its_bank_offset():
 
 def test_pump_table_in_both_directions():
     parameters = synthetic(mismatch=0.1)
-    source, sink = parameters.pump_currents(-8, 0.9)
+    source, sink = parameters.pump_currents(-8, 0.9, 27.0)
     assert sink == pytest.approx(100e-6)
     assert source == pytest.approx(110e-6)
-    assert parameters.pump_currents(7, 0.9)[1] == pytest.approx(287.5e-6)
+    assert parameters.pump_currents(7, 0.9, 27.0)[1] == pytest.approx(287.5e-6)
+
+
+def test_pump_follows_temperature():
+    # The hot end carries 40% more, so the middle of the range carries 20% more
+    parameters = synthetic()
+    parameters.pump["sink_a"][1] = [[value * 1.4 for value in row] for row in parameters.pump["sink_a"][1]]
+    assert parameters.pump_currents(0, 0.9, -40.0)[1] == pytest.approx(200e-6)
+    assert parameters.pump_currents(0, 0.9, 125.0)[1] == pytest.approx(280e-6)
+    assert parameters.pump_currents(0, 0.9, 42.5)[1] == pytest.approx(240e-6)
 
 
 def test_save_and_load(tmp_path):
@@ -195,7 +204,8 @@ def test_save_and_load(tmp_path):
     (lambda data: data.pop("pump"), "missing pump"),
     (lambda data: data.update(source=""), "source"),
     (lambda data: data["filter"].update(r_ohm=-1.0), "r_ohm"),
-    (lambda data: data["pump"]["sink_a"][3].__setitem__(1, 0.0), "sink_a"),
+    (lambda data: data["pump"]["sink_a"][0][3].__setitem__(1, 0.0), "sink_a"),
+    (lambda data: data["pump"].pop("temperatures"), "2 or more temperatures"),
     (lambda data: data["curves"][0]["vctl"].reverse(), "garbled"),
 ])
 def test_garbled_file_fails(tmp_path, change, message):
