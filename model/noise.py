@@ -32,6 +32,7 @@ KICK_WIDTH = 4e-12
 SWEEP_CYCLES = 1.25
 BIAS_POINTS = 24
 ISF_HARMONICS = 7
+ISF_MIN_HARMONICS = 3
 
 # Small-signal runs
 NOISE_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
@@ -268,7 +269,12 @@ def isf_from_runs(crossings_plus, crossings_minus, kicks, charges):
 
 
 def fourier_fit(x, values, harmonics=ISF_HARMONICS):
-    """Least-squares Fourier series through samples at phases x; returns a callable of phase."""
+    """Least-squares Fourier series through samples at phases x; returns a callable of phase.
+
+    Fewer harmonics are fitted where the samples leave a gap wider than pi over their number,
+    because the kicked runs' period drifts a little from the free run's. Below ISF_MIN_HARMONICS
+    the fit fails.
+    """
     x = np.asarray(x, dtype=float)
     values = np.asarray(values, dtype=float)
     harmonics = min(harmonics, (x.size - 1) // 2)
@@ -276,8 +282,10 @@ def fourier_fit(x, values, harmonics=ISF_HARMONICS):
         raise ValueError(f"{x.size} samples cannot carry a Fourier fit")
     ordered = np.sort(np.mod(x, 2 * np.pi))
     gap = np.max(np.diff(np.append(ordered, ordered[0] + 2 * np.pi)))
-    if gap > np.pi / harmonics:
-        raise ValueError(f"samples leave a gap of {gap:.2f} rad in the cycle, too wide for {harmonics} harmonics")
+    harmonics = min(harmonics, int(np.pi / gap))
+    if harmonics < ISF_MIN_HARMONICS:
+        raise ValueError(f"samples leave a gap of {gap:.2f} rad in the cycle, too wide for "
+                         f"{ISF_MIN_HARMONICS} harmonics")
     columns = [np.ones_like(x)]
     for order in range(1, harmonics + 1):
         columns += [np.cos(order * x), np.sin(order * x)]

@@ -395,6 +395,15 @@ def test_decaying_ring_is_told_from_a_running_oscillator():
         noise.amplitude_ratio(time, np.zeros(time.shape), 3e-9, 4e-9)
 
 
+def test_a_wider_gap_fits_fewer_harmonics():
+    # 24 samples with one gap of 0.48 rad still carry a third harmonic exactly
+    x = np.concatenate([[0.0], np.linspace(0.48, 2 * np.pi - 0.2, 23)])
+    values = 1 + np.cos(x) - 0.3 * np.sin(3 * x)
+    fit = noise.fourier_fit(x, values)
+    phases = np.linspace(0, 2 * np.pi, 50)
+    assert fit(phases) == pytest.approx(1 + np.cos(phases) - 0.3 * np.sin(3 * phases), abs=1e-9)
+
+
 def test_kicks_leaving_part_of_the_cycle_fail():
     x = np.linspace(0, np.pi, 24)
     with pytest.raises(ValueError):
