@@ -141,3 +141,14 @@ def test_edges_on_the_reference_edge_stay_locked():
     assert model.vctl == pytest.approx(0.9, abs=1e-3)
     assert model.slips == 0
     assert len(model.fb_edges) in (1999, 2000, 2001)
+
+
+def test_pump_current_follows_the_loop_temperature():
+    parameters = synthetic()
+    parameters.pump["sink_a"][1] = [[value * 1.4 for value in row] for row in parameters.pump["sink_a"][1]]
+    model = loop.Loop(parameters, -40.0, 125e6, vctl=0.9)
+    model.cycle(8, 0, False, True)
+    cold = model.sink
+    model.temperature = 125.0
+    model.cycle(8, 0, False, True)
+    assert model.sink == pytest.approx(1.4 * cold, rel=1e-6)
