@@ -116,8 +116,8 @@ def bench():
     print(f"filter_c2_pf = {parameters.filter['c2_f'] * 1e12:.4f}")
     print(f"preset_settle_us = {preset_settling(parameters) * 1e6:.3f}")
     if parameters.assumed_levels:
-        print("model: the preset has no gain levels, so the gain comparators sit at Vp - 0.1 V and Vp + 0.15 V",
-              flush=True)
+        print("model: the preset has no gain levels or the window no gain comparators, so the model places "
+              "the gain comparators itself (at Vp - 0.1 V and Vp + 0.15 V, or at the preset's levels)", flush=True)
 
     # Hold runs with the logic's trim table
     table, origin = hold.read_trim_table()

@@ -145,7 +145,8 @@ class LoopParameters:
 
         hi and the gain comparators assert as vctl rises through on, lo as it falls through on.
         The gain levels follow the replica with temperature. Where the preset has no level
-        outputs, the levels are placed at fixed offsets from Vp(T) (see assumed_levels).
+        outputs, the levels are placed at fixed offsets from Vp(T), and where the window has no
+        gain comparators, they trip at the levels themselves (see assumed_levels).
         """
         window = self.window
         levels = {}
@@ -154,10 +155,13 @@ class LoopParameters:
             if level is None:
                 at = self.preset_voltage(temperature) + ASSUMED_LEVELS[name]
                 levels[name] = (at, at - ASSUMED_HYSTERESIS)
-                continue
-            shift = _line(self.preset["temperatures"], level, temperature) - \
-                _line(self.preset["temperatures"], level, self.temperature)
-            levels[name] = (window[f"gain_{name}_on"] + shift, window[f"gain_{name}_off"] + shift)
+            elif f"gain_{name}_on" not in window:
+                at = float(_line(self.preset["temperatures"], level, temperature))
+                levels[name] = (at, at - ASSUMED_HYSTERESIS)
+            else:
+                shift = _line(self.preset["temperatures"], level, temperature) - \
+                    _line(self.preset["temperatures"], level, self.temperature)
+                levels[name] = (window[f"gain_{name}_on"] + shift, window[f"gain_{name}_off"] + shift)
         return {
             "hi": (window["hi_on"], window["hi_off"]),
             "lo": (window["lo_on"], window["lo_off"]),
@@ -167,7 +171,7 @@ class LoopParameters:
 
     @property
     def assumed_levels(self):
-        return self.preset.get("level_low") is None or self.preset.get("level_high") is None
+        return self.preset.get("level_low") is None or "gain_low_on" not in self.window
 
     # Bank and tuning curves
 

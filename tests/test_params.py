@@ -259,3 +259,14 @@ def test_columns_of_a_missing_file_fail(tmp_path):
 
 def test_wire_load_is_read_from_the_loop_level():
     assert 1e-15 <= params._wire_load() <= 200e-15
+
+
+def test_gain_comparators_without_their_own_trip_points():
+    # A window without gain comparators trips at the preset's levels; a preset without levels at Vp offsets
+    parameters = synthetic()
+    for key in [key for key in parameters.window if key.startswith("gain_")]:
+        del parameters.window[key]
+    assert parameters.assumed_levels
+    assert parameters.thresholds(27.0)["gain_low"][0] == pytest.approx(0.8)
+    parameters.preset["level_low"] = None
+    assert parameters.thresholds(27.0)["gain_low"][0] == pytest.approx(0.9 + params.ASSUMED_LEVELS["low"])
