@@ -89,7 +89,7 @@ def test_searched_codes_at_the_bank_ends():
 
 
 def test_stand_in_bank_falls_with_code_and_vctl():
-    loop = plant.corner_loop("tt", 125e6)
+    loop = plant.stand_in("tt", 125e6)
     curve = loop.curve
     assert curve.frequency(0, 0.9) - curve.frequency(1, 0.9) == pytest.approx(curve.step)
     assert curve.frequency(8, 1.0) < curve.frequency(8, 0.8)
@@ -97,8 +97,8 @@ def test_stand_in_bank_falls_with_code_and_vctl():
 
 def test_stand_in_loop_locks_on_a_reachable_band():
     f_ref = 125e6
-    loop = plant.corner_loop("tt", f_ref)
-    code = plant.searched_codes(plant.preset_frequencies(lambda: plant.corner_loop("tt", f_ref)), f_ref)[0]
+    loop = plant.stand_in("tt", f_ref)
+    code = plant.searched_codes(plant.preset_frequencies(lambda: plant.stand_in("tt", f_ref)), f_ref)[0]
     for _ in range(40):
         loop.cycle(code, 0, True, False)
     for _ in range(600):
