@@ -1,18 +1,24 @@
-* yc_cp up and down currents against the output voltage
+* yc_cp up and down currents over the trim codes and the window
 .include ../spice/yc_cp.spice
 .include ../spice/yc_lpf.spice
 .include ../spice/yc_bias.spice
-.param vdd=1.8
+.param vdd=1.8 b0=0 b1=0 b2=0 b3=0
 
 * Power the pumps
 vsup vdd 0 {vdd}
+
+* Drive the trim code of both pumps
+vt0 t0 0 {b0*vdd}
+vt1 t1 0 {b1*vdd}
+vt2 t2 0 {b2*vdd}
+vt3 t3 0 {b3*vdd}
 
 * Hold up on in the first pump
 xbias1 vdd 0 nbias1 pbias1 icp1 ipre1 yc_bias
 xpre1 ipre1 ipre1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vup1 up1 0 {vdd}
 vdn1 dn1 0 0
-xcp1 vdd 0 up1 dn1 dn1 up1 o1 icp1 0 0 0 0 yc_cp
+xcp1 vdd 0 up1 dn1 dn1 up1 o1 icp1 t0 t1 t2 t3 yc_cp
 vam1 out o1 0
 xlpf vctl 0 yc_lpf
 vam0 out vctl 0
@@ -22,29 +28,64 @@ xbias2 vdd 0 nbias2 pbias2 icp2 ipre2 yc_bias
 xpre2 ipre2 ipre2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vup2 up2 0 0
 vdn2 dn2 0 {vdd}
-xcp2 vdd 0 up2 dn2 dn2 up2 o2 icp2 0 0 0 0 yc_cp
+xcp2 vdd 0 up2 dn2 dn2 up2 o2 icp2 t0 t1 t2 t3 yc_cp
 vam2 out o2 0
 
 * Sweep the output over the window
 vout out 0 0.9
 
-.dc vout 0.45 1.35 0.45
+.control
+set num_threads=1
+set worst = 0
+set worst_at = none
+set unit = _ua
 
-* Report the currents and their mismatch
-.meas dc i_up_045 find i(vam1) at=0.45
-.meas dc i_dn_045 find i(vam2) at=0.45
-.meas dc i_up_090 find i(vam1) at=0.9
-.meas dc i_dn_090 find i(vam2) at=0.9
-.meas dc i_up_135 find i(vam1) at=1.35
-.meas dc i_dn_135 find i(vam2) at=1.35
-.meas dc i_up_045_ua param='-i_up_045*1e6'
-.meas dc i_dn_045_ua param='i_dn_045*1e6'
-.meas dc mismatch_045_pct param='200*(-i_up_045-i_dn_045)/(-i_up_045+i_dn_045)'
-.meas dc i_up_090_ua param='-i_up_090*1e6'
-.meas dc i_dn_090_ua param='i_dn_090*1e6'
-.meas dc mismatch_090_pct param='200*(-i_up_090-i_dn_090)/(-i_up_090+i_dn_090)'
-.meas dc i_up_135_ua param='-i_up_135*1e6'
-.meas dc i_dn_135_ua param='i_dn_135*1e6'
-.meas dc mismatch_135_pct param='200*(-i_up_135-i_dn_135)/(-i_up_135+i_dn_135)'
+* Run every code from -8 to 7
+foreach b3 1 0
+  foreach b2 0 1
+    foreach b1 0 1
+      foreach b0 0 1
+        alterparam b0=$b0
+        alterparam b1=$b1
+        alterparam b2=$b2
+        alterparam b3=$b3
+        reset
+        dc vout 0.45 1.35 0.05
+        echo "tb_cp: trim bits $b3$b2$b1$b0 swept"
+
+        * Name the code
+        let code = $b0 + 2 * $b1 + 4 * $b2 - 8 * $b3
+        if code lt 0
+          let magnitude = -code
+          set label = m$&magnitude
+        else
+          set label = p$&code
+        end
+
+        * Report the currents at mid-window
+        let iup = -i(vam1)
+        let idn = i(vam2)
+        let up_ua = iup[9] * 1e6
+        let dn_ua = idn[9] * 1e6
+        echo "i_up_$label$unit = $&up_ua"
+        echo "i_dn_$label$unit = $&dn_ua"
+
+        * Keep the worst mismatch over the window
+        let mismatch = 200 * (iup - idn) / (iup + idn)
+        let highest = vecmax(mismatch)
+        let lowest = vecmin(mismatch)
+        let largest = vecmax(abs(mismatch))
+        if largest gt $worst
+          set worst = "$&largest"
+          set worst_at = "code $label, $&lowest to $&highest %"
+        end
+      end
+    end
+  end
+end
+
+echo "worst mismatch at $worst_at"
+echo "cp_mismatch_pct = $worst"
+.endc
 
 .end

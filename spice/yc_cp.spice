@@ -4,37 +4,15 @@
 * Take the reference current
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=3 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 $ 20 uA, 1.6 units wide
 
-* Sink with twelve fixed units
-xsink1 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, 12.5 uA, long for output resistance over 0.45 to 1.35 V
-xsink2 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink3 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink4 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink5 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink6 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink7 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink8 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink9 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink10 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink11 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink12 ns ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Sink with eight fixed units
+xsink ns ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=3 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 8 x 12.5 uA, long for output resistance over 0.45 to 1.35 V
 
 * Mirror one unit into the source diode
 xpleg pg ibias vss vss sky130_fd_pr__nfet_01v8 w=8.1 l=3 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 $ one unit made 1.25% wide to centre the match over 0.45 to 1.35 V
 xpref pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ source unit, 12.5 uA
 
-* Source with twelve fixed units
-xsrc1 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ unit, 12.5 uA, wide to stay saturated at 0.3 V
-xsrc2 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xsrc3 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xsrc4 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xsrc5 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xsrc6 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xsrc7 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xsrc8 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xsrc9 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xsrc10 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xsrc11 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xsrc12 ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+* Source with eight fixed units
+xsrc ps pg vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=2 nf=16 ad=41.76 as=46.98 pd=292.64 ps=329.22 $ 8 x 12.5 uA, w=36 a unit to stay saturated at 0.3 V
 
 * Invert the trim bits
 xtinv0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static logic, minimum size
@@ -47,31 +25,24 @@ xtinv3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 xtinv3n t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Switch the trim legs
-* t3 weighs -8 steps of 6.25 uA, so its legs are on while t3 is low and the all-zero code gives 16 units
-xnt0m1 nt0 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 units, 6.25 uA
+* t3 weighs -8 steps of 12.5 uA, so its legs are on while t3 is low and the all-zero code gives 16 units.
+* Each switch is 1 um (NMOS) or 2 um (PMOS) wide a unit, so every leg loses the same few mV.
+xnt0m nt0 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit, 12.5 uA
 xnt0s ns t0 nt0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpt0m1 pt0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+xpt0m pt0 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
 xpt0s ps t0b pt0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnt1m1 nt1 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit, 12.5 uA
-xnt1s ns t1 nt1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpt1m1 pt1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xpt1s ps t1b pt1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnt2m1 nt2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 units, 25 uA
-xnt2m2 nt2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnt2s ns t2 nt2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpt2m1 pt2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xpt2m2 pt2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xpt2s ps t2b pt2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnt3m1 nt3 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units, 50 uA
-xnt3m2 nt3 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnt3m3 nt3 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnt3m4 nt3 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnt3s ns t3b nt3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpt3m1 pt3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xpt3m2 pt3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xpt3m3 pt3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xpt3m4 pt3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
-xpt3s ps t3 pt3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnt1m nt1 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2 units, 25 uA
+xnt1s ns t1 nt1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpt1m pt1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
+xpt1s ps t1b pt1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnt2m nt2 ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=3 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 4 units, 50 uA
+xnt2s ns t2 nt2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpt2m pt2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=2 nf=8 ad=20.88 as=26.1 pd=146.32 ps=182.9
+xpt2s ps t2b pt2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xnt3m nt3 ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=3 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 8 units, 100 uA
+xnt3s ns t3b nt3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpt3m pt3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=2 nf=16 ad=41.76 as=46.98 pd=292.64 ps=329.22
+xpt3s ps t3 pt3 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * Drive the switches
 * Unequal pull strengths move the crossover so that each steering pair makes before it breaks
