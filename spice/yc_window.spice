@@ -1,43 +1,85 @@
-* yardclock window comparator on vctl
-.subckt yc_window vdd vss vctl hi lo nbias
+* yc_window control window and gain comparators
+.subckt yc_window vdd vss vctl hi lo nbias level_low level_high gain_low gain_high
 
-* divide the supply in 18 matched units
-xr1 vdd s1 vss sky130_fd_pr__res_high_po w=0.69 l=42 $ 20 kohm unit, 5 uA down the string
-xr2 s1 s2 vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr3 s2 s3 vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr4 s3 s4 vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr5 s4 thi vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr6 thi shi vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr7 shi s7 vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr8 s7 s8 vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr9 s8 s9 vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr10 s9 s10 vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr11 s10 s11 vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr12 s11 slo vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr13 slo tlo vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr14 tlo s14 vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr15 s14 s15 vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr16 s15 s16 vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr17 s16 s17 vss sky130_fd_pr__res_high_po w=0.69 l=42
-xr18 s17 vss vss sky130_fd_pr__res_high_po w=0.69 l=42
+* Copy the pump reference voltage
+* The same 10 uA nfet_01v8 diode as yc_bias's V/R reference, which drifts least over the corners
+xrfn rfp nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA, the nbias diode made five times longer
+xrfp rfp rfp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrfm vref rfp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrfd vref vref vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xref2 of yc_bias
 
-* short one unit while asserted
-* Each switch shorts the unit on the inner side of its tap, which pulls the tap 29 mV toward mid-window at 1.8 V.
-xshi thi hib shi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 1 kohm against a 20 kohm unit
-xslo slo losw tlo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 1 kohm against a 20 kohm unit
+* Regulate the string tap to vref
+xota1 ota_d tref otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair for a 0.76 V common mode
+xota2 sgate vref otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xota3 ota_d ota_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xota4 sgate ota_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xota5 otail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA
+xsdrv thi sgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 7.6 uA at 0.4 V drop, lvt for 1.71 V
 
-* compare vctl with the hi tap
+* Compensate across the driver
+* The string makes thi a second high-impedance node, and with a plain capacitor on sgate the loop rang for microseconds after each hysteresis switch.
+* A Miller capacitor splits the poles, and its series resistor moves the zero out of the right half-plane.
+xocc sgate cz sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+xorz cz thi vss sky130_fd_pr__res_high_po w=0.69 l=40 $ 19 kohm, above 1/gm of xsdrv
+
+* Divide vref into the thresholds
+* Units are w 0.69 um, l 10 um (5.2 kohm). Taps sit at 12.5, 19 and 32.5 units, so lo is 0.658 and hi 1.71 times vref.
+* Each half unit is two units in parallel because a shorter resistor does not scale with its length.
+xs1 s1 vss vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs2 s2 s1 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs3 s3 s2 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs4 s4 s3 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs5 s5 s4 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs6 s6 s5 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs7 s7 s6 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs8 s8 s7 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs9 s9 s8 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs10 s10 s9 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs11 s11 s10 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs12 s12 s11 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs13a tlo s12 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs13b tlo s12 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs14 s14 tlo vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs15 s15 s14 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs16 s16 s15 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs17 s17 s16 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs18 s18 s17 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs19 s19 s18 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs20a tref s19 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs20b tref s19 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs21 s21 tref vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs22 s22 s21 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs23 s23 s22 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs24 s24 s23 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs25 s25 s24 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs26 s26 s25 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs27 s27 s26 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs28 s28 s27 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs29 s29 s28 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs30 s30 s29 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs31 s31 s30 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs32 s32 s31 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs33 s33 s32 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs34a thi s33 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xs34b thi s33 vss sky130_fd_pr__res_high_po w=0.69 l=10
+
+* Short a half unit while asserted
+* Shorting below the regulated tap raises the string current, so lo releases about 13 mV higher. Shorting the top half unit lowers hi by about 20 mV.
+xshi thi hib s33 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ under 10% of a half unit
+xslo s19 losw tref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ under 10% of a half unit
+
+* Compare vctl with the hi tap
 xhtail htail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
 xhin hd vctl htail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large area for offset
 xhref ho thi htail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhld hd hd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA a side, lvt keeps the pair saturated
 xhlo ho hd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* amplify the hi decision
+* Amplify the hi decision
 xhcs h2 ho vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the load, balances 5 uA sink
 xhsk h2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
 
-* drive hi and its switch
+* Drive hi and its switch
 xhon1 hi h2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhop1 hi h2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few fF of logic load
 xhon2 hx h2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -45,11 +87,11 @@ xhop2 hx h2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 xhon3 hib hx vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhop3 hib hx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bias the lo tail
+* Bias the lo tail
 xlbn lbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
 xlbp lbias lbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, since pfet_01v8 needs 1.3 V at this density
 
-* compare vctl with the lo tap
+* Compare vctl with the lo tap
 * The pair sits in its own n-well tied to the tail to keep headroom at 1.71 V.
 xltail ltail lbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 xlin ld vctl ltail ltail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ large area for offset
@@ -57,15 +99,38 @@ xlref lo1 tlo ltail ltail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.
 xlld ld ld vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA a side
 xllo lo1 ld vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* amplify the lo decision
+* Amplify the lo decision
 xlcs l2 lo1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the load, balances 5 uA source
 xlsr l2 lbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 
-* drive lo and its switch
+* Drive lo and its switch
 xlon1 lx l2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlop1 lx l2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlon2 lo lx vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlop2 lo lx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few fF of logic load
 xlon3 losw lx vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlop3 losw lx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Compare vctl with level_low
+xgltail gltail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
+xglin gld vctl gltail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ wide lvt pair in weak inversion, so levels reach down to about 0.55 V
+xglref glo level_low gltail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xglld gld gld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgllo glo gld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xglcs gl2 glo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xglsk gl2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
+xglon gain_low gl2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xglop gain_low gl2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Compare vctl with level_high
+xghtail ghtail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
+xghin ghd vctl ghtail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xghref gho level_high ghtail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xghld ghd ghd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xghlo gho ghd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xghcs gh2 gho vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xghsk gh2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 uA
+xghon gain_high gh2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xghop gain_high gh2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .ends yc_window
