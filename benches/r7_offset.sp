@@ -47,13 +47,8 @@ foreach vl 0.45 1.35
   let offset = -30 + 60 * $qlow / ($qlow - $qhigh)
   let charge_fc = $qlow * 1e15 / 4
   let slope = ($qhigh - $qlow) * 1e15 / 4 / 60
-  if $vl = 0.45
-    let offset_045_ps = offset
-    print offset_045_ps
-  else
-    let offset_135_ps = offset
-    print offset_135_ps
-  end
+  echo "r7_offset: locked offset at vctl $vl V"
+  echo "offset_ps = $&offset"
   echo "skew -30 ps, $vl V: $&charge_fc fC a cycle, slope $&slope fC/ps"
 end
 .endc
