@@ -1,5 +1,6 @@
 """Oscillator frequency against time step"""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -26,6 +27,9 @@ def convergence(frequencies):
     for label in ("1ps", "0p5ps"):
         if label not in frequencies:
             raise ValueError(f"no run at {label}")
+        value = frequencies[label]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"bad frequency at {label}: {value!r}")
     return abs(frequencies["1ps"] - frequencies["0p5ps"])
 
 
