@@ -62,17 +62,19 @@ xswdn out gd ns vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64
 xswdnd dummy gdd ns vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * Hold the dummy branch at out
-* Two five-transistor amplifiers in parallel cover 0.45 to 1.35 V, the NMOS pair at the top and the PMOS pair at the bottom
-xbtn bn ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ three units, 37.5 uA tail
-xbn1 bnd out bn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair, on above 0.65 V
-xbn2 dummy dummy bn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbn3 bnd bnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt load keeps the pair out of triode at 1.35 V
-xbn4 dummy bnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbtp bp pg vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=2 nf=6 ad=15.66 as=20.88 pd=109.74 ps=146.32 $ three units, 37.5 uA tail
-xbp1 bpd out bp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt pair, on below 1.2 V
-xbp2 dummy dummy bp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbp3 bpd bpd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt load keeps the pair out of triode at 0.45 V
-xbp4 dummy bpd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Two five-transistor amplifiers in parallel cover 0.45 to 1.35 V, the NMOS pair at the top and the PMOS pair at the bottom.
+* Every mV between dummy and out leaves about 0.37 fC a cycle on the filter, so the tails run at 150 uA and the
+* loads are wide enough that their diodes sit near the window ends. Narrow loads left dummy 25 mV off at 0.45 V.
+xbtn bn ibias vss vss sky130_fd_pr__nfet_01v8 w=96 l=3 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ twelve units, 150 uA tail
+xbn1 bnd out bn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt pair, on above 0.65 V
+xbn2 dummy dummy bn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xbn3 bnd bnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ wide lvt load, diode near 1.35 V
+xbn4 dummy bnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+xbtp bp pg vdd vdd sky130_fd_pr__pfet_01v8 w=432 l=2 nf=24 ad=62.64 as=67.86 pd=438.96 ps=475.54 $ twelve units, 150 uA tail
+xbp1 bpd out bp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ lvt pair, on below 1.2 V
+xbp2 dummy dummy bp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbp3 bpd bpd vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ wide lvt load, diode near 0.45 V
+xbp4 dummy bpd vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xcd dummy vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF carries the pulse currents, the buffer restores the level
 
 .ends yc_cp
