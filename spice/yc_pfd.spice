@@ -63,10 +63,10 @@ xg5n3 g5_s2 bf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 p
 xg5n4 rsti enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Delay the reset
-xdl1p rst1 rsti vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets most of the 120 ps reset pulse
+xdl1p rst1 rsti vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 175 ps reset pulse at tt, since near 110 ps the late output was a runt at 200 ps skew
 xdl1n rst1 rsti vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdl2p rstd rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives six latch inputs
-xdl2n rstd rst1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdl2n rstd rst1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ strong fall, since the falling edge ends the pulse
 
 * Drive up and upb
 * The true output goes through one inverter and an always-on pass gate to match the two inverters of the complement
