@@ -16,14 +16,14 @@ xcpd cpd cpd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps
 
 * Preset replica, held off with vctl at mid-window
 vmpre ipre pred 0
-xpre vddl 0 enoff vctl pred yc_preset
+xpre vddl 0 enoff vctl pred level_low level_high yc_preset
 venoff enoffp 0 0
 renoff enoffp enoff 50
 vctl vctl 0 0.9
 
 * Consumer mirrors on nbias
-* Output buffer 3 mA, CML divider 0.8 mA, window comparator 15 uA
-xnload nl nbias 0 0 sky130_fd_pr__nfet_01v8 w=380 l=1 nf=38 ad=55.1 as=58 pd=391 ps=411.6
+* Output buffer 3 mA, CML divider 0.8 mA, window comparators 55 uA
+xnload nl nbias 0 0 sky130_fd_pr__nfet_01v8 w=386 l=1 nf=38 ad=55.97 as=58.9 pd=397.1 ps=418
 vnl vddl nl 0
 
 * Consumer mirror on pbias

@@ -2,7 +2,7 @@
 .subckt yc_window vdd vss vctl hi lo nbias level_low level_high gain_low gain_high
 
 * Copy the pump reference voltage
-* The same 10 uA nfet_01v8 diode as yc_bias's V/R reference, which drifts least over the corners
+* The diode matches yc_bias's V/R reference, whose density drifts least over the corners.
 xrfn rfp nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA, the nbias diode made five times longer
 xrfp rfp rfp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrfm vref rfp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
