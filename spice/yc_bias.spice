@@ -31,7 +31,12 @@ xcc gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole of the V/R loo
 
 * V/R branch and pump reference output
 xvr1 vtop gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 22 uA, lvt for headroom at 1.71 V
-xvr2 ibias_cp gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=2 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ 9 of 10 fingers gives 20 uA
+xvr2 ibias_cp gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=2.32 as=2.9 pd=17.16 ps=21.45 $ 4 of 10 fingers, 8.8 uA
+
+* Add a rising share to the pump reference
+* The beta multiplier's current times a res_high_po rises 1.7 times from -40 to 125 C, so this share lifts Icp*R
+* by about 1.35 times over the ramp, against the fall of K with temperature at a fixed place relative to Vp.
+xptat ibias_cp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.85 l=1 nf=1 ad=0.5365 as=0.5365 pd=4.28 ps=4.28 $ 11.2 uA at tt and 27 C
 xrref1 vtop r1 vss sky130_fd_pr__res_high_po w=1.41 l=35.65 $ four segments of the filter resistor
 xrref2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=35.65
 xrref3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=35.65
