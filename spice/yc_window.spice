@@ -20,7 +20,7 @@ xsdrv thi sgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16
 * The string makes thi a second high-impedance node, and with a plain capacitor on sgate the loop rang for microseconds after each hysteresis switch.
 * A Miller capacitor splits the poles, and its series resistor moves the zero out of the right half-plane.
 xocc sgate cz sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
-xorz cz thi vss sky130_fd_pr__res_high_po w=0.69 l=40 $ 19 kohm, above 1/gm of xsdrv
+xorz cz thi vss sky130_fd_pr__res_high_po w=0.69 l=80 $ 38 kohm, since 19 kohm still rang at ff and 125 C
 
 * Divide vref into the thresholds
 * Units are w 0.69 um, l 10 um (5.2 kohm). Taps sit at 12.5, 19 and 32.5 units, so lo is 0.658 and hi 1.71 times vref.
