@@ -1,5 +1,5 @@
 * yc_preset temperature-tracking control preset
-.subckt yc_preset vdd vss en vctl ibias
+.subckt yc_preset vdd vss en vctl ibias level_low level_high
 
 * Current reference
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA unit for every mirror below
@@ -11,10 +11,12 @@ xpsrc vrep pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16
 xpoff fb pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA through the offset resistor
 
 * Varactor threshold replica
-xrep vss vss vrep vrep sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ varactor length and finger width, own well
+* It runs at 31 nA/um, a sixteenth of the first cut's density, so that its Vsg falls 0.35 V from
+* -40 to 125 C like the lock voltage with the running tank's swing on the varactor.
+xrep vss vss vrep vrep sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.85 pd=338.9 ps=349.8 $ varactor length and finger width, own well
 
 * Follower amplifier
-xinp o1 vrep tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair for a 0.8 to 1.2 V input
+xinp o1 vrep tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair for a 0.6 to 1.05 V input
 xinn d1 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xld1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xld2 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -22,7 +24,14 @@ xdrv vp o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=3
 xcc o1 vp sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ Miller compensation
 
 * Offset trim
-xoff fb vp vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm, 0.1 V below the replica; trim by length
+xoff fb vp vss sky130_fd_pr__res_high_po w=1.41 l=3 $ 1 kohm, 10 mV below the replica, centres the hold range near 0.9 V
+
+* Gain comparator levels
+* A fixed current through res_high_po above vp, so both levels follow the replica.
+* They bracket the part of the lock span where the gain falls off above the varactor's edge.
+xplevel level_high pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+xrhigh level_high level_low vss sky130_fd_pr__res_high_po w=1.41 l=50.4 $ 12 kohm, level_high 0.22 V above vp
+xrlow level_low vp vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm, level_low 0.1 V above vp
 
 * Preset switch
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
