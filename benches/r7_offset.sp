@@ -3,6 +3,7 @@
 .include ../spice/yc_cp.spice
 .include ../spice/yc_lpf.spice
 .include ../spice/yc_bias.spice
+.include ../spice/yc_bank.spice
 .param vdd=1.8 skew=0 vlock=0.9
 
 * Power the pump and its reference
@@ -23,8 +24,20 @@ xcp vdd 0 dn dnb up upb out icp 0 0 0 0 yc_cp
 vam out vctl 0
 xlpf vctl 0 yc_lpf
 
+* Load vctl with the bank's varactor, the tank held at its common mode
+* The filter's own C2 is only 0.12 pF, so without the varactor each pulse would swing vctl by tenths of a volt.
+vtp tank_p 0 0.8
+vtn tank_n 0 0.8
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 {vdd}
+xbank tank_p tank_n vctl b0 b1 b2 b3 vdd 0 yc_bank
+
 .ic v(vctl)={vlock} v(xlpf.mid)={vlock}
-.tran 2p 46n
+
+* Measure after 46 ns, since the varactor's gate network still moves charge on vctl before that
+.tran 2p 78n
 
 .control
 set num_threads=1
@@ -35,12 +48,12 @@ foreach vl 0.45 1.35
   alterparam skew=-30p
   reset
   run
-  meas tran qa integ i(vam) from=14n to=46n
+  meas tran qa integ i(vam) from=46n to=78n
   set qlow = "$&qa"
   alterparam skew=30p
   reset
   run
-  meas tran qb integ i(vam) from=14n to=46n
+  meas tran qb integ i(vam) from=46n to=78n
   set qhigh = "$&qb"
 
   * Interpolate the zero crossing
