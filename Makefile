@@ -4,13 +4,24 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff plots clean
+.PHONY: sim test pytest signoff logic model cases plots clean
 
 # Typical-corner loop on transistors, then the plots
 sim:
 	$(SIGNOFF) sim signoff/yardclock.toml loop --corner tt
 	$(SIGNOFF) sim signoff/yardclock.toml vco --corner tt --at temp=27
 	$(PYTHON) -m model.plots build/signoff doc/plots
+
+# Logic bench and reset test
+logic:
+	$(SIGNOFF) sim signoff/yardclock.toml logic
+
+# Model bench at every corner, the loop parameters kept as the logic bench's cases
+model cases:
+	for corner in tt ss ff; do \
+	  $(SIGNOFF) sim signoff/yardclock.toml model --corner $$corner || exit 1; \
+	done
+	$(PYTHON) -m model.model_bench --cases
 
 # Everything that CI runs
 test: pytest signoff
