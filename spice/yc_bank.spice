@@ -42,14 +42,8 @@ xin3 off3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 * tank's common mode would pass its capacitance minimum inside the control window.
 xccp tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, about three times both sections at their largest
 xccn tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-xvp vctl var_p vctl vctl sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ inversion edge near vctl 0.95 V
-xvn vctl var_n vctl vctl sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
-
-* Low-threshold section
-* Its inversion edge sits about 0.4 V below the main one, which at -40 C is where the main
-* section starts to accumulate. Without it the gain changes sign below 0.5 V when cold.
-xvlp vctl var_p vctl vctl sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=9.57 pd=63.48 ps=69.96 $ 37% of the main width
-xvln vctl var_n vctl vctl sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=9.57 pd=63.48 ps=69.96
+xvp vctl var_p vctl vctl sky130_fd_pr__pfet_01v8 w=199.92 l=0.5 nf=476 ad=28.98 as=29.1 pd=337.96 ps=339.38 $ inversion edge near vctl 0.95 V
+xvn vctl var_n vctl vctl sky130_fd_pr__pfet_01v8 w=199.92 l=0.5 nf=476 ad=28.98 as=29.1 pd=337.96 ps=339.38
 
 * Gate bias
 * 1 kohm keeps the gate network's time constant near 4 ns, so the gain doublet sits far above the
