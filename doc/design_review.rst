@@ -147,3 +147,78 @@ rule for a part that is not built yet is the rule that part must follow, and its
      - Medium
      - At code 15, cal_fail is set only if the fifth count is 131 or more. Code 0 keeps its test.
      - Logic bench case with code 15 right at the fast corner. Not built yet.
+
+Review of the first cut
+-----------------------
+
+The first cut of transistors was reviewed once it locked at the three corners, by reading the netlists,
+the plan and the figures of the CI run, with one AC run of the bank. The repairs below are in the design,
+and each has a row of ``signoff/yardclock.toml`` or a bench case that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The varactor's 20 kohm gate resistors and 2.6 pF couplers made a lag doublet at 2.4 to 3.1 MHz,
+       on the crossover, and the varactor loaded vctl with 1.1 to 1.3 pF more than the filter counted.
+       Together they took the margin to 54 to 55 degrees.
+     - High
+     - Gate resistors of 1 kohm (time constant about 4 ns), and C2 cut to 0.12 pF so that the whole
+       vctl node is 1.9 pF with the varactor at its largest.
+     - ``gate_settling`` (``t1_step``: a 20 mV step on vctl of yc_vco, the change after 10 ns over
+       the change after 300 ns, at least 0.97), ``vctl_node`` (``tb_lpf`` with yc_vco on vctl, the
+       node at 2 MHz), and the model's margin at every lock point of the hold runs.
+   * - T2
+     - The loop bench released the pump while the varactor gates still settled, so the step response
+       carried a start-up frequency error of 7 to 8 MHz.
+     - Medium
+     - The short gate time constant of T1, and a hold with the pump off before the release, which is
+       placed from the running feedback phase without restarting the oscillator.
+     - The ``loop`` bench prints the feedback period error over the last reference cycle before the
+       release (``loop_start_period``), and ``model_agreement`` at every corner.
+   * - T3
+     - At the budget's gain a hold searched hot and cooled would run past 1.4 V. Only the first cut's
+       higher gain near the varactor's edge kept it inside.
+     - Medium
+     - Vp is placed from the model's hold runs so that the range over the corners, targets, search ends
+       and count-error codes is centred near 0.9 V.
+     - ``hold_vctl_low`` and ``hold_vctl_high`` from the model's hold runs on every code that a count
+       error of one gives, at every corner.
+   * - T4
+     - At ss no code was fast enough at Vp for 4.1 GHz, so the fifth window would set cal_fail although
+       code 0 holds 4.1 GHz inside the window.
+     - High
+     - At code 0 cal_fail is set only at a fifth count of 125 or less. The bank was widened so that code
+       0 at Vp(T) is at least 4.068 GHz and code 15 at most 3.9 GHz plus the smallest step.
+     - ``code0_at_vp`` and ``code15_at_vp`` (``vco`` bench at every corner and both temperature ends),
+       and the logic bench's case with code 0 right at 127 counts.
+   * - T5
+     - No pfet_01v8 section with a non-negative gate bias adds gain below the varactor's edge, so the
+       split varactor could not flatten K over the lock span, which ran 2:1 against the 1.6:1 that the
+       bandwidth row allows.
+     - High
+     - Two gain comparators on vctl against levels from the preset's replica (about Vp + 0.11 V and
+       Vp + 0.24 V) and a trim table of signed pump codes that the sequencer applies before it raises
+       lock. The pump's trim spans 0.5 to 1.44 of its nominal current, and its reference rises with
+       temperature to follow the fall of K.
+     - The ``vco`` bench prints K at Vp - 0.2, Vp and Vp + 0.3 V at both ends, the logic bench has a
+       case for each comparator outcome, and the model prints bandwidth and margin at every lock point
+       with the trim that the logic sets. The bandwidth row is not met yet (see ``signoff/pending``).
+   * - T6
+     - At -40 C the tuning curve folded over below 0.5 V, where the varactor accumulates, so a loop
+       that reached that region would see its feedback sign reverse.
+     - Medium
+     - The core's larger swing (6 mA tail) keeps K negative over the whole window at every corner.
+     - ``gain_sign``: the least negative K over 0.4 to 1.4 V, held below zero at every corner and both
+       temperature ends.
+   * - Window
+     - The hi threshold was a fixed share of vdd and moved about 65 mV over the supply range.
+     - Medium
+     - Both thresholds come from the bias's V/R reference on a regulated res_high_po string.
+     - ``window_high``, ``window_low`` and the hysteresis rows from ``tb_window``.

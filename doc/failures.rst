@@ -76,6 +76,42 @@ Oscillator, coil and bank
   BSIM4 stops on that parameter check. The oscillator figures at ss were taken with a
   diode-connected pbias stand-in until yc_bias moves that device to a valid size.
 
+- At ss (1.71 V, 125 C) the oscillator did not start on codes 4 to 15. The opened loop's gain at its
+  zero-phase frequency was 0.78 to 0.99, and a 60 ns run decayed from 420 mV to 0.2 mV. The VCO bench
+  read the first 4 ns of that ring-down as a frequency, so its ss figures did not show it. The tail now
+  carries 6 mA and the pair is w=80 l=0.3, which gives an opened-loop gain of 1.48 at ss. The VCO bench
+  kicks the tank below its running swing and fails any point whose swing shrinks over the run, and
+  ``vco_start`` holds the swing of code 15 at 1.4 V after 30 ns.
+
+- The 20 kohm varactor gate resistors put a lag doublet on the crossover (T1). The frequency change
+  10 ns after a 20 mV step was 0.82 of its change after 300 ns at tt. At 1 kohm the ratio is 0.98 to
+  1.05 over the corners. The bank's Q fell from 74 to 125 to 29 to 51 at code 0, which the tank still
+  carries at every corner.
+
+- At -40 C the tuning curve rose by up to 62.5 MHz/V from 0.4 to 0.5 V at tt (T6), because the
+  pfet_01v8 varactor with its gates at vss reaches its capacitance minimum near vctl 0.6 V and
+  accumulates below it. A pfet_01v8_lvt section of 37% of the main width brought tt to -24 MHz/V but left
+  ss at +50.6 MHz/V, and a 62% section had its own minimum near 0.45 V and rose again. The larger
+  swing of the 6 mA core clears the fold at every corner (ss at -40 C gives -28.9 MHz/V).
+
+- The lvt section pulled code 0 at Vp at ss down to 3.950 GHz against the 4.068 GHz that the search
+  needs (T4). The units were made 15% larger and the fixed capacitor 740 fF, and after the core change
+  the fixed capacitor went back to 687 fF (ss code 0 at 4.143 GHz, ff code 15 at 3.868 GHz).
+
+- With the 6 mA core the lock-voltage drift S rose to 0.374 V, and the replica left a tracking residual
+  U of 0.068 V at tt against 0.05 V. The replica now runs at 1/16 of its old current density
+  (w=320 at 10 uA), which gives U of 0.016 to 0.032 V over the corners.
+
+- The varactor now loads vctl with 1.79 pF at 1.4 V, so C2 was cut from 1.21 pF to 0.12 pF to keep the
+  whole node at 1.9 pF.
+
+- A 40 kohm and 5 pF filter on the tail gate against the bias's flicker noise was taken out again. Its
+  200 ns recovery moved the frequency after a vctl step, and the T1 step ratio at ss fell from 0.984 to
+  0.960.
+
+- The VCO bench took 3 minutes a temperature with every code measured at Vp. It now measures only codes
+  0 and 15 at Vp and takes the search code from its grid.
+
 Feedback divider
 ----------------
 
@@ -182,6 +218,65 @@ Output buffer and window comparator
 
 - The window trip points read about 3 mV late with a 45 mV/us ramp, because the 5 uA comparators take about 80 ns to decide.
   The bench ramp was slowed to 18 mV/us, and the transient trip points then agree with DC sweeps within 2 mV.
+
+- The window comparator's new regulated reference string rang with a plain capacitor on its gate node,
+  and hi lost its hysteresis. A 1 pF Miller capacitor with 19 kohm fixed tt, ss and ff, and it still rang
+  at ff and 125 C, so the resistor is now 38 kohm.
+
+- The window's local reference came out 27 mV low through a narrow w=1 mirror. A w=5 l=5 device fixed it.
+
+Loop model and noise budget
+---------------------------
+
+- A feedback edge that landed exactly on a reference edge was skipped by a rounding tolerance in the
+  model's cycle, which sent vctl from 0.82 to 0.18 V in an ff hold without counting a slip. The logic
+  bench found it. The next edge is now the next whole cycle of the oscillator's phase, with no
+  tolerance added.
+
+- The model's DC sweep of the window comparator took 100 s, fell back on gmin stepping at every point and
+  lost the hysteresis. A 2 s transient ramp replaced it.
+
+- The fit of the varactor gate network failed on the 1 kohm gates, because the tank lifts the gate's
+  phase above about 100 MHz. The fit now stops at three times the network's corner.
+
+- Single oscillator runs with unsettled gates gave a supply sensitivity of 15 to 22 MHz/V instead of 5 to
+  8 MHz/V. Each run is now corrected by K times its gate offset.
+
+- The noise budget's first kicks were placed at the nominal 250 ps period, while the oscillator ran 0.9%
+  slow, so they covered a third of the cycle and the fit of F diverged. The kicks are now placed from a
+  free-running pre-run and sweep 1.25 cycles with alternating signs, and a fit across a gap wider than
+  pi/7 uses fewer harmonics.
+
+- Gate-resistor noise read from the opened copy of the oscillator, whose common mode has no feedback,
+  gave 2.2 ps. It is now the resistor's own share at the closed copy's varactor gate.
+
+- The free-running oscillator reads about -98 dBc/Hz at 1 MHz at tt on the first cut, against the
+  -118 dBc/Hz of the jitter budget. The flicker noise of yc_bias on pbias, through the tail's gm, gives
+  nearly all of the current noise into the coil's tap. The loop suppresses it below its bandwidth, so the
+  jitter row holds with margin.
+
+- The bandwidth row misses at every corner. Trim 0 on the first-cut varactor gave 3.74 to 5.68 MHz at tt.
+  A trim per gain outcome gave 2.28 to 4.05 MHz on the first cut, because one trim cannot cover K's 2:1
+  spread at the lock points. On the new bank and core, 1.96 to 4.35 MHz, with K falling 1.4:1 from -40 to
+  125 C at a fixed place relative to Vp. A pump reference that rises with temperature (Icp R 1.34 times
+  over the ramp) gave 2.22 to 4.01 MHz, where what remains is K between process corners (ff 227 to 380
+  MHz/V, ss 320 to 523 MHz/V at the lock points).
+
+Start-up logic
+--------------
+
+- With a target beyond the bank the stand-in loop still showed lock, because its resistor kick moved the
+  phase while vctl sat at a rail. The stand-in no longer kicks at a rail, and the logic never raises lock
+  while cal_fail is set.
+
+- cal_fail was set only at the moment lock fell. It is now also set whenever lost_lock is set while hi or
+  lo is asserted, so a loop that slips slowly at a window edge is flagged.
+
+- Register writes right after reset were lost inside the reset synchronisers. The bench waits four
+  cycles after reset.
+
+- The fifth-window cases were read before the fifth window ended. They now wait for the release and use
+  exact counts (130 and 131 at code 15, 125 to 127 at code 0).
 
 Run helpers
 -----------
