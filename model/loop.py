@@ -75,7 +75,7 @@ class Loop:
         parameters = self.parameters
         self._update_key = key
         self.c1 = parameters.filter["c1_f"]
-        self.r = parameters.filter["r_ohm"]
+        self.r = parameters.resistance(self.temperature)
         self.c2 = parameters.node_capacitance(self.vctl, self.temperature)
         self.alpha, self.tau = parameters.gate_network(self.vctl, self.temperature)
         self.source, self.sink = parameters.pump_currents(trim, self.vctl, self.temperature)

@@ -261,6 +261,12 @@ class LoopParameters:
             currents.append(float(_line(self.pump["temperatures"], ends, temperature)))
         return currents[0], currents[1]
 
+    def resistance(self, temperature):
+        """Filter R, linear in temperature between the ends where both were measured."""
+        if "r_cold_ohm" not in self.filter:
+            return self.filter["r_ohm"]
+        return float(_line(list(ENDS), [self.filter["r_cold_ohm"], self.filter["r_hot_ohm"]], temperature))
+
     def node_capacitance(self, vctl, temperature):
         """C2 of the filter plus everything else on vctl at the loop's crossover."""
         load = _blend(self.node, "capacitance_f", vctl, temperature, self.preset_voltage)
@@ -271,7 +277,7 @@ class LoopParameters:
         source, sink = self.pump_currents(trim, vctl, temperature)
         alpha, tau = self.gate_network(vctl, temperature)
         return {"f_ref_hz": F_REF, "icp_a": 0.5 * (source + sink), "kvco_hz_per_v": abs(self.gain(band, vctl, temperature)),
-                "r_ohm": self.filter["r_ohm"], "c1_f": self.filter["c1_f"],
+                "r_ohm": self.resistance(temperature), "c1_f": self.filter["c1_f"],
                 "c2_f": self.node_capacitance(vctl, temperature), "alpha": alpha, "tau_s": tau,
                 "divide": DIVIDE, "delay_s": LOOP_DELAY}
 
@@ -574,13 +580,24 @@ def fit_filter(frequency, admittance):
 
 
 def filter_run(blocks, folder):
+    """R, C1 and C2 at the corner, and R at both temperature ends for the hold runs."""
     lines = blocks.top("filter admittance")[:4] + [
         "vin vctl 0 dc 0.9 ac 1", "xlpf vctl 0 yc_lpf",
         ".control", "set num_threads=1", "set wr_singlescale", "ac dec 10 1e4 1e9",
-        "wrdata filter.txt real(-i(vin)) imag(-i(vin))", "quit", ".endc", ".end"]
+        "wrdata filter.txt real(-i(vin)) imag(-i(vin))"]
+
+    # Set the temperature after every reset, which would otherwise restore the header's
+    for index, end in enumerate(ENDS):
+        lines += ["reset", f"option temp={end:g}", "ac dec 10 1e4 1e9",
+                  f"wrdata filter_{index}.txt real(-i(vin)) imag(-i(vin))"]
+    lines += ["quit", ".endc", ".end"]
     spicerun.run("\n".join(lines), folder, "filter")
     frequency, (real, imaginary) = _columns(Path(folder) / "filter.txt", 2)
-    return fit_filter(frequency, real + 1j * imaginary)
+    loop_filter = fit_filter(frequency, real + 1j * imaginary)
+    for index, name in enumerate(("r_cold_ohm", "r_hot_ohm")):
+        frequency, (real, imaginary) = _columns(Path(folder) / f"filter_{index}.txt", 2)
+        loop_filter[name] = fit_filter(frequency, real + 1j * imaginary)["r_ohm"]
+    return loop_filter
 
 
 def fit_gate(frequency, transfer, top_hz=GATE_FIT_TOP):

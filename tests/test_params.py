@@ -270,3 +270,21 @@ def test_gain_comparators_without_their_own_trip_points():
     assert parameters.thresholds(27.0)["gain_low"][0] == pytest.approx(0.8)
     parameters.preset["level_low"] = None
     assert parameters.thresholds(27.0)["gain_low"][0] == pytest.approx(0.9 + params.ASSUMED_LEVELS["low"])
+
+
+def test_filter_resistance_follows_temperature():
+    parameters = synthetic()
+    parameters.filter.update(r_cold_ohm=8.0e3, r_hot_ohm=9.0e3)
+    assert parameters.resistance(-40) == pytest.approx(8.0e3)
+    assert parameters.resistance(125) == pytest.approx(9.0e3)
+    assert parameters.resistance(42.5) == pytest.approx(8.5e3)
+    parameters.filter.update(r_cold_ohm=9.0e3, r_hot_ohm=8.0e3)
+    assert parameters.resistance(-40) == pytest.approx(9.0e3)
+    assert parameters.noise_inputs(6, 0.9, 125, 0)["r_ohm"] == pytest.approx(8.0e3)
+
+
+def test_filter_resistance_without_ends_is_the_corner_value():
+    parameters = synthetic()
+    parameters.filter.pop("r_cold_ohm", None)
+    parameters.filter.pop("r_hot_ohm", None)
+    assert parameters.resistance(125) == parameters.filter["r_ohm"]
