@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff logic model cases plots clean
+.PHONY: sim test pytest signoff logic model cases hold-plot noise-plot clean
 
 # Typical-corner loop on transistors, then the plots
 sim:
@@ -22,6 +22,15 @@ model cases:
 	  $(SIGNOFF) sim signoff/yardclock.toml model --corner $$corner || exit 1; \
 	done
 	$(PYTHON) -m model.model_bench --cases
+
+# Hold run of the worst case and the phase noise by source, from the model's runs
+CORNER ?= tt
+hold-plot:
+	$(PYTHON) -m model.hold_plot tests/cases/loop_$(CORNER).json doc/plots/hold_$(CORNER).png
+
+noise-plot:
+	$(SIGNOFF) sim signoff/yardclock.toml model --corner tt
+	$(PYTHON) -m model.noise_plot build/signoff/yardclock.sim.model/spec/model/tt/noise/phase_noise.csv doc/plots/phase_noise_tt.png
 
 # Everything that CI runs
 test: pytest signoff

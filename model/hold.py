@@ -72,6 +72,7 @@ class HoldRun:
     vctl_min: float = math.inf
     vctl_max: float = -math.inf
     points: list = field(default_factory=list)
+    trace: list = field(default_factory=list, repr=False)
 
 
 def loop_figures(parameters, point, trim=None):
@@ -102,6 +103,7 @@ def _ramp(loop, begin, end, run, band):
     for index in range(1, RAMP_CYCLES + 1):
         loop.temperature = begin + (end - begin) * index / RAMP_CYCLES
         _hold(loop, 1, run, band)
+        run.trace.append((loop.temperature, loop.vctl))
 
 
 def hold_run(parameters, target, start, band, table):
