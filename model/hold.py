@@ -24,7 +24,7 @@ BANDWIDTH_TARGET = 3.0e6
 OUTCOMES = ("below", "between", "above")
 
 # Reset values of the trim table, used where the logic's package is not in the tree
-TRIM_TABLE = {"below": -6, "between": -5, "above": -3}
+TRIM_TABLE = {"below": -5, "between": -4, "above": -4}
 
 
 def outcome(gain):
