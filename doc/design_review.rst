@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the plan.
 Each fault below comes with the case that shows it, its severity, the fix that was taken into the plan,
-and the test or run that covers it in this project. "Not built yet" means that the part which the test
-needs comes later, and the part is then listed in ``signoff/pending``.
+and the test or run that covers it in this project. A part that is not built yet is listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +23,9 @@ needs comes later, and the part is then listed in ``signoff/pending``.
      - Budget in volts: (step + 2 x search error) / K_min + S + U must stay within 0.9 V, so K_min
        of at least 205 MHz/V at S = 0.30 V. Vp(T) follows the varactor threshold through a
        pfet_01v8 diode replica.
-     - The ``vco`` bench prints ``s_drift_v`` at every corner, and ``tb_preset`` prints Vp at
-       both temperature ends (schematic). The hold rows of the model are not built yet.
+     - The ``vco`` bench prints ``s_drift_v`` and ``u_residual_v`` (the ``tracking_residual`` row)
+       at every corner and both temperature ends, and the model's hold runs give ``hold_vctl_low``
+       and ``hold_vctl_high``.
    * - R2
      - The bandwidth row is the closed-loop -3 dB figure, but the crossover was sized instead. With
        14 kohm, 15 pF and 1 pF the -3 dB point was 5.1 to 5.6 MHz, and the margin fell to 52 to 55
@@ -32,24 +33,27 @@ needs comes later, and the part is then listed in ``signoff/pending``.
      - High
      - Closed-loop -3 dB aimed at 3.0 MHz with R of about 8.5 kohm, C1 of 45 pF and C2 of 1.9 pF
        counting the whole vctl node.
-     - ``tb_lpf`` prints the zero, the pole and the total capacitance (schematic). The model's
-       bandwidth and margin rows are not built yet.
+     - ``tb_lpf`` prints the zero, the pole and the whole node (``vctl_node``). The model's
+       ``bandwidth`` and ``phase_margin`` rows at every lock point of the hold runs, and a unit test
+       of the bandwidth on a loop with a known -3 dB point.
    * - R3
      - Nothing stopped the detector while the preset was on, so the pump pulled vctl through the
        preset switch and a band 40 MHz slow could count 128 and send the search the wrong way.
      - High
      - A ``pump_en`` output of the logic and an ``en`` input on yc_pfd that holds it in reset while
        the preset is on. Both are released together.
-     - ``r3_hold``: detector, pump, preset and filter at tt with the feedback 1% slow and ``en``
-       low, printing ``hold_error_mv`` (schematic). The model's search case is not built yet.
+     - ``preset_hold`` (``r3_hold``: detector, pump, preset and filter with the feedback 1% slow
+       and ``en`` low, vctl within 5 mV of Vp) at every corner. The model searches with the
+       preset's measured resistance, and the logic holds ``pump_en`` low while ``preset`` is high.
    * - R4
      - At a fixed output frequency K does not depend on the band code, so a band-indexed pump table
        corrected nothing, while K does vary about 1.5 to 1 with vctl on a plain MOS varactor.
      - High
      - A fixed pump code with the signed TRIM offset, and a varactor split into sections biased at
        offsets so that K stays within 15% from 0.45 to 1.35 V.
-     - The ``vco`` bench prints K at the 4.0 GHz point of every code, and its spread over the
-       window (schematic). The split varactor is not built yet, so the spread is still open.
+     - The ``vco`` bench prints K at Vp - 0.2, Vp and Vp + 0.3 V at both ends, and the model the
+       bandwidth at every lock point of the hold runs. The split varactor was replaced by the gain
+       trim of T5, and the spread of K stays open in ``signoff/pending``.
    * - R5
      - From code 8 the search reached code 0 without measuring it, so cal_fail stayed low at ss,
        125 C and 128.1 MHz, and a right code 15 at ff was flagged.
@@ -57,7 +61,8 @@ needs comes later, and the part is then listed in ``signoff/pending``.
      - A fifth window measures a final code of 0 or 15, and cal_fail is set only if that code is
        still on the wrong side, or if lock has not risen 6 us after release with a comparator
        asserted.
-     - Logic bench cases with the target beyond each end. Not built yet.
+     - Logic bench cases with the target beyond each end, with code 0 right and with code 15
+       right (``logic_bench``).
    * - R6
      - One slip of the feedback is half a count of the halved clock, so a one-count tolerance let
        three or four slips pass, and the lock flag read high at a 5 MHz offset.
@@ -65,23 +70,24 @@ needs comes later, and the part is then listed in ``signoff/pending``.
      - The lock detector counts the feedback at full rate through a Gray code with zero tolerance,
        and sets a sticky ``lost_lock`` bit.
      - Logic bench cases with one injected slip at each phase of the halved clock, and one with a
-       5 MHz offset. Not built yet.
+       5 MHz offset (``logic_bench``).
    * - R7
      - Only the reference passed an input gate, and skew plus reset delay times pump mismatch already
        used 20 ps of the 25 ps lock row.
      - Medium
      - Identical input gates on ref and fb, and an offset budget of 15 ps (5 ps of skew, about 120
        ps of reset, at most 4% mismatch from 0.45 to 1.35 V).
-     - ``r7_offset`` prints the locked offset at vctl 0.45 and 1.35 V at tt, and the ``loop``
-       bench gives the settled phase error (schematic).
+     - ``pump_offset`` (``r7_offset``, the locked offset at vctl 0.45 and 1.35 V) at every corner,
+       which is still open, and the ``loop`` bench's settled phase error.
    * - R8
      - Trapezoidal integration at a 5 ps step lowers a 4 GHz oscillator by about 5 MHz, and a start
        that far off moved the phase-error trajectory by 17 to 22% of the step.
      - Medium
      - Coverage figures use a step of 1.25 ps or less, and the oscillator runs that start the loop
        use the loop's own level netlist, loads and 5 ps step.
-     - ``r8_step`` prints the frequency at 5, 2, 1 and 0.5 ps steps and ``converge_mhz``
-       (schematic). The agreement run with a 20 mV start error needs the model, not built yet.
+     - ``step_convergence`` (``r8_step``, the frequency at 5, 2, 1 and 0.5 ps steps) at every corner.
+       The loop bench takes its start from the loop deck's own netlist. Its 20 mV start-error case
+       (``LOOP_START_ERROR_MV``) is wired in but was not run.
 
 Second review
 -------------
@@ -107,7 +113,7 @@ rule for a part that is not built yet is the rule that part must follow, and its
      - Medium
      - The full-rate feedback counter is clocked on the falling edge of fb_clk, about 4 ns from the
        sampling edge, and the crossing and both clock latencies are constrained to keep that margin.
-     - Logic and flow. Not built yet.
+     - The logic counts on the falling edge of fb_clk. The flow's constraint is not built yet.
    * - S2
      - An error below 1/128 of the frequency (31 MHz at 4 GHz) slips less often than the 128
        reference cycles that lock needs, so lock rises and falls for ever on an unlocked loop, and
@@ -115,14 +121,15 @@ rule for a part that is not built yet is the rule that part must follow, and its
      - Medium
      - The lock detector is held in reset while pump_en is low. Once lock falls it stays low until a
        restart, and cal_fail is set if a comparator output is asserted then.
-     - Logic bench case with a band 20 MHz short at the window edge. Not built yet.
+     - Logic bench case with a band 20 MHz short at the window edge (``logic_bench``).
    * - S3
      - A count of 127 or 128 in the search picks one of two codes whose lock voltages differ by about
        0.16 V, and a hold run from one starting phase sees only one of them.
      - Medium
      - Each hold case is run on every final code that a count error of one can give, and the
        lowest and highest vctl over all of them are reported.
-     - Model hold runs. Not built yet.
+     - The model's hold runs, on every code that a count error of one gives (``hold_vctl_low``,
+       ``hold_vctl_high``, ``hold_slips``).
    * - S4
      - With varactor gates biased through resistors, the tank's common mode no longer sets the lock
        voltage, so an nfet term in the Vp replica tracks falsely, and a gate bias from a supply
@@ -131,22 +138,22 @@ rule for a part that is not built yet is the rule that part must follow, and its
      - The varactor gates are held at vss through res_high_po, with no supply divider, and the
        replica is the pfet diode alone with the same gate and well connection. A supply change after
        the search still needs the hold runs.
-     - The lock voltage of band 7 at tt and 27 C, from the oscillator sweep of the ``vco`` bench on
-       the schematic, is 0.8708 V at 1.71 V and 0.8722 V at 1.89 V. The hold runs with a supply step
-       are not built yet.
+     - Each hold run of the model steps the supply from 1.71 to 1.89 V and back after the search.
+       Vp moves 1.8 mV over that range at tt and 125 C (``tb_preset``).
    * - S5
      - agreement_pct compares trajectories only, so a transistor loop with 1.4 times the model's gain
        reads about 15% and passes, while its bandwidth is over the limit.
      - Medium
      - The figure is the larger of the trajectory difference and the difference in loop gain found
        by fitting the model's gain to the transistor trajectory.
-     - Loop bench with the model. Not built yet.
+     - ``model_agreement`` from the ``loop`` bench at every corner, with the fitted gain printed
+       as ``gain_scale``.
    * - S6
      - A search that rightly ends at code 15 can count 128 or 129 again in the fifth window, which
        sets cal_fail although the loop locks.
      - Medium
      - At code 15, cal_fail is set only if the fifth count is 131 or more. Code 0 keeps its test.
-     - Logic bench case with code 15 right at the fast corner. Not built yet.
+     - Logic bench case with code 15 right at the fast corner (``logic_bench``).
 
 Review of the first cut
 -----------------------
@@ -169,7 +176,7 @@ and each has a row of ``signoff/yardclock.toml`` or a bench case that covers it.
        on the crossover, and the varactor loaded vctl with 1.1 to 1.3 pF more than the filter counted.
        Together they took the margin to 54 to 55 degrees.
      - High
-     - Gate resistors of 1 kohm (time constant about 4 ns), and C2 cut to 0.12 pF so that the whole
+     - Gate resistors of 1 kohm (time constant about 4 ns), and C2 cut to 0.27 pF so that the whole
        vctl node is 1.9 pF with the varactor at its largest.
      - ``gate_settling`` (``t1_step``: a 20 mV step on vctl of yc_vco, the change after 10 ns over
        the change after 300 ns, at least 0.97), ``vctl_node`` (``tb_lpf`` with yc_vco on vctl, the
@@ -214,7 +221,9 @@ and each has a row of ``signoff/yardclock.toml`` or a bench case that covers it.
      - At -40 C the tuning curve folded over below 0.5 V, where the varactor accumulates, so a loop
        that reached that region would see its feedback sign reverse.
      - Medium
-     - The core's larger swing (6 mA tail) keeps K negative over the whole window at every corner.
+     - The core's larger swing (6 mA tail) and a varactor of 0.42 um fingers, whose capacitance
+       minimum sits about 0.12 V lower than with 5 um fingers, keep K negative over the whole window
+       at every corner.
      - ``gain_sign``: the least negative K over 0.4 to 1.4 V, held below zero at every corner and both
        temperature ends.
    * - Window
