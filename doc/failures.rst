@@ -38,6 +38,22 @@ Closed loop
   unlocked, so the bench now prints the spur as having no value (nan) and exits normally, and the row
   fails. A failed simulation still stops the bench with an error.
 
+- The transistor loop was released 16 to 24 ns after the tank was kicked, while the varactor gates
+  still settled (T2). The bench now holds the pump off for 64 ns and places the release from the
+  running feedback phase with the oscillator never restarted. A 40 ns hold left a period error of
+  -4.5 ps, because the tank's start pulls 15 to 60 mV from vctl, which recovers through 8.5 kohm.
+
+- With vctl held by a source, the oscillator runs that predict the start ran about 1.6 MHz slower
+  than with vctl floating on the filter, a 4 mV start error. The runs now hold the filter's capacitor
+  node and are placed at their measured mean vctl.
+
+- The first cut's 13.5 ps at ss was partly luck. The start-up frequency error cancelled part of the
+  loop's slow tail, a closed-loop pole near the filter zero with about 230 ns. From a settled start,
+  and with the pump trimmed down to -6, the loop was still +20 to +45 ps off after 80 reference
+  cycles, in the transistors and in the model alike. The bench now runs 112 cycles before the 16
+  that are judged (tt 19.1 ps). At ss it settled at +35 ps, of which about 27 ps is the static
+  offset of the detector and pump at the lower current.
+
 Oscillator, coil and bank
 -------------------------
 
@@ -93,6 +109,11 @@ Oscillator, coil and bank
   accumulates below it. A pfet_01v8_lvt section of 37% of the main width brought tt to -24 MHz/V but left
   ss at +50.6 MHz/V, and a 62% section had its own minimum near 0.45 V and rose again. The larger
   swing of the 6 mA core clears the fold at every corner (ss at -40 C gives -28.9 MHz/V).
+
+- The lvt section was then taken out, so that the varactor is pfet_01v8 alone. Widening the 5 um
+  fingers to w=200 brought the fold back (+37.8 MHz/V at ss and -40 C). Fingers of 0.42 um at the
+  same length put the capacitance minimum about 0.12 V lower, and K is now -37 to -110 MHz/V at its
+  least negative over the corners. The node on vctl fell to 1.75 pF, so C2 went back up to 0.27 pF.
 
 - The lvt section pulled code 0 at Vp at ss down to 3.950 GHz against the 4.068 GHz that the search
   needs (T4). The units were made 15% larger and the fixed capacitor 740 fF, and after the core change
@@ -261,6 +282,15 @@ Loop model and noise budget
   125 C at a fixed place relative to Vp. A pump reference that rises with temperature (Icp R 1.34 times
   over the ramp) gave 2.22 to 4.01 MHz, where what remains is K between process corners (ff 227 to 380
   MHz/V, ss 320 to 523 MHz/V at the lock points).
+
+- The model first measured the filter's R only at the corner's own temperature and used it over the
+  whole ramp, while the pump current followed temperature. With the V/R reference Icp falls as R
+  rises, so the model counted R's 9% rise from -40 to 125 C as a change of Icp R: ss's cold points
+  read about 9% high and ff's hot points 9% low. R is now measured at both ends. A pump reference
+  with more of its share from the beta multiplier (Icp R -7% at ss and +10% at ff against tt) gave
+  2.22 to 4.00 MHz before that correction and was not kept. With the correction, the first pump
+  reference and the table -5, -4 and -4 chosen by the hold runs of the three corners, the model
+  gives 2.54 to 3.72 MHz over every lock point.
 
 Start-up logic
 --------------
