@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from model import spicerun, vco_bench, waveform
+from model import params, spicerun, vco_bench, waveform
+from model.params import instance
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 125e6
@@ -40,25 +41,7 @@ OUTCOMES = ("below", "between", "above")
 
 def subckt_ports(path, cell):
     """Port names of cell from its .subckt line in path, continuation lines included."""
-    lines = Path(path).read_text().splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
-            continue
-        for more in lines[index + 1:]:
-            if not more.startswith("+"):
-                break
-            words += more[1:].split()
-        return [word for word in words[2:] if "=" not in word]
-    raise RuntimeError(f"{path}: no .subckt {cell}")
-
-
-def instance(label, cell, ports, connections):
-    """An instance line that wires each port by name, failing on a port the bench does not know."""
-    missing = [port for port in ports if port not in connections]
-    if missing:
-        raise RuntimeError(f"{cell} has ports the bench does not know: {', '.join(missing)}")
-    return f"{label} {' '.join(connections[port] for port in ports)} {cell}"
+    return params.subckt_ports(Path(path).read_text(), cell)
 
 
 def preset_voltage(folder, vdd):
@@ -562,7 +545,6 @@ def main():
     print(f"loop: corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, {vdd} V, {temperature:g} C", flush=True)
 
     # Model parameters from the block runs
-    from model import params
     print("loop: model parameters from the block runs", flush=True)
     parameters = params.measure(folder / "model")
     parameters.save(folder / "parameters.json")

@@ -326,7 +326,7 @@ def instance(label, cell, ports, connections):
     """An instance line with every port connected by name; an unknown port fails."""
     unknown = [port for port in ports if port not in connections]
     if unknown:
-        raise ValueError(f"{cell} has ports that the model bench does not know: {', '.join(unknown)}")
+        raise ValueError(f"{cell} has ports that the bench does not know: {', '.join(unknown)}")
     return f"{label} " + " ".join(connections[port] for port in ports) + f" {cell}"
 
 

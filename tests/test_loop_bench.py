@@ -242,14 +242,14 @@ def test_ports_follow_continuation_lines(tmp_path):
                     " level_low level_high w=1\n.ends yc_preset\n")
     ports = loop_bench.subckt_ports(path, "yc_preset")
     assert ports == ["vdd", "vss", "en", "vctl", "ibias", "level_low", "level_high"]
-    with pytest.raises(RuntimeError, match="no .subckt yc_pll"):
+    with pytest.raises(ValueError, match="no subcircuit yc_pll"):
         loop_bench.subckt_ports(path, "yc_pll")
 
 
 def test_instance_wires_by_name_and_rejects_unknown_ports():
     connections = {"vdd": "vdd", "vss": "0", "vctl": "node"}
     assert loop_bench.instance("x1", "yc_lpf", ["vctl", "vss"], connections) == "x1 node 0 yc_lpf"
-    with pytest.raises(RuntimeError, match="bias_out"):
+    with pytest.raises(ValueError, match="bias_out"):
         loop_bench.instance("x1", "yc_lpf", ["vctl", "bias_out"], connections)
 
 
