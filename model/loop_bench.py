@@ -137,7 +137,10 @@ cpad_n clk_n 0 100f
 * Start the tank with one current kick and the tap near its running level.
 * A differential .ic would drive a large DC current into the coil at t = 0.
 ikick xpll.tank_p xpll.tank_n pulse(0 {KICK:g} 0 10p 10p 40p 1)
-.options method=trap
+
+* At ff the operating point after a reset failed through gmin and source stepping and then hung.
+* 1 Tohm to ground on every node, under 2 pA, lets it converge.
+.options method=trap rshunt=1e12
 """
 
 
