@@ -54,6 +54,11 @@ Closed loop
   that are judged (tt 19.1 ps). At ss it settled at +35 ps, of which about 27 ps is the static
   offset of the detector and pump at the lower current.
 
+- At ff the loop bench's second start-point run hung for 26 minutes. After the ``reset`` between runs
+  the operating point failed through gmin and source stepping, and ngspice's transient operating
+  point never finished. More iterations and steps did not help. ``rshunt=1e12`` (1 Tohm from every
+  node to ground, under 2 pA) lets every run converge, and the loop deck uses it throughout.
+
 Oscillator, coil and bank
 -------------------------
 
