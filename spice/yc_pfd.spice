@@ -2,11 +2,12 @@
 .subckt yc_pfd vdd vss ref fb en up upb dn dnb
 
 * Buffer both inputs alike
-* ref and fb pass through the same inverter into the same single gate to keep the static skew under 5 ps
+* The NMOS is three times the PMOS to pull the switching point below vdd/2. The reference arrives with a
+* 200 ps edge and fb with the divider's fast edge, so a centred gate left fb 22 to 29 ps late at the ports in lock.
 xinrp refn ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ same gate and load on ref and fb
-xinrn refn ref vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xinrn refn ref vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ low threshold, fast fall
 xinfp fbn fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xinfn fbn fb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xinfn fbn fb vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38
 
 * Latch the reference edge
 xg1rp0 ar refn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-high stack
