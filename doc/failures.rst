@@ -59,6 +59,11 @@ Closed loop
   point never finished. More iterations and steps did not help. ``rshunt=1e12`` (1 Tohm from every
   node to ground, under 2 pA) lets every run converge, and the loop deck uses it throughout.
 
+- The agreement of the model with the transistor loop is 8.6% at tt and 11.0% at ss, but 35.9% at ff,
+  where the transistor trajectory needs 1.36 times the model's loop gain (trajectory difference
+  13.7%). The ff lock point sits at 1.054 V, 0.07 V above Vp at -40 C, where K changes fastest with
+  vctl. The cause is not found yet, and the row stays open.
+
 Oscillator, coil and bank
 -------------------------
 
@@ -171,10 +176,10 @@ Detector, pump and filter
   nfet_01v8_lvt, and local inverters with unequal pull strengths drive each pair so that
   it makes before it breaks. The offset at 0.9 V fell to about -7 ps.
 
-- Offset still too large at the window ends. r7_offset gives +58 ps at 0.45 V and
-  -41 ps at 1.35 V at tt, against the 15 ps budget. The dummy node sits 25 mV above out
+- Offset too large at the window ends in the first cut. r7_offset gave +58 ps at 0.45 V and
+  -41 ps at 1.35 V at tt, against the 15 ps budget. The dummy node sat 25 mV above out
   at 0.45 V and 21 mV below at 1.35 V, and the source node capacitance (about 19 PMOS
-  units) turns that into charge on each switching event. This is not fixed yet.
+  units) turns that into charge on each switching event. See the later notes below.
 
 - Filter resistance read as 1 kohm. tb_lpf first took R from the real part of the
   admittance at 10 GHz, where the bank's varactor loss dominates. R and C1 are now taken
@@ -193,6 +198,35 @@ Detector, pump and filter
   changes with skew near zero and a secant step jumped to 12 ns. The spur bench now
   widens a bracket in steps of two up to 3.5 ns and then closes in by false position,
   and it fails with "no lock point" when the charge never changes sign.
+
+- The offset at the window ends came from the dummy node sitting 25 to 35 mV off out, through the
+  buffers' systematic offset and about 3.6 uA of up/down mismatch into 1/gm. Tails of 150 uA and wider
+  loads took r7_offset at tt from +59.5 / -39.3 ps to +8.9 / -21.2 ps, still over 15 ps at tt and ss.
+  Four times the pair width gave +17.2 / -26.2 ps with too much load on vctl, and loads at l=4 gained
+  about 4 mV. Later tries at ss (both tails at 300 uA, the NMOS tail alone at 300 uA, 75 and 300 uA
+  unequal, NMOS loads twice as wide) either made 1.35 V worse or moved the loop's own lock point by
+  11 ps, and were not kept. The dummy node still sits about 15 mV off out at the window ends.
+
+- The transistor loop settled about +35 ps late at ss once the pump was trimmed down. The reference
+  reaches the detector through 50 ohm with 200 ps edges, while fb comes from the divider with fast
+  edges, and the detector's input inverters (NMOS 0.65 um, PMOS 1.3 um) switched well above vdd/2 at
+  ss, so the slow reference edge crossed their threshold late. Identical input gates on both inputs do
+  not remove that, and r7_offset hid it by driving fb like ref. With fb driven as the divider drives it,
+  the offset at ss, trim -5 and 0.72 V was +21.9 ps. Input NMOS of 1.3, 1.95 and 2.6 um brought ss to 6.4,
+  3.2 and 0.2 ps but left tt and ff 7.5 to 10 ps late, and 3.9 um gives -2.8, 3.0 and 4.0 ps at ss, tt
+  and ff. The loop now settles at 18.8 ps at ss and 13.9 ps at tt.
+
+- The detector's reset pulse was cut from 203 to 175 ps at tt by a faster delay chain. Without the chain
+  it was 108 ps, but the late output became a runt at 200 ps skew and the up and dn widths differed by
+  15 ps. A doubled NAND stack gave 107 ps with the same runt.
+
+- After C2 fell to 0.12 pF, r7_offset read -98 to -133 ps at ss because vctl was still settling. The deck
+  now loads vctl with yc_bank and measures from 46 to 78 ns.
+
+- The trim rework merged the sink's unit lines into one device, so the planted sink fault was rewritten
+  as the fixed sink line repeated. With the stronger dummy buffers the doubled sink gives only -63 to
+  -67.5 dBc, so the spur row no longer catches it (see ``signoff/pending``). The pump mismatch row does
+  (68.2% at tt).
 
 - Lock code outside the searched codes at ff. The spur bench first looked for the
   4 GHz code among codes 6 to 10 only, and at ff, -40 C no code there reached 4 GHz (the
