@@ -59,9 +59,9 @@ Closed loop
   point never finished. More iterations and steps did not help. ``rshunt=1e12`` (1 Tohm from every
   node to ground, under 2 pA) lets every run converge, and the loop deck uses it throughout.
 
-- The agreement of the model with the transistor loop is 8.6% at tt and 11.0% at ss, but 35.9% at ff,
-  where the transistor trajectory needs 1.36 times the model's loop gain (trajectory difference
-  13.7%). The ff lock point sits at 1.054 V, 0.07 V above Vp at -40 C, where K changes fastest with
+- The agreement of the model with the transistor loop is 8.6% at tt and 11.0% at ss, but 36.7% at ff
+  in the CI run, where the transistor trajectory needs 1.37 times the model's loop gain (trajectory
+  difference 11.5%). The ff lock point sits at 1.054 V, 0.07 V above Vp at -40 C, where K changes fastest with
   vctl. The cause is not found yet, and the row stays open.
 
 Oscillator, coil and bank

@@ -1,87 +1,118 @@
 # yardclock
 
-yardclock is a 4.0 GHz integer-N charge-pump PLL for the forwarded clock of a die-to-die link, on SKY130 at 1.8 V from -40 to 125 °C. A 125 MHz CMOS reference is multiplied by 32 around an LC oscillator whose band is set once by a 4-bit MIM bank, so that the receiving die can sample with one band code for hours while the package warms. Every analog block is a hand-written SPICE subcircuit on the PDK's own devices, with the coil as a pi model outside the drawn block.
+yardclock is a 4.0 GHz integer-N charge-pump PLL for the forwarded clock of a die-to-die link, on SKY130 at 1.8 V from -40 to 125 °C. A 125 MHz CMOS reference is multiplied by 32 around an LC oscillator whose band is set once by a 4-bit MIM bank, so that the receiving die can sample with one band code for hours while the package warms. Every analog block is a hand-written SPICE subcircuit on the PDK's own devices, with the coil as a pi model outside the drawn block. The start-up logic is synthesisable SystemVerilog, and a Python model of the loop, with the logic closed around it in Icarus, gives the rows that the transistors cannot reach in a short run.
 
 ```
  ref_in ──► PFD ─up/dn─► CP ──► vctl ─┬─► VCO core + bank + varactor ══╦═► CML buffer ═► clk_p/clk_n
  fb ──────► (en)          ▲ trim  LPF │      (coil pi model outside)    ║
-                          │      ▲    ├─► window comparator ─► hi/lo    ╚═► CML ÷2 ─► TSPC ÷2 ─► static ÷8 ─► fb
-        beta-multiplier   │      │    │
-        bias, V/R pump    │   preset switch, Vp(T) replica
-        reference ────────┘
+                          │      ▲    ├─► window and gain comparators   ╚═► CML ÷2 ─► TSPC ÷2 ─► static ÷8 ─► fb
+        beta-multiplier   │      │    │          │ hi, lo, gain
+        bias, V/R pump    │   preset switch, Vp(T) replica and levels
+        reference ────────┘          ▲           ▼
+                                     └── logic on ref/2: band search, gain trim, lock detector, drift monitor, registers
 ```
 
 The oscillator's frequency falls as vctl rises, because the varactor's wells sit on vctl. The loop level therefore wires the detector's up output to the pump's dn input.
 
+## Tuning plan
+
+The band is searched with vctl held at a preset Vp(T) from a replica of the varactor, so that the lock point keeps its place relative to the varactor's edge whatever the temperature at start-up. The loop then holds one code through the whole ramp. After lock the sequencer reads two comparators of vctl against levels from the same replica and sets the pump trim from a small table in the registers (below, between and above the levels: -5, -4 and -4), and the pump's reference rises with temperature to follow the fall of the oscillator's gain. doc/design_review.rst keeps the review cases that shaped this plan and the test of each.
+
 ## Results
 
-The figures below are from the schematic with junction areas and estimated wire loads (the layout of the bank is not drawn yet). The rows come from the CI run of `make test` on this machine, which ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C); each figure is the worst over the corners and temperatures that its row names.
+The figures below are from the schematic with junction areas and estimated wire loads (the bank is not drawn yet), or from the model with parameters that its bench measures on that schematic at the same corner. All come from one CI run of `make test` on this machine, which ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each figure is the worst over the corners, temperatures and operating points that its row names.
 
-| Row | Limit | Worst figure | Where |
+| Row | Limit | Worst figure (tt / ss / ff) | Source |
 |---|---|---|---|
-| Settled phase error, closed loop on transistors, tt | ≤ 25 ps | 4.1 ps | tt |
-| Settled phase error, closed loop on transistors | ≤ 25 ps | 13.5 ps (tt 4.1, ff 4.3) | ss |
-| Power of the whole IP | ≤ 36 mW | 15.9 mW | tt |
-| Lowest frequency within 0.4 to 1.4 V | ≤ 3.9 GHz | 3.833 GHz | ff, -40 °C |
-| Highest frequency within 0.4 to 1.4 V | ≥ 4.1 GHz | 4.168 GHz | ss, 125 °C |
-| Band overlap | ≥ 0.333 steps | 4.41 steps | ss, 125 °C |
-| Reference spur | ≤ -40 dBc | -69.5 dBc | tt |
-| Output duty cycle, 30 mismatch samples | 47 to 53% | 49.16 to 50.80% | tt |
-| Bandwidth, phase margin, jitter, hold, lock time | see the specification | not built | model, pending |
-| Model agreement | ≤ 20% | not built | model, pending |
+| Lowest frequency within 0.4 to 1.4 V, -40 and 125 °C | ≤ 3.9 GHz | 3.788 GHz at ff, -40 °C | schematic, `vco` |
+| Highest frequency within 0.4 to 1.4 V, -40 and 125 °C | ≥ 4.1 GHz | 4.263 GHz at ss, 125 °C | schematic, `vco` |
+| Band overlap | ≥ 0.333 steps | 3.83 steps at ss, 125 °C | schematic, `vco` |
+| Closed-loop bandwidth, every lock point of the hold runs | 2.5 to 4 MHz | 2.84 to 3.70 / 2.81 to 3.72 / 2.54 to 3.44 MHz | model, `model` |
+| Phase margin, every lock point | ≥ 55° | 63.4 / 64.2 / 60.7° | model, `model` |
+| Random jitter, 10 kHz to 62.5 MHz | ≤ 1.5 ps (stretch 1.0) | 0.54 / 0.44 / 0.40 ps | model estimate, `model` |
+| Reference spur | ≤ -40 dBc (stretch -45) | -67.2 / -67.4 / -67.8 dBc | schematic, `spur` |
+| Lowest vctl through the hold runs | ≥ 0.4 V | 0.540 / 0.584 / 0.538 V | model, `model` |
+| Highest vctl through the hold runs | ≤ 1.4 V | 1.133 / 1.186 / 1.177 V | model, `model` |
+| Slips and band changes through the hold runs | 0 | 0 / 0 / 0 | model, `model` |
+| Lock from cold start, band search included | ≤ 20 µs | 14.4 / 14.4 / 14.4 µs | model with the RTL, `model` |
+| Output duty cycle, 30 mismatch samples | 47 to 53% | 49.66 to 50.68% | schematic, `buffer` at tt |
+| Settled phase error, closed loop on transistors | ≤ 25 ps | 13.9 / 18.8 / 1.5 ps | schematic, `loop` |
+| Model against transistors on a 300 ps step | ≤ 20% | 8.6 / 11.0 / 36.7% (open at ff) | model and schematic, `loop` |
+| Power of the whole IP | ≤ 36 mW | 19.9 mW at tt (18.2 ss, 21.4 ff) | schematic, `loop` |
+| Logic bench failures | 0 | 0 (46 cases) | RTL in Icarus around the model, `logic` |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus, `logic` |
+| Logic setup, hold and routing | no negative slack, no violation | not built | flow, pending |
 
-The planted fault (the pump's sink mirror with twice its unit count) turns the spur row from met to failing in the same run.
+The open rows and parts are listed in `signoff/pending`, with their best figures and reasons, and the attempts at each are in doc/failures.rst. In the same run the planted trim-order fault in the pump turned the bandwidth row from met to failing, the search-direction fault in the logic failed the logic bench, and the doubled pump sink failed the pump mismatch row. The doubled sink no longer moves the spur row, so that entry is listed as open.
 
-Block figures at tt from their own benches (`signoff sim signoff/yardclock.toml NAME --corner tt`, schematic):
+Block figures at tt from the rows of the same CI run (schematic). You can rerun any of them with `signoff sim signoff/yardclock.toml BENCH --corner tt`:
 
 | Block | Figure | Value |
 |---|---|---|
-| yc_vco_core | oscillation at code 8, vctl 0.9 V | 3.964 GHz, 0.40 V single-ended amplitude, 4.0 mA |
-| yc_coil | L and Q at 4 GHz | 1.21 nH, Q 12.0 / 11.1 / 10.0 at -40 / 27 / 125 °C |
-| yc_cp | up/down mismatch at 0.45 / 0.9 / 1.35 V | +1.8 / -0.5 / -1.7% |
-| yc_pfd and yc_cp | locked static offset at 0.45 / 1.35 V (`r7_offset`) | +58.5 / -41.1 ps |
-| yc_preset | Vp at -40 / 27 / 125 °C | 1.034 / 0.912 / 0.731 V |
-| yc_bias | Icp·R spread over the three corners | within ±1% of tt |
-| yc_outbuf | single-ended swing into 100 fF | 580 mV, 3.1 mA |
-| yc_window | thresholds (falling lo, rising hi) | 0.498 V, 1.301 V, 29 to 31 mV hysteresis |
-| Oscillator | frequency at 5, 2, 1 and 0.5 ps steps (`r8_step`) | converges within 0.15 MHz |
-
-The open rows and parts are listed in `signoff/pending`, with their best figures and reasons.
+| yc_vco_core, yc_bank | swing of code 15 at 1.4 V after 30 ns against 4.5 to 8 ns (`vco_start`, -40 / 125 °C) | 0.983 / 1.001 |
+| yc_bank | least negative K over the window, -40 / 125 °C (`gain_sign`) | -98.2 / -44.7 MHz/V |
+| yc_bank | code 0 at Vp(T), code 15 margin below 3.9 GHz plus a step, -40 °C (`code0_at_vp`, `code15_at_vp`) | 4.341 GHz, 218.7 MHz |
+| yc_bank | K at Vp, -40 / 125 °C | 417.9 / 300.2 MHz/V |
+| yc_vco | frequency change 10 ns after a 20 mV step over that after 300 ns (`gate_settling`) | 1.042 |
+| yc_lpf | R, C1, C2 and the whole vctl node at 2 MHz (`vctl_node`) | 8.49 kohm, 45.5 pF, 0.26 pF, 1.908 pF |
+| yc_preset | Vp at -40 / 125 °C, tracking residual U (`tracking_residual`) | 0.994 / 0.639 V, 0.013 V |
+| yc_preset | off-state leakage at 125 °C, vctl 1.4 / 0.4 V (`preset_leakage`) | 0.063 / 0.037 nA |
+| yc_cp | worst up/down mismatch over 0.45 to 1.35 V and every trim (`pump_mismatch`) | 1.90% |
+| yc_cp | current at trim -8 / 0 / +7 | 100.9 / 201.4 / 289.3 µA |
+| yc_pfd and yc_cp | locked offset at vctl 0.45 / 1.35 V (`pump_offset`, open) | +11.8 / -21.6 ps |
+| yc_window | hi and lo thresholds over 1.71 to 1.89 V, least hysteresis | 1.300 to 1.313 V, 0.498 to 0.503 V, 14.4 mV |
+| yc_div2_tspc | division at 2.5 GHz (`tspc_toggle`) | 2 |
+| yc_outbuf | single-ended swing into 100 fF (`outbuf_swing`) | 580 mV, 3.1 mA |
+| Oscillator | frequency at 1 against 0.5 ps steps (`step_convergence`) | 0.156 MHz |
+| Preset, detector off, fb 1% slow | vctl against Vp (`preset_hold`) | 0.0003 mV |
 
 ## Use
 
-You need ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3 with numpy, scipy and matplotlib (pytest for the tests), and `signoff`, the sign-off command of this project's machines. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3 with the packages of requirements.txt (numpy, scipy, matplotlib, pytest and cocotb), Icarus Verilog, Yosys with its built-in read_slang, and `signoff`, the sign-off command of this project's machines. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make sim     # closed loop at tt on transistors, the tuning sweep at 27 °C, and the plots in doc/plots
-make test    # everything that CI runs: pytest, signoff run on each configuration, the pending list
+make test        # everything that CI runs: pytest, signoff run on each configuration, the pending list
+make sim         # closed loop at tt on transistors, the tuning sweep at 27 °C, and their plots
+make logic       # the logic's reset test and its cocotb bench around the model
+make cases       # the model bench at tt, ss and ff, then tests/cases/loop_*.json from those runs
+make hold-plot   # the hold run with the least window margin at CORNER (tt, ss or ff)
+make noise-plot  # the model bench at tt, then the phase noise by source
 ```
 
 Run one bench at one corner while you design:
 
 ```
-signoff sim signoff/yardclock.toml tb_div2_cml --corner ss
+signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) installs the Python packages and runs `make test`. It took 1858 to 1897 s (about 31 minutes) over two runs on this machine with 8 cores, most of it in the three closed-loop runs (about 20 minutes each, in parallel) and the planted fault.
+CI (`.ci/run`) installs the Python packages, Icarus Verilog and Yosys where they are missing, and runs `make test`. On a clean clone with an empty HOME it took 1746 s (29 minutes) on this machine with 8 cores: 1168 s for the spec group, in which the three closed-loop runs on transistors take 10 to 11 minutes each of ngspice and about 14 minutes each with their block runs, and 564 s for the planted faults, which rerun the spur, pump, model and logic benches. It ended SIGNOFF OPEN, with everything that failed on the pending list.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | One leaf block a file (yc_*.spice), and the levels yc_vco.spice and yc_pll.spice with wire loads |
-| benches/ | ngspice testbenches: one per block, the judged buffer deck, the review cases and the behavioural loop |
-| model/ | Command benches (vco, spur, loop, R8), the run and waveform helpers, and the plots |
+| benches/ | ngspice testbenches: one per block, the judged buffer deck and the review cases |
+| rtl/ | The start-up logic, one module a file, with its user guide (rtl/README.md) |
+| tb/ | The logic's Icarus reset test and its cocotb bench |
+| model/ | The loop model (params, loop, linear, hold, noise), the command benches and their measurement helpers, and the plots |
 | signoff/ | yardclock.toml, the locked limits, and the pending list |
-| tests/ | pytest tests; cases/ holds own inputs, faults/ the planted faults |
+| tests/ | pytest tests; cases/ holds own inputs (the model's saved corner parameters among them), faults/ the planted faults |
 | doc/ | design_review.rst, failures.rst, datasheet.md, plots/ |
+
+## Model
+
+The model bench (`model`) first measures the blocks at the corner through the same netlists as the other benches: the bank at Vp(T) for every code, K(vctl) of the codes that a search can keep at 3.9, 4.0 and 4.1 GHz at -40 and 125 °C, the pump at every trim code and both temperature ends, the filter and the whole vctl node, the varactor's gate network, Vp(T) and its levels, and the comparators. It then runs the loop one reference cycle at a time. The hold runs search the band at either temperature end, on every code that a count error of one can give, step the supply from 1.71 to 1.89 V and back, set the trim that the logic would set, and ramp from -40 to 125 °C and back. Bandwidth and phase margin are judged at every lock point that the hold runs visit. Lock time comes from the RTL in Icarus under cocotb, closed around the same model from reset to lock. The jitter is a Leeson estimate from simulated sensitivities and device noise (tank Q from the opened oscillator's phase slope, F and the 1/f³ corner fitted to .noise and 20 to 50 charge kicks), not a noise simulation.
+
+In the CI run, ngspice took 643 s for the transistor loop's 1.1 µs at tt, and the model took 0.034 s for the same phase step, about 19 000 times faster (601 s against 0.069 s at ss, 659 s against 0.059 s at ff).
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+![Hold run with the least window margin, ff](doc/plots/hold_ff.png)
 
 ## Loop run
 
-The loop bench finds the preset voltage Vp of the corner, runs the band search on the oscillator's own level netlist at Vp (a code is kept while the oscillator is still fast), predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step, and then simulates the whole IP on transistors for 1.5 µs. The pump is released half a reference cycle before a feedback edge, with the reference 300 ps late. The phase error is the largest |t_fb - t_ref| at the detector's ports over the last 16 reference cycles.
-
-The lock transient is from the tt loop run of that CI run, and the tuning curves from `signoff sim signoff/yardclock.toml vco --corner tt --at temp=27` (both schematic).
+The loop bench measures the model's parameters at the corner, finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, the trim is set from the gain comparators as the sequencer would, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 112 reference cycles and then the 16 that are judged. The phase error is the largest |t_fb - t_ref| at the detector's ports over those 16 cycles, and the agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
