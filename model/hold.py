@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 
 from model import linear, params
 from model.loop import Loop
+from tb import trim_table
 
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = ROOT / "rtl" / "yc_pkg.sv"
@@ -23,31 +23,14 @@ RAMP_CYCLES = 2000
 BANDWIDTH_TARGET = 3.0e6
 OUTCOMES = ("below", "between", "above")
 
-# Reset values of the trim table, used where the logic's package is not in the tree
-TRIM_TABLE = {"below": -5, "between": -4, "above": -4}
-
-
 def outcome(gain):
     """Name of a gain-comparator reading; the impossible 10 reads as between."""
     return {0: "below", 1: "between", 2: "between", 3: "above"}[gain]
 
 
 def read_trim_table(path=PACKAGE):
-    """TRIM_BELOW, TRIM_BETWEEN and TRIM_ABOVE from the logic's package, or the model's own table."""
-    path = Path(path)
-    if not path.is_file():
-        return dict(TRIM_TABLE), "the model's own table"
-    text = path.read_text()
-    table = {}
-    for name in OUTCOMES:
-        match = re.search(rf"TRIM_{name.upper()}\s*=\s*(-?)\s*(?:4'sd|4'd)?(\d+)", text)
-        if not match:
-            raise ValueError(f"{path}: no TRIM_{name.upper()}")
-        value = int(match.group(2)) * (-1 if match.group(1) else 1)
-        if value not in params.TRIMS:
-            raise ValueError(f"{path}: TRIM_{name.upper()} = {value} is outside the signed 4-bit range")
-        table[name] = value
-    return table, "rtl/yc_pkg.sv"
+    """{outcome: signed code} from the reset values in the logic's package."""
+    return dict(zip(OUTCOMES, trim_table.read_trim_table(path)))
 
 
 @dataclass
@@ -147,7 +130,7 @@ def hold_run(parameters, target, start, band, table):
 
 def hold_runs(parameters, table=None, report=print, targets=params.TARGETS):
     """Every hold case: three targets, both search ends, every code a count error of one gives."""
-    table = dict(TRIM_TABLE) if table is None else table
+    table = read_trim_table() if table is None else table
     runs = []
     for target in targets:
         for start in params.ENDS:

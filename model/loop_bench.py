@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 import time as clock
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from model import params, spicerun, vco_bench, waveform
+from model import hold, params, spicerun, vco_bench, waveform
 from model.params import instance
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,7 +35,6 @@ FINE_SPAN = 0.03
 GAIN_RANGE = (0.25, 4.0)
 START_ERROR = "LOOP_START_ERROR_MV"
 TRIM_PACKAGE = ROOT / "rtl" / "yc_pkg.sv"
-OUTCOMES = ("below", "between", "above")
 
 
 def subckt_ports(path, cell):
@@ -72,25 +70,11 @@ quit
 
 
 def trim_table(path=None):
-    """The logic's reset trim table {outcome: signed code} from its package's TRIM_ localparams."""
+    """The logic's reset trim table {outcome: signed code}, which the bench must have."""
     path = Path(TRIM_PACKAGE if path is None else path)
     if not path.is_file():
         raise RuntimeError(f"{path}: no trim table, although yc_pll has gain comparators")
-    text = path.read_text()
-    table = {}
-    for outcome in OUTCOMES:
-        match = re.search(rf"TRIM_{outcome.upper()}\s*=\s*(-?)\s*4'(s?)([dbh])([0-9a-fA-F_]+)\s*;", text)
-        if not match:
-            raise RuntimeError(f"{path}: no 4-bit TRIM_{outcome.upper()} value")
-        sign, _, radix, digits = match.groups()
-        value = int(digits.replace("_", ""), {"d": 10, "b": 2, "h": 16}[radix])
-        if radix != "d" and 7 < value < 16:
-            value -= 16
-        value = -value if sign else value
-        if not -8 <= value <= 7:
-            raise RuntimeError(f"{path}: TRIM_{outcome.upper()} = {value} is outside -8 to 7")
-        table[outcome] = value
-    return table
+    return hold.read_trim_table(path)
 
 
 def trim_bits(code):
@@ -269,16 +253,16 @@ def trim_control(vdd, table):
     half = vdd / 2
     if table is None:
         return "let trim_code = 0\nprint trim_code"
-    pick = " + ".join(f"{{}} * (outcome eq {index})" for index in range(len(OUTCOMES)))
+    pick = " + ".join(f"{{}} * (outcome eq {index})" for index in range(len(hold.OUTCOMES)))
     lines = [
         f"meas tran gain_low_v avg v(gain_low) from={HOLD - PERIOD:.6e} to={HOLD:.6e}",
         f"meas tran gain_high_v avg v(gain_high) from={HOLD - PERIOD:.6e} to={HOLD:.6e}",
         f"let outcome = (gain_low_v gt {half}) + (gain_high_v gt {half})",
-        "let trim_code = " + pick.format(*(table[outcome] for outcome in OUTCOMES)),
+        "let trim_code = " + pick.format(*(table[outcome] for outcome in hold.OUTCOMES)),
         "print outcome trim_code",
     ]
     for bit in range(4):
-        levels = [vdd * trim_bits(table[outcome])[bit] for outcome in OUTCOMES]
+        levels = [vdd * trim_bits(table[outcome])[bit] for outcome in hold.OUTCOMES]
         lines += [f"let trim_{bit} = " + pick.format(*levels), f"alter vt{bit} dc = $&trim_{bit}"]
     return "\n".join(lines)
 

@@ -120,8 +120,8 @@ def bench():
               "the gain comparators itself (at Vp - 0.1 V and Vp + 0.15 V, or at the preset's levels)", flush=True)
 
     # Hold runs with the logic's trim table
-    table, origin = hold.read_trim_table()
-    print(f"model: trim table from {origin}: below {table['below']}, between {table['between']}, "
+    table = hold.read_trim_table()
+    print(f"model: trim table from rtl/yc_pkg.sv: below {table['below']}, between {table['between']}, "
           f"above {table['above']}", flush=True)
     runs = hold.hold_runs(parameters, table, report=lambda line: print(f"model: {line}", flush=True))
     lock_point_lines(parameters, runs)

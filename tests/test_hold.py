@@ -5,12 +5,13 @@ from loop_fixture import synthetic
 from model import hold
 
 DRIFT = -0.002
+TABLE = {"below": -5, "between": -4, "above": -4}
 
 
 def test_hold_range_follows_the_lock_voltage():
     # Code 8 runs at 4.0 GHz at Vp, which moves 0.33 V over the ramp
     parameters = synthetic(drift=DRIFT)
-    run = hold.hold_run(parameters, 4.0e9, -40.0, 8, hold.TRIM_TABLE)
+    run = hold.hold_run(parameters, 4.0e9, -40.0, 8, TABLE)
     assert run.vctl_min == pytest.approx(0.9 + DRIFT * (125 - 27), abs=5e-3)
     assert run.vctl_max == pytest.approx(0.9 + DRIFT * (-40 - 27), abs=5e-3)
     assert run.slips == 0
@@ -21,7 +22,7 @@ def test_hold_range_follows_the_lock_voltage():
 def test_supply_step_moves_the_lock_point():
     parameters = synthetic()
     parameters.supply["hz_per_v"] = [50e6, 50e6]
-    run = hold.hold_run(parameters, 4.0e9, 125.0, 8, hold.TRIM_TABLE)
+    run = hold.hold_run(parameters, 4.0e9, 125.0, 8, TABLE)
     released, high = run.points[0], run.points[1]
     # 50 MHz/V over 0.18 V is 9 MHz, which 250 MHz/V takes back with 36 mV more vctl
     assert high.vctl - released.vctl == pytest.approx(0.036, abs=2e-3)
@@ -69,8 +70,7 @@ def test_trim_table_from_the_package(tmp_path):
     path.write_text("localparam logic signed [3:0] TRIM_BELOW = 4'sd5;\n"
                     "localparam logic signed [3:0] TRIM_BETWEEN = 4'sd0;\n"
                     "localparam logic signed [3:0] TRIM_ABOVE = -4'sd3;\n")
-    table, origin = hold.read_trim_table(path)
-    assert table == {"below": 5, "between": 0, "above": -3}
+    assert hold.read_trim_table(path) == {"below": 5, "between": 0, "above": -3}
 
 
 def test_trim_table_missing_entry_fails(tmp_path):
@@ -82,6 +82,8 @@ def test_trim_table_missing_entry_fails(tmp_path):
 
 def test_trim_table_out_of_range_fails(tmp_path):
     path = tmp_path / "yc_pkg.sv"
-    path.write_text("TRIM_BELOW = 4'sd9; TRIM_BETWEEN = 4'sd0; TRIM_ABOVE = 4'sd0;\n")
+    path.write_text("localparam logic signed [3:0] TRIM_BELOW = 4'sd9;\n"
+                    "localparam logic signed [3:0] TRIM_BETWEEN = 4'sd0;\n"
+                    "localparam logic signed [3:0] TRIM_ABOVE = 4'sd0;\n")
     with pytest.raises(ValueError, match="signed 4-bit"):
         hold.read_trim_table(path)

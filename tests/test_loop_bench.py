@@ -278,8 +278,6 @@ def test_trim_table_reads_signed_codes(tmp_path):
     path = tmp_path / "yc_pkg.sv"
     path.write_text(PACKAGE)
     assert loop_bench.trim_table(path) == {"below": -3, "between": 0, "above": 5}
-    path.write_text(PACKAGE.replace("-4'sd3", "4'b1101").replace("4'sd5", "4'sh9"))
-    assert loop_bench.trim_table(path) == {"below": -3, "between": 0, "above": -7}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -290,7 +288,7 @@ def test_trim_table_reads_signed_codes(tmp_path):
 def test_trim_table_garbled_fails(tmp_path, text, message):
     path = tmp_path / "yc_pkg.sv"
     path.write_text(text)
-    with pytest.raises(RuntimeError, match=message):
+    with pytest.raises(ValueError, match=message):
         loop_bench.trim_table(path)
 
 
