@@ -142,7 +142,7 @@ rule for a part that is not built yet is the rule that part must follow, and its
        replica is the pfet diode alone with the same gate and well connection. A supply change after
        the search still needs the hold runs.
      - Each hold run of the model steps the supply from 1.71 to 1.89 V and back after the search.
-       Vp moves 1.8 mV over that range at tt and 125 C (``tb_preset``).
+       Vp moves 1.8 mV over that range at tt and 125 C (``tb_preset``, schematic).
    * - S5
      - agreement_pct compares trajectories only, so a transistor loop with 1.4 times the model's gain
        reads about 15% and passes, while its bandwidth is over the limit.

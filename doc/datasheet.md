@@ -55,7 +55,7 @@ The agreement at ff is open: fitting the model's loop gain to the transistor tra
 
 ## Tuning
 
-At tt the bank spans 3.61 to 4.49 GHz over the window at 27 °C in steps of 34 to 53 MHz (`signoff sim signoff/yardclock.toml vco --corner tt --at temp=27`). The lock voltage of a code moves by S = 0.37 V from -40 to 125 °C, and the preset Vp(T) follows all but U = 0.013 V of it (0.994 V at -40 °C, 0.639 V at 125 °C). The gain at Vp is 418 MHz/V at -40 °C and 300 MHz/V at 125 °C at tt, and the pump reference rises with temperature to follow it. After lock the sequencer sets the pump trim from where vctl sits against the gain comparators' levels, with the reset table below -5, between -4 and above -4 (signed codes).
+At tt the bank spans 3.61 to 4.49 GHz over the window at 27 °C in steps of 34 to 52 MHz (schematic, `signoff sim signoff/yardclock.toml vco --corner tt --at temp=27`). The lock voltage of a code moves by S = 0.37 V from -40 to 125 °C, and the preset Vp(T) follows all but U = 0.013 V of it (0.994 V at -40 °C, 0.639 V at 125 °C). The gain at Vp is 418 MHz/V at -40 °C and 300 MHz/V at 125 °C at tt (these from the `vco` rows of the CI run, schematic), and the pump reference rises with temperature to follow it. After lock the sequencer sets the pump trim from where vctl sits against the gain comparators' levels, with the reset table below -5, between -4 and above -4 (signed codes).
 
 ![Tuning curves at tt](plots/tuning_curves_tt.png)
 
