@@ -86,7 +86,7 @@ signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) installs the Python packages, Icarus Verilog and Yosys where they are missing, and runs `make test`. On a clean clone with an empty HOME it took 1746 s (29 minutes) on this machine with 8 cores: 1168 s for the spec group, in which the three closed-loop runs on transistors take 10 to 11 minutes each of ngspice and about 14 minutes each with their block runs, and 564 s for the planted faults, which rerun the spur, pump, model and logic benches. It ended SIGNOFF OPEN, with everything that failed on the pending list.
+CI (`.ci/run`) installs the Python packages, Icarus Verilog and Yosys where they are missing, and runs `make test`. On a clean clone with an empty HOME its last run took 1724 s (29 minutes) on this machine with 8 cores: 1186 s for the spec group, in which the three closed-loop runs on transistors take 10 to 11 minutes each of ngspice and about 14 minutes each with their block runs, and 528 s for the planted faults, which rerun the spur, pump, model and logic benches. It ended SIGNOFF OPEN, with everything that failed on the pending list.
 
 ## Files
 
