@@ -11,8 +11,10 @@ xip0 off0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 xin0 off0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bit 1, two units
-xcp1 tank_p sw_p1 sky130_fd_pr__cap_mim_m3_1 w=7.58 l=7.58 $ twice the unit area
-xcn1 tank_n sw_n1 sky130_fd_pr__cap_mim_m3_1 w=7.58 l=7.58
+xcp1a tank_p sw_p1 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcp1b tank_p sw_p1 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcn1a tank_n sw_n1 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcn1b tank_n sw_n1 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
 xsw1 sw_p1 b1 sw_n1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ width scales with the capacitor
 xrp1 sw_p1 off1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrn1 sw_n1 off1 vss sky130_fd_pr__res_high_po w=0.35 l=10
@@ -20,8 +22,14 @@ xip1 off1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 xin1 off1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bit 2, four units
-xcp2 tank_p sw_p2 sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72 $ four times the unit area
-xcn2 tank_n sw_n2 sky130_fd_pr__cap_mim_m3_1 w=10.72 l=10.72
+xcp2a tank_p sw_p2 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcp2b tank_p sw_p2 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcp2c tank_p sw_p2 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcp2d tank_p sw_p2 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcn2a tank_n sw_n2 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcn2b tank_n sw_n2 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcn2c tank_n sw_n2 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcn2d tank_n sw_n2 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
 xsw2 sw_p2 b2 sw_n2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 xrp2 sw_p2 off2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrn2 sw_n2 off2 vss sky130_fd_pr__res_high_po w=0.35 l=10
@@ -29,8 +37,22 @@ xip2 off2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 xin2 off2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bit 3, eight units
-xcp3 tank_p sw_p3 sky130_fd_pr__cap_mim_m3_1 w=15.16 l=15.16 $ eight times the unit area
-xcn3 tank_n sw_n3 sky130_fd_pr__cap_mim_m3_1 w=15.16 l=15.16
+xcp3a tank_p sw_p3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcp3b tank_p sw_p3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcp3c tank_p sw_p3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcp3d tank_p sw_p3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcp3e tank_p sw_p3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcp3f tank_p sw_p3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcp3g tank_p sw_p3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcp3h tank_p sw_p3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcn3a tank_n sw_n3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcn3b tank_n sw_n3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcn3c tank_n sw_n3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcn3d tank_n sw_n3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcn3e tank_n sw_n3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcn3f tank_n sw_n3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcn3g tank_n sw_n3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
+xcn3h tank_n sw_n3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
 xsw3 sw_p3 b3 sw_n3 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 xrp3 sw_p3 off3 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrn3 sw_n3 off3 vss sky130_fd_pr__res_high_po w=0.35 l=10
