@@ -70,11 +70,11 @@ VARACTOR_L = 0.5
 VARACTOR_SD = 0.29
 VARACTOR_ROWS = 14
 VARACTOR_FINGERS = 34
-VARACTOR_ROW_PITCH = 1.8
+VARACTOR_PAIR_PITCH = 2.44
 COUPLER = 36.0
 GATE_RES_W = 1.41
 GATE_RES_L = 3.0
-FIXED = 18.53
+FIXED = 16.8
 
 # Trunks on met1 at the bank's centre, east of the switches
 TRUNKS = {"vdd": 1.95, "b3": 2.45, "b2": 2.95, "b1": 3.45, "b0": 3.95, "vss": 4.45}
@@ -400,45 +400,59 @@ def varactor_side(sheet, side, yb, planes):
     x0 = side * x_inner if side > 0 else -x_inner - row_length
     rows_y0 = yb + 4.3
 
-    # Varactor rows: ntap and vctl rail, diffusion, gate bar
-    for row in range(VARACTOR_ROWS):
-        y0 = rows_y0 + row * VARACTOR_ROW_PITCH
-        centres, gates = mos(sheet, x0, y0, VARACTOR_FINGERS, VARACTOR_W, VARACTOR_L, VARACTOR_SD, PSDM)
-        for left, right in gates:
-            sheet.box(POLY, left, y0 + VARACTOR_W, right, y0 + 0.67)
-        sheet.box(POLY, x0, y0 + 0.67, x0 + row_length, y0 + 1.0)
-        sheet.cuts(LICON, x0 + 0.1, y0 + 0.75, x0 + row_length - 0.1, y0 + 0.92, 0.17, 0.17)
-        sheet.box(NPC, x0, y0 + 0.65, x0 + row_length, y0 + 1.02)
-        sheet.box(LI, x0, y0 + 0.75, x0 + row_length, y0 + 0.92)
-        sheet.box(MET1, x0, y0 + 0.69, x0 + row_length, y0 + 0.98)
-        sheet.cuts(MCON, x0 + 0.1, y0 + 0.75, x0 + row_length - 0.1, y0 + 0.92, 0.17, 0.19)
-        ntap(sheet, x0, y0 - 0.68, x0 + row_length, y0 - 0.27)
-        for centre in centres:
-            sheet.box(LI, centre - 0.085, y0 - 0.68, centre + 0.085, y0 + 0.38)
-        sheet.box(MET1, x0, y0 - 0.62, x0 + row_length, y0 - 0.33)
-        sheet.cuts(MCON, x0 + 0.1, y0 - 0.56, x0 + row_length - 0.1, y0 - 0.39, 0.17, 0.19)
-
-    last = rows_y0 + (VARACTOR_ROWS - 1) * VARACTOR_ROW_PITCH
-    sheet.box(NWELL, x0 - 0.3, rows_y0 - 0.86, x0 + row_length + 0.3, last + 1.2)
+    # Varactor rows in pairs that share one gate bar, with a vctl tap between pairs
+    taps = []
+    bars = []
+    for pair in range(VARACTOR_ROWS // 2):
+        y_tap = rows_y0 + pair * VARACTOR_PAIR_PITCH
+        y_a = y_tap + 0.68
+        y_bar = y_a + VARACTOR_W + 0.16
+        y_b = y_bar + 0.33 + 0.16
+        taps.append(y_tap)
+        bars.append(y_bar)
+        for y0, toward_bar in ((y_a, 1), (y_b, -1)):
+            centres, gates = mos(sheet, x0, y0, VARACTOR_FINGERS, VARACTOR_W, VARACTOR_L, VARACTOR_SD, PSDM)
+            for left, right in gates:
+                if toward_bar > 0:
+                    sheet.box(POLY, left, y0 + VARACTOR_W, right, y_bar)
+                else:
+                    sheet.box(POLY, left, y_bar + 0.33, right, y0)
+            for centre in centres:
+                if toward_bar > 0:
+                    sheet.box(LI, centre - 0.085, y_tap, centre + 0.085, y0 + 0.38)
+                else:
+                    sheet.box(LI, centre - 0.085, y0 + 0.04, centre + 0.085, y0 + VARACTOR_W + 0.68)
+        sheet.box(PSDM, x0 - 0.125, y_a - 0.125, x0 + row_length + 0.125, y_b + VARACTOR_W + 0.125)
+        sheet.box(POLY, x0, y_bar, x0 + row_length, y_bar + 0.33)
+        sheet.cuts(LICON, x0 + 0.1, y_bar + 0.08, x0 + row_length - 0.1, y_bar + 0.25, 0.17, 0.17)
+        sheet.box(NPC, x0, y_bar - 0.02, x0 + row_length, y_bar + 0.35)
+        sheet.box(LI, x0, y_bar + 0.08, x0 + row_length, y_bar + 0.25)
+        sheet.box(MET1, x0, y_bar + 0.02, x0 + row_length, y_bar + 0.31)
+        sheet.cuts(MCON, x0 + 0.1, y_bar + 0.08, x0 + row_length - 0.1, y_bar + 0.25, 0.17, 0.19)
+    taps.append(rows_y0 + (VARACTOR_ROWS // 2) * VARACTOR_PAIR_PITCH)
+    for y_tap in taps:
+        ntap(sheet, x0, y_tap, x0 + row_length, y_tap + 0.41)
+        sheet.box(MET1, x0, y_tap + 0.06, x0 + row_length, y_tap + 0.35)
+        sheet.cuts(MCON, x0 + 0.1, y_tap + 0.12, x0 + row_length - 0.1, y_tap + 0.29, 0.17, 0.19)
+    sheet.box(NWELL, x0 - 0.3, rows_y0 - 0.18, x0 + row_length + 0.3, taps[-1] + 0.59)
 
     # Gate bars to var_p/var_n on met2 at the inner end, then up to the coupler plate
     inner_x = x0 + row_length if side < 0 else x0
     strap_x1, strap_x2 = (inner_x + 0.9, inner_x + 1.9) if side < 0 else (inner_x - 1.9, inner_x - 0.9)
-    sheet.box(MET2, strap_x1, rows_y0 + 0.69, strap_x2, last + 0.98)
-    for row in range(VARACTOR_ROWS):
-        y0 = rows_y0 + row * VARACTOR_ROW_PITCH
-        sheet.box(MET1, min(strap_x1, inner_x), y0 + 0.69, max(strap_x2, inner_x), y0 + 0.98)
-        sheet.cuts(VIA1, strap_x1 + 0.085, y0 + 0.69 + 0.07, strap_x2 - 0.085, y0 + 0.98 - 0.07, 0.15, 0.17)
+    sheet.box(MET2, strap_x1, bars[0], strap_x2, bars[-1] + 0.33)
+    for y_bar in bars:
+        sheet.box(MET1, min(strap_x1, inner_x), y_bar + 0.02, max(strap_x2, inner_x), y_bar + 0.31)
+        sheet.cuts(VIA1, strap_x1 + 0.085, y_bar + 0.02 + 0.07, strap_x2 - 0.085, y_bar + 0.31 - 0.07, 0.15, 0.17)
+    last = bars[-1]
 
     # vctl rails to met2 at the outer end, down to the shared line
     outer_x = x0 if side < 0 else x0 + row_length
     rail_x1, rail_x2 = (outer_x - 1.0, outer_x - 0.2) if side < 0 else (outer_x + 0.2, outer_x + 1.0)
     vctl_y1, vctl_y2 = yb + 0.6, yb + 1.4
-    sheet.box(MET2, rail_x1, vctl_y1, rail_x2, last - 0.33)
-    for row in range(VARACTOR_ROWS):
-        y0 = rows_y0 + row * VARACTOR_ROW_PITCH
-        sheet.box(MET1, min(rail_x1, outer_x), y0 - 0.62, max(rail_x2, outer_x), y0 - 0.33)
-        sheet.cuts(VIA1, rail_x1 + 0.085, y0 - 0.62 + 0.07, rail_x2 - 0.085, y0 - 0.33 - 0.07, 0.15, 0.17)
+    sheet.box(MET2, rail_x1, vctl_y1, rail_x2, taps[-1] + 0.35)
+    for y_tap in taps:
+        sheet.box(MET1, min(rail_x1, outer_x), y_tap + 0.06, max(rail_x2, outer_x), y_tap + 0.35)
+        sheet.cuts(VIA1, rail_x1 + 0.085, y_tap + 0.06 + 0.07, rail_x2 - 0.085, y_tap + 0.35 - 0.07, 0.15, 0.17)
 
     # Gate resistor to vss, beside the strap
     res_y = yb + 2.2
@@ -447,7 +461,7 @@ def varactor_side(sheet, side, yb, planes):
     for head in heads:
         head_metal(sheet, head, res_y, GATE_RES_W)
     near, far = heads
-    sheet.box(MET2, strap_x1, res_y - 0.6, strap_x2, rows_y0 + 0.98)
+    sheet.box(MET2, strap_x1, res_y - 0.6, strap_x2, bars[0] + 0.33)
     x1, x2 = near
     sheet.box(MET1, min(x1, strap_x1), res_y - 0.6, max(x2, strap_x2), res_y + 0.6)
     sheet.cuts(VIA1, strap_x1 + 0.085, res_y - 0.5, strap_x2 - 0.085, res_y + 0.5, 0.15, 0.17)
@@ -465,7 +479,7 @@ def varactor_side(sheet, side, yb, planes):
     sheet.cuts(VIA3, min(cap_x1, cap_x2) + 0.3, cap_y1 + 0.3, max(cap_x1, cap_x2) - 0.3, cap_y1 + COUPLER - 0.3, 0.2, 0.2)
     plate_top = cap_y1 + COUPLER + PLATE_MARGIN
     sheet.box(MET3, side * PLATE_INNER, yb, cap_x2 + side * PLATE_MARGIN, plate_top)
-    sheet.cuts(VIA2, strap_x1 + 0.085, last - 1.2, strap_x2 - 0.085, last + 0.9, 0.2, 0.2)
+    sheet.cuts(VIA2, strap_x1 + 0.085, last - 1.2, strap_x2 - 0.085, last + 0.25, 0.2, 0.2)
     planes["tank_p" if side < 0 else "tank_n"].append((min(cap_x1, cap_x2), cap_y1, max(cap_x1, cap_x2), cap_y1 + COUPLER))
     return plate_top, (rail_x1, rail_x2, vctl_y1, vctl_y2), ground_tap
 
@@ -522,15 +536,18 @@ def build(path):
     sheet.cuts(VIA3, fixed_x2 + 1.2, y + 0.3, fixed_x2 + 2.7, fixed_y2, 0.2, 0.2)
     fixed_top = fixed_y2 + PLATE_MARGIN
 
-    # Tank planes on met4
-    left = min(x1 for x1, _, _, _ in planes["tank_p"]) - 0.3
-    right = max(x2 for _, _, x2, _ in planes["tank_n"]) + 0.3
-    sheet.box(MET4, left, band_bottom, -0.5, fixed_top)
-    sheet.box(MET4, left, y, fixed_x2 + 0.3, fixed_top)
-    sheet.box(MET4, 0.5, band_bottom, right, section_top)
-    sheet.box(MET4, fixed_x2 + 1.0, band_bottom, right, fixed_top)
-    sheet.label("m4", "tank_p", left, band_bottom, left + 2.0, band_bottom + 2.0)
-    sheet.label("m4", "tank_n", right - 2.0, band_bottom, right, band_bottom + 2.0)
+    # Tank planes on met4, kept to the capacitors to hold down their wiring capacitance
+    inner = CAPM_INNER - 0.1
+    bits_far = max(abs(x) for box in planes["tank_p"][:-1] for x in (box[0], box[2])) + 0.3
+    coupler_far = max(abs(x) for box in planes["tank_p"] for x in (box[0], box[2])) + 0.3
+    for side in (-1, 1):
+        sheet.box(MET4, side * inner, band_bottom, side * bits_far, bits_top)
+        sheet.box(MET4, side * inner, bits_top, side * coupler_far, section_top)
+    sheet.box(MET4, fixed_x1 - 0.3, section_top - 1.0, -inner, section_top + 0.6)
+    sheet.box(MET4, fixed_x1 - 0.3, section_top + 0.6, fixed_x2 + 0.3, fixed_top)
+    sheet.box(MET4, fixed_x2 + 1.0, section_top - 1.0, fixed_x2 + 3.0, fixed_top)
+    sheet.label("m4", "tank_p", -bits_far, band_bottom, -bits_far + 2.0, band_bottom + 2.0)
+    sheet.label("m4", "tank_n", bits_far - 2.0, band_bottom, bits_far, band_bottom + 2.0)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))

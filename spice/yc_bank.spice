@@ -76,6 +76,6 @@ xrvp var_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3
 xrvn var_n vss vss sky130_fd_pr__res_high_po w=1.41 l=3
 
 * Fixed capacitance
-xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=18.53 l=18.53 $ 687 fF balances code 0 at ss against code 15 at ff
+xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 
 .ends yc_bank
