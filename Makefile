@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff logic model cases hold-plot noise-plot clean
+.PHONY: sim test pytest signoff logic model cases hold-plot noise-plot layout bank-plot clean
 
 # Typical-corner loop on transistors, then the plots
 sim:
@@ -32,13 +32,20 @@ noise-plot:
 	$(SIGNOFF) sim signoff/yardclock.toml model --corner tt
 	$(PYTHON) -m model.noise_plot build/signoff/yardclock.sim.model/spec/model/tt/noise/phase_noise.csv doc/plots/phase_noise_tt.png
 
+# Drawn bank and its plot
+layout:
+	$(PYTHON) layout/yc_bank.py build/gds/yc_bank.gds
+
+bank-plot: layout
+	$(PYTHON) layout/plot_bank.py build/gds/yc_bank.gds doc/plots/bank_layout.png
+
 # Everything that CI runs
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

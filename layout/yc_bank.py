@@ -495,6 +495,9 @@ def build(path):
     y = 0.0
     band_bottom = y
     for bit in ORDER_OF_BITS:
+        columns, rows, fingers = BITS[bit]
+        units = columns * rows
+        print(f"bit {bit}: {units} unit{'s' if units > 1 else ''} a side, switch of {fingers} fingers")
         y = bit_band(layout, sheet, top, bit, y, planes) + BAND_GAP
     bits_top = y - BAND_GAP
 
@@ -509,6 +512,7 @@ def build(path):
     section_top = y
     rails = []
     ground_taps = []
+    print(f"varactor: {VARACTOR_ROWS} rows of {VARACTOR_FINGERS} fingers a side, couplers {COUPLER:g} um")
     for side in (-1, 1):
         plate_top, rail, ground_tap = varactor_side(sheet, side, y, planes)
         rails.append(rail)
@@ -528,6 +532,7 @@ def build(path):
     y = section_top + BAND_GAP
 
     # Fixed capacitor across the tank, its bottom plate reaching tank_n on the east
+    print(f"fixed capacitor: {FIXED:g} um")
     fixed_x1, fixed_y1 = -FIXED / 2, y + PLATE_MARGIN
     fixed_x2, fixed_y2 = FIXED / 2, fixed_y1 + FIXED
     sheet.box(CAPM, fixed_x1, fixed_y1, fixed_x2, fixed_y2)
@@ -559,8 +564,15 @@ def main(argv=None):
     parser.add_argument("output", nargs="?", default=DEFAULT_OUTPUT)
     arguments = parser.parse_args(argv)
     path = Path(arguments.output)
+    if path.suffix != ".gds":
+        print(f"{path}: the output must be a .gds file", file=sys.stderr)
+        return 1
     print(f"drawing {TOP} into {path}")
-    layout = build(path)
+    try:
+        layout = build(path)
+    except OSError as error:
+        print(f"{path}: {error}", file=sys.stderr)
+        return 1
     top = layout.cell(TOP)
     box = top.dbbox()
     print(f"{TOP}: {box.width():.2f} x {box.height():.2f} um")
