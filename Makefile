@@ -32,9 +32,11 @@ noise-plot:
 	$(SIGNOFF) sim signoff/yardclock.toml model --corner tt
 	$(PYTHON) -m model.noise_plot build/signoff/yardclock.sim.model/spec/model/tt/noise/phase_noise.csv doc/plots/phase_noise_tt.png
 
-# Drawn bank and its plot
+# Drawn bank, its extraction with the fingers merged, and its plot
 layout:
 	$(PYTHON) layout/yc_bank.py build/gds/yc_bank.gds
+	$(SIGNOFF) extract signoff/bank.toml yc_bank -D merged=
+	$(PYTHON) layout/merge_fingers.py build/extracted/yc_bank.spice build/extracted/yc_bank_merged.spice
 
 bank-plot: layout
 	$(PYTHON) layout/plot_bank.py build/gds/yc_bank.gds doc/plots/bank_layout.png

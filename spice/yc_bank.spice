@@ -76,6 +76,8 @@ xrvp var_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3
 xrvn var_n vss vss sky130_fd_pr__res_high_po w=1.41 l=3
 
 * Fixed capacitance
+* 564 fF here plus about 125 fF of the drawn bank's wiring across the tank balance code 0 at ss
+* against code 15 at ff. Simulate the extracted bank, because the schematic alone reads that much low.
 xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 
 .ends yc_bank
