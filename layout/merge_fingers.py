@@ -79,12 +79,15 @@ def merge(lines):
     if subcircuit is None:
         raise ValueError("no .subckt line")
 
+    # Round each merged width up by 0.1 nm, because ngspice bins on w/nf in floating point and
+    # a sum of 0.42 um fingers can land a hair under the kit's 0.42 um bin edge.
     merged = []
     for key in order:
         model, gate, body, first, second, length = key
         group = groups[key]
+        width = group["w"] + 1e-4
         merged.append(
-            f"{group['name']} {first} {gate} {second} {body} {model} w={group['w']:.6g} l={length:.6g} "
+            f"{group['name']} {first} {gate} {second} {body} {model} w={width:.4f} l={length:.6g} "
             f"nf={group['nf']} ad={group['area'][first]:.6g} as={group['area'][second]:.6g} "
             f"pd={group['perimeter'][first]:.6g} ps={group['perimeter'][second]:.6g}"
         )

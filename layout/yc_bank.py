@@ -69,12 +69,12 @@ VARACTOR_W = 0.42
 VARACTOR_L = 0.5
 VARACTOR_SD = 0.29
 VARACTOR_ROWS = 14
-VARACTOR_FINGERS = 34
+VARACTOR_FINGERS = 38
 VARACTOR_PAIR_PITCH = 2.44
 COUPLER = 36.0
 GATE_RES_W = 1.41
 GATE_RES_L = 3.0
-FIXED = 16.8
+FIXED = 16.55
 
 # Trunks on met1 at the bank's centre, east of the switches
 TRUNKS = {"vdd": 1.95, "b3": 2.45, "b2": 2.95, "b1": 3.45, "b0": 3.95, "vss": 4.45}

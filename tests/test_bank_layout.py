@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout import plot_bank
+from layout import plot_bank, yc_bank
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "yc_bank.py"
@@ -78,7 +78,7 @@ def test_binary_units_per_plate(bank):
             others.append(round(width, 2))
     print(f"units per plate: {sorted(units.values())}, other capacitors: {sorted(others)}")
     assert sorted(units.values()) == [1, 1, 2, 2, 4, 4, 8, 8]
-    assert sorted(others) == [16.8, 36.0, 36.0]
+    assert sorted(others) == pytest.approx(sorted([yc_bank.FIXED, yc_bank.COUPLER, yc_bank.COUPLER]))
 
 
 def test_varactor_fingers(bank):
@@ -87,7 +87,7 @@ def test_varactor_fingers(bank):
     gates = region(layout, top, (66, 20)) & region(layout, top, (65, 20)) & region(layout, top, (64, 20))
     sizes = Counter((round(g.bbox().width() * layout.dbu, 3), round(g.bbox().height() * layout.dbu, 3)) for g in gates.each())
     print(f"gates in the nwell: {dict(sizes)}")
-    assert sizes[(0.5, 0.42)] == 2 * 476
+    assert sizes[(0.5, 0.42)] == 2 * 532
 
 
 # Output path

@@ -26,7 +26,7 @@ def test_parallel_fingers_merge_in_either_direction():
     print("\n".join(" ".join(device) for device in devices))
     assert len(devices) == 2
     merged = dict(item.split("=") for item in devices[0][6:])
-    assert float(merged["w"]) == pytest.approx(6.0)
+    assert float(merged["w"]) == pytest.approx(6.0, abs=1e-3)
     assert merged["nf"] == "3"
     assert float(merged["l"]) == pytest.approx(0.15)
     # Node a gets 0.66 + 0.33 + 0.33 and node b gets 0.33 + 0.33 + 100
