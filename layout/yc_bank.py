@@ -82,6 +82,7 @@ TRUNK_W = 0.3
 
 
 def snap(value):
+    # Round halves up with a little slack, so that an edge computed two ways lands on one grid point
     return math.floor(value / 0.005 + 0.5 + 1e-6) * 0.005
 
 
@@ -219,7 +220,7 @@ def switch_cell(layout, bit):
     fingers = BITS[bit][2]
     cell = layout.create_cell(f"yc_bank_switch{bit}")
     sheet = Sheet(layout, cell)
-    centres, gates = mos(sheet, 0.0, 0.0, fingers, SWITCH_W, SWITCH_L, SWITCH_SD, NSDM, end_cap=0.13)
+    centres, gates = mos(sheet, 0.0, 0.0, fingers, SWITCH_W, SWITCH_L, SWITCH_SD, NSDM)
     total = centres[-1] + SWITCH_SD / 2
     sheet.box(LVTN, -0.18, -0.18, total + 0.18, SWITCH_W + 0.18)
 
@@ -253,7 +254,7 @@ def switch_cell(layout, bit):
     return cell, total
 
 
-def inverter(sheet, x0, yc, stubs):
+def inverter(sheet, x0, yc, trunks):
     """Minimum inverter with a horizontal gate: nfet to the west, pfet to the east.
 
     x0 is the nfet's west edge and yc the gate centre line.  Returns the off node's met1 box,
@@ -300,7 +301,7 @@ def inverter(sheet, x0, yc, stubs):
     sheet.box(LI, x1, middle - 0.085, tap_x2, middle + 0.085)
     sheet.box(LI, tap_x1, y1, tap_x2, y2)
     sheet.cuts(MCON, x1 + 0.06, middle - 0.085, x2 - 0.06, middle + 0.085, 0.17, 0.19)
-    sheet.box(MET1, x1, middle - 0.145, stubs["vdd"] + TRUNK_W / 2, middle + 0.145)
+    sheet.box(MET1, x1, middle - 0.145, trunks["vdd"] + TRUNK_W / 2, middle + 0.145)
 
     # Join both drains on met1
     nx1, nx2, middle = strips["n", "drain"]
@@ -312,7 +313,7 @@ def inverter(sheet, x0, yc, stubs):
 
 
 def unit_plates(sheet, x_inner, y0, columns, rows, side):
-    """Capacitor units with their top-plate via3 arrays; returns the capm extent."""
+    """Capacitor units with their top-plate via3 arrays; returns the capm boxes."""
     extents = []
     for column in range(columns):
         for row in range(rows):
@@ -349,13 +350,13 @@ def bit_band(layout, sheet, top, bit, yb, planes):
     for head in outer_heads:
         x1, x2 = head
         sheet.box(MET1, x1 + 0.03, yr - 0.125, x1 + 0.6, off_y2)
-        sheet.cuts(VIA1, x1 + 0.03 + 0.085, off_y1 + 0.0, x1 + 0.6 - 0.085, off_y2 - 0.0, 0.15, 0.17)
+        sheet.cuts(VIA1, x1 + 0.03 + 0.085, off_y1, x1 + 0.6 - 0.085, off_y2, 0.15, 0.17)
 
     # Inverter between the inner heads, west of the trunks
     drain, pad, ptap_box = inverter(sheet, -2.6, yr, TRUNKS)
     x1, y1, x2, y2 = drain
     sheet.box(MET1, x2 - 0.32, y1, x2, off_y2 + 0.05)
-    sheet.cuts(VIA1, x2 - 0.32 + 0.085, off_y1 + 0.0, x2 - 0.085, off_y2 - 0.0, 0.15, 0.17)
+    sheet.cuts(VIA1, x2 - 0.32 + 0.085, off_y1, x2 - 0.085, off_y2, 0.15, 0.17)
 
     # Inverter source to the vss trunk on met2
     x1, y1, x2, y2 = ptap_box
@@ -394,7 +395,10 @@ def bit_band(layout, sheet, top, bit, yb, planes):
 
 
 def varactor_side(sheet, side, yb, planes):
-    """Coupler, varactor rows and gate resistor of one side; returns the section's top."""
+    """Coupler, varactor rows and gate resistor of one side.
+
+    Returns the coupler plate's top, the vctl rail (x1, x2, y1, y2) and the gate resistor's ground tap.
+    """
     row_length = VARACTOR_FINGERS * (VARACTOR_L + VARACTOR_SD) + VARACTOR_SD
     x_inner = 2.4
     x0 = side * x_inner if side > 0 else -x_inner - row_length
