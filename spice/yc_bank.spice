@@ -80,9 +80,9 @@ xrvp var_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3
 xrvn var_n vss vss sky130_fd_pr__res_high_po w=1.41 l=3
 
 * Fixed capacitance
-* The drawn bank's wiring and the extra varactor fingers add about 140 fF across the tank, so
-* 548 fF here gives the total that balanced code 0 at ss against code 15 at ff. Simulate the
-* extracted bank, because the schematic alone reads that much low.
+* The drawn bank's wiring adds 110 to 130 fF across the tank, so 548 fF here gives the total
+* that balanced code 0 at ss against code 15 at ff. Simulate the extracted bank, because the
+* schematic alone reads that much low.
 xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=16.55 l=16.55
 
 .ends yc_bank
