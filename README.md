@@ -68,7 +68,7 @@ Block figures at tt from the rows of the same CI run (schematic). You can rerun 
 
 ## Use
 
-You need ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3 with the packages of requirements.txt (numpy, scipy, matplotlib, pytest and cocotb), Icarus Verilog, Yosys with its built-in read_slang, and `signoff`, the sign-off command of this project's machines. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3 with the packages of requirements.txt (numpy, scipy, matplotlib, pytest, cocotb and klayout), Icarus Verilog, Yosys with its built-in read_slang, Magic and netgen, and `signoff`, the sign-off command of this project's machines. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make test        # everything that CI runs: pytest, signoff run on each configuration, the pending list
