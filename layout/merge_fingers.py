@@ -40,10 +40,12 @@ def parse_transistor(tokens):
 def merge(lines):
     """Merge transistors that share model, gate, body, length and the pair of channel nodes.
 
-    Drain and source may be swapped between fingers. Each channel node keeps the sum of the
-    junction area and perimeter that its fingers give it, and nf counts the fingers.
+    Drain and source may be swapped between fingers, and nf counts the fingers. Magic puts a
+    node's whole junction on whichever device it meets first, so the area and perimeter of each
+    channel node are pooled and shared among the merged devices by the width they put on it.
     """
     groups = {}
+    junctions = {}
     order = []
     others = []
     subcircuit = None
@@ -61,17 +63,16 @@ def merge(lines):
             first, second = sorted((drain, source))
             key = (model, gate, body, first, second, round(values["l"], 4))
             if key not in groups:
-                groups[key] = {"name": name, "w": 0.0, "nf": 0, "area": {first: 0.0, second: 0.0},
-                               "perimeter": {first: 0.0, second: 0.0}}
+                groups[key] = {"name": name, "w": 0.0, "nf": 0}
                 order.append(key)
             group = groups[key]
-            fingers = int(values.get("nf", 1))
             group["w"] += values["w"]
-            group["nf"] += fingers
-            group["area"][drain] += values["ad"]
-            group["perimeter"][drain] += values["pd"]
-            group["area"][source] += values["as"]
-            group["perimeter"][source] += values["ps"]
+            group["nf"] += int(values.get("nf", 1))
+            for node, area, perimeter in ((drain, values["ad"], values["pd"]), (source, values["as"], values["ps"])):
+                pool = junctions.setdefault(node, {"area": 0.0, "perimeter": 0.0, "width": 0.0})
+                pool["area"] += area
+                pool["perimeter"] += perimeter
+                pool["width"] += values["w"]
             continue
         if tokens[0][0] not in "XxCcRr":
             raise ValueError(f"unexpected line: {line.strip()}")
@@ -86,10 +87,17 @@ def merge(lines):
         model, gate, body, first, second, length = key
         group = groups[key]
         width = group["w"] + 1e-4
+
+        # Share each node's pool by width; both ends on one node take a share each
+        shares = {}
+        for node in (first, second):
+            pool = junctions[node]
+            fraction = group["w"] / pool["width"]
+            shares[node] = (pool["area"] * fraction, pool["perimeter"] * fraction)
         merged.append(
             f"{group['name']} {first} {gate} {second} {body} {model} w={width:.4f} l={length:.6g} "
-            f"nf={group['nf']} ad={group['area'][first]:.6g} as={group['area'][second]:.6g} "
-            f"pd={group['perimeter'][first]:.6g} ps={group['perimeter'][second]:.6g}"
+            f"nf={group['nf']} ad={shares[first][0]:.6g} as={shares[second][0]:.6g} "
+            f"pd={shares[first][1]:.6g} ps={shares[second][1]:.6g}"
         )
     name = subcircuit.split()[1]
     return [subcircuit.rstrip("\n")] + merged + others + [f".ends {name}"]

@@ -69,8 +69,13 @@ VARACTOR_W = 0.42
 VARACTOR_L = 0.5
 VARACTOR_SD = 0.29
 VARACTOR_ROWS = 14
-VARACTOR_FINGERS = 38
-VARACTOR_PAIR_PITCH = 2.44
+VARACTOR_FINGERS = 34
+VARACTOR_INNER = 2.4
+BAR_W = 0.33
+BAR_SPACE = 0.16
+PAIR_GAP = 0.51
+STRAP_SPACE = 0.17
+VCTL_LINE = (1.0, 1.8)
 COUPLER = 36.0
 GATE_RES_W = 1.41
 GATE_RES_L = 3.0
@@ -394,78 +399,88 @@ def bit_band(layout, sheet, top, bit, yb, planes):
     return band_top
 
 
-def varactor_side(sheet, side, yb, planes):
-    """Coupler, varactor rows and gate resistor of one side.
+def varactor_rows(sheet, side, y0):
+    """Varactor rows of one side from y0 up, in pairs that share one gate bar.
 
-    Returns the coupler plate's top, the vctl rail (x1, x2, y1, y2) and the gate resistor's ground tap.
+    Returns the gate bars' bottom edges, the inner end's x, the tap column (x1, x2) and the top of the diffusion.
     """
     row_length = VARACTOR_FINGERS * (VARACTOR_L + VARACTOR_SD) + VARACTOR_SD
-    x_inner = 2.4
-    x0 = side * x_inner if side > 0 else -x_inner - row_length
-    rows_y0 = yb + 4.3
+    x1 = VARACTOR_INNER if side > 0 else -VARACTOR_INNER - row_length
+    x2 = x1 + row_length
+    pair_height = 2 * VARACTOR_W + 2 * BAR_SPACE + BAR_W
+    strap_low, strap_high = STRAP_SPACE, STRAP_SPACE + 0.17
 
-    # Varactor rows in pairs that share one gate bar, with a vctl tap between pairs
-    taps = []
+    # Rows and gate bars
     bars = []
+    straps = [y0 - strap_high]
     for pair in range(VARACTOR_ROWS // 2):
-        y_tap = rows_y0 + pair * VARACTOR_PAIR_PITCH
-        y_a = y_tap + 0.68
-        y_bar = y_a + VARACTOR_W + 0.16
-        y_b = y_bar + 0.33 + 0.16
-        taps.append(y_tap)
+        y_a = y0 + pair * (pair_height + PAIR_GAP)
+        y_bar = y_a + VARACTOR_W + BAR_SPACE
+        y_b = y_bar + BAR_W + BAR_SPACE
         bars.append(y_bar)
-        for y0, toward_bar in ((y_a, 1), (y_b, -1)):
-            centres, gates = mos(sheet, x0, y0, VARACTOR_FINGERS, VARACTOR_W, VARACTOR_L, VARACTOR_SD, PSDM)
+        straps.append(y_b + VARACTOR_W + strap_low)
+        for row_y, toward_bar in ((y_a, 1), (y_b, -1)):
+            centres, gates = mos(sheet, x1, row_y, VARACTOR_FINGERS, VARACTOR_W, VARACTOR_L, VARACTOR_SD, PSDM)
             for left, right in gates:
                 if toward_bar > 0:
-                    sheet.box(POLY, left, y0 + VARACTOR_W, right, y_bar)
+                    sheet.box(POLY, left, row_y + VARACTOR_W, right, y_bar)
                 else:
-                    sheet.box(POLY, left, y_bar + 0.33, right, y0)
+                    sheet.box(POLY, left, y_bar + BAR_W, right, row_y)
             for centre in centres:
                 if toward_bar > 0:
-                    sheet.box(LI, centre - 0.085, y_tap, centre + 0.085, y0 + 0.38)
+                    sheet.box(LI, centre - 0.085, row_y - strap_high, centre + 0.085, row_y + 0.38)
                 else:
-                    sheet.box(LI, centre - 0.085, y0 + 0.04, centre + 0.085, y0 + VARACTOR_W + 0.68)
-        sheet.box(PSDM, x0 - 0.125, y_a - 0.125, x0 + row_length + 0.125, y_b + VARACTOR_W + 0.125)
-        sheet.box(POLY, x0, y_bar, x0 + row_length, y_bar + 0.33)
-        sheet.cuts(LICON, x0 + 0.1, y_bar + 0.08, x0 + row_length - 0.1, y_bar + 0.25, 0.17, 0.17)
-        sheet.box(NPC, x0, y_bar - 0.02, x0 + row_length, y_bar + 0.35)
-        sheet.box(LI, x0, y_bar + 0.08, x0 + row_length, y_bar + 0.25)
-        sheet.box(MET1, x0, y_bar + 0.02, x0 + row_length, y_bar + 0.31)
-        sheet.cuts(MCON, x0 + 0.1, y_bar + 0.08, x0 + row_length - 0.1, y_bar + 0.25, 0.17, 0.19)
-    taps.append(rows_y0 + (VARACTOR_ROWS // 2) * VARACTOR_PAIR_PITCH)
-    for y_tap in taps:
-        ntap(sheet, x0, y_tap, x0 + row_length, y_tap + 0.41)
-        sheet.box(MET1, x0, y_tap + 0.06, x0 + row_length, y_tap + 0.35)
-        sheet.cuts(MCON, x0 + 0.1, y_tap + 0.12, x0 + row_length - 0.1, y_tap + 0.29, 0.17, 0.19)
-    sheet.box(NWELL, x0 - 0.3, rows_y0 - 0.18, x0 + row_length + 0.3, taps[-1] + 0.59)
+                    sheet.box(LI, centre - 0.085, row_y + 0.04, centre + 0.085, row_y + VARACTOR_W + strap_high)
+        sheet.box(POLY, x1, y_bar, x2, y_bar + BAR_W)
+        sheet.cuts(LICON, x1 + 0.1, y_bar + 0.08, x2 - 0.1, y_bar + 0.25, 0.17, 0.17)
+        sheet.box(NPC, x1, y_bar - 0.02, x2, y_bar + 0.35)
+        sheet.box(LI, x1, y_bar + 0.08, x2, y_bar + 0.25)
+        sheet.box(MET1, x1, y_bar + 0.02, x2, y_bar + 0.31)
+        sheet.cuts(MCON, x1 + 0.1, y_bar + 0.08, x2 - 0.1, y_bar + 0.25, 0.17, 0.19)
+    top = straps[-1] - strap_low
+    sheet.box(PSDM, x1 - 0.125, y0 - 0.125, x2 + 0.125, top + 0.125)
 
-    # Gate bars to var_p/var_n on met2 at the inner end, then up to the coupler plate
-    inner_x = x0 + row_length if side < 0 else x0
-    strap_x1, strap_x2 = (inner_x + 0.9, inner_x + 1.9) if side < 0 else (inner_x - 1.9, inner_x - 0.9)
-    sheet.box(MET2, strap_x1, bars[0], strap_x2, bars[-1] + 0.33)
+    # Tap column at the outer end, joined to every row by an li strap between the pairs
+    tap_x1, tap_x2 = (x2 + 0.27, x2 + 0.68) if side > 0 else (x1 - 0.68, x1 - 0.27)
+    ntap(sheet, tap_x1, y0, tap_x2, top)
+    sheet.box(LI, tap_x1, y0 - strap_high, tap_x2, top + strap_high)
+    for y_strap in straps:
+        sheet.box(LI, min(x1, tap_x1), y_strap, max(x2, tap_x2), y_strap + 0.17)
+    sheet.box(MET1, tap_x1, y0 - strap_high, tap_x2, top + strap_high)
+    sheet.cuts(MCON, tap_x1 + 0.06, y0 - strap_high + 0.06, tap_x2 - 0.06, top + strap_high - 0.06, 0.17, 0.19)
+    sheet.box(NWELL, min(x1, tap_x1) - 0.18, y0 - 0.18, max(x2, tap_x2) + 0.18, top + 0.18)
+    inner = x1 if side > 0 else x2
+    return bars, inner, (tap_x1, tap_x2), top
+
+
+def varactor_side(sheet, side, yv, plate_top):
+    """Gate resistor, varactor rows and their strap down to the coupler plate of one side.
+
+    yv is the section's bottom and plate_top the coupler plate's top. Returns the vctl rail
+    (x1, x2), the top of the diffusion and the gate resistor's ground tap.
+    """
+    res_y = yv + 1.0
+    bars, inner, (tap_x1, tap_x2), top = varactor_rows(sheet, side, yv + 3.1)
+
+    # Gate bars to var_p/var_n on met2 at the inner end, down to the coupler plate
+    strap_x1, strap_x2 = (inner + 0.9, inner + 1.9) if side < 0 else (inner - 1.9, inner - 0.9)
+    sheet.box(MET2, strap_x1, plate_top - 2.6, strap_x2, bars[-1] + BAR_W)
     for y_bar in bars:
-        sheet.box(MET1, min(strap_x1, inner_x), y_bar + 0.02, max(strap_x2, inner_x), y_bar + 0.31)
+        sheet.box(MET1, min(strap_x1, inner), y_bar + 0.02, max(strap_x2, inner), y_bar + 0.31)
         sheet.cuts(VIA1, strap_x1 + 0.085, y_bar + 0.02 + 0.07, strap_x2 - 0.085, y_bar + 0.31 - 0.07, 0.15, 0.17)
-    last = bars[-1]
+    sheet.cuts(VIA2, strap_x1 + 0.085, plate_top - 2.5, strap_x2 - 0.085, plate_top - 0.4, 0.2, 0.2)
 
-    # vctl rails to met2 at the outer end, down to the shared line
-    outer_x = x0 if side < 0 else x0 + row_length
-    rail_x1, rail_x2 = (outer_x - 1.0, outer_x - 0.2) if side < 0 else (outer_x + 0.2, outer_x + 1.0)
-    vctl_y1, vctl_y2 = yb + 0.6, yb + 1.4
-    sheet.box(MET2, rail_x1, vctl_y1, rail_x2, taps[-1] + 0.35)
-    for y_tap in taps:
-        sheet.box(MET1, min(rail_x1, outer_x), y_tap + 0.06, max(rail_x2, outer_x), y_tap + 0.35)
-        sheet.cuts(VIA1, rail_x1 + 0.085, y_tap + 0.06 + 0.07, rail_x2 - 0.085, y_tap + 0.35 - 0.07, 0.15, 0.17)
+    # vctl rail over the tap column, up to the shared line
+    rail_x1, rail_x2 = (tap_x1, tap_x2 + 0.4) if side > 0 else (tap_x1 - 0.4, tap_x2)
+    sheet.box(MET2, rail_x1, top - 0.5, rail_x2, top + VCTL_LINE[1])
+    sheet.cuts(VIA1, tap_x1 + 0.085, yv + 3.1 - 0.1, tap_x2 - 0.085, top + 0.1, 0.15, 0.17)
 
     # Gate resistor to vss, beside the strap
-    res_y = yb + 2.2
     res_x0 = strap_x1 if side < 0 else strap_x2
     heads = poly_resistor(sheet, res_x0, res_y, GATE_RES_W, GATE_RES_L, -1 if side < 0 else 1)
     for head in heads:
         head_metal(sheet, head, res_y, GATE_RES_W)
     near, far = heads
-    sheet.box(MET2, strap_x1, res_y - 0.6, strap_x2, bars[0] + 0.33)
     x1, x2 = near
     sheet.box(MET1, min(x1, strap_x1), res_y - 0.6, max(x2, strap_x2), res_y + 0.6)
     sheet.cuts(VIA1, strap_x1 + 0.085, res_y - 0.5, strap_x2 - 0.085, res_y + 0.5, 0.15, 0.17)
@@ -474,18 +489,19 @@ def varactor_side(sheet, side, yb, planes):
     ptap(sheet, tap_x1, res_y - 0.7, tap_x2, res_y + 0.7)
     sheet.box(LI, min(tap_x1, x1), res_y - 0.7, max(tap_x2, x2), res_y + 0.7)
     ground_tap = (tap_x1, res_y - 0.7, tap_x2, res_y + 0.7)
+    return (rail_x1, rail_x2), top, ground_tap
 
-    # Coupler above everything, bottom plate reaching the strap
+
+def coupler(sheet, side, y):
+    """Coupler of one side from y up; returns its capm box and the plate's top."""
     cap_x1 = side * CAPM_INNER
     cap_x2 = side * (CAPM_INNER + COUPLER)
-    cap_y1 = yb + PLATE_MARGIN
+    cap_y1 = y + PLATE_MARGIN
     sheet.box(CAPM, cap_x1, cap_y1, cap_x2, cap_y1 + COUPLER)
     sheet.cuts(VIA3, min(cap_x1, cap_x2) + 0.3, cap_y1 + 0.3, max(cap_x1, cap_x2) - 0.3, cap_y1 + COUPLER - 0.3, 0.2, 0.2)
     plate_top = cap_y1 + COUPLER + PLATE_MARGIN
-    sheet.box(MET3, side * PLATE_INNER, yb, cap_x2 + side * PLATE_MARGIN, plate_top)
-    sheet.cuts(VIA2, strap_x1 + 0.085, last - 1.2, strap_x2 - 0.085, last + 0.25, 0.2, 0.2)
-    planes["tank_p" if side < 0 else "tank_n"].append((min(cap_x1, cap_x2), cap_y1, max(cap_x1, cap_x2), cap_y1 + COUPLER))
-    return plate_top, (rail_x1, rail_x2, vctl_y1, vctl_y2), ground_tap
+    sheet.box(MET3, side * PLATE_INNER, y, cap_x2 + side * PLATE_MARGIN, plate_top)
+    return (min(cap_x1, cap_x2), cap_y1, max(cap_x1, cap_x2), cap_y1 + COUPLER), plate_top
 
 
 def build(path):
@@ -505,35 +521,14 @@ def build(path):
         y = bit_band(layout, sheet, top, bit, y, planes) + BAND_GAP
     bits_top = y - BAND_GAP
 
-    # Trunks from the bottom edge through every band, vss on to the varactor section
+    # Trunks from the bottom edge through every band
     trunk_bottom = band_bottom - 2.0
     for name, x in TRUNKS.items():
         end = bits_top + 0.6 if name == "vss" else bits_top
         sheet.box(MET1, x - TRUNK_W / 2, trunk_bottom, x + TRUNK_W / 2, end)
         sheet.label("m1", name, x - TRUNK_W / 2, trunk_bottom, x + TRUNK_W / 2, trunk_bottom + 0.6)
-
-    # Varactor section
-    section_top = y
-    rails = []
-    ground_taps = []
-    print(f"varactor: {VARACTOR_ROWS} rows of {VARACTOR_FINGERS} fingers a side, couplers {COUPLER:g} um")
-    for side in (-1, 1):
-        plate_top, rail, ground_tap = varactor_side(sheet, side, y, planes)
-        rails.append(rail)
-        ground_taps.append(ground_tap)
-        section_top = max(section_top, plate_top)
-
-    # Gate resistors' ground taps to the vss trunk
-    ground_y1, ground_y2 = bits_top + 0.3, bits_top + 0.6
-    sheet.box(MET1, ground_taps[0][0], ground_y1, ground_taps[1][2], ground_y2)
-    for x1, y1, x2, y2 in ground_taps:
-        stack(sheet, "li", "m1", x1, y1, x2, y2)
-        sheet.box(MET1, x1, ground_y1, x2, y2)
-    west = rails[0][0]
-    east = rails[1][1]
-    sheet.box(MET2, west, rails[0][2], east, rails[0][3])
-    sheet.label("m2", "vctl", -0.4, rails[0][2], 0.4, rails[0][3])
-    y = section_top + BAND_GAP
+    inner = CAPM_INNER - 0.1
+    bits_far = max(abs(x) for box in planes["tank_p"] for x in (box[0], box[2])) + 0.3
 
     # Fixed capacitor across the tank, its bottom plate reaching tank_n on the east
     print(f"fixed capacitor: {FIXED:g} um")
@@ -544,17 +539,51 @@ def build(path):
     sheet.box(MET3, fixed_x1 - PLATE_MARGIN, y, fixed_x2 + 3.0, fixed_y2 + PLATE_MARGIN)
     sheet.cuts(VIA3, fixed_x2 + 1.2, y + 0.3, fixed_x2 + 2.7, fixed_y2, 0.2, 0.2)
     fixed_top = fixed_y2 + PLATE_MARGIN
+    y = fixed_top + BAND_GAP
 
-    # Tank planes on met4, kept to the capacitors to hold down their wiring capacitance
-    inner = CAPM_INNER - 0.1
-    bits_far = max(abs(x) for box in planes["tank_p"][:-1] for x in (box[0], box[2])) + 0.3
+    # Couplers, with nothing of the varactor under their plates
+    print(f"couplers: {COUPLER:g} um")
+    plate_top = y
+    for side, name in ((-1, "tank_p"), (1, "tank_n")):
+        box, plate_top = coupler(sheet, side, y)
+        planes[name].append(box)
     coupler_far = max(abs(x) for box in planes["tank_p"] for x in (box[0], box[2])) + 0.3
+    coupler_bottom = y
+    y = plate_top + BAND_GAP
+
+    # Varactor section above the couplers, no tank metal over it
+    print(f"varactor: {VARACTOR_ROWS} rows of {VARACTOR_FINGERS} fingers a side")
+    rails = []
+    ground_taps = []
+    rows_top = y
+    for side in (-1, 1):
+        rail, rows_top, ground_tap = varactor_side(sheet, side, y, plate_top)
+        rails.append(rail)
+        ground_taps.append(ground_tap)
+
+    # Gate resistors' ground taps to the vss trunk, through a riser between the couplers
+    ground_y1, ground_y2 = y - 0.5, y - 0.2
+    vss = TRUNKS["vss"]
+    sheet.box(MET1, -TRUNK_W / 2, bits_top + 0.3, vss + TRUNK_W / 2, bits_top + 0.6)
+    sheet.box(MET1, -TRUNK_W / 2, bits_top + 0.3, TRUNK_W / 2, ground_y2)
+    sheet.box(MET1, ground_taps[0][0], ground_y1, ground_taps[1][2], ground_y2)
+    for x1, y1, x2, y2 in ground_taps:
+        stack(sheet, "li", "m1", x1, y1, x2, y2)
+        sheet.box(MET1, x1, ground_y1, x2, y2)
+
+    # Shared vctl line above the rows
+    line_y1, line_y2 = rows_top + VCTL_LINE[0], rows_top + VCTL_LINE[1]
+    sheet.box(MET2, rails[0][0], line_y1, rails[1][1], line_y2)
+    sheet.label("m2", "vctl", -0.4, line_y1, 0.4, line_y2)
+
+    # Tank planes on met4, over the capacitors only
     for side in (-1, 1):
         sheet.box(MET4, side * inner, band_bottom, side * bits_far, bits_top)
-        sheet.box(MET4, side * inner, bits_top, side * coupler_far, section_top)
-    sheet.box(MET4, fixed_x1 - 0.3, section_top - 1.0, -inner, section_top + 0.6)
-    sheet.box(MET4, fixed_x1 - 0.3, section_top + 0.6, fixed_x2 + 0.3, fixed_top)
-    sheet.box(MET4, fixed_x2 + 1.0, section_top - 1.0, fixed_x2 + 3.0, fixed_top)
+    sheet.box(MET4, -bits_far, bits_top, -inner, fixed_top)
+    sheet.box(MET4, -bits_far, fixed_y1 - PLATE_MARGIN, fixed_x2 + 0.3, fixed_top)
+    sheet.box(MET4, fixed_x2 + 1.0, bits_top, bits_far, coupler_bottom + 1.0)
+    sheet.box(MET4, -coupler_far, fixed_top - 0.1, -inner, plate_top)
+    sheet.box(MET4, inner, fixed_top + 0.4, coupler_far, plate_top)
     sheet.label("m4", "tank_p", -bits_far, band_bottom, -bits_far + 2.0, band_bottom + 2.0)
     sheet.label("m4", "tank_n", bits_far - 2.0, band_bottom, bits_far, band_bottom + 2.0)
 

@@ -63,15 +63,11 @@ xin3 off3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 * The gates are coupled through MIM and held at vss, because a pfet_01v8 gate at the
 * tank's common mode would pass its capacitance minimum inside the control window.
 * Fingers 0.42 um wide put the capacitance curve about 0.12 V lower than 5 um fingers do,
-* so the gain keeps its sign down to vctl 0.4 V at -40 C. The 56 extra fingers on each side make up
-* the gain that the drawn gate wiring takes. One instance stays under 200 um, because ngspice bins
-* on w/nf in floating point and w=211.68 nf=504 lands just below the 0.42 um bin edge.
+* so the gain keeps its sign down to vctl 0.4 V at -40 C.
 xccp tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, about three times the varactor at its largest
 xccn tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xvp vctl var_p vctl vctl sky130_fd_pr__pfet_01v8 w=199.92 l=0.5 nf=476 ad=28.99 as=29.11 pd=337.96 ps=339.38 $ width sets K at Vp to 260 to 480 MHz/V over the corners
-xvpx vctl var_p vctl vctl sky130_fd_pr__pfet_01v8 w=23.52 l=0.5 nf=56 ad=3.41 as=3.54 pd=39.76 ps=41.18
 xvn vctl var_n vctl vctl sky130_fd_pr__pfet_01v8 w=199.92 l=0.5 nf=476 ad=28.99 as=29.11 pd=337.96 ps=339.38
-xvnx vctl var_n vctl vctl sky130_fd_pr__pfet_01v8 w=23.52 l=0.5 nf=56 ad=3.41 as=3.54 pd=39.76 ps=41.18
 
 * Gate bias
 * 1 kohm keeps the gate network's time constant near 4 ns, so the gain doublet sits far above the

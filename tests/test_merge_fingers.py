@@ -29,11 +29,33 @@ def test_parallel_fingers_merge_in_either_direction():
     assert float(merged["w"]) == pytest.approx(6.0, abs=1e-3)
     assert merged["nf"] == "3"
     assert float(merged["l"]) == pytest.approx(0.15)
-    # Node a gets 0.66 + 0.33 + 0.33 and node b gets 0.33 + 0.33 + 100
+    # Width 6 of 8 on each node: a pools 1.65 um2, b pools 100.99 um2 and 1506.99 um
     assert devices[0][1] == "a" and devices[0][3] == "b"
-    assert float(merged["ad"]) == pytest.approx(1.32)
-    assert float(merged["as"]) == pytest.approx(100.66)
-    assert float(merged["ps"]) == pytest.approx(1504.66)
+    assert float(merged["ad"]) == pytest.approx(1.2375)
+    assert float(merged["as"]) == pytest.approx(75.7425)
+    assert float(merged["ps"]) == pytest.approx(1130.2425, rel=1e-5)
+
+
+SHORTED = """* cell, extracted by Magic
+.subckt cell v p n
+X0 v p v v sky130_fd_pr__pfet_01v8 ad=0.0609 pd=0.71 as=133 ps=1550 w=0.42 l=0.5
+X1 v p v v sky130_fd_pr__pfet_01v8 ad=0.0609 pd=0.71 as=0 ps=0 w=0.42 l=0.5
+X2 v n v v sky130_fd_pr__pfet_01v8 ad=0.0609 pd=0.71 as=0 ps=0 w=0.42 l=0.5
+X3 v n v v sky130_fd_pr__pfet_01v8 ad=0.0609 pd=0.71 as=0 ps=0 w=0.42 l=0.5
+.ends cell
+"""
+
+
+def test_shared_node_split_alike():
+    devices = transistors(merge_fingers.merge(SHORTED.splitlines()))
+    print("\n".join(" ".join(device) for device in devices))
+    values = [dict(item.split("=") for item in device[6:]) for device in devices]
+    assert len(values) == 2
+    # 133.2436 um2 and 1552.84 um in all, a quarter on each end of each device
+    for value in values:
+        assert float(value["ad"]) == pytest.approx(33.3109)
+        assert float(value["as"]) == pytest.approx(33.3109)
+        assert float(value["pd"]) == pytest.approx(388.21)
 
 
 def test_other_length_stays_apart():
