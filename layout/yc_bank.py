@@ -76,10 +76,10 @@ BAR_SPACE = 0.16
 PAIR_GAP = 0.51
 STRAP_SPACE = 0.17
 VCTL_LINE = (1.0, 1.8)
-COUPLER = 36.0
+COUPLER = 39.3
 GATE_RES_W = 1.41
 GATE_RES_L = 3.0
-FIXED = 16.55
+FIXED = 16.86
 
 # Trunks on met1 at the bank's centre, east of the switches
 TRUNKS = {"vdd": 1.95, "b3": 2.45, "b2": 2.95, "b1": 3.45, "b0": 3.95, "vss": 4.45}
@@ -440,15 +440,19 @@ def varactor_rows(sheet, side, y0):
     top = straps[-1] - strap_low
     sheet.box(PSDM, x1 - 0.125, y0 - 0.125, x2 + 0.125, top + 0.125)
 
-    # Tap column at the outer end, joined to every row by an li strap between the pairs
-    tap_x1, tap_x2 = (x2 + 0.27, x2 + 0.68) if side > 0 else (x1 - 0.68, x1 - 0.27)
-    ntap(sheet, tap_x1, y0, tap_x2, top)
-    sheet.box(LI, tap_x1, y0 - strap_high, tap_x2, top + strap_high)
+    # Tap columns at both ends, joined to every row by an li strap between the pairs
+    columns = [(x1 - 0.68, x1 - 0.27), (x2 + 0.27, x2 + 0.68)]
+    for tap_x1, tap_x2 in columns:
+        ntap(sheet, tap_x1, y0, tap_x2, top)
+        sheet.box(LI, tap_x1, y0 - strap_high, tap_x2, top + strap_high)
     for y_strap in straps:
-        sheet.box(LI, min(x1, tap_x1), y_strap, max(x2, tap_x2), y_strap + 0.17)
+        sheet.box(LI, columns[0][0], y_strap, columns[1][1], y_strap + 0.17)
+    sheet.box(NWELL, columns[0][0] - 0.18, y0 - 0.18, columns[1][1] + 0.18, top + 0.18)
+
+    # Lift the outer column to met1; the gate bars cross the inner one
+    tap_x1, tap_x2 = columns[1] if side > 0 else columns[0]
     sheet.box(MET1, tap_x1, y0 - strap_high, tap_x2, top + strap_high)
     sheet.cuts(MCON, tap_x1 + 0.06, y0 - strap_high + 0.06, tap_x2 - 0.06, top + strap_high - 0.06, 0.17, 0.19)
-    sheet.box(NWELL, min(x1, tap_x1) - 0.18, y0 - 0.18, max(x2, tap_x2) + 0.18, top + 0.18)
     inner = x1 if side > 0 else x2
     return bars, inner, (tap_x1, tap_x2), top
 
@@ -470,10 +474,10 @@ def varactor_side(sheet, side, yv, plate_top):
         sheet.cuts(VIA1, strap_x1 + 0.085, y_bar + 0.02 + 0.07, strap_x2 - 0.085, y_bar + 0.31 - 0.07, 0.15, 0.17)
     sheet.cuts(VIA2, strap_x1 + 0.085, plate_top - 2.5, strap_x2 - 0.085, plate_top - 0.4, 0.2, 0.2)
 
-    # vctl rail over the tap column, up to the shared line
+    # vctl rail from the outer column's top to the shared line
     rail_x1, rail_x2 = (tap_x1, tap_x2 + 0.4) if side > 0 else (tap_x1 - 0.4, tap_x2)
-    sheet.box(MET2, rail_x1, top - 0.5, rail_x2, top + VCTL_LINE[1])
-    sheet.cuts(VIA1, tap_x1 + 0.085, yv + 3.1 - 0.1, tap_x2 - 0.085, top + 0.1, 0.15, 0.17)
+    sheet.box(MET2, rail_x1, top - 0.6, rail_x2, top + VCTL_LINE[1])
+    sheet.cuts(VIA1, tap_x1 + 0.055, top - 0.55, tap_x2 - 0.055, top + 0.25, 0.15, 0.17)
 
     # Gate resistor to vss, beside the strap
     res_x0 = strap_x1 if side < 0 else strap_x2
