@@ -87,7 +87,19 @@ def test_varactor_fingers(bank):
     gates = region(layout, top, (66, 20)) & region(layout, top, (65, 20)) & region(layout, top, (64, 20))
     sizes = Counter((round(g.bbox().width() * layout.dbu, 3), round(g.bbox().height() * layout.dbu, 3)) for g in gates.each())
     print(f"gates in the nwell: {dict(sizes)}")
-    assert sizes[(0.5, 0.42)] == 2 * 532
+    assert sizes[(0.5, 0.42)] == 2 * 476
+
+
+def test_no_plate_over_varactor(bank):
+    layout, _ = bank
+    top = layout.cell("yc_bank")
+    gates = region(layout, top, (66, 20)) & region(layout, top, (65, 20))
+    wells = region(layout, top, (64, 20)).interacting(gates).with_area(100 / layout.dbu ** 2, None, False)
+    plates = region(layout, top, (70, 20)) + region(layout, top, (71, 20))
+    covered = (wells & plates).area() * layout.dbu ** 2
+    print(f"varactor wells: {wells.count()}, {wells.area() * layout.dbu ** 2:.1f} um2, under met3 or met4: {covered:.3f} um2")
+    assert wells.count() == 2
+    assert covered == 0
 
 
 # Output path
