@@ -63,8 +63,10 @@ xin3 off3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 * The gates are coupled through MIM and held at vss, because a pfet_01v8 gate at the
 * tank's common mode would pass its capacitance minimum inside the control window.
 * Fingers 0.42 um wide put the capacitance curve about 0.12 V lower than 5 um fingers do,
-* so the gain keeps its sign down to vctl 0.4 V at -40 C.
-xccp tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=39.3 l=39.3 $ 2.6 pF, about three times the varactor at its largest
+* so the gain keeps its sign down to vctl 0.4 V at -40 C. The couplers are larger than the
+* schematic alone needs, because the drawn gate wiring (about 77 fF to vctl and 31 fF to vss
+* a side) sits beside the varactor and narrows its span by about 5%.
+xccp tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=39.3 l=39.3 $ 3.1 pF, about three times the varactor at its largest
 xccn tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=39.3 l=39.3
 xvp vctl var_p vctl vctl sky130_fd_pr__pfet_01v8 w=199.92 l=0.5 nf=476 ad=28.99 as=29.11 pd=337.96 ps=339.38 $ width sets K at Vp to 260 to 480 MHz/V over the corners
 xvn vctl var_n vctl vctl sky130_fd_pr__pfet_01v8 w=199.92 l=0.5 nf=476 ad=28.99 as=29.11 pd=337.96 ps=339.38
@@ -76,9 +78,9 @@ xrvp var_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3
 xrvn var_n vss vss sky130_fd_pr__res_high_po w=1.41 l=3
 
 * Fixed capacitance
-* The drawn bank's wiring adds 110 to 130 fF across the tank, so 548 fF here gives the total
-* that balanced code 0 at ss against code 15 at ff. Simulate the extracted bank, because the
-* schematic alone reads that much low.
+* The drawn bank adds about 117 fF across the tank at code 0 (plate overlap beside the couplers
+* and the bit wiring), so 16.86 um here gives the total that balanced code 0 at ss against
+* code 15 at ff. Simulate the extracted bank, because the schematic alone reads that much low.
 xcfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=16.86 l=16.86
 
 .ends yc_bank
