@@ -402,7 +402,7 @@ def bit_band(layout, sheet, top, bit, yb, planes):
 def varactor_rows(sheet, side, y0):
     """Varactor rows of one side from y0 up, in pairs that share one gate bar.
 
-    Returns the gate bars' bottom edges, the inner end's x, the tap column (x1, x2) and the top of the diffusion.
+    Returns the gate bars' bottom edges, the inner end's x, the outer tap column (x1, x2) and the top of the diffusion.
     """
     row_length = VARACTOR_FINGERS * (VARACTOR_L + VARACTOR_SD) + VARACTOR_SD
     x1 = VARACTOR_INNER if side > 0 else -VARACTOR_INNER - row_length
@@ -545,7 +545,9 @@ def build(path):
     fixed_top = fixed_y2 + PLATE_MARGIN
     y = fixed_top + BAND_GAP
 
-    # Couplers, with nothing of the varactor under their plates
+    # Couplers, with the varactor above them rather than under their plates
+    # Keep the gate plates and the tank planes off the varactor's wells, because every fF between
+    # the gates and vctl loads the control node in full and narrows the varactor's span.
     print(f"couplers: {COUPLER:g} um")
     plate_top = y
     for side, name in ((-1, "tank_p"), (1, "tank_n")):
