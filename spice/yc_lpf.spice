@@ -32,6 +32,6 @@ xc1u24 mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1u25 mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Filter the ripple
-xc2 vctl vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 11 fF, the drawn bank with its varactor at the top of the window already holds 1.89 pF
+xc2 vctl vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 11 fF brings the whole node to 1.9 pF, since the drawn bank with its varactor at its largest already holds 1.89 pF
 
 .ends yc_lpf
