@@ -143,6 +143,44 @@ Oscillator, coil and bank
 - The VCO bench took 3 minutes a temperature with every code measured at Vp. It now measures only codes
   0 and 15 at Vp and takes the search code from its grid.
 
+Drawn bank
+----------
+
+- Simulations that held the first extraction of the bank ran about 15 times slower than on the schematic, because
+  Magic writes each of the 952 varactor fingers as its own transistor (a VCO bench at tt was on course for 55
+  minutes). layout/merge_fingers.py now merges parallel fingers of equal length into one device with their
+  widths and finger counts summed, keeping every wiring capacitor, and every bench simulates that netlist. A VCO
+  bench takes about 3.5 minutes a corner on it.
+
+- A single varactor of w=211.68 nf=504 stopped ngspice with "could not find a valid modelname", because w/nf
+  landed a rounding step under the 0.42 um edge of the model bins. The extra fingers are a separate instance a
+  side, and the merge rounds merged widths up by 0.1 nm.
+
+- The first extraction added 181 fF across the tank at code 0 and cut the varactor's span by 13% at tt, from the
+  gate bars' fringe to the nwell and the wide met4 tank planes. Pairs of varactor rows now share one gate bar
+  (var to vctl wiring 214 to 117 fF), the tank planes are trimmed to the capacitors, the fixed capacitor went
+  from 18.53 to 16.55 um and each side gained 56 fingers. Extracted tb_bank at tt was then within 2 fF of the
+  schematic before the drawing at every point.
+
+- That bank failed the control node row: tb_lpf gave 2.488 pF at tt (1.7 to 2.1 pF), 2.45 to 2.53 pF at the
+  crossings. The 1 kohm gate resistors hold var_p and var_n near AC ground at 2 MHz, so the 130 fF a side of
+  gate-bar wiring to the vctl wells, 120 fF from the wells to vss and the 56 extra fingers all landed on vctl.
+  The varactor now sits above the couplers instead of under them, with no met3 or met4 over its wells, its
+  row pairs share gate bars and taps close both row ends (var to vctl 76.6 fF a side, wells to vss 88.1 fF). It
+  is back to 476 fingers a side, the couplers grew from 36 to 39.3 um and the fixed capacitor is 16.86 um to
+  return the span and band ends, and C2 fell from 11.2 to 2.2 um because the varactor now carries the node.
+  The node is 1.903, 1.898 and 1.909 pF at tt, ss and ff. A first try with taps at one row end left inner
+  fingers more than 15 um from a tap (LU.3).
+
+- LVS failed while the inverter nfets of bits 0 to 2 reached vss only through the substrate. A vss met1 trunk
+  with met2 stubs now ties every inverter tap and the gate resistors' ground taps.
+
+- DRC: the inverter's ptap implant sat 0.37 um from the pfet's implant (psdm.1), so the pfet moved 0.08 um.
+  Source and drain strips of 0.325 um put edges on half grid points that Magic rounded differently for li and
+  licon (li.1, licon.1), so they are 0.33 um. Six contacts on a 2 um switch strip left 0.065 um of li overlap
+  (li.5), so there are five. Gate-bar contacts 0.23 um from P+ diffusion broke licon.9 and psdm.5a, so the gate
+  extends 0.16 um.
+
 Feedback divider
 ----------------
 
