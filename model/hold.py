@@ -1,9 +1,10 @@
 """Temperature hold runs"""
 
 import argparse
+import json
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,7 @@ SETTLE_CYCLES = 256
 RAMP_CYCLES = 2000
 BANDWIDTH_TARGET = 3.0e6
 OUTCOMES = ("below", "between", "above")
+RUNS_FILE = "hold_runs.json"
 
 def outcome(gain):
     """Name of a gain-comparator reading; the impossible 10 reads as between."""
@@ -148,6 +150,33 @@ def hold_runs(parameters, table=None, report=print, targets=params.TARGETS):
                        f"{run.trim}: vctl {run.vctl_min:.3f} to {run.vctl_max:.3f} V, {run.slips} slips")
                 runs.append(run)
     return runs
+
+
+def save_runs(runs, path, source):
+    """Write the hold runs, their lock points and traces as JSON with a source naming the run."""
+    data = {"source": source, "runs": [asdict(run) for run in runs]}
+    Path(path).write_text(json.dumps(data) + "\n")
+
+
+def load_runs(path):
+    """(source, runs) from a file that save_runs wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no hold runs; the model bench writes them "
+                         "(signoff sim signoff/yardclock.toml model --corner CORNER)")
+    try:
+        data = json.loads(path.read_text())
+        runs = []
+        for entry in data["runs"]:
+            points = [LockPoint(**point) for point in entry.pop("points")]
+            trace = [tuple(sample) for sample in entry.pop("trace")]
+            runs.append(HoldRun(**entry, points=points, trace=trace))
+        source = data["source"]
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise ValueError(f"{path}: garbled hold runs ({type(error).__name__}: {error})") from None
+    if not isinstance(source, str) or not source.strip() or not runs:
+        raise ValueError(f"{path}: hold runs need a source and at least one run")
+    return source, runs
 
 
 def choose_trims(groups, target=BANDWIDTH_TARGET):

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from model import hold, params  # noqa: E402
+from model import hold  # noqa: E402
 
 WINDOW = (0.4, 1.4)
 
@@ -21,12 +21,14 @@ def margin(run):
 
 
 def worst(runs):
-    if not runs:
+    """The held run nearest a window edge; a run whose calibration failed was never held."""
+    held = [run for run in runs if not run.cal_fail]
+    if not held:
         raise ValueError("no hold runs to choose from")
-    for run in runs:
+    for run in held:
         if len(run.trace) < 2:
             raise ValueError(f"hold run at {run.target / 1e9:.1f} GHz on code {run.band} has no trace")
-    return min(runs, key=margin)
+    return min(held, key=margin)
 
 
 def plot(run, source, out):
@@ -46,18 +48,27 @@ def plot(run, source, out):
     plt.close(figure)
 
 
+def runs_path(location):
+    """The hold runs file in a model bench's run folder, or the file itself."""
+    location = Path(location)
+    return location / hold.RUNS_FILE if location.is_dir() else location
+
+
 def main(argv):
     if len(argv) != 2:
-        print("usage: python3 -m model.hold_plot CASE.json OUT.png", file=sys.stderr)
+        print("usage: python3 -m model.hold_plot MODEL_RUN_FOLDER OUT.png", file=sys.stderr)
         return 2
-    case, out = argv
-    parameters = params.LoopParameters.load(case)
-    print(f"hold_plot: hold runs on {case}", flush=True)
-    runs = hold.hold_runs(parameters, report=lambda line: print(line, flush=True))
-    run = worst(runs)
+    location, out = argv
+    try:
+        source, runs = hold.load_runs(runs_path(location))
+        run = worst(runs)
+    except ValueError as error:
+        print(f"hold_plot: failed: {error}", file=sys.stderr)
+        return 1
+    print(f"hold_plot: {len(runs)} hold runs from {runs_path(location)}", flush=True)
     print(f"hold_plot: worst margin {margin(run):.3f} V at {run.target / 1e9:.1f} GHz, code {run.band}, "
           f"searched at {run.start:g} C", flush=True)
-    plot(run, parameters.source, Path(out))
+    plot(run, source, Path(out))
     return 0
 
 

@@ -148,21 +148,11 @@ def oscillator_deck(vdd, points, gate_start=0.0):
         "set num_threads=1",
         "set numdgt=12",
     ]
+    timing = (OSCILLATOR_SETTLE, OSCILLATOR_STOP, OSCILLATOR_RISES)
     for index, (code, vctl) in enumerate(points):
-        lines += [f"alterparam bit{bit}={code >> bit & 1}" for bit in range(4)]
+        lines += vco_bench.point_lines(index, code, vctl, STEP, timing, prefix="xpll.")
         lines += [
-            f"alterparam vctl_v={vctl:.6g}",
-            "reset",
-            f"tran {STEP:.6g} {OSCILLATOR_STOP:.6g} 0 {STEP:.6g}",
-            f"meas tran t_first when v(xpll.tank_p)=v(xpll.tank_n) rise=1 td={OSCILLATOR_SETTLE:.6g}",
-            f"meas tran t_last when v(xpll.tank_p)=v(xpll.tank_n) rise={OSCILLATOR_RISES} "
-            f"td={OSCILLATOR_SETTLE:.6g}",
-            f"meas tran gate_p avg v({GATES[0]}) from={OSCILLATOR_SETTLE:.6g} to={OSCILLATOR_STOP:.6g}",
-            f"meas tran gate_n avg v({GATES[1]}) from={OSCILLATOR_SETTLE:.6g} to={OSCILLATOR_STOP:.6g}",
             f"meas tran vctl_{index} avg v(xpll.vctl) from={OSCILLATOR_SETTLE:.6g} to={OSCILLATOR_STOP:.6g}",
-            f"let f_{index} = {OSCILLATOR_RISES - 1}/(t_last-t_first)",
-            f"let gate_{index} = (gate_p+gate_n)/2",
-            f"print f_{index} gate_{index}",
             f"echo point {index + 1} of {len(points)} done",
         ]
     lines += ["quit", ".endc", ".end", ""]
@@ -170,19 +160,19 @@ def oscillator_deck(vdd, points, gate_start=0.0):
 
 
 def oscillator_rows(figures, points):
-    """[(mean vctl, gate offset, f)] for each point, in order, from the session's figures."""
+    """[(mean vctl, gate offset, f)] for each point, in order, from the session's figures.
+
+    The frequency and swing checks are the VCO bench's, so a ring-down fails here too.
+    """
+    measured = vco_bench.parse_points(figures, points)
     rows = []
-    for index, (code, vctl) in enumerate(points):
-        names = [f"vctl_{index}", f"gate_{index}", f"f_{index}"]
-        missing = [name for name in names if name not in figures]
-        if missing:
-            raise RuntimeError(f"code {code} at {vctl} V: no {', '.join(missing)} in the log")
-        frequency = figures[names[2]]
-        if not 1e9 < frequency < 10e9:
-            raise RuntimeError(f"code {code} at {vctl} V: {frequency:.4g} Hz is no oscillation")
-        if abs(figures[names[0]] - vctl) > 0.1:
-            raise RuntimeError(f"code {code}: vctl sat at {figures[names[0]]:.4f} V, not near {vctl} V")
-        rows.append((figures[names[0]], figures[names[1]], frequency))
+    for index, ((code, vctl), row) in enumerate(zip(points, measured)):
+        name = f"vctl_{index}"
+        if name not in figures:
+            raise RuntimeError(f"code {code} at {vctl} V: no {name} in the log")
+        if abs(figures[name] - vctl) > 0.1:
+            raise RuntimeError(f"code {code}: vctl sat at {figures[name]:.4f} V, not near {vctl} V")
+        rows.append((figures[name], row[1], row[2]))
     return rows
 
 

@@ -124,6 +124,7 @@ def bench():
     print(f"model: trim table from rtl/yc_pkg.sv: below {table['below']}, between {table['between']}, "
           f"above {table['above']}", flush=True)
     runs = hold.hold_runs(parameters, table, report=lambda line: print(f"model: {line}", flush=True))
+    hold.save_runs(runs, folder / hold.RUNS_FILE, f"hold runs on the {parameters.source}")
     lock_point_lines(parameters, runs)
     visited = [run for run in runs if run.points]
     if not visited:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spicerun, waveform
+from model import netlist, spicerun, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -406,94 +406,61 @@ def edge_density(sigma_s, f_ref):
 
 # Decks
 
-def _subckt(text, name):
-    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise ValueError(f"no subcircuit {name} in the netlist")
-    return match.group(1).split(), match.group(2)
-
-
-def _devices(body):
-    devices = []
-    for line in body.splitlines():
-        line = line.split("$")[0].strip()
-        if line and line[0].lower() in "xm" and not line.startswith("*"):
-            devices.append(line.split())
-    return devices
-
-
 def open_core(netlist_text):
     """yc_vco_core with its cross-coupled gates brought out, and replicas that keep their load on the tank."""
-    ports, body = _subckt(netlist_text, "yc_vco_core")
-    pair = [tokens for tokens in _devices(body)
+    ports, body = netlist.subcircuit(netlist_text, "yc_vco_core")
+    pair = [tokens for tokens in netlist.devices(body)
             if {tokens[1], tokens[2]} == {"tank_p", "tank_n"}]
     if {tokens[1] for tokens in pair} != {"tank_p", "tank_n"}:
         raise ValueError("yc_vco_core holds no cross-coupled pair between tank_p and tank_n")
     lines = [f".subckt yc_vco_core_open {' '.join(ports)} drive_p drive_n hold"]
-    for line in body.splitlines():
-        tokens = line.split("$")[0].split()
-        if tokens in pair:
+    for line in body:
+        tokens = netlist.devices([line])
+        if tokens and tokens[0] in pair:
+            tokens = tokens[0]
             drive = "drive_n" if tokens[2] == "tank_n" else "drive_p"
             lines.append(" ".join([tokens[0], tokens[1], drive] + tokens[3:]))
             lines.append(" ".join([tokens[0] + "_load", "hold", tokens[2]] + tokens[3:]))
-        elif line.strip():
+        else:
             lines.append(line)
     lines.append(".ends yc_vco_core_open")
-    names = [tokens[0] for tokens in _devices(body)]
+    names = [tokens[0] for tokens in netlist.devices(body)]
     return "\n".join(lines), [tokens[0] for tokens in pair], names
 
 
 def pair_sides(netlist_text):
     """Names of the pair devices whose drains are on tank_p and on tank_n."""
-    _, body = _subckt(netlist_text, "yc_vco_core")
-    pair = [tokens for tokens in _devices(body) if {tokens[1], tokens[2]} == {"tank_p", "tank_n"}]
+    _, body = netlist.subcircuit(netlist_text, "yc_vco_core")
+    pair = [tokens for tokens in netlist.devices(body) if {tokens[1], tokens[2]} == {"tank_p", "tank_n"}]
     return ([tokens[0] for tokens in pair if tokens[1] == "tank_p"],
             [tokens[0] for tokens in pair if tokens[1] == "tank_n"])
 
 
 def open_level(level_text):
     """yc_vco with the opened core in place of yc_vco_core."""
-    ports, body = _subckt(level_text, "yc_vco")
+    ports, body = netlist.subcircuit(level_text, "yc_vco")
     lines = [f".subckt yc_vco_open {' '.join(ports)} drive_p drive_n hold"]
     swapped = 0
-    for line in body.splitlines():
+    for line in body:
         tokens = line.split("$")[0].split()
         if tokens and tokens[-1] == "yc_vco_core":
             lines.append(" ".join(tokens[:-1] + ["drive_p", "drive_n", "hold", "yc_vco_core_open"]))
             swapped += 1
-        elif line.strip():
+        else:
             lines.append(line)
     if swapped != 1:
         raise ValueError(f"yc_vco holds {swapped} instances of yc_vco_core, not one")
     lines.append(".ends yc_vco_open")
     core = next(tokens[0] for tokens in (line.split() for line in lines) if tokens and tokens[-1] == "yc_vco_core_open")
-    return "\n".join(lines), core
+    return "\n".join(lines), core.lower()
 
 
 def _device_model(netlist_text, instance):
-    _, body = _subckt(netlist_text, "yc_vco_core")
-    for tokens in _devices(body):
+    _, body = netlist.subcircuit(netlist_text, "yc_vco_core")
+    for tokens in netlist.devices(body):
         if tokens[0] == instance:
-            return next(token for token in tokens[1:] if token.startswith("sky130_"))
+            return netlist.model_name(tokens)
     raise ValueError(f"no device {instance} in yc_vco_core")
-
-
-def gate_resistors(netlist_text):
-    """(gate node, resistor instance) of each varactor gate in yc_bank.
-
-    A varactor is a pfet with drain, source and well on vctl, and several sections may share a gate.
-    """
-    _, body = _subckt(netlist_text, "yc_bank")
-    devices = _devices(body)
-    gates = []
-    for tokens in devices:
-        if "pfet" in " ".join(tokens[5:]) and tokens[1] == tokens[3] == tokens[4] == "vctl" and tokens[2] not in gates:
-            gates.append(tokens[2])
-    found = [(gate, tokens[0]) for gate in gates for tokens in devices
-             if "res_" in " ".join(tokens) and gate in tokens[1:3]]
-    if not gates or {gate for gate, _ in found} != set(gates):
-        raise ValueError("yc_bank holds no varactor gate with its own resistor")
-    return found
 
 
 def _noise_vector(path, instance, model):
@@ -783,8 +750,8 @@ DIVIDER_STAGES = (
 
 def inverter(netlist_text, cell, node):
     """(nfet tokens, pfet tokens) of the static inverter in cell that drives node."""
-    _, body = _subckt(netlist_text, cell)
-    devices = _devices(body)
+    _, body = netlist.subcircuit(netlist_text, cell)
+    devices = netlist.devices(body)
     pulls = {}
     for tokens in devices:
         model = next((token for token in tokens[5:] if token.startswith("sky130_")), "")
@@ -874,11 +841,11 @@ def worst_edge(rise, fall):
 def divider_noise(folder, temperature):
     """rms edge jitter of the feedback edge from the static inverters along the divider chain."""
     folder = Path(folder)
-    header, netlist = spicerun.header_and_netlist()
-    netlist_text = Path(netlist).read_text()
+    header, cells = spicerun.header_and_netlist()
+    netlist_text = Path(cells).read_text()
     stages = [inverter(netlist_text, cell, node) for cell, node, _ in DIVIDER_STAGES]
     print(f"noise: divider chain, {len(stages)} inverter stages", flush=True)
-    log = spicerun.run(divider_deck(header, netlist, temperature, stages), folder, "divider")
+    log = spicerun.run(divider_deck(header, cells, temperature, stages), folder, "divider")
     names = [f"{edge}_{kind}{index}" for index in range(len(stages)) for edge in ("rise", "fall")
              for kind in ("slope", "current", "white")]
     figures = spicerun.measures(log, names)
@@ -924,21 +891,30 @@ def _sample_cycle(time, values, start, period, count):
 def oscillator_noise(folder, band, vctl, temperature):
     """Free-running phase noise of yc_vco at band and vctl: Q, power, F, corner and the LTV terms."""
     folder = Path(folder)
-    header, netlist = spicerun.header_and_netlist()
-    netlist_text = Path(netlist).read_text()
+    header, cells = spicerun.header_and_netlist()
+    netlist_text = Path(cells).read_text()
     level_text = (ROOT / "spice" / "yc_vco.spice").read_text()
     core_text, _, core_names = open_core(netlist_text)
     level_open, core_instance = open_level(level_text)
+
+    # Give extracted fixed-width resistors their noise in the opened runs
+    noisy_text = netlist.noisy_resistors(netlist_text)
+    noisy_cells = cells
+    if noisy_text.splitlines() != netlist_text.splitlines():
+        folder.mkdir(parents=True, exist_ok=True)
+        noisy_cells = folder / "cells_noisy.spice"
+        noisy_cells.write_text(noisy_text)
+        print(f"noise: fixed-width resistors written as the general model in {noisy_cells.name}", flush=True)
 
     # Open the loop for Q, the tank resistance and the stationary tank noise
     print("noise: opened oscillator AC and noise", flush=True)
     open_vectors = [_noise_vector(f"xb.{core_instance}", name, _device_model(netlist_text, name))
                     for name in core_names]
-    resistors = gate_resistors(netlist_text)
+    resistors = netlist.gate_resistors(noisy_text)
     gate_node = resistors[0][0]
     gate_vectors = [f"onoise_r.xref.xbank.{name}.{part}" for node, name in resistors if node == gate_node
                     for part in ("rbody", "rhead")]
-    deck = open_deck(header, netlist, temperature, band, vctl, core_text + "\n" + level_open, open_vectors,
+    deck = open_deck(header, noisy_cells, temperature, band, vctl, core_text + "\n" + level_open, open_vectors,
                      gate_node, gate_vectors)
     spicerun.run(deck, folder, "open")
     frequency, (gain_real, gain_imag, z_real, z_imag) = _read_ac(folder / "open_ac.txt")
@@ -956,7 +932,7 @@ def oscillator_noise(folder, band, vctl, temperature):
 
     # Measure the running period, which the opened loop gives only to a few percent
     free_runs = ((0, "free", 0.0), (0, "pushed", PUSH_CURRENT))
-    spicerun.run(kick_deck(header, netlist, band, vctl, temperature, [], [], FIRST_KICK, runs=free_runs),
+    spicerun.run(kick_deck(header, cells, band, vctl, temperature, [], [], FIRST_KICK, runs=free_runs),
                  folder, "free")
     time_free, free = waveform.read_wrdata(folder / "kick_free.txt", 4)
     time_pushed, pushed = waveform.read_wrdata(folder / "kick_pushed.txt", 4)
@@ -981,7 +957,7 @@ def oscillator_noise(folder, band, vctl, temperature):
     tap_kicks = kick_times(tap_start, period, TAP_KICKS, KICK_GAP_CYCLES)
     stop = tap_kicks[-1] + (KICK_GAP_CYCLES + 1) * period
     print(f"noise: kicking the oscillator {TANK_KICKS + TAP_KICKS} times in each of two runs", flush=True)
-    spicerun.run(kick_deck(header, netlist, band, vctl, temperature, tank_kicks, tap_kicks, stop), folder, "kick")
+    spicerun.run(kick_deck(header, cells, band, vctl, temperature, tank_kicks, tap_kicks, stop), folder, "kick")
     time_plus, plus = waveform.read_wrdata(folder / "kick_plus.txt", 4)
     time_minus, minus = waveform.read_wrdata(folder / "kick_minus.txt", 4)
     crossings_plus = rising_crossings(time_plus, plus[0] - plus[1])
@@ -1010,7 +986,7 @@ def oscillator_noise(folder, band, vctl, temperature):
     vectors = [_noise_vector("xcore", name, _device_model(netlist_text, name)) for name in drains_p + drains_n]
     points = list(zip(tank_p, tank_n, tap))
     print(f"noise: core noise at {len(points)} bias points", flush=True)
-    spicerun.run(bias_deck(header, netlist, temperature, points, vectors), folder, "bias")
+    spicerun.run(bias_deck(header, cells, temperature, points, vectors), folder, "bias")
     sources = {"pair_p": ([], []), "pair_n": ([], []), "tap": ([], [])}
     for index in range(len(points)):
         noise_at, columns = _read_spectrum(folder / f"bias_{index:02d}.txt", 1 + len(vectors))
@@ -1062,9 +1038,9 @@ def _read_ac(path):
 def pump_noise(folder, trim, temperature, hold_v=CP_HOLD_V):
     """Pump current noise at the trim code, the detector's overlap pulse and its input gate's edge jitter."""
     folder = Path(folder)
-    header, netlist = spicerun.header_and_netlist()
+    header, cells = spicerun.header_and_netlist()
     print(f"noise: pump at trim {trim}, detector pulse and input gate", flush=True)
-    log = spicerun.run(pump_deck(header, netlist, temperature, trim, hold_v), folder, "pump")
+    log = spicerun.run(pump_deck(header, cells, temperature, trim, hold_v), folder, "pump")
     figures = spicerun.measures(log, ("reset_pulse", "ref_slope", "gate_current", "gate_white"))
     frequency, (density,) = _read_spectrum(folder / "pump_noise.txt", 1)
     white, flicker = white_and_flicker(frequency, density ** 2)

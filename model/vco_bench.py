@@ -69,6 +69,37 @@ def oscillator_lines(header, netlist, temperature=None):
     return [line for line in lines if line is not None]
 
 
+def point_lines(index, code, vctl, step, timing=(SETTLE, STOP, RISES), prefix=""):
+    """Control lines that run one (code, vctl) point and print its frequency, swing growth, level and gate offset.
+
+    prefix is the path of the oscillator's level in the deck (xvco sits under it), and timing
+    is (settle, stop, rises) of the run.
+    """
+    settle, stop, rises = timing
+    tank_p, tank_n = f"v({prefix}tank_p)", f"v({prefix}tank_n)"
+    lines = [f"alterparam bit{bit}={code >> bit & 1}" for bit in range(4)]
+    lines += [
+        f"alterparam vctl_v={vctl:.6g}",
+        "reset",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        f"meas tran t_first when {tank_p}={tank_n} rise=1 td={settle:.6g}",
+        f"meas tran t_last when {tank_p}={tank_n} rise={rises} td={settle:.6g}",
+        f"meas tran swing pp {tank_p} from={settle:.6g} to={stop:.6g}",
+        f"meas tran swing_early pp {tank_p} from={settle:.6g} to={settle + WINDOW_EDGE:.6g}",
+        f"meas tran swing_late pp {tank_p} from={stop - WINDOW_EDGE:.6g} to={stop:.6g}",
+        f"meas tran level avg {tank_p} from={settle:.6g} to={stop:.6g}",
+        f"meas tran gate_p avg v({prefix}xvco.xbank.var_p) from={settle:.6g} to={stop:.6g}",
+        f"meas tran gate_n avg v({prefix}xvco.xbank.var_n) from={settle:.6g} to={stop:.6g}",
+        f"let f_{index} = {rises - 1}/(t_last-t_first)",
+        f"let amp_{index} = swing/2",
+        f"let cm_{index} = level",
+        f"let gate_{index} = (gate_p+gate_n)/2",
+        f"let grow_{index} = swing_late/swing_early",
+        f"print f_{index} amp_{index} cm_{index} gate_{index} grow_{index}",
+    ]
+    return lines
+
+
 def sweep_deck(header, netlist, points, step, temperature=None):
     """One ngspice session that runs every (code, vctl) point in turn."""
     lines = ["* oscillator sweep"] + oscillator_lines(header, netlist, temperature) + [
@@ -78,27 +109,8 @@ def sweep_deck(header, netlist, points, step, temperature=None):
         "set numdgt=12",
     ]
     for index, (code, vctl) in enumerate(points):
-        lines += [f"alterparam bit{bit}={code >> bit & 1}" for bit in range(4)]
-        lines += [
-            f"alterparam vctl_v={vctl:.6g}",
-            "reset",
-            f"tran {step:.6g} {STOP:.6g} 0 {step:.6g}",
-            f"meas tran t_first when v(tank_p)=v(tank_n) rise=1 td={SETTLE:.6g}",
-            f"meas tran t_last when v(tank_p)=v(tank_n) rise={RISES} td={SETTLE:.6g}",
-            f"meas tran swing pp v(tank_p) from={SETTLE:.6g} to={STOP:.6g}",
-            f"meas tran swing_early pp v(tank_p) from={SETTLE:.6g} to={SETTLE + WINDOW_EDGE:.6g}",
-            f"meas tran swing_late pp v(tank_p) from={STOP - WINDOW_EDGE:.6g} to={STOP:.6g}",
-            f"meas tran level avg v(tank_p) from={SETTLE:.6g} to={STOP:.6g}",
-            f"meas tran gate_p avg v(xvco.xbank.var_p) from={SETTLE:.6g} to={STOP:.6g}",
-            f"meas tran gate_n avg v(xvco.xbank.var_n) from={SETTLE:.6g} to={STOP:.6g}",
-            f"let f_{index} = {RISES - 1}/(t_last-t_first)",
-            f"let amp_{index} = swing/2",
-            f"let cm_{index} = level",
-            f"let gate_{index} = (gate_p+gate_n)/2",
-            f"let grow_{index} = swing_late/swing_early",
-            f"print f_{index} amp_{index} cm_{index} gate_{index} grow_{index}",
-            f"echo point {index} of {len(points)} done",
-        ]
+        lines += point_lines(index, code, vctl, step)
+        lines.append(f"echo point {index} of {len(points)} done")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -127,15 +127,36 @@ def test_settled_frequency_places_runs_by_gate_offset():
 
 def test_oscillator_rows_known_and_garbled():
     points = [(6, 0.9), (6, 0.95)]
-    figures = {"f_0": 4.01e9, "gate_0": 0.012, "vctl_0": 0.897,
-               "f_1": 3.99e9, "gate_1": 0.011, "vctl_1": 0.948}
+    figures = {"f_0": 4.01e9, "gate_0": 0.012, "vctl_0": 0.897, "amp_0": 0.6, "cm_0": 0.8, "grow_0": 1.01,
+               "f_1": 3.99e9, "gate_1": 0.011, "vctl_1": 0.948, "amp_1": 0.6, "cm_1": 0.8, "grow_1": 0.99}
     assert loop_bench.oscillator_rows(figures, points) == [(0.897, 0.012, 4.01e9), (0.948, 0.011, 3.99e9)]
     with pytest.raises(RuntimeError, match="no gate_1"):
         loop_bench.oscillator_rows({key: value for key, value in figures.items() if key != "gate_1"}, points)
+    with pytest.raises(RuntimeError, match="no vctl_1"):
+        loop_bench.oscillator_rows({key: value for key, value in figures.items() if key != "vctl_1"}, points)
     with pytest.raises(RuntimeError, match="no oscillation"):
         loop_bench.oscillator_rows({**figures, "f_1": 2e6}, points)
     with pytest.raises(RuntimeError, match="sat at 0.4000"):
         loop_bench.oscillator_rows({**figures, "vctl_0": 0.4}, points)
+
+
+def test_ring_down_fails_the_oscillator_rows():
+    points = [(6, 0.9)]
+    figures = {"f_0": 4.01e9, "gate_0": 0.012, "vctl_0": 0.897, "amp_0": 0.3, "cm_0": 0.8, "grow_0": 0.6}
+    with pytest.raises(RuntimeError, match="does not sustain"):
+        loop_bench.oscillator_rows(figures, points)
+
+
+def test_oscillator_deck_reads_the_swing_at_the_loop_level(monkeypatch, tmp_path):
+    for name in ("header", "cells"):
+        (tmp_path / f"{name}.spice").write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    deck = loop_bench.oscillator_deck(1.8, [(6, 0.9), (7, 0.95)])
+    assert deck.count("meas tran swing_late pp v(xpll.tank_p)") == 2
+    assert "let grow_1 = swing_late/swing_early" in deck
+    assert "meas tran gate_n avg v(xpll.xvco.xbank.var_n)" in deck
+    assert "meas tran vctl_1 avg v(xpll.vctl)" in deck
 
 
 # Deliberate start error

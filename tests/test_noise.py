@@ -359,11 +359,6 @@ def test_core_without_a_pair_fails():
         noise.open_core("* nothing here\n")
 
 
-def test_gate_resistors_of_the_bank():
-    text = (ROOT / "spice" / "yc_bank.spice").read_text()
-    assert sorted(noise.gate_resistors(text)) == [("var_n", "xrvn"), ("var_p", "xrvp")]
-
-
 def test_divider_inverters_are_found():
     text = (ROOT / "spice" / "yc_div8.spice").read_text()
     nfet, pfet = noise.inverter(text, "yc_div8", "out")
@@ -477,32 +472,6 @@ def test_pump_deck_sets_the_signed_trim(trim, bits):
     deck = noise.pump_deck("header.spice", "cells.spice", 27.0, trim, 0.9)
     levels = {line.split()[0]: line.split()[3] for line in deck.splitlines() if line.startswith("vt")}
     assert "".join("1" if levels[f"vt{bit}"] == "{1*vdd}" else "0" for bit in range(4)) == bits
-
-
-def test_varactor_sections_on_one_gate_count_its_resistor_once():
-    text = "\n".join([
-        ".subckt yc_bank tank_p tank_n vctl b0 b1 b2 b3 vdd vss",
-        "xvp vctl var_p vctl vctl sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32",
-        "xvn vctl var_n vctl vctl sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32",
-        "xvlp vctl var_p vctl vctl sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12",
-        "xvln vctl var_n vctl vctl sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12",
-        "xrvp var_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3",
-        "xrvn var_n vss vss sky130_fd_pr__res_high_po w=1.41 l=3",
-        ".ends yc_bank",
-    ])
-    assert noise.gate_resistors(text) == [("var_p", "xrvp"), ("var_n", "xrvn")]
-
-
-def test_gate_without_a_resistor_fails():
-    text = "\n".join([
-        ".subckt yc_bank tank_p tank_n vctl b0 b1 b2 b3 vdd vss",
-        "xvp vctl var_p vctl vctl sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32",
-        "xvn vctl var_n vctl vctl sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32",
-        "xrvp var_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3",
-        ".ends yc_bank",
-    ])
-    with pytest.raises(ValueError):
-        noise.gate_resistors(text)
 
 
 def test_pair_split_into_repeated_instances():
