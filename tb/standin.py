@@ -1,38 +1,97 @@
 """Stand-in loop with a fixed linear tuning curve per band"""
 
+from collections.abc import Mapping
 from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
 
-DIVIDE = 32
-ICP = 200e-6
-TRIM_STEP = 12.5e-6
-R = 8.5e3
-C1 = 45e-12
-C2 = 1.9e-12
+from model.params import DIVIDE, TRIMS, LoopParameters
+
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+CORNERS = ("tt", "ss", "ff")
+TEMPERATURE = 27.0
 VCTL_MIN = 0.05
 VCTL_MAX = 1.75
-HI = 1.3
-LO = 0.5
-HYSTERESIS = 0.01
 
 
 @dataclass
 class Curve:
-    """Oscillator frequency at Vp of code 0, band step and gain magnitude."""
+    """Bank, pump, filter and comparator figures of one corner, linearised at Vp.
+
+    top is code 0 at Vp, step the mean band step and gain the magnitude of K at Vp on code 8.
+    The comparator pairs are (on, off) trip points.
+    """
 
     top: float
     step: float
     gain: float
-    vp: float = 0.9
+    vp: float
+    icp: float
+    trim_step: float
+    resistance: float
+    c1: float
+    c2: float
+    hi: tuple
+    lo: tuple
+    level_low: float
+    level_high: float
 
     def frequency(self, band, vctl):
         return self.top - band * self.step - self.gain * (vctl - self.vp)
 
 
-CURVES = {
-    "tt": Curve(top=4.28e9, step=38e6, gain=300e6),
-    "ss": Curve(top=4.075e9, step=36e6, gain=280e6),
-    "ff": Curve(top=4.445e9, step=35e6, gain=320e6),
-}
+def curve_from(parameters, temperature=TEMPERATURE):
+    """The stand-in's linear figures from the model's parameters at one temperature."""
+    vp = parameters.preset_voltage(temperature)
+    bands = parameters.band_frequencies(temperature)
+
+    # Average the pump's two currents at Vp
+    def current(trim):
+        return sum(parameters.pump_currents(trim, vp, temperature)) / 2
+
+    thresholds = parameters.thresholds(temperature)
+    return Curve(
+        top=bands[0],
+        step=(bands[0] - bands[-1]) / (len(bands) - 1),
+        gain=-parameters.gain(8, vp, temperature),
+        vp=vp,
+        icp=current(0),
+        trim_step=(current(TRIMS[-1]) - current(TRIMS[0])) / (len(TRIMS) - 1),
+        resistance=parameters.resistance(temperature),
+        c1=parameters.filter["c1_f"],
+        c2=parameters.node_capacitance(vp, temperature),
+        hi=tuple(float(value) for value in thresholds["hi"]),
+        lo=tuple(float(value) for value in thresholds["lo"]),
+        level_low=float(thresholds["gain_low"][0]),
+        level_high=float(thresholds["gain_high"][0]),
+    )
+
+
+@lru_cache(maxsize=None)
+def case_curve(corner):
+    path = CASES / f"loop_{corner}.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: the stand-in takes its figures from the model's cases "
+                                "(python3 -m model.model_bench --cases)")
+    return curve_from(LoopParameters.load(path))
+
+
+class CaseCurves(Mapping):
+    """Curves of tests/cases, read when a corner is first asked for."""
+
+    def __getitem__(self, corner):
+        if corner not in CORNERS:
+            raise KeyError(corner)
+        return case_curve(corner)
+
+    def __iter__(self):
+        return iter(CORNERS)
+
+    def __len__(self):
+        return len(CORNERS)
+
+
+CURVES = CaseCurves()
 
 
 class StandInLoop:
@@ -50,8 +109,8 @@ class StandInLoop:
         self.hi = False
         self.lo = False
         self.gain = 0
-        self.level_low = curve.vp + 0.11
-        self.level_high = curve.vp + 0.24
+        self.level_low = curve.level_low
+        self.level_high = curve.level_high
 
         # Loop time, feedback phase in feedback cycles, and the detector's state (+1 up, -1 down)
         self.time = 0.0
@@ -60,13 +119,15 @@ class StandInLoop:
         self.update_comparators()
 
     def update_comparators(self):
-        if self.vctl > HI + (0 if self.hi else HYSTERESIS):
+        hi_on, hi_off = self.curve.hi
+        lo_on, lo_off = self.curve.lo
+        if self.vctl > (hi_off if self.hi else hi_on):
             self.hi = True
-        elif self.vctl < HI:
+        elif self.vctl < hi_off:
             self.hi = False
-        if self.vctl < LO - (0 if self.lo else HYSTERESIS):
+        if self.vctl < (lo_off if self.lo else lo_on):
             self.lo = True
-        elif self.vctl > LO:
+        elif self.vctl > lo_off:
             self.lo = False
         self.gain = int(self.vctl > self.level_low) | int(self.vctl > self.level_high) << 1
 
@@ -84,7 +145,7 @@ class StandInLoop:
         self.phase = (self.phase + rate * period) % 1.0
 
         # Run the detector over the edges in time order, the reference at zero
-        current = ICP + TRIM_STEP * trim
+        current = self.curve.icp + self.curve.trim_step * trim
         charge = 0.0
         if pump_en and not preset:
             events = [(0.0, "ref")] + [(t, "fb") for t in edges] + [(period, "end")]
@@ -105,10 +166,10 @@ class StandInLoop:
             self.vctl = self.curve.vp
         else:
             # Drop the resistor's kick at a rail, where the pump has no headroom left to push further.
-            free = self.integral + charge / (C1 + C2)
+            free = self.integral + charge / (self.curve.c1 + self.curve.c2)
             self.integral = min(max(free, VCTL_MIN), VCTL_MAX)
             if self.integral == free:
-                self.phase = (self.phase - self.curve.gain * R * charge / DIVIDE) % 1.0
+                self.phase = (self.phase - self.curve.gain * self.curve.resistance * charge / DIVIDE) % 1.0
             self.vctl = self.integral
         self.phase_error = edges[0] if edges and edges[0] < period / 2 else (edges[-1] - period if edges else 0.0)
         self.update_comparators()
