@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from model import hold, noise, params
+from model import hold, noise, params, spicerun
 from model.loop import Loop
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -153,8 +153,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError, KeyError, OSError) as error:
-        print(f"model: failed: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    sys.exit(spicerun.bench_main("model", main))

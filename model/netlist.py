@@ -71,9 +71,10 @@ def gate_resistors(netlist_text):
 def noisy_resistors(netlist_text):
     """The netlist with every fixed-width poly resistor written as the kit's general model of that width.
 
-    Magic extracts a 1.41 um high-po resistor as sky130_fd_pr__res_high_po_1p41, whose body is a
-    voltage-dependent expression, and ngspice gives such a resistor no noise. The general model
-    of the same width and length gives its thermal and flicker noise and the same value within 1%.
+    Magic extracts a 1.41 um high-po resistor as sky130_fd_pr__res_high_po_1p41. The kit's
+    combined models write that as the general model one level down, and its older ngspice library
+    as a behavioural resistor that ngspice gives no noise. The general model of the same width and
+    length is the same device, and keeps the noise vectors at the instance, where the noise run reads them.
     """
     lines = []
     for line in netlist_text.splitlines():

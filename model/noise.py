@@ -3,48 +3,26 @@
 import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from model import netlist, spicerun, waveform
+from model import noise_decks as decks
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 BAND = (10e3, 62.5e6)
 OFFSETS = np.logspace(3, 8, 201)
 
-# Kicked oscillator run
-# At tt a 10-cycle gap gave the same rms sensitivity and a 10% lower mean, and twice the charge
-# gave the same sensitivity, so the shorter gap is kept for run time. The two runs' difference
-# cancels most of the integration error, and a 2 ps step moved F by 0.4% from 1.25 ps.
-STEP = 2e-12
-FIRST_KICK = 4e-9
-KICK_GAP_CYCLES = 6
-TANK_KICKS = 24
-TAP_KICKS = 12
-TANK_CHARGE = 10e-15
-TAP_CHARGE = 20e-15
-PUSH_CURRENT = 100e-6
-KICK_WIDTH = 4e-12
-SWEEP_CYCLES = 1.25
-BIAS_POINTS = 24
+# Impulse sensitivity fit
 ISF_HARMONICS = 7
 ISF_MIN_HARMONICS = 3
 
-# Small-signal runs
-NOISE_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
+# Spectrum fit
 FLICKER_AT = 1e5
 WHITE_AT = 1e9
-OPEN_SWEEP = (3.0e9, 5.5e9, 1001)
-
-# Pump and detector
-F_REF = 125e6
-CP_HOLD_V = 0.9
-REF_EDGE = 200e-12
-SOURCE_OHMS = 50
 
 
 # Units
@@ -221,7 +199,7 @@ def kick_times(start, period, count, gap_cycles):
     The quarter cycle of overlap keeps the whole cycle covered while the varactor gates still
     settle and the period drifts by a few tenths of a percent.
     """
-    return start + np.arange(count) * (gap_cycles + SWEEP_CYCLES / count) * period
+    return start + np.arange(count) * (gap_cycles + decks.SWEEP_CYCLES / count) * period
 
 
 def isf_from_runs(crossings_plus, crossings_minus, kicks, charges):
@@ -404,433 +382,6 @@ def edge_density(sigma_s, f_ref):
     return 2 * sigma_s ** 2 / f_ref
 
 
-# Decks
-
-def open_core(netlist_text):
-    """yc_vco_core with its cross-coupled gates brought out, and replicas that keep their load on the tank."""
-    ports, body = netlist.subcircuit(netlist_text, "yc_vco_core")
-    pair = [tokens for tokens in netlist.devices(body)
-            if {tokens[1], tokens[2]} == {"tank_p", "tank_n"}]
-    if {tokens[1] for tokens in pair} != {"tank_p", "tank_n"}:
-        raise ValueError("yc_vco_core holds no cross-coupled pair between tank_p and tank_n")
-    lines = [f".subckt yc_vco_core_open {' '.join(ports)} drive_p drive_n hold"]
-    for line in body:
-        tokens = netlist.devices([line])
-        if tokens and tokens[0] in pair:
-            tokens = tokens[0]
-            drive = "drive_n" if tokens[2] == "tank_n" else "drive_p"
-            lines.append(" ".join([tokens[0], tokens[1], drive] + tokens[3:]))
-            lines.append(" ".join([tokens[0] + "_load", "hold", tokens[2]] + tokens[3:]))
-        else:
-            lines.append(line)
-    lines.append(".ends yc_vco_core_open")
-    names = [tokens[0] for tokens in netlist.devices(body)]
-    return "\n".join(lines), [tokens[0] for tokens in pair], names
-
-
-def pair_sides(netlist_text):
-    """Names of the pair devices whose drains are on tank_p and on tank_n."""
-    _, body = netlist.subcircuit(netlist_text, "yc_vco_core")
-    pair = [tokens for tokens in netlist.devices(body) if {tokens[1], tokens[2]} == {"tank_p", "tank_n"}]
-    return ([tokens[0] for tokens in pair if tokens[1] == "tank_p"],
-            [tokens[0] for tokens in pair if tokens[1] == "tank_n"])
-
-
-def open_level(level_text):
-    """yc_vco with the opened core in place of yc_vco_core."""
-    ports, body = netlist.subcircuit(level_text, "yc_vco")
-    lines = [f".subckt yc_vco_open {' '.join(ports)} drive_p drive_n hold"]
-    swapped = 0
-    for line in body:
-        tokens = line.split("$")[0].split()
-        if tokens and tokens[-1] == "yc_vco_core":
-            lines.append(" ".join(tokens[:-1] + ["drive_p", "drive_n", "hold", "yc_vco_core_open"]))
-            swapped += 1
-        else:
-            lines.append(line)
-    if swapped != 1:
-        raise ValueError(f"yc_vco holds {swapped} instances of yc_vco_core, not one")
-    lines.append(".ends yc_vco_open")
-    core = next(tokens[0] for tokens in (line.split() for line in lines) if tokens and tokens[-1] == "yc_vco_core_open")
-    return "\n".join(lines), core.lower()
-
-
-def _device_model(netlist_text, instance):
-    _, body = netlist.subcircuit(netlist_text, "yc_vco_core")
-    for tokens in netlist.devices(body):
-        if tokens[0] == instance:
-            return netlist.model_name(tokens)
-    raise ValueError(f"no device {instance} in yc_vco_core")
-
-
-def _noise_vector(path, instance, model):
-    return f"onoise.m.{path}.{instance}.m{model}"
-
-
-def _temperature_line(temperature):
-    return None if temperature is None else f".temp {temperature:g}"
-
-
-def _oscillator_lines(band, vctl):
-    lines = [
-        "vdd vdd 0 {vdd}",
-        "xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias",
-        "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xpreload ibias_pre ibias_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        f"vctl vctl 0 {vctl:.6g}",
-    ]
-    lines += [f"vb{bit} b{bit} 0 {{{band >> bit & 1}*vdd}}" for bit in range(4)]
-    return lines
-
-
-def _loads(prefix, tank_p, tank_n):
-    return [
-        f"x{prefix}div vdd 0 {tank_p} {tank_n} {prefix}div2 nbias yc_div2_cml",
-        f"x{prefix}tspc {prefix}div2 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6",
-        f"x{prefix}buf vdd 0 {tank_p} {tank_n} {prefix}clk_p {prefix}clk_n nbias yc_outbuf",
-        f"x{prefix}pad_p {prefix}clk_p 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07",
-        f"x{prefix}pad_n {prefix}clk_n 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07",
-    ]
-
-
-def kick_signs(count):
-    """Alternate the kicks' signs so that slow responses of the gate network cancel."""
-    return np.where(np.arange(count) % 2 == 0, 1.0, -1.0)
-
-
-def _pwl(times, charge):
-    if len(times) == 0:
-        return "dc 0"
-    peak = 2 * charge / KICK_WIDTH
-    points = ["0 0"]
-    for centre, sign in zip(times, kick_signs(len(times))):
-        start = centre - KICK_WIDTH / 2
-        points += [f"{start:.9g} 0", f"{centre:.9g} {{kick_sign*{sign * peak:.6g}}}", f"{start + KICK_WIDTH:.9g} 0"]
-    return "pwl(" + " ".join(points) + ")"
-
-
-def kick_deck(header, netlist, band, vctl, temperature, tank_kicks, tap_kicks, stop,
-              runs=((1, "plus", 0.0), (-1, "minus", 0.0))):
-    """The oscillator of yc_vco with its loads, kicked at tank_p and then at the coil tap."""
-    lines = [
-        "* kicked oscillator",
-        f'.include "{header}"',
-        _temperature_line(temperature),
-        f'.include "{netlist}"',
-        f'.include "{ROOT}/spice/yc_vco.spice"',
-        ".param kick_sign=1 push=0",
-        "",
-        "* supply, bias, control and band",
-    ]
-    lines += _oscillator_lines(band, vctl)
-    lines += [
-        "",
-        "* oscillator with its divider and buffer loads",
-        "xvco vdd 0 vctl b0 b1 b2 b3 pbias tank_p tank_n yc_vco",
-    ]
-    lines += _loads("", "tank_p", "tank_n")
-    lines += [
-        "",
-        "* Start near the running common mode and kick the tank once.",
-        ".ic v(xvco.ctap)=0.8",
-        "istart tank_p tank_n pulse(0 14m 0 10p 10p 40p 1)",
-        "",
-        "* charge kicks",
-        f"ikick_tank 0 tank_p {_pwl(tank_kicks, TANK_CHARGE)}",
-        f"ikick_tap 0 xvco.ctap {_pwl(tap_kicks, TAP_CHARGE)}",
-        "ipush 0 xvco.ctap dc {push}",
-        ".options method=trap",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
-    ]
-    for sign, name, push in runs:
-        lines += [
-            f"alterparam kick_sign={sign}",
-            f"alterparam push={push:g}",
-            "reset",
-            f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
-            f"wrdata kick_{name}.txt v(tank_p) v(tank_n) v(xvco.ctap) v(pbias)",
-            f"echo kicked run {name} done",
-        ]
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(line for line in lines if line is not None)
-
-
-def bias_deck(header, netlist, temperature, points, core_vectors):
-    """yc_vco_core with its ports held at each bias point of the cycle, and .noise of the port currents."""
-    lines = [
-        "* oscillator core noise at the cycle's bias points",
-        f'.include "{header}"',
-        _temperature_line(temperature),
-        f'.include "{netlist}"',
-        "",
-        "vdd vdd 0 {vdd}",
-        "xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias",
-        "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xpreload ibias_pre ibias_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        f"vtp tp 0 {points[0][0]:.6g} ac 1",
-        f"vtn tn 0 {points[0][1]:.6g}",
-        f"vct ct 0 {points[0][2]:.6g}",
-        "xcore vdd 0 ctx tpx tnx pbias yc_vco_core",
-        "vsp tp tpx 0",
-        "vsn tn tnx 0",
-        "vsc ct ctx 0",
-        "",
-        "* Sum the port currents through a noiseless 1 ohm transresistance",
-        "hsum sum 0 poly(3) vsp vsn vsc 0 1 1 1",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=8",
-    ]
-    low, high = NOISE_FREQUENCIES[0], NOISE_FREQUENCIES[-1]
-    decades = round(math.log10(high / low))
-    for index, (tank_p, tank_n, tap) in enumerate(points):
-        lines += [
-            f"alter vtp dc = {tank_p:.6g}",
-            f"alter vtn dc = {tank_n:.6g}",
-            f"alter vct dc = {tap:.6g}",
-            f"noise v(sum) vtp dec 1 {low:g} {high:g} 1",
-            "setplot previous",
-            f"wrdata bias_{index:02d}.txt onoise_spectrum " + " ".join(core_vectors),
-        ]
-    lines += [f"echo {len(points)} bias points done", "quit", ".endc", ".end", ""]
-    if decades != len(NOISE_FREQUENCIES) - 1:
-        raise ValueError("noise frequencies must be whole decades")
-    return "\n".join(line for line in lines if line is not None)
-
-
-def open_deck(header, netlist, temperature, band, vctl, open_text, core_vectors, gate_node, gate_vectors):
-    """Closed oscillator for the DC point, an opened copy driven at its gates, and one measured for Z and noise."""
-    start, stop, points = OPEN_SWEEP
-    lines = [
-        "* opened oscillator",
-        f'.include "{header}"',
-        _temperature_line(temperature),
-        f'.include "{netlist}"',
-        f'.include "{ROOT}/spice/yc_vco.spice"',
-        open_text,
-        "",
-        "* supply, bias, control and band",
-    ]
-    lines += _oscillator_lines(band, vctl)
-    lines += [
-        "",
-        "* closed copy that sets the DC point",
-        "xref vdd 0 vctl b0 b1 b2 b3 pbias ref_p ref_n yc_vco",
-        "",
-        "* copy driven differentially at the pair's gates",
-        "vdrive_p drive_p 0 0.8 ac 0.5",
-        "vdrive_n drive_n 0 0.8 ac 0.5 180",
-        "vhold hold 0 0.8",
-        "xa vdd 0 vctl b0 b1 b2 b3 pbias a_p a_n drive_p drive_n hold yc_vco_open",
-    ]
-    lines += _loads("a", "a_p", "a_n")
-    lines += [
-        "",
-        "* copy with its gates held, fed by a differential test current",
-        "xb vdd 0 vctl b0 b1 b2 b3 pbias b_p b_n hold hold hold yc_vco_open",
-        "itest b_n b_p dc 0 ac 1",
-    ]
-    lines += _loads("b", "b_p", "b_n")
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=10",
-        "op",
-        "let level = v(ref_p)",
-        "print level",
-        "alter vdrive_p dc = $&level",
-        "alter vdrive_n dc = $&level",
-        "alter vhold dc = $&level",
-        f"ac lin {points} {start:g} {stop:g}",
-        "wrdata open_ac.txt v(a_p)-v(a_n) v(b_p)-v(b_n)",
-        f"noise v(b_p, b_n) itest lin {points} {start:g} {stop:g} 1",
-        "setplot previous",
-        "wrdata open_noise.txt onoise_spectrum " + " ".join(core_vectors),
-        f"noise v(xref.xbank.{gate_node}) itest dec 5 1e3 1e9 1",
-        "setplot previous",
-        "wrdata gate_noise.txt " + " ".join(gate_vectors),
-        "echo opened oscillator done",
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(line for line in lines if line is not None)
-
-
-def pump_deck(header, netlist, temperature, trim, hold_v):
-    """Detector pulse width from two aligned edges, pump noise with both currents on, and the detector's input gate."""
-    period = 1 / F_REF
-    bits = [(trim & 0xF) >> bit & 1 for bit in range(4)]
-    lines = [
-        "* detector and pump noise",
-        f'.include "{header}"',
-        _temperature_line(temperature),
-        f'.include "{netlist}"',
-        "",
-        "vdd vdd 0 {vdd}",
-        "xbias vdd 0 nbias pbias icp ipre yc_bias",
-        "xpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "",
-        "* detector with aligned reference and feedback edges",
-        f"vref refs 0 pulse(0 {{vdd}} 2n {REF_EDGE:g} {REF_EDGE:g} 3.8n {period:g})",
-        f"rref refs ref {SOURCE_OHMS}",
-        f"vfb fbs 0 pulse(0 {{vdd}} 2n {REF_EDGE:g} {REF_EDGE:g} 3.8n {period:g})",
-        f"rfb fbs fb {SOURCE_OHMS}",
-        "xpfd vdd 0 ref fb vdd up upb dn dnb yc_pfd",
-        "xcpl vdd 0 dn dnb up upb outl icp 0 0 0 0 yc_cp",
-        f"vhl outl 0 {hold_v:.6g}",
-        "",
-        "* second detector with both inputs high and its input gate's output held at mid-rail",
-        f"vin ins 0 {{vdd}} ac 1",
-        f"rin ins in {SOURCE_OHMS}",
-        f"rinf ins inf {SOURCE_OHMS}",
-        "xgate vdd 0 in inf vdd gup gupb gdn gdnb yc_pfd",
-        "vgate xgate.refn gsense 0",
-        "vgatehold gsense 0 0.9",
-        "hgate gnoise 0 vgate 1",
-        "",
-        "* pump at the trim code with both currents on, its output held by a sensed source",
-        "vup upon 0 {vdd} ac 1",
-        "vupb uponb 0 0",
-    ]
-    lines += [f"vt{bit} tb{bit} 0 {{{bits[bit]}*vdd}}" for bit in range(4)]
-    lines += [
-        "xcp vdd 0 uponb upon upon uponb out icp tb0 tb1 tb2 tb3 yc_cp",
-        "vsense out outh 0",
-        f"vhold outh 0 {hold_v:.6g}",
-        "hcp sense 0 vsense 1",
-        "",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=10",
-        "tran 2p 4n 0 2p",
-        "meas tran up_rise when v(xpfd.upn)=0.9 fall=1",
-        "meas tran up_fall when v(xpfd.upn)=0.9 rise=1",
-        "meas tran gate_high when v(xpfd.refn)=1.1 fall=1",
-        "meas tran gate_low when v(xpfd.refn)=0.7 fall=1",
-        "let reset_pulse = up_fall - up_rise",
-        "let ref_slope = 0.4 / (gate_low - gate_high)",
-        "print reset_pulse ref_slope",
-        "noise v(sense) vup dec 1 1e3 1e9",
-        "setplot previous",
-        "wrdata pump_noise.txt onoise_spectrum",
-        "op",
-        "let gate_current = abs(i(vgate))",
-        "print gate_current",
-        "noise v(gnoise) vin dec 1 1e9 1e10",
-        "setplot previous",
-        "let gate_white = onoise_spectrum[0]^2",
-        "print gate_white",
-        "echo detector and pump done",
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(line for line in lines if line is not None)
-
-
-DIVIDER_STOP = 16e-9
-DIVIDER_STAGES = (
-    ("yc_div2_cml", "out", "cml_out"),
-    ("yc_div2_tspc", "out", "tspc_out"),
-    ("yc_div8", "sb1", "xdiv8.sb1"),
-    ("yc_div8", "sb2", "xdiv8.sb2"),
-    ("yc_div8", "sb3", "xdiv8.sb3"),
-    ("yc_div8", "out", "fb"),
-)
-
-
-def inverter(netlist_text, cell, node):
-    """(nfet tokens, pfet tokens) of the static inverter in cell that drives node."""
-    _, body = netlist.subcircuit(netlist_text, cell)
-    devices = netlist.devices(body)
-    pulls = {}
-    for tokens in devices:
-        model = next((token for token in tokens[5:] if token.startswith("sky130_")), "")
-        if tokens[1] != node:
-            continue
-        if "nfet" in model and tokens[3] == "vss":
-            pulls.setdefault("n", []).append(tokens)
-        elif "pfet" in model and tokens[3] == "vdd":
-            pulls.setdefault("p", []).append(tokens)
-    if len(pulls.get("n", [])) != 1 or len(pulls.get("p", [])) != 1 or pulls["n"][0][2] != pulls["p"][0][2]:
-        raise ValueError(f"{cell}: {node} is not driven by one static inverter")
-    return pulls["n"][0], pulls["p"][0]
-
-
-def divider_deck(header, netlist, temperature, stages):
-    """The divider chain from a 4 GHz tank into the detector, and each stage's inverter held at mid-rail."""
-    lines = [
-        "* divider edge noise",
-        f'.include "{header}"',
-        _temperature_line(temperature),
-        f'.include "{netlist}"',
-        "",
-        "vdd vdd 0 {vdd}",
-        "xbias vdd 0 nbias pbias icp ipre yc_bias",
-        "xcpl icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "",
-        "* tank stand-in at 4 GHz through 50 ohm",
-        f"vtp tps 0 sin(0.8 0.4 {32 * F_REF:g})",
-        f"vtn tns 0 sin(0.8 -0.4 {32 * F_REF:g})",
-        f"rtp tps tank_p {SOURCE_OHMS}",
-        f"rtn tns tank_n {SOURCE_OHMS}",
-        "",
-        "* divider chain with the detector as its load",
-        "xcml vdd 0 tank_p tank_n cml_out nbias yc_div2_cml",
-        "xtspc vdd 0 cml_out tspc_out yc_div2_tspc",
-        "xdiv8 vdd 0 tspc_out fb yc_div8",
-        "xpfd vdd 0 vdd fb vdd up upb dn dnb yc_pfd",
-        "",
-        "* each stage's devices, one pulling at a time, output held at mid-rail",
-    ]
-    for index, (nfet, pfet) in enumerate(stages):
-        lines += [
-            " ".join([f"xfall{index}", f"fall{index}", "vdd", "0", "0"] + nfet[5:]),
-            f"vfall{index} fall{index} 0 {{vdd/2}}",
-            f"hfall{index} fallnoise{index} 0 vfall{index} 1",
-            " ".join([f"xrise{index}", f"rise{index}", "0", "vdd", "vdd"] + pfet[5:]),
-            f"vrise{index} rise{index} 0 {{vdd/2}}",
-            f"hrise{index} risenoise{index} 0 vrise{index} 1",
-        ]
-    lines += [
-        "vac acin 0 0 ac 1",
-        "rac acin 0 1k",
-        ".options method=trap",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=10",
-        f"tran 2p {DIVIDER_STOP:g} 0 2p",
-    ]
-    for index, (_, _, node) in enumerate(DIVIDER_STAGES[:len(stages)]):
-        for edge in ("rise", "fall"):
-            lines += [
-                f"meas tran {edge}_a{index} when v({node})={'0.7' if edge == 'rise' else '1.1'} {edge}=last",
-                f"meas tran {edge}_b{index} when v({node})={'1.1' if edge == 'rise' else '0.7'} {edge}=last",
-                f"let {edge}_slope{index} = 0.4 / ({edge}_b{index} - {edge}_a{index})",
-                f"print {edge}_slope{index}",
-            ]
-    lines.append("op")
-    for index in range(len(stages)):
-        lines += [f"let fall_current{index} = abs(i(vfall{index}))",
-                  f"let rise_current{index} = abs(i(vrise{index}))",
-                  f"print fall_current{index} rise_current{index}"]
-    for index in range(len(stages)):
-        for edge in ("rise", "fall"):
-            lines += [f"noise v({edge}noise{index}) vac dec 1 1e9 1e10", "setplot previous",
-                      f"let {edge}_white{index} = onoise_spectrum[0]^2", f"print {edge}_white{index}"]
-    lines += ["echo divider done", "quit", ".endc", ".end", ""]
-    return "\n".join(line for line in lines if line is not None)
 
 
 def worst_edge(rise, fall):
@@ -843,9 +394,9 @@ def divider_noise(folder, temperature):
     folder = Path(folder)
     header, cells = spicerun.header_and_netlist()
     netlist_text = Path(cells).read_text()
-    stages = [inverter(netlist_text, cell, node) for cell, node, _ in DIVIDER_STAGES]
+    stages = [decks.inverter(netlist_text, cell, node) for cell, node, _ in decks.DIVIDER_STAGES]
     print(f"noise: divider chain, {len(stages)} inverter stages", flush=True)
-    log = spicerun.run(divider_deck(header, cells, temperature, stages), folder, "divider")
+    log = spicerun.run(decks.divider_deck(header, cells, temperature, stages), folder, "divider")
     names = [f"{edge}_{kind}{index}" for index in range(len(stages)) for edge in ("rise", "fall")
              for kind in ("slope", "current", "white")]
     figures = spicerun.measures(log, names)
@@ -894,10 +445,10 @@ def oscillator_noise(folder, band, vctl, temperature):
     header, cells = spicerun.header_and_netlist()
     netlist_text = Path(cells).read_text()
     level_text = (ROOT / "spice" / "yc_vco.spice").read_text()
-    core_text, _, core_names = open_core(netlist_text)
-    level_open, core_instance = open_level(level_text)
+    core_text, _, core_names = decks.open_core(netlist_text)
+    level_open, core_instance = decks.open_level(level_text)
 
-    # Give extracted fixed-width resistors their noise in the opened runs
+    # Write fixed-width resistors as the general model
     noisy_text = netlist.noisy_resistors(netlist_text)
     noisy_cells = cells
     if noisy_text.splitlines() != netlist_text.splitlines():
@@ -908,14 +459,14 @@ def oscillator_noise(folder, band, vctl, temperature):
 
     # Open the loop for Q, the tank resistance and the stationary tank noise
     print("noise: opened oscillator AC and noise", flush=True)
-    open_vectors = [_noise_vector(f"xb.{core_instance}", name, _device_model(netlist_text, name))
+    open_vectors = [decks.noise_vector(f"xb.{core_instance}", name, decks.device_model(netlist_text, name))
                     for name in core_names]
     resistors = netlist.gate_resistors(noisy_text)
     gate_node = resistors[0][0]
     gate_vectors = [f"onoise_r.xref.xbank.{name}.{part}" for node, name in resistors if node == gate_node
                     for part in ("rbody", "rhead")]
-    deck = open_deck(header, noisy_cells, temperature, band, vctl, core_text + "\n" + level_open, open_vectors,
-                     gate_node, gate_vectors)
+    deck = decks.open_deck(header, noisy_cells, temperature, band, vctl, core_text + "\n" + level_open,
+                           open_vectors, gate_node, gate_vectors)
     spicerun.run(deck, folder, "open")
     frequency, (gain_real, gain_imag, z_real, z_imag) = _read_ac(folder / "open_ac.txt")
     f_open, q = q_from_phase(frequency, np.angle(gain_real + 1j * gain_imag))
@@ -931,50 +482,51 @@ def oscillator_noise(folder, band, vctl, temperature):
     gate_density = np.sqrt(sum(column ** 2 for column in gate_columns))
 
     # Measure the running period, which the opened loop gives only to a few percent
-    free_runs = ((0, "free", 0.0), (0, "pushed", PUSH_CURRENT))
-    spicerun.run(kick_deck(header, cells, band, vctl, temperature, [], [], FIRST_KICK, runs=free_runs),
+    free_runs = ((0, "free", 0.0), (0, "pushed", decks.PUSH_CURRENT))
+    spicerun.run(decks.kick_deck(header, cells, band, vctl, temperature, [], [], decks.FIRST_KICK, runs=free_runs),
                  folder, "free")
     time_free, free = waveform.read_wrdata(folder / "kick_free.txt", 4)
     time_pushed, pushed = waveform.read_wrdata(folder / "kick_pushed.txt", 4)
     running = rising_crossings(time_free, free[0] - free[1])
-    running = running[running > FIRST_KICK / 2]
-    decay = amplitude_ratio(time_free, free[0] - free[1], 0.75 * FIRST_KICK, FIRST_KICK)
+    running = running[running > decks.FIRST_KICK / 2]
+    decay = amplitude_ratio(time_free, free[0] - free[1], 0.75 * decks.FIRST_KICK, decks.FIRST_KICK)
     if running.size < 4 or decay < 0.75:
         raise RuntimeError(f"the oscillator does not sustain oscillation at band {band} and {vctl} V: "
-                           f"its amplitude falls to {decay:.2f} of itself in {FIRST_KICK / 4 * 1e9:.1f} ns")
+                           f"its amplitude falls to {decay:.2f} of itself in {decks.FIRST_KICK / 4 * 1e9:.1f} ns")
     period = float(np.mean(np.diff(running[-4:])))
 
     # Push the tap with a steady current to check the tap sensitivity's mean
     moved = rising_crossings(time_pushed, pushed[0] - pushed[1])
-    moved = moved[moved > FIRST_KICK / 2]
+    moved = moved[moved > decks.FIRST_KICK / 2]
     if moved.size < 4:
         raise RuntimeError("the pushed run does not oscillate")
-    pushing = (1 / np.mean(np.diff(moved)) - 1 / np.mean(np.diff(running))) / PUSH_CURRENT
+    pushing = (1 / np.mean(np.diff(moved)) - 1 / np.mean(np.diff(running))) / decks.PUSH_CURRENT
 
     # Kick the running oscillator, stepping through the cycle
-    tank_kicks = kick_times(FIRST_KICK, period, TANK_KICKS, KICK_GAP_CYCLES)
-    tap_start = tank_kicks[-1] + (KICK_GAP_CYCLES + 1) * period
-    tap_kicks = kick_times(tap_start, period, TAP_KICKS, KICK_GAP_CYCLES)
-    stop = tap_kicks[-1] + (KICK_GAP_CYCLES + 1) * period
-    print(f"noise: kicking the oscillator {TANK_KICKS + TAP_KICKS} times in each of two runs", flush=True)
-    spicerun.run(kick_deck(header, cells, band, vctl, temperature, tank_kicks, tap_kicks, stop), folder, "kick")
+    tank_kicks = kick_times(decks.FIRST_KICK, period, decks.TANK_KICKS, decks.KICK_GAP_CYCLES)
+    tap_start = tank_kicks[-1] + (decks.KICK_GAP_CYCLES + 1) * period
+    tap_kicks = kick_times(tap_start, period, decks.TAP_KICKS, decks.KICK_GAP_CYCLES)
+    stop = tap_kicks[-1] + (decks.KICK_GAP_CYCLES + 1) * period
+    print(f"noise: kicking the oscillator {decks.TANK_KICKS + decks.TAP_KICKS} times in each of two runs", flush=True)
+    spicerun.run(decks.kick_deck(header, cells, band, vctl, temperature, tank_kicks, tap_kicks, stop), folder, "kick")
     time_plus, plus = waveform.read_wrdata(folder / "kick_plus.txt", 4)
     time_minus, minus = waveform.read_wrdata(folder / "kick_minus.txt", 4)
     crossings_plus = rising_crossings(time_plus, plus[0] - plus[1])
     crossings_minus = rising_crossings(time_minus, minus[0] - minus[1])
     kicks = np.concatenate((tank_kicks, tap_kicks))
-    charges = np.concatenate((TANK_CHARGE * kick_signs(TANK_KICKS), TAP_CHARGE * kick_signs(TAP_KICKS)))
+    charges = np.concatenate((decks.TANK_CHARGE * decks.kick_signs(decks.TANK_KICKS),
+                              decks.TAP_CHARGE * decks.kick_signs(decks.TAP_KICKS)))
     x, g = isf_from_runs(crossings_plus, crossings_minus, kicks, charges)
-    tank_x, tank_g = x[:TANK_KICKS], g[:TANK_KICKS]
-    tap_x, tap_g = x[TANK_KICKS:], g[TANK_KICKS:]
+    tank_x, tank_g = x[:decks.TANK_KICKS], g[:decks.TANK_KICKS]
+    tap_x, tap_g = x[decks.TANK_KICKS:], g[decks.TANK_KICKS:]
 
     # Read the free-running cycle before the first kick
-    settled = crossings_minus[crossings_minus < FIRST_KICK - period]
+    settled = crossings_minus[crossings_minus < decks.FIRST_KICK - period]
     if settled.size < 4:
         raise RuntimeError("the oscillator has not settled before the first kick")
     f0 = 1 / float(np.mean(np.diff(settled[-3:])))
     cycle_start = settled[-2]
-    phases, (tank_p, tank_n, tap, _) = _sample_cycle(time_minus, minus, cycle_start, 1 / f0, BIAS_POINTS)
+    phases, (tank_p, tank_n, tap, _) = _sample_cycle(time_minus, minus, cycle_start, 1 / f0, decks.BIAS_POINTS)
     mask = (time_minus >= cycle_start) & (time_minus <= cycle_start + 1 / f0)
     difference = (minus[0] - minus[1])[mask]
     amplitude = 0.5 * (difference.max() - difference.min())
@@ -982,11 +534,12 @@ def oscillator_noise(folder, band, vctl, temperature):
           flush=True)
 
     # Run the core's noise at each bias point
-    drains_p, drains_n = pair_sides(netlist_text)
-    vectors = [_noise_vector("xcore", name, _device_model(netlist_text, name)) for name in drains_p + drains_n]
+    drains_p, drains_n = decks.pair_sides(netlist_text)
+    vectors = [decks.noise_vector("xcore", name, decks.device_model(netlist_text, name))
+               for name in drains_p + drains_n]
     points = list(zip(tank_p, tank_n, tap))
     print(f"noise: core noise at {len(points)} bias points", flush=True)
-    spicerun.run(bias_deck(header, cells, temperature, points, vectors), folder, "bias")
+    spicerun.run(decks.bias_deck(header, cells, temperature, points, vectors), folder, "bias")
     sources = {"pair_p": ([], []), "pair_n": ([], []), "tap": ([], [])}
     for index in range(len(points)):
         noise_at, columns = _read_spectrum(folder / f"bias_{index:02d}.txt", 1 + len(vectors))
@@ -1014,7 +567,7 @@ def oscillator_noise(folder, band, vctl, temperature):
     print(f"noise: Q {q:.2f} and loop gain {start_gain:.2f} at {f_open / 1e9:.4f} GHz, tank {r_tank:.0f} ohm, "
           f"F {factor:.2f}, 1/f^3 corner {corner / 1e3:.0f} kHz", flush=True)
     tap_mean = float(np.mean(tap_isf(np.linspace(0, 2 * np.pi, 64, endpoint=False)))) / (2 * np.pi)
-    print(f"noise: tap pushing {pushing * 1e-9:.2f} MHz/mA from a steady {PUSH_CURRENT * 1e6:.0f} uA, "
+    print(f"noise: tap pushing {pushing * 1e-9:.2f} MHz/mA from a steady {decks.PUSH_CURRENT * 1e6:.0f} uA, "
           f"{tap_mean * 1e-9:.2f} MHz/mA from the kicks' mean", flush=True)
     return {
         "f0_hz": f0, "q": q, "f_open_hz": f_open, "r_tank_ohm": r_tank, "power_w": power,
@@ -1035,12 +588,12 @@ def _read_ac(path):
     return table[:, 0], (table[:, 1], table[:, 2], table[:, 4], table[:, 5])
 
 
-def pump_noise(folder, trim, temperature, hold_v=CP_HOLD_V):
+def pump_noise(folder, trim, temperature, hold_v=decks.CP_HOLD_V):
     """Pump current noise at the trim code, the detector's overlap pulse and its input gate's edge jitter."""
     folder = Path(folder)
     header, cells = spicerun.header_and_netlist()
     print(f"noise: pump at trim {trim}, detector pulse and input gate", flush=True)
-    log = spicerun.run(pump_deck(header, cells, temperature, trim, hold_v), folder, "pump")
+    log = spicerun.run(decks.pump_deck(header, cells, temperature, trim, hold_v), folder, "pump")
     figures = spicerun.measures(log, ("reset_pulse", "ref_slope", "gate_current", "gate_white"))
     frequency, (density,) = _read_spectrum(folder / "pump_noise.txt", 1)
     white, flicker = white_and_flicker(frequency, density ** 2)
@@ -1152,7 +705,7 @@ def budget(folder, parameters, band, vctl, temperature, trim):
 # The bench's own runs use the architecture's loop targets and the first cut's gate network
 # (20 kohm with 2.6 pF couplers), not measured values.
 NOMINAL_LOOP = {
-    "source": "the architecture's loop targets", "f_ref_hz": F_REF, "icp_a": 200e-6, "kvco_hz_per_v": 245e6,
+    "source": "the architecture's loop targets", "f_ref_hz": decks.F_REF, "icp_a": 200e-6, "kvco_hz_per_v": 245e6,
     "r_ohm": 8.5e3, "c1_f": 45e-12, "c2_f": 1.9e-12, "alpha": 0.2, "tau_s": 65e-9, "divide": 32, "delay_s": 5e-9,
 }
 
@@ -1185,8 +738,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError, KeyError, OSError) as error:
-        print(f"noise: failed: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    sys.exit(spicerun.bench_main("noise", main))

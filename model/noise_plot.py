@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from model import noise  # noqa: E402
+from model import noise, noise_decks  # noqa: E402
 
 RUN = "build/signoff/yardclock.sim.noise/spec/noise/tt/phase_noise.csv"
 OUT = "doc/plots/phase_noise_tt.png"
@@ -48,7 +48,7 @@ def read_description(path):
     return run
 
 
-def draw(data, run, out, carrier=32 * noise.F_REF):
+def draw(data, run, out, carrier=32 * noise_decks.F_REF):
     offsets = data["offset_hz"]
     figure, axes = plt.subplots(figsize=(6.4, 4.8), dpi=80)
 

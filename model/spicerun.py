@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
@@ -99,3 +100,12 @@ def measures(log, required=()):
     if missing:
         raise RuntimeError(f"{log}: missing measures: {', '.join(missing)}")
     return found
+
+
+def bench_main(name, main, errors=(RuntimeError, ValueError, KeyError, OSError)):
+    """Exit status of a command bench's main, with an expected failure printed as one line."""
+    try:
+        return main()
+    except errors as error:
+        print(f"{name}: failed: {error}", file=sys.stderr, flush=True)
+        return 1

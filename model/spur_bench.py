@@ -257,8 +257,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError, KeyError, OSError) as error:
-        print(f"spur: failed: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    sys.exit(spicerun.bench_main("spur", main))

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import noise
+from model import noise, noise_decks
 
 ROOT = Path(__file__).resolve().parent.parent
 CARRIER = 4e9
@@ -164,7 +164,7 @@ def test_crossings_of_a_sine():
 def synthetic_runs(sensitivity, charge, count=24, gap=6, period=250e-12, cycles=200):
     """Crossing times of two runs kicked with opposite signs, from a known sensitivity g(x) in rad/C."""
     kicks = noise.kick_times(4e-9 + 0.1 * period, period, count, gap)
-    signs = noise.kick_signs(count)
+    signs = noise_decks.kick_signs(count)
     base = np.arange(cycles) * period
     runs = []
     for run_sign in (1, -1):
@@ -251,7 +251,7 @@ def test_negative_density_fails():
 
 
 def test_white_and_flicker_split():
-    frequency = np.array(noise.NOISE_FREQUENCIES)
+    frequency = np.array(noise_decks.NOISE_FREQUENCIES)
     density = 1e-22 + 1e-16 / frequency
     white, flicker = noise.white_and_flicker(frequency, density)
     assert white == pytest.approx(1e-22 + 1e-25, rel=1e-9)
@@ -334,7 +334,7 @@ def test_edge_without_current_fails():
 
 def test_core_is_opened_at_the_pair_gates():
     text = (ROOT / "spice" / "yc_vco_core.spice").read_text()
-    opened, pair, names = noise.open_core(text)
+    opened, pair, names = noise_decks.open_core(text)
     assert sorted(pair) == ["xneg", "xpos"]
     assert "xtail" in names
     lines = {line.split()[0]: line.split() for line in opened.splitlines() if line.startswith("x")}
@@ -346,7 +346,7 @@ def test_core_is_opened_at_the_pair_gates():
 
 def test_level_takes_the_opened_core():
     text = (ROOT / "spice" / "yc_vco.spice").read_text()
-    opened, instance = noise.open_level(text)
+    opened, instance = noise_decks.open_level(text)
     assert instance == "xcore"
     assert "yc_vco_core_open" in opened and " yc_vco_core\n" not in opened + "\n"
 
@@ -354,14 +354,14 @@ def test_level_takes_the_opened_core():
 def test_core_without_a_pair_fails():
     text = ".subckt yc_vco_core vdd vss ctap tank_p tank_n pbias\nr1 tank_p tank_n 100\n.ends\n"
     with pytest.raises(ValueError):
-        noise.open_core(text)
+        noise_decks.open_core(text)
     with pytest.raises(ValueError):
-        noise.open_core("* nothing here\n")
+        noise_decks.open_core("* nothing here\n")
 
 
 def test_divider_inverters_are_found():
     text = (ROOT / "spice" / "yc_div8.spice").read_text()
-    nfet, pfet = noise.inverter(text, "yc_div8", "out")
+    nfet, pfet = noise_decks.inverter(text, "yc_div8", "out")
     assert (nfet[0], pfet[0]) == ("xobn", "xobp")
     assert nfet[2] == pfet[2] == "sb3"
 
@@ -370,9 +370,9 @@ def test_node_without_an_inverter_fails():
     text = (ROOT / "spice" / "yc_div8.spice").read_text()
     # pu1 has only a pull-up, and the output stage of a missing cell has nothing
     with pytest.raises(ValueError):
-        noise.inverter(text, "yc_div8", "pu1")
+        noise_decks.inverter(text, "yc_div8", "pu1")
     with pytest.raises(ValueError):
-        noise.inverter(text, "yc_div4", "out")
+        noise_decks.inverter(text, "yc_div4", "out")
 
 
 def test_worst_edge_in_both_orders():
@@ -431,10 +431,10 @@ def pwl_charges(source_line):
 def test_kick_deck_carries_each_charge_once_with_alternating_signs():
     tank = noise.kick_times(4e-9, 250e-12, 4, 6)
     tap = noise.kick_times(12e-9, 250e-12, 2, 6)
-    deck = noise.kick_deck("header.spice", "cells.spice", 8, 0.9, 27.0, tank, tap, 16e-9)
+    deck = noise_decks.kick_deck("header.spice", "cells.spice", 8, 0.9, 27.0, tank, tap, 16e-9)
     lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("ikick")}
-    assert np.allclose(pwl_charges(lines["ikick_tank"]), noise.TANK_CHARGE * np.array([1, -1, 1, -1]), rtol=1e-6)
-    assert np.allclose(pwl_charges(lines["ikick_tap"]), noise.TAP_CHARGE * np.array([1, -1]), rtol=1e-6)
+    assert np.allclose(pwl_charges(lines["ikick_tank"]), noise_decks.TANK_CHARGE * np.array([1, -1, 1, -1]), rtol=1e-6)
+    assert np.allclose(pwl_charges(lines["ikick_tap"]), noise_decks.TAP_CHARGE * np.array([1, -1]), rtol=1e-6)
     assert lines["ikick_tank"].split()[1:3] == ["0", "tank_p"]
     assert "alterparam kick_sign=-1" in deck and "wrdata kick_minus.txt" in deck
 
@@ -443,12 +443,12 @@ def test_kicks_sweep_more_than_one_cycle():
     period = 250e-12
     kicks = noise.kick_times(4e-9, period, 24, 6)
     phases = (kicks - 4e-9) / period % 1.0
-    assert np.ptp(np.unwrap(2 * np.pi * phases)) / (2 * np.pi) == pytest.approx(noise.SWEEP_CYCLES * 23 / 24, rel=1e-6)
+    assert np.ptp(np.unwrap(2 * np.pi * phases)) / (2 * np.pi) == pytest.approx(noise_decks.SWEEP_CYCLES * 23 / 24, rel=1e-6)
 
 
 def test_bias_deck_holds_every_point():
     points = [(0.8, 0.8, 0.79), (0.9, 0.7, 0.81), (1.0, 0.6, 0.83)]
-    deck = noise.bias_deck("header.spice", "cells.spice", 27.0, points, ["onoise.m.xcore.xpos.mx"])
+    deck = noise_decks.bias_deck("header.spice", "cells.spice", 27.0, points, ["onoise.m.xcore.xpos.mx"])
     assert deck.count("noise v(sum) vtp") == 3
     assert "alter vtn dc = 0.6" in deck and "wrdata bias_02.txt" in deck
 
@@ -469,7 +469,7 @@ def test_noise_table_with_missing_columns_fails(tmp_path):
 
 @pytest.mark.parametrize("trim, bits", [(0, "0000"), (-8, "0001"), (7, "1110"), (-1, "1111")])
 def test_pump_deck_sets_the_signed_trim(trim, bits):
-    deck = noise.pump_deck("header.spice", "cells.spice", 27.0, trim, 0.9)
+    deck = noise_decks.pump_deck("header.spice", "cells.spice", 27.0, trim, 0.9)
     levels = {line.split()[0]: line.split()[3] for line in deck.splitlines() if line.startswith("vt")}
     assert "".join("1" if levels[f"vt{bit}"] == "{1*vdd}" else "0" for bit in range(4)) == bits
 
@@ -484,6 +484,6 @@ def test_pair_split_into_repeated_instances():
         "xneg2 tank_n tank_p vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 nf=10",
         ".ends yc_vco_core",
     ])
-    assert noise.pair_sides(text) == (["xpos1", "xpos2"], ["xneg1", "xneg2"])
-    opened = noise.open_core(text)[0]
+    assert noise_decks.pair_sides(text) == (["xpos1", "xpos2"], ["xneg1", "xneg2"])
+    opened = noise_decks.open_core(text)[0]
     assert opened.count("drive_n vss") == 2 and opened.count("drive_p vss") == 2
