@@ -51,7 +51,7 @@ def plot(run, source, out):
 def runs_path(location):
     """The hold runs file in a model bench's run folder, or the file itself."""
     location = Path(location)
-    return location / hold.RUNS_FILE if location.is_dir() else location
+    return location if location.suffix == ".json" else location / hold.RUNS_FILE
 
 
 def main(argv):
