@@ -104,3 +104,14 @@ def test_header_and_netlist_unset_or_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     with pytest.raises(RuntimeError, match="SIGNOFF_NETLIST names a missing file"):
         spicerun.header_and_netlist()
+
+
+def test_bench_main_turns_a_failure_into_exit_one(capsys):
+    def broken():
+        raise ValueError("no lock point")
+
+    assert spicerun.bench_main("spur", broken) == 1
+    assert capsys.readouterr().err.strip() == "spur: failed: no lock point"
+    assert spicerun.bench_main("spur", lambda: 0) == 0
+    with pytest.raises(ZeroDivisionError):
+        spicerun.bench_main("spur", lambda: 1 / 0)
