@@ -50,10 +50,10 @@ def model_name(tokens):
 
 
 def gate_resistors(netlist_text):
-    """(gate node, resistor instance) of each varactor gate in yc_bank.
+    """(gate node, resistor instance) of each varactor gate in yc_bank, the gate on tank_p first.
 
     A varactor is a pfet with drain, source and well on vctl. Several sections or fingers may
-    share a gate, and an extracted gate may have its resistor's ends in either order.
+    share a gate, and an extraction lists them in any order, with a resistor's ends either way.
     """
     _, body = subcircuit(netlist_text, "yc_bank")
     found_devices = devices(body)
@@ -61,6 +61,13 @@ def gate_resistors(netlist_text):
     for tokens in found_devices:
         if "pfet" in model_name(tokens) and tokens[1] == tokens[3] == tokens[4] == "vctl" and tokens[2] not in gates:
             gates.append(tokens[2])
+
+    # Put the gate coupled to tank_p first
+    def on_tank_n(gate):
+        return not any("cap_" in model_name(tokens) and {gate, "tank_p"} <= set(tokens[1:3])
+                       for tokens in found_devices)
+
+    gates.sort(key=on_tank_n)
     found = [(gate, tokens[0]) for gate in gates for tokens in found_devices
              if "res_" in model_name(tokens) and gate in tokens[1:3]]
     if not gates or {gate for gate, _ in found} != set(gates):

@@ -47,6 +47,19 @@ def test_gate_resistors_of_an_extraction_in_either_order():
     assert netlist.gate_resistors(EXTRACTED.read_text()) == [("var_p", "x13"), ("var_n", "x14")]
 
 
+def test_gate_on_tank_p_comes_first_in_either_listing():
+    lines = [
+        "X0 vctl var_n vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5",
+        "X1 vctl var_p vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.5",
+        "X2 tank_n var_n sky130_fd_pr__cap_mim_m3_1 l=36 w=36",
+        "X3 tank_p var_p sky130_fd_pr__cap_mim_m3_1 l=36 w=36",
+        "X4 var_n vss vss sky130_fd_pr__res_high_po_1p41 l=3",
+        "X5 vss var_p vss sky130_fd_pr__res_high_po_1p41 l=3",
+    ]
+    assert netlist.gate_resistors(bank(*lines)) == [("var_p", "x5"), ("var_n", "x4")]
+    assert netlist.gate_resistors(bank(*reversed(lines))) == [("var_p", "x5"), ("var_n", "x4")]
+
+
 def test_varactor_sections_on_one_gate_count_its_resistor_once():
     text = bank(
         "xvp vctl var_p vctl vctl sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=32",
