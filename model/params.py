@@ -11,7 +11,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import least_squares
 
-from model import spicerun, vco_bench
+from model import netlist, spicerun, vco_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 DIVIDE = 32
@@ -314,12 +314,7 @@ def _blend(table, name, vctl, temperature, preset_voltage):
 
 def subckt_ports(text, name):
     """Ports of subcircuit name in a netlist, continuation lines included."""
-    lines = text.replace("\n+", " ").splitlines()
-    for line in lines:
-        tokens = line.split()
-        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1] == name:
-            return [token for token in tokens[2:] if "=" not in token]
-    raise ValueError(f"no subcircuit {name}")
+    return netlist.subcircuit(text, name)[0]
 
 
 def instance(label, cell, ports, connections):
