@@ -642,7 +642,7 @@ def load_run(blocks, folder, preset):
         for index, vctl in enumerate(LOAD_GRID):
             lines += [f"alter vctl dc={vctl:g}", "ac dec 10 1e5 1e10",
                       f"wrdata load_{end_index}_{index}.txt real(-i(vctl)) imag(-i(vctl)) "
-                      "real(v(xvco.xbank.var_p)) imag(v(xvco.xbank.var_p))"]
+                      f"real(v({vco_bench.GATES[0]})) imag(v({vco_bench.GATES[0]}))"]
     lines += ["quit", ".endc", ".end"]
     spicerun.run("\n".join(lines), folder, "load")
     load = {"temperatures": list(ENDS), "vctl": list(LOAD_GRID), "capacitance_f": [], "alpha": [], "tau_s": [],

@@ -28,6 +28,7 @@ CTAP_START = 0.8
 F_BOTTOM = 3.9e9
 GAIN_OFFSETS = (-0.2, 0.0, 0.3)
 GAIN_HALF = 0.025
+GATES = ("xvco.xbank.var_p", "xvco.xbank.var_n")
 
 
 def oscillator_lines(header, netlist, temperature=None):
@@ -88,8 +89,8 @@ def point_lines(index, code, vctl, step, timing=(SETTLE, STOP, RISES), prefix=""
         f"meas tran swing_early pp {tank_p} from={settle:.6g} to={settle + WINDOW_EDGE:.6g}",
         f"meas tran swing_late pp {tank_p} from={stop - WINDOW_EDGE:.6g} to={stop:.6g}",
         f"meas tran level avg {tank_p} from={settle:.6g} to={stop:.6g}",
-        f"meas tran gate_p avg v({prefix}xvco.xbank.var_p) from={settle:.6g} to={stop:.6g}",
-        f"meas tran gate_n avg v({prefix}xvco.xbank.var_n) from={settle:.6g} to={stop:.6g}",
+        f"meas tran gate_p avg v({prefix}{GATES[0]}) from={settle:.6g} to={stop:.6g}",
+        f"meas tran gate_n avg v({prefix}{GATES[1]}) from={settle:.6g} to={stop:.6g}",
         f"let f_{index} = {rises - 1}/(t_last-t_first)",
         f"let amp_{index} = swing/2",
         f"let cm_{index} = level",
