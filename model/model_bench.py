@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from model import hold, noise, params
+from model import hold, noise, params, spicerun
 from model.loop import Loop
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -124,6 +124,7 @@ def bench():
     print(f"model: trim table from rtl/yc_pkg.sv: below {table['below']}, between {table['between']}, "
           f"above {table['above']}", flush=True)
     runs = hold.hold_runs(parameters, table, report=lambda line: print(f"model: {line}", flush=True))
+    hold.save_runs(runs, folder / hold.RUNS_FILE, f"hold runs on the {parameters.source}")
     lock_point_lines(parameters, runs)
     visited = [run for run in runs if run.points]
     if not visited:
@@ -152,8 +153,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError, KeyError, OSError) as error:
-        print(f"model: failed: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    sys.exit(spicerun.bench_main("model", main))

@@ -11,7 +11,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import least_squares
 
-from model import spicerun, vco_bench
+from model import netlist, spicerun, vco_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 DIVIDE = 32
@@ -314,12 +314,7 @@ def _blend(table, name, vctl, temperature, preset_voltage):
 
 def subckt_ports(text, name):
     """Ports of subcircuit name in a netlist, continuation lines included."""
-    lines = text.replace("\n+", " ").splitlines()
-    for line in lines:
-        tokens = line.split()
-        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1] == name:
-            return [token for token in tokens[2:] if "=" not in token]
-    raise ValueError(f"no subcircuit {name}")
+    return netlist.subcircuit(text, name)[0]
 
 
 def instance(label, cell, ports, connections):
@@ -647,7 +642,7 @@ def load_run(blocks, folder, preset):
         for index, vctl in enumerate(LOAD_GRID):
             lines += [f"alter vctl dc={vctl:g}", "ac dec 10 1e5 1e10",
                       f"wrdata load_{end_index}_{index}.txt real(-i(vctl)) imag(-i(vctl)) "
-                      "real(v(xvco.xbank.var_p)) imag(v(xvco.xbank.var_p))"]
+                      f"real(v({vco_bench.GATES[0]})) imag(v({vco_bench.GATES[0]}))"]
     lines += ["quit", ".endc", ".end"]
     spicerun.run("\n".join(lines), folder, "load")
     load = {"temperatures": list(ENDS), "vctl": list(LOAD_GRID), "capacitance_f": [], "alpha": [], "tau_s": [],
