@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff logic model cases hold-plot noise-plot clean
+.PHONY: sim test pytest signoff logic model cases hold-plot noise-plot crossings clean
 
 # Typical-corner loop on transistors, then the plots
 sim:
@@ -31,6 +31,10 @@ hold-plot:
 noise-plot:
 	$(SIGNOFF) sim signoff/yardclock.toml model --corner tt
 	$(PYTHON) -m model.noise_plot build/signoff/yardclock.sim.model/spec/model/tt/noise/phase_noise.csv doc/plots/phase_noise_tt.png
+
+# Block benches at the crossings of the specification's ranges, outside CI
+crossings:
+	$(PYTHON) -m scripts.crossings
 
 # Everything that CI runs
 test: pytest signoff
