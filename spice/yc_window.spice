@@ -1,12 +1,71 @@
 * yc_window control window and gain comparators
 .subckt yc_window vdd vss vctl hi lo nbias level_low level_high gain_low gain_high
 
-* Copy the pump reference voltage
-* The diode matches yc_bias's V/R reference, whose density drifts least over the corners.
-xrfn rfp nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA, the nbias diode made five times longer
+* Bias the start-up bleed
+xrfn rfp nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA
 xrfp rfp rfp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrfm vref rfp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrfd vref vref vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xref2 of yc_bias
+
+* Bandgap reference
+* A Vgs copied from the beta multiplier moved the hi threshold by 60 to 90 mV at the crossings of process
+* with temperature, supply and the resistor corner, so the taps now follow a pnp bandgap, which depends
+* only on resistor ratios. The bleed keeps vbg off zero at power-up and adds no error, since it enters above both legs.
+xbleed vbg rfp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 7.5 uA, enough to lift vbg over the divider to a pnp turn-on, under half of the 18 uA drawn
+xbra vbg bga vss sky130_fd_pr__res_high_po w=0.69 l=200 $ 104 kohm, 4.8 uA a leg
+xbrb vbg bgb vss sky130_fd_pr__res_high_po w=0.69 l=200
+xbrp bgb bgc vss sky130_fd_pr__res_high_po w=0.69 l=18.3 $ sets the PTAT share, flat from -40 to 125 C within 25 mV
+xbq1 vss vss bga sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2a vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight times xbq1
+xbq2b vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2c vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2d vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2e vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2f vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2g vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2h vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* Hold both legs at one voltage
+xbo1 bod bgb botail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair for a 0.5 to 0.85 V common mode
+xbo2 bgate bga botail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbo3 bod bod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbo4 bgate bod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbo5 botail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA
+xbdrv vbg bgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10.5 uA past the bleed, near the density of xbo3, so the amplifier sits near zero offset
+xbcc bgate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole
+
+* Divide vbg into vref
+* Units as in the string below. 17.5 of 29 units put vref at 0.76 V and hi at 1.3 V.
+xdt1 d1 vbg vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdt2 d2 d1 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdt3 d3 d2 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdt4 d4 d3 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdt5 d5 d4 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdt6 d6 d5 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdt7 d7 d6 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdt8 d8 d7 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdt9 d9 d8 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdt10 d10 d9 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdt11 d11 d10 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdt12a vref d11 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdt12b vref d11 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb1 e1 vref vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb2 e2 e1 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb3 e3 e2 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb4 e4 e3 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb5 e5 e4 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb6 e6 e5 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb7 e7 e6 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb8 e8 e7 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb9 e9 e8 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb10 e10 e9 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb11 e11 e10 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb12 e12 e11 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb13 e13 e12 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb14 e14 e13 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb15 e15 e14 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb16 e16 e15 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb17 e17 e16 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb18a vss e17 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdb18b vss e17 vss sky130_fd_pr__res_high_po w=0.69 l=10
 
 * Regulate the string tap to vref
 xota1 ota_d tref otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair for a 0.76 V common mode
