@@ -8,7 +8,10 @@ xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=3 nf=2 ad=1.856 as=3.7
 xsink ns ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=3 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 8 x 12.5 uA, long for output resistance over 0.45 to 1.35 V
 
 * Mirror one unit into the source diode
-xpleg pg ibias vss vss sky130_fd_pr__nfet_01v8 w=8.1 l=3 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78 $ one unit made 1.25% wide to centre the match over 0.45 to 1.35 V
+* The cascode holds xpleg's drain a fixed step below ibias. With its drain on pg the unit followed the supply,
+* and the up/down match moved by 1% between 1.71 and 1.89 V at ff and 125 C.
+xpleg plc ibias vss vss sky130_fd_pr__nfet_01v8 w=8.42 l=3 nf=1 ad=2.442 as=2.442 pd=17.42 ps=17.42 $ one unit made 5% wide to centre the match over 0.45 to 1.35 V and the corners
+xplcas pg ibias plc vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ wide lvt, so xpleg keeps about 0.3 V at ss and 125 C
 xpref pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ source unit, 12.5 uA
 
 * Source with eight fixed units
