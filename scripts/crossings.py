@@ -164,7 +164,9 @@ def judge(bench, corner, figures, expected, rows):
         value = worst(values, row)
         judged.add(row.figure)
         met = margin(value, row) >= 0
-        verdict.shown.append(f"{row.figure} {value:.5g}")
+        shown = f"{row.figure} {value:.5g}"
+        if shown not in verdict.shown:
+            verdict.shown.append(shown)
         if not met and row.stretch:
             verdict.notes.append(f"stretch {row.name} missed")
         elif not met:
