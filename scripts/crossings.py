@@ -55,6 +55,7 @@ class Verdict:
     bench: str
     corner: str
     passed: bool
+    judged: bool = False
     shown: list = field(default_factory=list)
     notes: list = field(default_factory=list)
 
@@ -174,6 +175,7 @@ def judge(bench, corner, figures, expected, rows):
             verdict.notes.append(f"{row.name} missed")
 
     # Show a few figures of a bench without rows
+    verdict.judged = bool(judged)
     if not judged:
         for name in SHOWN.get(bench, ()):
             values = figures.get(name)
@@ -236,13 +238,14 @@ def crossing_table(corner, verdicts):
     for verdict in verdicts:
         if verdict.corner != corner:
             continue
-        state = "works" if verdict.passed else "fails"
-        if verdict.passed and any("missed" in note for note in verdict.notes):
-            state = "works, stretch missed"
-        notes = "; ".join(verdict.notes)
+        state = "fails"
+        if verdict.passed:
+            state = "meets its rows" if verdict.judged else "works"
+        if verdict.notes:
+            state += f" ({'; '.join(verdict.notes)})"
         lines += [f"   * - {verdict.bench}",
                   f"     - {', '.join(verdict.shown) or '(none shown)'}",
-                  f"     - {state} ({notes})"]
+                  f"     - {state}"]
     return lines + [""]
 
 

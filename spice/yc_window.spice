@@ -6,9 +6,9 @@ xrfn rfp nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=1
 xrfp rfp rfp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Bandgap reference
-* A Vgs copied from the beta multiplier moved the hi threshold by 60 to 90 mV at the crossings of process
-* with temperature, supply and the resistor corner, so the taps now follow a pnp bandgap, which depends
-* only on resistor ratios. The bleed keeps vbg off zero at power-up and adds no error, since it enters above both legs.
+* A Vgs copied from the beta multiplier moves with the resistor corner and the core's supply sensitivity, by up to
+* 90 mV on hi where process and passives cross, so the taps follow a pnp bandgap, which depends on resistor ratios only.
+* The bleed keeps vbg off zero at power-up and adds no error, since it enters above both legs.
 xbleed vbg rfp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 7.5 uA, enough to lift vbg over the divider to a pnp turn-on, under half of the 18 uA drawn
 xbra vbg bga vss sky130_fd_pr__res_high_po w=0.69 l=200 $ 104 kohm, 4.8 uA a leg
 xbrb vbg bgb vss sky130_fd_pr__res_high_po w=0.69 l=200
@@ -33,7 +33,7 @@ xbdrv vbg bgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32
 xbcc bgate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole
 
 * Divide vbg into vref
-* Units as in the string below. 17.5 of 29 units put vref at 0.76 V and hi at 1.3 V.
+* Units as in the string below. 17.5 of 29 units put vref near 0.76 V and hi near 1.3 V.
 xdt1 d1 vbg vss sky130_fd_pr__res_high_po w=0.69 l=10
 xdt2 d2 d1 vss sky130_fd_pr__res_high_po w=0.69 l=10
 xdt3 d3 d2 vss sky130_fd_pr__res_high_po w=0.69 l=10

@@ -155,3 +155,26 @@ def test_document_without_markers_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "ROOT", tmp_path)
     with pytest.raises(ValueError):
         crossings.write_document(["ss_cold"], [], 1.0, path="doc.rst")
+
+
+# Run and tabulate
+def test_run_that_did_not_run_fails(monkeypatch):
+    def fake_run(bench, corner, config=crossings.CONFIG):
+        if corner == "ss_cold":
+            return None, 1.0
+        return {"th_hi_v": [1.30], "hyst_hi_mv": [18.0]}, 1.0
+
+    monkeypatch.setattr(crossings, "run_bench", fake_run)
+    verdicts = crossings.run_all(["ss_cold", "ff_hot"], ["tb_window"], [HIGH])
+    states = {verdict.corner: verdict.passed for verdict in verdicts}
+    assert states == {"ss_cold": False, "ff_hot": True}
+
+
+def test_table_names_each_state():
+    verdicts = [crossings.Verdict("tb_window", "ss_cold", False, notes=["window_high missed"]),
+                crossings.Verdict("tb_cp", "ss_cold", True, judged=True),
+                crossings.Verdict("tb_coil", "ss_cold", True)]
+    table = "\n".join(crossings.crossing_table("ss_cold", verdicts))
+    assert "fails (window_high missed)" in table
+    assert "meets its rows" in table
+    assert "     - works\n" in table + "\n"

@@ -1,0 +1,378 @@
+Crossings
+=========
+
+The corners that CI runs move process, supply, temperature and the passives together: ss with 1.71 V, 125 °C and
+high resistors and capacitors, ff with 1.89 V, -40 °C and low ones. Before the corners count as closed, every
+block bench is also run once, outside CI, where the specification's ranges cross the other way. Where a block stops
+working or misses a row there, it is mended and the case is kept as a row in CI, or it is listed here as open.
+
+The crossings are the corners of ``benches/crossings.toml`` that the project's own configuration does not have:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -40 °C
+     - high
+   * - ff_hot_low
+     - ff
+     - 1.71 V
+     - 125 °C
+     - low
+   * - ff_hot
+     - ff
+     - 1.89 V
+     - 125 °C
+     - low
+   * - ss_low_rc
+     - ss
+     - 1.71 V
+     - 125 °C
+     - low
+   * - ff_high_rc
+     - ff
+     - 1.89 V
+     - -40 °C
+     - high
+
+The PDK takes resistors and capacitors both low or both high, so the last two swap the passives against the
+transistors. ff_hot is the fast and hot corner at the high supply, where the pump's up/down balance is furthest off.
+The file keeps tt as well, because every bench also runs there as the reference printout.
+
+Running the crossings
+---------------------
+
+You run every block bench at every crossing with::
+
+   make crossings
+
+The script (``python3 -m scripts.crossings``) calls ``signoff sim benches/crossings.toml BENCH --corner C`` three
+runs at a time, each in its own folder under ``build/crossings/``, and reads the ``name = value`` lines of each
+run's log. A bench passes at a crossing when it printed every figure exactly as often as at tt, no figure is
+``nan`` or infinite, and every row of ``signoff/yardclock.toml`` (with its included limits) whose figure is that
+bench's holds. For a row the worst value is the one with the least margin against its limits. A stretch row is
+reported and gates nothing, and a row limited to other corners is not held. The script then rewrites the tables
+below and exits non-zero if any run fails.
+
+Note that a crossing runs at its own temperature, so a row with ``at`` temperatures is judged there at the
+crossing's temperature. The duty row of the buffer asks for 30 mismatch samples, while a crossing runs the nominal
+sample only. The benches that hold yc_bank (tb_bank, tb_vco_core and tb_lpf) ran on the schematic bank with
+estimated wire loads, because the drawn bank was not in the project when these tables were made.
+
+Results
+-------
+
+.. crossing tables begin
+
+The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs at a time.
+
+.. list-table:: ss_cold
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Bench
+     - Figures
+     - Verdict
+   * - tb_pfd
+     - reset_ps 483.96, inphase_up_ps 224.2, skew_ps -2.5096
+     - works (39 s)
+   * - tb_cp
+     - cp_mismatch_pct 2.898
+     - works (24 s)
+   * - tb_lpf
+     - vctl_node_pf 1.9436
+     - works (3 s)
+   * - tb_preset
+     - leak_14_na 0.00109, leak_04_na 0.00090999
+     - works (3 s)
+   * - tb_vco_core
+     - sustain_ratio 0.97907
+     - works (9 s)
+   * - tb_coil
+     - l_nh 1.2137, q 12.001
+     - works (1 s)
+   * - tb_bank
+     - lsb_ff 32.51, bank_span_ff 468.3, varactor_span_ff 202.47
+     - works (2 s)
+   * - tb_div2_cml
+     - ratio 2.0002, duty_pct 44.338, i_ma 0.55031
+     - works (5 s)
+   * - tb_div2_tspc
+     - ratio 2.0008
+     - works (7 s)
+   * - tb_div8
+     - ratio 8, rise_ps 59.671
+     - works (10 s)
+   * - tb_bias
+     - i_cp_ua 15.193, i_pre_ua 9.4231, startup_us 1.1986
+     - works (2 s)
+   * - tb_outbuf
+     - swing_mv 494.7
+     - works (5 s)
+   * - tb_window
+     - th_hi_v 1.2906, th_lo_v 0.49298, hyst_hi_mv 17.422, hyst_lo_mv 15.148
+     - works (24 s)
+   * - buffer
+     - duty_pct 49.973
+     - works (4 s)
+
+.. list-table:: ff_hot_low
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Bench
+     - Figures
+     - Verdict
+   * - tb_pfd
+     - reset_ps 354.48, inphase_up_ps 167.57, skew_ps -2.2599
+     - works (39 s)
+   * - tb_cp
+     - cp_mismatch_pct 3.4789
+     - works (14 s)
+   * - tb_lpf
+     - vctl_node_pf 1.884
+     - works (1 s)
+   * - tb_preset
+     - leak_14_na 1.8235, leak_04_na 0.037176
+     - fails (preset_leakage missed; 2 s)
+   * - tb_vco_core
+     - sustain_ratio 1.0017
+     - works (10 s)
+   * - tb_coil
+     - l_nh 1.2137, q 10.001
+     - works (1 s)
+   * - tb_bank
+     - lsb_ff 23.839, bank_span_ff 356.96, varactor_span_ff 147.88
+     - works (1 s)
+   * - tb_div2_cml
+     - ratio 2, duty_pct 49.439, i_ma 1.2125
+     - works (5 s)
+   * - tb_div2_tspc
+     - ratio 2
+     - works (7 s)
+   * - tb_div8
+     - ratio 8, rise_ps 59.395
+     - works (10 s)
+   * - tb_bias
+     - i_cp_ua 25.818, i_pre_ua 11.253, startup_us 1.0488
+     - works (1 s)
+   * - tb_outbuf
+     - swing_mv 525.55
+     - works (4 s)
+   * - tb_window
+     - th_hi_v 1.2905, th_lo_v 0.49456, hyst_hi_mv 17.69, hyst_lo_mv 11.679
+     - works (20 s)
+   * - buffer
+     - duty_pct 49.986
+     - works (3 s)
+
+.. list-table:: ff_hot
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Bench
+     - Figures
+     - Verdict
+   * - tb_pfd
+     - reset_ps 311.55, inphase_up_ps 145.6, skew_ps -2.2727
+     - works (36 s)
+   * - tb_cp
+     - cp_mismatch_pct 3.8436
+     - works (14 s)
+   * - tb_lpf
+     - vctl_node_pf 1.8828
+     - works (1 s)
+   * - tb_preset
+     - leak_14_na 0.055287, leak_04_na 0.036996
+     - works (3 s)
+   * - tb_vco_core
+     - sustain_ratio 1.0026
+     - works (11 s)
+   * - tb_coil
+     - l_nh 1.2137, q 10.001
+     - works (1 s)
+   * - tb_bank
+     - lsb_ff 23.883, bank_span_ff 357.57, varactor_span_ff 147.88
+     - works (1 s)
+   * - tb_div2_cml
+     - ratio 2, duty_pct 48.884, i_ma 1.4785
+     - works (5 s)
+   * - tb_div2_tspc
+     - ratio 2
+     - works (6 s)
+   * - tb_div8
+     - ratio 8, rise_ps 53.368
+     - works (13 s)
+   * - tb_bias
+     - i_cp_ua 28.466, i_pre_ua 11.514, startup_us 1.052
+     - works (1 s)
+   * - tb_outbuf
+     - swing_mv 545.4
+     - works (3 s)
+   * - tb_window
+     - th_hi_v 1.2905, th_lo_v 0.49456, hyst_hi_mv 17.69, hyst_lo_mv 11.679
+     - works (20 s)
+   * - buffer
+     - duty_pct 49.986
+     - works (3 s)
+
+.. list-table:: ss_low_rc
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Bench
+     - Figures
+     - Verdict
+   * - tb_pfd
+     - reset_ps 487.14, inphase_up_ps 217.64, skew_ps -2.6662
+     - works (36 s)
+   * - tb_cp
+     - cp_mismatch_pct 3.8656
+     - works (21 s)
+   * - tb_lpf
+     - vctl_node_pf 1.8698
+     - works (1 s)
+   * - tb_preset
+     - leak_14_na 0.075025, leak_04_na 0.037203
+     - works (3 s)
+   * - tb_vco_core
+     - sustain_ratio 1.0038
+     - works (9 s)
+   * - tb_coil
+     - l_nh 1.2137, q 10.001
+     - works (1 s)
+   * - tb_bank
+     - lsb_ff 23.552, bank_span_ff 353.27, varactor_span_ff 154.17
+     - works (1 s)
+   * - tb_div2_cml
+     - ratio 2, duty_pct 48.622, i_ma 1.0039
+     - works (5 s)
+   * - tb_div2_tspc
+     - ratio 2
+     - works (7 s)
+   * - tb_div8
+     - ratio 8, rise_ps 71.504
+     - works (11 s)
+   * - tb_bias
+     - i_cp_ua 25.436, i_pre_ua 12.111, startup_us 1.0455
+     - works (2 s)
+   * - tb_outbuf
+     - swing_mv 480.42
+     - works (3 s)
+   * - tb_window
+     - th_hi_v 1.3078, th_lo_v 0.49605, hyst_hi_mv 17.994, hyst_lo_mv 12.339
+     - works (26 s)
+   * - buffer
+     - duty_pct 49.988
+     - works (4 s)
+
+.. list-table:: ff_high_rc
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Bench
+     - Figures
+     - Verdict
+   * - tb_pfd
+     - reset_ps 291.81, inphase_up_ps 131.76, skew_ps -1.6311
+     - works (36 s)
+   * - tb_cp
+     - cp_mismatch_pct 2.518
+     - works (20 s)
+   * - tb_lpf
+     - vctl_node_pf 1.9514
+     - works (3 s)
+   * - tb_preset
+     - leak_14_na 0.00090999, leak_04_na 0.00109
+     - works (3 s)
+   * - tb_vco_core
+     - sustain_ratio 0.96905
+     - works (11 s)
+   * - tb_coil
+     - l_nh 1.2137, q 12.001
+     - works (1 s)
+   * - tb_bank
+     - lsb_ff 32.82, bank_span_ff 472.15, varactor_span_ff 201.56
+     - works (2 s)
+   * - tb_div2_cml
+     - ratio 2, duty_pct 47.87, i_ma 0.64511
+     - works (5 s)
+   * - tb_div2_tspc
+     - ratio 2
+     - works (7 s)
+   * - tb_div8
+     - ratio 8, rise_ps 45.476
+     - works (12 s)
+   * - tb_bias
+     - i_cp_ua 14.926, i_pre_ua 8.6388, startup_us 1.0143
+     - works (2 s)
+   * - tb_outbuf
+     - swing_mv 477.48
+     - works (4 s)
+   * - tb_window
+     - th_hi_v 1.2913, th_lo_v 0.49393, hyst_hi_mv 18.542, hyst_lo_mv 16.082
+     - works (22 s)
+   * - buffer
+     - duty_pct 49.971
+     - works (3 s)
+
+.. crossing tables end
+
+Mends
+-----
+
+Two blocks missed their rows at the crossings on the schematic of the earlier round, and both were mended in the
+block. The cases are kept in CI by the rows ``window_high_ends``, ``window_low_ends``,
+``window_hysteresis_low_ends`` and ``pump_mismatch_ends``, which hold tt, ss and ff at -40 and 125 °C.
+
+yc_window took its reference from a diode-connected NMOS at a copy of the beta multiplier's current. That voltage
+follows the resistor corner through the current, and at ff and 125 °C the bias core's current also rises 15%
+from 1.71 to 1.89 V. At the standard corners the transistor and resistor shifts cancel, while at the crossings
+they add. The hi threshold was 1.331 to 1.338 V at ss_cold, 1.273 V at ff_hot_low, 1.392 V at ss_low_rc and
+1.263 V at ff_high_rc. The window now has its own pnp bandgap, held by a small amplifier and divided down to the
+string's regulation voltage, so its thresholds depend on resistor ratios only.
+
+yc_cp mirrored its source reference through an NMOS unit whose drain sat on the PMOS diode, so the unit's current
+followed the supply. The unit now has an LVT cascode with its gate on ibias, which removes that term, and its width
+was set again to centre the balance over the corners.
+
+.. list-table:: Attempts
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Block
+     - Change
+     - Result
+   * - yc_window
+     - Bandgap of two pnp legs (1 and 8 devices, 104 kohm each) with a 1.2 µA start-up bleed, divider 17 of 28.5 units
+     - At ss_cold the window did not switch at 1.71 and 1.8 V, because the divider drew the bleed and left vbg at 0.27 V with both pnp off
+   * - yc_window
+     - Bleed raised to 7.5 µA and divider set to 17.5 of 29 units
+     - Every crossing met, hi 1.299 to 1.323 V, but tt sat 2 mV from the top limit because the amplifier's offset moved with the driver's current
+   * - yc_window
+     - Driver halved to the amplifier load's density, PTAT resistor 18.6 to 18.3 µm
+     - hi 1.2905 to 1.3137 V, lo 0.493 to 0.503 V and lo hysteresis at least 11.7 mV at every crossing and at tt, ss and ff at -40 and 125 °C
+   * - yc_cp
+     - LVT cascode 8 µm wide on the source reference unit
+     - Up current 12% low at every corner, because the unit was pushed towards triode
+   * - yc_cp
+     - Cascode 32 µm, unit 8.53 µm
+     - 2.63% at ff_hot, but 5.62% at ss_low_rc, where the unit still lacked headroom
+   * - yc_cp
+     - Cascode 96 µm, unit 8.42 µm
+     - Worst mismatch 3.84% at ff_hot and 3.87% at ss_low_rc (ff_hot was 4.18%), at most 3.6% elsewhere, tt spur -67.14 dBc
+
+Open
+----
+
+tb_preset misses the preset leakage row at ff_hot_low, with 1.82 nA at vctl 1.4 V against 1 nA. At 1.89 V the same
+case gives 0.055 nA. The PMOS preset switch is an LVT device with its gate at the supply, so with vctl at 1.4 V and
+the supply at 1.71 V it has only 0.31 V of off drive. The standard ff corner holds 125 °C only at 1.89 V and cannot
+see this case.
