@@ -37,6 +37,6 @@ xrlow level_low vp vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm, level_lo
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xswn vctl en vp vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ 340 ohm at tt with xswp, small against the filter's 8.5 kohm
-xswp vctl enb vp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ l=0.5 cuts the off leakage at 125 C tenfold against l=0.35
+xswp vctl enb vp vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 $ l=1 keeps the off leakage at ff, 125 C and 1.71 V near 0.3 nA, where l=0.5 gave 1.8 nA with only 0.31 V of off drive
 
 .ends
