@@ -328,9 +328,10 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
 Mends
 -----
 
-Two blocks missed their rows at the crossings on the schematic of the earlier round, and both were mended in the
+Three blocks missed their rows at the crossings on the schematic of the earlier round, and each was mended in the
 block. The cases are kept in CI by the rows ``window_high_ends``, ``window_low_ends``,
-``window_hysteresis_low_ends`` and ``pump_mismatch_ends``, which hold tt, ss and ff at -40 and 125 °C.
+``window_hysteresis_low_ends`` and ``pump_mismatch_ends``, which hold tt, ss and ff at -40 and 125 °C, and by
+``preset_leakage_low_supply``, which holds them at 125 °C and 1.71 V.
 
 yc_window took its reference from a diode-connected NMOS at a copy of the beta multiplier's current. That voltage
 follows the resistor corner through the current, and at ff and 125 °C the bias core's current also rises 15%
@@ -343,6 +344,11 @@ yc_cp mirrored its source reference through an NMOS unit whose drain sat on the 
 followed the supply. The unit now has an LVT cascode with its gate on ibias, which removes that term, and its width
 was set again to centre the balance over the corners.
 
+yc_preset leaked 1.82 nA into vctl at 1.4 V at ff_hot_low, against 1 nA. Its PMOS switch is an LVT device with its
+gate at the supply, so with vctl at 1.4 V and the supply at 1.71 V it has only 0.31 V of off drive, and the
+standard ff corner holds 125 °C only at 1.89 V. The switch is now 1 µm long at twice the width, which keeps its
+on-resistance and cuts the leakage to 0.33 nA.
+
 .. list-table:: Attempts
    :header-rows: 1
    :widths: 12 44 44
@@ -351,10 +357,10 @@ was set again to centre the balance over the corners.
      - Change
      - Result
    * - yc_window
-     - Bandgap of two pnp legs (1 and 8 devices, 104 kohm each) with a 1.2 µA start-up bleed, divider 17 of 28.5 units
-     - At ss_cold the window did not switch at 1.71 and 1.8 V, because the divider drew the bleed and left vbg at 0.27 V with both pnp off
+     - Bandgap of two pnp legs (1 and 8 devices, 104 kohm each) with a 1.2 µA start-up bleed, divider 17.5 of 29 units
+     - hi 1.294 to 1.312 V at tt and ff_hot_low, but at ss_cold the window did not switch at 1.71 and 1.8 V, because the divider drew the bleed and left vbg at 0.27 V with both pnp off
    * - yc_window
-     - Bleed raised to 7.5 µA and divider set to 17.5 of 29 units
+     - Bleed raised to 7.5 µA
      - Every crossing met, hi 1.299 to 1.323 V, but tt sat 2 mV from the top limit because the amplifier's offset moved with the driver's current
    * - yc_window
      - Driver halved to the amplifier load's density, PTAT resistor 18.6 to 18.3 µm
@@ -368,11 +374,15 @@ was set again to centre the balance over the corners.
    * - yc_cp
      - Cascode 96 µm, unit 8.42 µm
      - Worst mismatch 3.84% at ff_hot and 3.87% at ss_low_rc (ff_hot was 4.18%), at most 3.6% elsewhere, tt spur -67.14 dBc
+   * - yc_preset
+     - PMOS switch 0.5 to 1 µm long at the same width
+     - 0.185 nA at ff_hot_low, but the preset settled in 2.74 µs at ss_cold against 2.10 µs, because the switch's resistance doubled
+   * - yc_preset
+     - PMOS switch 1 µm long and 96 µm wide
+     - 0.33 nA at ff_hot_low, 2.22 µs at ss_cold, Vp and the levels unchanged, R3 hold error 0.0003 mV at tt
 
 Open
 ----
 
-tb_preset misses the preset leakage row at ff_hot_low, with 1.82 nA at vctl 1.4 V against 1 nA. At 1.89 V the same
-case gives 0.055 nA. The PMOS preset switch is an LVT device with its gate at the supply, so with vctl at 1.4 V and
-the supply at 1.71 V it has only 0.31 V of off drive. The standard ff corner holds 125 °C only at 1.89 V and cannot
-see this case.
+Every bench works and meets its rows at every crossing. Note that the pump's worst mismatch is within 0.2% of
+its limit at ff_hot and ss_low_rc.
