@@ -82,46 +82,46 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 483.96, inphase_up_ps 224.2, skew_ps -2.5096
-     - works (39 s)
+     - works (41 s)
    * - tb_cp
      - cp_mismatch_pct 2.898
-     - works (24 s)
+     - meets its rows (27 s)
    * - tb_lpf
-     - vctl_node_pf 1.9436
-     - works (3 s)
+     - vctl_node_pf 1.9597
+     - meets its rows (4 s)
    * - tb_preset
-     - leak_14_na 0.00109, leak_04_na 0.00090999
-     - works (3 s)
+     - leak_14_na 0.0010899, leak_04_na 0.00090999
+     - meets its rows (3 s)
    * - tb_vco_core
      - sustain_ratio 0.97907
-     - works (9 s)
+     - meets its rows (9 s)
    * - tb_coil
      - l_nh 1.2137, q 12.001
      - works (1 s)
    * - tb_bank
      - lsb_ff 32.51, bank_span_ff 468.3, varactor_span_ff 202.47
-     - works (2 s)
+     - works (1 s)
    * - tb_div2_cml
      - ratio 2.0002, duty_pct 44.338, i_ma 0.55031
      - works (5 s)
    * - tb_div2_tspc
      - ratio 2.0008
-     - works (7 s)
+     - meets its rows (7 s)
    * - tb_div8
      - ratio 8, rise_ps 59.671
-     - works (10 s)
+     - works (11 s)
    * - tb_bias
      - i_cp_ua 15.193, i_pre_ua 9.4231, startup_us 1.1986
      - works (2 s)
    * - tb_outbuf
      - swing_mv 494.7
-     - works (5 s)
+     - meets its rows (4 s)
    * - tb_window
      - th_hi_v 1.2906, th_lo_v 0.49298, hyst_hi_mv 17.422, hyst_lo_mv 15.148
-     - works (24 s)
+     - meets its rows (23 s)
    * - buffer
      - duty_pct 49.973
-     - works (4 s)
+     - meets its rows (3 s)
 
 .. list-table:: ff_hot_low
    :header-rows: 1
@@ -135,16 +135,16 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - works (39 s)
    * - tb_cp
      - cp_mismatch_pct 3.4789
-     - works (14 s)
+     - meets its rows (16 s)
    * - tb_lpf
-     - vctl_node_pf 1.884
-     - works (1 s)
+     - vctl_node_pf 1.9
+     - meets its rows (2 s)
    * - tb_preset
-     - leak_14_na 1.8235, leak_04_na 0.037176
-     - fails (preset_leakage missed; 2 s)
+     - leak_14_na 0.32522, leak_04_na 0.031278
+     - meets its rows (4 s)
    * - tb_vco_core
      - sustain_ratio 1.0017
-     - works (10 s)
+     - meets its rows (10 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
@@ -156,22 +156,22 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - works (5 s)
    * - tb_div2_tspc
      - ratio 2
-     - works (7 s)
+     - meets its rows (7 s)
    * - tb_div8
      - ratio 8, rise_ps 59.395
-     - works (10 s)
+     - works (11 s)
    * - tb_bias
      - i_cp_ua 25.818, i_pre_ua 11.253, startup_us 1.0488
      - works (1 s)
    * - tb_outbuf
      - swing_mv 525.55
-     - works (4 s)
+     - meets its rows (3 s)
    * - tb_window
      - th_hi_v 1.2905, th_lo_v 0.49456, hyst_hi_mv 17.69, hyst_lo_mv 11.679
-     - works (20 s)
+     - meets its rows (21 s)
    * - buffer
      - duty_pct 49.986
-     - works (3 s)
+     - meets its rows (5 s)
 
 .. list-table:: ff_hot
    :header-rows: 1
@@ -182,19 +182,19 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 311.55, inphase_up_ps 145.6, skew_ps -2.2727
-     - works (36 s)
+     - works (40 s)
    * - tb_cp
      - cp_mismatch_pct 3.8436
-     - works (14 s)
+     - meets its rows (16 s)
    * - tb_lpf
-     - vctl_node_pf 1.8828
-     - works (1 s)
+     - vctl_node_pf 1.8968
+     - meets its rows (2 s)
    * - tb_preset
-     - leak_14_na 0.055287, leak_04_na 0.036996
-     - works (3 s)
+     - leak_14_na 0.035543, leak_04_na 0.031098
+     - meets its rows (4 s)
    * - tb_vco_core
      - sustain_ratio 1.0026
-     - works (11 s)
+     - meets its rows (9 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
@@ -206,22 +206,22 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - works (5 s)
    * - tb_div2_tspc
      - ratio 2
-     - works (6 s)
+     - meets its rows (7 s)
    * - tb_div8
      - ratio 8, rise_ps 53.368
-     - works (13 s)
+     - works (11 s)
    * - tb_bias
      - i_cp_ua 28.466, i_pre_ua 11.514, startup_us 1.052
      - works (1 s)
    * - tb_outbuf
      - swing_mv 545.4
-     - works (3 s)
+     - meets its rows (4 s)
    * - tb_window
      - th_hi_v 1.2905, th_lo_v 0.49456, hyst_hi_mv 17.69, hyst_lo_mv 11.679
-     - works (20 s)
+     - meets its rows (21 s)
    * - buffer
      - duty_pct 49.986
-     - works (3 s)
+     - meets its rows (3 s)
 
 .. list-table:: ss_low_rc
    :header-rows: 1
@@ -232,19 +232,19 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 487.14, inphase_up_ps 217.64, skew_ps -2.6662
-     - works (36 s)
+     - works (42 s)
    * - tb_cp
      - cp_mismatch_pct 3.8656
-     - works (21 s)
+     - meets its rows (24 s)
    * - tb_lpf
-     - vctl_node_pf 1.8698
-     - works (1 s)
+     - vctl_node_pf 1.887
+     - meets its rows (2 s)
    * - tb_preset
-     - leak_14_na 0.075025, leak_04_na 0.037203
-     - works (3 s)
+     - leak_14_na 0.041399, leak_04_na 0.031305
+     - meets its rows (3 s)
    * - tb_vco_core
      - sustain_ratio 1.0038
-     - works (9 s)
+     - meets its rows (10 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
@@ -253,25 +253,25 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - works (1 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 48.622, i_ma 1.0039
-     - works (5 s)
+     - works (6 s)
    * - tb_div2_tspc
      - ratio 2
-     - works (7 s)
+     - meets its rows (7 s)
    * - tb_div8
      - ratio 8, rise_ps 71.504
      - works (11 s)
    * - tb_bias
      - i_cp_ua 25.436, i_pre_ua 12.111, startup_us 1.0455
-     - works (2 s)
+     - works (1 s)
    * - tb_outbuf
      - swing_mv 480.42
-     - works (3 s)
+     - meets its rows (4 s)
    * - tb_window
      - th_hi_v 1.3078, th_lo_v 0.49605, hyst_hi_mv 17.994, hyst_lo_mv 12.339
-     - works (26 s)
+     - meets its rows (23 s)
    * - buffer
      - duty_pct 49.988
-     - works (4 s)
+     - meets its rows (4 s)
 
 .. list-table:: ff_high_rc
    :header-rows: 1
@@ -282,46 +282,46 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 291.81, inphase_up_ps 131.76, skew_ps -1.6311
-     - works (36 s)
+     - works (43 s)
    * - tb_cp
      - cp_mismatch_pct 2.518
-     - works (20 s)
+     - meets its rows (22 s)
    * - tb_lpf
-     - vctl_node_pf 1.9514
-     - works (3 s)
+     - vctl_node_pf 1.9647
+     - meets its rows (3 s)
    * - tb_preset
-     - leak_14_na 0.00090999, leak_04_na 0.00109
-     - works (3 s)
+     - leak_14_na 0.00090983, leak_04_na 0.00109
+     - meets its rows (3 s)
    * - tb_vco_core
      - sustain_ratio 0.96905
-     - works (11 s)
+     - meets its rows (10 s)
    * - tb_coil
      - l_nh 1.2137, q 12.001
      - works (1 s)
    * - tb_bank
      - lsb_ff 32.82, bank_span_ff 472.15, varactor_span_ff 201.56
-     - works (2 s)
+     - works (1 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 47.87, i_ma 0.64511
      - works (5 s)
    * - tb_div2_tspc
      - ratio 2
-     - works (7 s)
+     - meets its rows (7 s)
    * - tb_div8
      - ratio 8, rise_ps 45.476
-     - works (12 s)
+     - works (10 s)
    * - tb_bias
      - i_cp_ua 14.926, i_pre_ua 8.6388, startup_us 1.0143
      - works (2 s)
    * - tb_outbuf
      - swing_mv 477.48
-     - works (4 s)
+     - meets its rows (4 s)
    * - tb_window
      - th_hi_v 1.2913, th_lo_v 0.49393, hyst_hi_mv 18.542, hyst_lo_mv 16.082
-     - works (22 s)
+     - meets its rows (19 s)
    * - buffer
      - duty_pct 49.971
-     - works (3 s)
+     - meets its rows (3 s)
 
 .. crossing tables end
 
