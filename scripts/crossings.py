@@ -202,11 +202,17 @@ def run_bench(bench, corner, config=CONFIG):
     logs = sorted((folder / "spec" / bench / corner).glob("run.log"))
     if result.returncode != 0 or not logs:
         print(f"crossings: {bench} at {corner} did not run (exit {result.returncode})", flush=True)
-        return None, seconds
+        return None, seconds, []
+
+    # Name the cells simulated from their layout
+    # signoff writes a schematic as CELL.schematic.spice and a layout's netlist as CELL.spice.
+    drawn = sorted(path.name.split(".")[0] for path in (folder / "netlists").glob("*.spice")
+                   if not path.name.endswith(".schematic.spice"))
+
     figures = parse_figures(logs[0].read_text(errors="replace"))
     print(f"crossings: {bench} at {corner} printed {sum(map(len, figures.values()))} values "
           f"in {seconds:.0f} s", flush=True)
-    return figures, seconds
+    return figures, seconds, drawn
 
 
 def run_all(corners, benches, rows):
@@ -217,16 +223,16 @@ def run_all(corners, benches, rows):
 
     verdicts = []
     for bench in benches:
-        expected, _ = results[(bench, REFERENCE)]
+        expected = results[(bench, REFERENCE)][0]
         for corner in corners:
-            figures, seconds = results[(bench, corner)]
+            figures, seconds, drawn = results[(bench, corner)]
             if expected is None:
                 verdict = Verdict(bench, corner, False, notes=[f"did not run at {REFERENCE}"])
             elif figures is None:
                 verdict = Verdict(bench, corner, False, notes=["did not run"])
             else:
                 verdict = judge(bench, corner, figures, expected, rows)
-            verdict.notes.append(f"{seconds:.0f} s")
+            verdict.notes += [f"extracted {cell}" for cell in drawn] + [f"{seconds:.0f} s"]
             verdicts.append(verdict)
     return verdicts
 

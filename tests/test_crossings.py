@@ -161,13 +161,14 @@ def test_document_without_markers_fails(tmp_path, monkeypatch):
 def test_run_that_did_not_run_fails(monkeypatch):
     def fake_run(bench, corner, config=crossings.CONFIG):
         if corner == "ss_cold":
-            return None, 1.0
-        return {"th_hi_v": [1.30], "hyst_hi_mv": [18.0]}, 1.0
+            return None, 1.0, []
+        return {"th_hi_v": [1.30], "hyst_hi_mv": [18.0]}, 1.0, ["yc_bank"]
 
     monkeypatch.setattr(crossings, "run_bench", fake_run)
     verdicts = crossings.run_all(["ss_cold", "ff_hot"], ["tb_window"], [HIGH])
     states = {verdict.corner: verdict.passed for verdict in verdicts}
     assert states == {"ss_cold": False, "ff_hot": True}
+    assert "extracted yc_bank" in verdicts[1].notes
 
 
 def test_table_names_each_state():
