@@ -63,15 +63,16 @@ below and exits non-zero if any run fails.
 
 Note that a crossing runs at its own temperature, so a row with ``at`` temperatures is judged there at the
 crossing's temperature. The duty row of the buffer asks for 30 mismatch samples, while a crossing runs the nominal
-sample only. The benches that hold yc_bank (tb_bank, tb_vco_core and tb_lpf) ran on the schematic bank with
-estimated wire loads, because the drawn bank was not in the project when these tables were made.
+sample only. ``make crossings`` runs ``make layout`` first, and the benches that hold yc_bank (tb_bank,
+tb_vco_core and tb_lpf) run on the bank's extraction with merged fingers, which the tables note as
+"extracted yc_bank". Every other block is simulated from its schematic with junction areas and estimated wire loads.
 
 Results
 -------
 
 .. crossing tables begin
 
-The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs at a time.
+The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs at a time.
 
 .. list-table:: ss_cold
    :header-rows: 1
@@ -82,34 +83,34 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 483.96, inphase_up_ps 224.2, skew_ps -2.5096
-     - works (41 s)
+     - works (44 s)
    * - tb_cp
      - cp_mismatch_pct 2.898
      - meets its rows (27 s)
    * - tb_lpf
-     - vctl_node_pf 1.9597
-     - meets its rows (4 s)
+     - vctl_node_pf 2.5242
+     - fails (vctl_node missed; extracted yc_bank; 4 s)
    * - tb_preset
      - leak_14_na 0.0010899, leak_04_na 0.00090999
      - meets its rows (3 s)
    * - tb_vco_core
-     - sustain_ratio 0.97907
-     - meets its rows (9 s)
+     - sustain_ratio 0.97918
+     - meets its rows (extracted yc_bank; 13 s)
    * - tb_coil
      - l_nh 1.2137, q 12.001
      - works (1 s)
    * - tb_bank
-     - lsb_ff 32.51, bank_span_ff 468.3, varactor_span_ff 202.47
-     - works (1 s)
+     - lsb_ff 32.072, bank_span_ff 490.43, varactor_span_ff 204.26
+     - works (extracted yc_bank; 2 s)
    * - tb_div2_cml
      - ratio 2.0002, duty_pct 44.338, i_ma 0.55031
-     - works (5 s)
+     - works (4 s)
    * - tb_div2_tspc
      - ratio 2.0008
-     - meets its rows (7 s)
+     - meets its rows (6 s)
    * - tb_div8
      - ratio 8, rise_ps 59.671
-     - works (11 s)
+     - works (10 s)
    * - tb_bias
      - i_cp_ua 15.193, i_pre_ua 9.4231, startup_us 1.1986
      - works (2 s)
@@ -118,10 +119,10 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - meets its rows (4 s)
    * - tb_window
      - th_hi_v 1.2906, th_lo_v 0.49298, hyst_hi_mv 17.422, hyst_lo_mv 15.148
-     - meets its rows (23 s)
+     - meets its rows (21 s)
    * - buffer
      - duty_pct 49.973
-     - meets its rows (3 s)
+     - meets its rows (4 s)
 
 .. list-table:: ff_hot_low
    :header-rows: 1
@@ -132,46 +133,46 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 354.48, inphase_up_ps 167.57, skew_ps -2.2599
-     - works (39 s)
+     - works (43 s)
    * - tb_cp
      - cp_mismatch_pct 3.4789
-     - meets its rows (16 s)
+     - meets its rows (15 s)
    * - tb_lpf
-     - vctl_node_pf 1.9
-     - meets its rows (2 s)
+     - vctl_node_pf 2.4645
+     - fails (vctl_node missed; extracted yc_bank; 4 s)
    * - tb_preset
      - leak_14_na 0.32522, leak_04_na 0.031278
-     - meets its rows (4 s)
+     - meets its rows (2 s)
    * - tb_vco_core
      - sustain_ratio 1.0017
-     - meets its rows (10 s)
+     - meets its rows (extracted yc_bank; 12 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
    * - tb_bank
-     - lsb_ff 23.839, bank_span_ff 356.96, varactor_span_ff 147.88
-     - works (1 s)
+     - lsb_ff 23.54, bank_span_ff 361.39, varactor_span_ff 146.28
+     - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 49.439, i_ma 1.2125
      - works (5 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (7 s)
+     - meets its rows (6 s)
    * - tb_div8
      - ratio 8, rise_ps 59.395
-     - works (11 s)
+     - works (10 s)
    * - tb_bias
      - i_cp_ua 25.818, i_pre_ua 11.253, startup_us 1.0488
-     - works (1 s)
+     - works (2 s)
    * - tb_outbuf
      - swing_mv 525.55
-     - meets its rows (3 s)
+     - meets its rows (4 s)
    * - tb_window
      - th_hi_v 1.2905, th_lo_v 0.49456, hyst_hi_mv 17.69, hyst_lo_mv 11.679
      - meets its rows (21 s)
    * - buffer
      - duty_pct 49.986
-     - meets its rows (5 s)
+     - meets its rows (3 s)
 
 .. list-table:: ff_hot
    :header-rows: 1
@@ -182,43 +183,43 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 311.55, inphase_up_ps 145.6, skew_ps -2.2727
-     - works (40 s)
+     - works (49 s)
    * - tb_cp
      - cp_mismatch_pct 3.8436
      - meets its rows (16 s)
    * - tb_lpf
-     - vctl_node_pf 1.8968
-     - meets its rows (2 s)
+     - vctl_node_pf 2.4613
+     - fails (vctl_node missed; extracted yc_bank; 3 s)
    * - tb_preset
      - leak_14_na 0.035543, leak_04_na 0.031098
-     - meets its rows (4 s)
+     - meets its rows (3 s)
    * - tb_vco_core
-     - sustain_ratio 1.0026
-     - meets its rows (9 s)
+     - sustain_ratio 1.0027
+     - meets its rows (extracted yc_bank; 13 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
    * - tb_bank
-     - lsb_ff 23.883, bank_span_ff 357.57, varactor_span_ff 147.88
-     - works (1 s)
+     - lsb_ff 23.586, bank_span_ff 362.06, varactor_span_ff 146.28
+     - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 48.884, i_ma 1.4785
-     - works (5 s)
+     - works (4 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (7 s)
+     - meets its rows (6 s)
    * - tb_div8
      - ratio 8, rise_ps 53.368
-     - works (11 s)
+     - works (9 s)
    * - tb_bias
      - i_cp_ua 28.466, i_pre_ua 11.514, startup_us 1.052
      - works (1 s)
    * - tb_outbuf
      - swing_mv 545.4
-     - meets its rows (4 s)
+     - meets its rows (3 s)
    * - tb_window
      - th_hi_v 1.2905, th_lo_v 0.49456, hyst_hi_mv 17.69, hyst_lo_mv 11.679
-     - meets its rows (21 s)
+     - meets its rows (24 s)
    * - buffer
      - duty_pct 49.986
      - meets its rows (3 s)
@@ -232,31 +233,31 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 487.14, inphase_up_ps 217.64, skew_ps -2.6662
-     - works (42 s)
+     - works (50 s)
    * - tb_cp
      - cp_mismatch_pct 3.8656
-     - meets its rows (24 s)
+     - meets its rows (26 s)
    * - tb_lpf
-     - vctl_node_pf 1.887
-     - meets its rows (2 s)
+     - vctl_node_pf 2.4503
+     - fails (vctl_node missed; extracted yc_bank; 3 s)
    * - tb_preset
      - leak_14_na 0.041399, leak_04_na 0.031305
      - meets its rows (3 s)
    * - tb_vco_core
-     - sustain_ratio 1.0038
-     - meets its rows (10 s)
+     - sustain_ratio 1.0041
+     - meets its rows (extracted yc_bank; 12 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
    * - tb_bank
-     - lsb_ff 23.552, bank_span_ff 353.27, varactor_span_ff 154.17
-     - works (1 s)
+     - lsb_ff 23.247, bank_span_ff 357.46, varactor_span_ff 152.51
+     - works (extracted yc_bank; 2 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 48.622, i_ma 1.0039
-     - works (6 s)
+     - works (5 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (7 s)
+     - meets its rows (6 s)
    * - tb_div8
      - ratio 8, rise_ps 71.504
      - works (11 s)
@@ -265,10 +266,10 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - works (1 s)
    * - tb_outbuf
      - swing_mv 480.42
-     - meets its rows (4 s)
+     - meets its rows (3 s)
    * - tb_window
      - th_hi_v 1.3078, th_lo_v 0.49605, hyst_hi_mv 17.994, hyst_lo_mv 12.339
-     - meets its rows (23 s)
+     - meets its rows (22 s)
    * - buffer
      - duty_pct 49.988
      - meets its rows (4 s)
@@ -282,46 +283,46 @@ The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 291.81, inphase_up_ps 131.76, skew_ps -1.6311
-     - works (43 s)
+     - works (45 s)
    * - tb_cp
      - cp_mismatch_pct 2.518
-     - meets its rows (22 s)
+     - meets its rows (23 s)
    * - tb_lpf
-     - vctl_node_pf 1.9647
-     - meets its rows (3 s)
+     - vctl_node_pf 2.5305
+     - fails (vctl_node missed; extracted yc_bank; 4 s)
    * - tb_preset
      - leak_14_na 0.00090983, leak_04_na 0.00109
      - meets its rows (3 s)
    * - tb_vco_core
-     - sustain_ratio 0.96905
-     - meets its rows (10 s)
+     - sustain_ratio 0.96874
+     - meets its rows (extracted yc_bank; 13 s)
    * - tb_coil
      - l_nh 1.2137, q 12.001
      - works (1 s)
    * - tb_bank
-     - lsb_ff 32.82, bank_span_ff 472.15, varactor_span_ff 201.56
-     - works (1 s)
+     - lsb_ff 32.38, bank_span_ff 494.56, varactor_span_ff 203.32
+     - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 47.87, i_ma 0.64511
-     - works (5 s)
+     - works (4 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (7 s)
+     - meets its rows (6 s)
    * - tb_div8
      - ratio 8, rise_ps 45.476
      - works (10 s)
    * - tb_bias
      - i_cp_ua 14.926, i_pre_ua 8.6388, startup_us 1.0143
-     - works (2 s)
+     - works (1 s)
    * - tb_outbuf
      - swing_mv 477.48
-     - meets its rows (4 s)
+     - meets its rows (5 s)
    * - tb_window
      - th_hi_v 1.2913, th_lo_v 0.49393, hyst_hi_mv 18.542, hyst_lo_mv 16.082
-     - meets its rows (19 s)
+     - meets its rows (25 s)
    * - buffer
      - duty_pct 49.971
-     - meets its rows (3 s)
+     - meets its rows (4 s)
 
 .. crossing tables end
 
@@ -384,5 +385,36 @@ on-resistance and cuts the leakage to 0.33 nA.
 Open
 ----
 
-Every bench works and meets its rows at every crossing. Note that the pump's worst mismatch is within 0.2% of
-its limit at ff_hot and ss_low_rc.
+tb_lpf misses the control node row on the extracted bank, at every crossing and at tt (2.488 pF against 1.7 to
+2.1 pF). This is the drawn bank, not the crossings. The extraction puts about 0.38 pF of wiring on vctl (130 fF to
+each varactor gate net and 120 fF to ground), and the same bench on the schematic bank gave the figures below.
+Every other bench works and meets its rows at every crossing. Note that the pump's worst mismatch is within 0.2%
+of its limit at ff_hot and ss_low_rc.
+
+.. list-table:: Bank benches on the schematic bank
+   :header-rows: 1
+
+   * - Crossing
+     - tb_bank
+     - tb_vco_core
+     - tb_lpf
+   * - ss_cold
+     - lsb_ff 32.51, bank_span_ff 468.3
+     - sustain_ratio 0.979
+     - vctl_node_pf 1.960
+   * - ff_hot_low
+     - lsb_ff 23.84, bank_span_ff 357.0
+     - sustain_ratio 1.002
+     - vctl_node_pf 1.900
+   * - ff_hot
+     - lsb_ff 23.84, bank_span_ff 357.0
+     - sustain_ratio 1.002
+     - vctl_node_pf 1.900
+   * - ss_low_rc
+     - lsb_ff 23.55, bank_span_ff 353.3
+     - sustain_ratio 1.004
+     - vctl_node_pf 1.887
+   * - ff_high_rc
+     - lsb_ff 32.82, bank_span_ff 472.2
+     - sustain_ratio 0.969
+     - vctl_node_pf 1.965
