@@ -23,15 +23,11 @@ END = ".. crossing tables end"
 # Figures shown for a bench that no row judges
 SHOWN = {
     "tb_pfd": ("reset_ps", "inphase_up_ps", "skew_ps"),
-    "tb_lpf": ("r_kohm", "c1_pf", "vctl_node_pf"),
-    "tb_preset": ("vp_v", "settle_ns", "leak_14_na"),
-    "tb_vco_core": ("f_ghz", "amp_v", "sustain_ratio"),
     "tb_coil": ("l_nh", "q"),
     "tb_bank": ("lsb_ff", "bank_span_ff", "varactor_span_ff"),
     "tb_div2_cml": ("ratio", "duty_pct", "i_ma"),
     "tb_div8": ("ratio", "rise_ps"),
     "tb_bias": ("i_cp_ua", "i_pre_ua", "startup_us"),
-    "buffer": ("duty_pct",),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
