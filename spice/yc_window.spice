@@ -9,12 +9,12 @@ xrfp rfp rfp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 * A Vgs copied from the beta multiplier moves with the resistor corner and the core's supply sensitivity, by up to
 * 90 mV on hi where process and passives cross, so the taps follow a pnp bandgap, which depends on resistor ratios only.
 * The bleed keeps vbg off zero at power-up and adds no error, since it enters above both legs.
-xbleed vbg rfp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 7.5 uA, enough to lift vbg over the divider to a pnp turn-on, under half of the 18 uA drawn
-xbra vbg bga vss sky130_fd_pr__res_high_po w=0.69 l=200 $ 104 kohm, 4.8 uA a leg
+xbleed vbg rfp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 7.5 uA, enough to lift vbg over the divider to a pnp turn-on, under half of the 20 uA drawn
+xbra vbg bga vss sky130_fd_pr__res_high_po w=0.69 l=200 $ 104 kohm, 5.7 uA a leg
 xbrb vbg bgb vss sky130_fd_pr__res_high_po w=0.69 l=200
-xbrp bgb bgc vss sky130_fd_pr__res_high_po w=0.69 l=18.3 $ sets the PTAT share, flat from -40 to 125 C within 25 mV
+xbrp bgb bgc vss sky130_fd_pr__res_high_po w=0.69 l=31 $ sets the PTAT share, hi flat from -40 to 125 C within about 10 mV
 xbq1 vss vss bga sky130_fd_pr__pnp_05v5_W3p40L3p40
-xbq2a vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight times xbq1
+xbq2a vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 24 times xbq1, so the amplifier's offset reaches vbg only 7.6 times
 xbq2b vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
 xbq2c vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
 xbq2d vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -22,18 +22,34 @@ xbq2e vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
 xbq2f vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
 xbq2g vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
 xbq2h vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2i vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2j vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2k vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2l vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2m vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2n vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2o vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2p vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2q vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2r vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2s vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2t vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2u vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2v vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2w vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
+xbq2x vss vss bgc sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * Hold both legs at one voltage
-xbo1 bod bgb botail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair for a 0.5 to 0.85 V common mode
-xbo2 bgate bga botail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbo3 bod bod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbo4 bgate bod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbo1 bod bgb botail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ lvt pair for a 0.5 to 0.85 V common mode, large for offset
+xbo2 bgate bga botail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbo3 bod bod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for offset
+xbo4 bgate bod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbo5 botail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA
-xbdrv vbg bgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10.5 uA past the bleed, near the density of xbo3, so the amplifier sits near zero offset
+xbdrv vbg bgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 12.5 uA past the bleed, near the density of xbo3, so the amplifier sits near zero offset
 xbcc bgate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole
 
 * Divide vbg into vref
-* Units as in the string below. 17.5 of 29 units put vref near 0.76 V and hi near 1.3 V.
+* Units as in the string below. 17.5 of 28.5 units put vref near 0.76 V and hi near 1.3 V.
 xdt1 d1 vbg vss sky130_fd_pr__res_high_po w=0.69 l=10
 xdt2 d2 d1 vss sky130_fd_pr__res_high_po w=0.69 l=10
 xdt3 d3 d2 vss sky130_fd_pr__res_high_po w=0.69 l=10
@@ -44,9 +60,7 @@ xdt7 d7 d6 vss sky130_fd_pr__res_high_po w=0.69 l=10
 xdt8 d8 d7 vss sky130_fd_pr__res_high_po w=0.69 l=10
 xdt9 d9 d8 vss sky130_fd_pr__res_high_po w=0.69 l=10
 xdt10 d10 d9 vss sky130_fd_pr__res_high_po w=0.69 l=10
-xdt11 d11 d10 vss sky130_fd_pr__res_high_po w=0.69 l=10
-xdt12a vref d11 vss sky130_fd_pr__res_high_po w=0.69 l=10
-xdt12b vref d11 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xdt11 vref d10 vss sky130_fd_pr__res_high_po w=0.69 l=10
 xdb1 e1 vref vss sky130_fd_pr__res_high_po w=0.69 l=10
 xdb2 e2 e1 vss sky130_fd_pr__res_high_po w=0.69 l=10
 xdb3 e3 e2 vss sky130_fd_pr__res_high_po w=0.69 l=10
