@@ -83,46 +83,46 @@ The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 483.96, inphase_up_ps 224.2, skew_ps -2.5096
-     - works (44 s)
+     - works (42 s)
    * - tb_cp
      - cp_mismatch_pct 2.898
-     - meets its rows (27 s)
+     - meets its rows (28 s)
    * - tb_lpf
      - vctl_node_pf 2.5242
-     - fails (vctl_node missed; extracted yc_bank; 4 s)
+     - fails (vctl_node missed; extracted yc_bank; 7 s)
    * - tb_preset
      - leak_14_na 0.0010899, leak_04_na 0.00090999
-     - meets its rows (3 s)
+     - meets its rows (4 s)
    * - tb_vco_core
      - sustain_ratio 0.97918
-     - meets its rows (extracted yc_bank; 13 s)
+     - meets its rows (extracted yc_bank; 14 s)
    * - tb_coil
      - l_nh 1.2137, q 12.001
      - works (1 s)
    * - tb_bank
      - lsb_ff 32.072, bank_span_ff 490.43, varactor_span_ff 204.26
-     - works (extracted yc_bank; 2 s)
+     - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2.0002, duty_pct 44.338, i_ma 0.55031
-     - works (4 s)
+     - works (6 s)
    * - tb_div2_tspc
      - ratio 2.0008
-     - meets its rows (6 s)
+     - meets its rows (9 s)
    * - tb_div8
      - ratio 8, rise_ps 59.671
-     - works (10 s)
+     - works (11 s)
    * - tb_bias
      - i_cp_ua 15.193, i_pre_ua 9.4231, startup_us 1.1986
-     - works (2 s)
+     - works (1 s)
    * - tb_outbuf
      - swing_mv 494.7
-     - meets its rows (4 s)
+     - meets its rows (3 s)
    * - tb_window
-     - th_hi_v 1.2906, th_lo_v 0.49298, hyst_hi_mv 17.422, hyst_lo_mv 15.148
+     - th_hi_v 1.2944, th_lo_v 0.49444, hyst_hi_mv 17.422, hyst_lo_mv 15.223
      - meets its rows (21 s)
    * - buffer
      - duty_pct 49.973
-     - meets its rows (4 s)
+     - meets its rows (3 s)
 
 .. list-table:: ff_hot_low
    :header-rows: 1
@@ -133,42 +133,42 @@ The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 354.48, inphase_up_ps 167.57, skew_ps -2.2599
-     - works (43 s)
+     - works (48 s)
    * - tb_cp
      - cp_mismatch_pct 3.4789
-     - meets its rows (15 s)
+     - meets its rows (16 s)
    * - tb_lpf
      - vctl_node_pf 2.4645
      - fails (vctl_node missed; extracted yc_bank; 4 s)
    * - tb_preset
      - leak_14_na 0.32522, leak_04_na 0.031278
-     - meets its rows (2 s)
+     - meets its rows (4 s)
    * - tb_vco_core
      - sustain_ratio 1.0017
-     - meets its rows (extracted yc_bank; 12 s)
+     - meets its rows (extracted yc_bank; 16 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
    * - tb_bank
      - lsb_ff 23.54, bank_span_ff 361.39, varactor_span_ff 146.28
-     - works (extracted yc_bank; 3 s)
+     - works (extracted yc_bank; 4 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 49.439, i_ma 1.2125
-     - works (5 s)
+     - works (4 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (6 s)
+     - meets its rows (8 s)
    * - tb_div8
      - ratio 8, rise_ps 59.395
      - works (10 s)
    * - tb_bias
      - i_cp_ua 25.818, i_pre_ua 11.253, startup_us 1.0488
-     - works (2 s)
+     - works (1 s)
    * - tb_outbuf
      - swing_mv 525.55
-     - meets its rows (4 s)
+     - meets its rows (3 s)
    * - tb_window
-     - th_hi_v 1.2905, th_lo_v 0.49456, hyst_hi_mv 17.69, hyst_lo_mv 11.679
+     - th_hi_v 1.296, th_lo_v 0.49689, hyst_hi_mv 17.946, hyst_lo_mv 11.38
      - meets its rows (21 s)
    * - buffer
      - duty_pct 49.986
@@ -183,19 +183,19 @@ The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 311.55, inphase_up_ps 145.6, skew_ps -2.2727
-     - works (49 s)
+     - works (44 s)
    * - tb_cp
      - cp_mismatch_pct 3.8436
-     - meets its rows (16 s)
+     - meets its rows (17 s)
    * - tb_lpf
      - vctl_node_pf 2.4613
-     - fails (vctl_node missed; extracted yc_bank; 3 s)
+     - fails (vctl_node missed; extracted yc_bank; 4 s)
    * - tb_preset
      - leak_14_na 0.035543, leak_04_na 0.031098
-     - meets its rows (3 s)
+     - meets its rows (5 s)
    * - tb_vco_core
      - sustain_ratio 1.0027
-     - meets its rows (extracted yc_bank; 13 s)
+     - meets its rows (extracted yc_bank; 15 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
@@ -204,13 +204,13 @@ The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs 
      - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 48.884, i_ma 1.4785
-     - works (4 s)
+     - works (5 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (6 s)
+     - meets its rows (8 s)
    * - tb_div8
      - ratio 8, rise_ps 53.368
-     - works (9 s)
+     - works (10 s)
    * - tb_bias
      - i_cp_ua 28.466, i_pre_ua 11.514, startup_us 1.052
      - works (1 s)
@@ -218,8 +218,8 @@ The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs 
      - swing_mv 545.4
      - meets its rows (3 s)
    * - tb_window
-     - th_hi_v 1.2905, th_lo_v 0.49456, hyst_hi_mv 17.69, hyst_lo_mv 11.679
-     - meets its rows (24 s)
+     - th_hi_v 1.296, th_lo_v 0.49689, hyst_hi_mv 17.946, hyst_lo_mv 11.38
+     - meets its rows (20 s)
    * - buffer
      - duty_pct 49.986
      - meets its rows (3 s)
@@ -233,34 +233,34 @@ The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 487.14, inphase_up_ps 217.64, skew_ps -2.6662
-     - works (50 s)
+     - works (42 s)
    * - tb_cp
      - cp_mismatch_pct 3.8656
-     - meets its rows (26 s)
+     - meets its rows (30 s)
    * - tb_lpf
      - vctl_node_pf 2.4503
-     - fails (vctl_node missed; extracted yc_bank; 3 s)
+     - fails (vctl_node missed; extracted yc_bank; 5 s)
    * - tb_preset
      - leak_14_na 0.041399, leak_04_na 0.031305
-     - meets its rows (3 s)
+     - meets its rows (4 s)
    * - tb_vco_core
      - sustain_ratio 1.0041
-     - meets its rows (extracted yc_bank; 12 s)
+     - meets its rows (extracted yc_bank; 13 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
    * - tb_bank
      - lsb_ff 23.247, bank_span_ff 357.46, varactor_span_ff 152.51
-     - works (extracted yc_bank; 2 s)
+     - works (extracted yc_bank; 4 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 48.622, i_ma 1.0039
-     - works (5 s)
+     - works (6 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (6 s)
+     - meets its rows (7 s)
    * - tb_div8
      - ratio 8, rise_ps 71.504
-     - works (11 s)
+     - works (9 s)
    * - tb_bias
      - i_cp_ua 25.436, i_pre_ua 12.111, startup_us 1.0455
      - works (1 s)
@@ -268,11 +268,11 @@ The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs 
      - swing_mv 480.42
      - meets its rows (3 s)
    * - tb_window
-     - th_hi_v 1.3078, th_lo_v 0.49605, hyst_hi_mv 17.994, hyst_lo_mv 12.339
-     - meets its rows (22 s)
+     - th_hi_v 1.2978, th_lo_v 0.49728, hyst_hi_mv 17.568, hyst_lo_mv 12.55
+     - meets its rows (20 s)
    * - buffer
      - duty_pct 49.988
-     - meets its rows (4 s)
+     - meets its rows (3 s)
 
 .. list-table:: ff_high_rc
    :header-rows: 1
@@ -283,46 +283,46 @@ The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 291.81, inphase_up_ps 131.76, skew_ps -1.6311
-     - works (45 s)
+     - works (46 s)
    * - tb_cp
      - cp_mismatch_pct 2.518
-     - meets its rows (23 s)
+     - meets its rows (33 s)
    * - tb_lpf
      - vctl_node_pf 2.5305
-     - fails (vctl_node missed; extracted yc_bank; 4 s)
+     - fails (vctl_node missed; extracted yc_bank; 6 s)
    * - tb_preset
      - leak_14_na 0.00090983, leak_04_na 0.00109
-     - meets its rows (3 s)
+     - meets its rows (4 s)
    * - tb_vco_core
      - sustain_ratio 0.96874
-     - meets its rows (extracted yc_bank; 13 s)
+     - meets its rows (extracted yc_bank; 16 s)
    * - tb_coil
      - l_nh 1.2137, q 12.001
      - works (1 s)
    * - tb_bank
      - lsb_ff 32.38, bank_span_ff 494.56, varactor_span_ff 203.32
-     - works (extracted yc_bank; 3 s)
+     - works (extracted yc_bank; 4 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 47.87, i_ma 0.64511
-     - works (4 s)
+     - works (5 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (6 s)
+     - meets its rows (8 s)
    * - tb_div8
      - ratio 8, rise_ps 45.476
-     - works (10 s)
+     - works (9 s)
    * - tb_bias
      - i_cp_ua 14.926, i_pre_ua 8.6388, startup_us 1.0143
      - works (1 s)
    * - tb_outbuf
      - swing_mv 477.48
-     - meets its rows (5 s)
+     - meets its rows (3 s)
    * - tb_window
-     - th_hi_v 1.2913, th_lo_v 0.49393, hyst_hi_mv 18.542, hyst_lo_mv 16.082
-     - meets its rows (25 s)
+     - th_hi_v 1.2931, th_lo_v 0.49483, hyst_hi_mv 18.763, hyst_lo_mv 15.9
+     - meets its rows (20 s)
    * - buffer
      - duty_pct 49.971
-     - meets its rows (4 s)
+     - meets its rows (5 s)
 
 .. crossing tables end
 
@@ -339,7 +339,9 @@ follows the resistor corner through the current, and at ff and 125 °C the bias 
 from 1.71 to 1.89 V. At the standard corners the transistor and resistor shifts cancel, while at the crossings
 they add. The hi threshold was 1.331 to 1.338 V at ss_cold, 1.273 V at ff_hot_low, 1.392 V at ss_low_rc and
 1.263 V at ff_high_rc. The window now has its own pnp bandgap, held by a small amplifier and divided down to the
-string's regulation voltage, so its thresholds depend on resistor ratios only.
+string's regulation voltage, so its thresholds depend on resistor ratios only. Its amplifier's offset reaches vbg
+about 7.6 times, so the pair and its loads are large. Under mismatch at tt (12 samples, outside the rows) hi spreads
+with a sigma of 14.4 mV, as with the copied Vgs (14.9 mV).
 
 yc_cp mirrored its source reference through an NMOS unit whose drain sat on the PMOS diode, so the unit's current
 followed the supply. The unit now has an LVT cascode with its gate on ibias, which removes that term, and its width
@@ -365,7 +367,10 @@ on-resistance and cuts the leakage to 0.33 nA.
      - Every crossing met, hi 1.299 to 1.323 V, but tt sat 2 mV from the top limit because the amplifier's offset moved with the driver's current
    * - yc_window
      - Driver halved to the amplifier load's density, PTAT resistor 18.6 to 18.3 µm
-     - hi 1.2905 to 1.3137 V, lo 0.493 to 0.503 V and lo hysteresis at least 11.7 mV at every crossing and at tt, ss and ff at -40 and 125 °C
+     - hi 1.2905 to 1.3137 V, lo 0.493 to 0.503 V and lo hysteresis at least 11.7 mV at every crossing and at tt, ss and ff at -40 and 125 °C, but 12 mismatch samples at tt spread hi with a sigma of 68 mV against 15 mV before, because the amplifier's offset reached vbg 11 times
+   * - yc_window
+     - Second pnp of 24 devices, PTAT resistor 31 µm, amplifier pair 16/4 µm and loads 8/4 µm, divider 17.5 of 28.5 units
+     - hi 1.2931 to 1.3040 V, lo 0.494 to 0.499 V, lo hysteresis at least 11.4 mV, and a mismatch sigma of 14.4 mV on hi at tt (8.6 mV on lo)
    * - yc_cp
      - LVT cascode 8 µm wide on the source reference unit
      - Up current 12% low at every corner, because the unit was pushed towards triode
