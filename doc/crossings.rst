@@ -341,7 +341,7 @@ they add. The hi threshold was 1.331 to 1.338 V at ss_cold, 1.273 V at ff_hot_lo
 1.263 V at ff_high_rc. The window now has its own pnp bandgap, held by a small amplifier and divided down to the
 string's regulation voltage, so its thresholds depend on resistor ratios only. Its amplifier's offset reaches vbg
 about 7.6 times, so the pair and its loads are large. Under mismatch at tt (12 samples, outside the rows) hi spreads
-with a sigma of 14.4 mV, as with the copied Vgs (14.9 mV).
+with a sigma of 14.4 mV and lo with 8.6 mV, against 14.9 and 6.4 mV with the copied Vgs.
 
 yc_cp mirrored its source reference through an NMOS unit whose drain sat on the PMOS diode, so the unit's current
 followed the supply. The unit now has an LVT cascode with its gate on ibias, which removes that term, and its width
