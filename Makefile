@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff logic model cases hold-plot noise-plot layout bank-plot clean
+.PHONY: sim test pytest signoff logic model cases hold-plot noise-plot layout bank-plot crossings clean
 
 # Typical-corner loop on transistors, then the plots
 sim:
@@ -40,6 +40,10 @@ layout:
 
 bank-plot: layout
 	$(PYTHON) layout/plot_bank.py build/gds/yc_bank.gds doc/plots/bank_layout.png
+
+# Block benches at the crossings of the specification's ranges, outside CI
+crossings: layout
+	$(PYTHON) -m scripts.crossings
 
 # Everything that CI runs
 test: pytest signoff
