@@ -72,7 +72,7 @@ Results
 
 .. crossing tables begin
 
-The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs at a time.
+The tables were written by ``make crossings`` in 6 minutes of wall time, 3 runs at a time.
 
 .. list-table:: ss_cold
    :header-rows: 1
@@ -82,47 +82,47 @@ The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs 
      - Figures
      - Verdict
    * - tb_pfd
-     - reset_ps 483.96, inphase_up_ps 224.2, skew_ps -2.5096
-     - works (42 s)
+     - reset_ps 483.96, inphase_up_ps 224.2, skew_ps -2.5101
+     - works (55 s)
    * - tb_cp
      - cp_mismatch_pct 2.898
-     - meets its rows (28 s)
+     - meets its rows (31 s)
    * - tb_lpf
-     - vctl_node_pf 2.5242
-     - fails (vctl_node missed; extracted yc_bank; 7 s)
+     - vctl_node_pf 1.922
+     - meets its rows (extracted yc_bank; 4 s)
    * - tb_preset
      - leak_14_na 0.0010899, leak_04_na 0.00090999
-     - meets its rows (4 s)
+     - meets its rows (2 s)
    * - tb_vco_core
-     - sustain_ratio 0.97918
+     - sustain_ratio 0.97701
      - meets its rows (extracted yc_bank; 14 s)
    * - tb_coil
      - l_nh 1.2137, q 12.001
      - works (1 s)
    * - tb_bank
-     - lsb_ff 32.072, bank_span_ff 490.43, varactor_span_ff 204.26
-     - works (extracted yc_bank; 3 s)
+     - lsb_ff 31.844, bank_span_ff 490.19, varactor_span_ff 202.43
+     - works (extracted yc_bank; 4 s)
    * - tb_div2_cml
      - ratio 2.0002, duty_pct 44.338, i_ma 0.55031
-     - works (6 s)
+     - works (7 s)
    * - tb_div2_tspc
      - ratio 2.0008
-     - meets its rows (9 s)
+     - meets its rows (8 s)
    * - tb_div8
      - ratio 8, rise_ps 59.671
-     - works (11 s)
+     - works (13 s)
    * - tb_bias
      - i_cp_ua 15.193, i_pre_ua 9.4231, startup_us 1.1986
      - works (1 s)
    * - tb_outbuf
      - swing_mv 494.7
-     - meets its rows (3 s)
+     - meets its rows (4 s)
    * - tb_window
      - th_hi_v 1.2944, th_lo_v 0.49444, hyst_hi_mv 17.422, hyst_lo_mv 15.223
-     - meets its rows (21 s)
+     - meets its rows (30 s)
    * - buffer
      - duty_pct 49.973
-     - meets its rows (3 s)
+     - meets its rows (4 s)
 
 .. list-table:: ff_hot_low
    :header-rows: 1
@@ -132,47 +132,47 @@ The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs 
      - Figures
      - Verdict
    * - tb_pfd
-     - reset_ps 354.48, inphase_up_ps 167.57, skew_ps -2.2599
-     - works (48 s)
+     - reset_ps 354.48, inphase_up_ps 167.57, skew_ps -2.2601
+     - works (68 s)
    * - tb_cp
      - cp_mismatch_pct 3.4789
-     - meets its rows (16 s)
+     - meets its rows (21 s)
    * - tb_lpf
-     - vctl_node_pf 2.4645
-     - fails (vctl_node missed; extracted yc_bank; 4 s)
+     - vctl_node_pf 1.9248
+     - meets its rows (extracted yc_bank; 4 s)
    * - tb_preset
      - leak_14_na 0.32522, leak_04_na 0.031278
-     - meets its rows (4 s)
+     - meets its rows (3 s)
    * - tb_vco_core
      - sustain_ratio 1.0017
-     - meets its rows (extracted yc_bank; 16 s)
+     - meets its rows (extracted yc_bank; 15 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
    * - tb_bank
-     - lsb_ff 23.54, bank_span_ff 361.39, varactor_span_ff 146.28
-     - works (extracted yc_bank; 4 s)
+     - lsb_ff 23.339, bank_span_ff 361.17, varactor_span_ff 149.46
+     - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 49.439, i_ma 1.2125
-     - works (4 s)
+     - works (7 s)
    * - tb_div2_tspc
      - ratio 2
      - meets its rows (8 s)
    * - tb_div8
      - ratio 8, rise_ps 59.395
-     - works (10 s)
+     - works (13 s)
    * - tb_bias
      - i_cp_ua 25.818, i_pre_ua 11.253, startup_us 1.0488
      - works (1 s)
    * - tb_outbuf
      - swing_mv 525.55
-     - meets its rows (3 s)
+     - meets its rows (4 s)
    * - tb_window
      - th_hi_v 1.296, th_lo_v 0.49689, hyst_hi_mv 17.946, hyst_lo_mv 11.38
-     - meets its rows (21 s)
+     - meets its rows (26 s)
    * - buffer
      - duty_pct 49.986
-     - meets its rows (3 s)
+     - meets its rows (4 s)
 
 .. list-table:: ff_hot
    :header-rows: 1
@@ -182,47 +182,47 @@ The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs 
      - Figures
      - Verdict
    * - tb_pfd
-     - reset_ps 311.55, inphase_up_ps 145.6, skew_ps -2.2727
-     - works (44 s)
+     - reset_ps 311.55, inphase_up_ps 145.6, skew_ps -2.273
+     - works (56 s)
    * - tb_cp
      - cp_mismatch_pct 3.8436
-     - meets its rows (17 s)
+     - meets its rows (15 s)
    * - tb_lpf
-     - vctl_node_pf 2.4613
-     - fails (vctl_node missed; extracted yc_bank; 4 s)
+     - vctl_node_pf 1.9216
+     - meets its rows (extracted yc_bank; 4 s)
    * - tb_preset
      - leak_14_na 0.035543, leak_04_na 0.031098
-     - meets its rows (5 s)
+     - meets its rows (3 s)
    * - tb_vco_core
-     - sustain_ratio 1.0027
-     - meets its rows (extracted yc_bank; 15 s)
+     - sustain_ratio 1.003
+     - meets its rows (extracted yc_bank; 17 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
    * - tb_bank
-     - lsb_ff 23.586, bank_span_ff 362.06, varactor_span_ff 146.28
+     - lsb_ff 23.384, bank_span_ff 361.83, varactor_span_ff 149.46
      - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 48.884, i_ma 1.4785
-     - works (5 s)
+     - works (7 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (8 s)
+     - meets its rows (10 s)
    * - tb_div8
      - ratio 8, rise_ps 53.368
-     - works (10 s)
+     - works (13 s)
    * - tb_bias
      - i_cp_ua 28.466, i_pre_ua 11.514, startup_us 1.052
      - works (1 s)
    * - tb_outbuf
      - swing_mv 545.4
-     - meets its rows (3 s)
+     - meets its rows (5 s)
    * - tb_window
      - th_hi_v 1.296, th_lo_v 0.49689, hyst_hi_mv 17.946, hyst_lo_mv 11.38
-     - meets its rows (20 s)
+     - meets its rows (24 s)
    * - buffer
      - duty_pct 49.986
-     - meets its rows (3 s)
+     - meets its rows (4 s)
 
 .. list-table:: ss_low_rc
    :header-rows: 1
@@ -232,35 +232,35 @@ The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs 
      - Figures
      - Verdict
    * - tb_pfd
-     - reset_ps 487.14, inphase_up_ps 217.64, skew_ps -2.6662
-     - works (42 s)
+     - reset_ps 487.14, inphase_up_ps 217.64, skew_ps -2.6664
+     - works (57 s)
    * - tb_cp
      - cp_mismatch_pct 3.8656
-     - meets its rows (30 s)
+     - meets its rows (22 s)
    * - tb_lpf
-     - vctl_node_pf 2.4503
-     - fails (vctl_node missed; extracted yc_bank; 5 s)
+     - vctl_node_pf 1.9118
+     - meets its rows (extracted yc_bank; 3 s)
    * - tb_preset
      - leak_14_na 0.041399, leak_04_na 0.031305
      - meets its rows (4 s)
    * - tb_vco_core
-     - sustain_ratio 1.0041
-     - meets its rows (extracted yc_bank; 13 s)
+     - sustain_ratio 1.0044
+     - meets its rows (extracted yc_bank; 19 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
    * - tb_bank
-     - lsb_ff 23.247, bank_span_ff 357.46, varactor_span_ff 152.51
-     - works (extracted yc_bank; 4 s)
+     - lsb_ff 23.047, bank_span_ff 357.23, varactor_span_ff 155.51
+     - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 48.622, i_ma 1.0039
-     - works (6 s)
+     - works (7 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (7 s)
+     - meets its rows (10 s)
    * - tb_div8
      - ratio 8, rise_ps 71.504
-     - works (9 s)
+     - works (12 s)
    * - tb_bias
      - i_cp_ua 25.436, i_pre_ua 12.111, startup_us 1.0455
      - works (1 s)
@@ -269,10 +269,10 @@ The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs 
      - meets its rows (3 s)
    * - tb_window
      - th_hi_v 1.2978, th_lo_v 0.49728, hyst_hi_mv 17.568, hyst_lo_mv 12.55
-     - meets its rows (20 s)
+     - meets its rows (30 s)
    * - buffer
      - duty_pct 49.988
-     - meets its rows (3 s)
+     - meets its rows (5 s)
 
 .. list-table:: ff_high_rc
    :header-rows: 1
@@ -282,44 +282,44 @@ The tables were written by ``make crossings`` in 5 minutes of wall time, 3 runs 
      - Figures
      - Verdict
    * - tb_pfd
-     - reset_ps 291.81, inphase_up_ps 131.76, skew_ps -1.6311
-     - works (46 s)
+     - reset_ps 291.81, inphase_up_ps 131.76, skew_ps -1.6314
+     - works (57 s)
    * - tb_cp
      - cp_mismatch_pct 2.518
-     - meets its rows (33 s)
+     - meets its rows (22 s)
    * - tb_lpf
-     - vctl_node_pf 2.5305
-     - fails (vctl_node missed; extracted yc_bank; 6 s)
+     - vctl_node_pf 1.927
+     - meets its rows (extracted yc_bank; 5 s)
    * - tb_preset
      - leak_14_na 0.00090983, leak_04_na 0.00109
      - meets its rows (4 s)
    * - tb_vco_core
-     - sustain_ratio 0.96874
-     - meets its rows (extracted yc_bank; 16 s)
+     - sustain_ratio 0.96472
+     - meets its rows (extracted yc_bank; 18 s)
    * - tb_coil
      - l_nh 1.2137, q 12.001
      - works (1 s)
    * - tb_bank
-     - lsb_ff 32.38, bank_span_ff 494.56, varactor_span_ff 203.32
-     - works (extracted yc_bank; 4 s)
+     - lsb_ff 32.15, bank_span_ff 494.31, varactor_span_ff 201.65
+     - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 47.87, i_ma 0.64511
-     - works (5 s)
+     - works (8 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (8 s)
+     - meets its rows (10 s)
    * - tb_div8
      - ratio 8, rise_ps 45.476
-     - works (9 s)
+     - works (13 s)
    * - tb_bias
      - i_cp_ua 14.926, i_pre_ua 8.6388, startup_us 1.0143
      - works (1 s)
    * - tb_outbuf
      - swing_mv 477.48
-     - meets its rows (3 s)
+     - meets its rows (5 s)
    * - tb_window
      - th_hi_v 1.2931, th_lo_v 0.49483, hyst_hi_mv 18.763, hyst_lo_mv 15.9
-     - meets its rows (20 s)
+     - meets its rows (28 s)
    * - buffer
      - duty_pct 49.971
      - meets its rows (5 s)
@@ -390,36 +390,7 @@ on-resistance and cuts the leakage to 0.33 nA.
 Open
 ----
 
-tb_lpf misses the control node row on the extracted bank, at every crossing and at tt (2.488 pF against 1.7 to
-2.1 pF). This is the drawn bank, not the crossings. The extraction puts about 0.38 pF of wiring on vctl (130 fF to
-each varactor gate net and 120 fF to ground), and the same bench on the schematic bank gave the figures below.
-Every other bench works and meets its rows at every crossing. Note that the pump's worst mismatch is within 0.2%
-of its limit at ff_hot and ss_low_rc.
-
-.. list-table:: Bank benches on the schematic bank
-   :header-rows: 1
-
-   * - Crossing
-     - tb_bank
-     - tb_vco_core
-     - tb_lpf
-   * - ss_cold
-     - lsb_ff 32.51, bank_span_ff 468.3
-     - sustain_ratio 0.979
-     - vctl_node_pf 1.960
-   * - ff_hot_low
-     - lsb_ff 23.84, bank_span_ff 357.0
-     - sustain_ratio 1.002
-     - vctl_node_pf 1.900
-   * - ff_hot
-     - lsb_ff 23.84, bank_span_ff 357.0
-     - sustain_ratio 1.002
-     - vctl_node_pf 1.900
-   * - ss_low_rc
-     - lsb_ff 23.55, bank_span_ff 353.3
-     - sustain_ratio 1.004
-     - vctl_node_pf 1.887
-   * - ff_high_rc
-     - lsb_ff 32.82, bank_span_ff 472.2
-     - sustain_ratio 0.969
-     - vctl_node_pf 1.965
+Every bench works and meets its rows at every crossing, the bank benches on the drawn bank. On the first extraction
+of the bank tb_lpf missed the control node row at every crossing and at tt (2.450 to 2.531 pF against 1.7 to
+2.1 pF), from about 0.38 pF of wiring on vctl. The redrawn bank, with no upper metal over the varactor's wells,
+gives 1.912 to 1.927 pF. Note that the pump's worst mismatch is within 0.2% of its limit at ff_hot and ss_low_rc.
