@@ -390,7 +390,7 @@ on-resistance and cuts the leakage to 0.33 nA.
 Open
 ----
 
-Every bench works and meets its rows at every crossing, the bank benches on the drawn bank. On the first extraction
+Every bench works and meets its rows at every crossing, with the bank benches on the drawn bank. On the first extraction
 of the bank tb_lpf missed the control node row at every crossing and at tt (2.450 to 2.531 pF against 1.7 to
 2.1 pF), from about 0.38 pF of wiring on vctl. The redrawn bank, with no upper metal over the varactor's wells,
 gives 1.912 to 1.927 pF. Note that the pump's worst mismatch is within 0.2% of its limit at ff_hot and ss_low_rc.
