@@ -4,10 +4,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff logic model cases hold-plot noise-plot layout bank-plot crossings clean
+.PHONY: sim test pytest signoff logic model cases hold-plot noise-plot layout bank-plot crossings power-schematic clean
 
 # Typical-corner loop on transistors, then the plots
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/yardclock.toml loop --corner tt
 	$(SIGNOFF) sim signoff/yardclock.toml vco --corner tt --at temp=27
 	$(PYTHON) -m model.plots build/signoff doc/plots
@@ -16,21 +16,22 @@ sim:
 logic:
 	$(SIGNOFF) sim signoff/yardclock.toml logic
 
-# Model bench at every corner, the loop parameters kept as the logic bench's cases
-model cases:
+# Model bench at every corner, each in its own folder, the loop parameters kept as the logic bench's cases
+model cases: layout
 	for corner in tt ss ff; do \
-	  $(SIGNOFF) sim signoff/yardclock.toml model --corner $$corner || exit 1; \
+	  $(SIGNOFF) sim signoff/yardclock.toml model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
 	done
 	$(PYTHON) -m model.model_bench --cases
 
-# Hold run of the worst case and the phase noise by source, from the model's runs
+# Hold run of the worst case and the phase noise by source, from the model bench's runs
 CORNER ?= tt
-hold-plot:
-	$(PYTHON) -m model.hold_plot tests/cases/loop_$(CORNER).json doc/plots/hold_$(CORNER).png
+hold-plot: layout
+	test -d build/signoff/model_$(CORNER) || $(SIGNOFF) sim signoff/yardclock.toml model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+	$(PYTHON) -m model.hold_plot build/signoff/model_$(CORNER)/spec/model/$(CORNER) doc/plots/hold_$(CORNER).png
 
-noise-plot:
-	$(SIGNOFF) sim signoff/yardclock.toml model --corner tt
-	$(PYTHON) -m model.noise_plot build/signoff/yardclock.sim.model/spec/model/tt/noise/phase_noise.csv doc/plots/phase_noise_tt.png
+noise-plot: layout
+	test -d build/signoff/model_tt || $(SIGNOFF) sim signoff/yardclock.toml model --corner tt --out build/signoff/model_tt
+	$(PYTHON) -m model.noise_plot build/signoff/model_tt/spec/model/tt/noise/phase_noise.csv doc/plots/phase_noise_tt.png
 
 # Drawn bank, its extraction with the fingers merged, and its plot
 layout:
@@ -44,6 +45,10 @@ bank-plot: layout
 # Block benches at the crossings of the specification's ranges, outside CI
 crossings: layout
 	$(PYTHON) -m scripts.crossings
+
+# Typical-corner loop with every block, the bank too, from its schematic, for the power row
+power-schematic:
+	$(SIGNOFF) sim signoff/yardclock.toml loop --corner tt --schematic
 
 # Everything that CI runs
 test: pytest signoff
