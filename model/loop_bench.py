@@ -23,7 +23,6 @@ HOLD = 64e-9
 SETTLING_CYCLES = 112
 SETTLED_CYCLES = 16
 KICK = 14e-3
-CTAP_START = 0.8
 GATES = tuple(f"xpll.{gate}" for gate in vco_bench.GATES)
 FILTER_NODE = "xpll.xlpf.mid"
 OSCILLATOR_STOP = 5.2e-9
@@ -118,13 +117,14 @@ cpad_p clk_p 0 100f
 cpad_n clk_n 0 100f
 {loads}
 
-* Start the tank with one current kick and the tap near its running level.
+* Start the tank with one current kick.
 * A differential .ic would drive a large DC current into the coil at t = 0.
 ikick xpll.tank_p xpll.tank_n pulse(0 {KICK:g} 0 10p 10p 40p 1)
 
-* At ff the operating point after a reset failed through gmin and source stepping and then hung.
-* 1 Tohm to ground on every node, under 2 pA, lets it converge.
-.options method=trap rshunt=1e12
+* At ff on the drawn bank the operating point failed through gmin and source stepping and then hung,
+* with the coil's tap held by an .ic or at 1 Tohm of shunt. The tap starts at its operating point, and
+* 10 Gohm to ground on every node (under 0.2 nA) lets the operating point converge.
+.options method=trap rshunt=1e10
 """
 
 
@@ -142,7 +142,7 @@ def oscillator_deck(vdd, points, gate_start=0.0):
         "vb1 b1 0 {bit1*vdd}",
         "vb2 b2 0 {bit2*vdd}",
         "vb3 b3 0 {bit3*vdd}",
-        f".ic v(xpll.xvco.ctap)={CTAP_START} {gates}",
+        f".ic {gates}",
         f".save v(xpll.tank_p) v(xpll.tank_n) v(xpll.vctl) v({GATES[0]}) v({GATES[1]})",
         ".control",
         "set num_threads=1",
@@ -276,7 +276,7 @@ def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0):
 * The pump stays off until HOLD while the tank, the varactor gates and the charge that the tank's
 * start draws from vctl settle. The gates and vctl start against the offsets that the oscillator
 * runs measured, because vctl recovers through the filter resistor over tens of ns.
-.ic v(xpll.vctl)={vstart + sag:.5f} v({FILTER_NODE})={vstart:.5f} v(xpll.xvco.ctap)={CTAP_START} {gates}
+.ic v(xpll.vctl)={vstart + sag:.5f} v({FILTER_NODE})={vstart:.5f} {gates}
 .save v(ref) v(fb) v(xpll.vctl) i(vdd) v({GATES[0]}) v({GATES[1]}){"" if table is None else " v(gain_low) v(gain_high)"}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 .control
