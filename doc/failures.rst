@@ -181,6 +181,34 @@ Drawn bank
   (li.5), so there are five. Gate-bar contacts 0.23 um from P+ diffusion broke licon.9 and psdm.5a, so the gate
   extends 0.16 um.
 
+- On the drawn bank the loop bench hung at ff in its first oscillator run: the operating point failed through
+  gmin and source stepping, and the pseudo-transient that followed ran for over 30 minutes. The same deck with the
+  schematic bank converged, and so did the drawn bank with no .ic on the coil's tap and 10 Gohm of shunt instead
+  of 1 Tohm. Neither change alone was enough, a .nodeset on the tap failed too, and the resistors' model names
+  in the extraction made no difference. The loop bench's decks now start the tap at its operating point.
+
+Crossings
+---------
+
+- The window's hi threshold missed at every crossing (1.331 to 1.338 V at ss and -40 °C, 1.273 V at ff, 125 °C
+  and 1.71 V, 1.392 V at ss with low R and C, 1.263 V at ff with high R and C). Its reference was a diode drop at
+  a copy of the bias current, which moved with the resistor corner and the bias core's supply sensitivity. The
+  window now takes its taps from its own pnp bandgap. A 1.2 uA start-up bleed left the bandgap stuck at 0.27 V at
+  ss and -40 °C, because the divider drew the bleed, so the bleed is 7.5 uA. The first bandgap met every
+  crossing but spread hi with a sigma of 68 mV under mismatch, since the amplifier's offset reached the output 11
+  times. A 24:1 pnp ratio with a larger amplifier pair gives 14.4 mV (the old window had 14.9 mV), and hi sits at
+  1.293 to 1.304 V over every crossing.
+
+- The pump's mismatch was 4.18% at ff and 125 °C, because the drain of the source reference unit followed the
+  supply. It is cascoded now. An 8 um cascode left the up current 12% low, and 32 um with the unit at 8.53 um gave
+  5.62% at ss with low R and C for lack of headroom. 96 um with the unit at 8.42 um gives 3.84% and 3.87%, inside
+  the row by less than 0.2%.
+
+- The preset switch leaked 1.82 nA at ff, 125 °C and 1.71 V with vctl at 1.4 V, against 1 nA, because the lvt
+  PMOS had only 0.31 V of off drive at the low supply. Lengthening it from 0.5 to 1 um at the same width gave
+  0.185 nA but slowed the preset's settling to 2.74 us, so it is also twice as wide (w=96 l=1): 0.325 nA and
+  2.22 us at ss and -40 °C.
+
 Feedback divider
 ----------------
 
