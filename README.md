@@ -1,6 +1,6 @@
 # yardclock
 
-yardclock is a 4.0 GHz integer-N charge-pump PLL for the forwarded clock of a die-to-die link, on SKY130 at 1.8 V from -40 to 125 °C. A 125 MHz CMOS reference is multiplied by 32 around an LC oscillator whose band is set once by a 4-bit MIM bank, so that the receiving die can sample with one band code for hours while the package warms. Every analog block is a hand-written SPICE subcircuit on the PDK's own devices, with the coil as a pi model outside the drawn block. The start-up logic is synthesisable SystemVerilog, and a Python model of the loop, with the logic closed around it in Icarus, gives the rows that the transistors cannot reach in a short run.
+yardclock is a 4.0 GHz integer-N charge-pump PLL for the forwarded clock of a die-to-die link, on SKY130 at 1.8 V from -40 to 125 °C. A 125 MHz CMOS reference is multiplied by 32 around an LC oscillator whose band is set once by a 4-bit MIM bank, so that the receiving die can sample with one band code for hours while the package warms. Every analog block is a hand-written SPICE subcircuit on the PDK's own devices, with the coil as a pi model outside the drawn block. The switched bank and its varactor (yc_bank) are drawn by a klayout.db script, checked by KLayout's and Magic's rules, compared by netgen and simulated from their extraction in every bench that holds them. The start-up logic is synthesisable SystemVerilog, and a Python model of the loop, with the logic closed around it in Icarus, gives the rows that the transistors cannot reach in a short run.
 
 ```
  ref_in ──► PFD ─up/dn─► CP ──► vctl ─┬─► VCO core + bank + varactor ══╦═► CML buffer ═► clk_p/clk_n
@@ -77,6 +77,10 @@ make logic       # the logic's reset test and its cocotb bench around the model
 make cases       # the model bench at tt, ss and ff, then tests/cases/loop_*.json from those runs
 make hold-plot   # the hold run with the least window margin at CORNER (tt, ss or ff)
 make noise-plot  # the model bench at tt, then the phase noise by source
+make layout      # the bank's GDS, its extraction and the extraction with parallel fingers merged
+make bank-plot   # the bank's layout plot
+make crossings   # every block bench at the crossings of the supply, temperature and process ranges
+make power-schematic  # the closed loop at tt with every block, the bank too, from its schematic
 ```
 
 Run one bench at one corner while you design:
@@ -93,13 +97,15 @@ CI (`.ci/run`) installs the Python packages, Icarus Verilog and Yosys where they
 | Folder | Contents |
 |---|---|
 | spice/ | One leaf block a file (yc_*.spice), and the levels yc_vco.spice and yc_pll.spice with wire loads |
-| benches/ | ngspice testbenches: one per block, the judged buffer deck and the review cases |
+| layout/ | The bank's drawing script (yc_bank.py), the finger merge of its extraction and its plot |
+| benches/ | ngspice testbenches: one per block, the judged buffer deck, the review cases and the crossing corners (crossings.toml) |
+| scripts/ | The crossing runner |
 | rtl/ | The start-up logic, one module a file, with its user guide (rtl/README.md) |
 | tb/ | The logic's Icarus reset test and its cocotb bench |
 | model/ | The loop model (params, loop, linear, hold, noise), the command benches and their measurement helpers, and the plots |
-| signoff/ | yardclock.toml, the locked limits, and the pending list |
+| signoff/ | yardclock.toml, bank.toml for the drawn bank, the locked limits, and the pending list |
 | tests/ | pytest tests; cases/ holds own inputs (the model's saved corner parameters among them), faults/ the planted faults |
-| doc/ | design_review.rst, failures.rst, datasheet.md, plots/ |
+| doc/ | design_review.rst, failures.rst, crossings.rst, datasheet.md, plots/ |
 
 ## Model
 
