@@ -122,9 +122,10 @@ cpad_n clk_n 0 100f
 ikick xpll.tank_p xpll.tank_n pulse(0 {KICK:g} 0 10p 10p 40p 1)
 
 * At ff on the drawn bank the operating point failed through gmin and source stepping and then hung,
-* with the coil's tap held by an .ic or at 1 Tohm of shunt. The tap starts at its operating point, and
-* 10 Gohm to ground on every node (under 0.2 nA) lets the operating point converge.
-.options method=trap rshunt=1e10
+* with the coil's tap held by an .ic, at 1 Tohm of shunt or at the default gmin. The tap starts at its
+* operating point, and 10 Gohm to ground on every node and across every junction (under 0.2 nA each)
+* lets the operating point converge.
+.options method=trap rshunt=1e10 gmin=1e-10
 """
 
 
