@@ -183,9 +183,11 @@ Drawn bank
 
 - On the drawn bank the loop bench hung at ff in its first oscillator run: the operating point failed through
   gmin and source stepping, and the pseudo-transient that followed ran for over 30 minutes. The same deck with the
-  schematic bank converged, and so did the drawn bank with no .ic on the coil's tap and 10 Gohm of shunt instead
-  of 1 Tohm. Neither change alone was enough, a .nodeset on the tap failed too, and the resistors' model names
-  in the extraction made no difference. The loop bench's decks now start the tap at its operating point.
+  schematic bank converged, and so did the drawn bank's first search point with no .ic on the coil's tap and
+  10 Gohm of shunt instead of 1 Tohm. Neither change alone was enough, a .nodeset on the tap failed too, and the
+  resistors' model names in the extraction made no difference. The second search point (vctl 1.036 V) then hung
+  the same way, and converged with gmin raised from 1e-12 to 1e-10. The loop bench's decks now start the tap at
+  its operating point, with 10 Gohm of shunt and that gmin.
 
 Crossings
 ---------
