@@ -23,6 +23,11 @@ HOLD = 64e-9
 SETTLING_CYCLES = 112
 SETTLED_CYCLES = 16
 KICK = 14e-3
+
+# ngspice falls back on a transient operating point when gmin and source stepping fail, as they do at
+# ff on the drawn bank. Its default 10 us in 100 ns steps ran for over 30 minutes on the oscillating
+# tank, so it is bounded to 100 ns in 1 ns steps, which settles the bias before the run starts.
+OPTRAN = "optran 1 1 1 1n 100n 0"
 GATES = tuple(f"xpll.{gate}" for gate in vco_bench.GATES)
 FILTER_NODE = "xpll.xlpf.mid"
 OSCILLATOR_STOP = 5.2e-9
@@ -148,6 +153,7 @@ def oscillator_deck(vdd, points, gate_start=0.0):
         ".control",
         "set num_threads=1",
         "set numdgt=12",
+        OPTRAN,
     ]
     timing = (OSCILLATOR_SETTLE, OSCILLATOR_STOP, OSCILLATOR_RISES)
     for index, (code, vctl) in enumerate(points):
@@ -283,6 +289,7 @@ def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0):
 .control
 set num_threads=1
 set numdgt=12
+{OPTRAN}
 stop when time = {HOLD:.6e}
 run
 
