@@ -187,7 +187,11 @@ Drawn bank
   10 Gohm of shunt instead of 1 Tohm. Neither change alone was enough, a .nodeset on the tap failed too, and the
   resistors' model names in the extraction made no difference. The second search point (vctl 1.036 V) then hung
   the same way, and converged with gmin raised from 1e-12 to 1e-10. The loop bench's decks now start the tap at
-  its operating point, with 10 Gohm of shunt and that gmin.
+  its operating point, with 10 Gohm of shunt and that gmin. The next run, the coarse start sweep at vctl 0.3 V,
+  hung again. ngspice's last resort, an operating point by transient, runs 10 us in 100 ns steps by default,
+  which on an oscillating tank takes over 30 minutes. It is bounded to 100 ns in 1 ns steps (2 and 20 ns left
+  the bias unsettled, 4.170 and 4.178 GHz against 4.197 GHz), and it is only used where the ordinary operating
+  point fails.
 
 Crossings
 ---------
