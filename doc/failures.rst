@@ -193,6 +193,13 @@ Drawn bank
   the bias unsettled, 4.170 and 4.178 GHz against 4.197 GHz), and it is only used where the ordinary operating
   point fails.
 
+- With the drawn bank two loop rows moved. At ff the run now starts with the feedback period 7.2 ps off the
+  reference (limit 2 ps), because the start runs that predict the lock voltage and the loop run itself both
+  begin from ngspice's transient fallback, each from its own state, and the prediction is 12 mV off. The loop
+  still settles to 1.6 ps, but the agreement with the model there went from 36.7% to 70.1%. At ss the agreement
+  went from 11.0% to between 18.1% and 21.2% over three runs on the drawn bank, with a fitted gain of 1.18 to
+  1.22. Both rows are listed as open.
+
 Crossings
 ---------
 
