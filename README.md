@@ -20,7 +20,7 @@ The band is searched with vctl held at a preset Vp(T) from a replica of the vara
 
 ## Results
 
-The figures below are from the schematic with junction areas and estimated wire loads (the bank is not drawn yet), or from the model with parameters that its bench measures on that schematic at the same corner. All come from one CI run of `make test` on this machine, which ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each figure is the worst over the corners, temperatures and operating points that its row names.
+The figures below are from the schematic with junction areas and estimated wire loads, with the bank as a schematic too, or from the model with parameters that its bench measures on that schematic at the same corner. They have not yet been refreshed for the drawn bank. The bank is now drawn, and every bench that holds it simulates its extraction. In the clean-clone CI run on commit 1c275b1, every row below holds on the drawn bank except the loop's start period at ff (7.2 ps against ±2 ps) and the model's agreement (70.1% at ff). Both are listed in `signoff/pending`, and doc/failures.rst says why they moved. The figures below all come from one earlier CI run of `make test` on this machine, on commit c333180, which ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each figure is the worst over the corners, temperatures and operating points that its row names.
 
 | Row | Limit | Worst figure (tt / ss / ff) | Source |
 |---|---|---|---|
@@ -90,7 +90,7 @@ signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) installs the Python packages, Icarus Verilog and Yosys where they are missing, and runs `make test`. On a clean clone with an empty HOME its last run took 1724 s (29 minutes) on this machine with 8 cores: 1186 s for the spec group, in which the three closed-loop runs on transistors take 10 to 11 minutes each of ngspice and about 14 minutes each with their block runs, and 528 s for the planted faults, which rerun the spur, pump, model and logic benches. It ended SIGNOFF OPEN, with everything that failed on the pending list.
+CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic and netgen where they are missing, and runs `make test`. The last clean-clone run with an empty HOME, on commit 1c275b1 with the drawn bank, ended SIGNOFF FAIL, because the loop's start period at ff was not yet on the pending list. Its spec group took 1345 s and its planted faults 484 s, about 30.5 minutes together, so CI now sits just over its 30-minute aim. Make stopped at the failure before it printed the wall time. The run before the bank was drawn, on commit c333180, took 1724 s (29 minutes) on this machine with 8 cores: 1186 s for the spec group, in which the three closed-loop runs on transistors take 10 to 11 minutes each of ngspice and about 14 minutes each with their block runs, and 528 s for the planted faults, which rerun the spur, pump, model and logic benches. It ended SIGNOFF OPEN, with everything that failed on the pending list.
 
 ## Files
 

@@ -1,6 +1,6 @@
 # yardclock datasheet
 
-yardclock multiplies a 125 MHz CMOS reference by 32 to give a 3.9 to 4.1 GHz differential CML clock. The band is chosen once at start-up from a 4-bit MIM bank, and a pfet_01v8 varactor tunes within the band over a 0.4 to 1.4 V control window, so that the loop holds one band code from -40 to 125 °C. The start-up logic searches the band, sets the pump trim from where the loop locked, and reports lock and drift. The bank is not drawn yet, so every figure here is from the schematic or from the model on schematic parameters.
+yardclock multiplies a 125 MHz CMOS reference by 32 to give a 3.9 to 4.1 GHz differential CML clock. The band is chosen once at start-up from a 4-bit MIM bank, and a pfet_01v8 varactor tunes within the band over a 0.4 to 1.4 V control window, so that the loop holds one band code from -40 to 125 °C. The start-up logic searches the band, sets the pump trim from where the loop locked, and reports lock and drift. The figures here are from the CI run on commit c333180, from the schematic or from the model on schematic parameters, with the bank as a schematic. The bank is now drawn (layout/yc_bank.py, 11 728 µm² with 922 fF of wiring capacitance, from `signoff run signoff/bank.toml`, extracted). Every bench that holds it simulates its extraction. These tables are still to be refreshed from a CI run on the drawn bank.
 
 ## Operating conditions
 
