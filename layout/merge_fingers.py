@@ -5,6 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.netlist import joined_lines  # noqa: E402
+
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
 SCALE = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -109,7 +112,7 @@ def main(argv=None):
     parser.add_argument("output", type=Path)
     arguments = parser.parse_args(argv)
     try:
-        lines = arguments.extracted.read_text().splitlines()
+        lines = joined_lines(arguments.extracted.read_text())
         result = merge(lines)
     except (OSError, ValueError) as error:
         print(f"{arguments.extracted}: {error}", file=sys.stderr)

@@ -112,18 +112,29 @@ def noise_vector(path, instance, model):
     return f"onoise.m.{path}.{instance}.m{model}"
 
 
-def _temperature_line(temperature):
-    return None if temperature is None else f".temp {temperature:g}"
+def _head(title, header, netlist, temperature, oscillator=False):
+    """A deck's title, the models, its temperature where one is set, the cells and, for the oscillator, yc_vco."""
+    lines = [f"* {title}", f'.include "{header}"']
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    lines.append(f'.include "{netlist}"')
+    if oscillator:
+        lines.append(f'.include "{ROOT}/spice/yc_vco.spice"')
+    return lines
+
+
+def _bias_lines(cp="ibias_cp", pre="ibias_pre", cp_load="xcpload", pre_load="xpreload"):
+    """Supply and yc_bias, with diode loads on the pump and preset references (none where a name is None)."""
+    lines = ["vdd vdd 0 {vdd}", f"xbias vdd 0 nbias pbias {cp} {pre} yc_bias"]
+    if cp_load:
+        lines.append(f"{cp_load} {cp} {cp} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    if pre_load:
+        lines.append(f"{pre_load} {pre} {pre} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58")
+    return lines
 
 
 def _oscillator_lines(band, vctl):
-    lines = [
-        "vdd vdd 0 {vdd}",
-        "xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias",
-        "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xpreload ibias_pre ibias_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        f"vctl vctl 0 {vctl:.6g}",
-    ]
+    lines = _bias_lines() + [f"vctl vctl 0 {vctl:.6g}"]
     lines += [f"vb{bit} b{bit} 0 {{{band >> bit & 1}*vdd}}" for bit in range(4)]
     return lines
 
@@ -157,12 +168,7 @@ def _pwl(times, charge):
 def kick_deck(header, netlist, band, vctl, temperature, tank_kicks, tap_kicks, stop,
               runs=((1, "plus", 0.0), (-1, "minus", 0.0))):
     """The oscillator of yc_vco with its loads, kicked at tank_p and then at the coil tap."""
-    lines = [
-        "* kicked oscillator",
-        f'.include "{header}"',
-        _temperature_line(temperature),
-        f'.include "{netlist}"',
-        f'.include "{ROOT}/spice/yc_vco.spice"',
+    lines = _head("kicked oscillator", header, netlist, temperature, oscillator=True) + [
         ".param kick_sign=1 push=0",
         "",
         "* supply, bias, control and band",
@@ -205,16 +211,9 @@ def kick_deck(header, netlist, band, vctl, temperature, tank_kicks, tap_kicks, s
 
 def bias_deck(header, netlist, temperature, points, core_vectors):
     """yc_vco_core with its ports held at each bias point of the cycle, and .noise of the port currents."""
-    lines = [
-        "* oscillator core noise at the cycle's bias points",
-        f'.include "{header}"',
-        _temperature_line(temperature),
-        f'.include "{netlist}"',
-        "",
-        "vdd vdd 0 {vdd}",
-        "xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias",
-        "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xpreload ibias_pre ibias_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    lines = _head("oscillator core noise at the cycle's bias points", header, netlist, temperature)
+    lines += [""] + _bias_lines()
+    lines += [
         f"vtp tp 0 {points[0][0]:.6g} ac 1",
         f"vtn tn 0 {points[0][1]:.6g}",
         f"vct ct 0 {points[0][2]:.6g}",
@@ -250,12 +249,7 @@ def bias_deck(header, netlist, temperature, points, core_vectors):
 def open_deck(header, netlist, temperature, band, vctl, open_text, core_vectors, gate_node, gate_vectors):
     """Closed oscillator for the DC point, an opened copy driven at its gates, and one measured for Z and noise."""
     start, stop, points = OPEN_SWEEP
-    lines = [
-        "* opened oscillator",
-        f'.include "{header}"',
-        _temperature_line(temperature),
-        f'.include "{netlist}"',
-        f'.include "{ROOT}/spice/yc_vco.spice"',
+    lines = _head("opened oscillator", header, netlist, temperature, oscillator=True) + [
         open_text,
         "",
         "* supply, bias, control and band",
@@ -312,15 +306,9 @@ def pump_deck(header, netlist, temperature, trim, hold_v):
     """Detector pulse width from two aligned edges, pump noise with both currents on, and the detector's input gate."""
     period = 1 / F_REF
     bits = [(trim & 0xF) >> bit & 1 for bit in range(4)]
-    lines = [
-        "* detector and pump noise",
-        f'.include "{header}"',
-        _temperature_line(temperature),
-        f'.include "{netlist}"',
-        "",
-        "vdd vdd 0 {vdd}",
-        "xbias vdd 0 nbias pbias icp ipre yc_bias",
-        "xpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    lines = _head("detector and pump noise", header, netlist, temperature)
+    lines += [""] + _bias_lines("icp", "ipre", cp_load=None, pre_load="xpre")
+    lines += [
         "",
         "* detector with aligned reference and feedback edges",
         f"vref refs 0 pulse(0 {{vdd}} 2n {REF_EDGE:g} {REF_EDGE:g} 3.8n {period:g})",
@@ -402,16 +390,9 @@ def inverter(netlist_text, cell, node):
 
 def divider_deck(header, netlist, temperature, stages):
     """The divider chain from a 4 GHz tank into the detector, and each stage's inverter held at mid-rail."""
-    lines = [
-        "* divider edge noise",
-        f'.include "{header}"',
-        _temperature_line(temperature),
-        f'.include "{netlist}"',
-        "",
-        "vdd vdd 0 {vdd}",
-        "xbias vdd 0 nbias pbias icp ipre yc_bias",
-        "xcpl icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    lines = _head("divider edge noise", header, netlist, temperature)
+    lines += [""] + _bias_lines("icp", "ipre", cp_load="xcpl", pre_load="xpre")
+    lines += [
         "",
         "* tank stand-in at 4 GHz through 50 ohm",
         f"vtp tps 0 sin(0.8 0.4 {32 * F_REF:g})",

@@ -93,3 +93,13 @@ def test_missing_subcircuit_fails():
 
 def test_missing_file_exits_non_zero(tmp_path):
     assert merge_fingers.main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")]) != 0
+
+
+def test_continuation_line_read_as_one_device(tmp_path):
+    extracted = tmp_path / "cell.spice"
+    extracted.write_text(EXTRACTED.replace(" w=2 l=0.15\nX1", "\n+ w=2 l=0.15\nX1"))
+    output = tmp_path / "out.spice"
+    assert merge_fingers.main([str(extracted), str(output)]) == 0
+    devices = transistors(output.read_text().splitlines())
+    merged = dict(item.split("=") for item in devices[0][6:])
+    assert float(merged["w"]) == pytest.approx(6.0, abs=1e-3)
