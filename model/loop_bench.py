@@ -2,6 +2,7 @@
 
 import math
 import os
+import subprocess
 import sys
 import time as clock
 from pathlib import Path
@@ -184,8 +185,12 @@ def oscillator_rows(figures, points):
 
 
 def run_oscillator(folder, vdd, points, name, gate_start=0.0):
-    log = spicerun.run(oscillator_deck(vdd, points, gate_start), folder, name)
-    return oscillator_rows(spicerun.measures(log), points)
+    """Rows of the points, each run in an ngspice session of its own (name_0, name_1, ...), side by side."""
+    def one(index, point):
+        log = spicerun.run(oscillator_deck(vdd, [point], gate_start), folder, f"{name}_{index}")
+        return oscillator_rows(spicerun.measures(log), [point])[0]
+
+    return spicerun.side_by_side([(one, (index, point)) for index, point in enumerate(points)])
 
 
 def settled_frequency(rows, at):
@@ -498,6 +503,22 @@ def transistor_loop(folder, vdd, offset=0.0):
     return figures, errors
 
 
+def start_parameters(folder):
+    """Start the model's block runs in folder/model as a process of their own, logged in folder/model.log."""
+    with open(folder / "model.log", "w") as log:
+        return subprocess.Popen([sys.executable, "-m", "model.params", str(folder / "model"),
+                                 str(folder / "parameters.json")],
+                                cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_parameters(folder, process):
+    """Wait for the block runs that start_parameters began, and return their parameters."""
+    if process.wait() != 0:
+        lines = (folder / "model.log").read_text(errors="replace").strip().splitlines() or ["no output"]
+        raise RuntimeError(f"the model's block runs exited with {process.returncode}: {lines[-1]}")
+    return params.LoopParameters.load(folder / "parameters.json")
+
+
 def model_comparison(parameters, errors, band, vlock, temperature, offset=0.0, trim=0):
     """Trajectory difference, fitted gain and agreement_pct against model.loop.phase_step."""
     from model import loop
@@ -529,13 +550,18 @@ def main():
     offset = start_error()
     print(f"loop: corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, {vdd} V, {temperature:g} C", flush=True)
 
-    # Model parameters from the block runs
-    print("loop: model parameters from the block runs", flush=True)
-    parameters = params.measure(folder / "model")
-    parameters.save(folder / "parameters.json")
+    # Model parameters from the block runs, measured alongside the transistor runs, which do not need them
+    print("loop: model parameters from the block runs, alongside, logged in model.log", flush=True)
+    measuring = start_parameters(folder)
 
     # Whole transistor deck
-    figures, errors = transistor_loop(folder, vdd, offset)
+    try:
+        figures, errors = transistor_loop(folder, vdd, offset)
+    except BaseException:
+        measuring.kill()
+        measuring.wait()
+        raise
+    parameters = finish_parameters(folder, measuring)
     for name in ("phase_error_ps", "power_mw", "period_error_ps"):
         print(f"{name} = {figures[name]:.3f}", flush=True)
 

@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -687,14 +688,14 @@ def _name(kind, temperature, supply=None):
 
 
 def bank_run(folder, preset):
-    """One run of every code at Vp(T) at both ends; each row keeps its gate offset."""
-    rows = {}
+    """One run of every code at Vp(T) at both ends, side by side; each row keeps its gate offset."""
+    jobs = []
     for end in ENDS:
         vp = float(_line(preset["temperatures"], preset["voltage"], end))
         points = [(code, vp) for code in CODES]
         print(f"model: {len(points)} oscillator runs at Vp {vp:.3f} V, {end:g} C", flush=True)
-        rows[end] = oscillator_rows(folder, points, end, _name("bank", end))
-    return rows
+        jobs.append((oscillator_rows, (folder, points, end, _name("bank", end))))
+    return dict(zip(ENDS, spicerun.side_by_side(jobs)))
 
 
 def settle_bank(bank_rows, curves, preset):
@@ -726,12 +727,14 @@ def curve_run(folder, codes, bank_rows, preset):
 
     The points sit at fixed offsets from Vp(T), since lock points keep their place relative to it.
     """
-    curves = []
+    jobs = []
     for end in ENDS:
         vp = float(_line(preset["temperatures"], preset["voltage"], end))
         points = [(code, round(vp + offset, 6)) for code in codes for offset in CURVE_OFFSETS]
         print(f"model: {len(points)} oscillator runs for codes {codes} at {end:g} C", flush=True)
-        found = oscillator_rows(folder, points, end, _name("curve", end))
+        jobs.append((oscillator_rows, (folder, points, end, _name("curve", end))))
+    curves = []
+    for end, found in zip(ENDS, spicerun.side_by_side(jobs)):
         for code in codes:
             rows = found + [entry for entry in bank_rows[end] if entry[0][0] == code]
             vctl, frequency = _settled(rows, code)
@@ -742,6 +745,10 @@ def curve_run(folder, codes, bank_rows, preset):
 
 def supply_run(folder, preset, code, curves):
     """Frequency change with the supply at Vp, at both ends, each run moved to its settled gates."""
+    jobs = [(oscillator_rows, (folder, [(code, float(_line(preset["temperatures"], preset["voltage"], end)))],
+                               end, _name("supply", end, supply), supply))
+            for end in ENDS for supply in SUPPLIES]
+    found = iter(spicerun.side_by_side(jobs))
     slopes = []
     for end in ENDS:
         vp = float(_line(preset["temperatures"], preset["voltage"], end))
@@ -749,7 +756,7 @@ def supply_run(folder, preset, code, curves):
         gain = vco_bench.gain_at(curve["vctl"], curve["frequency_hz"], vp)
         frequencies = []
         for supply in SUPPLIES:
-            rows = oscillator_rows(folder, [(code, vp)], end, _name("supply", end, supply), supply)
+            rows = next(found)
             _, offset, frequency, *_ = rows[0][1]
             frequencies.append(frequency + gain * offset)
         slopes.append((frequencies[1] - frequencies[0]) / (SUPPLIES[1] - SUPPLIES[0]))
@@ -784,14 +791,15 @@ def measure(folder):
     if not (math.isfinite(vdd) and math.isfinite(temperature)):
         raise RuntimeError("SIGNOFF_VDD and SIGNOFF_TEMP must name the corner")
 
-    # Static blocks
-    print("model: preset, window, pump and filter", flush=True)
+    # Static blocks, those after the preset side by side
+    print("model: preset, then window, pump, filter, vctl load and gate network", flush=True)
     preset = preset_run(blocks, folder)
-    window = window_run(blocks, folder, vdd, preset)
-    pump = pump_run(blocks, folder)
-    loop_filter = filter_run(blocks, folder)
-    print("model: vctl load and gate network", flush=True)
-    load = load_run(blocks, folder, preset)
+    window, pump, loop_filter, load = spicerun.side_by_side([
+        (window_run, (blocks, folder, vdd, preset)),
+        (pump_run, (blocks, folder)),
+        (filter_run, (blocks, folder)),
+        (load_run, (blocks, folder, preset)),
+    ])
 
     # Oscillator
     bank_rows = bank_run(folder, preset)
@@ -812,3 +820,21 @@ def measure(folder):
                                 node=load, window=window)
     parameters.check()
     return parameters
+
+
+def main(argv=None):
+    """python3 -m model.params FOLDER OUTPUT: measure the corner's blocks in FOLDER and save them to OUTPUT."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m model.params FOLDER OUTPUT", file=sys.stderr)
+        return 2
+    try:
+        measure(argv[0]).save(argv[1])
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"model parameters failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

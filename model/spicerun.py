@@ -4,6 +4,8 @@ import math
 import os
 import re
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -49,8 +51,12 @@ def run(deck, folder, name):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
 
-    # Write deck and init file
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    # Write deck and init file; the init file is replaced whole, as runs in one folder may start together
+    init = folder / ".spiceinit"
+    if not init.is_file() or init.read_text() != SPICEINIT:
+        spare = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        spare.write_text(SPICEINIT)
+        os.replace(spare, init)
     deck_path.write_text(deck if deck.endswith("\n") else deck + "\n")
     if log_path.exists():
         log_path.unlink()
@@ -75,6 +81,16 @@ def run(deck, folder, name):
     if offending:
         raise RuntimeError(f"{folder}: {name}.log: {offending}")
     return log_path
+
+
+def side_by_side(jobs):
+    """Results of the (function, arguments) jobs in order, each in a thread of its own.
+
+    Each job runs its own ngspice session, which keeps to one thread.
+    """
+    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        return [future.result() for future in futures]
 
 
 def measures(log, required=()):

@@ -92,11 +92,11 @@ def find_lock_skew(measure, skews=SEARCH_SKEWS, limit=SKEW_LIMIT, tolerance=CHAR
                    iterations=SEARCH_ITERATIONS):
     """Return (skew, charge) with |charge| under tolerance, for a charge that falls with skew.
 
-    The search widens in steps of two from the first pair until the charge changes sign,
+    The first pair runs side by side. The search widens in steps of two from it until the charge changes sign,
     then closes in by false position.
     """
     low, high = sorted(skews)
-    charge_low, charge_high = measure(low), measure(high)
+    charge_low, charge_high = spicerun.side_by_side([(measure, (low,)), (measure, (high,))])
 
     # Widen until the zero is bracketed
     while charge_low * charge_high > 0:
@@ -224,11 +224,12 @@ def main():
     print(f"spur: code {code} locks at {vlock:.4f} V, K {gain / 1e6:.1f} MHz/V", flush=True)
 
     # Search the skew that leaves no net charge
-    names = (f"search{index}" for index in itertools.count())
+    # The first pair runs side by side, so each run takes its number from one counter and prints in one write.
+    numbers = itertools.count()
 
     def measure(skew):
-        charge = net_charge(folder, next(names), code, vlock, skew, SEARCH_CYCLES)
-        print(f"spur: skew {skew * 1e12:.2f} ps gives {charge * 1e15:.3f} fC a cycle", flush=True)
+        charge = net_charge(folder, f"search{next(numbers)}", code, vlock, skew, SEARCH_CYCLES)
+        print(f"spur: skew {skew * 1e12:.2f} ps gives {charge * 1e15:.3f} fC a cycle\n", end="", flush=True)
         return charge
 
     # A pump that cannot balance leaves the loop unlocked, so the spur has no value and the row fails

@@ -24,6 +24,7 @@ RISES = 5
 KICK = 5e-3
 WINDOW_EDGE = 0.5e-9
 GROWTH_MIN = 0.95
+SESSIONS = 2  # sweeps run as this many ngspice sessions side by side
 CTAP_START = 0.8
 F_BOTTOM = 3.9e9
 GAIN_OFFSETS = (-0.2, 0.0, 0.3)
@@ -323,11 +324,19 @@ def preset_levels(folder, temperature=None):
     return figures["vp_v"], figures["level_low_v"], figures["level_high_v"]
 
 
-def _simulate(folder, points, step, temperature, name):
+def _simulate(folder, points, step, temperature, name, sessions=SESSIONS):
+    """Rows of the points, split in up to `sessions` ngspice sessions side by side (name_0, name_1, ...)."""
     header, netlist = spicerun.header_and_netlist()
-    deck = sweep_deck(header, netlist, points, step, temperature)
-    log = spicerun.run(deck, folder, name)
-    return parse_points(spicerun.measures(log), points)
+    size = -(-len(points) // sessions)
+    parts = [points[start:start + size] for start in range(0, len(points), size)]
+
+    def one(part, part_name):
+        log = spicerun.run(sweep_deck(header, netlist, part, step, temperature), folder, part_name)
+        return parse_points(spicerun.measures(log), part)
+
+    names = [name] if len(parts) == 1 else [f"{name}_{index}" for index in range(len(parts))]
+    return [row for rows in spicerun.side_by_side(list(zip([one] * len(parts), zip(parts, names))))
+            for row in rows]
 
 
 def _settled_table(points, rows, extra):

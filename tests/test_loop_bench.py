@@ -360,3 +360,23 @@ def test_start_sag_is_held_voltage_less_measured():
     assert loop_bench.start_sag([(10, 0.95)], [(1.0, 0.0, 4e9)]) == pytest.approx(-0.05)
     with pytest.raises(ValueError, match="pair up"):
         loop_bench.start_sag(points, rows[:1])
+
+
+def test_failed_block_runs_fail_with_their_last_line(tmp_path):
+    import subprocess
+    import sys
+    (tmp_path / "model.log").write_text("")
+    with open(tmp_path / "model.log", "w") as log:
+        process = subprocess.Popen([sys.executable, "-c", "import sys; print('pump run failed'); sys.exit(3)"],
+                                   stdout=log)
+    with pytest.raises(RuntimeError, match="exited with 3: pump run failed"):
+        loop_bench.finish_parameters(tmp_path, process)
+
+
+def test_block_runs_without_parameter_file_fail(tmp_path):
+    import subprocess
+    import sys
+    (tmp_path / "model.log").write_text("")
+    process = subprocess.Popen([sys.executable, "-c", "pass"])
+    with pytest.raises(ValueError, match="no such parameter file"):
+        loop_bench.finish_parameters(tmp_path, process)

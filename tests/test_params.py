@@ -288,3 +288,15 @@ def test_filter_resistance_without_ends_is_the_corner_value():
     parameters.filter.pop("r_cold_ohm", None)
     parameters.filter.pop("r_hot_ohm", None)
     assert parameters.resistance(125) == parameters.filter["r_ohm"]
+
+
+def test_command_needs_folder_and_output():
+    assert params.main([]) == 2
+
+
+def test_command_without_corner_fails(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert params.main([str(tmp_path / "model"), str(tmp_path / "parameters.json")]) == 1
+    assert not (tmp_path / "parameters.json").exists()
+

@@ -115,3 +115,14 @@ def test_bench_main_turns_a_failure_into_exit_one(capsys):
     assert spicerun.bench_main("spur", lambda: 0) == 0
     with pytest.raises(ZeroDivisionError):
         spicerun.bench_main("spur", lambda: 1 / 0)
+
+
+def test_side_by_side_keeps_order():
+    import time
+
+    def late(value, delay):
+        time.sleep(delay)
+        return value
+
+    assert spicerun.side_by_side([(late, ("a", 0.05)), (late, ("b", 0.0))]) == ["a", "b"]
+    assert spicerun.side_by_side([(late, ("b", 0.0)), (late, ("a", 0.05))]) == ["b", "a"]

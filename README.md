@@ -118,7 +118,7 @@ In the CI run, ngspice took 643 s for the transistor loop's 1.1 µs at tt, and t
 
 ## Loop run
 
-The loop bench measures the model's parameters at the corner, finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, the trim is set from the gain comparators as the sequencer would, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 112 reference cycles and then the 16 that are judged. The phase error is the largest |t_fb - t_ref| at the detector's ports over those 16 cycles, and the agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step.
+The loop bench measures the model's parameters at the corner in a process of its own, alongside the transistor runs, which do not need them. It finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step; the oscillator runs of each search step and of the start point run side by side, an ngspice session each, on one thread each. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, the trim is set from the gain comparators as the sequencer would, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 112 reference cycles and then the 16 that are judged. The phase error is the largest |t_fb - t_ref| at the detector's ports over those 16 cycles, and the agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
