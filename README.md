@@ -20,51 +20,56 @@ The band is searched with vctl held at a preset Vp(T) from a replica of the vara
 
 ## Results
 
-The figures below are from the schematic with junction areas and estimated wire loads, with the bank as a schematic too, or from the model with parameters that its bench measures on that schematic at the same corner. They have not yet been refreshed for the drawn bank. The bank is now drawn, and every bench that holds it simulates its extraction. In the clean-clone CI run on commit 1c275b1, every row below holds on the drawn bank except the loop's start period at ff (7.2 ps against ±2 ps) and the model's agreement (70.1% at ff). Both are listed in `signoff/pending`, and doc/failures.rst says why they moved. The figures below all come from one earlier CI run of `make test` on this machine, on commit c333180, which ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each figure is the worst over the corners, temperatures and operating points that its row names.
+The figures below come from one clean-clone CI run of `make test` on this machine, on commit ca12c51, with an empty HOME. It ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every bench that holds yc_bank (`vco`, `spur`, `loop`, `model`, `t1_step`, `r8_step`, `tb_vco_core`, `tb_lpf` and `r7_offset`) simulated the bank's capacitance extraction, with the other blocks as schematics with junction areas and estimated wire loads. The source column says "extracted bank" for these. The model's rows use parameters that its bench measured on the same netlists at the same corner. Each figure is the worst over the corners, temperatures and operating points that its row names.
 
 | Row | Limit | Worst figure (tt / ss / ff) | Source |
 |---|---|---|---|
-| Lowest frequency within 0.4 to 1.4 V, -40 and 125 °C | ≤ 3.9 GHz | 3.788 GHz at ff, -40 °C | schematic, `vco` |
-| Highest frequency within 0.4 to 1.4 V, -40 and 125 °C | ≥ 4.1 GHz | 4.263 GHz at ss, 125 °C | schematic, `vco` |
-| Band overlap | ≥ 0.333 steps | 3.83 steps at ss, 125 °C | schematic, `vco` |
-| Closed-loop bandwidth, every lock point of the hold runs | 2.5 to 4 MHz | 2.84 to 3.70 / 2.81 to 3.72 / 2.54 to 3.44 MHz | model, `model` |
-| Phase margin, every lock point | ≥ 55° | 63.4 / 64.2 / 60.7° | model, `model` |
-| Random jitter, 10 kHz to 62.5 MHz | ≤ 1.5 ps (stretch 1.0) | 0.54 / 0.44 / 0.40 ps | model estimate, `model` |
-| Reference spur | ≤ -40 dBc (stretch -45) | -67.2 / -67.4 / -67.8 dBc | schematic, `spur` |
-| Lowest vctl through the hold runs | ≥ 0.4 V | 0.540 / 0.584 / 0.538 V | model, `model` |
-| Highest vctl through the hold runs | ≤ 1.4 V | 1.133 / 1.186 / 1.177 V | model, `model` |
-| Slips and band changes through the hold runs | 0 | 0 / 0 / 0 | model, `model` |
+| Lowest frequency within 0.4 to 1.4 V, -40 and 125 °C | ≤ 3.9 GHz | 3.767 GHz at ff, -40 °C | extracted bank, `vco` |
+| Highest frequency within 0.4 to 1.4 V, -40 and 125 °C | ≥ 4.1 GHz | 4.286 GHz at ss, 125 °C | extracted bank, `vco` |
+| Band overlap | ≥ 0.333 steps | 3.67 steps at ss, 125 °C | extracted bank, `vco` |
+| Closed-loop bandwidth, every lock point of the hold runs | 2.5 to 4 MHz | 2.76 to 3.64 / 3.02 to 3.74 / 2.68 to 3.39 MHz | model on the extracted bank, `model` |
+| Phase margin, every lock point | ≥ 55° | 63.5 / 63.9 / 61.4° | model on the extracted bank, `model` |
+| Random jitter, 10 kHz to 62.5 MHz | ≤ 1.5 ps (stretch 1.0) | 0.53 / 0.43 / 0.41 ps | model estimate on the extracted bank, `model` |
+| Reference spur | ≤ -40 dBc (stretch -45) | -66.6 / -70.2 / -68.4 dBc | extracted bank, `spur` |
+| Lowest vctl through the hold runs | ≥ 0.4 V | 0.563 / 0.634 / 0.505 V | model on the extracted bank, `model` |
+| Highest vctl through the hold runs | ≤ 1.4 V | 1.160 / 1.113 / 1.142 V | model on the extracted bank, `model` |
+| Slips and band changes through the hold runs | 0 | 0 / 0 / 0 | model on the extracted bank, `model` |
 | Lock from cold start, band search included | ≤ 20 µs | 14.4 / 14.4 / 14.4 µs | model with the RTL, `model` |
 | Output duty cycle, 30 mismatch samples | 47 to 53% | 49.66 to 50.68% | schematic, `buffer` at tt |
-| Settled phase error, closed loop on transistors | ≤ 25 ps | 13.9 / 18.8 / 1.5 ps | schematic, `loop` |
-| Model against transistors on a 300 ps step | ≤ 20% | 8.6 / 11.0 / 36.7% (open at ff) | model and schematic, `loop` |
-| Power of the whole IP | ≤ 36 mW | 19.9 mW at tt (18.2 ss, 21.4 ff) | schematic, `loop` |
-| Logic bench failures | 0 | 0 (46 cases) | RTL in Icarus around the model, `logic` |
+| Settled phase error, closed loop on transistors | ≤ 25 ps | 14.4 / 9.0 / 1.6 ps | extracted bank, `loop` |
+| Model against transistors on a 300 ps step | ≤ 20% | 5.5 / 18.1 / 70.1% (open at ff) | model and extracted bank, `loop` |
+| Power of the whole IP | ≤ 36 mW | 19.96 mW at tt (18.29 ss, 21.48 ff) | extracted bank, `loop` |
+| Feedback period before release, closed loop | -2 to 2 ps | -1.5 / 0.0 / 7.2 ps (open at ff) | extracted bank, `loop` |
+| Logic bench failures | 0 | 0 (46 cases, 287 checks) | RTL in Icarus around the model, `logic` |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus, `logic` |
 | Logic setup, hold and routing | no negative slack, no violation | not built | flow, pending |
 
+Power with every block as a schematic, the bank too, is 19.955 mW at tt (`make power-schematic` on commit be61f6c, 1026 s). The drawn bank's own row, from `signoff run signoff/bank.toml` in the same CI run on its extraction, gives a smallest band step of 27.41 / 31.49 / 23.46 fF against 23.1 to 33.0 fF, with 11 728 µm² of area and 922 fF of wiring capacitance. DRC in KLayout and Magic, LVS in netgen and the extraction passed, and the planted MSB-size fault failed LVS.
+
 The open rows and parts are listed in `signoff/pending`, with their best figures and reasons, and the attempts at each are in doc/failures.rst. In the same run the planted trim-order fault in the pump turned the bandwidth row from met to failing, the search-direction fault in the logic failed the logic bench, and the doubled pump sink failed the pump mismatch row. The doubled sink no longer moves the spur row, so that entry is listed as open.
 
-Block figures at tt from the rows of the same CI run (schematic). You can rerun any of them with `signoff sim signoff/yardclock.toml BENCH --corner tt`:
+Block figures at tt from the rows of the same CI run. You can rerun any of them with `signoff sim signoff/yardclock.toml BENCH --corner tt`:
 
-| Block | Figure | Value |
-|---|---|---|
-| yc_vco_core, yc_bank | swing of code 15 at 1.4 V after 30 ns against 4.5 to 8 ns (`vco_start`, -40 / 125 °C) | 0.983 / 1.001 |
-| yc_bank | least negative K over the window, -40 / 125 °C (`gain_sign`) | -98.2 / -44.7 MHz/V |
-| yc_bank | code 0 at Vp(T), code 15 margin below 3.9 GHz plus a step, -40 °C (`code0_at_vp`, `code15_at_vp`) | 4.341 GHz, 218.7 MHz |
-| yc_bank | K at Vp, -40 / 125 °C | 417.9 / 300.2 MHz/V |
-| yc_vco | frequency change 10 ns after a 20 mV step over that after 300 ns (`gate_settling`) | 1.042 |
-| yc_lpf | R, C1, C2 and the whole vctl node at 2 MHz (`vctl_node`) | 8.49 kohm, 45.5 pF, 0.26 pF, 1.908 pF |
-| yc_preset | Vp at -40 / 125 °C, tracking residual U (`tracking_residual`) | 0.994 / 0.639 V, 0.013 V |
-| yc_preset | off-state leakage at 125 °C, vctl 1.4 / 0.4 V (`preset_leakage`) | 0.063 / 0.037 nA |
-| yc_cp | worst up/down mismatch over 0.45 to 1.35 V and every trim (`pump_mismatch`) | 1.90% |
-| yc_cp | current at trim -8 / 0 / +7 | 100.9 / 201.4 / 289.3 µA |
-| yc_pfd and yc_cp | locked offset at vctl 0.45 / 1.35 V (`pump_offset`, open) | +11.8 / -21.6 ps |
-| yc_window | hi and lo thresholds over 1.71 to 1.89 V, least hysteresis | 1.300 to 1.313 V, 0.498 to 0.503 V, 14.4 mV |
-| yc_div2_tspc | division at 2.5 GHz (`tspc_toggle`) | 2 |
-| yc_outbuf | single-ended swing into 100 fF (`outbuf_swing`) | 580 mV, 3.1 mA |
-| Oscillator | frequency at 1 against 0.5 ps steps (`step_convergence`) | 0.156 MHz |
-| Preset, detector off, fb 1% slow | vctl against Vp (`preset_hold`) | 0.0003 mV |
+| Block | Figure | Value | Source |
+|---|---|---|---|
+| yc_vco_core, yc_bank | swing of code 15 at 1.4 V after 30 ns against 4.5 to 8 ns (`vco_start`, -40 / 125 °C) | 0.980 / 1.001 | extracted bank |
+| yc_bank | least negative K over the window, -40 / 125 °C (`gain_sign`) | -104.6 / -44.1 MHz/V | extracted bank |
+| yc_bank | code 0 at Vp(T), code 15 margin below 3.9 GHz plus a step, -40 °C (`code0_at_vp`, `code15_at_vp`) | 4.338 GHz, 233.4 MHz | extracted bank |
+| yc_bank | K at Vp, -40 / 125 °C | 414.2 / 299.8 MHz/V | extracted bank |
+| yc_vco | frequency change 10 ns after a 20 mV step over that after 300 ns (`gate_settling`) | 0.990 | extracted bank |
+| yc_lpf | R, C1, C2 and the whole vctl node at 2 MHz (`vctl_node`) | 8.49 kohm, 45.5 pF, 0.014 pF, 1.917 pF | extracted bank |
+| yc_preset | Vp at -40 / 125 °C, tracking residual U (`tracking_residual`) | 0.994 / 0.639 V, 0.009 V | extracted bank, `vco` |
+| yc_preset | off-state leakage at 125 °C, vctl 1.4 / 0.4 V (`preset_leakage`) | 0.038 / 0.031 nA | schematic |
+| yc_cp | worst up/down mismatch over 0.45 to 1.35 V and every trim (`pump_mismatch`) | 2.15% | schematic |
+| yc_cp | up current at trim -8 / 0 / +7 | 100.7 / 201.1 / 288.7 µA | schematic |
+| yc_pfd and yc_cp | locked offset at vctl 0.45 / 1.35 V (`pump_offset`, open) | +13.1 / -20.8 ps | extracted bank |
+| yc_window | hi and lo thresholds over 1.71 to 1.89 V, least hysteresis | 1.303 to 1.304 V, 0.499 V, 14.5 mV | schematic |
+| yc_div2_tspc | division at 2.5 GHz (`tspc_toggle`) | 2 | schematic |
+| yc_outbuf | single-ended swing into 100 fF (`outbuf_swing`) | 580 mV | schematic |
+| Oscillator | frequency at 1 against 0.5 ps steps (`step_convergence`) | 0.151 MHz | extracted bank |
+| Preset, detector off, fb 1% slow | vctl against Vp (`preset_hold`) | 0.0007 mV | schematic |
+
+The crossings of the supply, temperature and process ranges that CI does not hold are in doc/crossings.rst, with the command that made each table.
 
 ## Use
 
@@ -90,7 +95,7 @@ signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic and netgen where they are missing, and runs `make test`. The last clean-clone run with an empty HOME, on commit 1c275b1 with the drawn bank, ended SIGNOFF FAIL, because the loop's start period at ff was not yet on the pending list. Its spec group took 1345 s and its planted faults 484 s, about 30.5 minutes together, so CI now sits just over its 30-minute aim. Make stopped at the failure before it printed the wall time. The run before the bank was drawn, on commit c333180, took 1724 s (29 minutes) on this machine with 8 cores: 1186 s for the spec group, in which the three closed-loop runs on transistors take 10 to 11 minutes each of ngspice and about 14 minutes each with their block runs, and 528 s for the planted faults, which rerun the spur, pump, model and logic benches. It ended SIGNOFF OPEN, with everything that failed on the pending list.
+CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic and netgen where they are missing, and runs `make test`. The last clean-clone run with an empty HOME, on commit ca12c51 with the drawn bank, took 1535 s (25.6 minutes) on this machine with 8 cores and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1148 s, in which the three closed-loop runs on transistors take 11 to 12 minutes each of ngspice, and its planted faults 364 s, which rerun the spur, pump, model and logic benches. The drawn bank's configuration passed in a few seconds.
 
 ## Files
 
@@ -111,7 +116,7 @@ CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic and ne
 
 The model bench (`model`) first measures the blocks at the corner through the same netlists as the other benches: the bank at Vp(T) for every code, K(vctl) of the codes that a search can keep at 3.9, 4.0 and 4.1 GHz at -40 and 125 °C, the pump at every trim code and both temperature ends, the filter and the whole vctl node, the varactor's gate network, Vp(T) and its levels, and the comparators. It then runs the loop one reference cycle at a time. The hold runs search the band at either temperature end, on every code that a count error of one can give, step the supply from 1.71 to 1.89 V and back, set the trim that the logic would set, and ramp from -40 to 125 °C and back. Bandwidth and phase margin are judged at every lock point that the hold runs visit. Lock time comes from the RTL in Icarus under cocotb, closed around the same model from reset to lock. The jitter is a Leeson estimate from simulated sensitivities and device noise (tank Q from the opened oscillator's phase slope, F and the 1/f³ corner fitted to .noise and 20 to 50 charge kicks), not a noise simulation.
 
-In the CI run, ngspice took 643 s for the transistor loop's 1.1 µs at tt, and the model took 0.034 s for the same phase step, about 19 000 times faster (601 s against 0.069 s at ss, 659 s against 0.059 s at ff).
+In the CI run on commit ca12c51, ngspice took 724 s for the transistor loop's 1.1 µs at tt, and the model took 0.024 s for the same phase step, about 30 000 times faster (714 s against 0.024 s at ss, 675 s against 0.036 s at ff).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 ![Hold run with the least window margin, ff](doc/plots/hold_ff.png)
