@@ -37,6 +37,7 @@ OSCILLATOR_RISES = 8
 SEARCH_OFFSET = 0.05
 COARSE_GRID = (0.3, 0.6, 0.9, 1.2, 1.5)
 FINE_SPAN = 0.03
+PROBE_SPAN = 0.015
 GAIN_RANGE = (0.25, 4.0)
 START_ERROR = "LOOP_START_ERROR_MV"
 TRIM_PACKAGE = ROOT / "rtl" / "yc_pkg.sv"
@@ -130,8 +131,9 @@ ikick xpll.tank_p xpll.tank_n pulse(0 {KICK:g} 0 10p 10p 40p 1)
 * At ff on the drawn bank the operating point failed through gmin and source stepping and then hung,
 * with the coil's tap held by an .ic, at 1 Tohm of shunt or at the default gmin. The tap starts at its
 * operating point, and 10 Gohm to ground on every node and across every junction (under 0.2 nA each)
-* lets the operating point converge.
-.options method=trap rshunt=1e10 gmin=1e-10
+* lets the operating point converge. Source stepping still ran out of iterations at ff for some
+* control voltages, and the transient fallback then ignores the .ic lines, so its limits are raised.
+.options method=trap rshunt=1e10 gmin=1e-10 itl1=1000 itl2=500
 """
 
 
@@ -228,7 +230,7 @@ def start_sag(points, rows):
 
 def start_point(folder, vdd, code, target=F_TARGET):
     """The settled lock voltage of code at target, the gate voltage that starts the gates settled,
-    and the sag that the tank's start leaves on vctl.
+    the sag that the tank's start leaves on vctl, and the gain in Hz/V between the fine runs.
 
     A coarse grid finds the crossing, and two runs FINE_SPAN either side place it, because the
     gain changes several times over across the window.
@@ -247,7 +249,8 @@ def start_point(folder, vdd, code, target=F_TARGET):
     if abs(vctl - coarse) > 2 * FINE_SPAN:
         raise ValueError(f"the fine runs put the lock voltage at {vctl:.4f} V, "
                          f"too far from the coarse {coarse:.4f} V")
-    return vctl, -kick - float(np.mean([offset for _, offset, _ in fine])), start_sag(points, fine)
+    gain = (fine[1][2] - fine[0][2]) / (placed[1] - placed[0])
+    return vctl, -kick - float(np.mean([offset for _, offset, _ in fine])), start_sag(points, fine), gain
 
 
 def trim_control(vdd, table):
@@ -269,13 +272,13 @@ def trim_control(vdd, table):
     return "\n".join(lines)
 
 
-def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0):
+def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0, probe=False):
     """The whole IP in one run: a hold with the pump off, then the release, placed by the control block.
 
     The control block stops at HOLD, reads the feedback phase and the gain comparators, sets the
     pump trim, and places the reference and the pump enable so that the pump is released half a
     cycle before a feedback edge and the reference arrives LATE after it. The run then resumes, so
-    the oscillator is never restarted.
+    the oscillator is never restarted. A probe ends at HOLD with the feedback period printed.
     """
     bits = ["vdd" if code >> index & 1 else "0" for index in range(4)]
     half = vdd / 2
@@ -308,8 +311,8 @@ let anchor = hold_fb_last + hold_cycles * hold_period
 let release = anchor - {PERIOD / 2:.6e}
 let release_end = release + {EDGE:.3e}
 let reference_delay = anchor + {LATE - EDGE / 2:.6e}
-print anchor release reference_delay
-
+print anchor release reference_delay hold_period
+{"quit" if probe else ""}
 * set the trim from the gain comparators
 {trim_control(vdd, table)}
 
@@ -324,6 +327,47 @@ quit
 .endc
 .end
 """
+
+
+def probe_start(folder, vdd, code, predicted, gate_start, sag, table, span=PROBE_SPAN):
+    """The lock voltage from two holds in the loop deck itself, PROBE_SPAN either side of the prediction.
+
+    Each probe ends at HOLD with the feedback period printed; the lock voltage is where the straight
+    line through the two periods meets the reference period. Returns it with the period error that
+    the line gives at the prediction and the gain in Hz/V between the probes.
+    """
+    voltages = (predicted - span, predicted + span)
+
+    def probe(index, vctl):
+        deck = loop_deck(vdd, code, vctl, gate_start, HOLD + PERIOD, f"probe_{index}.txt", table, sag, probe=True)
+        log = held_start(spicerun.run(deck, folder, f"probe_{index}"))
+        return spicerun.measures(log, required=["hold_period"])["hold_period"] - PERIOD
+
+    errors = spicerun.side_by_side([(probe, (index, vctl)) for index, vctl in enumerate(voltages)])
+    return probe_crossing(voltages, errors, predicted)
+
+
+def held_start(log):
+    """Fail when ngspice fell back on its transient operating point, which drops the .ic lines."""
+    text = Path(log).read_text(errors="replace")
+    if "Transient op started" in text:
+        raise RuntimeError(f"{Path(log).name}: the operating point fell back on a transient op, "
+                           "so the run did not start from its .ic values")
+    return log
+
+
+def probe_crossing(voltages, errors, predicted, period=PERIOD, target=F_TARGET):
+    """(lock voltage, period error at predicted, gain in Hz/V) from two probes' period errors."""
+    if not all(math.isfinite(error) and abs(error) < period / 2 for error in errors):
+        raise ValueError(f"the probes' period errors {errors} are not periods near {period:.3e} s")
+    vlock = line_crossing(voltages, errors, 0.0)
+    if not voltages[0] - 2 * FINE_SPAN <= vlock <= voltages[1] + 2 * FINE_SPAN:
+        raise ValueError(f"the probes put the lock voltage at {vlock:.4f} V, too far from "
+                         f"{voltages[0]:.4f} to {voltages[1]:.4f} V")
+    at_prediction = float(np.interp(predicted, voltages, errors)) if voltages[0] <= predicted <= voltages[1] \
+        else errors[0] + (predicted - voltages[0]) * (errors[1] - errors[0]) / (voltages[1] - voltages[0])
+    gain = -target / period * (errors[1] - errors[0]) / (voltages[1] - voltages[0])
+    return vlock, at_prediction, gain
 
 
 def run_length():
@@ -446,9 +490,8 @@ def transistor_loop(folder, vdd, offset=0.0):
     vp = preset_voltage(folder, vdd)
     print(f"loop: Vp {vp:.4f} V", flush=True)
     code = searched_band(folder, vdd, vp)
-    vlock, gate_start, sag = start_point(folder, vdd, code)
-    vstart = vlock + offset
-    print(f"loop: band {code}, predicted lock voltage {vlock:.4f} V, start at {vstart:.4f} V, "
+    predicted, gate_start, sag, gain = start_point(folder, vdd, code)
+    print(f"loop: band {code}, predicted lock voltage {predicted:.4f} V at {gain / 1e6:.0f} MHz/V, "
           f"gates started at {gate_start * 1e3:.1f} mV, vctl {sag * 1e3:.1f} mV above", flush=True)
 
     # Trim table, where the loop level has gain comparators
@@ -457,13 +500,20 @@ def transistor_loop(folder, vdd, offset=0.0):
     if table is None:
         print("loop: yc_pll has no gain comparators, so the pump runs at trim 0", flush=True)
 
+    # Probe the hold in the loop deck itself, whose operating point can differ from the oscillator runs'
+    vlock, probe_error, probe_gain = probe_start(folder, vdd, code, predicted, gate_start, sag, table)
+    vstart = vlock + offset
+    print(f"loop: the hold runs {probe_error * 1e12:+.2f} ps a period off at {predicted:.4f} V and "
+          f"{probe_gain / 1e6:.0f} MHz/V, so the lock voltage is {vlock:.4f} V and the run starts at "
+          f"{vstart:.4f} V", flush=True)
+
     # Hold, release and settle in one run
     stop = run_length()
     print(f"loop: closed-loop run of {stop * 1e9:.0f} ns, the pump held off for the first "
           f"{HOLD * 1e9:.0f} ns", flush=True)
     began = clock.perf_counter()
     deck = loop_deck(vdd, code, vstart, gate_start, stop, "loop.txt", table, sag)
-    log = spicerun.run(deck, folder, "loop")
+    log = held_start(spicerun.run(deck, folder, "loop"))
     seconds = clock.perf_counter() - began
     figures = spicerun.measures(log, required=["release", "i_vdd_avg", "trim_code"])
     release = figures["release"]
@@ -488,7 +538,11 @@ def transistor_loop(folder, vdd, offset=0.0):
         "band": code,
         "trim": trim,
         "vp_v": vp,
-        "vlock_predicted_v": vlock,
+        "vlock_predicted_v": predicted,
+        "probe_period_error_ps": probe_error * 1e12,
+        "probe_gain_mhz_per_v": probe_gain / 1e6,
+        "start_gain_mhz_per_v": gain / 1e6,
+        "vlock_v": vlock,
         "vstart_v": vstart,
         "start_error_mv": offset * 1e3,
         "release_ns": release * 1e9,
@@ -567,7 +621,7 @@ def main():
 
     # Model on the same step
     print("loop: model phase step and gain fit", flush=True)
-    comparison, table = model_comparison(parameters, errors, figures["band"], figures["vlock_predicted_v"],
+    comparison, table = model_comparison(parameters, errors, figures["band"], figures["vlock_v"],
                                          temperature, offset, figures["trim"])
     np.savetxt(folder / "comparison.csv", table, delimiter=",",
                header="transistor_s,model_s,model_fitted_s", comments="")

@@ -380,3 +380,49 @@ def test_block_runs_without_parameter_file_fail(tmp_path):
     process = subprocess.Popen([sys.executable, "-c", "pass"])
     with pytest.raises(ValueError, match="no such parameter file"):
         loop_bench.finish_parameters(tmp_path, process)
+
+
+def test_probes_place_the_lock_between_them():
+    # 7.2 ps slow at 1.0035 V falling by 0.3 ps a mV (about 150 MHz/V): lock 24 mV lower
+    vlock, error, gain = loop_bench.probe_crossing((0.9885, 1.0185), (2.7e-12, 11.7e-12), 1.0035)
+    assert vlock == pytest.approx(0.9795, abs=1e-6)
+    assert error == pytest.approx(7.2e-12, rel=1e-6)
+    assert gain == pytest.approx(-150e6, rel=1e-6)
+
+
+def test_probe_order_and_sign():
+    # A fast hold moves the lock up, whichever probe is given first
+    up, _, _ = loop_bench.probe_crossing((0.9885, 1.0185), (-11.7e-12, -2.7e-12), 1.0035)
+    assert up == pytest.approx(1.0275, abs=1e-6)
+    swapped, _, _ = loop_bench.probe_crossing((1.0185, 0.9885), (-2.7e-12, -11.7e-12), 1.0035)
+    assert swapped == pytest.approx(up, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors", [(float("nan"), 1e-12), (1e-12, 1e-12), (5e-9, 1e-12), (10e-12, 11e-12)])
+def test_probes_that_place_nothing_fail(errors):
+    with pytest.raises(ValueError):
+        loop_bench.probe_crossing((0.9885, 1.0185), errors, 1.0035)
+
+
+def test_probe_deck_ends_at_the_hold(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    probe = loop_bench.loop_deck(1.8, 6, 0.95, 0.0, 80e-9, "probe.txt", probe=True)
+    control = probe[probe.index(".control"):]
+    assert "hold_period" in control.split("quit")[0]
+    assert control.index("quit") < control.index("resume")
+    plain = loop_bench.loop_deck(1.8, 6, 0.95, 0.0, 600e-9, "loop.txt")
+    plain_control = plain[plain.index(".control"):]
+    assert plain_control.index("resume") < plain_control.index("quit")
+
+
+def test_transient_fallback_fails(tmp_path):
+    log = tmp_path / "loop.log"
+    log.write_text("Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(RuntimeError, match="transient op"):
+        loop_bench.held_start(log)
+    log.write_text("Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert loop_bench.held_start(log) == log
+    with pytest.raises(OSError):
+        loop_bench.held_start(tmp_path / "missing.log")
