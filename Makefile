@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff logic model cases hold-plot noise-plot layout bank-plot crossings power-schematic clean
+.PHONY: sim test pytest signoff logic flow model cases hold-plot noise-plot layout bank-plot crossings power-schematic clean
 
 # Typical-corner loop on transistors, then the plots
 sim: layout
@@ -15,6 +15,10 @@ sim: layout
 # Logic bench and reset test
 logic:
 	$(SIGNOFF) sim signoff/yardclock.toml logic
+
+# Logic through the OpenROAD flow, then its slack at the slow and fast corners
+flow:
+	$(PYTHON) -m scripts.flow
 
 # Model bench at every corner, each in its own folder, the loop parameters kept as the logic bench's cases
 model cases: layout

@@ -73,12 +73,13 @@ The crossings of the supply, temperature and process ranges that CI does not hol
 
 ## Use
 
-You need ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3 with the packages of requirements.txt (numpy, scipy, matplotlib, pytest, cocotb and klayout), Icarus Verilog, Yosys with its built-in read_slang, Magic and netgen, and `signoff`, the sign-off command of this project's machines. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3 with the packages of requirements.txt (numpy, scipy, matplotlib, pytest, cocotb and klayout), Icarus Verilog, Yosys with its built-in read_slang, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and `signoff`, the sign-off command of this project's machines. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make test        # everything that CI runs: pytest, signoff run on each configuration, the pending list
 make sim         # closed loop at tt on transistors, the tuning sweep at 27 °C, and their plots
 make logic       # the logic's reset test and its cocotb bench around the model
+make flow        # the logic through the OpenROAD flow, its slack at the slow and fast corners and its routing violations
 make cases       # the model bench at tt, ss and ff, then tests/cases/loop_*.json from those runs
 make hold-plot   # the hold run with the least window margin at CORNER (tt, ss or ff)
 make noise-plot  # the model bench at tt, then the phase noise by source
@@ -95,7 +96,7 @@ signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic and netgen where they are missing, and runs `make test`. The last clean-clone run with an empty HOME, on commit ca12c51 with the drawn bank, took 1535 s (25.6 minutes) on this machine with 8 cores and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1148 s, in which the three closed-loop runs on transistors take 11 to 12 minutes each of ngspice, and its planted faults 364 s, which rerun the spur, pump, model and logic benches. The drawn bank's configuration passed in a few seconds.
+CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic, netgen and the flow's helpers (make, GNU time, KLayout and PyYAML) where they are missing, and runs `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit ca12c51 with the drawn bank, took 1535 s (25.6 minutes) on this machine with 8 cores and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1148 s, in which the three closed-loop runs on transistors take 11 to 12 minutes each of ngspice, and its planted faults 364 s, which rerun the spur, pump, model and logic benches. The drawn bank's configuration passed in a few seconds.
 
 ## Files
 
