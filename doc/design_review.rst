@@ -116,7 +116,10 @@ rule for a part that is not built yet is the rule that part must follow, and its
      - Medium
      - The full-rate feedback counter is clocked on the falling edge of fb_clk, about 4 ns from the
        sampling edge, and the crossing and both clock latencies are constrained to keep that margin.
-     - The logic counts on the falling edge of fb_clk. The flow's constraint is not built yet.
+     - The logic counts on the falling edge of fb_clk. The flow times the count into its
+       synchroniser against the ref/2 edge with both clock trees propagated and 0.6 ns allowed
+       between the two clocks, and the routed logic keeps at least 2.07 ns beyond that on both
+       sides at the slow and fast corners (``count_sampling_margin``).
    * - S2
      - An error below 1/128 of the frequency (31 MHz at 4 GHz) slips less often than the 128
        reference cycles that lock needs, so lock rises and falls for ever on an unlocked loop, and
