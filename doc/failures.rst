@@ -426,6 +426,15 @@ Start-up logic
 - The fifth-window cases were read before the fifth window ended. They now wait for the release and use
   exact counts (130 and 131 at code 15, 125 to 127 at code 0).
 
+- In the OpenROAD flow, a clkbuf_4 after each divider register left the divided clocks without a tree,
+  because clock tree synthesis skips a net that a clock buffer already drives (CTS-0105). The buffer
+  after each divider is now a buf_4, and the trees of ref/2 and fb/2 are built below it.
+
+- The register port's delays were first given against ref_half. OpenSTA then counted ref/2's source
+  latency (1.7 ns at the slow corner) into every input's arrival, so the bound on the comparator inputs
+  read 1.7 ns tighter than the wire. The ports are now timed against a virtual clock, host, which is ref/2
+  as seen at the ref_clk pin.
+
 Run helpers
 -----------
 

@@ -42,9 +42,11 @@ The figures below come from one clean-clone CI run of `make test` on this machin
 | Feedback period before release, closed loop | -2 to 2 ps | -1.5 / 0.0 / 7.2 ps (open at ff) | extracted bank, `loop` |
 | Logic bench failures | 0 | 0 (46 cases, 287 checks) | RTL in Icarus around the model, `logic` |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus, `logic` |
-| Logic setup, hold and routing | no negative slack, no violation | not built | flow, pending |
+| Logic setup, hold and routing | no negative slack, no violation | setup 1.476 ns, hold 0.105 ns, 0 violations (worst of the slow and fast libraries) | routed logic, `flow` (commit e453812) |
 
 Power with every block as a schematic, the bank too, is 19.955 mW at tt (`make power-schematic` on commit be61f6c, 1026 s). The drawn bank's own row, from `signoff run signoff/bank.toml` in the same CI run on its extraction, gives a smallest band step of 27.41 / 31.49 / 23.46 fF against 23.1 to 33.0 fF, with 11 728 µm² of area and 922 fF of wiring capacitance. DRC in KLayout and Magic, LVS in netgen and the extraction passed, and the planted MSB-size fault failed LVS.
+
+The logic's row comes from `NUM_CORES=3 signoff sim signoff/yardclock.toml flow` on commit e453812, not from the CI run, and rtl/README.md gives its figures at each corner.
 
 The open rows and parts are listed in `signoff/pending`, with their best figures and reasons, and the attempts at each are in doc/failures.rst. In the same run the planted trim-order fault in the pump turned the bandwidth row from met to failing, the search-direction fault in the logic failed the logic bench, and the doubled pump sink failed the pump mismatch row. The doubled sink no longer moves the spur row, so that entry is listed as open.
 

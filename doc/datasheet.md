@@ -54,7 +54,7 @@ Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commi
 | Power (judged at tt) | ≤ 36 mW | 19.96 mW | 18.29 mW | 21.48 mW | extracted bank |
 | Duty cycle, 30 mismatch samples | 47 to 53% | 49.66 to 50.68% | | | schematic |
 | Smallest band step (bit 0 at 0.9 V) | 23.1 to 33.0 fF | 27.41 fF | 31.49 fF | 23.46 fF | extracted bank alone |
-| Logic setup and hold slack, routing | ≥ 0 ns, 0 violations | not built | | | flow |
+| Logic setup and hold slack, routing | ≥ 0 ns, 0 violations | 1.476 ns, 0.105 ns, 0 violations (slow and fast libraries) | | | routed logic, `signoff sim signoff/yardclock.toml flow` on commit e453812 |
 
 Both stretch rows hold with margin. The jitter is 0.47 ps under its 1.0 ps stretch limit at the worst corner, and the spur 21.6 dB under its -45 dBc stretch limit. Power with the bank as a schematic is 19.955 mW at tt (`make power-schematic` on commit be61f6c), within 0.01% of the extracted figure.
 

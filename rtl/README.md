@@ -91,3 +91,26 @@ The cocotb bench (tb/logic_cases.py) closes the logic around a loop once a refer
 | band_override, trim_override, restart | The register functions |
 
 tests/faults/search_direction.patch makes the search step the wrong way, and the bench must then report failures. tb.closed_loop.cold_start runs one cold start around the model and returns the lock time for the model bench.
+
+## Layout flow
+
+The logic is placed and routed by the stock OpenROAD flow (OpenROAD-flow-scripts in `FLOW_HOME`, platform sky130hd) from flow/config.mk and flow/yc_logic.sdc. You can run it with `make flow`, which calls `python3 -m scripts.flow`. The script runs every stage into build/flow, times the routed netlist with its SPEF in OpenSTA at each corner on its own with a 5% derate (early 0.95, late 1.05), and prints the slacks and the violations left by detailed routing. The flow repairs timing at both corners, with a hold margin of 0.1 ns.
+
+| Corner | Liberty | Why |
+|---|---|---|
+| slow | ss_n40C_1v60 | At 1.60 V the cold library is slower than the hot one |
+| fast | ff_n40C_1v95 | The cold library has the faster clock to Q, which sets hold |
+
+The constraints run ref_clk and fb_clk at 128.1 MHz, the top of the reference range. ref/2 is a generated clock on a buffer after the divider register, because the flow's clock tree synthesis crashes on a generated clock at the register itself. flow/clock_buffers.tcl inserts that buffer, and the one after the band counter's fb/2, after synthesis. The register port and the outputs are timed against ref/2 as a host would see it at the ref_clk pin, with 30% of the ref/2 period outside the logic at each end. The comparator inputs and rst_n only have their wire into the first synchroniser stage bounded to 3 ns.
+
+In lock the falling-edge feedback count is sampled by ref/2 half a period after it changes (design review S1). The flow times this crossing as a synchronous path with both clock trees propagated and 0.6 ns of uncertainty between fb_clk and ref/2. The band counter's Gray count, which is sampled while the two clocks are unrelated, has its skew bounded to 4 ns.
+
+| Figure | slow | fast |
+|---|---|---|
+| Worst setup slack | 1.476 ns | 2.802 ns |
+| Worst hold slack | 0.387 ns | 0.105 ns |
+| Feedback count settled before the sampling edge, beyond the uncertainty | 3.775 ns | 3.526 ns |
+| Feedback count held after the sampling edge, beyond the uncertainty | 2.070 ns | 2.853 ns |
+| Violations after detailed routing | 0 | |
+
+These figures come from `NUM_CORES=3 signoff sim signoff/yardclock.toml flow` on commit e453812. The flow took 236 s of wall time (174 s of it in routing) with three OpenROAD threads on this machine while other runs shared its 8 cores, and both OpenSTA runs took a few seconds more. The committed configuration takes NUM_CORES from nproc when it is not set.
