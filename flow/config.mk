@@ -1,3 +1,5 @@
+# yc_logic on sky130hd
+
 export DESIGN_NAME = yc_logic
 export DESIGN_NICKNAME = yc_logic
 export PLATFORM = sky130hd

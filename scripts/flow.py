@@ -241,6 +241,17 @@ def main():
         home = flow_home()
         print(f"flow: OpenROAD-flow-scripts in {home}", flush=True)
 
+        # Corner libraries and folders, checked before the run
+        names = [f"{corner.upper()}_LIB_FILES" for corner in CORNERS] + ["RESULTS_DIR", "LOG_DIR", "REPORTS_DIR"]
+        variables = flow_variables(names)
+        libraries = {}
+        for corner in CORNERS:
+            files = variables[f"{corner.upper()}_LIB_FILES"].split()
+            if len(files) != 1 or not Path(files[0]).is_file():
+                raise FlowError(f"{corner} corner: expected one Liberty file that exists, found {files} "
+                                "(is PDK_ROOT set?)")
+            libraries[corner] = files[0]
+
         # Fresh run folder
         if WORK.exists():
             shutil.rmtree(WORK)
@@ -256,16 +267,11 @@ def main():
         flow_seconds = time.monotonic() - start
 
         # Timing, one corner at a time
-        names = [f"{corner.upper()}_LIB_FILES" for corner in CORNERS] + ["RESULTS_DIR", "LOG_DIR", "REPORTS_DIR"]
-        variables = flow_variables(names)
         results = Path(variables["RESULTS_DIR"])
         corners = {}
         for corner in CORNERS:
-            libraries = variables[f"{corner.upper()}_LIB_FILES"].split()
-            if len(libraries) != 1:
-                raise FlowError(f"{corner} corner: expected one Liberty file, found {len(libraries)}")
-            print(f"flow: OpenSTA at {corner} ({Path(libraries[0]).name})", flush=True)
-            corners[corner] = time_corner(corner, libraries[0], results, WORK)
+            print(f"flow: OpenSTA at {corner} ({Path(libraries[corner]).name})", flush=True)
+            corners[corner] = time_corner(corner, libraries[corner], results, WORK)
 
         # Routing
         route_log = Path(variables["LOG_DIR"]) / "5_2_route.log"

@@ -107,7 +107,8 @@ CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic, netge
 | spice/ | One leaf block a file (yc_*.spice), and the levels yc_vco.spice and yc_pll.spice with wire loads |
 | layout/ | The bank's drawing script (yc_bank.py), the finger merge of its extraction and its plot |
 | benches/ | ngspice testbenches: one per block, the judged buffer deck, the review cases and the crossing corners (crossings.toml) |
-| scripts/ | The crossing runner |
+| scripts/ | The crossing runner and the logic's flow script (flow.py) |
+| flow/ | The logic's OpenROAD flow configuration, its SDC and the two hooks that the flow sources |
 | rtl/ | The start-up logic, one module a file, with its user guide (rtl/README.md) |
 | tb/ | The logic's Icarus reset test and its cocotb bench |
 | model/ | The loop model (params, loop, linear, hold, noise), the command benches and their measurement helpers, and the plots |
