@@ -42,9 +42,11 @@ The figures below come from one clean-clone CI run of `make test` on this machin
 | Feedback period before release, closed loop | -2 to 2 ps | -1.5 / 0.0 / 7.2 ps (open at ff) | extracted bank, `loop` |
 | Logic bench failures | 0 | 0 (46 cases, 287 checks) | RTL in Icarus around the model, `logic` |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus, `logic` |
-| Logic setup, hold and routing | no negative slack, no violation | not built | flow, pending |
+| Logic setup, hold and routing | no negative slack, no violation | setup 1.476 ns, hold 0.105 ns, 0 violations (worst of the slow and fast libraries) | routed logic, `flow` (commit e453812) |
 
 Power with every block as a schematic, the bank too, is 19.955 mW at tt (`make power-schematic` on commit be61f6c, 1026 s). The drawn bank's own row, from `signoff run signoff/bank.toml` in the same CI run on its extraction, gives a smallest band step of 27.41 / 31.49 / 23.46 fF against 23.1 to 33.0 fF, with 11 728 µm² of area and 922 fF of wiring capacitance. DRC in KLayout and Magic, LVS in netgen and the extraction passed, and the planted MSB-size fault failed LVS.
+
+The logic's row comes from `NUM_CORES=3 signoff sim signoff/yardclock.toml flow` on commit e453812, not from the CI run, and rtl/README.md gives its figures at each corner.
 
 The open rows and parts are listed in `signoff/pending`, with their best figures and reasons, and the attempts at each are in doc/failures.rst. In the same run the planted trim-order fault in the pump turned the bandwidth row from met to failing, the search-direction fault in the logic failed the logic bench, and the doubled pump sink failed the pump mismatch row. The doubled sink no longer moves the spur row, so that entry is listed as open.
 
@@ -73,12 +75,13 @@ The crossings of the supply, temperature and process ranges that CI does not hol
 
 ## Use
 
-You need ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3 with the packages of requirements.txt (numpy, scipy, matplotlib, pytest, cocotb and klayout), Icarus Verilog, Yosys with its built-in read_slang, Magic and netgen, and `signoff`, the sign-off command of this project's machines. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3 with the packages of requirements.txt (numpy, scipy, matplotlib, pytest, cocotb and klayout), Icarus Verilog, Yosys with its built-in read_slang, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and `signoff`, the sign-off command of this project's machines. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make test        # everything that CI runs: pytest, signoff run on each configuration, the pending list
 make sim         # closed loop at tt on transistors, the tuning sweep at 27 °C, and their plots
 make logic       # the logic's reset test and its cocotb bench around the model
+make flow        # the logic through the OpenROAD flow, its slack at the slow and fast corners and its routing violations
 make cases       # the model bench at tt, ss and ff, then tests/cases/loop_*.json from those runs
 make hold-plot   # the hold run with the least window margin at CORNER (tt, ss or ff)
 make noise-plot  # the model bench at tt, then the phase noise by source
@@ -95,7 +98,7 @@ signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic and netgen where they are missing, and runs `make test`. The last clean-clone run with an empty HOME, on commit ca12c51 with the drawn bank, took 1535 s (25.6 minutes) on this machine with 8 cores and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1148 s, in which the three closed-loop runs on transistors take 11 to 12 minutes each of ngspice, and its planted faults 364 s, which rerun the spur, pump, model and logic benches. The drawn bank's configuration passed in a few seconds.
+CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic, netgen and the flow's helpers (make, GNU time, KLayout and PyYAML) where they are missing, and runs `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit ca12c51 with the drawn bank, took 1535 s (25.6 minutes) on this machine with 8 cores and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1148 s, in which the three closed-loop runs on transistors take 11 to 12 minutes each of ngspice, and its planted faults 364 s, which rerun the spur, pump, model and logic benches. The drawn bank's configuration passed in a few seconds.
 
 ## Files
 
@@ -104,7 +107,8 @@ CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic and ne
 | spice/ | One leaf block a file (yc_*.spice), and the levels yc_vco.spice and yc_pll.spice with wire loads |
 | layout/ | The bank's drawing script (yc_bank.py), the finger merge of its extraction and its plot |
 | benches/ | ngspice testbenches: one per block, the judged buffer deck, the review cases and the crossing corners (crossings.toml) |
-| scripts/ | The crossing runner |
+| scripts/ | The crossing runner and the logic's flow script (flow.py) |
+| flow/ | The logic's OpenROAD flow configuration, its SDC and the two hooks that the flow sources |
 | rtl/ | The start-up logic, one module a file, with its user guide (rtl/README.md) |
 | tb/ | The logic's Icarus reset test and its cocotb bench |
 | model/ | The loop model (params, loop, linear, hold, noise), the command benches and their measurement helpers, and the plots |
