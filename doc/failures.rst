@@ -200,6 +200,18 @@ Drawn bank
   went from 11.0% to between 18.1% and 21.2% over three runs on the drawn bank, with a fitted gain of 1.18 to
   1.22. Both rows are listed as open.
 
+- The ff start was traced to the operating point. Source stepping ran out of iterations at some control
+  voltages and not at others, and where it did, ngspice's transient fallback ignored the .ic lines, so the
+  oscillator runs that placed the lock voltage started from an oscillating tank, and the fine runs read
+  527 MHz/V where the level netlist gives about 360 MHz/V. Raising itl1 to 1000 and itl2 to 500 let source
+  stepping finish at every control voltage tried (0.975 to 1.015 V), and a run that still falls back now
+  fails. The loop bench then holds the loop deck itself twice, 15 mV either side of the prediction, and
+  starts at the voltage where the feedback period meets the reference's. At ff the hold was -2.8 ps a
+  period off at the prediction, the start period fell from 7.2 to 0.1 ps, and the agreement from 70.1 to
+  48.4%, with a fitted gain of 1.48 and 17.1% between the trajectories. The transistor loop overshoots
+  29 ps where the model overshoots 52 ps, so it is better damped than the model at ff, and the agreement
+  row stays open.
+
 Crossings
 ---------
 

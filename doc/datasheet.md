@@ -28,7 +28,18 @@ yardclock multiplies a 125 MHz CMOS reference by 32 to give a 3.9 to 4.1 GHz dif
 | hi, lo | out | Window comparator, vctl above 1.3 V or below 0.5 V |
 | gain_low, gain_high | out | Gain comparators, vctl above Vp + 0.11 V and Vp + 0.24 V |
 
-The logic's ports, start-up sequence and registers are in rtl/README.md.
+## Registers
+
+The logic's register port (reg_addr, reg_wdata, reg_we, reg_rdata) runs in the ref/2 domain. Its ports, start-up sequence and bench are in rtl/README.md.
+
+| Address | Name | Write | Read |
+|---|---|---|---|
+| 0 | CTRL | [0] band override enable, [1] trim override enable, [2] restart, [3] alarm clear | [0] and [1] as written, restart and alarm clear read 0 |
+| 1 | BAND | [3:0] band override, [7:4] trim override | [3:0] band in use, [7:4] trim in use |
+| 2 | TRIM | [7:6] table index, [3:0] signed entry | [7:6] last index written, [3:0] its entry |
+| 3 | STATUS | none | [0] lock, [1] lost_lock (sticky until restart), [2] drift alarm (sticky until alarm clear), [3] cal_done, [4] cal_fail, [5] drift_alarm live, [7:6] gain outcome |
+
+The trim table's reset entries are -5 below the gain comparators' levels, -4 between them and -4 above them.
 
 ## Results
 
@@ -54,6 +65,8 @@ Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commi
 | Power (judged at tt) | ≤ 36 mW | 19.96 mW | 18.29 mW | 21.48 mW | extracted bank |
 | Duty cycle, 30 mismatch samples | 47 to 53% | 49.66 to 50.68% | | | schematic |
 | Smallest band step (bit 0 at 0.9 V) | 23.1 to 33.0 fF | 27.41 fF | 31.49 fF | 23.46 fF | extracted bank alone |
+| Logic bench failures | 0 | 0 (46 cases, 287 checks) | | | RTL in Icarus around the model |
+| Outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
 | Logic setup and hold slack, routing | ≥ 0 ns, 0 violations | 1.476 ns, 0.105 ns, 0 violations (slow and fast libraries) | | | routed logic, `signoff sim signoff/yardclock.toml flow` on commit e453812 |
 
 Both stretch rows hold with margin. The jitter is 0.47 ps under its 1.0 ps stretch limit at the worst corner, and the spur 21.6 dB under its -45 dBc stretch limit. Power with the bank as a schematic is 19.955 mW at tt (`make power-schematic` on commit be61f6c), within 0.01% of the extracted figure.
