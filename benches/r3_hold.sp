@@ -27,12 +27,12 @@ ren enp en 50
 * Wire the detector, pump, preset and filter
 xpfd vdd 0 ref fb en up upb dn dnb yc_pfd
 xcp vdd 0 dn dnb up upb vctl icp 0 0 0 0 yc_cp
-xpre vdd 0 preset vctl ipre level_low level_high yc_preset
-xlpf vctl 0 yc_lpf
+xpre vdd 0 preset vctl vc1 ipre level_low level_high yc_preset
+xlpf vctl vc1 0 yc_lpf
 
 * Repeat the preset and filter with no pump, as the reference level
-xpre0 vdd 0 preset vp ipre0 level_low0 level_high0 yc_preset
-xlpf0 vp 0 yc_lpf
+xpre0 vdd 0 preset vp vp1 ipre0 level_low0 level_high0 yc_preset
+xlpf0 vp vp1 0 yc_lpf
 
 .tran 5p 400n
 

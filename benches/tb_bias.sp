@@ -16,7 +16,7 @@ xcpd cpd cpd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps
 
 * Preset replica, held off with vctl at mid-window
 vmpre ipre pred 0
-xpre vddl 0 enoff vctl pred level_low level_high yc_preset
+xpre vddl 0 enoff vctl vctl pred level_low level_high yc_preset
 venoff enoffp 0 0
 renoff enoffp enoff 50
 vctl vctl 0 0.9

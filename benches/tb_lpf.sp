@@ -9,7 +9,7 @@
 .param vctl_v=1.4
 
 * Drive the filter alone with a test current, held at 0.9 V through 1 Gohm
-xlpf vctl 0 yc_lpf
+xlpf vctl vc1 0 yc_lpf
 itest 0 vctl dc 0 ac 1
 vhold hold 0 0.9
 rhold hold vctl 1g
@@ -29,7 +29,8 @@ cw_tank_n tank_n 0 15f
 cw_ctap ctap 0 10f
 cw_vco node 0 10f
 cw_pll node 0 25f
-xpreset vdd 0 0 node ibias_pre level_low level_high yc_preset
+xpreset vdd 0 0 node node_c1 ibias_pre level_low level_high yc_preset
+vload_c1 node_c1 0 dc {vctl_v}
 xcp vdd 0 0 vdd 0 vdd node ibias_cp 0 0 0 0 yc_cp
 
 .control

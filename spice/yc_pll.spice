@@ -11,8 +11,8 @@ xpfd vdd vss ref_in fb pump_en up upb dn dnb yc_pfd
 xcp vdd vss dn dnb up upb vctl ibias_cp t0 t1 t2 t3 yc_cp
 
 * filter and preset
-xlpf vctl vss yc_lpf
-xpreset vdd vss preset vctl ibias_pre level_low level_high yc_preset
+xlpf vctl vc1 vss yc_lpf
+xpreset vdd vss preset vctl vc1 ibias_pre level_low level_high yc_preset
 
 * oscillator with coil and bank
 xvco vdd vss vctl b0 b1 b2 b3 pbias tank_p tank_n yc_vco
@@ -28,6 +28,7 @@ xwindow vdd vss vctl hi lo nbias level_low level_high gain_low gain_high yc_wind
 
 * estimated wire loads
 cw_vctl vctl vss 25f
+cw_vc1 vc1 vss 15f
 cw_up up vss 4f
 cw_upb upb vss 4f
 cw_dn dn vss 4f

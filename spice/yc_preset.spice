@@ -1,5 +1,5 @@
 * yc_preset temperature-tracking control preset
-.subckt yc_preset vdd vss en vctl ibias level_low level_high
+.subckt yc_preset vdd vss en vctl vc1 ibias level_low level_high
 
 * Current reference
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA unit for every mirror below
@@ -33,10 +33,14 @@ xplevel level_high pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16
 xrhigh level_high level_low vss sky130_fd_pr__res_high_po w=1.41 l=50.4 $ 12 kohm, level_high 0.22 V above vp
 xrlow level_low vp vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm, level_low 0.1 V above vp
 
-* Preset switch
+* Preset switches
+* Two switches drive both ends of the filter resistor, so C1 never charges through it. The vctl
+* switch only carries the oscillator's share of the node and is a third of the first cut's.
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xswn vctl en vp vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ 340 ohm at tt with xswp, small against the filter's 8.5 kohm
-xswp vctl enb vp vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 $ l=1 keeps the off leakage at ff, 125 C and 1.71 V near 0.3 nA, where l=0.5 gave 1.8 nA with only 0.31 V of off drive
+xswn vctl en vp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ about 1 kohm with xswp
+xswp vctl enb vp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ l=1 for the off leakage at ff, 125 C and 1.71 V, where l=0.5 leaked six times more with only 0.31 V of off drive
+xsw1n vc1 en vp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries C1 at 125 C, where Vp is lowest
+xsw1p vc1 enb vp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ carries C1 at -40 C, where Vp is near 1 V and the nfet is nearly off
 
 .ends
