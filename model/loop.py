@@ -78,6 +78,7 @@ class Loop:
         self.r = parameters.resistance(self.temperature)
         self.c2 = parameters.node_capacitance(self.vctl, self.temperature)
         self.alpha, self.tau = parameters.gate_network(self.vctl, self.temperature)
+        self.preset_conductance = parameters.preset_conductance(self.temperature)
         self.source, self.sink = parameters.pump_currents(trim, self.vctl, self.temperature)
 
     def _compare(self):
@@ -115,9 +116,12 @@ class Loop:
             middle = (charge_now - c2 * difference) / total
             rates = [(current / total, 0.0), (-c1 * (start - settled) / (lag * total), -1 / lag)]
         else:
-            conductance = 1 / self.parameters.preset["resistance_ohm"]
-            matrix = np.array([[-(1 / r + conductance) / c2, 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]])
-            drive = np.array([(current + conductance * preset_voltage) / c2, 0.0])
+            # The preset drives vctl and, through its own switch, C1
+            conductance = self.preset_conductance
+            capacitance = np.array([c2, c1])
+            network = conductance + np.array([[1 / r, -1 / r], [-1 / r, 1 / r]])
+            matrix = -network / capacitance[:, None]
+            drive = (conductance @ np.array([preset_voltage, preset_voltage]) + np.array([current, 0.0])) / capacitance
             steady = -np.linalg.solve(matrix, drive)
             values, vectors = np.linalg.eig(matrix)
             weights = np.linalg.solve(vectors, np.array([v2, v1]) - steady)

@@ -141,6 +141,19 @@ class LoopParameters:
     def preset_voltage(self, temperature):
         return float(_line(self.preset["temperatures"], self.preset["voltage"], temperature))
 
+    def preset_conductance(self, temperature):
+        """Conductance matrix in S from Vp onto (vctl, C1) with the preset on, at temperature.
+
+        A preset that drives vctl alone has one switch, at its largest resistance.
+        """
+        impedance = self.preset.get("impedance_ohm")
+        if impedance is None:
+            return np.array([[1 / self.preset["resistance_ohm"], 0.0], [0.0, 0.0]])
+        table = np.asarray(impedance, dtype=float)
+        at = np.array([[_line(self.preset["temperatures"], table[:, row, column], temperature)
+                        for column in range(2)] for row in range(2)])
+        return np.linalg.inv(at)
+
     def thresholds(self, temperature):
         """(on, off) trip points in volts of the window and gain comparators.
 
@@ -350,6 +363,7 @@ class Blocks:
                       ("yc_bias", "yc_cp", "yc_lpf", "yc_preset", "yc_window")}
         self.ports["yc_vco"] = subckt_ports((ROOT / "spice" / "yc_vco.spice").read_text(), "yc_vco")
         self.levels = "level_low" in self.ports["yc_preset"]
+        self.c1_drive = "vc1" in self.ports["yc_preset"] and "vc1" in self.ports["yc_lpf"]
         self.gains = "gain_low" in self.ports["yc_window"]
 
     def top(self, title):
@@ -358,9 +372,12 @@ class Blocks:
                 "xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias"]
 
     def preset(self, enable):
-        connections = dict(vdd="vdd", vss="0", en=enable, vctl="vctl", ibias="ibias_pre",
+        connections = dict(vdd="vdd", vss="0", en=enable, vctl="vctl", vc1="vc1", ibias="ibias_pre",
                            level_low="level_low", level_high="level_high")
         return instance("xpreset", "yc_preset", self.ports["yc_preset"], connections)
+
+    def loop_filter(self):
+        return instance("xlpf", "yc_lpf", self.ports["yc_lpf"], dict(vctl="vctl", vc1="vc1", vss="0"))
 
     def window(self):
         connections = dict(vdd="vdd", vss="0", vctl="vctl", hi="hi", lo="lo", nbias="nbias",
@@ -402,34 +419,58 @@ class Blocks:
 # Static runs: preset, window, pump and filter
 
 def preset_run(blocks, folder):
-    """Vp and the replica levels at three temperatures, and the preset's output resistance."""
+    """Vp and the replica levels at three temperatures, and the preset's output impedance.
+
+    The impedance is read by pushing a test current into vctl and, where the preset drives C1
+    too, into C1, with the filter left off so that no current flows between the two.
+    """
     lines = blocks.top("preset at three temperatures") + [
         "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        blocks.preset("vdd"), "xlpf vctl 0 yc_lpf", "itest 0 vctl dc 0",
-        ".control", "set num_threads=1", "set numdgt=8"]
+        blocks.preset("vdd"), "itest 0 vctl dc 0"]
+    if blocks.c1_drive:
+        lines.append("itest_c1 0 vc1 dc 0")
+    lines += [".control", "set num_threads=1", "set numdgt=8"]
     for index, temperature in enumerate(PRESET_TEMPERATURES):
-        lines += [f"option temp={temperature:g}", "alter itest dc=0", "op", f"let vp_{index} = v(vctl)",
-                  f"print vp_{index}"]
+        lines += [f"option temp={temperature:g}", "alter itest dc=0"]
+        if blocks.c1_drive:
+            lines.append("alter itest_c1 dc=0")
+        lines += ["op", f"let vp_{index} = v(vctl)", f"print vp_{index}"]
         if blocks.levels:
             lines += [f"let low_{index} = v(level_low)", f"let high_{index} = v(level_high)",
                       f"print low_{index} high_{index}"]
         lines += [f"alter itest dc={TEST_CURRENT:g}", "op", f"let vq_{index} = v(vctl)", f"print vq_{index}"]
+
+        # Push into C1 as well
+        if blocks.c1_drive:
+            lines += [f"let wq_{index} = v(vc1)", f"print wq_{index}",
+                      "alter itest dc=0", f"alter itest_c1 dc={TEST_CURRENT:g}", "op",
+                      f"let vr_{index} = v(vctl)", f"let wr_{index} = v(vc1)", f"print vr_{index} wr_{index}"]
     lines += ["quit", ".endc", ".end"]
     figures = spicerun.measures(spicerun.run("\n".join(lines), folder, "preset"))
     count = len(PRESET_TEMPERATURES)
     names = [f"vp_{i}" for i in range(count)] + [f"vq_{i}" for i in range(count)]
     if blocks.levels:
         names += [f"{kind}_{i}" for kind in ("low", "high") for i in range(count)]
+    if blocks.c1_drive:
+        names += [f"{kind}_{i}" for kind in ("wq", "vr", "wr") for i in range(count)]
     missing = [name for name in names if name not in figures]
     if missing:
         raise RuntimeError(f"preset run lacks {', '.join(missing)}")
     resistance = max((figures[f"vq_{i}"] - figures[f"vp_{i}"]) / TEST_CURRENT for i in range(count))
     if resistance <= 0:
         raise RuntimeError(f"preset output resistance {resistance:.3g} ohm is not positive")
+    impedance = None
+    if blocks.c1_drive:
+        impedance = [[[(figures[f"{name}_{i}"] - figures[f"vp_{i}"]) / TEST_CURRENT for name in pair]
+                      for pair in (("vq", "vr"), ("wq", "wr"))] for i in range(count)]
+        for temperature, matrix in zip(PRESET_TEMPERATURES, impedance):
+            if not (matrix[0][0] > 0 and matrix[1][1] > 0 and np.linalg.det(matrix) > 0):
+                raise RuntimeError(f"preset output impedance {matrix} ohm at {temperature:g} C is not passive")
     preset = {
         "temperatures": list(PRESET_TEMPERATURES),
         "voltage": [figures[f"vp_{i}"] for i in range(count)],
         "resistance_ohm": resistance,
+        "impedance_ohm": impedance,
         "level_low": [figures[f"low_{i}"] for i in range(count)] if blocks.levels else None,
         "level_high": [figures[f"high_{i}"] for i in range(count)] if blocks.levels else None,
     }
@@ -578,7 +619,7 @@ def fit_filter(frequency, admittance):
 def filter_run(blocks, folder):
     """R, C1 and C2 at the corner, and R at both temperature ends for the hold runs."""
     lines = blocks.top("filter admittance")[:4] + [
-        "vin vctl 0 dc 0.9 ac 1", "xlpf vctl 0 yc_lpf",
+        "vin vctl 0 dc 0.9 ac 1", blocks.loop_filter(),
         ".control", "set num_threads=1", "set wr_singlescale", "ac dec 10 1e4 1e9",
         "wrdata filter.txt real(-i(vin)) imag(-i(vin))"]
 

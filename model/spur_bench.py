@@ -165,7 +165,7 @@ def lock_deck(header, netlist, code, vlock, skew, cycles, wave=None):
         "xpfd vdd 0 ref fb en up upb dn dnb yc_pfd",
         "xcp vdd 0 dn dnb up upb out icp 0 0 0 0 yc_cp",
         "vam out vctl 0",
-        "xlpf vctl 0 yc_lpf",
+        "xlpf vctl vc1 0 yc_lpf",
         "",
         "* bank at the tank's common mode, so that its varactor loads vctl",
         "vtp tank_p 0 0.8",
@@ -175,7 +175,7 @@ def lock_deck(header, netlist, code, vlock, skew, cycles, wave=None):
     lines += [
         "xbank tank_p tank_n vctl b0 b1 b2 b3 vdd 0 yc_bank",
         "",
-        f".ic v(vctl)={vlock:.6g} v(xlpf.mid)={vlock:.6g}",
+        f".ic v(vctl)={vlock:.6g} v(vc1)={vlock:.6g}",
         ".options method=trap",
         "",
         ".control",

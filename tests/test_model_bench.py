@@ -1,4 +1,6 @@
 # Tests of the model bench's own steps
+import math
+
 import pytest
 
 from loop_fixture import synthetic
@@ -52,3 +54,32 @@ def test_preset_settling_follows_the_filter():
     # and 0.5 V to 1 mV takes ln(500) of them
     settle = model_bench.preset_settling(synthetic())
     assert settle == pytest.approx(0.40e-6 * 6.2, rel=0.1)
+
+
+def with_c1_switch(vctl_ohm, c1_ohm, shared_ohm=0.0):
+    """The synthetic loop with a preset that drives C1 through its own switch."""
+    parameters = synthetic()
+    matrix = [[shared_ohm + vctl_ohm, shared_ohm], [shared_ohm, shared_ohm + c1_ohm]]
+    parameters.preset["impedance_ohm"] = [matrix] * len(parameters.preset["temperatures"])
+    return parameters
+
+
+def test_preset_c1_switch_sets_the_settling():
+    # With the filter resistor opened, C1 charges through its own 2 kohm alone, 90 ns a time constant
+    parameters = with_c1_switch(400.0, 2000.0)
+    parameters.filter["r_ohm"] = 1e12
+    settle = model_bench.preset_settling(parameters)
+    assert settle == pytest.approx(2000 * 45e-12 * math.log(500), abs=8e-9)
+
+
+def test_preset_c1_switch_beside_the_filter():
+    # C1 sees 2 kohm in parallel with 8.5 kohm and the vctl switch's 400 ohm, 73.5 ns a time constant
+    settle = model_bench.preset_settling(with_c1_switch(400.0, 2000.0))
+    assert settle == pytest.approx(1 / (1 / 2000 + 1 / 8900) * 45e-12 * math.log(500), rel=0.1)
+
+
+def test_preset_conductance_of_a_shared_follower():
+    # Two 2 kohm switches behind a 500 ohm follower, tied together, are 1.5 kohm
+    conductance = with_c1_switch(2000.0, 2000.0, 500.0).preset_conductance(27.0)
+    assert conductance.sum() == pytest.approx(1 / 1500, rel=1e-9)
+    assert conductance[0, 1] == pytest.approx(-500 / (2500 ** 2 - 500 ** 2), rel=1e-9)
