@@ -326,6 +326,34 @@ Bias and preset
 - The preset cannot settle vctl to 1 mV within 0.5 us, because C1 of the loop filter charges through
   the filter's own 8.5 kohm (383 ns). The follower was given a 50 uA sink and a low-resistance switch,
   and vctl now settles in 0.84 to 1.96 us over corners. The remaining time is set by the filter.
+- A second switch now carries Vp onto C1 itself, through a new C1 port of yc_lpf, so neither end
+  of the filter resistor waits on the other. A first C1 switch of about 1 kohm (a third of the vctl
+  switch) made the follower overshoot by 90 mV on a 0.64 V step at tt and 125 °C, and vctl and C1
+  took 730 ns to settle to 1 mV. At about 2 kohm the overshoot fell to 50 mV and 125 °C settled in
+  450 ns, but ss at -40 °C took 1.08 us. There Vp is 1.0 V, the nfet is nearly off, and the small lvt
+  pfet carried C1 alone.
+- The kept C1 switch is a w=2 nfet beside a w=48, l=1 lvt pfet, so that the pfet carries C1 when
+  Vp is high. C1 no longer charges through the vctl switch, which was cut to a third (w=4 nfet,
+  w=32 lvt pfet), so the two together leak less than the first cut's switch. tb_preset now loads vctl
+  with the oscillator's 1.8 pF and measures both nodes from 0 V. They settle to 1 mV in 255 to
+  619 ns over tt, ss and ff at -40, 27 and 125 °C, where the first cut took 2.0 to 3.5 us by the
+  same measure at -40 and 125 °C. The model's preset_settle_us is 0.304, 0.400 and 0.168 us at
+  tt, ss and ff, against 2.53, 3.14 and 1.91 us before. These come from ``signoff sim
+  signoff/yardclock.toml tb_preset`` and ``model`` at each corner on commit 6fcd96d, on the
+  schematic and, in the model, with the drawn bank's extraction.
+- With the switches off at 125 °C, the two switches leak 0.026 to 0.038 nA at 1.8 V and 0.275 nA at
+  ff and 1.71 V with vctl and C1 at 1.4 V (0.11 nA from the vctl switch and 0.165 nA from the C1
+  switch), against 0.325 nA for the first cut's single switch. The release leaves +0.2 to +2.2 mV
+  on vctl once vctl and C1 have shared the charge, and the first cut left -0.1 to +2.0 mV.
+  preset_hold reads 0.001 mV at tt and ss, and the whole vctl node falls from 1.917 to 1.894 pF at tt.
+- With the switches on, C1 loads the follower, and its loop gain crosses at 3.3 to 7 MHz with 48 to
+  70° of phase margin (the first cut had 43 to 52° at tt, 125 °C and ff, -40 °C). A step therefore
+  overshoots by about a third before it settles. Twice the sink and driver current raised the
+  margin to 57 to 60° and cut the settling at 125 °C by a third. This cost 50 uA and was not kept,
+  because the settling already meets its row. With the first C1 switch, a Miller capacitor of four
+  times the area slowed the recovery from slewing to 1.55 us. A capacitor of half the area, a doubled
+  tail or a nulling resistor raised the margin with the switches on by less than 10°, and the smaller
+  capacitor lost margin with the switches off.
 - A replica stack of an nfet_01v8_lvt diode and a pfet_01v8 diode in series needs 1.5 V at tt and
   1.75 V at ff and -40 °C, which the supply cannot carry with a current source above it. The
   bank also biases the varactor gates at vss through resistors, so the tank common mode does not set
