@@ -343,7 +343,8 @@ Bias and preset
   schematic and, in the model, with the drawn bank's extraction.
 - With the switches off at 125 °C, the two switches leak 0.026 to 0.038 nA at 1.8 V and 0.275 nA at
   ff and 1.71 V with vctl and C1 at 1.4 V (0.11 nA from the vctl switch and 0.165 nA from the C1
-  switch), against 0.325 nA for the first cut's single switch. The release leaves +0.2 to +2.2 mV
+  switch), against 0.325 nA for the first cut's single switch. In lock the pump returns that charge
+  at the cost of 0.01 ps of static phase offset. The release leaves +0.2 to +2.2 mV
   on vctl once vctl and C1 have shared the charge, and the first cut left -0.1 to +2.0 mV.
   preset_hold reads 0.001 mV at tt and ss, and the whole vctl node falls from 1.917 to 1.894 pF at tt.
 - With the switches on, C1 loads the follower, and its loop gain crosses at 3.3 to 7 MHz with 48 to
