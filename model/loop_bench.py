@@ -30,7 +30,7 @@ KICK = 14e-3
 # tank, so it is bounded to 100 ns in 1 ns steps, which settles the bias before the run starts.
 OPTRAN = "optran 1 1 1 1n 100n 0"
 GATES = tuple(f"xpll.{gate}" for gate in vco_bench.GATES)
-FILTER_NODE = "xpll.xlpf.mid"
+FILTER_NODE = "xpll.vc1"
 OSCILLATOR_STOP = 5.2e-9
 OSCILLATOR_SETTLE = 3e-9
 OSCILLATOR_RISES = 8
@@ -52,7 +52,7 @@ def preset_voltage(folder, vdd):
     """Vp(T) from the bias and the preset at this corner, with the filter as its load."""
     header, netlist = spicerun.header_and_netlist()
     connections = {"vdd": "vdd", "vss": "0", "en": "vdd", "vctl": "vctl", "ibias": "ibias_pre",
-                   "level_low": "level_low", "level_high": "level_high"}
+                   "level_low": "level_low", "level_high": "level_high", "vc1": "vc1"}
     preset = instance("xpreset", "yc_preset", subckt_ports(netlist, "yc_preset"), connections)
     deck = f"""* preset voltage
 .include "{header}"
@@ -61,7 +61,7 @@ vdd vdd 0 {vdd}
 xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias
 xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 {preset}
-xlpf vctl 0 yc_lpf
+xlpf vctl vc1 0 yc_lpf
 .control
 set num_threads=1
 op
