@@ -210,7 +210,10 @@ Drawn bank
   period off at the prediction, the start period fell from 7.2 to 0.1 ps, and the agreement from 70.1 to
   48.4%, with a fitted gain of 1.48 and 17.1% between the trajectories. The transistor loop overshoots
   29 ps where the model overshoots 52 ps, so it is better damped than the model at ff, and the agreement
-  row stays open.
+  row stays open. With the same start, tt went from 5.5 to 11.4% (fitted gain 1.11) and ss gave 18.5%
+  (1.19), so the earlier tt start error had hidden part of the same difference. The probes' gain at the
+  lock point agrees with the model's within 2% at every corner, so the gain at the lock point is not the
+  cause.
 
 Crossings
 ---------
