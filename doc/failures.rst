@@ -311,6 +311,35 @@ Detector, pump and filter
   4 GHz code among codes 6 to 10 only, and at ff, -40 C no code there reached 4 GHz (the
   lock code is 14). It now measures all sixteen codes at 0.75 and 1.05 V.
 
+- The offset at the window ends was not set by the dummy node's DC level alone. In a scratch copy of r7_offset at ss
+  with dummy forced to follow out exactly, the offset was +12.2 / -2.9 ps at 0.45 / 1.35 V, against +21.7 / -26.5 ps
+  with the buffers of commit ca12c51. A two-stage replacement (each input pair driving its own output device on
+  dummy, dummy capacitor on vss) held dummy within 3 mV of out at DC but gave -26.5 / +1.7 ps at ss. It also lost its
+  idle current at the window ends, where one output device is off, and peaked by 21 to 26 dB at ss, -40 C and 1.35 V.
+  The cause is in each pulse: at 0.45 V the up current reaches out about 70 ps before dn, so out rises by 15 to 20 mV
+  while the pulse lasts and dummy does not follow. When the switches go back, the steering nodes step by that amount.
+  The buffers' +13 mV DC offset at 0.45 V had been cancelling part of this.
+
+- The dummy node is now held by one folded amplifier. The NMOS pair's currents are folded into the PMOS pair's loads,
+  and a single NMOS output device sinks from dummy against a fixed 100 uA source, so the stage keeps its idle current
+  over the whole window. With 25 uA tails and a 1 pF Miller capacitor it has 23 to 130 MHz of bandwidth and under 2 dB
+  of peaking over tt, ss and ff at -40 to 125 C, and it holds dummy within 2.5 mV of out at DC. With its 1 pF all on vss,
+  r7_offset at ss still gave -19.9 / +0.2 ps. Returning 2 pF to out (with the two-path amplifier) gave +6.4 / -4.4 ps at
+  ss, -0.4 / -9.3 ps at tt and -2.4 / -7.3 ps at ff, but then 60 to 75% of the charge of a skewed pulse reached the filter
+  5 to 40 ns late, as the slow amplifier pulled back the charge that the capacitor had passed to out. The kept version
+  splits the capacitor, 0.5 pF to out and 0.5 pF to vss, with the faster amplifier. At ff and 32 ps skew about 40% of
+  the charge then arrives within about 5 ns after the pulse. `signoff sim signoff/yardclock.toml r7_offset --corner X`
+  on commit de2e669 (schematic pump, extracted bank) gives -4.9 / -9.1 ps at tt, +1.0 / -3.5 ps at ss and -5.9 / -6.8
+  ps at ff. tb_cp is unchanged (2.15% at tt, 3.84% at ff and 125 C), and the supply current of the pump bench fell by
+  70 to 250 uA. The spur at tt is -68.0 dBc, and the transistor loop at ss settles at 11.1 ps.
+
+- The new pump raised the model's disagreement at ss from 18.1 to 21.6% (fitted gain 1.22). The charge per ps of skew
+  in r7_offset grew by 9 to 41% at tt and ss, towards what dummy held exactly at out gives, while the model still takes
+  the pump's DC current as the detector gain. Putting only 0.25 pF on out lowered the late share of the charge from 0.58
+  to 0.40 at ss and 0.78 V, but left the offset at -12.3 ps at tt and ff, so it was not kept. With the doubled sink of
+  the planted fault the dummy node now needs more than the amplifier's 100 uA source, and the spur row fails at tt
+  (-16.6 dBc, no lock point), as the mismatch row does (68.0%).
+
 Bias and preset
 ---------------
 
