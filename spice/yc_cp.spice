@@ -90,7 +90,7 @@ xbc bz dummy sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 $ 1 pF, 23 to 130 MHz and 
 * Half of it returns to out so that dummy follows the ripple on out during each pulse. With all of it on vss, dummy
 * was up to 19 mV off out when the switches went back, and the offset at 0.45 V and ss was -20 ps although dummy sat
 * within 1 mV of out at DC. The half on out also passes part of each pulse's dummy charge to out, which the amplifier
-* takes back within about 5 ns, well inside the loop bandwidth.
+* takes back within about 5 ns, far faster than the loop. Seen from out it adds under 50 fF up to 20 MHz.
 xcdo dummy out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 xcdg dummy vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 
