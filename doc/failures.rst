@@ -213,7 +213,11 @@ Drawn bank
   row stays open. With the same start, tt went from 5.5 to 11.4% (fitted gain 1.11) and ss gave 18.5%
   (1.19), so the earlier tt start error had hidden part of the same difference. The probes' gain at the
   lock point agrees with the model's within 2% at every corner, so the gain at the lock point is not the
-  cause.
+  cause. The likely cause is the detector and pump near lock: in the spur bench's search at tt (CI run on
+  ca12c51, trim 0) the charge a cycle went from 8.55 fC at -30 ps of skew to -10.40 fC at +30 ps, which is
+  316 uA against the pump's 201 uA. The model's pump is an ideal pulse of its DC current, so the model
+  is right for the first cycles after the 300 ps step, where the trajectories agree, and too weak once
+  the error is within tens of ps. Measuring that slope in the model's block runs is the next step.
 
 Crossings
 ---------
