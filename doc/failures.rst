@@ -319,9 +319,9 @@ Detector, pump and filter
   15 ps. A doubled NAND stack gave 107 ps with the same runt.
 
 - A reset started from the detector's sensed outputs gave a 123 ps pulse at tt that reached the rail on the
-  late output at 0, 20, 50 and 200 ps of skew at every corner, with up and dn within 1.1 ps. With the
+  late output at 0, 20, 50 and 200 ps of skew at every corner, with up and dn within 1.1 ps at ss. With the
   first pump it moved r7_offset to +29.1 / -8.0 ps at tt, and with the pump's dummy amplifier to
-  +3.9 / +6.7 ps at tt but -37.7 / +13.8 ps at ss, because the dummy switches' gates swing only part way
+  3.9 and 6.7 ps at tt but -37.7 and +13.8 ps at ss, because the dummy switches' gates swing only part way
   within the shorter pulse. The 175 ps reset was kept, and the shorter one waits for a pump whose switches
   settle within it.
 
