@@ -346,14 +346,14 @@ Detector, pump and filter
   while the pulse lasts and dummy does not follow. When the switches go back, the steering nodes step by that amount.
   The buffers' +13 mV DC offset at 0.45 V had been cancelling part of this.
 
-- The dummy node is now held by one folded amplifier. The NMOS pair's currents are folded into the PMOS pair's loads,
+- A version with the dummy node held by one folded amplifier was built and then taken out. The NMOS pair's currents are folded into the PMOS pair's loads,
   and a single NMOS output device sinks from dummy against a fixed 100 uA source, so the stage keeps its idle current
   over the whole window. With 25 uA tails and a 1 pF Miller capacitor it has 23 to 130 MHz of bandwidth and under 2 dB
   of peaking over tt, ss and ff at -40 to 125 C, and it holds dummy within 2.5 mV of out at DC. With its 1 pF all on vss,
   r7_offset at ss still gave -19.9 / +0.2 ps. Returning 2 pF to out (with the two-path amplifier) gave +6.4 / -4.4 ps at
   ss, -0.4 / -9.3 ps at tt and -2.4 / -7.3 ps at ff, but then 60 to 75% of the charge of a skewed pulse reached the filter
-  5 to 40 ns late, as the slow amplifier pulled back the charge that the capacitor had passed to out. The kept version
-  splits the capacitor, 0.5 pF to out and 0.5 pF to vss, with the faster amplifier. At ff and 32 ps skew about 40% of
+  5 to 40 ns late, as the slow amplifier pulled back the charge that the capacitor had passed to out. The best version
+  split the capacitor, 0.5 pF to out and 0.5 pF to vss, with the faster amplifier. At ff and 32 ps skew about 40% of
   the charge then arrives within about 5 ns after the pulse. `signoff sim signoff/yardclock.toml r7_offset --corner X`
   on commit de2e669 (schematic pump, extracted bank) gives -4.9 / -9.1 ps at tt, +1.0 / -3.5 ps at ss and -5.9 / -6.8
   ps at ff. tb_cp is unchanged (2.15% at tt, 3.84% at ff and 125 C), and the supply current of the pump bench fell by
@@ -365,6 +365,11 @@ Detector, pump and filter
   to 0.40 at ss and 0.78 V, but left the offset at -12.3 ps at tt and ff, so it was not kept. With the doubled sink of
   the planted fault the dummy node now needs more than the amplifier's 100 uA source, and the spur row fails at tt
   (-16.6 dBc, no lock point), as the mismatch row does (68.0%).
+
+- That pump failed the closed loop at tt. In the clean-clone CI run on commit 9ff4134, with it and the preset's C1
+  switch, the loop at tt settled at a static 27.2 ps (lock_typical, 25 ps), where the first pump with the same start
+  had settled at 15.6 ps. r7_offset measures only the window ends, and the lock point at tt (0.858 V) sits mid-window.
+  The pump went back to the buffers of commit ca12c51, and the pump offset at the window ends is open again.
 
 Bias and preset
 ---------------

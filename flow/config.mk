@@ -34,4 +34,5 @@ export POST_CTS_TCL = $(PROJECT_DIR)/flow/post_cts.tcl
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 
-export NUM_CORES ?= $(shell nproc)
+# Three threads, because the flow runs beside the analog benches in CI
+export NUM_CORES ?= 3

@@ -65,33 +65,19 @@ xswdn out gd ns vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64
 xswdnd dummy gdd ns vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * Hold the dummy branch at out
-* A two-stage amplifier with complementary input pairs. The NMOS pair's currents are folded into the PMOS pair's NMOS
-* loads, so a single output device sinks from dummy against a fixed 100 uA source and always idles near 100 uA.
-* The pairs take dummy on the diode side because the output stage inverts. Dummy stays within 2.5 mV of out at DC
-* over the window, where the former pair of unity-gain amplifiers left it 10 to 24 mV off at the ends.
-xbtn bn ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two units, 25 uA tail
-xbn1 bna dummy bn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt pair, on above 0.65 V
-xbn2 bnb out bn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xbn3 bna bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ wide lvt diodes, so the pair keeps its drain at 1.35 V, ss and -40 C
-xbn4 bpo bna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xbn5 bnb bnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xbn6 bpd bnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xbtp bp pg vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74 $ two units, 25 uA tail
-xbp1 bpd dummy bp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ lvt pair, on below 1.1 V
-xbp2 bpo out bp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xbp3 bpd bpd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ loads carry both pairs' currents
-xbp4 bpo bpd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xbo dummy bpo vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ four loads wide
-xbs dummy pg vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=2 nf=8 ad=20.88 as=26.1 pd=146.32 ps=182.9 $ eight units, 100 uA
-xbr bpo bz vss sky130_fd_pr__res_high_po w=1.41 l=10.5 $ 2.5 kohm, puts the Miller zero in the left half-plane
-xbc bz dummy sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6 $ 1 pF, 23 to 130 MHz and under 2 dB of peaking over corners
-
-* Split the dummy capacitor between out and vss
-* Half of it returns to out so that dummy follows the ripple on out during each pulse. With all of it on vss, dummy
-* was up to 19 mV off out when the switches went back, and the offset at 0.45 V and ss was -20 ps although dummy sat
-* within 1 mV of out at DC. The half on out also passes part of each pulse's dummy charge to out, which the amplifier
-* takes back within about 5 ns, far faster than the loop. Seen from out it adds under 50 fF up to 20 MHz.
-xcdo dummy out sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-xcdg dummy vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+* Two five-transistor amplifiers in parallel cover 0.45 to 1.35 V, the NMOS pair at the top and the PMOS pair at the bottom.
+* Every mV between dummy and out leaves about 0.37 fC a cycle on the filter, so the tails run at 150 uA and the
+* loads are wide enough that their diodes sit near the window ends. Narrow loads left dummy 25 mV off at 0.45 V.
+xbtn bn ibias vss vss sky130_fd_pr__nfet_01v8 w=96 l=3 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ twelve units, 150 uA tail
+xbn1 bnd out bn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt pair, on above 0.65 V
+xbn2 dummy dummy bn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xbn3 bnd bnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ wide lvt load, diode near 1.35 V
+xbn4 dummy bnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+xbtp bp pg vdd vdd sky130_fd_pr__pfet_01v8 w=432 l=2 nf=24 ad=62.64 as=67.86 pd=438.96 ps=475.54 $ twelve units, 150 uA tail
+xbp1 bpd out bp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ lvt pair, on below 1.2 V
+xbp2 dummy dummy bp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xbp3 bpd bpd vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ wide lvt load, diode near 0.45 V
+xbp4 dummy bpd vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xcd dummy vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF carries the pulse currents, the buffer restores the level
 
 .ends yc_cp

@@ -64,7 +64,7 @@ Block figures at tt from the rows of the same CI run. You can rerun any of them 
 | yc_preset | off-state leakage at 125 °C, vctl 1.4 / 0.4 V (`preset_leakage`) | 0.038 / 0.031 nA | schematic |
 | yc_cp | worst up/down mismatch over 0.45 to 1.35 V and every trim (`pump_mismatch`) | 2.15% | schematic |
 | yc_cp | up current at trim -8 / 0 / +7 | 100.7 / 201.1 / 288.7 µA | schematic |
-| yc_pfd and yc_cp | locked offset at vctl 0.45 / 1.35 V (`pump_offset`) | -4.9 / -9.1 ps | extracted bank, development run on de2e669 |
+| yc_pfd and yc_cp | locked offset at vctl 0.45 / 1.35 V (`pump_offset`, open) | +13.1 / -20.8 ps | extracted bank |
 | yc_window | hi and lo thresholds over 1.71 to 1.89 V, least hysteresis | 1.303 to 1.304 V, 0.499 V, 14.5 mV | schematic |
 | yc_div2_tspc | division at 2.5 GHz (`tspc_toggle`) | 2 | schematic |
 | yc_outbuf | single-ended swing into 100 fF (`outbuf_swing`) | 580 mV | schematic |

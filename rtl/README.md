@@ -113,4 +113,4 @@ In lock the falling-edge feedback count is sampled by ref/2 half a period after 
 | Feedback count held after the sampling edge, beyond the uncertainty | 2.070 ns | 2.853 ns |
 | Violations after detailed routing | 0 | |
 
-These figures come from `NUM_CORES=3 signoff sim signoff/yardclock.toml flow` on commit e453812. The flow took 236 s of wall time (174 s of it in routing) with three OpenROAD threads on this machine while other runs shared its 8 cores, and both OpenSTA runs took a few seconds more. The committed configuration takes NUM_CORES from nproc when it is not set.
+These figures come from `NUM_CORES=3 signoff sim signoff/yardclock.toml flow` on commit e453812. The flow took 236 s of wall time (174 s of it in routing) with three OpenROAD threads on this machine while other runs shared its 8 cores, and both OpenSTA runs took a few seconds more. The committed configuration takes three threads when NUM_CORES is not set, because the flow runs beside the analog benches in CI.
