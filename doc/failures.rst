@@ -322,8 +322,10 @@ Detector, pump and filter
   late output at 0, 20, 50 and 200 ps of skew at every corner, with up and dn within 1.1 ps at ss. With the
   first pump it moved r7_offset to +29.1 / -8.0 ps at tt, and with the pump's dummy amplifier to
   3.9 and 6.7 ps at tt but -37.7 and +13.8 ps at ss, because the dummy switches' gates swing only part way
-  within the shorter pulse. The 175 ps reset was kept, and the shorter one waits for a pump whose switches
-  settle within it.
+  within the shorter pulse. A 137 ps version of it (branch pfd) gave +25.0 / -14.6 ps at tt and +34.0 / -21.5 ps
+  at ss with the present pump. The same bench, with the loop's 4 fF output wires, showed that the present
+  reset's late output peaks at only 64 to 83% of vdd at small skews. The present reset was kept, and the
+  shorter one waits for pump drivers re-centred for it.
 
 - After C2 fell to 0.12 pF, r7_offset read -98 to -133 ps at ss because vctl was still settling. The deck
   now loads vctl with yc_bank and measures from 46 to 78 ns.
