@@ -48,7 +48,7 @@ let vp_v = vctl_end
 let level_low_offset_v = low_end - vctl_end
 let level_high_offset_v = high_end - vctl_end
 
-* Settling of vctl and C1 to 1 mV after the enable edge
+* Settling of vctl and C1 to 1 mV after the enable edge; an overshoot time of 0 means none
 let band_low = vctl_end - 1m
 let band_high = vctl_end + 1m
 meas tran t_enable when v(en)=0.9 rise=1
@@ -60,6 +60,9 @@ if peak > band_high
   if t_high > t_settled
     let t_settled = t_high
   end
+else
+  let t_high = 0
+  print t_high
 end
 meas tran t_c1_low when v(vc1)=band_low cross=last from=1u to=4.9u
 if t_c1_low > t_settled
@@ -71,6 +74,9 @@ if c1_peak > band_high
   if t_c1_high > t_settled
     let t_settled = t_c1_high
   end
+else
+  let t_c1_high = 0
+  print t_c1_high
 end
 let settle_ns = (t_settled - t_enable) * 1e9
 

@@ -72,7 +72,7 @@ Results
 
 .. crossing tables begin
 
-The tables were written by ``make crossings`` in 6 minutes of wall time, 3 runs at a time.
+The tables were written by ``make crossings`` in 4 minutes of wall time, 3 runs at a time.
 
 .. list-table:: ss_cold
    :header-rows: 1
@@ -83,46 +83,46 @@ The tables were written by ``make crossings`` in 6 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 483.96, inphase_up_ps 224.2, skew_ps -2.5101
-     - works (55 s)
+     - works (45 s)
    * - tb_cp
      - cp_mismatch_pct 2.898
-     - meets its rows (31 s)
+     - meets its rows (28 s)
    * - tb_lpf
-     - vctl_node_pf 1.922
+     - vctl_node_pf 1.8965
      - meets its rows (extracted yc_bank; 4 s)
    * - tb_preset
-     - leak_14_na 0.0010899, leak_04_na 0.00090999
-     - meets its rows (2 s)
+     - leak_14_na 0.00218, leak_04_na 0.00182, settle_ns 472.38
+     - meets its rows (3 s)
    * - tb_vco_core
      - sustain_ratio 0.97701
-     - meets its rows (extracted yc_bank; 14 s)
+     - meets its rows (extracted yc_bank; 12 s)
    * - tb_coil
      - l_nh 1.2137, q 12.001
      - works (1 s)
    * - tb_bank
      - lsb_ff 31.844, bank_span_ff 490.19, varactor_span_ff 202.43
-     - works (extracted yc_bank; 4 s)
+     - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2.0002, duty_pct 44.338, i_ma 0.55031
-     - works (7 s)
+     - works (5 s)
    * - tb_div2_tspc
      - ratio 2.0008
-     - meets its rows (8 s)
+     - meets its rows (7 s)
    * - tb_div8
      - ratio 8, rise_ps 59.671
-     - works (13 s)
+     - works (9 s)
    * - tb_bias
      - i_cp_ua 15.193, i_pre_ua 9.4231, startup_us 1.1986
      - works (1 s)
    * - tb_outbuf
      - swing_mv 494.7
-     - meets its rows (4 s)
+     - meets its rows (3 s)
    * - tb_window
      - th_hi_v 1.2944, th_lo_v 0.49444, hyst_hi_mv 17.422, hyst_lo_mv 15.223
-     - meets its rows (30 s)
+     - meets its rows (20 s)
    * - buffer
      - duty_pct 49.973
-     - meets its rows (4 s)
+     - meets its rows (3 s)
 
 .. list-table:: ff_hot_low
    :header-rows: 1
@@ -133,46 +133,46 @@ The tables were written by ``make crossings`` in 6 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 354.48, inphase_up_ps 167.57, skew_ps -2.2601
-     - works (68 s)
+     - works (43 s)
    * - tb_cp
      - cp_mismatch_pct 3.4789
-     - meets its rows (21 s)
+     - meets its rows (14 s)
    * - tb_lpf
-     - vctl_node_pf 1.9248
-     - meets its rows (extracted yc_bank; 4 s)
+     - vctl_node_pf 1.9
+     - meets its rows (extracted yc_bank; 3 s)
    * - tb_preset
-     - leak_14_na 0.32522, leak_04_na 0.031278
+     - leak_14_na 0.27458, leak_04_na 0.026737, settle_ns 465.89
      - meets its rows (3 s)
    * - tb_vco_core
      - sustain_ratio 1.0017
-     - meets its rows (extracted yc_bank; 15 s)
+     - meets its rows (extracted yc_bank; 13 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
    * - tb_bank
      - lsb_ff 23.339, bank_span_ff 361.17, varactor_span_ff 149.46
-     - works (extracted yc_bank; 3 s)
+     - works (extracted yc_bank; 2 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 49.439, i_ma 1.2125
-     - works (7 s)
+     - works (4 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (8 s)
+     - meets its rows (6 s)
    * - tb_div8
      - ratio 8, rise_ps 59.395
-     - works (13 s)
+     - works (9 s)
    * - tb_bias
      - i_cp_ua 25.818, i_pre_ua 11.253, startup_us 1.0488
      - works (1 s)
    * - tb_outbuf
      - swing_mv 525.55
-     - meets its rows (4 s)
+     - meets its rows (3 s)
    * - tb_window
      - th_hi_v 1.296, th_lo_v 0.49689, hyst_hi_mv 17.946, hyst_lo_mv 11.38
-     - meets its rows (26 s)
+     - meets its rows (20 s)
    * - buffer
      - duty_pct 49.986
-     - meets its rows (4 s)
+     - meets its rows (3 s)
 
 .. list-table:: ff_hot
    :header-rows: 1
@@ -183,19 +183,19 @@ The tables were written by ``make crossings`` in 6 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 311.55, inphase_up_ps 145.6, skew_ps -2.273
-     - works (56 s)
+     - works (38 s)
    * - tb_cp
      - cp_mismatch_pct 3.8436
      - meets its rows (15 s)
    * - tb_lpf
-     - vctl_node_pf 1.9216
-     - meets its rows (extracted yc_bank; 4 s)
+     - vctl_node_pf 1.8992
+     - meets its rows (extracted yc_bank; 3 s)
    * - tb_preset
-     - leak_14_na 0.035543, leak_04_na 0.031098
+     - leak_14_na 0.032411, leak_04_na 0.026377, settle_ns 483.82
      - meets its rows (3 s)
    * - tb_vco_core
      - sustain_ratio 1.003
-     - meets its rows (extracted yc_bank; 17 s)
+     - meets its rows (extracted yc_bank; 11 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
@@ -204,25 +204,25 @@ The tables were written by ``make crossings`` in 6 minutes of wall time, 3 runs 
      - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 48.884, i_ma 1.4785
-     - works (7 s)
+     - works (4 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (10 s)
+     - meets its rows (6 s)
    * - tb_div8
      - ratio 8, rise_ps 53.368
-     - works (13 s)
+     - works (9 s)
    * - tb_bias
      - i_cp_ua 28.466, i_pre_ua 11.514, startup_us 1.052
      - works (1 s)
    * - tb_outbuf
      - swing_mv 545.4
-     - meets its rows (5 s)
+     - meets its rows (3 s)
    * - tb_window
      - th_hi_v 1.296, th_lo_v 0.49689, hyst_hi_mv 17.946, hyst_lo_mv 11.38
-     - meets its rows (24 s)
+     - meets its rows (19 s)
    * - buffer
      - duty_pct 49.986
-     - meets its rows (4 s)
+     - meets its rows (3 s)
 
 .. list-table:: ss_low_rc
    :header-rows: 1
@@ -233,34 +233,34 @@ The tables were written by ``make crossings`` in 6 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 487.14, inphase_up_ps 217.64, skew_ps -2.6664
-     - works (57 s)
+     - works (39 s)
    * - tb_cp
      - cp_mismatch_pct 3.8656
      - meets its rows (22 s)
    * - tb_lpf
-     - vctl_node_pf 1.9118
+     - vctl_node_pf 1.8848
      - meets its rows (extracted yc_bank; 3 s)
    * - tb_preset
-     - leak_14_na 0.041399, leak_04_na 0.031305
-     - meets its rows (4 s)
+     - leak_14_na 0.037481, leak_04_na 0.026752, settle_ns 292.02
+     - meets its rows (3 s)
    * - tb_vco_core
      - sustain_ratio 1.0044
-     - meets its rows (extracted yc_bank; 19 s)
+     - meets its rows (extracted yc_bank; 12 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
    * - tb_bank
      - lsb_ff 23.047, bank_span_ff 357.23, varactor_span_ff 155.51
-     - works (extracted yc_bank; 3 s)
+     - works (extracted yc_bank; 2 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 48.622, i_ma 1.0039
-     - works (7 s)
+     - works (4 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (10 s)
+     - meets its rows (6 s)
    * - tb_div8
      - ratio 8, rise_ps 71.504
-     - works (12 s)
+     - works (9 s)
    * - tb_bias
      - i_cp_ua 25.436, i_pre_ua 12.111, startup_us 1.0455
      - works (1 s)
@@ -269,10 +269,10 @@ The tables were written by ``make crossings`` in 6 minutes of wall time, 3 runs 
      - meets its rows (3 s)
    * - tb_window
      - th_hi_v 1.2978, th_lo_v 0.49728, hyst_hi_mv 17.568, hyst_lo_mv 12.55
-     - meets its rows (30 s)
+     - meets its rows (19 s)
    * - buffer
      - duty_pct 49.988
-     - meets its rows (5 s)
+     - meets its rows (3 s)
 
 .. list-table:: ff_high_rc
    :header-rows: 1
@@ -283,19 +283,19 @@ The tables were written by ``make crossings`` in 6 minutes of wall time, 3 runs 
      - Verdict
    * - tb_pfd
      - reset_ps 291.81, inphase_up_ps 131.76, skew_ps -1.6314
-     - works (57 s)
+     - works (40 s)
    * - tb_cp
      - cp_mismatch_pct 2.518
-     - meets its rows (22 s)
+     - meets its rows (20 s)
    * - tb_lpf
-     - vctl_node_pf 1.927
-     - meets its rows (extracted yc_bank; 5 s)
+     - vctl_node_pf 1.9056
+     - meets its rows (extracted yc_bank; 4 s)
    * - tb_preset
-     - leak_14_na 0.00090983, leak_04_na 0.00109
-     - meets its rows (4 s)
+     - leak_14_na 0.0018199, leak_04_na 0.00218, settle_ns 455.01
+     - meets its rows (3 s)
    * - tb_vco_core
      - sustain_ratio 0.96472
-     - meets its rows (extracted yc_bank; 18 s)
+     - meets its rows (extracted yc_bank; 12 s)
    * - tb_coil
      - l_nh 1.2137, q 12.001
      - works (1 s)
@@ -304,25 +304,25 @@ The tables were written by ``make crossings`` in 6 minutes of wall time, 3 runs 
      - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 47.87, i_ma 0.64511
-     - works (8 s)
+     - works (4 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (10 s)
+     - meets its rows (6 s)
    * - tb_div8
      - ratio 8, rise_ps 45.476
-     - works (13 s)
+     - works (9 s)
    * - tb_bias
      - i_cp_ua 14.926, i_pre_ua 8.6388, startup_us 1.0143
      - works (1 s)
    * - tb_outbuf
      - swing_mv 477.48
-     - meets its rows (5 s)
+     - meets its rows (4 s)
    * - tb_window
      - th_hi_v 1.2931, th_lo_v 0.49483, hyst_hi_mv 18.763, hyst_lo_mv 15.9
-     - meets its rows (28 s)
+     - meets its rows (19 s)
    * - buffer
      - duty_pct 49.971
-     - meets its rows (5 s)
+     - meets its rows (3 s)
 
 .. crossing tables end
 

@@ -20,15 +20,15 @@ The band is searched with vctl held at a preset Vp(T) from a replica of the vara
 
 ## Results
 
-The figures below come from one clean-clone CI run of `make test` on this machine, on commit ca12c51, with an empty HOME. It ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every bench that holds yc_bank (`vco`, `spur`, `loop`, `model`, `t1_step`, `r8_step`, `tb_vco_core`, `tb_lpf` and `r7_offset`) simulated the bank's capacitance extraction, with the other blocks as schematics with junction areas and estimated wire loads. The source column says "extracted bank" for these. The model's rows use parameters that its bench measured on the same netlists at the same corner. Each figure is the worst over the corners, temperatures and operating points that its row names.
+The figures below come from one clean-clone CI run of `make test` on this machine, on commit 9de7fb4, with an empty HOME. It ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Every bench that holds yc_bank (`vco`, `spur`, `loop`, `model`, `t1_step`, `r8_step`, `tb_vco_core`, `tb_lpf` and `r7_offset`) simulated the bank's capacitance extraction, with the other blocks as schematics with junction areas and estimated wire loads. The source column says "extracted bank" for these. The model's rows use parameters that its bench measured on the same netlists at the same corner. Each figure is the worst over the corners, temperatures and operating points that its row names.
 
 | Row | Limit | Worst figure (tt / ss / ff) | Source |
 |---|---|---|---|
 | Lowest frequency within 0.4 to 1.4 V, -40 and 125 °C | ≤ 3.9 GHz | 3.767 GHz at ff, -40 °C | extracted bank, `vco` |
 | Highest frequency within 0.4 to 1.4 V, -40 and 125 °C | ≥ 4.1 GHz | 4.286 GHz at ss, 125 °C | extracted bank, `vco` |
 | Band overlap | ≥ 0.333 steps | 3.67 steps at ss, 125 °C | extracted bank, `vco` |
-| Closed-loop bandwidth, every lock point of the hold runs | 2.5 to 4 MHz | 2.76 to 3.64 / 3.02 to 3.74 / 2.68 to 3.39 MHz | model on the extracted bank, `model` |
-| Phase margin, every lock point | ≥ 55° | 63.5 / 63.9 / 61.4° | model on the extracted bank, `model` |
+| Closed-loop bandwidth, every lock point of the hold runs | 2.5 to 4 MHz | 2.75 to 3.64 / 3.02 to 3.74 / 2.68 to 3.39 MHz | model on the extracted bank, `model` |
+| Phase margin, every lock point | ≥ 55° | 63.6 / 64.1 / 61.5° | model on the extracted bank, `model` |
 | Random jitter, 10 kHz to 62.5 MHz | ≤ 1.5 ps (stretch 1.0) | 0.53 / 0.43 / 0.41 ps | model estimate on the extracted bank, `model` |
 | Reference spur | ≤ -40 dBc (stretch -45) | -66.6 / -70.2 / -68.4 dBc | extracted bank, `spur` |
 | Lowest vctl through the hold runs | ≥ 0.4 V | 0.563 / 0.634 / 0.505 V | model on the extracted bank, `model` |
@@ -36,17 +36,19 @@ The figures below come from one clean-clone CI run of `make test` on this machin
 | Slips and band changes through the hold runs | 0 | 0 / 0 / 0 | model on the extracted bank, `model` |
 | Lock from cold start, band search included | ≤ 20 µs | 14.4 / 14.4 / 14.4 µs | model with the RTL, `model` |
 | Output duty cycle, 30 mismatch samples | 47 to 53% | 49.66 to 50.68% | schematic, `buffer` at tt |
-| Settled phase error, closed loop on transistors | ≤ 25 ps | 14.4 / 9.0 / 1.6 ps | extracted bank, `loop` |
-| Model against transistors on a 300 ps step | ≤ 20% | 5.5 / 18.1 / 70.1% (open at ff) | model and extracted bank, `loop` |
+| Settled phase error, closed loop on transistors | ≤ 25 ps | 15.6 / 9.2 / 1.6 ps | extracted bank, `loop` |
+| Model against transistors on a 300 ps step | ≤ 20% | 11.5 / 18.5 / 47.5% (open at ff) | model and extracted bank, `loop` |
 | Power of the whole IP | ≤ 36 mW | 19.96 mW at tt (18.29 ss, 21.48 ff) | extracted bank, `loop` |
-| Feedback period before release, closed loop | -2 to 2 ps | -1.5 / 0.0 / 7.2 ps (open at ff) | extracted bank, `loop` |
+| Feedback period before release, closed loop | -2 to 2 ps | 0.03 / 0.15 / -0.06 ps | extracted bank, `loop` |
 | Logic bench failures | 0 | 0 (46 cases, 287 checks) | RTL in Icarus around the model, `logic` |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus, `logic` |
-| Logic setup, hold and routing | no negative slack, no violation | setup 1.476 ns, hold 0.105 ns, 0 violations (worst of the slow and fast libraries) | routed logic, `flow` (commit e453812) |
+| Logic setup, hold and routing | no negative slack, no violation | setup 1.476 ns, hold 0.105 ns, 0 violations (worst of the slow and fast libraries) | routed logic, `flow` |
+| Feedback count's sampling margin (S1) | ≥ 0 ns | 2.07 ns | routed logic, `flow` |
+| Preset settling, both filter nodes to 1 mV | ≤ 1.0 µs | 0.30 / 0.40 / 0.17 µs (model), 541 / 619 / 484 ns (transistors, worst of -40, 27 and 125 °C) | model, `model`, and schematic, `tb_preset` |
 
 Power with every block as a schematic, the bank too, is 19.955 mW at tt (`make power-schematic` on commit be61f6c, 1026 s). The drawn bank's own row, from `signoff run signoff/bank.toml` in the same CI run on its extraction, gives a smallest band step of 27.41 / 31.49 / 23.46 fF against 23.1 to 33.0 fF, with 11 728 µm² of area and 922 fF of wiring capacitance. DRC in KLayout and Magic, LVS in netgen and the extraction passed, and the planted MSB-size fault failed LVS.
 
-The logic's row comes from `NUM_CORES=3 signoff sim signoff/yardclock.toml flow` on commit e453812, not from the CI run, and rtl/README.md gives its figures at each corner.
+The logic's rows come from the `flow` bench of the same CI run, and rtl/README.md gives its figures at each corner.
 
 The open rows and parts are listed in `signoff/pending`, with their best figures and reasons, and the attempts at each are in doc/failures.rst. In the same run the planted trim-order fault in the pump turned the bandwidth row from met to failing, the search-direction fault in the logic failed the logic bench, and the doubled pump sink failed the pump mismatch row. The doubled sink no longer moves the spur row, so that entry is listed as open.
 
@@ -59,9 +61,9 @@ Block figures at tt from the rows of the same CI run. You can rerun any of them 
 | yc_bank | code 0 at Vp(T), code 15 margin below 3.9 GHz plus a step, -40 °C (`code0_at_vp`, `code15_at_vp`) | 4.338 GHz, 233.4 MHz | extracted bank |
 | yc_bank | K at Vp, -40 / 125 °C | 414.2 / 299.8 MHz/V | extracted bank |
 | yc_vco | frequency change 10 ns after a 20 mV step over that after 300 ns (`gate_settling`) | 0.990 | extracted bank |
-| yc_lpf | R, C1, C2 and the whole vctl node at 2 MHz (`vctl_node`) | 8.49 kohm, 45.5 pF, 0.014 pF, 1.917 pF | extracted bank |
+| yc_lpf | R, C1, C2 and the whole vctl node at 2 MHz (`vctl_node`) | 8.49 kohm, 45.5 pF, 0.014 pF, 1.894 pF | extracted bank |
 | yc_preset | Vp at -40 / 125 °C, tracking residual U (`tracking_residual`) | 0.994 / 0.639 V, 0.009 V | extracted bank, `vco` |
-| yc_preset | off-state leakage at 125 °C, vctl 1.4 / 0.4 V (`preset_leakage`) | 0.038 / 0.031 nA | schematic |
+| yc_preset | off-state leakage of both switches at 125 °C, vctl 1.4 / 0.4 V (`preset_leakage`) | 0.034 / 0.027 nA | schematic |
 | yc_cp | worst up/down mismatch over 0.45 to 1.35 V and every trim (`pump_mismatch`) | 2.15% | schematic |
 | yc_cp | up current at trim -8 / 0 / +7 | 100.7 / 201.1 / 288.7 µA | schematic |
 | yc_pfd and yc_cp | locked offset at vctl 0.45 / 1.35 V (`pump_offset`, open) | +13.1 / -20.8 ps | extracted bank |
@@ -69,7 +71,7 @@ Block figures at tt from the rows of the same CI run. You can rerun any of them 
 | yc_div2_tspc | division at 2.5 GHz (`tspc_toggle`) | 2 | schematic |
 | yc_outbuf | single-ended swing into 100 fF (`outbuf_swing`) | 580 mV | schematic |
 | Oscillator | frequency at 1 against 0.5 ps steps (`step_convergence`) | 0.151 MHz | extracted bank |
-| Preset, detector off, fb 1% slow | vctl against Vp (`preset_hold`) | 0.0007 mV | schematic |
+| Preset, detector off, fb 1% slow | vctl against Vp (`preset_hold`) | 0.001 mV | schematic |
 
 The crossings of the supply, temperature and process ranges that CI does not hold are in doc/crossings.rst, with the command that made each table.
 
@@ -98,7 +100,7 @@ signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic, netgen and the flow's helpers (make, GNU time, KLayout and PyYAML) where they are missing, and runs `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit ca12c51 with the drawn bank, took 1535 s (25.6 minutes) on this machine with 8 cores and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1148 s, in which the three closed-loop runs on transistors take 11 to 12 minutes each of ngspice, and its planted faults 364 s, which rerun the spur, pump, model and logic benches. The drawn bank's configuration passed in a few seconds.
+CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic, netgen and the flow's helpers (make, GNU time, KLayout and PyYAML) where they are missing, and runs `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 9de7fb4, took 1649 s (27.5 minutes) on this machine with 8 cores and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1252 s, in which the three closed-loop runs on transistors take 11 to 12 minutes each of ngspice and the logic's flow runs on three threads beside them, and its planted faults 374 s, which rerun the spur, pump, model and logic benches. The drawn bank's configuration passed in a few seconds.
 
 ## Files
 
@@ -120,14 +122,14 @@ CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic, netge
 
 The model bench (`model`) first measures the blocks at the corner through the same netlists as the other benches: the bank at Vp(T) for every code, K(vctl) of the codes that a search can keep at 3.9, 4.0 and 4.1 GHz at -40 and 125 °C, the pump at every trim code and both temperature ends, the filter and the whole vctl node, the varactor's gate network, Vp(T) and its levels, and the comparators. It then runs the loop one reference cycle at a time. The hold runs search the band at either temperature end, on every code that a count error of one can give, step the supply from 1.71 to 1.89 V and back, set the trim that the logic would set, and ramp from -40 to 125 °C and back. Bandwidth and phase margin are judged at every lock point that the hold runs visit. Lock time comes from the RTL in Icarus under cocotb, closed around the same model from reset to lock. The jitter is a Leeson estimate from simulated sensitivities and device noise (tank Q from the opened oscillator's phase slope, F and the 1/f³ corner fitted to .noise and 20 to 50 charge kicks), not a noise simulation.
 
-In the CI run on commit ca12c51, ngspice took 724 s for the transistor loop's 1.1 µs at tt, and the model took 0.024 s for the same phase step, about 30 000 times faster (714 s against 0.024 s at ss, 675 s against 0.036 s at ff).
+In the CI run on commit 9de7fb4, ngspice took 709 s for the transistor loop's 1.1 µs at tt, and the model took 0.037 s for the same phase step, about 19 000 times faster (671 s against 0.043 s at ss, 699 s against 0.069 s at ff).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 ![Hold run with the least window margin, ff](doc/plots/hold_ff.png)
 
 ## Loop run
 
-The loop bench measures the model's parameters at the corner in a process of its own, alongside the transistor runs, which do not need them. It finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step; the oscillator runs of each search step and of the start point run side by side, an ngspice session each, on one thread each. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, the trim is set from the gain comparators as the sequencer would, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 112 reference cycles and then the 16 that are judged. The phase error is the largest |t_fb - t_ref| at the detector's ports over those 16 cycles, and the agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step.
+The loop bench measures the model's parameters at the corner in a process of its own, alongside the transistor runs, which do not need them. It finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step; the oscillator runs of each search step and of the start point run side by side, an ngspice session each, on one thread each. Two short runs of the loop deck itself then hold the pump off 15 mV either side of that prediction, and the run starts where the straight line through their feedback periods meets the reference period, because the whole deck's operating point can differ from the oscillator runs'. A run whose operating point fell back on ngspice's transient fallback, which ignores the deck's .ic lines, fails. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, the trim is set from the gain comparators as the sequencer would, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 112 reference cycles and then the 16 that are judged. The phase error is the largest |t_fb - t_ref| at the detector's ports over those 16 cycles, and the agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)

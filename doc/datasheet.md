@@ -1,6 +1,6 @@
 # yardclock datasheet
 
-yardclock multiplies a 125 MHz CMOS reference by 32 to give a 3.9 to 4.1 GHz differential CML clock. The band is chosen once at start-up from a 4-bit MIM bank, and a pfet_01v8 varactor tunes within the band over a 0.4 to 1.4 V control window, so that the loop holds one band code from -40 to 125 °C. The start-up logic searches the band, sets the pump trim from where the loop locked, and reports lock and drift. The figures here are from the clean-clone CI run on commit ca12c51 (`make test`, 1535 s on 8 cores). Every bench that holds the bank simulated its capacitance extraction from layout/yc_bank.py, and the other blocks are schematics with junction areas and estimated wire loads. The model's figures use parameters that its bench measured on the same netlists at each corner.
+yardclock multiplies a 125 MHz CMOS reference by 32 to give a 3.9 to 4.1 GHz differential CML clock. The band is chosen once at start-up from a 4-bit MIM bank, and a pfet_01v8 varactor tunes within the band over a 0.4 to 1.4 V control window, so that the loop holds one band code from -40 to 125 °C. The start-up logic searches the band, sets the pump trim from where the loop locked, and reports lock and drift. The figures here are from the clean-clone CI run on commit 9de7fb4 (`make test`, 1649 s on 8 cores). Every bench that holds the bank simulated its capacitance extraction from layout/yc_bank.py, and the other blocks are schematics with junction areas and estimated wire loads. The model's figures use parameters that its bench measured on the same netlists at each corner.
 
 ## Operating conditions
 
@@ -43,15 +43,15 @@ The trim table's reset entries are -5 below the gain comparators' levels, -4 bet
 
 ## Results
 
-Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commit ca12c51. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The model's hold runs ramp each corner's process from -40 to 125 °C and back, with a supply step from 1.71 to 1.89 V. "Extracted bank" means the bench simulated the bank's extraction with every other block as a schematic.
+Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commit 9de7fb4. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The model's hold runs ramp each corner's process from -40 to 125 °C and back, with a supply step from 1.71 to 1.89 V. "Extracted bank" means the bench simulated the bank's extraction with every other block as a schematic.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Lowest frequency, -40 / 125 °C | ≤ 3.9 GHz | 3.611 / 3.581 GHz | 3.448 / 3.421 GHz | 3.767 / 3.732 GHz | extracted bank |
 | Highest frequency, -40 / 125 °C | ≥ 4.1 GHz | 4.551 / 4.406 GHz | 4.419 / 4.286 GHz | 4.672 / 4.522 GHz | extracted bank |
 | Band overlap, -40 / 125 °C | ≥ 0.333 steps | 5.43 / 3.95 | 4.81 / 3.67 | 5.83 / 4.12 | extracted bank |
-| Bandwidth, every lock point | 2.5 to 4 MHz | 2.76 to 3.64 MHz | 3.02 to 3.74 MHz | 2.68 to 3.39 MHz | model, extracted bank |
-| Phase margin, every lock point | ≥ 55° | 63.5° | 63.9° | 61.4° | model, extracted bank |
+| Bandwidth, every lock point | 2.5 to 4 MHz | 2.75 to 3.64 MHz | 3.02 to 3.74 MHz | 2.68 to 3.39 MHz | model, extracted bank |
+| Phase margin, every lock point | ≥ 55° | 63.6° | 64.1° | 61.5° | model, extracted bank |
 | Random jitter, 10 kHz to 62.5 MHz | ≤ 1.5 ps | 0.53 ps | 0.43 ps | 0.41 ps | model estimate, extracted bank |
 | Random jitter, stretch | ≤ 1.0 ps | 0.53 ps | 0.43 ps | 0.41 ps | model estimate, extracted bank |
 | Reference spur | ≤ -40 dBc | -66.6 dBc | -70.2 dBc | -68.4 dBc | extracted bank |
@@ -59,19 +59,22 @@ Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commi
 | vctl through the hold runs | 0.4 to 1.4 V | 0.563 to 1.160 V | 0.634 to 1.113 V | 0.505 to 1.142 V | model, extracted bank |
 | Slips and band changes in the hold runs | 0 | 0 | 0 | 0 | model, extracted bank |
 | Lock from cold start | ≤ 20 µs | 14.4 µs | 14.4 µs | 14.4 µs | model with the RTL |
-| Settled phase error, closed loop | ≤ 25 ps | 14.4 ps | 9.0 ps | 1.6 ps | extracted bank |
-| Model against transistors | ≤ 20% | 5.5% | 18.1% | 70.1% (open) | model and extracted bank |
-| Feedback period before release | -2 to 2 ps | -1.5 ps | 0.0 ps | 7.2 ps (open) | extracted bank |
+| Settled phase error, closed loop | ≤ 25 ps | 15.6 ps | 9.2 ps | 1.6 ps | extracted bank |
+| Model against transistors | ≤ 20% | 11.5% | 18.5% | 47.5% (open) | model and extracted bank |
+| Feedback period before release | -2 to 2 ps | 0.03 ps | 0.15 ps | -0.06 ps | extracted bank |
 | Power (judged at tt) | ≤ 36 mW | 19.96 mW | 18.29 mW | 21.48 mW | extracted bank |
 | Duty cycle, 30 mismatch samples | 47 to 53% | 49.66 to 50.68% | | | schematic |
 | Smallest band step (bit 0 at 0.9 V) | 23.1 to 33.0 fF | 27.41 fF | 31.49 fF | 23.46 fF | extracted bank alone |
 | Logic bench failures | 0 | 0 (46 cases, 287 checks) | | | RTL in Icarus around the model |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
-| Logic setup and hold slack, routing | ≥ 0 ns, 0 violations | 1.476 ns, 0.105 ns, 0 violations (slow and fast libraries) | | | routed logic, `signoff sim signoff/yardclock.toml flow` on commit e453812 |
+| Logic setup and hold slack, routing | ≥ 0 ns, 0 violations | 1.476 ns, 0.105 ns, 0 violations (slow and fast libraries) | | | routed logic, `flow` |
+| Feedback count's sampling margin (S1) | ≥ 0 ns | 2.07 ns | | | routed logic, `flow` |
+| Preset settling, model | ≤ 1.0 µs | 0.30 µs | 0.40 µs | 0.17 µs | model, extracted bank |
+| Preset settling, transistors, -40 to 125 °C | ≤ 1000 ns | 541 ns | 619 ns | 484 ns | schematic |
 
 Both stretch rows hold with margin. The jitter is 0.47 ps under its 1.0 ps stretch limit at the worst corner, and the spur 21.6 dB under its -45 dBc stretch limit. Power with the bank as a schematic is 19.955 mW at tt (`make power-schematic` on commit be61f6c), within 0.01% of the extracted figure.
 
-The agreement at ff is open. There the loop starts 7.2 ps a period off the reference, because the operating point needs ngspice's transient fallback and the start runs that predict the lock voltage begin from another state than the loop run, and fitting the model's loop gain to the transistor trajectory needs 1.70 times the model's gain. The loop runs searched band 7 at tt, band 3 at ss and band 11 at ff, with trim -5, -4 and -5.
+The agreement at ff is open. The loop now starts from two short holds of its own deck, within 0.2 ps of the reference period at every corner, and the model's gain at the lock point agrees with the transistors' within 2%. Fitting the model's loop gain to the transistor trajectory still needs 1.12, 1.19 and 1.48 times its gain at tt, ss and ff, and the likely cause is the detector and pump near lock, which deliver more charge per ps of skew than their DC current, while the model's pump is an ideal pulse of that current. The loop runs searched band 7 at tt, band 3 at ss and band 11 at ff, with trim -5, -4 and -5.
 
 ## Bank
 
@@ -87,18 +90,18 @@ At tt and 27 °C the bank spans 3.60 to 4.49 GHz over the window in steps of 33 
 
 ## Hold
 
-The hold run with the least window margin over the three corners is at ff, 4.1 GHz on code 9, searched at 125 °C, where vctl comes within 0.105 V of the window's lower end (model, from the hold runs that the model bench of the CI run on commit ca12c51 saved at ff, drawn by `python3 -m model.hold_plot`).
+The hold run with the least window margin over the three corners is at ff, 4.1 GHz on code 9, searched at 125 °C, where vctl comes within 0.105 V of the window's lower end (model, from the hold runs that the model bench of the CI run on commit 9de7fb4 saved at ff, drawn by `python3 -m model.hold_plot`).
 
 ![Hold run at ff](plots/hold_ff.png)
 
 ## Noise
 
-The phase noise below is a model estimate at tt from the model bench of the CI run on commit ca12c51, on the extracted bank, drawn by `python3 -m model.noise_plot`. The model bench takes the budget at one operating point a corner, the 4.0 GHz lock point of the hold run searched nearest the corner's temperature. The oscillator dominates inside the loop bandwidth and the filter resistor near it. The free-running oscillator is about 20 dB above the jitter budget's -118 dBc/Hz at 1 MHz, from the bias's flicker noise through the tail, and the loop suppresses it.
+The phase noise below is a model estimate at tt from the model bench of the CI run on commit 9de7fb4, on the extracted bank, drawn by `python3 -m model.noise_plot`. The model bench takes the budget at one operating point a corner, the 4.0 GHz lock point of the hold run searched nearest the corner's temperature. The oscillator dominates inside the loop bandwidth and the filter resistor near it. The free-running oscillator is about 20 dB above the jitter budget's -118 dBc/Hz at 1 MHz, from the bias's flicker noise through the tail, and the loop suppresses it.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
 ## Lock
 
-The loop run starts in the searched band at the predicted lock voltage, with the pump held off for 64 ns and then released with the reference 300 ps late. In the tt run of the CI run on commit ca12c51 (extracted bank) the phase error settles at 14.4 ps after 128 reference cycles.
+The loop run starts in the searched band at the predicted lock voltage, with the pump held off for 64 ns and then released with the reference 300 ps late. In the tt run of the CI run on commit 9de7fb4 (extracted bank) the phase error settles at 15.6 ps after 128 reference cycles.
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
