@@ -364,10 +364,8 @@ def probe_crossing(voltages, errors, predicted, period=PERIOD, target=F_TARGET):
     if not voltages[0] - 2 * FINE_SPAN <= vlock <= voltages[1] + 2 * FINE_SPAN:
         raise ValueError(f"the probes put the lock voltage at {vlock:.4f} V, too far from "
                          f"{voltages[0]:.4f} to {voltages[1]:.4f} V")
-    at_prediction = float(np.interp(predicted, voltages, errors)) if voltages[0] <= predicted <= voltages[1] \
-        else errors[0] + (predicted - voltages[0]) * (errors[1] - errors[0]) / (voltages[1] - voltages[0])
-    gain = -target / period * (errors[1] - errors[0]) / (voltages[1] - voltages[0])
-    return vlock, at_prediction, gain
+    slope = (errors[1] - errors[0]) / (voltages[1] - voltages[0])
+    return vlock, errors[0] + (predicted - voltages[0]) * slope, -target / period * slope
 
 
 def run_length():

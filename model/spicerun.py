@@ -4,9 +4,9 @@ import math
 import os
 import re
 import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
-import sys
 from pathlib import Path
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
