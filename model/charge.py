@@ -1,0 +1,279 @@
+"""Charge per cycle of the detector and pump"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from model import spicerun, waveform
+from model.params import instance, subckt_ports
+
+F_REF = 125e6
+PERIOD = 1 / F_REF
+EDGE = 200e-12
+SOURCE_EDGE = 50e-12
+FIRST_EDGE = 4e-9
+WARM_CYCLES = 4
+STEP = 1e-12
+MAX_STEP = 4e-12
+FINE_SKEWS = tuple(step * 1e-12 for step in range(-30, 31, 2))
+WIDE_SKEWS = tuple(sign * value * 1e-12 for value in (40, 60, 100, 150, 200, 300, 400) for sign in (-1, 1))
+PULSE_SKEWS = FINE_SKEWS + WIDE_SKEWS
+ROW_OFFSETS = tuple(value * 1e-12 for value in (-400, -150, -50, 50, 150, 400))
+SLOPE_SPAN = 10e-12
+WIRE_LOAD = "4f"
+
+def trim_bits(code):
+    """t0..t3 of a signed 4-bit trim code, t3 weighing -8."""
+    if int(code) != code or not -8 <= code <= 7:
+        raise ValueError(f"trim code {code!r} is not a signed 4-bit number")
+    return [int(code) >> bit & 1 for bit in range(4)]
+
+
+def row_skews():
+    """Port skews for the row: the fine grid and each row point with neighbours 10, 20 and 30 ps off.
+
+    The zero-charge skew s0 is only known after the run, within a few tens of ps, so each row point
+    s0 + offset is read by interpolation between measured neighbours.
+    """
+    skews = set(round(value * 1e12) for value in FINE_SKEWS)
+    for offset in ROW_OFFSETS:
+        for shift in (-30, -20, -10, 0, 10, 20, 30):
+            skews.add(round(offset * 1e12) + shift)
+    return tuple(sorted(value * 1e-12 for value in skews))
+
+
+def source_edges(skews, period=PERIOD, first=FIRST_EDGE, warm=None):
+    """Reference edge times and fb source edge times, with warm cycles at zero skew first."""
+    if not skews:
+        raise ValueError("no skews to step through")
+    if any(abs(skew) >= period / 4 for skew in skews):
+        raise ValueError(f"skews must stay within a quarter period ({period / 4 * 1e12:.0f} ps)")
+    warm = WARM_CYCLES if warm is None else warm
+    delays = [0.0] * warm + list(skews)
+    references = first + period * np.arange(len(delays))
+    return references, references + np.array(delays)
+
+
+def pulse_pwl(rises, high, vdd, edge):
+    """pwl(time, ...) arguments of a train of pulses of width high rising at each time in rises."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + high, vdd), (rise + high + edge, 0.0)]
+    return ", ".join(f"{time:.6e}, {value:g}" for time, value in points)
+
+
+def charge_deck(header, netlist, vdd, trim, vctl, skews, record, temperature=None, max_step=MAX_STEP, warm=None):
+    """Detector and pump wired as in yc_pll, vctl held, the fb source skew stepped from cycle to cycle.
+
+    The reference comes through 50 ohm with 200 ps edges and fb through two inverters sized as the
+    static divider's last stages, each with the loop level's wire loads, so that the skew at the
+    detector's ports is what the loop bench reads as its phase error.
+    """
+    netlist_text = Path(netlist).read_text()
+    bits = trim_bits(trim)
+    references, feedbacks = source_edges(skews, warm=warm)
+    stop = references[-1] + PERIOD / 2 + EDGE
+    pfd = instance("xpfd", "yc_pfd", subckt_ports(netlist_text, "yc_pfd"),
+                   dict(vdd="vdd", vss="0", ref="ref", fb="fb", en="vdd", up="up", upb="upb", dn="dn", dnb="dnb"))
+    pump = instance("xcp", "yc_cp", subckt_ports(netlist_text, "yc_cp"),
+                    dict(vdd="vdd", vss="0", up="dn", upb="dnb", dn="up", dnb="upb", out="out",
+                         ibias="ibias_cp", **{f"t{bit}": ("vdd" if bits[bit] else "0") for bit in range(4)}))
+    bias = instance("xbias", "yc_bias", subckt_ports(netlist_text, "yc_bias"),
+                    dict(vdd="vdd", vss="0", nbias="nbias", pbias="pbias", ibias_cp="ibias_cp",
+                         ibias_pre="ibias_pre"))
+    temperature_line = "" if temperature is None else f"option temp={temperature:g}"
+    high = PERIOD / 2 - EDGE
+    return f"""* detector and pump charge per cycle
+.include "{header}"
+.include "{netlist}"
+
+vdd vdd 0 {vdd}
+{bias}
+xpreload ibias_pre ibias_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference through 50 ohm with 200 ps edges
+* The edge trains are behavioural sources, because a PWL source's breakpoints stopped the
+* transient with a time step too small at some edge times.
+bref refsrc 0 v=pwl(time, {pulse_pwl(references, high, vdd, EDGE)})
+rref refsrc ref 50
+cw_ref ref 0 10f
+
+* fb through the static divider's last two stages
+bfb fbsrc 0 v=pwl(time, {pulse_pwl(feedbacks - SOURCE_EDGE / 2 + EDGE / 2, PERIOD / 2 - SOURCE_EDGE, vdd, SOURCE_EDGE)})
+xfb1n fbm fbsrc 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfb1p fbm fbsrc vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xfb2n fb fbm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfb2p fb fbm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_fb fb 0 10f
+clogic_fb fb 0 2f
+
+* detector and pump as yc_pll wires them, up into the pump's dn
+{pfd}
+{pump}
+cw_up up 0 {WIRE_LOAD}
+cw_upb upb 0 {WIRE_LOAD}
+cw_dn dn 0 {WIRE_LOAD}
+cw_dnb dnb 0 {WIRE_LOAD}
+
+* vctl held on 1 nF through an ammeter
+* An ideal source on the pump's output stopped the transient on the switching edges.
+vam out hold 0
+chold hold 0 1n
+rhold hold set 10k
+vset set 0 {vctl}
+.ic v(hold)={vctl} v(out)={vctl}
+
+.tran {STEP:.3e} {stop:.6e} 0 {max_step:.3e}
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+{temperature_line}
+run
+wrdata {record} v(ref) v(fb) i(vam) v(up) v(dn)
+quit
+.endc
+.end
+"""
+
+
+def dc_deck(header, netlist, vdd, trim, vctl, temperature=None):
+    """Source and sink DC currents of the pump at one trim into vctl."""
+    netlist_text = Path(netlist).read_text()
+    ports = subckt_ports(netlist_text, "yc_cp")
+    bits = {f"t{bit}": ("vdd" if value else "0") for bit, value in enumerate(trim_bits(trim))}
+    bias_ports = subckt_ports(netlist_text, "yc_bias")
+    lines = ["* pump DC currents", f'.include "{header}"', f'.include "{netlist}"', "", f"vdd vdd 0 {vdd}"]
+    for kind, up, dn in (("source", "vdd", "0"), ("sink", "0", "vdd")):
+        lines.append(instance(f"xbias_{kind}", "yc_bias", bias_ports,
+                              dict(vdd="vdd", vss="0", nbias=f"nbias_{kind}", pbias=f"pbias_{kind}",
+                                   ibias_cp=f"icp_{kind}", ibias_pre=f"ipre_{kind}")))
+        lines.append(f"xpre_{kind} ipre_{kind} ipre_{kind} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 "
+                     "ad=0.29 as=0.29 pd=2.58 ps=2.58")
+        lines.append(instance(f"xcp_{kind}", "yc_cp", ports,
+                              dict(vdd="vdd", vss="0", up=up, upb=dn, dn=dn, dnb=up, out=f"out_{kind}",
+                                   ibias=f"icp_{kind}", **bits)))
+        lines.append(f"v{kind} out_{kind} 0 {vctl}")
+    lines += [".control", "set num_threads=1", "set numdgt=8"]
+    if temperature is not None:
+        lines.append(f"option temp={temperature:g}")
+    # The supply's current flows into the source's out, so i(vsource) is positive and i(vsink) negative
+    lines += ["op", "let source_a = i(vsource)", "let sink_a = -i(vsink)", "print source_a sink_a", "quit",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def cycle_charges(time, ref, fb, current, vdd, count, period=PERIOD, warm=WARM_CYCLES):
+    """(port skews s, charges Q) a cycle after the warm cycles.
+
+    s is t_fb - t_ref at the detector's ports, at half the supply, and Q is the charge that the pump
+    takes out of vctl in the period centred on the reference edge, so that Q has the sign of s: a late
+    fb gives a long up pulse, the pump sinks, and vctl falls to speed the oscillator up.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    refs = waveform.crossings(time, ref, 0.5 * vdd, "rise")
+    fbs = waveform.crossings(time, fb, 0.5 * vdd, "rise")
+    if refs.size != warm + count:
+        raise ValueError(f"{refs.size} reference edges where {warm} warm and {count} judged cycles were run")
+    refs = refs[warm:]
+    skews, charges = [], []
+    for edge in refs:
+        if edge - period / 2 < time[0] or edge + period / 2 > time[-1] + 1e-15:
+            raise ValueError(f"the record does not cover the cycle around {edge * 1e9:.3f} ns")
+        nearest = fbs[np.argmin(np.abs(fbs - edge))] if fbs.size else math.nan
+        if not abs(nearest - edge) < period / 4:
+            raise ValueError(f"no fb edge within a quarter period of the reference edge at {edge * 1e9:.3f} ns")
+        skews.append(nearest - edge)
+        charges.append(-integrate(time, current, edge - period / 2, edge + period / 2))
+    return np.array(skews), np.array(charges)
+
+
+def integrate(time, values, start, stop):
+    """Trapezoid integral of values over [start, stop], the ends interpolated."""
+    if not stop > start:
+        raise ValueError(f"integral from {start} to {stop} is empty")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(points, time, values)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)))
+
+
+def zero_skew(skews, charges):
+    """s0, where the charge a cycle crosses zero, from the straight line through the two points that bracket it."""
+    order = np.argsort(skews)
+    skews, charges = np.asarray(skews)[order], np.asarray(charges)[order]
+    signs = np.sign(charges)
+    changes = np.nonzero((signs[:-1] <= 0) & (signs[1:] > 0))[0]
+    if changes.size == 0:
+        raise ValueError("the charge a cycle does not change sign over the skews run")
+    if changes.size > 1:
+        raise ValueError(f"the charge a cycle changes sign {changes.size} times over the skews run")
+    index = int(changes[0])
+    low, high = skews[index], skews[index + 1]
+    q_low, q_high = charges[index], charges[index + 1]
+    return float(low + (high - low) * (0 - q_low) / (q_high - q_low))
+
+
+def slope(skews, charges, centre, span=SLOPE_SPAN):
+    """dQ/ds in A, the least-squares line through the points within span of centre."""
+    skews, charges = np.asarray(skews), np.asarray(charges)
+    near = np.abs(skews - centre) <= span + 1e-15
+    if np.count_nonzero(near) < 3:
+        raise ValueError(f"{np.count_nonzero(near)} points within {span * 1e12:.0f} ps of "
+                         f"{centre * 1e12:.1f} ps, at least 3 are needed")
+    return float(np.polyfit(skews[near], charges[near], 1)[0])
+
+
+def charge_at(skews, charges, at):
+    """Q at skew at, interpolated between the measured neighbours on each side."""
+    order = np.argsort(skews)
+    skews, charges = np.asarray(skews)[order], np.asarray(charges)[order]
+    if not skews[0] <= at <= skews[-1]:
+        raise ValueError(f"skew {at * 1e12:.1f} ps lies outside the {skews[0] * 1e12:.1f} to "
+                         f"{skews[-1] * 1e12:.1f} ps run")
+    return float(np.interp(at, skews, charges))
+
+
+def linearity(skews, charges, current, offsets=ROW_OFFSETS, span=SLOPE_SPAN):
+    """s0, Q(s0 + d) / (I d) for each offset d, and dQ/ds at s0 over I."""
+    if not current > 0:
+        raise ValueError(f"the pump current {current!r} must be positive")
+    s0 = zero_skew(skews, charges)
+    ratios = [charge_at(skews, charges, s0 + offset) / (current * offset) for offset in offsets]
+    return s0, ratios, slope(skews, charges, s0, span) / current
+
+
+def path_skew(header, netlist, folder, name, vdd, trim, vctl, temperature=None):
+    """Port skew at equal source times, from two cycles of the same deck."""
+    folder = Path(folder)
+    record = f"{name}.txt"
+    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, [0.0], record, temperature, warm=1), folder, name)
+    time, (ref, fb, current, _, _) = waveform.read_wrdata(folder / record, 5)
+    skews, _ = cycle_charges(time, ref, fb, current, vdd, 1, warm=1)
+    return float(skews[-1])
+
+
+def run_charge(header, netlist, folder, name, vdd, trim, vctl, skews, temperature=None):
+    """Charge a cycle near the port skews asked for; returns (measured port skews, charges).
+
+    A short run first finds the fb path's delay, so that the source skews land on the port skews.
+    """
+    folder = Path(folder)
+    offset = path_skew(header, netlist, folder, f"{name}_path", vdd, trim, vctl, temperature)
+    record = f"{name}.txt"
+    sources = [skew - offset for skew in skews]
+    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, sources, record, temperature), folder, name)
+    time, (ref, fb, current, _, _) = waveform.read_wrdata(folder / record, 5)
+    return cycle_charges(time, ref, fb, current, vdd, len(sources))
+
+
+def run_dc(header, netlist, folder, name, vdd, trim, vctl, temperature=None):
+    """(source, sink) DC currents in A at one trim."""
+    log = spicerun.run(dc_deck(header, netlist, vdd, trim, vctl, temperature), folder, name)
+    figures = spicerun.measures(log, required=["source_a", "sink_a"])
+    source, sink = figures["source_a"], figures["sink_a"]
+    if not (source > 0 and sink > 0):
+        raise RuntimeError(f"{name}: source {source} A and sink {sink} A must both be positive")
+    return source, sink

@@ -1,0 +1,133 @@
+"""Charge per cycle measurements"""
+
+import numpy as np
+import pytest
+
+from model import charge
+
+VDD = 1.8
+PERIOD = charge.PERIOD
+
+
+def edge_train(time, edges, rise=50e-12):
+    """Rising ramps of rise through half the supply at each edge, falling half a period later."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        up = np.clip((time - edge) / rise + 0.5, 0, 1)
+        down = np.clip((time - edge - PERIOD / 2) / rise + 0.5, 0, 1)
+        value += VDD * (up - down)
+    return value
+
+
+def record(skews, pulse_charge, warm=charge.WARM_CYCLES, first=charge.FIRST_EDGE):
+    """ref, fb and the ammeter current for cycles whose pump takes pulse_charge(s) out of vctl."""
+    delays = [0.0] * warm + list(skews)
+    refs = first + PERIOD * np.arange(len(delays))
+    fbs = refs + np.array(delays)
+    time = np.arange(0, refs[-1] + PERIOD / 2 + 1e-9, 1e-12)
+    current = np.zeros_like(time)
+    width = 200e-12
+    for ref, delay in zip(refs, delays):
+        inside = (time >= ref + 100e-12) & (time < ref + 100e-12 + width)
+        current[inside] = -pulse_charge(delay) / width
+    return time, edge_train(time, refs), edge_train(time, fbs), current
+
+
+def test_cycle_charges_reads_skew_and_charge():
+    skews = [-50e-12, -10e-12, 20e-12, 300e-12]
+    time, ref, fb, current = record(skews, lambda s: 150e-6 * s)
+    measured, charges = charge.cycle_charges(time, ref, fb, current, VDD, len(skews))
+    assert measured == pytest.approx(skews, abs=0.05e-12)
+    assert charges == pytest.approx([150e-6 * s for s in skews], rel=1e-3)
+
+
+def test_cycle_charges_sign_follows_a_late_fb():
+    time, ref, fb, current = record([100e-12], lambda s: 150e-6 * s)
+    skews, charges = charge.cycle_charges(time, ref, fb, current, VDD, 1)
+    assert skews[0] > 0 and charges[0] > 0
+
+
+def test_cycle_charges_fails_without_fb():
+    time, ref, fb, current = record([10e-12], lambda s: 0.0)
+    with pytest.raises(ValueError):
+        charge.cycle_charges(time, ref, np.zeros_like(fb), current, VDD, 1)
+
+
+def test_cycle_charges_fails_on_a_short_record():
+    time, ref, fb, current = record([10e-12, 20e-12], lambda s: 0.0)
+    keep = time < time[-1] - PERIOD
+    with pytest.raises(ValueError):
+        charge.cycle_charges(time[keep], ref[keep], fb[keep], current[keep], VDD, 2)
+
+
+def test_zero_skew_and_slope_of_an_offset_line():
+    skews = np.arange(-30, 31, 2) * 1e-12
+    charges = 200e-6 * (skews - 7e-12)
+    assert charge.zero_skew(skews, charges) == pytest.approx(7e-12, abs=1e-15)
+    assert charge.slope(skews, charges, 7e-12) == pytest.approx(200e-6, rel=1e-9)
+
+
+def test_zero_skew_needs_one_sign_change():
+    skews = np.arange(-10, 11, 2) * 1e-12
+    with pytest.raises(ValueError):
+        charge.zero_skew(skews, 1e-15 + 0 * skews)
+    with pytest.raises(ValueError):
+        charge.zero_skew(skews, np.sin(skews * 1e12))
+
+
+def test_linearity_of_an_ideal_pump_with_an_offset():
+    skews = np.array(charge.row_skews()) + 5e-12
+    s0, ratios, slope_ratio = charge.linearity(skews, 150e-6 * (skews - 5e-12), 150e-6)
+    assert s0 == pytest.approx(5e-12, abs=1e-15)
+    assert ratios == pytest.approx([1.0] * len(charge.ROW_OFFSETS), rel=1e-9)
+    assert slope_ratio == pytest.approx(1.0, rel=1e-9)
+
+
+def test_linearity_sees_a_steeper_slope_near_lock():
+    # Twice the DC current within 20 ps of lock, as a runt late output gives
+    skews = np.array(charge.row_skews())
+    charges = 150e-6 * skews + 150e-6 * np.clip(skews, -20e-12, 20e-12)
+    _, ratios, slope_ratio = charge.linearity(skews, charges, 150e-6)
+    assert slope_ratio == pytest.approx(2.0, rel=1e-6)
+    assert ratios[2] == pytest.approx(1.4, rel=1e-6)
+    assert ratios[0] == pytest.approx(1.05, rel=1e-6)
+
+
+def test_linearity_of_each_side_apart():
+    skews = np.array(charge.row_skews())
+    charges = np.where(skews > 0, 1.2, 0.8) * 150e-6 * skews
+    _, ratios, _ = charge.linearity(skews, charges, 150e-6)
+    assert ratios[:3] == pytest.approx([0.8] * 3, rel=1e-6)
+    assert ratios[3:] == pytest.approx([1.2] * 3, rel=1e-6)
+
+
+def test_linearity_fails_outside_the_run_or_at_no_current():
+    skews = np.arange(-30, 31, 2) * 1e-12
+    with pytest.raises(ValueError):
+        charge.linearity(skews, 150e-6 * skews, 150e-6)
+    with pytest.raises(ValueError):
+        charge.linearity(np.array(charge.row_skews()), 150e-6 * np.array(charge.row_skews()), 0.0)
+
+
+def test_integrate_interpolates_the_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.0, 1.0, 0.0])
+    assert charge.integrate(time, values, 0.5, 2.5) == pytest.approx(0.375 + 1.0 + 0.375)
+    with pytest.raises(ValueError):
+        charge.integrate(time, values, 2.0, 2.0)
+
+
+def test_source_edges_put_warm_cycles_first():
+    refs, fbs = charge.source_edges([10e-12, -20e-12], warm=2)
+    assert list(fbs - refs) == pytest.approx([0, 0, 10e-12, -20e-12])
+    with pytest.raises(ValueError):
+        charge.source_edges([])
+    with pytest.raises(ValueError):
+        charge.source_edges([3e-9])
+
+
+def test_trim_bits_of_signed_codes():
+    assert charge.trim_bits(-5) == [1, 1, 0, 1]
+    assert charge.trim_bits(3) == [1, 1, 0, 0]
+    with pytest.raises(ValueError):
+        charge.trim_bits(8)
