@@ -4,20 +4,24 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff logic flow model cases hold-plot noise-plot layout bank-plot crossings power-schematic clean
+.PHONY: setup sim test pytest signoff logic flow model cases hold-plot noise-plot layout bank-plot crossings power-schematic clean
+
+# Python packages and the Debian tools that the targets use, where missing
+setup:
+	bash scripts/setup.sh
 
 # Typical-corner loop on transistors, then the plots
-sim: layout
+sim: setup layout
 	$(SIGNOFF) sim signoff/yardclock.toml loop --corner tt
 	$(SIGNOFF) sim signoff/yardclock.toml vco --corner tt --at temp=27
 	$(PYTHON) -m model.plots build/signoff doc/plots
 
 # Logic bench and reset test
-logic:
+logic: setup
 	$(SIGNOFF) sim signoff/yardclock.toml logic
 
 # Logic through the OpenROAD flow, then its slack at the slow and fast corners
-flow:
+flow: setup
 	$(PYTHON) -m scripts.flow
 
 # Model bench at every corner, each in its own folder, the loop parameters kept as the logic bench's cases
@@ -38,7 +42,7 @@ noise-plot: layout
 	$(PYTHON) -m model.noise_plot build/signoff/model_tt/spec/model/tt/noise/phase_noise.csv doc/plots/phase_noise_tt.png
 
 # Drawn bank, its extraction with the fingers merged, and its plot
-layout:
+layout: setup
 	$(PYTHON) layout/yc_bank.py build/gds/yc_bank.gds
 	$(SIGNOFF) extract signoff/bank.toml yc_bank -D merged=
 	$(PYTHON) layout/merge_fingers.py build/extracted/yc_bank.spice build/extracted/yc_bank_merged.spice
@@ -51,13 +55,13 @@ crossings: layout
 	$(PYTHON) -m scripts.crossings
 
 # Typical-corner loop with every block, the bank too, from its schematic, for the power row
-power-schematic:
+power-schematic: setup
 	$(SIGNOFF) sim signoff/yardclock.toml loop --corner tt --schematic
 
 # Everything that CI runs
 test: pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout

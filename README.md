@@ -77,7 +77,7 @@ The crossings of the supply, temperature and process ranges that CI does not hol
 
 ## Use
 
-You need ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3 with the packages of requirements.txt (numpy, scipy, matplotlib, pytest, cocotb and klayout), Icarus Verilog, Yosys with its built-in read_slang, Magic and netgen, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and `signoff`, the sign-off command of this project's machines. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the SKY130 PDK under `PDK_ROOT`, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and `signoff`, the sign-off command of this project's machines. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list. Every make target that simulates first runs scripts/setup.sh (`make setup`), which installs the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest, cocotb and klayout) and, from Debian's packages, whichever of ngspice, Icarus Verilog, Yosys, Magic, netgen, make, GNU time and KLayout is missing, so `make sim` and `make test` work on a fresh machine as they are.
 
 ```
 make test        # everything that CI runs: pytest, signoff run on each configuration, the pending list
@@ -100,7 +100,7 @@ signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic, netgen and the flow's helpers (make, GNU time, KLayout and PyYAML) where they are missing, and runs `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 9de7fb4, took 1649 s (27.5 minutes) on this machine with 8 cores and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1252 s, in which the three closed-loop runs on transistors take 11 to 12 minutes each of ngspice and the logic's flow runs on three threads beside them, and its planted faults 374 s, which rerun the spur, pump, model and logic benches. The drawn bank's configuration passed in a few seconds.
+CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 9de7fb4, took 1649 s (27.5 minutes) on this machine with 8 cores and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1252 s, in which the three closed-loop runs on transistors take 11 to 12 minutes each of ngspice and the logic's flow runs on three threads beside them, and its planted faults 374 s, which rerun the spur, pump, model and logic benches. The drawn bank's configuration passed in a few seconds.
 
 ## Files
 
