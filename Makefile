@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff logic flow model cases hold-plot noise-plot layout bank-plot crossings power-schematic clean
+.PHONY: sim test pytest signoff logic flow model cases hold-plot noise-plot layout bank-plot stress-sweep crossings power-schematic clean
 
 # Typical-corner loop on transistors, then the plots
 sim: layout
@@ -45,6 +45,10 @@ layout:
 
 bank-plot: layout
 	$(PYTHON) layout/plot_bank.py build/gds/yc_bank.gds doc/plots/bank_layout.png
+
+# Off-switch stress of every code with an off switch over the window, at CORNER
+stress-sweep: layout
+	$(SIGNOFF) sim signoff/yardclock.toml switch_stress_sweep --corner $(CORNER) --out build/signoff/stress_sweep_$(CORNER)
 
 # Block benches at the crossings of the specification's ranges, outside CI
 crossings: layout

@@ -82,8 +82,16 @@ GATE_RES_L = 3.0
 FIXED = 16.86
 
 # Trunks on met1 at the bank's centre, east of the switches
-TRUNKS = {"vdd": 1.95, "b3": 2.45, "b2": 2.95, "b1": 3.45, "b0": 3.95, "vss": 4.45}
+TRUNKS = {"vmid": 1.95, "b3": 2.45, "b2": 2.95, "b1": 3.45, "b0": 3.95, "vss": 4.45}
 TRUNK_W = 0.3
+
+# Off-level divider, two res_high_po rows below the bands, heads at the vmid trunk
+LEVEL_W = 0.35
+LEVEL_TOP_L = 25.7  # vmid at 0.44 of vdd, as in the schematic
+LEVEL_BOTTOM_L = 20.0
+LEVEL_ROWS = (-3.6, -5.8)
+LEVEL_X = 1.5
+LEVEL_VSS_Y = -7.0
 
 
 def snap(value):
@@ -301,12 +309,12 @@ def inverter(sheet, x0, yc, trunks):
     ptap(sheet, *ptap_box)
     sheet.box(LI, x1, y1 - 0.68, x2, middle + 0.085)
 
-    # Tie the pfet source to the ntap and lift it for vdd
+    # Tie the pfet source to the ntap and lift it for vmid
     x1, x2, middle = strips["p", "source"]
     sheet.box(LI, x1, middle - 0.085, tap_x2, middle + 0.085)
     sheet.box(LI, tap_x1, y1, tap_x2, y2)
     sheet.cuts(MCON, x1 + 0.06, middle - 0.085, x2 - 0.06, middle + 0.085, 0.17, 0.19)
-    sheet.box(MET1, x1, middle - 0.145, trunks["vdd"] + TRUNK_W / 2, middle + 0.145)
+    sheet.box(MET1, x1, middle - 0.145, trunks["vmid"] + TRUNK_W / 2, middle + 0.145)
 
     # Join both drains on met1
     nx1, nx2, middle = strips["n", "drain"]
@@ -315,6 +323,32 @@ def inverter(sheet, x0, yc, trunks):
     sheet.cuts(MCON, px1 + 0.06, middle - 0.085, px2 - 0.06, middle + 0.085, 0.17, 0.19)
     sheet.box(MET1, nx1 - 0.06, middle - 0.145, px2 + 0.06, middle + 0.145)
     return (nx1 - 0.06, middle - 0.145, px2 + 0.06, middle + 0.145), (pad_x1, pad_x2), ptap_box
+
+
+def level_divider(sheet):
+    """vdd to vmid on the upper row and vmid to vss on the lower, both drawn west from LEVEL_X.
+
+    Returns the lowest y of the metal, where the vss return runs east to its trunk.
+    """
+    upper, lower = LEVEL_ROWS
+    vmid = TRUNKS["vmid"]
+    half = 0.125
+    far_heads = []
+    for yc, length in ((upper, LEVEL_TOP_L), (lower, LEVEL_BOTTOM_L)):
+        near, far = poly_resistor(sheet, LEVEL_X, yc, LEVEL_W, length, -1)
+        for head in (near, far):
+            head_metal(sheet, head, yc, LEVEL_W)
+        sheet.box(MET1, near[1] - 0.5, yc - half, vmid + TRUNK_W / 2, yc + half)
+        far_heads.append((far, yc))
+
+    # Label vdd on the upper far head, and return the lower one to vss below the rows
+    (x1, x2), yc = far_heads[0]
+    sheet.label("m1", "vdd", x1 + 0.03, yc - half, x2 - 0.03, yc + half)
+    (x1, x2), yc = far_heads[1]
+    vss_y1, vss_y2 = LEVEL_VSS_Y - 0.15, LEVEL_VSS_Y + 0.15
+    sheet.box(MET1, x1 + 0.03, vss_y1, x1 + 0.6, yc + half)
+    sheet.box(MET1, x1 + 0.03, vss_y1, TRUNKS["vss"] + TRUNK_W / 2, vss_y2)
+    return vss_y1
 
 
 def unit_plates(sheet, x_inner, y0, columns, rows, side):
@@ -525,12 +559,18 @@ def build(path):
         y = bit_band(layout, sheet, top, bit, y, planes) + BAND_GAP
     bits_top = y - BAND_GAP
 
-    # Trunks from the bottom edge through every band
+    # Off-level divider below the bands
+    print(f"off level: {LEVEL_TOP_L:g} um over {LEVEL_BOTTOM_L:g} um of res_high_po")
+    divider_bottom = level_divider(sheet)
+
+    # Trunks from the bottom edge through every band; vmid and vss reach down to the divider
     trunk_bottom = band_bottom - 2.0
     for name, x in TRUNKS.items():
         end = bits_top + 0.6 if name == "vss" else bits_top
-        sheet.box(MET1, x - TRUNK_W / 2, trunk_bottom, x + TRUNK_W / 2, end)
-        sheet.label("m1", name, x - TRUNK_W / 2, trunk_bottom, x + TRUNK_W / 2, trunk_bottom + 0.6)
+        start = {"vmid": LEVEL_ROWS[1] - 0.125, "vss": divider_bottom}.get(name, trunk_bottom)
+        sheet.box(MET1, x - TRUNK_W / 2, start, x + TRUNK_W / 2, end)
+        if name != "vmid":
+            sheet.label("m1", name, x - TRUNK_W / 2, trunk_bottom, x + TRUNK_W / 2, trunk_bottom + 0.6)
     inner = CAPM_INNER - 0.1
     bits_far = max(abs(x) for box in planes["tank_p"] for x in (box[0], box[2])) + 0.3
 

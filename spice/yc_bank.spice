@@ -1,13 +1,22 @@
 * Switched capacitor bank and varactor
 .subckt yc_bank tank_p tank_n vctl b0 b1 b2 b3 vdd vss
 
+* Off level
+* An off switch's channel nodes follow about 0.9 of the tank's swing, which reaches 0.89 V at ff
+* and 125 C. Held at vdd they peaked at 2.75 V, beyond the 1.95 V to which the 1.8 V models hold.
+* At 0.44 of vdd they run from 0.19 to 1.76 V there, so the junctions stay reverse biased and the
+* gate stays below the source at the trough. The level sits under vdd/2 because the swing rises
+* further than it falls, as the junctions grow toward the trough.
+xrvt vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=25.7 $ 0.44 of vdd, 41 uA
+xrvb vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+
 * Bit 0, one unit
 xcp0 tank_p sw_p0 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36 $ 57 fF unit, about 40 MHz a step at 4 GHz
 xcn0 tank_n sw_n0 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
 xsw0 sw_p0 b0 sw_n0 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ Q near 40 when on
-xrp0 sw_p0 off0 vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm holds the off switch at vdd
+xrp0 sw_p0 off0 vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kohm holds the off switch at vmid
 xrn0 sw_n0 off0 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xip0 off0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, static load only
+xip0 off0 b0 vmid vmid sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, static load only; own well on vmid, clear of the body effect
 xin0 off0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bit 1, two units
@@ -18,7 +27,7 @@ xcn1b tank_n sw_n1 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
 xsw1 sw_p1 b1 sw_n1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ width scales with the capacitor
 xrp1 sw_p1 off1 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrn1 sw_n1 off1 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xip1 off1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xip1 off1 b1 vmid vmid sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xin1 off1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bit 2, four units
@@ -33,7 +42,7 @@ xcn2d tank_n sw_n2 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
 xsw2 sw_p2 b2 sw_n2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 xrp2 sw_p2 off2 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrn2 sw_n2 off2 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xip2 off2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xip2 off2 b2 vmid vmid sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xin2 off2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Bit 3, eight units
@@ -56,7 +65,7 @@ xcn3h tank_n sw_n3 sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
 xsw3 sw_p3 b3 sw_n3 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 xrp3 sw_p3 off3 vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrn3 sw_n3 off3 vss sky130_fd_pr__res_high_po w=0.35 l=10
-xip3 off3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xip3 off3 b3 vmid vmid sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xin3 off3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Varactor
