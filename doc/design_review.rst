@@ -237,3 +237,13 @@ and each has a row of ``signoff/yardclock.toml`` or a bench case that covers it.
      - Medium
      - Both thresholds come from the bias's V/R reference on a regulated res_high_po string.
      - ``window_high``, ``window_low`` and the hysteresis rows from ``tb_window``.
+   * - P4
+     - An off switch of the bank had its channel held at vdd while about 0.9 of the tank's swing reached
+       it, so its gate-drain voltage was 2.48 V at tt and 2.75 V at ff and 125 C, beyond the 1.95 V to
+       which the kit's 1.8 V models hold.
+     - Medium
+     - The off channel nodes are held at 0.44 of vdd from a res_high_po divider in the bank. The peak is
+       then 1.76 V at worst and the trough stays above vss, so the junctions stay reverse biased.
+     - ``switch_stress`` (at most 1.95 V) and ``switch_trough`` (at least 0 V) from the ``switch_stress``
+       bench, code 0 over the window on the extracted bank, at every corner and both temperature ends.
+       ``make stress-sweep`` runs every code with an off switch.

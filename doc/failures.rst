@@ -219,6 +219,28 @@ Drawn bank
   is right for the first cycles after the 300 ps step, where the trajectories agree, and too weak once
   the error is within tens of ps. Measuring that slope in the model's block runs is the next step.
 
+- An off bank switch saw up to 2.75 V from gate to drain, beyond the 1.95 V to which the kit's 1.8 V models
+  hold (design review P4). Its channel nodes sat at vdd through 10 kohm, and the 57 fF unit against about 6 fF
+  of junction passed about 0.9 of the tank's swing onto them. The ``switch_stress`` bench (code 0 at five
+  control voltages from 0.4 to 1.4 V, on the extraction of the bank as drawn on commit 7f711ef) gave 2.350 /
+  2.480 V at tt, 2.174 / 2.258 V at ss and 2.553 / 2.748 V at ff (-40 / 125 °C). A sweep of codes 0 to 14 at
+  tt and 27 °C (``make stress-sweep``) put the largest swing at code 0 for every control voltage, with 2.416 V
+  at 0.9 V at worst. The drain-source voltage stayed at 1.55 V or less.
+
+- The first fix held the channel nodes at vdd/2 from a res_high_po divider, with the inverters' pfets
+  sourcing from it in their own wells. On the schematic bank it gave 1.979 V at ff and 125 °C, and on the
+  extracted bank 1.867 V, met by 83 mV, while the lowest channel voltage was still 0.30 V. The nodes rise
+  0.92 V above their level but fall only 0.65 V below it, because the junctions grow toward the trough. The
+  level was lowered to 0.44 of vdd (25.7 um over 20 um of res_high_po, 41 uA), which gives 1.760 V at worst
+  and keeps every channel node at 0.169 V or more, so the junctions stay reverse biased. The lower bias
+  adds junction capacitance to each off unit, and the smallest band step at ff fell from 23.46 to 23.28 fF
+  against 23.1 fF (``signoff run signoff/bank.toml``). The ``vco`` bench on commit d63051b still met every
+  coverage row at every corner and both temperature ends (lowest frequency 3.767 GHz at worst, highest
+  4.277 GHz at worst, overlap 3.71 steps at least, code 0 at Vp 4.195 GHz at least), and the bank's Q at
+  code 0 and 0.4 V rose a little (28.09 / 40.14 / 21.81 at tt / ss / ff, from 27.93 / 39.95 / 21.69).
+  The tt sweep on the same commit again put the largest stress at code 0 (1.367 V at 0.9 V) and the lowest
+  channel voltage there too (0.200 V at 0.4 V).
+
 Crossings
 ---------
 

@@ -89,6 +89,7 @@ make hold-plot   # the hold run with the least window margin at CORNER (tt, ss o
 make noise-plot  # the model bench at tt, then the phase noise by source
 make layout      # the bank's GDS, its extraction and the extraction with parallel fingers merged
 make bank-plot   # the bank's layout plot
+make stress-sweep  # the off-switch stress of every code with an off switch at CORNER (tt, ss or ff)
 make crossings   # every block bench at the crossings of the supply, temperature and process ranges
 make power-schematic  # the closed loop at tt with every block, the bank too, from its schematic
 ```

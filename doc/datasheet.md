@@ -80,6 +80,16 @@ The agreement at ff is open. The loop now starts from two short holds of its own
 
 The bank is drawn by layout/yc_bank.py with klayout.db. Each bit is one 5.36 µm MIM unit repeated (1, 2, 4 and 8 a side) with its nfet_01v8_lvt switch and bias resistors, and the varactor sections sit apart from the plates with their couplers and gate resistors. It covers 11 728 µm², and the extraction adds 922 fF of wiring capacitance (`signoff run signoff/bank.toml` in the same CI run, which also passed DRC in KLayout and Magic and LVS in netgen). The coil stays a pi model outside the drawn cell.
 
+An off switch's channel nodes are held at vmid, 0.44 of vdd, through its bit's inverter and 10 kΩ bias resistors. vmid comes from two rows of res_high_po below the bits (25.7 and 20 µm, 41 µA at 1.8 V), which add 428 µm² to the drawing (12 156 µm² in `signoff run signoff/bank.toml` on commit d63051b, which passed DRC, LVS and the band step row with 27.17 / 31.18 / 23.28 fF at tt / ss / ff). About 0.9 of the tank's swing reaches these nodes, and with the nodes at vdd an off switch saw up to 2.75 V. The table gives the largest gate-drain or drain-source voltage of any off switch (`switch_stress`, at most 1.95 V) and the lowest channel voltage (`switch_trough`, at least 0 V), with code 0 at 0.4, 0.65, 0.9, 1.15 and 1.4 V, where the swing is largest. They come from `signoff sim signoff/yardclock.toml switch_stress --corner X --at temp=T` on commit d63051b, on the extracted bank, and the last column from the same bench on the bank as drawn before it.
+
+| Corner | Stress, -40 / 125 °C | Lowest channel voltage, -40 / 125 °C | Stress with the nodes at vdd, -40 / 125 °C |
+|---|---|---|---|
+| tt | 1.215 / 1.492 V | 0.171 / 0.237 V | 2.350 / 2.480 V |
+| ss | 1.069 / 1.293 V | 0.169 / 0.252 V | 2.174 / 2.258 V |
+| ff | 1.429 / 1.760 V | 0.189 / 0.195 V | 2.553 / 2.748 V |
+
+The gate-drain voltage sets every figure, and the drain-source voltage stays at 1.54 V or less.
+
 ![Bank layout](plots/bank_layout.png)
 
 ## Tuning
