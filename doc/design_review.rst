@@ -237,3 +237,30 @@ and each has a row of ``signoff/yardclock.toml`` or a bench case that covers it.
      - Medium
      - Both thresholds come from the bias's V/R reference on a regulated res_high_po string.
      - ``window_high``, ``window_low`` and the hysteresis rows from ``tb_window``.
+
+Review of the loop on transistors
+---------------------------------
+
+The loop on transistors was reviewed from a clean-clone CI run, by reading every leaf netlist and bench and
+by block runs at the corners. The repairs below are in the design, each with the rows that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P3
+     - No divider bench reached the top of the range or the smallest drive. At ff and -40 °C code 0 runs
+       at 4.67 GHz with vctl at 0.4 V, above the last divider sweep, and at ss and 125 °C the tank gives
+       code 15 as little as 0.21 V a side. The TSPC bench's clock was ideal, while its real driver gave a
+       44% duty at ss and -40 °C, and signoff ran none of the divider benches.
+     - Medium
+     - ``tb_div_range`` drives five CML, TSPC and static chains from 3.4 to 5.14 GHz (1.1 times the
+       highest code 0 at 0.4 V) at 0.18 V a side through 150 ohm. At ss and -40 °C it showed the TSPC
+       stage losing edges behind the single-inverter converter, which now has a second inverter.
+     - ``cml_divider_range`` and ``tspc_from_cml``, the worst ratio over the five frequencies within
+       1.99 to 2.01, at every corner and both temperature ends.

@@ -248,6 +248,9 @@ Feedback divider
 - At ss, 125 C and 3.4 GHz with 0.3 V of drive, the divider started from its symmetric operating point and stayed balanced for the whole run, while a current kick made it divide. The balanced state was stable because the hold pair (3 um) was narrower than the data pair (4 um). With the hold pair widened to 6 um the divider starts and divides at every corner from 3.4 to 4.6 GHz and 0.2 to 0.6 V of drive.
 - The single self-biased inverter that converts the CML output to CMOS gave only 0.31 to 1.13 V at ss, -40 C and 1.71 V, with a 38% duty at mid-supply. Its gain at 2 GHz was too low with the TSPC input as its load. Widening it to 4 um and 8 um with a 100 fF coupling capacitor gave 0.02 to 1.50 V and a 44 to 48% duty there, and a two-inverter version was rejected because its small first stage was weaker still at that corner.
 - A .meas with a differential vector (v(inp,inn)) fails in ngspice with "no such vector". The input crossings are measured single-ended at the common mode, which is exact because the divider's input is AC-coupled.
+- tb_div_range drives the CML divider from 3.4 to 5.14 GHz at 0.18 V a side through 150 ohm, into the TSPC stage and the static divider. With the single self-biased inverter as the CMOS converter, the TSPC stage lost edges at ss and -40 °C at 4.705 and 5.14 GHz in (``signoff sim signoff/yardclock.toml tb_div_range --corner ss --at temp=-40``, schematic). The converter reached only 0.38 to 1.09 V and 0.41 to 1.06 V there at 1.71 V, with a 37 to 42% duty, so the TSPC stage never saw its pfets fully off and its measures found no 21st rise. The CML stage itself divided correctly, and every other corner and temperature passed. The converter now has a second inverter after the self-biased one, which keeps 4 and 8 um and is coupled from sn so that out keeps its polarity. A 2 and 4 um second inverter with single fingers divided correctly but left a 38.0% duty at 5.14 GHz, with two fingers 42.9%, and 2 and 5 um with two fingers, which was kept, 50.3 to 53.8%. Both ratios are then within 2 ± 0.0004 at tt, ss and ff at -40 and 125 °C and at the five crossings, and a CML stage draws about 60 uA more (0.755 mA at tt and -40 °C, 1.158 mA at 125 °C, mean over the five chains).
+- At ff and 125 °C the CML divider free-runs near 3.8 GHz out below 0.16 to 0.17 V of drive at 3.4 to 3.835 GHz, because its tails run at about 0.7 mA there and the latches are fast. The bench's 0.18 V, which covers the smallest swing at ss and 125 °C, therefore leaves only about 10% at ff and 125 °C, where the tank gives at least 0.65 V. A lower drive in the bench or a larger tail fails there first. These margins come from debug runs of the same deck outside signoff.
+- A deck that signoff wrote stops at ff and -40 °C with "Pclm = -0.0755 is not positive" (nfet_01v8_lvt, bin 24) when ngspice is run on it by hand. signoff runs ngspice with ``set ngbehavior=hsa``, so put that line in a .spiceinit beside the deck before you rerun it.
 
 Detector, pump and filter
 -------------------------

@@ -45,11 +45,17 @@ xs6 shold gp stail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.
 xs7 stail nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * Convert to CMOS
+* Couple from sn, so that the two inverters keep the polarity of out
 * Self-biased inverter sits at its own threshold, so the coupled swing centres on it
-xcc sp ci sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrfb out ci vss sky130_fd_pr__res_high_po w=0.35 l=39
-* 1.75 mS and 110 uA at threshold, wide enough for a near full swing at ss and -40 C
-xn1 out ci vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xp1 out ci vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcc sn ci sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrfb mid ci vss sky130_fd_pr__res_high_po w=0.35 l=39
+* 1.75 mS and 110 uA at threshold
+xn1 mid ci vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xp1 mid ci vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Second inverter takes the TSPC stage's load off the self-biased one
+* One inverter alone gave only 0.41 to 1.06 V into the TSPC stage at ss and -40 C with 5.14 GHz in.
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* 2.5 times the nfet centres the duty at ss and -40 C, where mid swings least
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 .ends
