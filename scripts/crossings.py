@@ -186,6 +186,15 @@ def run_folder(bench, corner):
     return ROOT / RUNS / f"{bench}.{corner}"
 
 
+def bench_log(folder, bench, corner):
+    """The printout of a deck bench (run.log) or of a command bench (command.log), or None."""
+    runs = folder / "spec" / bench / corner
+    for name in ("run.log", "command.log"):
+        if (runs / name).is_file():
+            return runs / name
+    return None
+
+
 def run_bench(bench, corner, config=CONFIG):
     """One signoff sim run in its own folder, returning the figures of its log."""
     folder = run_folder(bench, corner)
@@ -195,8 +204,8 @@ def run_bench(bench, corner, config=CONFIG):
     seconds = time.monotonic() - start
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.out").write_text(result.stdout + result.stderr)
-    logs = sorted((folder / "spec" / bench / corner).glob("run.log"))
-    if result.returncode != 0 or not logs:
+    log = bench_log(folder, bench, corner)
+    if result.returncode != 0 or log is None:
         print(f"crossings: {bench} at {corner} did not run (exit {result.returncode})", flush=True)
         return None, seconds, []
 
@@ -205,7 +214,7 @@ def run_bench(bench, corner, config=CONFIG):
     drawn = sorted(path.name.split(".")[0] for path in (folder / "netlists").glob("*.spice")
                    if not path.name.endswith(".schematic.spice"))
 
-    figures = parse_figures(logs[0].read_text(errors="replace"))
+    figures = parse_figures(log.read_text(errors="replace"))
     print(f"crossings: {bench} at {corner} printed {sum(map(len, figures.values()))} values "
           f"in {seconds:.0f} s", flush=True)
     return figures, seconds, drawn

@@ -158,6 +158,17 @@ def test_document_without_markers_fails(tmp_path, monkeypatch):
 
 
 # Run and tabulate
+def test_bench_log_reads_a_deck_or_a_command(tmp_path):
+    runs = tmp_path / "spec" / "charge" / "ss_cold"
+    runs.mkdir(parents=True)
+    assert crossings.bench_log(tmp_path, "charge", "ss_cold") is None
+    (runs / "command.log").write_text("charge_ratio = 1.0\n")
+    assert crossings.bench_log(tmp_path, "charge", "ss_cold").name == "command.log"
+    (runs / "run.log").write_text("reset_ps = 130\n")
+    assert crossings.bench_log(tmp_path, "charge", "ss_cold").name == "run.log"
+    assert crossings.bench_log(tmp_path, "charge", "tt") is None
+
+
 def test_run_that_did_not_run_fails(monkeypatch):
     def fake_run(bench, corner, config=crossings.CONFIG):
         if corner == "ss_cold":
