@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff logic flow model cases hold-plot noise-plot layout bank-plot crossings power-schematic clean
+.PHONY: sim test pytest signoff logic flow model cases placement hold-plot noise-plot layout bank-plot crossings power-schematic clean
 
 # Typical-corner loop on transistors, then the plots
 sim: layout
@@ -26,6 +26,13 @@ model cases: layout
 	  $(SIGNOFF) sim signoff/yardclock.toml model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
 	done
 	$(PYTHON) -m model.model_bench --cases
+
+# Trim table placed on the charge slope at every trim code, from a model run of each corner
+placement: layout
+	for corner in tt ss ff; do \
+	  $(SIGNOFF) sim signoff/yardclock.toml placement --corner $$corner --out build/signoff/placement_$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.hold $(foreach corner,tt ss ff,build/signoff/placement_$(corner)/spec/placement/$(corner)/loop_$(corner).json)
 
 # Hold run of the worst case and the phase noise by source, from the model bench's runs
 CORNER ?= tt

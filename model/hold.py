@@ -179,11 +179,25 @@ def load_runs(path):
     return source, runs
 
 
+def measured_trims(groups):
+    """Trim codes whose charge every parameter set in groups has measured."""
+    sets = [set(parameters.charge["trims"]) for pairs in groups.values() for parameters, _ in pairs]
+    if not sets:
+        raise ValueError("no lock points to place the trim table on")
+    trims = sorted(set.intersection(*sets))
+    if not trims:
+        raise ValueError("no trim code has its charge measured in every parameter set")
+    return trims
+
+
 def choose_trims(groups, target=BANDWIDTH_TARGET):
     """Trim code for each gain outcome that keeps the bandwidth nearest target at all its points.
 
-    groups maps an outcome to a list of (parameters, lock point) pairs, from every corner.
+    groups maps an outcome to a list of (parameters, lock point) pairs, from every corner. The
+    bandwidth follows the charge slope at the lock skew, so only trims with a measured charge
+    table in every set are candidates.
     """
+    trims = measured_trims(groups)
     table = {}
     for name in OUTCOMES:
         pairs = groups.get(name, [])
@@ -191,7 +205,7 @@ def choose_trims(groups, target=BANDWIDTH_TARGET):
             table[name] = 0
             continue
         best = None
-        for trim in params.TRIMS:
+        for trim in trims:
             spread = max(abs(math.log(loop_figures(parameters, point, trim)[0] / target)) for parameters, point in pairs)
             if best is None or spread < best[1]:
                 best = (trim, spread)
@@ -212,7 +226,12 @@ def main(argv=None):
         for run in hold_runs(parameters, report=lambda line: print(line, flush=True)):
             groups.setdefault(run.outcome, []).extend((parameters, point) for point in run.points)
     table = choose_trims(groups)
+    print(f"trims: candidates {measured_trims(groups)}", flush=True)
     for name in OUTCOMES:
+        spread = [loop_figures(parameters, point, table[name])[0] for parameters, point in groups.get(name, [])]
+        if spread:
+            print(f"trims: {name} at trim {table[name]} gives {min(spread) / 1e6:.2f} to "
+                  f"{max(spread) / 1e6:.2f} MHz over {len(spread)} lock points", flush=True)
         print(f"trim_{name} = {table[name]}")
     return 0
 

@@ -86,6 +86,8 @@ def main():
 
     # Self-checking cases around the loop
     print(f"logic: cocotb cases, the corner cases on the {plant.source()}", flush=True)
+    for corner, source in plant.case_sources().items():
+        print(f"logic: the {corner} case was {source}", flush=True)
     checks = folder / "checks.jsonl"
     checks.unlink(missing_ok=True)
     results = closed_loop.run(folder / "cocotb", CASES_MODULE, {"YC_CHECKS": str(checks)}, "logic_cases.xml")

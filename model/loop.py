@@ -18,7 +18,10 @@ class Loop:
     """Detector, pump, filter, varactor gates and oscillator, advanced one reference cycle a time.
 
     The detector is the tri-state kind: a reference edge sets up, a feedback edge sets down, and
-    both together reset. Because the oscillator gain is negative, up makes the pump sink.
+    both together reset. Because the oscillator gain is negative, up makes the pump sink. The pump
+    delivers its DC current during each pulse, and at the pulse's end the rest of the charge that
+    the measured table gives for that skew lands on vctl at once, so that coincident edges still
+    deliver the detector and pump's static offset.
     """
 
     def __init__(self, parameters, temperature, f_ref, vdd=1.8, vctl=None):
@@ -37,6 +40,8 @@ class Loop:
         self.phase = 0.0
         self.time = 0.0
         self.state = 0
+        self.pulse_start = None
+        self.trim = None
         self.slips = 0
         self.gain_scale = 1.0
         self.frequency_offset = 0.0
@@ -80,6 +85,7 @@ class Loop:
         self.alpha, self.tau = parameters.gate_network(self.vctl, self.temperature)
         self.preset_conductance = parameters.preset_conductance(self.temperature)
         self.source, self.sink = parameters.pump_currents(trim, self.vctl, self.temperature)
+        self.trim = trim
 
     def _compare(self):
         key = round(self.temperature / TABLE_TEMPERATURE_STEP)
@@ -179,6 +185,14 @@ class Loop:
         scale = self.gain_scale
         return -scale * self.sink if self.state > 0 else scale * self.source
 
+    def _end_pulse(self, skew):
+        """Put the table's charge for skew, less what the pulse's DC current delivered, onto vctl."""
+        delivered = (self.sink if skew > 0 else self.source) * skew
+        measured = self.parameters.pulse_charge(self.trim, skew, self.vctl, self.temperature)
+        step = -self.gain_scale * (measured - delivered) / self.c2
+        self.vctl = float(min(max(self.vctl + step, 0.0), self.vdd))
+        self.gate += self.alpha * step
+
     # One reference cycle
 
     def reference_edge(self, pump_en):
@@ -186,8 +200,10 @@ class Loop:
             self.state = 0
         elif self.state < 0:
             self.state = 0
+            self._end_pulse(self.pulse_start - self.time)
         elif self.state == 0:
             self.state = 1
+            self.pulse_start = self.time
         else:
             self.slips += 1
 
@@ -196,8 +212,10 @@ class Loop:
             self.state = 0
         elif self.state > 0:
             self.state = 0
+            self._end_pulse(self.time - self.pulse_start)
         elif self.state == 0:
             self.state = -1
+            self.pulse_start = self.time
         else:
             self.slips += 1
 

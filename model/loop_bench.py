@@ -41,6 +41,7 @@ PROBE_SPAN = 0.015
 GAIN_RANGE = (0.25, 4.0)
 START_ERROR = "LOOP_START_ERROR_MV"
 TRIM_PACKAGE = ROOT / "rtl" / "yc_pkg.sv"
+CHARGE_RUNS = 2
 
 
 def subckt_ports(path, cell):
@@ -90,8 +91,8 @@ def trim_bits(code):
     return [int(code) >> bit & 1 for bit in range(4)]
 
 
-def level_netlist(vdd, reference, enable, bits=("b0", "b1", "b2", "b3")):
-    """The IP at its loop level with the bench's sources and next-stage loads."""
+def level_netlist(vdd, reference, enable, bits=("b0", "b1", "b2", "b3"), trim=0):
+    """The IP at its loop level with the bench's sources and next-stage loads, the pump trim held at trim."""
     header, netlist = spicerun.header_and_netlist()
     ports = subckt_ports(ROOT / "spice" / "yc_pll.spice", "yc_pll")
     connections = {"vdd": "vdd", "vss": "0", "ref_in": "ref", "pump_en": "pump_en", "preset": "0",
@@ -101,6 +102,7 @@ def level_netlist(vdd, reference, enable, bits=("b0", "b1", "b2", "b3")):
     connections.update({port: port for port in ["clk_p", "clk_n"] + outputs})
     pll = instance("xpll", "yc_pll", ports, connections)
     loads = "\n".join(f"clogic_{port} {port} 0 2f" for port in outputs)
+    trims = "\n".join(f"vt{bit} t{bit} 0 {vdd * level:g}" for bit, level in enumerate(trim_bits(trim)))
     return f"""* yardclock loop
 .include "{header}"
 .include "{netlist}"
@@ -113,10 +115,7 @@ vref refsrc 0 {reference}
 rref refsrc ref 50
 ven ensrc 0 {enable}
 ren ensrc pump_en 1k
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
+{trims}
 {pll}
 
 * next stages: pad driver inputs and logic inputs
@@ -253,32 +252,43 @@ def start_point(folder, vdd, code, target=F_TARGET):
     return vctl, -kick - float(np.mean([offset for _, offset, _ in fine])), start_sag(points, fine), gain
 
 
-def trim_control(vdd, table):
-    """Control lines that read the gain comparators at HOLD and set the pump trim as the sequencer would."""
-    half = vdd / 2
-    if table is None:
-        return "let trim_code = 0\nprint trim_code"
-    pick = " + ".join(f"{{}} * (outcome eq {index})" for index in range(len(hold.OUTCOMES)))
-    lines = [
+def comparator_reading(vdd):
+    """Control lines that read the gain comparators over the last cycle before HOLD, as the sequencer would.
+
+    outcome counts the comparators asserted, so 0, 1 and 2 index hold.OUTCOMES.
+    """
+    return "\n".join([
         f"meas tran gain_low_v avg v(gain_low) from={HOLD - PERIOD:.6e} to={HOLD:.6e}",
         f"meas tran gain_high_v avg v(gain_high) from={HOLD - PERIOD:.6e} to={HOLD:.6e}",
-        f"let outcome = (gain_low_v gt {half}) + (gain_high_v gt {half})",
-        "let trim_code = " + pick.format(*(table[outcome] for outcome in hold.OUTCOMES)),
-        "print outcome trim_code",
-    ]
-    for bit in range(4):
-        levels = [vdd * trim_bits(table[outcome])[bit] for outcome in hold.OUTCOMES]
-        lines += [f"let trim_{bit} = " + pick.format(*levels), f"alter vt{bit} dc = $&trim_{bit}"]
-    return "\n".join(lines)
+        f"let outcome = (gain_low_v gt {vdd / 2}) + (gain_high_v gt {vdd / 2})",
+        "print outcome",
+    ])
 
 
-def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0, probe=False):
+def probe_outcome(voltages, outcomes, vlock):
+    """The gain outcome that the trim follows: the probes' common reading, else that of the probe nearer vlock.
+
+    Probes that disagree straddle a comparator level, and the main run's own reading then decides
+    whether the choice held.
+    """
+    if len(voltages) != len(outcomes) or not outcomes:
+        raise ValueError(f"{len(voltages)} probe voltages and {len(outcomes)} outcomes do not pair up")
+    for outcome in outcomes:
+        if outcome not in range(len(hold.OUTCOMES)):
+            raise ValueError(f"a probe read the gain comparators as {outcome!r}, not one of 0, 1 and 2")
+    nearest = min(range(len(voltages)), key=lambda index: abs(voltages[index] - vlock))
+    return outcomes[nearest]
+
+
+def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0, probe=False, trim=0):
     """The whole IP in one run: a hold with the pump off, then the release, placed by the control block.
 
-    The control block stops at HOLD, reads the feedback phase and the gain comparators, sets the
-    pump trim, and places the reference and the pump enable so that the pump is released half a
-    cycle before a feedback edge and the reference arrives LATE after it. The run then resumes, so
-    the oscillator is never restarted. A probe ends at HOLD with the feedback period printed.
+    The pump trim is held at trim from the start, since a trim switched near the release leaves the
+    pump's charge low for about 100 ns. The control block stops at HOLD, reads the feedback phase
+    and, where table is given, the gain comparators, and places the reference and the pump enable
+    so that the pump is released half a cycle before a feedback edge and the reference arrives LATE
+    after it. The run then resumes, so the oscillator is never restarted. A probe ends at HOLD with
+    the feedback period printed.
     """
     bits = ["vdd" if code >> index & 1 else "0" for index in range(4)]
     half = vdd / 2
@@ -286,7 +296,7 @@ def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0, 
     reference = f"pulse(0 {vdd} {unplaced} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
     enable = f"pwl(0 0 {unplaced} 0 {unplaced + EDGE} {vdd})"
     gates = " ".join(f"v({gate})={gate_start:.5f}" for gate in GATES)
-    return f"""{level_netlist(vdd, reference, enable, bits)}
+    return f"""{level_netlist(vdd, reference, enable, bits, trim)}
 * start at the predicted lock voltage
 * The pump stays off until HOLD while the tank, the varactor gates and the charge that the tank's
 * start draws from vctl settle. The gates and vctl start against the offsets that the oscillator
@@ -312,9 +322,12 @@ let release = anchor - {PERIOD / 2:.6e}
 let release_end = release + {EDGE:.3e}
 let reference_delay = anchor + {LATE - EDGE / 2:.6e}
 print anchor release reference_delay hold_period
+
+* read the gain comparators and the trim held since the start
+{"" if table is None else comparator_reading(vdd)}
+let trim_code = {trim}
+print trim_code
 {"quit" if probe else ""}
-* set the trim from the gain comparators
-{trim_control(vdd, table)}
 
 * release the pump and start the reference
 alter @vref[pulse] = [ 0 {vdd} $&reference_delay {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
@@ -332,19 +345,25 @@ quit
 def probe_start(folder, vdd, code, predicted, gate_start, sag, table, span=PROBE_SPAN):
     """The lock voltage from two holds in the loop deck itself, PROBE_SPAN either side of the prediction.
 
-    Each probe ends at HOLD with the feedback period printed; the lock voltage is where the straight
-    line through the two periods meets the reference period. Returns it with the period error that
-    the line gives at the prediction and the gain in Hz/V between the probes.
+    Each probe ends at HOLD with the feedback period and, where table is given, the gain
+    comparators' outcome printed; the lock voltage is where the straight line through the two
+    periods meets the reference period. Returns it with the period error that the line gives at the
+    prediction, the gain in Hz/V between the probes, and the outcome at the lock voltage (None
+    without a table).
     """
     voltages = (predicted - span, predicted + span)
 
     def probe(index, vctl):
         deck = loop_deck(vdd, code, vctl, gate_start, HOLD + PERIOD, f"probe_{index}.txt", table, sag, probe=True)
         log = held_start(spicerun.run(deck, folder, f"probe_{index}"))
-        return spicerun.measures(log, required=["hold_period"])["hold_period"] - PERIOD
+        figures = spicerun.measures(log, required=["hold_period"] + ([] if table is None else ["outcome"]))
+        return figures["hold_period"] - PERIOD, None if table is None else int(round(figures["outcome"]))
 
-    errors = spicerun.side_by_side([(probe, (index, vctl)) for index, vctl in enumerate(voltages)])
-    return probe_crossing(voltages, errors, predicted)
+    results = spicerun.side_by_side([(probe, (index, vctl)) for index, vctl in enumerate(voltages)])
+    errors = [error for error, _ in results]
+    vlock, error, gain = probe_crossing(voltages, errors, predicted)
+    outcome = None if table is None else probe_outcome(voltages, [outcome for _, outcome in results], vlock)
+    return vlock, error, gain, outcome
 
 
 def held_start(log):
@@ -366,6 +385,15 @@ def probe_crossing(voltages, errors, predicted, period=PERIOD, target=F_TARGET):
                          f"{voltages[0]:.4f} to {voltages[1]:.4f} V")
     slope = (errors[1] - errors[0]) / (voltages[1] - voltages[0])
     return vlock, errors[0] + (predicted - voltages[0]) * slope, -target / period * slope
+
+
+def check_outcome(probes, reading):
+    """Fail when the main run's comparators at HOLD read another outcome than the probes' that set its trim."""
+    if not (math.isfinite(reading) and reading == round(reading) and 0 <= reading < len(hold.OUTCOMES)):
+        raise RuntimeError(f"the main run read the gain comparators as {reading}, not one of 0, 1 and 2")
+    if int(reading) != probes:
+        raise RuntimeError(f"the main run's gain comparators read {hold.OUTCOMES[int(reading)]} at the hold, "
+                           f"but its trim was set for {hold.OUTCOMES[probes]}, the probes' reading")
 
 
 def run_length():
@@ -499,24 +527,31 @@ def transistor_loop(folder, vdd, offset=0.0):
         print("loop: yc_pll has no gain comparators, so the pump runs at trim 0", flush=True)
 
     # Probe the hold in the loop deck itself, whose operating point can differ from the oscillator runs'
-    vlock, probe_error, probe_gain = probe_start(folder, vdd, code, predicted, gate_start, sag, table)
+    vlock, probe_error, probe_gain, outcome = probe_start(folder, vdd, code, predicted, gate_start, sag, table)
     vstart = vlock + offset
     print(f"loop: the hold runs {probe_error * 1e12:+.2f} ps a period off at {predicted:.4f} V and "
           f"{probe_gain / 1e6:.0f} MHz/V, so the lock voltage is {vlock:.4f} V and the run starts at "
           f"{vstart:.4f} V", flush=True)
+
+    # Set the trim from the probes' comparators for the whole run
+    trim = 0 if table is None else table[hold.OUTCOMES[outcome]]
+    if table is not None:
+        print(f"loop: the probes read the gain comparators as {hold.OUTCOMES[outcome]}, so the pump runs "
+              f"at trim {trim} from the start", flush=True)
 
     # Hold, release and settle in one run
     stop = run_length()
     print(f"loop: closed-loop run of {stop * 1e9:.0f} ns, the pump held off for the first "
           f"{HOLD * 1e9:.0f} ns", flush=True)
     began = clock.perf_counter()
-    deck = loop_deck(vdd, code, vstart, gate_start, stop, "loop.txt", table, sag)
+    deck = loop_deck(vdd, code, vstart, gate_start, stop, "loop.txt", table, sag, trim=trim)
     log = held_start(spicerun.run(deck, folder, "loop"))
     seconds = clock.perf_counter() - began
-    figures = spicerun.measures(log, required=["release", "i_vdd_avg", "trim_code"])
+    figures = spicerun.measures(log, required=["release", "i_vdd_avg"] + ([] if table is None else ["outcome"]))
     release = figures["release"]
-    trim = int(round(figures["trim_code"]))
     print(f"loop: released at {release * 1e9:.3f} ns with trim {trim}, run took {seconds:.0f} s", flush=True)
+    if table is not None:
+        check_outcome(outcome, figures["outcome"])
 
     # Phase error at the detector's ports
     time, columns = waveform.read_wrdata(folder / "loop.txt", 5)
@@ -556,10 +591,13 @@ def transistor_loop(folder, vdd, offset=0.0):
 
 
 def start_parameters(folder):
-    """Start the model's block runs in folder/model as a process of their own, logged in folder/model.log."""
+    """Start the model's block runs in folder/model as a process of their own, logged in folder/model.log.
+
+    The charge runs go CHARGE_RUNS at a time, since the transistor loop's main run takes longer anyway.
+    """
     with open(folder / "model.log", "w") as log:
         return subprocess.Popen([sys.executable, "-m", "model.params", str(folder / "model"),
-                                 str(folder / "parameters.json")],
+                                 str(folder / "parameters.json"), str(CHARGE_RUNS)],
                                 cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
 
 

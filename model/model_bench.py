@@ -2,7 +2,9 @@
 
 import argparse
 import importlib.util
+import math
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -15,6 +17,21 @@ CASES = ROOT / "tests" / "cases"
 RUNS = ROOT / "build" / "signoff"
 CORNERS = ("tt", "ss", "ff")
 COLD_START_TARGET = 4.0e9
+
+# Quantities of the saved parameters that the logic bench leans on, each with its tolerance and unit
+SAVED_TOLERANCES = {
+    "preset voltage": (5e-3, "V"),
+    "preset resistance": (0.10, "relative"),
+    "band frequencies at Vp": (5e6, "Hz"),
+    "oscillator gain at Vp": (0.05, "relative"),
+    "comparator trip points": (5e-3, "V"),
+    "pump currents": (0.03, "relative"),
+    "filter R and C1": (0.02, "relative"),
+    "vctl node capacitance": (0.05, "relative"),
+    "supply pushing": (2e6, "Hz/V"),
+    "charge slope": (0.03, "relative"),
+    "zero-charge skew": (2e-12, "s"),
+}
 
 
 def available(module):
@@ -81,6 +98,106 @@ def lock_time(folder, parameters_path, parameters):
     print(f"lock_time_us = {result['lock_time_us']:.3f}", flush=True)
 
 
+def saved_quantities(parameters):
+    """Labelled values of every quantity in SAVED_TOLERANCES."""
+    quantities = {name: {} for name in SAVED_TOLERANCES}
+    preset = parameters.preset
+    for key in ("voltage", "level_low", "level_high"):
+        for temperature, value in zip(preset["temperatures"], preset.get(key) or []):
+            quantities["preset voltage"][f"{key} at {temperature:g} C"] = value
+    quantities["preset resistance"]["switch"] = preset["resistance_ohm"]
+
+    # Bank, gain and vctl node at each end
+    for index, end in enumerate(parameters.bank["temperatures"]):
+        for code, frequency in enumerate(parameters.bank["frequency_hz"][index]):
+            quantities["band frequencies at Vp"][f"code {code} at {end:g} C"] = frequency
+        vp = parameters.preset_voltage(end)
+        quantities["oscillator gain at Vp"][f"code 8 at {end:g} C"] = parameters.gain(8, vp, end)
+        quantities["vctl node capacitance"][f"Vp at {end:g} C"] = parameters.node_capacitance(vp, end)
+    quantities["comparator trip points"].update(parameters.window)
+
+    # Pump, filter and supply
+    for table in ("source_a", "sink_a"):
+        for index, end in enumerate(parameters.pump["temperatures"]):
+            for trim, row in zip(params.TRIMS, parameters.pump[table][index]):
+                for vctl, value in zip(parameters.pump["vctl"], row):
+                    quantities["pump currents"][f"{table} of trim {trim} at {vctl:g} V, {end:g} C"] = value
+    for key in ("r_ohm", "c1_f"):
+        quantities["filter R and C1"][key] = parameters.filter[key]
+    for end, value in zip(parameters.supply["temperatures"], parameters.supply["hz_per_v"]):
+        quantities["supply pushing"][f"{end:g} C"] = value
+
+    # Charge a cycle
+    for trim in parameters.charge["trims"]:
+        for end in parameters.charge["temperatures"]:
+            label = f"trim {trim} at {end:g} C"
+            quantities["charge slope"][label] = parameters.slope(trim, parameters.charge["vctl"], end)
+            quantities["zero-charge skew"][label] = parameters.zero_skew(trim, end)
+    return quantities
+
+
+def saved_difference(fresh, saved):
+    """(worst, {quantity: (share, label)}): each quantity's largest |fresh - saved| as a share of its tolerance.
+
+    Saved parameters of another corner, or with entries that the fresh run lacks or adds, fail.
+    """
+    if fresh.corner != saved.corner:
+        raise ValueError(f"the saved parameters are of corner {saved.corner}, not {fresh.corner}")
+    new, old = saved_quantities(fresh), saved_quantities(saved)
+    found = {}
+    for name, (tolerance, unit) in SAVED_TOLERANCES.items():
+        if set(new[name]) != set(old[name]):
+            extra = sorted(set(old[name]) - set(new[name]))
+            lacking = sorted(set(new[name]) - set(old[name]))
+            raise ValueError(f"the saved {name} differs in its entries (saved only: {extra}, fresh only: {lacking})")
+        share, where = 0.0, "no entry"
+        for label, value in new[name].items():
+            difference = abs(value - old[name][label])
+            if unit == "relative":
+                difference /= abs(old[name][label])
+            ratio = difference / tolerance
+            if not math.isfinite(ratio):
+                raise ValueError(f"the saved {name} at {label} gives no finite difference")
+            if ratio >= share:
+                share, where = ratio, label
+        found[name] = (share, where)
+    return max(share for share, _ in found.values()), found
+
+
+def saved_parameters(parameters, path=None):
+    """Print saved_parameters, the worst share of its tolerance by which the logic bench's case differs.
+
+    A case that cannot be read or compared prints nan, which fails the row.
+    """
+    path = Path(CASES / f"loop_{parameters.corner}.json" if path is None else path)
+    try:
+        saved = params.LoopParameters.load(path)
+        worst, found = saved_difference(parameters, saved)
+    except (ValueError, KeyError, TypeError, IndexError) as error:
+        print(f"model: the saved parameters in {path} cannot be compared: {error}", flush=True)
+        print("saved_parameters = nan", flush=True)
+        return math.nan
+    print(f"model: saved parameters from {saved.source}", flush=True)
+    for name, (share, where) in found.items():
+        tolerance, unit = SAVED_TOLERANCES[name]
+        print(f"model: saved {name}: {share:.3f} of its {tolerance:g} {unit} tolerance, worst at {where}",
+              flush=True)
+    print(f"saved_parameters = {worst:.4f}", flush=True)
+    return worst
+
+
+def commit():
+    """The tree's commit, and whether it has changes beside it, for the cases' source."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"commit {head}" + (" with uncommitted changes" if changed else "")
+
+
 def copy_cases(runs=RUNS, cases=CASES):
     """Copy each corner's saved parameters from its newest model bench run into tests/cases."""
     for corner in CORNERS:
@@ -92,7 +209,7 @@ def copy_cases(runs=RUNS, cases=CASES):
         if parameters.corner != corner:
             raise ValueError(f"{source} holds corner {parameters.corner}, not {corner}")
         parameters.source = (f"generated by python3 -m model.model_bench --cases from the {parameters.source}, "
-                             f"which `signoff sim signoff/yardclock.toml model --corner {corner}` ran")
+                             f"which `signoff sim signoff/yardclock.toml model --corner {corner}` ran on {commit()}")
         parameters.save(Path(cases) / f"loop_{corner}.json")
         print(f"cases: loop_{corner}.json {parameters.source}", flush=True)
 
@@ -115,6 +232,16 @@ def bench():
     print(f"filter_c1_pf = {parameters.filter['c1_f'] * 1e12:.3f}")
     print(f"filter_c2_pf = {parameters.filter['c2_f'] * 1e12:.4f}")
     print(f"preset_settle_us = {preset_settling(parameters) * 1e6:.3f}")
+    for trim in parameters.charge["trims"]:
+        for end in parameters.charge["temperatures"]:
+            source, sink = parameters.pump_currents(trim, parameters.charge["vctl"], end)
+            slope = parameters.slope(trim, parameters.charge["vctl"], end)
+            print(f"model: trim {trim} at {end:g} C: charge slope {slope * 1e6:.1f} uA at the zero-charge skew "
+                  f"{parameters.zero_skew(trim, end) * 1e12:+.2f} ps, {slope / (0.5 * (source + sink)):.2f} "
+                  f"times the DC current", flush=True)
+
+    # Logic bench's saved parameters against these
+    saved_parameters(parameters)
     if parameters.assumed_levels:
         print("model: the preset has no gain levels or the window no gain comparators, so the model places "
               "the gain comparators itself (at Vp - 0.1 V and Vp + 0.15 V, or at the preset's levels)", flush=True)

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -13,6 +14,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import least_squares
 
 from model import netlist, spicerun, vco_bench
+from tb import trim_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DIVIDE = 32
@@ -38,6 +40,9 @@ SETTLING_MARGIN = 0.35
 LOOP_DELAY = 5e-9
 ASSUMED_LEVELS = {"low": -0.1, "high": 0.15}
 ASSUMED_HYSTERESIS = 0.01
+CHARGE_VCTL = 0.9
+SEARCH_TRIM = 0
+CHARGE_POINTS = 5
 
 
 # Search rules shared with the logic
@@ -88,6 +93,7 @@ class LoopParameters:
     filter: dict
     node: dict
     window: dict
+    charge: dict
     _cache: dict = field(default_factory=dict, repr=False, compare=False)
 
     # Save and load
@@ -135,6 +141,7 @@ class LoopParameters:
             vctl = np.asarray(curve["vctl"], dtype=float)
             if vctl.size < 3 or np.any(np.diff(vctl) <= 0) or len(curve["frequency_hz"]) != vctl.size:
                 raise ValueError(f"curve of code {curve['code']} at {curve['temperature']} C is garbled")
+        check_charge(self.charge)
 
     # Preset and comparators
 
@@ -275,6 +282,67 @@ class LoopParameters:
             currents.append(float(_line(self.pump["temperatures"], ends, temperature)))
         return currents[0], currents[1]
 
+    # Charge a cycle of the detector and pump
+
+    def _charge_entry(self, trim):
+        """Column of trim in the charge table; a trim that was not measured fails."""
+        trims = self.charge["trims"]
+        if trim not in trims:
+            raise ValueError(f"trim {trim} has no measured charge (the table holds {trims})")
+        return trims.index(trim)
+
+    def _charge_ratio(self, trim, vctl, temperature):
+        """DC current at vctl over that at the charge table's vctl, from the pump table."""
+        here = sum(self.pump_currents(trim, vctl, temperature))
+        table = sum(self.pump_currents(trim, self.charge["vctl"], temperature))
+        return here / table
+
+    def _end_charge(self, end, column, skew):
+        """Charge at one temperature end, beyond the table extended with the DC current."""
+        table = self.charge
+        skews = table["skew_s"][end][column]
+        charges = table["charge_c"][end][column]
+        if skew > skews[-1]:
+            return charges[-1] + table["sink_a"][end][column] * (skew - skews[-1])
+        if skew < skews[0]:
+            return charges[0] + table["source_a"][end][column] * (skew - skews[0])
+        return float(np.interp(skew, skews, charges))
+
+    def pulse_charge(self, trim, skew, vctl, temperature):
+        """Charge in C that one cycle of port skew t_fb - t_ref takes out of vctl.
+
+        The table was measured at one vctl, so the curve is assumed to keep its shape at other
+        control voltages and to scale with the pump's DC current there. The static offset's own
+        change with vctl, from the pump's mismatch, is not followed.
+        """
+        column = self._charge_entry(trim)
+        ends = [self._end_charge(end, column, skew) for end in range(len(self.charge["temperatures"]))]
+        return float(_line(self.charge["temperatures"], ends, temperature)) * \
+            self._charge_ratio(trim, vctl, temperature)
+
+    def _end_slope(self, end, column):
+        key = ("charge slope", end, column)
+        if key not in self._cache:
+            skews = self.charge["skew_s"][end][column]
+            charges = self.charge["charge_c"][end][column]
+            charge = _charge_module()
+            zero = charge.zero_skew(skews, charges)
+            self._cache[key] = (zero, charge.slope(skews, charges, zero))
+        return self._cache[key]
+
+    def zero_skew(self, trim, temperature):
+        """Port skew in s at which a cycle's charge is zero, where the loop settles."""
+        column = self._charge_entry(trim)
+        ends = [self._end_slope(end, column)[0] for end in range(len(self.charge["temperatures"]))]
+        return float(_line(self.charge["temperatures"], ends, temperature))
+
+    def slope(self, trim, vctl, temperature):
+        """dQ/ds in A at the zero-charge skew, the linear loop's Icp."""
+        column = self._charge_entry(trim)
+        ends = [self._end_slope(end, column)[1] for end in range(len(self.charge["temperatures"]))]
+        return float(_line(self.charge["temperatures"], ends, temperature)) * \
+            self._charge_ratio(trim, vctl, temperature)
+
     def resistance(self, temperature):
         """Filter R, linear in temperature between the ends where both were measured."""
         if "r_cold_ohm" not in self.filter:
@@ -288,9 +356,9 @@ class LoopParameters:
 
     def noise_inputs(self, band, vctl, temperature, trim):
         """The linear loop's inputs at one operating point, in SI units."""
-        source, sink = self.pump_currents(trim, vctl, temperature)
         alpha, tau = self.gate_network(vctl, temperature)
-        return {"f_ref_hz": F_REF, "icp_a": 0.5 * (source + sink), "kvco_hz_per_v": abs(self.gain(band, vctl, temperature)),
+        return {"f_ref_hz": F_REF, "icp_a": self.slope(trim, vctl, temperature),
+                "kvco_hz_per_v": abs(self.gain(band, vctl, temperature)),
                 "r_ohm": self.resistance(temperature), "c1_f": self.filter["c1_f"],
                 "c2_f": self.node_capacitance(vctl, temperature), "alpha": alpha, "tau_s": tau,
                 "divide": DIVIDE, "delay_s": LOOP_DELAY}
@@ -322,6 +390,58 @@ def _blend(table, name, vctl, temperature, preset_voltage):
         at = vctl - preset + preset_voltage(end)
         values.append(float(np.interp(at, table["vctl"], table[name][index])))
     return (1 - share) * values[0] + share * values[1]
+
+
+def check_charge(table):
+    """Raise on a charge table that is missing, garbled or cannot give a zero-charge skew and slope."""
+    charge = _charge_module()
+    if not isinstance(table, dict):
+        raise ValueError("no charge table")
+    missing = [key for key in ("temperatures", "trims", "vctl", "skew_s", "charge_c", "source_a", "sink_a")
+               if key not in table]
+    if missing:
+        raise ValueError(f"the charge table lacks {', '.join(missing)}")
+    temperatures, trims = table["temperatures"], table["trims"]
+    if not (isinstance(temperatures, list) and len(temperatures) == 2 and temperatures[0] < temperatures[1]):
+        raise ValueError(f"the charge table needs two rising temperatures, not {temperatures!r}")
+    if not (isinstance(trims, list) and trims and len(set(trims)) == len(trims)
+            and all(isinstance(trim, int) and trim in TRIMS for trim in trims)):
+        raise ValueError(f"the charge table's trims {trims!r} must be distinct codes of {TRIMS[0]} to {TRIMS[-1]}")
+    vctl = table["vctl"]
+    if not (isinstance(vctl, (int, float)) and 0 < vctl < 2):
+        raise ValueError(f"the charge table's vctl {vctl!r} is not a control voltage")
+    for name in ("source_a", "sink_a"):
+        try:
+            values = np.asarray(table[name], dtype=float)
+        except (TypeError, ValueError):
+            values = np.array([])
+        if values.shape != (2, len(trims)) or not np.all(np.isfinite(values) & (values > 0)):
+            raise ValueError(f"the charge table's {name} must be positive, 2 temperatures by {len(trims)} trims")
+    for name in ("skew_s", "charge_c"):
+        rows = table[name]
+        if not (isinstance(rows, list) and len(rows) == 2 and all(len(row) == len(trims) for row in rows)):
+            raise ValueError(f"the charge table's {name} must be 2 temperatures by {len(trims)} trims")
+    for end, temperature in enumerate(temperatures):
+        for column, trim in enumerate(trims):
+            where = f"the charge of trim {trim} at {temperature:g} C"
+            skews = np.asarray(table["skew_s"][end][column], dtype=float)
+            charges = np.asarray(table["charge_c"][end][column], dtype=float)
+            if skews.ndim != 1 or skews.shape != charges.shape or skews.size < CHARGE_POINTS:
+                raise ValueError(f"{where} needs {CHARGE_POINTS} or more skews, each with a charge")
+            if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges)) and np.all(np.diff(skews) > 0)):
+                raise ValueError(f"{where} must be finite, with rising skews")
+            if not charges[0] < 0 < charges[-1]:
+                raise ValueError(f"{where} must run from negative to positive over the skews")
+            zero = charge.zero_skew(skews, charges)
+            if not charge.slope(skews, charges, zero) > 0:
+                raise ValueError(f"{where} does not rise through its zero at {zero * 1e12:.1f} ps")
+
+
+def _charge_module():
+    # model.charge takes its netlist helpers from this module, so it is imported on first use
+    from model import charge
+
+    return charge
 
 
 # Netlist helpers
@@ -705,6 +825,52 @@ def load_run(blocks, folder, preset):
     return load
 
 
+# Charge a cycle of the detector and pump
+
+def charge_trims(table=None):
+    """Trims whose charge the model needs: the search's and every code of the logic's trim table."""
+    table = trim_table.read_trim_table() if table is None else table
+    return sorted({SEARCH_TRIM, *table})
+
+
+def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None):
+    """Charge a cycle against port skew and the DC currents at every trim and both ends.
+
+    Every run wires the detector and pump as the loop level does, with vctl held at CHARGE_VCTL.
+    The runs go side by side, at most parallel at once where it is given.
+    """
+    charge = _charge_module()
+    skews = charge.PULSE_SKEWS if skews is None else skews
+    jobs = []
+    for end in ENDS:
+        for trim in trims:
+            name = _name(f"charge_{trim + 8}", end)
+            jobs.append((charge.run_charge, (header, netlist, folder, name, vdd, trim, CHARGE_VCTL, skews, end)))
+            jobs.append((charge.run_dc, (header, netlist, folder, f"dc_{name}", vdd, trim, CHARGE_VCTL, end)))
+    print(f"model: charge a cycle at trims {list(trims)}, {len(skews)} skews, both ends", flush=True)
+    if parallel is None:
+        results = iter(spicerun.side_by_side(jobs))
+    else:
+        with ThreadPoolExecutor(max_workers=parallel) as pool:
+            futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+            results = iter([future.result() for future in futures])
+    table = {"temperatures": list(ENDS), "trims": list(trims), "vctl": CHARGE_VCTL,
+             "skew_s": [], "charge_c": [], "source_a": [], "sink_a": []}
+    for end in ENDS:
+        rows = {"skew_s": [], "charge_c": [], "source_a": [], "sink_a": []}
+        for trim in trims:
+            (port_skews, charges), (source, sink) = next(results), next(results)
+            order = np.argsort(port_skews)
+            rows["skew_s"].append([float(value) for value in np.asarray(port_skews)[order]])
+            rows["charge_c"].append([float(value) for value in np.asarray(charges)[order]])
+            rows["source_a"].append(float(source))
+            rows["sink_a"].append(float(sink))
+        for key, row in rows.items():
+            table[key].append(row)
+    check_charge(table)
+    return table
+
+
 # Oscillator runs
 
 def _settled(rows, code):
@@ -820,8 +986,13 @@ def near_codes(bank_rows):
 
 # Whole measurement
 
-def measure(folder):
-    """Run the block decks at the corner in folder and return its LoopParameters."""
+def measure(folder, trims=None, parallel=None):
+    """Run the block decks at the corner in folder and return its LoopParameters.
+
+    The charge runs, the longest, go side by side with all the others, at most parallel at once
+    where it is given.
+    """
+    trims = charge_trims() if trims is None else sorted(trims)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = spicerun.header_and_netlist()
@@ -831,6 +1002,28 @@ def measure(folder):
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not (math.isfinite(vdd) and math.isfinite(temperature)):
         raise RuntimeError("SIGNOFF_VDD and SIGNOFF_TEMP must name the corner")
+
+    # Run the charge decks beside the block runs
+    charge, (preset, window, pump, loop_filter, load, curves, bank, supply) = spicerun.side_by_side([
+        (charge_run, (header, netlist, folder, vdd, trims, None, parallel)),
+        (_block_runs, (blocks, folder, vdd)),
+    ])
+
+    # Gather the parameter set
+    try:
+        run = str(folder.resolve().relative_to(ROOT))
+    except ValueError:
+        run = str(folder.resolve())
+    source = f"model bench run at corner {corner} ({vdd:g} V, {temperature:g} C) in {run}"
+    parameters = LoopParameters(source=source, corner=corner, vdd=vdd, temperature=temperature, preset=preset,
+                                bank=bank, curves=curves, supply=supply, pump=pump, filter=loop_filter,
+                                node=load, window=window, charge=charge)
+    parameters.check()
+    return parameters
+
+
+def _block_runs(blocks, folder, vdd):
+    """Preset, window, pump, filter, vctl node and oscillator runs."""
 
     # Static blocks, those after the preset side by side
     print("model: preset, then window, pump, filter, vctl load and gate network", flush=True)
@@ -850,27 +1043,20 @@ def measure(folder):
     curves = curve_run(folder, codes, bank_rows, preset)
     bank = settle_bank(bank_rows, curves, preset)
     supply = supply_run(folder, preset, codes[len(codes) // 2], curves)
-
-    try:
-        run = str(folder.resolve().relative_to(ROOT))
-    except ValueError:
-        run = str(folder.resolve())
-    source = f"model bench run at corner {corner} ({vdd:g} V, {temperature:g} C) in {run}"
-    parameters = LoopParameters(source=source, corner=corner, vdd=vdd, temperature=temperature, preset=preset,
-                                bank=bank, curves=curves, supply=supply, pump=pump, filter=loop_filter,
-                                node=load, window=window)
-    parameters.check()
-    return parameters
+    return preset, window, pump, loop_filter, load, curves, bank, supply
 
 
 def main(argv=None):
-    """python3 -m model.params FOLDER OUTPUT: measure the corner's blocks in FOLDER and save them to OUTPUT."""
+    """python3 -m model.params FOLDER OUTPUT [RUNS]: measure the corner's blocks in FOLDER and save them to OUTPUT.
+
+    RUNS caps the charge runs at once.
+    """
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m model.params FOLDER OUTPUT", file=sys.stderr)
+    if len(argv) not in (2, 3) or (len(argv) == 3 and not (argv[2].isdigit() and int(argv[2]) > 0)):
+        print("usage: python3 -m model.params FOLDER OUTPUT [RUNS]", file=sys.stderr)
         return 2
     try:
-        measure(argv[0]).save(argv[1])
+        measure(argv[0], parallel=int(argv[2]) if len(argv) == 3 else None).save(argv[1])
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"model parameters failed: {error}", file=sys.stderr)
         return 1

@@ -45,6 +45,13 @@ def source():
     return "model loop on " + ", ".join(str(path.relative_to(ROOT)) for path in paths.values())
 
 
+def case_sources():
+    """The run that made each corner's saved parameters, or nothing while there are none."""
+    if case_paths() is None:
+        return {}
+    return {corner: corner_parameters(corner).source for corner in CORNERS}
+
+
 def stand_in(corner, f_ref, temperature=27.0):
     return StandInLoop(CURVES[corner], temperature=temperature, f_ref=f_ref)
 

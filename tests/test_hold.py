@@ -87,3 +87,41 @@ def test_trim_table_out_of_range_fails(tmp_path):
                     "localparam logic signed [3:0] TRIM_ABOVE = 4'sd0;\n")
     with pytest.raises(ValueError, match="signed 4-bit"):
         hold.read_trim_table(path)
+
+
+def test_loop_figures_follow_the_charge_slope():
+    # Twice the slope at lock nearly doubles the bandwidth, whatever the DC current
+    point = hold.LockPoint("released", 8, 0, 0.9, 27.0, 1.8)
+    nominal, _ = hold.loop_figures(synthetic(), point)
+    steep, _ = hold.loop_figures(synthetic(charge_gain=2.0), point)
+    assert 1.6 < steep / nominal < 2.2
+
+
+def only_trims(parameters, trims):
+    """parameters with the charge table cut to trims."""
+    columns = [parameters.charge["trims"].index(trim) for trim in trims]
+    for key in ("skew_s", "charge_c", "source_a", "sink_a"):
+        parameters.charge[key] = [[row[column] for column in columns] for row in parameters.charge[key]]
+    parameters.charge["trims"] = list(trims)
+    return parameters
+
+
+@pytest.mark.parametrize("order", [("below", "above"), ("above", "below")])
+def test_trims_are_chosen_from_the_measured_ones(order):
+    # A slope twice the DC current wants half the current, but -8 is the lowest code measured in both sets
+    steep = only_trims(synthetic(charge_gain=2.0, charge_span=1.0), [-8, -4, 0])
+    plain = only_trims(synthetic(), [-8, -4, 0, 4])
+    point = hold.LockPoint("released", 8, 0, 0.9, 27.0, 1.8)
+    groups = {order[0]: [(steep, point)], order[1]: [(plain, point)]}
+    assert hold.measured_trims(groups) == [-8, -4, 0]
+    table = hold.choose_trims(groups)
+    assert table[order[0]] == -8 and table[order[1]] == 0
+
+
+def test_trims_without_a_common_measurement_fail():
+    point = hold.LockPoint("released", 8, 0, 0.9, 27.0, 1.8)
+    groups = {"below": [(only_trims(synthetic(), [-8]), point)], "above": [(only_trims(synthetic(), [0]), point)]}
+    with pytest.raises(ValueError, match="every parameter set"):
+        hold.choose_trims(groups)
+    with pytest.raises(ValueError, match="no lock points"):
+        hold.choose_trims({})

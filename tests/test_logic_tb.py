@@ -135,3 +135,24 @@ def test_case_paths_need_every_corner_or_none(tmp_path, monkeypatch):
         (tmp_path / f"loop_{corner}.json").write_text("{}")
     assert sorted(plant.case_paths()) == ["ff", "ss", "tt"]
     assert plant.model_temperatures() == (-40.0, 125.0)
+
+
+def test_case_sources_name_each_run(tmp_path, monkeypatch):
+    from loop_fixture import synthetic
+
+    monkeypatch.setattr(plant, "CASES", tmp_path)
+    plant.corner_parameters.cache_clear()
+    assert plant.case_sources() == {}
+    for corner in ("tt", "ss", "ff"):
+        parameters = synthetic()
+        parameters.corner = corner
+        parameters.source = f"run of {corner}"
+        parameters.save(tmp_path / f"loop_{corner}.json")
+    try:
+        assert plant.case_sources() == {"tt": "run of tt", "ss": "run of ss", "ff": "run of ff"}
+        (tmp_path / "loop_ss.json").write_text("{}")
+        plant.corner_parameters.cache_clear()
+        with pytest.raises(ValueError, match="missing"):
+            plant.case_sources()
+    finally:
+        plant.corner_parameters.cache_clear()

@@ -152,3 +152,55 @@ def test_pump_current_follows_the_loop_temperature():
     model.temperature = 125.0
     model.cycle(8, 0, False, True)
     assert model.sink == pytest.approx(1.4 * cold, rel=1e-6)
+
+
+# Measured charge a cycle
+
+def test_double_charge_acts_as_double_current():
+    # Twice the DC current's charge at every skew, delivered at each pulse's end
+    errors = loop.phase_step(synthetic(charge_gain=2.0, charge_span=1.0), 8, 0.9, 27.0, STEP, 300)
+    assert np.max(np.abs(errors - linear_error(current=400e-6))) < 0.08 * STEP
+    assert np.max(np.abs(errors - linear_error())) > 0.15 * STEP
+
+
+def test_steep_charge_near_lock_speeds_the_tail():
+    # Twice the slope within 30 ps only: the first 300 ps swing is the DC loop's, the tail is faster
+    plain = loop.phase_step(synthetic(), 8, 0.9, 27.0, STEP, 300)
+    steep = loop.phase_step(synthetic(charge_gain=2.0), 8, 0.9, 27.0, STEP, 300)
+    assert steep[1] == pytest.approx(plain[1], rel=0.05)
+    assert np.max(np.abs(steep - plain)) > 0.02 * STEP
+
+
+@pytest.mark.parametrize("offset", [5e-12, -5e-12])
+def test_zero_charge_skew_is_the_static_offset(offset):
+    errors = loop.phase_step(synthetic(charge_offset=offset), 8, 0.9, 27.0, STEP, 800)
+    assert errors[-1] == pytest.approx(offset, abs=0.3e-12)
+
+
+def test_coincident_edges_deliver_the_static_offset():
+    # The table gives -1 fC at zero skew, so vctl rises by 1 fC over 1.9 pF at once
+    model = loop.Loop(synthetic(charge_offset=5e-12), 27.0, 125e6, vctl=0.9)
+    model._update(0)
+    model.feedback_edge(True)
+    model.reference_edge(True)
+    assert model.state == 0
+    assert model.vctl - 0.9 == pytest.approx(200e-6 * 5e-12 / 1.9e-12, rel=1e-6)
+
+
+def test_pulse_end_adds_only_what_the_dc_current_missed():
+    # A 20 ps late fb at twice the slope: the pulse delivered 4 fC, the table asks 8 fC
+    model = loop.Loop(synthetic(charge_gain=2.0), 27.0, 125e6, vctl=0.9)
+    model._update(0)
+    model.reference_edge(True)
+    model.time += 20e-12
+    model.feedback_edge(True)
+    assert model.vctl - 0.9 == pytest.approx(-4e-15 / 1.9e-12, rel=1e-6)
+
+
+def test_trim_without_charge_fails_in_the_loop():
+    parameters = synthetic()
+    for key in ("skew_s", "charge_c", "source_a", "sink_a"):
+        parameters.charge[key] = [row[:1] for row in parameters.charge[key]]
+    parameters.charge["trims"] = parameters.charge["trims"][:1]
+    with pytest.raises(ValueError, match="no measured charge"):
+        loop.phase_step(parameters, 8, 0.9, 27.0, STEP, 10, trim=0)

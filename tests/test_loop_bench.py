@@ -330,13 +330,52 @@ def test_trim_bits_reject_other_codes(code):
         loop_bench.trim_bits(code)
 
 
-def test_trim_control_picks_by_outcome():
-    text = loop_bench.trim_control(1.8, {"below": -3, "between": 0, "above": 5})
-    assert "let trim_code = -3 * (outcome eq 0) + 0 * (outcome eq 1) + 5 * (outcome eq 2)" in text
-    assert "let trim_0 = 1.8 * (outcome eq 0) + 0.0 * (outcome eq 1) + 1.8 * (outcome eq 2)" in text
-    assert "let trim_3 = 1.8 * (outcome eq 0) + 0.0 * (outcome eq 1) + 0.0 * (outcome eq 2)" in text
+def test_comparator_reading_counts_the_asserted_comparators():
+    text = loop_bench.comparator_reading(1.8)
     assert "let outcome = (gain_low_v gt 0.9) + (gain_high_v gt 0.9)" in text
-    assert loop_bench.trim_control(1.8, None) == "let trim_code = 0\nprint trim_code"
+    assert "avg v(gain_low) from=5.600000e-08 to=6.400000e-08" in text
+
+
+@pytest.mark.parametrize("voltages", [(0.985, 1.015), (1.015, 0.985)])
+def test_probe_outcome_follows_the_nearer_probe(voltages):
+    # The lower probe reads below and the upper between, whichever is given first
+    outcomes = [0 if voltage < 1.0 else 1 for voltage in voltages]
+    assert loop_bench.probe_outcome(voltages, outcomes, 0.990) == 0
+    assert loop_bench.probe_outcome(voltages, outcomes, 1.012) == 1
+    assert loop_bench.probe_outcome(voltages, [2, 2], 1.0) == 2
+
+
+@pytest.mark.parametrize("outcomes", [[0], [0, 3], [None, 1], []])
+def test_probe_outcome_garbled_fails(outcomes):
+    with pytest.raises(ValueError):
+        loop_bench.probe_outcome((0.985, 1.015), outcomes, 1.0)
+
+
+def test_main_run_must_read_the_probes_outcome():
+    loop_bench.check_outcome(1, 1.0)
+    with pytest.raises(RuntimeError, match="read above at the hold, but its trim was set for between"):
+        loop_bench.check_outcome(1, 2.0)
+    with pytest.raises(RuntimeError, match="read below at the hold, but its trim was set for above"):
+        loop_bench.check_outcome(2, 0.0)
+    for reading in (float("nan"), 1.5, 3.0, -1.0):
+        with pytest.raises(RuntimeError, match="not one of"):
+            loop_bench.check_outcome(1, reading)
+
+
+def test_trim_is_held_from_the_start(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    table = {"below": -5, "between": -4, "above": 0}
+    deck = loop_bench.loop_deck(1.8, 6, 0.95, 0.0, 600e-9, "loop.txt", table, trim=-5)
+    sources = [line for line in deck.splitlines() if line.startswith("vt")]
+    assert sources == ["vt0 t0 0 1.8", "vt1 t1 0 1.8", "vt2 t2 0 0", "vt3 t3 0 1.8"]
+    assert "alter vt" not in deck and "let trim_code = -5" in deck
+    control = deck[deck.index(".control"):]
+    assert control.index("let outcome") < control.index("resume")
+    plain = loop_bench.loop_deck(1.8, 6, 0.95, 0.0, 600e-9, "loop.txt")
+    assert [line for line in plain.splitlines() if line.startswith("vt")] == [f"vt{bit} t{bit} 0 0" for bit in range(4)]
+    assert "let outcome" not in plain
 
 
 def test_loop_deck_saves_what_the_trim_step_reads(monkeypatch, tmp_path):
@@ -426,3 +465,13 @@ def test_transient_fallback_fails(tmp_path):
     assert loop_bench.held_start(log) == log
     with pytest.raises(OSError):
         loop_bench.held_start(tmp_path / "missing.log")
+
+
+def test_probe_reads_the_comparators_before_it_ends(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    table = {"below": -5, "between": -4, "above": 0}
+    probe = loop_bench.loop_deck(1.8, 6, 0.95, 0.0, 80e-9, "probe.txt", table, probe=True)
+    control = probe[probe.index(".control"):]
+    assert control.index("print outcome") < control.index("quit")

@@ -292,6 +292,8 @@ def test_filter_resistance_without_ends_is_the_corner_value():
 
 def test_command_needs_folder_and_output():
     assert params.main([]) == 2
+    assert params.main(["model", "parameters.json", "0"]) == 2
+    assert params.main(["model", "parameters.json", "two"]) == 2
 
 
 def test_command_without_corner_fails(tmp_path, monkeypatch):
@@ -300,3 +302,138 @@ def test_command_without_corner_fails(tmp_path, monkeypatch):
     assert params.main([str(tmp_path / "model"), str(tmp_path / "parameters.json")]) == 1
     assert not (tmp_path / "parameters.json").exists()
 
+
+
+# Charge a cycle
+
+def test_pulse_charge_inside_and_beyond_the_table():
+    # Twice the DC current within 30 ps, the DC current beyond, and the DC current past the last point
+    parameters = synthetic(charge_gain=2.0)
+    assert parameters.pulse_charge(0, 10e-12, 0.9, 27.0) == pytest.approx(200e-6 * 20e-12, rel=1e-9)
+    assert parameters.pulse_charge(0, 100e-12, 0.9, 27.0) == pytest.approx(200e-6 * 130e-12, rel=1e-9)
+    assert parameters.pulse_charge(0, 500e-12, 0.9, 27.0) == pytest.approx(200e-6 * 530e-12, rel=1e-9)
+    assert parameters.pulse_charge(0, -500e-12, 0.9, 27.0) == pytest.approx(-200e-6 * 530e-12, rel=1e-9)
+
+
+def test_pulse_charge_takes_the_source_current_for_an_early_fb():
+    parameters = synthetic(mismatch=0.1)
+    assert parameters.pulse_charge(0, -100e-12, 0.9, 27.0) == pytest.approx(-220e-6 * 100e-12, rel=1e-9)
+    assert parameters.pulse_charge(0, 100e-12, 0.9, 27.0) == pytest.approx(200e-6 * 100e-12, rel=1e-9)
+    assert parameters.pulse_charge(0, -600e-12, 0.9, 27.0) == pytest.approx(-220e-6 * 600e-12, rel=1e-9)
+
+
+def test_slope_and_zero_skew_known_answer():
+    parameters = synthetic(charge_gain=2.0, charge_offset=6e-12)
+    assert parameters.slope(0, 0.9, 27.0) == pytest.approx(400e-6, rel=1e-6)
+    assert parameters.slope(-8, 0.9, 27.0) == pytest.approx(200e-6, rel=1e-6)
+    assert parameters.zero_skew(0, 27.0) == pytest.approx(6e-12, abs=1e-15)
+    assert parameters.pulse_charge(0, 0.0, 0.9, 27.0) == pytest.approx(-2 * 200e-6 * 6e-12, rel=1e-9)
+
+
+def test_linear_loop_takes_the_slope_as_icp():
+    assert synthetic(charge_gain=2.0).noise_inputs(8, 0.9, 27.0, 0)["icp_a"] == pytest.approx(400e-6, rel=1e-6)
+    assert synthetic().noise_inputs(8, 0.9, 27.0, 0)["icp_a"] == pytest.approx(200e-6, rel=1e-6)
+
+
+def test_charge_follows_temperature():
+    # The hot end carries 40% more charge, so the middle of the range carries 20% more
+    parameters = synthetic()
+    parameters.charge["charge_c"][1] = [[value * 1.4 for value in row] for row in parameters.charge["charge_c"][1]]
+    for end, factor in ((-40.0, 1.0), (125.0, 1.4), (42.5, 1.2)):
+        assert parameters.slope(0, 0.9, end) == pytest.approx(factor * 200e-6, rel=1e-6)
+        assert parameters.pulse_charge(0, 20e-12, 0.9, end) == pytest.approx(factor * 4e-15, rel=1e-6)
+
+
+def test_charge_follows_vctl_by_the_dc_current():
+    # The pump carries 20% less at 0.45 V, so the charge and its slope do too
+    parameters = synthetic()
+    parameters.pump = json.loads(json.dumps(parameters.pump))
+    for table in ("source_a", "sink_a"):
+        for end in range(2):
+            for row in parameters.pump[table][end]:
+                row[0] *= 0.8
+    assert parameters.slope(0, 0.45, 27.0) == pytest.approx(160e-6, rel=1e-6)
+    assert parameters.pulse_charge(0, -20e-12, 0.45, 27.0) == pytest.approx(-0.8 * 4e-15, rel=1e-6)
+    assert parameters.slope(0, 1.35, 27.0) == pytest.approx(200e-6, rel=1e-6)
+
+
+def test_trim_without_a_charge_table_fails():
+    parameters = synthetic()
+    for key in ("skew_s", "charge_c", "source_a", "sink_a"):
+        parameters.charge[key] = [row[:2] for row in parameters.charge[key]]
+    parameters.charge["trims"] = parameters.charge["trims"][:2]
+    parameters.check()
+    with pytest.raises(ValueError, match="trim 0 has no measured charge"):
+        parameters.slope(0, 0.9, 27.0)
+    with pytest.raises(ValueError, match="trim 0 has no measured charge"):
+        parameters.pulse_charge(0, 10e-12, 0.9, 27.0)
+
+
+def garble(key, change):
+    def apply(data):
+        change(data["charge"][key])
+    return apply
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("charge"), "missing charge"),
+    (lambda data: data["charge"].pop("sink_a"), "lacks sink_a"),
+    (garble("charge_c", lambda rows: rows[0].__setitem__(3, [-value for value in rows[0][3]])), "negative to positive"),
+    (garble("skew_s", lambda rows: rows[1][2].reverse()), "rising skews"),
+    (garble("charge_c", lambda rows: rows[1][4].pop()), "each with a charge"),
+    (garble("source_a", lambda rows: rows[0].pop()), "source_a"),
+    (garble("sink_a", lambda rows: rows[1].__setitem__(0, -1e-6)), "sink_a"),
+    (garble("trims", lambda trims: trims.__setitem__(1, trims[0])), "distinct"),
+    (garble("trims", lambda trims: trims.__setitem__(0, 9)), "distinct"),
+    (garble("temperatures", lambda ends: ends.reverse()), "rising temperatures"),
+    (garble("charge_c", lambda rows: rows[0][0].__setitem__(5, float("nan"))), "finite"),
+])
+def test_garbled_charge_table_fails(tmp_path, change, message):
+    path = tmp_path / "loop.json"
+    synthetic().save(path)
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match=message):
+        params.LoopParameters.load(path)
+
+
+def test_charge_trims_are_the_search_and_the_table():
+    assert params.charge_trims((-5, -4, -4)) == [-5, -4, 0]
+    assert params.charge_trims((3, 0, -2)) == [-2, 0, 3]
+    assert params.SEARCH_TRIM in params.charge_trims()
+
+
+def fake_charge(monkeypatch, fail=None):
+    from model import charge
+
+    def run_charge(header, netlist, folder, name, vdd, trim, vctl, skews, temperature=None):
+        if name == fail:
+            raise RuntimeError(f"{name} failed")
+        current = 100e-6 * (1 + 0.05 * trim) * (2 if temperature > 0 else 1)
+        ordered = np.array(skews)[::-1] + 0.1e-12
+        return ordered, current * ordered
+
+    def run_dc(header, netlist, folder, name, vdd, trim, vctl, temperature=None):
+        return 100e-6 * (1 + 0.05 * trim), 99e-6 * (1 + 0.05 * trim)
+
+    monkeypatch.setattr(charge, "run_charge", run_charge)
+    monkeypatch.setattr(charge, "run_dc", run_dc)
+
+
+@pytest.mark.parametrize("parallel", [None, 2])
+def test_charge_run_gathers_a_table(monkeypatch, tmp_path, parallel):
+    fake_charge(monkeypatch)
+    table = params.charge_run("header", "netlist", tmp_path, 1.8, [-4, 0], parallel=parallel)
+    assert table["trims"] == [-4, 0] and table["temperatures"] == [-40.0, 125.0]
+    skews = table["skew_s"][1][0]
+    assert skews == sorted(skews) and len(skews) == len(params._charge_module().PULSE_SKEWS)
+    assert table["charge_c"][1][0][-1] == pytest.approx(2 * 80e-6 * skews[-1])
+    assert table["charge_c"][0][1][0] == pytest.approx(100e-6 * skews[0])
+    assert table["sink_a"][0] == pytest.approx([79.2e-6, 99e-6])
+
+
+def test_charge_run_fails_with_a_failed_run(monkeypatch, tmp_path):
+    fake_charge(monkeypatch, fail="charge_4_p125c")
+    with pytest.raises(RuntimeError, match="charge_4_p125c failed"):
+        params.charge_run("header", "netlist", tmp_path, 1.8, [-4, 0])
