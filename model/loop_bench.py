@@ -39,6 +39,7 @@ COARSE_GRID = (0.3, 0.6, 0.9, 1.2, 1.5)
 FINE_SPAN = 0.03
 PROBE_SPAN = 0.015
 GAIN_RANGE = (0.25, 4.0)
+LOCK_SPAN = 60e-12
 START_ERROR = "LOOP_START_ERROR_MV"
 TRIM_PACKAGE = ROOT / "rtl" / "yc_pkg.sv"
 CHARGE_RUNS = 2
@@ -302,7 +303,7 @@ def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0, 
 * start draws from vctl settle. The gates and vctl start against the offsets that the oscillator
 * runs measured, because vctl recovers through the filter resistor over tens of ns.
 .ic v(xpll.vctl)={vstart + sag:.5f} v({FILTER_NODE})={vstart:.5f} {gates}
-.save v(ref) v(fb) v(xpll.vctl) i(vdd) v({GATES[0]}) v({GATES[1]}){"" if table is None else " v(gain_low) v(gain_high)"}
+.save v(ref) v(fb) v(xpll.vctl) i(vdd) v({GATES[0]}) v({GATES[1]}) v({FILTER_NODE}){"" if table is None else " v(gain_low) v(gain_high)"}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 .control
 set num_threads=1
@@ -335,7 +336,7 @@ alter @ven[pwl] = [ 0 0 $&release 0 $&release_end {vdd} ]
 resume
 
 meas tran i_vdd_avg avg i(vdd) from={stop - SETTLED_CYCLES * PERIOD:.6e} to={stop:.6e}
-wrdata {record} v(ref) v(fb) v(xpll.vctl) v({GATES[0]}) v({GATES[1]})
+wrdata {record} v(ref) v(fb) v(xpll.vctl) v({GATES[0]}) v({GATES[1]}) v({FILTER_NODE})
 quit
 .endc
 .end
@@ -554,7 +555,7 @@ def transistor_loop(folder, vdd, offset=0.0):
         check_outcome(outcome, figures["outcome"])
 
     # Phase error at the detector's ports
-    time, columns = waveform.read_wrdata(folder / "loop.txt", 5)
+    time, columns = waveform.read_wrdata(folder / "loop.txt", 6)
     if time[-1] < stop - 2 * STEP:
         raise RuntimeError(f"{folder}: the loop run ended at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     ref_edges = waveform.crossings(time, columns[0], 0.5 * vdd)
@@ -566,6 +567,7 @@ def transistor_loop(folder, vdd, offset=0.0):
     vctl = np.array([mean_before(time, columns[2], edge) for edge in ref_edges])
     np.savetxt(folder / "trajectory.csv", np.column_stack([ref_edges, errors, vctl]),
                delimiter=",", header="t_ref_s,phase_error_s,vctl_v", comments="")
+    record = {"time": time, "vctl": columns[2], "vc1": columns[5], "ref_edges": ref_edges, "fb_edges": fb_edges}
 
     figures = {
         "band": code,
@@ -587,7 +589,71 @@ def transistor_loop(folder, vdd, offset=0.0):
         "power_mw": supply_power(figures["i_vdd_avg"], vdd) * 1e3,
         "ngspice_step_s": seconds,
     }
-    return figures, errors
+    return figures, errors, record
+
+
+def loop_charges(time, vctl, vc1, ref_edges, fb_edges, c_node, c1, period=PERIOD):
+    """(port skews, charges) a cycle in the running loop, from the filter's charge balance.
+
+    The charge that the pump takes out of vctl in the period centred on each reference edge is the
+    fall of c_node v(vctl) + c1 v(vc1) across it, so it has the charge table's sign. The varactor's
+    gates are counted within c_node, as at the loop's crossover. Edges without a whole period of
+    record on both sides are left out.
+    """
+    if not (c_node > 0 and c1 > 0):
+        raise ValueError(f"the filter capacitances {c_node} and {c1} F must be positive")
+    time = np.asarray(time, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    skews, charges = [], []
+    for edge in np.asarray(ref_edges, dtype=float):
+        start, stop = edge - period / 2, edge + period / 2
+        if start < time[0] or stop > time[-1] or fb_edges.size == 0:
+            continue
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        if abs(nearest - edge) >= period / 2:
+            raise ValueError(f"no fb edge within half a period of the reference edge at {edge * 1e9:.3f} ns")
+        held = [c_node * np.interp(when, time, vctl) + c1 * np.interp(when, time, vc1) for when in (start, stop)]
+        skews.append(nearest - edge)
+        charges.append(held[0] - held[1])
+    if len(skews) < 3:
+        raise ValueError(f"only {len(skews)} whole cycles in the record, 3 or more are needed")
+    return np.array(skews), np.array(charges)
+
+
+def charge_line(skews, charges, span):
+    """(slope in A, zero-charge skew in s) of the least-squares line through the cycles within span of zero skew."""
+    skews, charges = np.asarray(skews, dtype=float), np.asarray(charges, dtype=float)
+    near = np.abs(skews) <= span
+    if np.count_nonzero(near) < 3 or np.ptp(skews[near]) < 5e-12:
+        raise ValueError(f"{np.count_nonzero(near)} cycles within {span * 1e12:.0f} ps of zero skew, "
+                         "too few or too close together for a line")
+    slope, intercept = np.polyfit(skews[near], charges[near], 1)
+    if not slope > 0:
+        raise ValueError(f"the charge a cycle falls with the skew ({slope * 1e6:.1f} uA)")
+    return float(slope), float(-intercept / slope)
+
+
+def loop_charge_figures(parameters, record, trim, vctl, temperature, span=LOCK_SPAN):
+    """The pump's charge a cycle in the running loop against the charge table's at the same skews.
+
+    Returns the figures and the (skew, loop charge, table charge) rows.
+    """
+    skews, charges = loop_charges(record["time"], record["vctl"], record["vc1"], record["ref_edges"],
+                                  record["fb_edges"], parameters.node_capacitance(vctl, temperature),
+                                  parameters.filter["c1_f"])
+    table = np.array([parameters.pulse_charge(trim, skew, vctl, temperature) for skew in skews])
+    loop_slope, loop_zero = charge_line(skews, charges, span)
+    table_slope, table_zero = charge_line(skews, table, span)
+    far = np.abs(skews) > span
+    share = float(np.sum(charges[far] * table[far]) / np.sum(table[far] ** 2)) if np.any(far) else math.nan
+    figures = {
+        "loop_charge_slope_ua": loop_slope * 1e6,
+        "loop_charge_zero_ps": loop_zero * 1e12,
+        "table_charge_slope_ua": table_slope * 1e6,
+        "table_charge_zero_ps": table_zero * 1e12,
+        "loop_charge_share_far": share,
+    }
+    return figures, np.column_stack([skews, charges, table])
 
 
 def start_parameters(folder):
@@ -646,7 +712,7 @@ def main():
 
     # Whole transistor deck
     try:
-        figures, errors = transistor_loop(folder, vdd, offset)
+        figures, errors, record = transistor_loop(folder, vdd, offset)
     except BaseException:
         measuring.kill()
         measuring.wait()
@@ -661,6 +727,15 @@ def main():
                                          temperature, offset, figures["trim"])
     np.savetxt(folder / "comparison.csv", table, delimiter=",",
                header="transistor_s,model_s,model_fitted_s", comments="")
+
+    # Pump's charge in the running loop against the model's table, which no row judges
+    try:
+        charges, rows = loop_charge_figures(parameters, record, figures["trim"], figures["vlock_v"], temperature)
+        np.savetxt(folder / "loop_charge.csv", rows, delimiter=",", header="skew_s,loop_charge_c,table_charge_c",
+                   comments="")
+        comparison.update(charges)
+    except ValueError as error:
+        print(f"loop: the charge a cycle in the loop is not compared with the table: {error}", flush=True)
     for name, value in {**figures, **comparison}.items():
         if name not in ("phase_error_ps", "power_mw", "period_error_ps"):
             print(f"{name} = {value:.6g}")

@@ -19,7 +19,7 @@ class Curve:
     """Bank, pump, filter and comparator figures of one corner, linearised at Vp.
 
     top is code 0 at Vp, step the mean band step and gain the magnitude of K at Vp on code 8.
-    The comparator pairs are (on, off) trip points.
+    icp is the pump's charge slope at lock on trim 0. The comparator pairs are (on, off) trip points.
     """
 
     top: float
@@ -45,9 +45,11 @@ def curve_from(parameters, temperature=TEMPERATURE):
     vp = parameters.preset_voltage(temperature)
     bands = parameters.band_frequencies(temperature)
 
-    # Average the pump's two currents at Vp
+    # Take the charge slope at trim 0, with each trim step moving it as the DC current moves
     def current(trim):
         return sum(parameters.pump_currents(trim, vp, temperature)) / 2
+
+    slope = parameters.slope(0, vp, temperature)
 
     thresholds = parameters.thresholds(temperature)
     return Curve(
@@ -55,8 +57,8 @@ def curve_from(parameters, temperature=TEMPERATURE):
         step=(bands[0] - bands[-1]) / (len(bands) - 1),
         gain=-parameters.gain(8, vp, temperature),
         vp=vp,
-        icp=current(0),
-        trim_step=(current(TRIMS[-1]) - current(TRIMS[0])) / (len(TRIMS) - 1),
+        icp=slope,
+        trim_step=slope / current(0) * (current(TRIMS[-1]) - current(TRIMS[0])) / (len(TRIMS) - 1),
         resistance=parameters.resistance(temperature),
         c1=parameters.filter["c1_f"],
         c2=parameters.node_capacitance(vp, temperature),

@@ -475,3 +475,83 @@ def test_probe_reads_the_comparators_before_it_ends(monkeypatch, tmp_path):
     probe = loop_bench.loop_deck(1.8, 6, 0.95, 0.0, 80e-9, "probe.txt", table, probe=True)
     control = probe[probe.index(".control"):]
     assert control.index("print outcome") < control.index("quit")
+
+
+# Charge a cycle in the running loop
+
+def filter_record(charges, skews, c_node=2e-12, c1=45e-12, period=8e-9):
+    """vctl and vc1 of a filter that takes charges[k] out in a step at each reference edge, the voltages then shared."""
+    edges = 10e-9 + period * np.arange(len(charges))
+    time = np.linspace(0.0, edges[-1] + period, 20001)
+    total = np.zeros_like(time)
+    for edge, charge in zip(edges, charges):
+        total -= charge * (time >= edge)
+    # Split the held charge between the two capacitors as a settled filter would
+    vctl = 0.9 + total / (c_node + c1)
+    return time, vctl, vctl.copy(), edges, edges + np.array(skews)
+
+
+def test_loop_charges_known_answer():
+    skews = [-40e-12, -10e-12, 5e-12, 30e-12]
+    charges = [-12e-15, -3e-15, 1.5e-15, 9e-15]
+    time, vctl, vc1, refs, fbs = filter_record(charges, skews)
+    measured_skews, measured = loop_bench.loop_charges(time, vctl, vc1, refs, fbs, 2e-12, 45e-12)
+    assert measured_skews == pytest.approx(skews, abs=1e-15)
+    assert measured == pytest.approx(charges, rel=1e-6)
+
+
+def test_loop_charges_skip_edges_without_a_whole_period():
+    time, vctl, vc1, refs, fbs = filter_record([1e-15] * 5, [5e-12] * 5)
+    extra = np.concatenate([[1e-9], refs, [time[-1] - 1e-9]])
+    skews, _ = loop_bench.loop_charges(time, vctl, vc1, extra, fbs, 2e-12, 45e-12)
+    assert len(skews) == 5
+
+
+@pytest.mark.parametrize("c_node, c1", [(0.0, 45e-12), (2e-12, -1.0)])
+def test_loop_charges_need_capacitances(c_node, c1):
+    time, vctl, vc1, refs, fbs = filter_record([1e-15] * 4, [5e-12] * 4)
+    with pytest.raises(ValueError, match="positive"):
+        loop_bench.loop_charges(time, vctl, vc1, refs, fbs, c_node, c1)
+
+
+def test_loop_charges_need_fb_edges():
+    time, vctl, vc1, refs, fbs = filter_record([1e-15] * 4, [5e-12] * 4)
+    with pytest.raises(ValueError):
+        loop_bench.loop_charges(time, vctl, vc1, refs, fbs + 4.5e-9, 2e-12, 45e-12)
+    with pytest.raises(ValueError):
+        loop_bench.loop_charges(time, vctl, vc1, refs[:2], fbs, 2e-12, 45e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_charge_line_known_answer(order):
+    # 250 uA a ps of skew through zero at +4 ps, the far cycles left out, in either order
+    skews = np.array([-300, -50, -20, 0, 10, 30, 45, 200])[::order] * 1e-12
+    charges = np.where(np.abs(skews) <= 60e-12, 250e-6 * (skews - 4e-12), 0.0)
+    slope, zero = loop_bench.charge_line(skews, charges, 60e-12)
+    assert slope == pytest.approx(250e-6, rel=1e-9)
+    assert zero == pytest.approx(4e-12, abs=1e-16)
+
+
+def test_charge_line_of_a_falling_or_thin_record_fails():
+    skews = np.array([-20, 0, 20]) * 1e-12
+    with pytest.raises(ValueError, match="falls"):
+        loop_bench.charge_line(skews, -250e-6 * skews, 60e-12)
+    with pytest.raises(ValueError, match="too few"):
+        loop_bench.charge_line(np.array([-20, 100, 200]) * 1e-12, np.zeros(3), 60e-12)
+
+
+def test_loop_charge_against_the_table():
+    # A loop whose pump delivers 0.6 of the table's charge at every skew
+    from loop_fixture import synthetic
+
+    parameters = synthetic(charge_gain=2.0)
+    skews = [-200e-12, -100e-12, -30e-12, -10e-12, 0.0, 10e-12, 25e-12, 150e-12]
+    table = [parameters.pulse_charge(0, skew, 0.9, 27.0) for skew in skews]
+    c_node = parameters.node_capacitance(0.9, 27.0)
+    time, vctl, vc1, refs, fbs = filter_record([0.6 * charge for charge in table], skews, c_node, 45e-12)
+    record = {"time": time, "vctl": vctl, "vc1": vc1, "ref_edges": refs, "fb_edges": fbs}
+    figures, rows = loop_bench.loop_charge_figures(parameters, record, 0, 0.9, 27.0)
+    assert figures["table_charge_slope_ua"] == pytest.approx(400, rel=1e-3)
+    assert figures["loop_charge_slope_ua"] == pytest.approx(240, rel=1e-3)
+    assert figures["loop_charge_share_far"] == pytest.approx(0.6, rel=1e-3)
+    assert rows.shape == (8, 3)

@@ -20,6 +20,13 @@ def test_curve_takes_the_model_figures():
     assert curve.frequency(8, 1.0) == pytest.approx(4.0e9 - 25e6, rel=1e-4)
 
 
+def test_curve_takes_the_charge_slope():
+    # Twice the DC current's slope at lock doubles the current and its trim step
+    curve = standin.curve_from(synthetic(charge_gain=2.0))
+    assert curve.icp == pytest.approx(400e-6)
+    assert curve.trim_step == pytest.approx(25e-6)
+
+
 def test_hi_and_lo_keep_their_hysteresis():
     loop = standin.StandInLoop(standin.curve_from(synthetic()))
     for vctl, hi in ((1.295, False), (1.31, True), (1.29, True), (1.28, False)):

@@ -120,7 +120,9 @@ CI (`.ci/run`) installs the Python packages, Icarus Verilog, Yosys, Magic, netge
 
 ## Model
 
-The model bench (`model`) first measures the blocks at the corner through the same netlists as the other benches: the bank at Vp(T) for every code, K(vctl) of the codes that a search can keep at 3.9, 4.0 and 4.1 GHz at -40 and 125 °C, the pump at every trim code and both temperature ends, the filter and the whole vctl node, the varactor's gate network, Vp(T) and its levels, and the comparators. It then runs the loop one reference cycle at a time. The hold runs search the band at either temperature end, on every code that a count error of one can give, step the supply from 1.71 to 1.89 V and back, set the trim that the logic would set, and ramp from -40 to 125 °C and back. Bandwidth and phase margin are judged at every lock point that the hold runs visit. Lock time comes from the RTL in Icarus under cocotb, closed around the same model from reset to lock. The jitter is a Leeson estimate from simulated sensitivities and device noise (tank Q from the opened oscillator's phase slope, F and the 1/f³ corner fitted to .noise and 20 to 50 charge kicks), not a noise simulation.
+The model bench (`model`) first measures the blocks at the corner through the same netlists as the other benches: the bank at Vp(T) for every code, K(vctl) of the codes that a search can keep at 3.9, 4.0 and 4.1 GHz at -40 and 125 °C, the pump at every trim code and both temperature ends, the filter and the whole vctl node, the varactor's gate network, Vp(T) and its levels, and the comparators. It also measures the charge that the detector and pump deliver in a cycle against the skew at the detector's ports, wired as at the loop level, at trim 0 (the search's) and every code of the trim table, at both temperature ends and vctl 0.9 V. These charge runs are the bench's longest and go side by side with the others. It then runs the loop one reference cycle at a time, and each detector pulse delivers the measured charge for its skew. The linear loop, the noise budget and the hold figures take the charge's slope at its zero as the pump current, because near lock the present detector and pump deliver about twice their DC current per ps of skew. The hold runs search the band at either temperature end, on every code that a count error of one can give, step the supply from 1.71 to 1.89 V and back, set the trim that the logic would set, and ramp from -40 to 125 °C and back. Bandwidth and phase margin are judged at every lock point that the hold runs visit. Lock time comes from the RTL in Icarus under cocotb, closed around the same model from reset to lock. The jitter is a Leeson estimate from simulated sensitivities and device noise (tank Q from the opened oscillator's phase slope, F and the 1/f³ corner fitted to .noise and 20 to 50 charge kicks), not a noise simulation.
+
+The bench also compares its fresh parameters with the logic bench's saved ones (tests/cases/loop_CORNER.json) and prints the largest difference as a share of its tolerance (saved_parameters). The tolerances are in model/model_bench.py, and a case file that is missing or cannot be read fails the row. Run `make cases` to measure every corner and save the parameters again, and the cases then name the run and the commit that made them. `make placement` measures the charge at every trim code at each corner and prints the trim table that keeps the bandwidth nearest 3 MHz over every lock point of the hold runs.
 
 In the CI run on commit 9de7fb4, ngspice took 709 s for the transistor loop's 1.1 µs at tt, and the model took 0.037 s for the same phase step, about 19 000 times faster (671 s against 0.043 s at ss, 699 s against 0.069 s at ff).
 
@@ -129,7 +131,7 @@ In the CI run on commit 9de7fb4, ngspice took 709 s for the transistor loop's 1.
 
 ## Loop run
 
-The loop bench measures the model's parameters at the corner in a process of its own, alongside the transistor runs, which do not need them. It finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step; the oscillator runs of each search step and of the start point run side by side, an ngspice session each, on one thread each. Two short runs of the loop deck itself then hold the pump off 15 mV either side of that prediction, and the run starts where the straight line through their feedback periods meets the reference period, because the whole deck's operating point can differ from the oscillator runs'. A run whose operating point fell back on ngspice's transient fallback, which ignores the deck's .ic lines, fails. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, the trim is set from the gain comparators as the sequencer would, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 112 reference cycles and then the 16 that are judged. The phase error is the largest |t_fb - t_ref| at the detector's ports over those 16 cycles, and the agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step.
+The loop bench measures the model's parameters at the corner in a process of its own, alongside the transistor runs, which do not need them. It finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step; the oscillator runs of each search step and of the start point run side by side, an ngspice session each, on one thread each. Two short runs of the loop deck itself then hold the pump off 15 mV either side of that prediction, and the run starts where the straight line through their feedback periods meets the reference period, because the whole deck's operating point can differ from the oscillator runs'. Their gain comparators give the outcome from which the trim is set as the sequencer would, and the main run holds that trim from its start, because switching the trim bits leaves the pump's charge low for about 100 ns. The run fails if its own comparators read another outcome at the release. A run whose operating point fell back on ngspice's transient fallback, which ignores the deck's .ic lines, fails. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 112 reference cycles and then the 16 that are judged. The phase error is the largest |t_fb - t_ref| at the detector's ports over those 16 cycles, and the agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
