@@ -40,6 +40,7 @@ FINE_SPAN = 0.03
 PROBE_SPAN = 0.015
 GAIN_RANGE = (0.25, 4.0)
 LOCK_SPAN = 60e-12
+RIPPLE_SPAN = 2e-9
 START_ERROR = "LOOP_START_ERROR_MV"
 TRIM_PACKAGE = ROOT / "rtl" / "yc_pkg.sv"
 CHARGE_RUNS = 2
@@ -592,29 +593,39 @@ def transistor_loop(folder, vdd, offset=0.0):
     return figures, errors, record
 
 
-def loop_charges(time, vctl, vc1, ref_edges, fb_edges, c_node, c1, period=PERIOD):
+def loop_charges(time, vctl, vc1, ref_edges, fb_edges, c_node, c1, period=PERIOD, span=RIPPLE_SPAN):
     """(port skews, charges) a cycle in the running loop, from the filter's charge balance.
 
     The charge that the pump takes out of vctl in the period centred on each reference edge is the
     fall of c_node v(vctl) + c1 v(vc1) across it, so it has the charge table's sign. The varactor's
-    gates are counted within c_node, as at the loop's crossover. Edges without a whole period of
-    record on both sides are left out.
+    gates are counted within c_node, as at the loop's crossover. Each voltage is a weighted mean over
+    span on either side of the period's ends, because vctl carries the tank's second harmonic, tens
+    of mV at 8 GHz, which a single sample aliases. Edges without that much record on both sides are left out.
     """
     if not (c_node > 0 and c1 > 0):
         raise ValueError(f"the filter capacitances {c_node} and {c1} F must be positive")
     time = np.asarray(time, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
+
+    # Weigh the span with a Hann window, whose sidelobes leave little of a ripple that is not a whole number of periods
+    grid_offsets = np.linspace(-span, span, 801)
+    weights = np.hanning(grid_offsets.size)
+    weights /= weights.sum()
+
+    def held(at):
+        grid = at + grid_offsets
+        return c_node * weights @ np.interp(grid, time, vctl) + c1 * weights @ np.interp(grid, time, vc1)
+
     skews, charges = [], []
     for edge in np.asarray(ref_edges, dtype=float):
         start, stop = edge - period / 2, edge + period / 2
-        if start < time[0] or stop > time[-1] or fb_edges.size == 0:
+        if start - span < time[0] or stop + span > time[-1] or fb_edges.size == 0:
             continue
         nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
         if abs(nearest - edge) >= period / 2:
             raise ValueError(f"no fb edge within half a period of the reference edge at {edge * 1e9:.3f} ns")
-        held = [c_node * np.interp(when, time, vctl) + c1 * np.interp(when, time, vc1) for when in (start, stop)]
         skews.append(nearest - edge)
-        charges.append(held[0] - held[1])
+        charges.append(held(start) - held(stop))
     if len(skews) < 3:
         raise ValueError(f"only {len(skews)} whole cycles in the record, 3 or more are needed")
     return np.array(skews), np.array(charges)

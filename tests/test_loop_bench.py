@@ -500,6 +500,16 @@ def test_loop_charges_known_answer():
     assert measured == pytest.approx(charges, rel=1e-6)
 
 
+def test_loop_charges_ignore_the_tank_ripple():
+    # 60 mV at 8 GHz on vctl, which a sample a period apart would alias into tens of fC
+    skews = [-40e-12, -10e-12, 5e-12, 30e-12]
+    charges = [-12e-15, -3e-15, 1.5e-15, 9e-15]
+    time, vctl, vc1, refs, fbs = filter_record(charges, skews)
+    rippled = vctl + 0.06 * np.sin(2 * np.pi * 8.03e9 * time)
+    _, measured = loop_bench.loop_charges(time, rippled, vc1, refs, fbs, 2e-12, 45e-12)
+    assert measured == pytest.approx(charges, abs=0.3e-15)
+
+
 def test_loop_charges_skip_edges_without_a_whole_period():
     time, vctl, vc1, refs, fbs = filter_record([1e-15] * 5, [5e-12] * 5)
     extra = np.concatenate([[1e-9], refs, [time[-1] - 1e-9]])
