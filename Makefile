@@ -21,9 +21,12 @@ flow:
 	$(PYTHON) -m scripts.flow
 
 # Model bench at every corner, each in its own folder, the loop parameters kept as the logic bench's cases
+# A corner whose rows miss still saves its parameters, and the copy fails where a bench left none.
 model cases: layout
 	for corner in tt ss ff; do \
-	  $(SIGNOFF) sim signoff/yardclock.toml model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
+	  rm -f build/signoff/model_$$corner/spec/model/$$corner/loop_$$corner.json; \
+	  $(SIGNOFF) sim signoff/yardclock.toml model --corner $$corner --out build/signoff/model_$$corner || \
+	    echo "model bench at $$corner: rows missed or the bench failed"; \
 	done
 	$(PYTHON) -m model.model_bench --cases
 

@@ -219,6 +219,36 @@ Drawn bank
   is right for the first cycles after the 300 ps step, where the trajectories agree, and too weak once
   the error is within tens of ps. Measuring that slope in the model's block runs is the next step.
 
+- The model now takes the charge a cycle from block runs of the detector and pump as the loop level wires
+  them (model/charge.py), at trim 0 and every code of the trim table, at -40 and 125 C and vctl 0.9 V,
+  and the loop bench holds the trim from its start. `signoff sim signoff/yardclock.toml loop --corner X`
+  (tt on commit 6bab077, ss on a549f21, ff on 445e0b8, each with its own block runs) gave the agreement
+  in the table below. All three are within the 20% row. On the same tt trajectory the model with the
+  pump's DC current needs a gain of 1.196 (9.8% apart), against 1.11 in the CI run where the trim was
+  switched 4 ns before the release, so holding the trim raised the transistor loop's gain by about 8%.
+
+  ======  =============  ========  ========================  =================
+  Corner  Agreement (%)  Gain fit  Trajectories apart (%)    Phase error (ps)
+  ======  =============  ========  ========================  =================
+  tt      14.47          0.855     6.88                      15.96
+  ss      7.29           0.927     4.83                      8.87
+  ff      6.93           0.931     3.86                      1.39
+  ======  =============  ========  ========================  =================
+
+  The model is now a little too strong. The loop bench reads the pump's charge a cycle in the running
+  loop from the filter's charge balance (loop_charge.csv). Near lock it rises at 220, 226 and 297 uA at
+  tt, ss and ff, against 260, 253 and 383 uA for the table at the same skews, while beyond 60 ps it is
+  0.97, 0.96 and 1.00 of the table. The ff figures are the bench's own. tt and ss were read afterwards
+  from their saved waveforms with the same code (tt with C1's voltage rebuilt from vctl, since that run
+  saved no v(vc1)), because the first reading took v(vctl) a period apart and gave nonsense. vctl carries the tank's
+  second harmonic through the varactor wells, 0.81 to 0.93 V at tt, which a sample a period apart aliases,
+  so the charge is now read from Hann-weighted 4 ns spans. The charge deck holds vctl on 1 nF, and so
+  has no such ripple. A charge run at tt with the loop's own vctl waveform driven onto the pump's output
+  lowered the charge at the loop's settled skew (14.2 ps, trim -5) from 3.04 to 1.87 fC, but at ss it
+  moved the zero-charge skew only from 8.0 to 9.3 ps, so the ripple is part of the difference and not all
+  of it. At ss the zero-charge skew is also 8.0 ps at the loop's 0.78 V against 3.4 ps in the table at
+  0.9 V, and the model does not follow the offset's change with vctl.
+
 Crossings
 ---------
 
