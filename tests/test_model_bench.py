@@ -47,6 +47,7 @@ def test_missing_corner_fails(tmp_path):
     runs, cases = copy_setup(tmp_path, {"tt": "tt", "ff": "ff"})
     with pytest.raises(ValueError, match="no model bench run at corner ss"):
         model_bench.copy_cases(runs, cases)
+    assert not list(cases.iterdir())
 
 
 def test_preset_settling_follows_the_filter():
