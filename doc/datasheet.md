@@ -74,7 +74,7 @@ Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commi
 
 Both stretch rows hold with margin. The jitter is 0.47 ps under its 1.0 ps stretch limit at the worst corner, and the spur 21.6 dB under its -45 dBc stretch limit. Power with the bank as a schematic is 19.955 mW at tt (`make power-schematic` on commit be61f6c), within 0.01% of the extracted figure.
 
-The agreement at ff is open. The loop now starts from two short holds of its own deck, within 0.2 ps of the reference period at every corner, and the model's gain at the lock point agrees with the transistors' within 2%. Fitting the model's loop gain to the transistor trajectory still needs 1.12, 1.19 and 1.48 times its gain at tt, ss and ff, and the likely cause is the detector and pump near lock, which deliver more charge per ps of skew than their DC current, while the model's pump is an ideal pulse of that current. The loop runs searched band 7 at tt, band 3 at ss and band 11 at ff, with trim -5, -4 and -5.
+The table above is the CI run on commit 9de7fb4. Since then the model delivers the charge a cycle measured on the detector and pump as the loop level wires them, and the loop bench holds the pump trim from the start of its run. Its own runs (`signoff sim signoff/yardclock.toml loop --corner X` on commits 6bab077, a549f21 and 445e0b8, extracted bank) gave an agreement of 14.5%, 7.3% and 6.9% at tt, ss and ff, with fitted gains of 0.86, 0.93 and 0.93 and settled errors of 16.0, 8.9 and 1.4 ps. Near lock the present detector and pump deliver 1.7 to 2.6 times their DC current per ps of skew, so with that slope as the pump current the model's bandwidth is 5.4 to 9.1 MHz over the corners (model benches on commit 445e0b8), and the bandwidth row is open until the detector's late output is a full-rail pulse. The loop runs searched band 7 at tt, band 3 at ss and band 11 at ff, with trim -5, -4 and -5.
 
 ## Bank
 
