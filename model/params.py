@@ -311,9 +311,11 @@ class LoopParameters:
     def pulse_charge(self, trim, skew, vctl, temperature):
         """Charge in C that one cycle of port skew t_fb - t_ref takes out of vctl.
 
-        The table was measured at one vctl, so the curve is assumed to keep its shape at other
-        control voltages and to scale with the pump's DC current there. The static offset's own
-        change with vctl, from the pump's mismatch, is not followed.
+        Within the table the charge is interpolated in skew, and beyond it grows from the last point
+        with the DC current measured beside it. It is linear in temperature between the ends. The
+        table was measured at one vctl, so the curve is assumed to keep its shape at other control
+        voltages and to scale with the pump's DC current there. The static offset's own change with
+        vctl, from the pump's mismatch, is not followed.
         """
         column = self._charge_entry(trim)
         ends = [self._end_charge(end, column, skew) for end in range(len(self.charge["temperatures"]))]
