@@ -531,6 +531,20 @@ Loop model and noise budget
   reference and the table -5, -4 and -4 chosen by the hold runs of the three corners, the model
   gives 2.54 to 3.72 MHz over every lock point.
 
+- With the slope of the measured charge at its zero as Icp, the bandwidth row fails at every corner again.
+  Near lock the present detector and pump deliver 1.71 to 2.59 times their DC current per ps of skew (trims
+  -5, -4 and 0 at both ends), so the model benches on commit 445e0b8 give 5.45 to 8.16 MHz at tt, 6.08 to
+  7.45 MHz at ss and 6.28 to 9.09 MHz at ff, where the DC current gave 2.75 to 3.63 MHz at tt. At ff 10 of
+  the 44 lock points fall below 55 deg of margin (53.47 deg the lowest). The trim cannot take it back.
+  `make placement` on commit a0f810e (72 minutes, two charge runs at once) measured the charge at all 16
+  codes at each corner (1.63 to 2.13 times the DC current at tt, 1.64 to 1.95 at ss and 2.03 to 2.71 at
+  ff) and chose -8 for below and between, and 0 for above, which no hold run reaches. At -8 the lock points still run at 4.28 to 6.72 MHz (below) and 3.81 to
+  6.21 MHz (between). The table in rtl/yc_pkg.sv stays at -5, -4 and -4 until the detector's late output
+  is a full-rail pulse, and the rows stay open.
+
+- `make cases` stopped after tt once the bandwidth row failed, because `signoff sim` exits non-zero on a
+  missed row. It now runs every corner and lets the copy fail where a bench left no parameters.
+
 Start-up logic
 --------------
 
