@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim test pytest signoff logic flow model cases hold-plot noise-plot layout bank-plot stress-sweep crossings power-schematic clean
+.PHONY: setup sim test pytest signoff logic flow model cases placement hold-plot noise-plot layout bank-plot stress-sweep crossings power-schematic clean
 
 # Python packages and the Debian tools that the targets use, where missing
 setup:
@@ -25,11 +25,21 @@ flow: setup
 	$(PYTHON) -m scripts.flow
 
 # Model bench at every corner, each in its own folder, the loop parameters kept as the logic bench's cases
+# A corner whose rows miss still saves its parameters, and the copy fails where a bench left none.
 model cases: layout
 	for corner in tt ss ff; do \
-	  $(SIGNOFF) sim signoff/yardclock.toml model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
+	  rm -f build/signoff/model_$$corner/spec/model/$$corner/loop_$$corner.json; \
+	  $(SIGNOFF) sim signoff/yardclock.toml model --corner $$corner --out build/signoff/model_$$corner || \
+	    echo "model bench at $$corner: rows missed or the bench failed"; \
 	done
 	$(PYTHON) -m model.model_bench --cases
+
+# Trim table placed on the charge slope at every trim code, from a model run of each corner
+placement: layout
+	for corner in tt ss ff; do \
+	  $(SIGNOFF) sim signoff/yardclock.toml placement --corner $$corner --out build/signoff/placement_$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.hold $(foreach corner,tt ss ff,build/signoff/placement_$(corner)/spec/placement/$(corner)/loop_$(corner).json)
 
 # Hold run of the worst case and the phase noise by source, from the model bench's runs
 CORNER ?= tt

@@ -39,8 +39,11 @@ COARSE_GRID = (0.3, 0.6, 0.9, 1.2, 1.5)
 FINE_SPAN = 0.03
 PROBE_SPAN = 0.015
 GAIN_RANGE = (0.25, 4.0)
+LOCK_SPAN = 60e-12
+RIPPLE_SPAN = 2e-9
 START_ERROR = "LOOP_START_ERROR_MV"
 TRIM_PACKAGE = ROOT / "rtl" / "yc_pkg.sv"
+CHARGE_RUNS = 2
 
 
 def subckt_ports(path, cell):
@@ -90,8 +93,8 @@ def trim_bits(code):
     return [int(code) >> bit & 1 for bit in range(4)]
 
 
-def level_netlist(vdd, reference, enable, bits=("b0", "b1", "b2", "b3")):
-    """The IP at its loop level with the bench's sources and next-stage loads."""
+def level_netlist(vdd, reference, enable, bits=("b0", "b1", "b2", "b3"), trim=0):
+    """The IP at its loop level with the bench's sources and next-stage loads, the pump trim held at trim."""
     header, netlist = spicerun.header_and_netlist()
     ports = subckt_ports(ROOT / "spice" / "yc_pll.spice", "yc_pll")
     connections = {"vdd": "vdd", "vss": "0", "ref_in": "ref", "pump_en": "pump_en", "preset": "0",
@@ -101,6 +104,7 @@ def level_netlist(vdd, reference, enable, bits=("b0", "b1", "b2", "b3")):
     connections.update({port: port for port in ["clk_p", "clk_n"] + outputs})
     pll = instance("xpll", "yc_pll", ports, connections)
     loads = "\n".join(f"clogic_{port} {port} 0 2f" for port in outputs)
+    trims = "\n".join(f"vt{bit} t{bit} 0 {vdd * level:g}" for bit, level in enumerate(trim_bits(trim)))
     return f"""* yardclock loop
 .include "{header}"
 .include "{netlist}"
@@ -113,10 +117,7 @@ vref refsrc 0 {reference}
 rref refsrc ref 50
 ven ensrc 0 {enable}
 ren ensrc pump_en 1k
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
+{trims}
 {pll}
 
 * next stages: pad driver inputs and logic inputs
@@ -253,32 +254,43 @@ def start_point(folder, vdd, code, target=F_TARGET):
     return vctl, -kick - float(np.mean([offset for _, offset, _ in fine])), start_sag(points, fine), gain
 
 
-def trim_control(vdd, table):
-    """Control lines that read the gain comparators at HOLD and set the pump trim as the sequencer would."""
-    half = vdd / 2
-    if table is None:
-        return "let trim_code = 0\nprint trim_code"
-    pick = " + ".join(f"{{}} * (outcome eq {index})" for index in range(len(hold.OUTCOMES)))
-    lines = [
+def comparator_reading(vdd):
+    """Control lines that read the gain comparators over the last cycle before HOLD, as the sequencer would.
+
+    outcome counts the comparators asserted, so 0, 1 and 2 index hold.OUTCOMES.
+    """
+    return "\n".join([
         f"meas tran gain_low_v avg v(gain_low) from={HOLD - PERIOD:.6e} to={HOLD:.6e}",
         f"meas tran gain_high_v avg v(gain_high) from={HOLD - PERIOD:.6e} to={HOLD:.6e}",
-        f"let outcome = (gain_low_v gt {half}) + (gain_high_v gt {half})",
-        "let trim_code = " + pick.format(*(table[outcome] for outcome in hold.OUTCOMES)),
-        "print outcome trim_code",
-    ]
-    for bit in range(4):
-        levels = [vdd * trim_bits(table[outcome])[bit] for outcome in hold.OUTCOMES]
-        lines += [f"let trim_{bit} = " + pick.format(*levels), f"alter vt{bit} dc = $&trim_{bit}"]
-    return "\n".join(lines)
+        f"let outcome = (gain_low_v gt {vdd / 2}) + (gain_high_v gt {vdd / 2})",
+        "print outcome",
+    ])
 
 
-def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0, probe=False):
+def probe_outcome(voltages, outcomes, vlock):
+    """The gain outcome that the trim follows: the probes' common reading, else that of the probe nearer vlock.
+
+    Probes that disagree straddle a comparator level, and the main run's own reading then decides
+    whether the choice held.
+    """
+    if len(voltages) != len(outcomes) or not outcomes:
+        raise ValueError(f"{len(voltages)} probe voltages and {len(outcomes)} outcomes do not pair up")
+    for outcome in outcomes:
+        if outcome not in range(len(hold.OUTCOMES)):
+            raise ValueError(f"a probe read the gain comparators as {outcome!r}, not one of 0, 1 and 2")
+    nearest = min(range(len(voltages)), key=lambda index: abs(voltages[index] - vlock))
+    return outcomes[nearest]
+
+
+def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0, probe=False, trim=0):
     """The whole IP in one run: a hold with the pump off, then the release, placed by the control block.
 
-    The control block stops at HOLD, reads the feedback phase and the gain comparators, sets the
-    pump trim, and places the reference and the pump enable so that the pump is released half a
-    cycle before a feedback edge and the reference arrives LATE after it. The run then resumes, so
-    the oscillator is never restarted. A probe ends at HOLD with the feedback period printed.
+    The pump trim is held at trim from the start, since a trim switched near the release leaves the
+    pump's charge low for about 100 ns. The control block stops at HOLD, reads the feedback phase
+    and, where table is given, the gain comparators, and places the reference and the pump enable
+    so that the pump is released half a cycle before a feedback edge and the reference arrives LATE
+    after it. The run then resumes, so the oscillator is never restarted. A probe ends at HOLD with
+    the feedback period printed.
     """
     bits = ["vdd" if code >> index & 1 else "0" for index in range(4)]
     half = vdd / 2
@@ -286,13 +298,13 @@ def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0, 
     reference = f"pulse(0 {vdd} {unplaced} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"
     enable = f"pwl(0 0 {unplaced} 0 {unplaced + EDGE} {vdd})"
     gates = " ".join(f"v({gate})={gate_start:.5f}" for gate in GATES)
-    return f"""{level_netlist(vdd, reference, enable, bits)}
+    return f"""{level_netlist(vdd, reference, enable, bits, trim)}
 * start at the predicted lock voltage
 * The pump stays off until HOLD while the tank, the varactor gates and the charge that the tank's
 * start draws from vctl settle. The gates and vctl start against the offsets that the oscillator
 * runs measured, because vctl recovers through the filter resistor over tens of ns.
 .ic v(xpll.vctl)={vstart + sag:.5f} v({FILTER_NODE})={vstart:.5f} {gates}
-.save v(ref) v(fb) v(xpll.vctl) i(vdd) v({GATES[0]}) v({GATES[1]}){"" if table is None else " v(gain_low) v(gain_high)"}
+.save v(ref) v(fb) v(xpll.vctl) i(vdd) v({GATES[0]}) v({GATES[1]}) v({FILTER_NODE}){"" if table is None else " v(gain_low) v(gain_high)"}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 .control
 set num_threads=1
@@ -312,9 +324,12 @@ let release = anchor - {PERIOD / 2:.6e}
 let release_end = release + {EDGE:.3e}
 let reference_delay = anchor + {LATE - EDGE / 2:.6e}
 print anchor release reference_delay hold_period
+
+* read the gain comparators and the trim held since the start
+{"" if table is None else comparator_reading(vdd)}
+let trim_code = {trim}
+print trim_code
 {"quit" if probe else ""}
-* set the trim from the gain comparators
-{trim_control(vdd, table)}
 
 * release the pump and start the reference
 alter @vref[pulse] = [ 0 {vdd} $&reference_delay {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
@@ -322,7 +337,7 @@ alter @ven[pwl] = [ 0 0 $&release 0 $&release_end {vdd} ]
 resume
 
 meas tran i_vdd_avg avg i(vdd) from={stop - SETTLED_CYCLES * PERIOD:.6e} to={stop:.6e}
-wrdata {record} v(ref) v(fb) v(xpll.vctl) v({GATES[0]}) v({GATES[1]})
+wrdata {record} v(ref) v(fb) v(xpll.vctl) v({GATES[0]}) v({GATES[1]}) v({FILTER_NODE})
 quit
 .endc
 .end
@@ -332,19 +347,25 @@ quit
 def probe_start(folder, vdd, code, predicted, gate_start, sag, table, span=PROBE_SPAN):
     """The lock voltage from two holds in the loop deck itself, PROBE_SPAN either side of the prediction.
 
-    Each probe ends at HOLD with the feedback period printed; the lock voltage is where the straight
-    line through the two periods meets the reference period. Returns it with the period error that
-    the line gives at the prediction and the gain in Hz/V between the probes.
+    Each probe ends at HOLD with the feedback period and, where table is given, the gain
+    comparators' outcome printed; the lock voltage is where the straight line through the two
+    periods meets the reference period. Returns it with the period error that the line gives at the
+    prediction, the gain in Hz/V between the probes, and the outcome at the lock voltage (None
+    without a table).
     """
     voltages = (predicted - span, predicted + span)
 
     def probe(index, vctl):
         deck = loop_deck(vdd, code, vctl, gate_start, HOLD + PERIOD, f"probe_{index}.txt", table, sag, probe=True)
         log = held_start(spicerun.run(deck, folder, f"probe_{index}"))
-        return spicerun.measures(log, required=["hold_period"])["hold_period"] - PERIOD
+        figures = spicerun.measures(log, required=["hold_period"] + ([] if table is None else ["outcome"]))
+        return figures["hold_period"] - PERIOD, None if table is None else int(round(figures["outcome"]))
 
-    errors = spicerun.side_by_side([(probe, (index, vctl)) for index, vctl in enumerate(voltages)])
-    return probe_crossing(voltages, errors, predicted)
+    results = spicerun.side_by_side([(probe, (index, vctl)) for index, vctl in enumerate(voltages)])
+    errors = [error for error, _ in results]
+    vlock, error, gain = probe_crossing(voltages, errors, predicted)
+    outcome = None if table is None else probe_outcome(voltages, [outcome for _, outcome in results], vlock)
+    return vlock, error, gain, outcome
 
 
 def held_start(log):
@@ -366,6 +387,15 @@ def probe_crossing(voltages, errors, predicted, period=PERIOD, target=F_TARGET):
                          f"{voltages[0]:.4f} to {voltages[1]:.4f} V")
     slope = (errors[1] - errors[0]) / (voltages[1] - voltages[0])
     return vlock, errors[0] + (predicted - voltages[0]) * slope, -target / period * slope
+
+
+def check_outcome(probes, reading):
+    """Fail when the main run's comparators at HOLD read another outcome than the probes' that set its trim."""
+    if not (math.isfinite(reading) and reading == round(reading) and 0 <= reading < len(hold.OUTCOMES)):
+        raise RuntimeError(f"the main run read the gain comparators as {reading}, not one of 0, 1 and 2")
+    if int(reading) != probes:
+        raise RuntimeError(f"the main run's gain comparators read {hold.OUTCOMES[int(reading)]} at the hold, "
+                           f"but its trim was set for {hold.OUTCOMES[probes]}, the probes' reading")
 
 
 def run_length():
@@ -499,27 +529,34 @@ def transistor_loop(folder, vdd, offset=0.0):
         print("loop: yc_pll has no gain comparators, so the pump runs at trim 0", flush=True)
 
     # Probe the hold in the loop deck itself, whose operating point can differ from the oscillator runs'
-    vlock, probe_error, probe_gain = probe_start(folder, vdd, code, predicted, gate_start, sag, table)
+    vlock, probe_error, probe_gain, outcome = probe_start(folder, vdd, code, predicted, gate_start, sag, table)
     vstart = vlock + offset
     print(f"loop: the hold runs {probe_error * 1e12:+.2f} ps a period off at {predicted:.4f} V and "
           f"{probe_gain / 1e6:.0f} MHz/V, so the lock voltage is {vlock:.4f} V and the run starts at "
           f"{vstart:.4f} V", flush=True)
+
+    # Set the trim from the probes' comparators for the whole run
+    trim = 0 if table is None else table[hold.OUTCOMES[outcome]]
+    if table is not None:
+        print(f"loop: the probes read the gain comparators as {hold.OUTCOMES[outcome]}, so the pump runs "
+              f"at trim {trim} from the start", flush=True)
 
     # Hold, release and settle in one run
     stop = run_length()
     print(f"loop: closed-loop run of {stop * 1e9:.0f} ns, the pump held off for the first "
           f"{HOLD * 1e9:.0f} ns", flush=True)
     began = clock.perf_counter()
-    deck = loop_deck(vdd, code, vstart, gate_start, stop, "loop.txt", table, sag)
+    deck = loop_deck(vdd, code, vstart, gate_start, stop, "loop.txt", table, sag, trim=trim)
     log = held_start(spicerun.run(deck, folder, "loop"))
     seconds = clock.perf_counter() - began
-    figures = spicerun.measures(log, required=["release", "i_vdd_avg", "trim_code"])
+    figures = spicerun.measures(log, required=["release", "i_vdd_avg"] + ([] if table is None else ["outcome"]))
     release = figures["release"]
-    trim = int(round(figures["trim_code"]))
     print(f"loop: released at {release * 1e9:.3f} ns with trim {trim}, run took {seconds:.0f} s", flush=True)
+    if table is not None:
+        check_outcome(outcome, figures["outcome"])
 
     # Phase error at the detector's ports
-    time, columns = waveform.read_wrdata(folder / "loop.txt", 5)
+    time, columns = waveform.read_wrdata(folder / "loop.txt", 6)
     if time[-1] < stop - 2 * STEP:
         raise RuntimeError(f"{folder}: the loop run ended at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     ref_edges = waveform.crossings(time, columns[0], 0.5 * vdd)
@@ -531,6 +568,7 @@ def transistor_loop(folder, vdd, offset=0.0):
     vctl = np.array([mean_before(time, columns[2], edge) for edge in ref_edges])
     np.savetxt(folder / "trajectory.csv", np.column_stack([ref_edges, errors, vctl]),
                delimiter=",", header="t_ref_s,phase_error_s,vctl_v", comments="")
+    record = {"time": time, "vctl": columns[2], "vc1": columns[5], "ref_edges": ref_edges, "fb_edges": fb_edges}
 
     figures = {
         "band": code,
@@ -552,14 +590,91 @@ def transistor_loop(folder, vdd, offset=0.0):
         "power_mw": supply_power(figures["i_vdd_avg"], vdd) * 1e3,
         "ngspice_step_s": seconds,
     }
-    return figures, errors
+    return figures, errors, record
+
+
+def loop_charges(time, vctl, vc1, ref_edges, fb_edges, c_node, c1, period=PERIOD, span=RIPPLE_SPAN):
+    """(port skews, charges) a cycle in the running loop, from the filter's charge balance.
+
+    The charge that the pump takes out of vctl in the period centred on each reference edge is the
+    fall of c_node v(vctl) + c1 v(vc1) across it, so it has the charge table's sign. The varactor's
+    gates are counted within c_node, as at the loop's crossover. Each voltage is a weighted mean over
+    span on either side of the period's ends, because vctl carries the tank's second harmonic, tens
+    of mV at 8 GHz, which a single sample aliases. Edges without that much record on both sides are left out.
+    """
+    if not (c_node > 0 and c1 > 0):
+        raise ValueError(f"the filter capacitances {c_node} and {c1} F must be positive")
+    time = np.asarray(time, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+
+    # Weigh the span with a Hann window, whose sidelobes leave little of a ripple that is not a whole number of periods
+    grid_offsets = np.linspace(-span, span, 801)
+    weights = np.hanning(grid_offsets.size)
+    weights /= weights.sum()
+
+    def held(at):
+        grid = at + grid_offsets
+        return c_node * weights @ np.interp(grid, time, vctl) + c1 * weights @ np.interp(grid, time, vc1)
+
+    skews, charges = [], []
+    for edge in np.asarray(ref_edges, dtype=float):
+        start, stop = edge - period / 2, edge + period / 2
+        if start - span < time[0] or stop + span > time[-1] or fb_edges.size == 0:
+            continue
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        if abs(nearest - edge) >= period / 2:
+            raise ValueError(f"no fb edge within half a period of the reference edge at {edge * 1e9:.3f} ns")
+        skews.append(nearest - edge)
+        charges.append(held(start) - held(stop))
+    if len(skews) < 3:
+        raise ValueError(f"only {len(skews)} whole cycles in the record, 3 or more are needed")
+    return np.array(skews), np.array(charges)
+
+
+def charge_line(skews, charges, span):
+    """(slope in A, zero-charge skew in s) of the least-squares line through the cycles within span of zero skew."""
+    skews, charges = np.asarray(skews, dtype=float), np.asarray(charges, dtype=float)
+    near = np.abs(skews) <= span
+    if np.count_nonzero(near) < 3 or np.ptp(skews[near]) < 5e-12:
+        raise ValueError(f"{np.count_nonzero(near)} cycles within {span * 1e12:.0f} ps of zero skew, "
+                         "too few or too close together for a line")
+    slope, intercept = np.polyfit(skews[near], charges[near], 1)
+    if not slope > 0:
+        raise ValueError(f"the charge a cycle falls with the skew ({slope * 1e6:.1f} uA)")
+    return float(slope), float(-intercept / slope)
+
+
+def loop_charge_figures(parameters, record, trim, vctl, temperature, span=LOCK_SPAN):
+    """The pump's charge a cycle in the running loop against the charge table's at the same skews.
+
+    Returns the figures and the (skew, loop charge, table charge) rows.
+    """
+    skews, charges = loop_charges(record["time"], record["vctl"], record["vc1"], record["ref_edges"],
+                                  record["fb_edges"], parameters.node_capacitance(vctl, temperature),
+                                  parameters.filter["c1_f"])
+    table = np.array([parameters.pulse_charge(trim, skew, vctl, temperature) for skew in skews])
+    loop_slope, loop_zero = charge_line(skews, charges, span)
+    table_slope, table_zero = charge_line(skews, table, span)
+    far = np.abs(skews) > span
+    share = float(np.sum(charges[far] * table[far]) / np.sum(table[far] ** 2)) if np.any(far) else math.nan
+    figures = {
+        "loop_charge_slope_ua": loop_slope * 1e6,
+        "loop_charge_zero_ps": loop_zero * 1e12,
+        "table_charge_slope_ua": table_slope * 1e6,
+        "table_charge_zero_ps": table_zero * 1e12,
+        "loop_charge_share_far": share,
+    }
+    return figures, np.column_stack([skews, charges, table])
 
 
 def start_parameters(folder):
-    """Start the model's block runs in folder/model as a process of their own, logged in folder/model.log."""
+    """Start the model's block runs in folder/model as a process of their own, logged in folder/model.log.
+
+    The charge runs go CHARGE_RUNS at a time, since the transistor loop's main run takes longer anyway.
+    """
     with open(folder / "model.log", "w") as log:
         return subprocess.Popen([sys.executable, "-m", "model.params", str(folder / "model"),
-                                 str(folder / "parameters.json")],
+                                 str(folder / "parameters.json"), str(CHARGE_RUNS)],
                                 cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
 
 
@@ -608,7 +723,7 @@ def main():
 
     # Whole transistor deck
     try:
-        figures, errors = transistor_loop(folder, vdd, offset)
+        figures, errors, record = transistor_loop(folder, vdd, offset)
     except BaseException:
         measuring.kill()
         measuring.wait()
@@ -623,6 +738,15 @@ def main():
                                          temperature, offset, figures["trim"])
     np.savetxt(folder / "comparison.csv", table, delimiter=",",
                header="transistor_s,model_s,model_fitted_s", comments="")
+
+    # Pump's charge in the running loop against the model's table, which no row judges
+    try:
+        charges, rows = loop_charge_figures(parameters, record, figures["trim"], figures["vlock_v"], temperature)
+        np.savetxt(folder / "loop_charge.csv", rows, delimiter=",", header="skew_s,loop_charge_c,table_charge_c",
+                   comments="")
+        comparison.update(charges)
+    except ValueError as error:
+        print(f"loop: the charge a cycle in the loop is not compared with the table: {error}", flush=True)
     for name, value in {**figures, **comparison}.items():
         if name not in ("phase_error_ps", "power_mw", "period_error_ps"):
             print(f"{name} = {value:.6g}")
