@@ -57,8 +57,8 @@ xbank tank_p tank_n vctl b0 b1 b2 b3 vdd 0 yc_bank
 .control
 set num_threads=1
 
-* Measure the net charge and the port skew at two skews, at each end of the window
-foreach vl 0.45 1.35
+* Measure the net charge and the port skew at two skews, at each end of the window and in its middle
+foreach vl 0.45 0.9 1.35
   alterparam vlock=$vl
   alterparam skew=-30p
   reset

@@ -77,7 +77,7 @@ and the test or run that covers it in this project. A part that is not built yet
      - Medium
      - Identical input gates on ref and fb, and an offset budget of 15 ps (5 ps of skew, about 120
        ps of reset, at most 4% mismatch from 0.45 to 1.35 V).
-     - ``pump_offset`` (``r7_offset``, the locked offset at vctl 0.45 and 1.35 V, with ref through
+     - ``pump_offset`` (``r7_offset``, the locked offset at vctl 0.45, 0.9 and 1.35 V, with ref through
        50 ohm and 200 ps edges and fb driven as the divider drives it) at every corner, which is still
        open, and the ``loop`` bench's settled phase error. Identical input gates were not enough. The
        slow reference edge crossed a high input threshold late at ss, so the input inverters now
