@@ -373,6 +373,59 @@ Detector, pump and filter
   had settled at 15.6 ps. r7_offset measures only the window ends, and the lock point at tt (0.858 V) sits mid-window.
   The pump went back to the buffers of commit ca12c51, and the pump offset at the window ends is open again.
 
+- Near lock the detector and pump delivered 1.9 times their DC current per ps of skew, because the reset was taken
+  from the latches' inner nodes and the later output was a runt whose height followed the skew
+  (`signoff sim signoff/yardclock.toml charge --corner tt`: slope 1.93 at trim -5, ratios 1.11 to 1.93). The reset
+  is now sensed on up and dn themselves, through a NAND with two stacks whose inputs come in both orders, and then
+  passes two inverters of delay. Without those inverters the pulse was 150 to 200 ps wide at tt, but the later output
+  stopped 40 to 60 mV short of the rail and the slope near lock was 1.10 (scratch copy of the charge deck at tt,
+  27 C). Even 10 to 15 mV short of the rail left a 2% excess. A sense NAND with 1 um stacks settled the ports better
+  than one with 2 um stacks, which loaded them. With the delay the outputs overlap for 254 ps in phase at tt (ss 336,
+  ff 192 ps, `tb_pfd`).
+
+- The pump's inverter drivers, with their very unequal pull strengths, left the dummy switches' gates at 1.2 to
+  1.5 V within the shorter pulse. Inverters sized to swing fully (1.5 / 2 um for the PMOS pair, 3 / 0.8 um for the
+  NMOS pair) made before they broke only through their edge rates, and in a scratch copy with dummy held exactly at
+  out the sink's charge a pulse still grew by 26 ps of its DC current from 0.45 to 1.35 V, as the steering node dipped
+  at each crossover. They gave r7_offset +1.4 / -20.4 / -61.8 ps at 0.45 / 0.9 / 1.35 V at tt. Each steering pair is
+  now driven by cross-coupled NOR (PMOS pair) or NAND (NMOS pair) gates, so that a gate turns its switch off only
+  after the other gate has turned its switch on. With dummy held exactly, the sink's charge a pulse then moves by
+  8 ps of its DC current over the window and the source's by 3 ps. Weaker switch-on devices (1 to 1.5 um in the NOR
+  and 2 to 3 um in the NAND, against 3 and 6 um) narrowed the offset's spread over the window, but raised the slope
+  near lock to 1.1 to 2.4 and moved the ss offsets by 25 ps, so they were not kept.
+
+- With both changes `signoff sim signoff/yardclock.toml charge --corner X` meets charge_linearity and charge_slope at
+  tt, ss and ff, -40 and 125 C, on the schematic (ratios 0.963 to 1.027, slopes 1.013 to 1.024). With them
+  `signoff sim signoff/yardclock.toml loop --corner tt` settles at 4.1 ps (lock_typical, schematic blocks and
+  extracted bank), where the former detector and pump had settled at 13.9 to 15.6 ps.
+
+- pump_offset is still open with the new detector and drivers. `signoff sim signoff/yardclock.toml r7_offset --corner X`
+  gives +27.3 / +6.6 / -13.4 ps at vctl 0.45 / 0.9 / 1.35 V at tt, +5.2 / +3.8 / -26.3 ps at ss and
+  +23.8 / +5.0 / -12.0 ps at ff (schematic, extracted bank). The cause is the dummy node's DC error. With both currents
+  steered into it, dummy sits +14.8 / -4.3 / -14.1 mV from out at tt in a DC sweep of the pump alone. Of that,
+  +8.4 / -4.0 / -11.0 mV is the two buffers' systematic offset, and the rest is the pump's own up/down mismatch
+  (+2.1 / -0.2 / -1.4%) through the buffers' 0.8 to 1.6 kohm output resistance. At a window end one steering pair
+  works in triode, and while both of its switches are on the error drives current between dummy and out. In a
+  scratch copy with dummy forced to out by an ideal follower the same deck gave +14.7 / +12.3 / +8.2 ps at tt,
+  +15.0 / +12.2 / +10.2 ps at ss and +11.3 / +9.4 / +5.3 ps at ff. These attempts on the dummy were not kept:
+
+  - The folded two-stage amplifier of commit de2e669, with the new detector and drivers. With its capacitor all on
+    vss (1 or 2 pF) dummy stays within 2 mV of out at DC at every corner, and the offsets were -0.9 / +10.9 / +5.7 ps
+    at tt and -7.8 / +7.9 / +3.0 ps at ff, but +41.9 / +10.0 / +6.6 ps at ss, and the slope near lock rose to 1.04
+    at tt. With half of its capacitor on out it met 15 ps at every corner (+14.6 / +12.5 / +5.3 ps at tt,
+    -7.6 / +11.2 / +4.4 ps at ss, +8.5 / +9.7 / +2.9 ps at ff), but the slope near lock was 1.064, outside
+    charge_slope, because the amplifier pulls part of each skewed pulse's charge back after the cycle.
+  - A slow integrating trim: an NMOS-input amplifier integrated dummy less out on 1 pF and steered a PMOS current
+    into dummy against a fixed 25 uA sink. It held dummy within 2 to 6 mV of out at 0.45 and 0.9 V, but lost its
+    gain above about 1.1 V, where its input pair's drains fall below their gates, and left dummy 10 to 56 mV off at
+    1.35 V.
+  - Buffer input pairs at l=1 in place of 0.5, or loads twice as wide, moved the DC error to +12.4 / -0.9 / -9.1 mV
+    at best at tt, and the pairs at l=1 add four times their gate area to vctl.
+
+  Those scratch runs, like the command benches, used ngspice's hsa compatibility mode, while signoff runs deck
+  benches without it. At ss and 0.45 V the two disagree: the signoff deck of r7_offset gives +5.2 ps without hsa and
+  +30.3 ps with `set ngbehavior=hsa`. Other points were not compared on the same netlist.
+
 Bias and preset
 ---------------
 
