@@ -477,9 +477,12 @@ Detector, pump and filter
   - Buffer input pairs at l=1 in place of 0.5, or loads twice as wide, moved the DC error to +12.4 / -0.9 / -9.1 mV
     at best at tt, and the pairs at l=1 add four times their gate area to vctl.
 
-  Those scratch runs, like the command benches, used ngspice's hsa compatibility mode, while signoff runs deck
-  benches without it. At ss and 0.45 V the two disagree: the signoff deck of r7_offset gives +5.2 ps without hsa and
-  +30.3 ps with `set ngbehavior=hsa`. Other points were not compared on the same netlist.
+- The command benches and the deck benches did not run the same models. signoff's own runs and the kit's ngspice
+  init set ``ngbehavior=hsa`` and ``ng_nomodcheck``, but model/spicerun.py set only the first, so every command bench
+  ran BSIM4's model check. The signoff deck of r7_offset at ss, run by hand in both ways, read +30.3 ps at 0.45 V with
+  the check and +5.2 ps without it (+5.8 ps with neither setting), and the other two voltages agreed to 0.1 ps. The
+  command benches now set ``ng_nomodcheck`` as well. The charge bench at ss and ff moved by at most 0.003 in its
+  ratios with the change.
 
 Bias and preset
 ---------------

@@ -9,7 +9,9 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+# The kit's own ngspice init sets both: HSPICE compatibility for its model cards, and no model check.
+# With the check on, a run of the r7_offset deck at ss read +30.3 ps at 0.45 V against +5.2 ps without it.
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 _FAILURE = re.compile(r"timestep too small|singular matrix|no such vector", re.IGNORECASE)
 _MEASURE = re.compile(
