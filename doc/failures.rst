@@ -623,6 +623,13 @@ Loop model and noise budget
   6.21 MHz (between). The table in rtl/yc_pkg.sv stays at -5, -4 and -4 until the detector's late output
   is a full-rail pulse, and the rows stay open.
 
+- With the sensed-reset detector and the cross-coupled pump drivers, `make placement` on commit 8cdeaaa (the
+  three corners side by side, two charge runs each, 34 minutes) measured a slope of 1.007 to 1.030 times the DC
+  current at every trim code and corner. The chooser, which aimed at 3.0 MHz, picked -6, -5 and -4, and put the
+  lowest lock point at 2.50 MHz, on the row's limit. It now aims at 3.16 MHz, the geometric centre of 2.5 to
+  4 MHz, and picks -5 below, -5 between and -4 above (2.75 to 3.80, 2.64 to 3.43 and 2.75 to 3.48 MHz over
+  112, 48 and 4 lock points), which rtl/yc_pkg.sv now holds.
+
 - `make cases` stopped after tt once the bandwidth row failed, because `signoff sim` exits non-zero on a
   missed row. It now runs every corner and lets the copy fail where a bench left no parameters.
 

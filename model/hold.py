@@ -21,7 +21,8 @@ ACQUIRE_CYCLES = 256
 LOCK_CYCLES = 128
 SETTLE_CYCLES = 256
 RAMP_CYCLES = 2000
-BANDWIDTH_TARGET = 3.0e6
+# Aim at the geometric centre of the 2.5 to 4 MHz row, which leaves the same margin in ratio to both limits
+BANDWIDTH_TARGET = math.sqrt(2.5e6 * 4.0e6)
 OUTCOMES = ("below", "between", "above")
 RUNS_FILE = "hold_runs.json"
 
