@@ -64,6 +64,12 @@ Closed loop
   difference 11.5%). The ff lock point sits at 1.054 V, 0.07 V above Vp at -40 C, where K changes fastest with
   vctl. The cause is not found yet, and the row stays open.
 
+- At ff the loop bench failed in CI: the two probes 15 mV either side of the lock voltage read the gain
+  comparators as between, and the main run, which starts at the lock voltage itself, read below at the
+  hold. The probes had straddled a comparator level. The trim is now set from a third probe that runs
+  the main run's own deck up to the hold, from the same start, so the two read the same comparators
+  (ff: between at the probes, below at the start, trim -5 either way).
+
 Oscillator, coil and bank
 -------------------------
 
@@ -139,6 +145,15 @@ Oscillator, coil and bank
 - A 40 kohm and 5 pF filter on the tail gate against the bias's flicker noise was taken out again. Its
   200 ns recovery moved the frequency after a vctl step, and the T1 step ratio at ss fell from 0.984 to
   0.960.
+
+- The gate settling row failed at ss in CI (0.9455) after the bank's off switches moved to 0.44 of vdd.
+  The cause was the bench, not the bank: ngspice keeps a measure to 7 digits, so each crossing time
+  near 340 ns was rounded to 0.1 ps, which is 173 kHz of the frequency over 8 periods, and the change
+  at 1.2 V is only 1.8 MHz at ss. The late frequencies of three different runs came out equal to 13
+  digits. The bench now measures each 8-period span as one trig-to-targ measure, which keeps 1 fs, and
+  a test reads a 20 kHz difference 339 ns into a run. The ratios are now 0.988 / 0.988 at ss, 1.077 /
+  1.070 at tt and 1.222 / 1.082 at ff (0.7 / 1.2 V, ``signoff sim`` of ``t1_step``, extracted bank).
+  The earlier T1 figures in these notes were read with the rounded measure.
 
 - The VCO bench took 3 minutes a temperature with every code measured at Vp. It now measures only codes
   0 and 15 at Vp and takes the search code from its grid.

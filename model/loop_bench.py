@@ -368,6 +368,21 @@ def probe_start(folder, vdd, code, predicted, gate_start, sag, table, span=PROBE
     return vlock, error, gain, outcome
 
 
+def start_outcome(folder, vdd, code, vstart, gate_start, sag, table, trim):
+    """The gain comparators' outcome at HOLD from a probe at the main run's own start.
+
+    The main run is this probe continued, so the two read alike; the two probes either side of the
+    lock voltage can straddle a comparator level that the start lies beyond.
+    """
+    deck = loop_deck(vdd, code, vstart, gate_start, HOLD + PERIOD, "probe_start.txt", table, sag,
+                     probe=True, trim=trim)
+    log = held_start(spicerun.run(deck, folder, "probe_start"))
+    reading = spicerun.measures(log, required=["outcome"])["outcome"]
+    if not (math.isfinite(reading) and reading == round(reading) and 0 <= reading < len(hold.OUTCOMES)):
+        raise RuntimeError(f"the start probe read the gain comparators as {reading}, not one of 0, 1 and 2")
+    return int(reading)
+
+
 def held_start(log):
     """Fail when ngspice fell back on its transient operating point, which drops the .ic lines."""
     text = Path(log).read_text(errors="replace")
@@ -535,11 +550,15 @@ def transistor_loop(folder, vdd, offset=0.0):
           f"{probe_gain / 1e6:.0f} MHz/V, so the lock voltage is {vlock:.4f} V and the run starts at "
           f"{vstart:.4f} V", flush=True)
 
-    # Set the trim from the probes' comparators for the whole run
-    trim = 0 if table is None else table[hold.OUTCOMES[outcome]]
+    # Set the trim for the whole run from the comparators at the run's own start
+    trim = 0
     if table is not None:
-        print(f"loop: the probes read the gain comparators as {hold.OUTCOMES[outcome]}, so the pump runs "
-              f"at trim {trim} from the start", flush=True)
+        near = outcome
+        outcome = start_outcome(folder, vdd, code, vstart, gate_start, sag, table, table[hold.OUTCOMES[near]])
+        trim = table[hold.OUTCOMES[outcome]]
+        print(f"loop: the probes read the gain comparators as {hold.OUTCOMES[near]} near the lock voltage "
+              f"and {hold.OUTCOMES[outcome]} at the start, so the pump runs at trim {trim} from the start",
+              flush=True)
 
     # Hold, release and settle in one run
     stop = run_length()

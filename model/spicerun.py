@@ -1,17 +1,26 @@
 """ngspice runs for command benches"""
 
+import contextlib
+import fcntl
 import math
 import os
 import re
 import subprocess
 import sys
+import tempfile
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 # The kit's own ngspice init sets both: HSPICE compatibility for its model cards, and no model check.
 # With the check on, a run of the r7_offset deck at ss read +30.3 ps at 0.45 V against +5.2 ps without it.
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+# Every bench process on the machine shares one core a run through these lock files, as make's jobserver
+# does, so that benches that start many runs side by side never hold more runs than the machine has cores.
+SLOTS = Path(tempfile.gettempdir()) / "yardclock-ngspice-slots"
+SLOT_POLL = 0.2
 
 _FAILURE = re.compile(r"timestep too small|singular matrix|no such vector", re.IGNORECASE)
 _MEASURE = re.compile(
@@ -32,6 +41,31 @@ def header_and_netlist():
             raise RuntimeError(f"{variable} names a missing file: {path}")
         paths.append(path.resolve())
     return paths[0], paths[1]
+
+
+@contextlib.contextmanager
+def machine_slot(count=None, folder=None):
+    """Hold one of count lock files (default: the cores this process may use) for the length of a run."""
+    count = len(os.sched_getaffinity(0)) if count is None else int(count)
+    if count < 1:
+        raise ValueError(f"{count} slots: at least one is needed")
+    folder = Path(SLOTS if folder is None else folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
 
 
 def _offending_line(text):
@@ -66,9 +100,10 @@ def run(deck, folder, name):
     # Run ngspice
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck_path.name, "-o", log_path.name],
-            cwd=folder, env=environment, capture_output=True, text=True)
+        with machine_slot():
+            result = subprocess.run(
+                ["ngspice", "-b", deck_path.name, "-o", log_path.name],
+                cwd=folder, env=environment, capture_output=True, text=True)
     except OSError as error:
         raise RuntimeError(f"{folder}: ngspice could not start: {error}") from error
 
@@ -88,7 +123,7 @@ def run(deck, folder, name):
 def side_by_side(jobs):
     """Results of the (function, arguments) jobs in order, each in a thread of its own.
 
-    Each job runs its own ngspice session, which keeps to one thread.
+    Each job runs its own ngspice session, which keeps to one thread and waits for a machine slot.
     """
     with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]

@@ -24,20 +24,33 @@ def step_deck(header, netlist, vctl, temperature=None):
     lines = ["* varactor gate settling"] + vco_bench.oscillator_lines(header, netlist, temperature) + [
         f".param {bits}",
         f"vctl vctl 0 pwl(0 {vctl:.6g} {START:.6e} {vctl:.6g} {START + 100e-12:.6e} {vctl + STEP_V:.6g})",
+        "* The tank's differential voltage as a node of its own, for the trig and targ of each span",
+        "btank tank_d 0 v=v(tank_p)-v(tank_n)",
         ".control",
         "set num_threads=1",
         "set numdgt=12",
         f"tran {TIME_STEP:.6g} {stop:.6e} 0 {TIME_STEP:.6g}",
     ]
-    for name, start in windows.items():
-        lines += [
-            f"meas tran {name}_first when v(tank_p)=v(tank_n) rise=1 td={start:.6e}",
-            f"meas tran {name}_last when v(tank_p)=v(tank_n) rise={RISES} td={start:.6e}",
-            f"let f_{name} = {RISES - 1}/({name}_last-{name}_first)",
-            f"print f_{name}",
-        ]
+    lines += window_lines(windows)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def window_lines(windows, rises=RISES):
+    """Control lines that print f_NAME, the tank's frequency over rises - 1 periods from each start.
+
+    ngspice keeps a measure to 7 digits, so a crossing time near 340 ns is rounded to 0.1 ps, 170 kHz
+    of the frequency over 8 periods; the span itself, measured as trig to targ, keeps 1 fs.
+    """
+    lines = []
+    for name, start in windows.items():
+        lines += [
+            f"meas tran {name}_span trig v(tank_d) val=0 rise=1 td={start:.6e} "
+            f"targ v(tank_d) val=0 rise={rises} td={start:.6e}",
+            f"let f_{name} = {rises - 1}/{name}_span",
+            f"print f_{name}",
+        ]
+    return lines
 
 
 def step_ratio(base, early, late):

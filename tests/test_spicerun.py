@@ -126,3 +126,41 @@ def test_side_by_side_keeps_order():
 
     assert spicerun.side_by_side([(late, ("a", 0.05)), (late, ("b", 0.0))]) == ["a", "b"]
     assert spicerun.side_by_side([(late, ("b", 0.0)), (late, ("a", 0.05))]) == ["b", "a"]
+
+
+# Machine slots shared by every bench process
+
+def test_machine_slot_hands_out_each_slot_once(tmp_path):
+    with spicerun.machine_slot(2, tmp_path) as first, spicerun.machine_slot(2, tmp_path) as second:
+        assert sorted([first, second]) == [0, 1]
+
+
+def test_machine_slot_waits_while_every_slot_is_held(tmp_path):
+    import threading
+    taken = threading.Event()
+
+    def other():
+        with spicerun.machine_slot(1, tmp_path):
+            taken.set()
+
+    with spicerun.machine_slot(1, tmp_path):
+        thread = threading.Thread(target=other)
+        thread.start()
+        assert not taken.wait(4 * spicerun.SLOT_POLL)
+    assert taken.wait(20 * spicerun.SLOT_POLL)
+    thread.join()
+
+
+def test_machine_slot_is_free_again_after_a_failed_run(tmp_path):
+    with pytest.raises(RuntimeError):
+        with spicerun.machine_slot(1, tmp_path):
+            raise RuntimeError("run failed")
+    with spicerun.machine_slot(1, tmp_path) as index:
+        assert index == 0
+
+
+@pytest.mark.parametrize("count", [0, -1])
+def test_machine_slot_without_slots_fails(tmp_path, count):
+    with pytest.raises(ValueError, match="at least one"):
+        with spicerun.machine_slot(count, tmp_path):
+            pass

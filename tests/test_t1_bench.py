@@ -38,3 +38,25 @@ def test_deck_steps_once_and_reads_three_windows():
     assert "pwl(0 0.7 4.000000e-08 0.7 4.010000e-08 0.72)" in deck
     for name in ("base", "early", "late"):
         assert f"print f_{name}" in deck
+        assert f"let f_{name} = {t1_bench.RISES - 1}/{name}_span" in deck
+    # Each frequency comes from one trig-to-targ span, never from two absolute crossing times
+    assert " when " not in deck
+
+
+def test_window_lines_resolve_a_small_change_late_in_a_run(tmp_path):
+    # Two sines 20 kHz apart, read 339 ns into the run, where one crossing time keeps only 0.1 ps
+    from model import spicerun
+    freqs = (3.7e9, 3.7e9 + 20e3)
+    lines = ["* known frequencies"]
+    for index, f in enumerate(freqs):
+        lines += [f"vp{index} p{index} 0 sin(0 0.5 {f:.9e})", f"vn{index} n{index} 0 sin(0 -0.5 {f:.9e})",
+                  f"b{index} d{index} 0 v=v(p{index})-v(n{index})"]
+    lines += [".control", "set numdgt=12", "tran 2.5e-12 342e-9 0 2.5e-12"]
+    for index in range(2):
+        lines += [line.replace("tank_d", f"d{index}").replace("f_late", f"f_late{index}")
+                  .replace("late_span", f"late{index}_span") for line in t1_bench.window_lines({"late": 339e-9})]
+    lines += ["quit", ".endc", ".end"]
+    log = spicerun.run("\n".join(lines), tmp_path, "windows")
+    figures = spicerun.measures(log, required=["f_late0", "f_late1"])
+    assert figures["f_late0"] == pytest.approx(freqs[0], abs=3e3)
+    assert figures["f_late1"] - figures["f_late0"] == pytest.approx(20e3, abs=5e3)
