@@ -63,7 +63,8 @@ def pulse_pwl(rises, high, vdd, edge):
     return ", ".join(f"{time:.6e}, {value:g}" for time, value in points)
 
 
-def charge_deck(header, netlist, vdd, trim, vctl, skews, record, temperature=None, max_step=MAX_STEP, warm=None):
+def charge_deck(header, netlist, vdd, trim, vctl, skews, record, temperature=None, max_step=MAX_STEP, warm=None,
+                period=PERIOD):
     """Detector and pump wired as in yc_pll, vctl held, the fb source skew stepped from cycle to cycle.
 
     The reference comes through 50 ohm with 200 ps edges and fb through two inverters sized as the
@@ -72,8 +73,8 @@ def charge_deck(header, netlist, vdd, trim, vctl, skews, record, temperature=Non
     """
     netlist_text = Path(netlist).read_text()
     bits = trim_bits(trim)
-    references, feedbacks = source_edges(skews, warm=warm)
-    stop = references[-1] + PERIOD / 2 + EDGE
+    references, feedbacks = source_edges(skews, period=period, warm=warm)
+    stop = references[-1] + period / 2 + EDGE
     pfd = instance("xpfd", "yc_pfd", subckt_ports(netlist_text, "yc_pfd"),
                    dict(vdd="vdd", vss="0", ref="ref", fb="fb", en="vdd", up="up", upb="upb", dn="dn", dnb="dnb"))
     pump = instance("xcp", "yc_cp", subckt_ports(netlist_text, "yc_cp"),
@@ -83,7 +84,7 @@ def charge_deck(header, netlist, vdd, trim, vctl, skews, record, temperature=Non
                     dict(vdd="vdd", vss="0", nbias="nbias", pbias="pbias", ibias_cp="ibias_cp",
                          ibias_pre="ibias_pre"))
     temperature_line = "" if temperature is None else f"option temp={temperature:g}"
-    high = PERIOD / 2 - EDGE
+    high = period / 2 - EDGE
     return f"""* detector and pump charge per cycle
 .include "{header}"
 .include "{netlist}"
@@ -100,7 +101,7 @@ rref refsrc ref 50
 cw_ref ref 0 10f
 
 * fb through the static divider's last two stages
-bfb fbsrc 0 v=pwl(time, {pulse_pwl(feedbacks - SOURCE_EDGE / 2 + EDGE / 2, PERIOD / 2 - SOURCE_EDGE, vdd, SOURCE_EDGE)})
+bfb fbsrc 0 v=pwl(time, {pulse_pwl(feedbacks - SOURCE_EDGE / 2 + EDGE / 2, period / 2 - SOURCE_EDGE, vdd, SOURCE_EDGE)})
 xfb1n fbm fbsrc 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xfb1p fbm fbsrc vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xfb2n fb fbm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -245,28 +246,30 @@ def linearity(skews, charges, current, offsets=ROW_OFFSETS, span=SLOPE_SPAN):
     return s0, ratios, slope(skews, charges, s0, span) / current
 
 
-def path_skew(header, netlist, folder, name, vdd, trim, vctl, temperature=None):
+def path_skew(header, netlist, folder, name, vdd, trim, vctl, temperature=None, period=PERIOD):
     """Port skew at equal source times, from two cycles of the same deck."""
     folder = Path(folder)
     record = f"{name}.txt"
-    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, [0.0], record, temperature, warm=1), folder, name)
+    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, [0.0], record, temperature, warm=1, period=period),
+                 folder, name)
     time, (ref, fb, current, _, _) = waveform.read_wrdata(folder / record, 5)
-    skews, _ = cycle_charges(time, ref, fb, current, vdd, 1, warm=1)
+    skews, _ = cycle_charges(time, ref, fb, current, vdd, 1, period=period, warm=1)
     return float(skews[-1])
 
 
-def run_charge(header, netlist, folder, name, vdd, trim, vctl, skews, temperature=None):
+def run_charge(header, netlist, folder, name, vdd, trim, vctl, skews, temperature=None, period=PERIOD):
     """Charge a cycle near the port skews asked for; returns (measured port skews, charges).
 
     A short run first finds the fb path's delay, so that the source skews land on the port skews.
     """
     folder = Path(folder)
-    offset = path_skew(header, netlist, folder, f"{name}_path", vdd, trim, vctl, temperature)
+    offset = path_skew(header, netlist, folder, f"{name}_path", vdd, trim, vctl, temperature, period)
     record = f"{name}.txt"
     sources = [skew - offset for skew in skews]
-    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, sources, record, temperature), folder, name)
+    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, sources, record, temperature, period=period),
+                 folder, name)
     time, (ref, fb, current, _, _) = waveform.read_wrdata(folder / record, 5)
-    return cycle_charges(time, ref, fb, current, vdd, len(sources))
+    return cycle_charges(time, ref, fb, current, vdd, len(sources), period=period)
 
 
 def run_dc(header, netlist, folder, name, vdd, trim, vctl, temperature=None):

@@ -735,6 +735,8 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"])
     offset = start_error()
     print(f"loop: corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, {vdd} V, {temperature:g} C", flush=True)
+    # The closed-loop run is the longest of a sign-off run, so this bench's runs take free cores first
+    spicerun.take_slots_first()
 
     # Model parameters from the block runs, measured alongside the transistor runs, which do not need them
     print("loop: model parameters from the block runs, alongside, logged in model.log", flush=True)

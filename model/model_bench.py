@@ -286,6 +286,9 @@ def main(argv=None):
     if arguments.cases:
         copy_cases()
         return 0
+
+    # The model's many short runs wait behind the block and loop benches, which take longer a run
+    spicerun.take_slots_last()
     return bench()
 
 

@@ -41,6 +41,10 @@ LOOP_DELAY = 5e-9
 ASSUMED_LEVELS = {"low": -0.1, "high": 0.15}
 ASSUMED_HYSTERESIS = 0.01
 CHARGE_VCTL = 0.9
+# The charge tables step the skew at 4 ns a cycle, not the reference's 8 ns, which takes a third of the
+# time. At ff, -40 C and trim -5 the zero skew moved 0.014 ps and the slope 0.05%, and the charge at
+# +-400 ps 0.65%; the charge_linearity row keeps the reference's own period.
+CHARGE_PERIOD = 4e-9
 SEARCH_TRIM = 0
 CHARGE_POINTS = 5
 
@@ -847,7 +851,8 @@ def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None):
     for end in ENDS:
         for trim in trims:
             name = _name(f"charge_{trim + 8}", end)
-            jobs.append((charge.run_charge, (header, netlist, folder, name, vdd, trim, CHARGE_VCTL, skews, end)))
+            jobs.append((charge.run_charge, (header, netlist, folder, name, vdd, trim, CHARGE_VCTL, skews, end,
+                                             CHARGE_PERIOD)))
             jobs.append((charge.run_dc, (header, netlist, folder, f"dc_{name}", vdd, trim, CHARGE_VCTL, end)))
     print(f"model: charge a cycle at trims {list(trims)}, {len(skews)} skews, both ends", flush=True)
     if parallel is None:
@@ -1057,6 +1062,7 @@ def main(argv=None):
     if len(argv) not in (2, 3) or (len(argv) == 3 and not (argv[2].isdigit() and int(argv[2]) > 0)):
         print("usage: python3 -m model.params FOLDER OUTPUT [RUNS]", file=sys.stderr)
         return 2
+    spicerun.take_slots_last()
     try:
         measure(argv[0], parallel=int(argv[2]) if len(argv) == 3 else None).save(argv[1])
     except (RuntimeError, ValueError, KeyError, OSError) as error:

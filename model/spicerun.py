@@ -43,29 +43,92 @@ def header_and_netlist():
     return paths[0], paths[1]
 
 
+# Runs wait their turn in three levels: the closed-loop bench's chain first, then the block benches,
+# then the model's parameter runs, which are many and short and end long before the loop run does.
+FIRST, NORMAL, LAST = 2, 1, 0
+_LEVEL = {"process": NORMAL}
+
+
+def take_slots_first():
+    """Let every later run of this process take a free slot before the runs of other benches."""
+    _LEVEL["process"] = FIRST
+
+
+def take_slots_last():
+    """Let every later run of this process leave free slots to the runs of other benches."""
+    _LEVEL["process"] = LAST
+
+
+def _waiting_above(folder, level):
+    """True while a run of a higher level waits for a slot; its lock file is held for as long as it waits."""
+    for path in folder.glob("wait*-*"):
+        try:
+            theirs = int(path.name[4:path.name.index("-")])
+        except ValueError:
+            continue
+        if theirs <= level:
+            continue
+        try:
+            handle = open(path, "a")
+        except FileNotFoundError:
+            continue
+        try:
+            fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        else:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            with contextlib.suppress(FileNotFoundError):
+                path.unlink()
+        finally:
+            handle.close()
+    return False
+
+
 @contextlib.contextmanager
-def machine_slot(count=None, folder=None):
-    """Hold one of count lock files (default: the cores this process may use) for the length of a run."""
+def machine_slot(count=None, folder=None, level=None):
+    """Hold one of count lock files (default: the cores this process may use) for the length of a run.
+
+    A waiting run marks itself with its level (default: the process's), and a run takes a free slot
+    only while no run of a higher level waits.
+    """
     count = len(os.sched_getaffinity(0)) if count is None else int(count)
     if count < 1:
         raise ValueError(f"{count} slots: at least one is needed")
+    level = _LEVEL["process"] if level is None else int(level)
     folder = Path(SLOTS if folder is None else folder)
     folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(count):
-            handle = open(folder / f"slot{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(SLOT_POLL)
+    mark_path = folder / f"wait{level}-{os.getpid()}-{threading.get_ident()}"
+    mark = open(mark_path, "w")
+    fcntl.flock(mark, fcntl.LOCK_EX)
+    try:
+        while True:
+            if not _waiting_above(folder, level):
+                for index in range(count):
+                    handle = open(folder / f"slot{index}", "a")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    if mark is not None:
+                        mark_path.unlink()
+                        fcntl.flock(mark, fcntl.LOCK_UN)
+                        mark.close()
+                        mark = None
+                    try:
+                        yield index
+                    finally:
+                        fcntl.flock(handle, fcntl.LOCK_UN)
+                        handle.close()
+                    return
+            time.sleep(SLOT_POLL)
+    finally:
+        if mark is not None:
+            with contextlib.suppress(FileNotFoundError):
+                mark_path.unlink()
+            fcntl.flock(mark, fcntl.LOCK_UN)
+            mark.close()
 
 
 def _offending_line(text):

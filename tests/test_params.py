@@ -407,7 +407,8 @@ def test_charge_trims_are_the_search_and_the_table():
 def fake_charge(monkeypatch, fail=None):
     from model import charge
 
-    def run_charge(header, netlist, folder, name, vdd, trim, vctl, skews, temperature=None):
+    def run_charge(header, netlist, folder, name, vdd, trim, vctl, skews, temperature=None, period=None):
+        assert period == params.CHARGE_PERIOD
         if name == fail:
             raise RuntimeError(f"{name} failed")
         current = 100e-6 * (1 + 0.05 * trim) * (2 if temperature > 0 else 1)

@@ -164,3 +164,48 @@ def test_machine_slot_without_slots_fails(tmp_path, count):
     with pytest.raises(ValueError, match="at least one"):
         with spicerun.machine_slot(count, tmp_path):
             pass
+
+
+def wait_for_marks(folder, count):
+    import time
+    for _ in range(500):
+        if len(list(folder.glob("wait*-*"))) >= count:
+            return
+        time.sleep(0.01)
+    raise AssertionError(f"fewer than {count} runs marked themselves as waiting")
+
+
+@pytest.mark.parametrize("levels", [(spicerun.FIRST, spicerun.NORMAL), (spicerun.NORMAL, spicerun.LAST),
+                                    (spicerun.FIRST, spicerun.LAST)])
+@pytest.mark.parametrize("started", ["higher first", "lower first"])
+def test_machine_slot_leaves_a_free_slot_to_the_higher_level(tmp_path, levels, started):
+    import threading
+    import time
+    higher, lower = levels
+    order = []
+    held = spicerun.machine_slot(1, tmp_path)
+    held.__enter__()
+
+    def run(level):
+        with spicerun.machine_slot(1, tmp_path, level=level):
+            order.append(level)
+
+    threads = [threading.Thread(target=run, args=(level,))
+               for level in ((higher, lower) if started == "higher first" else (lower, higher))]
+    for thread in threads:
+        thread.start()
+    wait_for_marks(tmp_path, 2)
+    time.sleep(4 * spicerun.SLOT_POLL)
+    assert order == []
+    held.__exit__(None, None, None)
+    for thread in threads:
+        thread.join()
+    assert order == [higher, lower]
+    assert not list(tmp_path.glob("wait*-*"))
+
+
+def test_a_stale_mark_holds_nobody_back(tmp_path):
+    (tmp_path / f"wait{spicerun.FIRST}-1-1").write_text("")
+    with spicerun.machine_slot(1, tmp_path, level=spicerun.LAST) as index:
+        assert index == 0
+    assert not list(tmp_path.glob("wait*-*"))
