@@ -39,6 +39,11 @@ set num_threads=1
 set worst = 0
 set worst_at = none
 set unit = _ua
+set have_prev = 0
+set step_up_max = -1e9
+set step_up_min = 1e9
+set step_dn_max = -1e9
+set step_dn_min = 1e9
 
 * Run every code from -8 to 7
 foreach b3 1 0
@@ -70,6 +75,30 @@ foreach b3 1 0
         echo "i_up_$label$unit = $&up_ua"
         echo "i_dn_$label$unit = $&dn_ua"
 
+        * Keep the largest and smallest step from the code below
+        if $have_prev eq 1
+          let step_up = up_ua - $prev_up
+          let step_dn = dn_ua - $prev_dn
+          if step_up gt $step_up_max
+            set step_up_max = "$&step_up"
+          end
+          if step_up lt $step_up_min
+            set step_up_min = "$&step_up"
+          end
+          if step_dn gt $step_dn_max
+            set step_dn_max = "$&step_dn"
+          end
+          if step_dn lt $step_dn_min
+            set step_dn_min = "$&step_dn"
+          end
+        else
+          set first_up = "$&up_ua"
+          set first_dn = "$&dn_ua"
+        end
+        set have_prev = 1
+        set prev_up = "$&up_ua"
+        set prev_dn = "$&dn_ua"
+
         * Keep the worst mismatch over the window
         let mismatch = 200 * (iup - idn) / (iup + idn)
         let highest = vecmax(mismatch)
@@ -86,6 +115,18 @@ end
 
 echo "worst mismatch at $worst_at"
 echo "cp_mismatch_pct = $worst"
+
+* Judge each step against the mean step from code -8 to 7
+let lsb_up = ($prev_up - $first_up) / 15
+let lsb_dn = ($prev_dn - $first_dn) / 15
+let dnl_up_high = abs($step_up_max / lsb_up - 1)
+let dnl_up_low = abs($step_up_min / lsb_up - 1)
+let dnl_dn_high = abs($step_dn_max / lsb_dn - 1)
+let dnl_dn_low = abs($step_dn_min / lsb_dn - 1)
+compose dnl values $&dnl_up_high $&dnl_up_low $&dnl_dn_high $&dnl_dn_low
+let worst_dnl = vecmax(dnl)
+echo "mean step $&lsb_up uA up, $&lsb_dn uA down; steps $step_up_min to $step_up_max up, $step_dn_min to $step_dn_max down"
+echo "cp_trim_dnl_lsb = $&worst_dnl"
 .endc
 
 .end
