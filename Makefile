@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim test pytest signoff logic flow model cases placement hold-plot noise-plot layout bank-plot stress-sweep crossings power-schematic clean
+.PHONY: setup sim test pytest signoff logic flow model cases placement hold-plot noise-plot layout bank-plot stress-sweep crossings power-schematic results clean
 
 # Python packages and the Debian tools that the targets use, where missing
 setup:
@@ -71,6 +71,10 @@ crossings: layout
 # Typical-corner loop with every block, the bank too, from its schematic, for the power row
 power-schematic: setup
 	$(SIGNOFF) sim signoff/yardclock.toml loop --corner tt --schematic
+
+# Datasheet table of the last sign-off run
+results:
+	$(PYTHON) -m scripts.results signoff/yardclock.toml build/signoff/yardclock
 
 # Everything that CI runs
 test: pytest signoff
