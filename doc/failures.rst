@@ -70,6 +70,16 @@ Closed loop
   the main run's own deck up to the hold, from the same start, so the two read the same comparators
   (ff: between at the probes, below at the start, trim -5 either way).
 
+- With the sensed-reset detector and the trim table -5 / -5 / -4 the loop at ss settled to 35.0 ps after
+  128 cycles, still falling toward about +32 ps (tt 14.7 ps, ff 2.0 ps, CI-equivalent run of ``make
+  test`` on commit 1f1f750), against 9.2 ps with the old detector. The filter's charge balance puts the
+  loop's zero net charge at +24.1 ps, where the detector and pump deck gives -0.9 ps at 0.9 V and the
+  r7_offset deck at the lock point (0.765 V, trim -5) +8.5 ps. Holds of the loop deck at ss with the
+  pump disabled, and with the preset, the window comparators or the pump taken off vctl in turn, all
+  moved 0.16 to 0.27 uA onto vctl and C1 from 100 to 450 ns, so part of the offset comes from the
+  oscillator and filter side of vctl. The source is not found yet, and lock_corners and model_agreement
+  (21.0% at ss) stay open.
+
 Oscillator, coil and bank
 -------------------------
 
