@@ -98,9 +98,12 @@ def machine_slot(count=None, folder=None, level=None):
     level = _LEVEL["process"] if level is None else int(level)
     folder = Path(SLOTS if folder is None else folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # Lock the mark before it takes its name, so that no other run can find it unlocked and call it stale
     mark_path = folder / f"wait{level}-{os.getpid()}-{threading.get_ident()}"
-    mark = open(mark_path, "w")
+    unnamed = folder / f"new-{os.getpid()}-{threading.get_ident()}"
+    mark = open(unnamed, "w")
     fcntl.flock(mark, fcntl.LOCK_EX)
+    os.replace(unnamed, mark_path)
     try:
         while True:
             if not _waiting_above(folder, level):
