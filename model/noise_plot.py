@@ -69,12 +69,13 @@ def draw(data, run, out, carrier=32 * noise_decks.F_REF):
     axes.set_ylim(-180, -60)
     axes.set_xlabel("offset from 4 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Closed-loop phase noise by source, {run['corner']}, {run['temperature_c']:g} C (model estimate)",
-                   fontsize=10)
+    axes.set_title(f"Closed-loop phase noise by source, {run['corner']}, lock point at {run['temperature_c']:g} C "
+                   "(model estimate)", fontsize=10)
     axes.grid(True, which="both", alpha=0.25)
     axes.legend(fontsize=7, loc="lower left", framealpha=0.9)
-    note = (f"Run at {run['corner']} on the schematic, band {run['band']} at {run['vctl_v']:.3f} V, "
-            f"trim {run['trim']}, with {run['loop']}. Jitter is integrated from 10 kHz to 62.5 MHz (shaded).")
+    note = (f"Process corner {run['corner']}, parameters measured on the extracted bank with the other blocks as "
+            f"schematics, lock point on band {run['band']} at {run['vctl_v']:.3f} V and {run['temperature_c']:g} C, "
+            f"trim {run['trim']}, from the {run['loop']}. Jitter is integrated from 10 kHz to 62.5 MHz (shaded).")
     lines = textwrap.wrap(note, 110)
     figure.tight_layout(rect=(0, 0.025 * (len(lines) + 1), 1, 1))
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=7, va="bottom")

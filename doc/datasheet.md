@@ -1,6 +1,6 @@
 # yardclock datasheet
 
-yardclock multiplies a 125 MHz CMOS reference by 32 to give a 3.9 to 4.1 GHz differential CML clock. The band is chosen once at start-up from a 4-bit MIM bank, and a pfet_01v8 varactor tunes within the band over a 0.4 to 1.4 V control window, so that the loop holds one band code from -40 to 125 °C. The start-up logic searches the band, sets the pump trim from where the loop locked, and reports lock and drift. The figures here are from the clean-clone CI run on commit 9de7fb4 (`make test`, 1649 s on 8 cores). Every bench that holds the bank simulated its capacitance extraction from layout/yc_bank.py, and the other blocks are schematics with junction areas and estimated wire loads. The model's figures use parameters that its bench measured on the same netlists at each corner.
+yardclock multiplies a 125 MHz CMOS reference by 32 to give a 3.9 to 4.1 GHz differential CML clock. The band is chosen once at start-up from a 4-bit MIM bank, and a pfet_01v8 varactor tunes within the band over a 0.4 to 1.4 V control window, so that the loop holds one band code from -40 to 125 °C. The start-up logic searches the band, sets the pump trim from where the loop locked, and reports lock and drift. The figures here are from the clean-clone CI run on commit 15dc174 (`.ci/run`, which runs `make test`, 2573 s on 8 cores). Every bench that holds the bank simulated its capacitance extraction from layout/yc_bank.py, and the other blocks are schematics with junction areas and estimated wire loads. The model's figures use parameters that its bench measured on the same netlists at each corner.
 
 ## Operating conditions
 
@@ -39,46 +39,85 @@ The logic's register port (reg_addr, reg_wdata, reg_we, reg_rdata) runs in the r
 | 2 | TRIM | [7:6] table index, [3:0] signed entry | [7:6] last index written, [3:0] its entry |
 | 3 | STATUS | none | [0] lock, [1] lost_lock (sticky until restart), [2] drift alarm (sticky until alarm clear), [3] cal_done, [4] cal_fail, [5] drift_alarm live, [7:6] gain outcome |
 
-The trim table's reset entries are -5 below the gain comparators' levels, -4 between them and -4 above them.
+The trim table's reset entries are -5 below the gain comparators' levels, -5 between them and -4 above them.
 
 ## Results
 
-Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commit 9de7fb4. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). The model's hold runs ramp each corner's process from -40 to 125 °C and back, with a supply step from 1.71 to 1.89 V. "Extracted bank" means the bench simulated the bank's extraction with every other block as a schematic.
+Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commit 15dc174, and the table was written from that run's folder by `make results`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each figure is the worst over the temperatures, supplies and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The model's hold runs ramp each corner's process from -40 to 125 °C and back, with a supply step from 1.71 to 1.89 V. "Extracted bank" means that the bench simulated the bank's extraction with every other block as a schematic, and "model, extracted bank" that the loop model ran on parameters measured that way. The rows from `coverage_low` to `logic_route` are the specification's, and the rest are the design's own.
 
-| Row | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| Lowest frequency, -40 / 125 °C | ≤ 3.9 GHz | 3.611 / 3.581 GHz | 3.448 / 3.421 GHz | 3.767 / 3.732 GHz | extracted bank |
-| Highest frequency, -40 / 125 °C | ≥ 4.1 GHz | 4.551 / 4.406 GHz | 4.419 / 4.286 GHz | 4.672 / 4.522 GHz | extracted bank |
-| Band overlap, -40 / 125 °C | ≥ 0.333 steps | 5.43 / 3.95 | 4.81 / 3.67 | 5.83 / 4.12 | extracted bank |
-| Bandwidth, every lock point | 2.5 to 4 MHz | 2.75 to 3.64 MHz | 3.02 to 3.74 MHz | 2.68 to 3.39 MHz | model, extracted bank |
-| Phase margin, every lock point | ≥ 55° | 63.6° | 64.1° | 61.5° | model, extracted bank |
-| Random jitter, 10 kHz to 62.5 MHz | ≤ 1.5 ps | 0.53 ps | 0.43 ps | 0.41 ps | model estimate, extracted bank |
-| Random jitter, stretch | ≤ 1.0 ps | 0.53 ps | 0.43 ps | 0.41 ps | model estimate, extracted bank |
-| Reference spur | ≤ -40 dBc | -66.6 dBc | -70.2 dBc | -68.4 dBc | extracted bank |
-| Reference spur, stretch | ≤ -45 dBc | -66.6 dBc | -70.2 dBc | -68.4 dBc | extracted bank |
-| vctl through the hold runs | 0.4 to 1.4 V | 0.563 to 1.160 V | 0.634 to 1.113 V | 0.505 to 1.142 V | model, extracted bank |
-| Slips and band changes in the hold runs | 0 | 0 | 0 | 0 | model, extracted bank |
-| Lock from cold start | ≤ 20 µs | 14.4 µs | 14.4 µs | 14.4 µs | model with the RTL |
-| Settled phase error, closed loop | ≤ 25 ps | 15.6 ps | 9.2 ps | 1.6 ps | extracted bank |
-| Model against transistors | ≤ 20% | 11.5% | 18.5% | 47.5% (open) | model and extracted bank |
-| Feedback period before release | -2 to 2 ps | 0.03 ps | 0.15 ps | -0.06 ps | extracted bank |
-| Power (judged at tt) | ≤ 36 mW | 19.96 mW | 18.29 mW | 21.48 mW | extracted bank |
-| Duty cycle, 30 mismatch samples | 47 to 53% | 49.66 to 50.68% | | | schematic |
-| Smallest band step (bit 0 at 0.9 V) | 23.1 to 33.0 fF | 27.41 fF | 31.49 fF | 23.46 fF | extracted bank alone |
-| Logic bench failures | 0 | 0 (46 cases, 287 checks) | | | RTL in Icarus around the model |
-| Outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
-| Logic setup and hold slack, routing | ≥ 0 ns, 0 violations | 1.476 ns, 0.105 ns, 0 violations (slow and fast libraries) | | | routed logic, `flow` |
-| Feedback count's sampling margin (S1) | ≥ 0 ns | 2.07 ns | | | routed logic, `flow` |
-| Preset settling, model | ≤ 1.0 µs | 0.30 µs | 0.40 µs | 0.17 µs | model, extracted bank |
-| Preset settling, transistors, -40 to 125 °C | ≤ 1000 ns | 541 ns | 619 ns | 484 ns | schematic |
+| Row | Limit | tt | ss | ff | Status | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| `coverage_low` | ≤ 3.9 GHz | 3.611 | 3.448 | 3.767 | pass | `vco` | extracted bank |
+| `coverage_high` | ≥ 4.1 GHz | 4.399 | 4.277 | 4.515 | pass | `vco` | extracted bank |
+| `band_overlap` | ≥ 0.333 steps | 3.999 | 3.714 | 4.209 | pass | `vco` | extracted bank |
+| `bandwidth` | 2.5 to 4 MHz | 2.64 to 3.479 | 2.924 to 3.8 | 2.734 to 3.184 | pass | `model` | model, extracted bank |
+| `phase_margin` | ≥ 55 deg | 63.48 | 64.77 | 61.46 | pass | `model` | model, extracted bank |
+| `jitter` | ≤ 1.5 ps | 0.5755 | 0.4695 | 0.4335 | pass | `model` | model, extracted bank |
+| `jitter_stretch` | ≤ 1 ps (stretch) | 0.5755 | 0.4695 | 0.4335 | pass | `model` | model, extracted bank |
+| `spur` | ≤ -40 dBc | -71.85 | -73.59 | -72.74 | pass | `spur` | extracted bank |
+| `spur_stretch` | ≤ -45 dBc (stretch) | -71.85 | -73.59 | -72.74 | pass | `spur` | extracted bank |
+| `hold_vctl_low` | ≥ 0.4 V | 0.557 | 0.6181 | 0.4967 | pass | `model` | model, extracted bank |
+| `hold_vctl_high` | ≤ 1.4 V | 1.196 | 1.096 | 1.132 | pass | `model` | model, extracted bank |
+| `hold_slips` | ≤ 0 slips | 0 | 0 | 0 | pass | `model` | model, extracted bank |
+| `lock_time` | ≤ 20 us | 14.4 | 14.4 | 14.4 | pass | `model` | model, extracted bank |
+| `duty` | 47 to 53% | 49.66 to 50.68 |  |  | pass | `buffer` | schematic |
+| `lock_typical` | ≤ 25 ps | 14.72 |  |  | pass | `loop` | extracted bank |
+| `lock_corners` | ≤ 25 ps | 14.72 | 35.02 | 2.027 | open | `loop` | extracted bank |
+| `model_agreement` | ≤ 20% | 9.63 | 21.15 | 14.17 | open | `loop` | extracted bank |
+| `power` | ≤ 36 mW | 20.23 |  |  | pass | `loop` | extracted bank |
+| `logic_bench` | ≤ 0 failures | 0 |  |  | pass | `logic` | RTL in Icarus |
+| `logic_reset` | ≤ 0 outputs | 0 |  |  | pass | `logic` | RTL in Icarus |
+| `logic_setup` | ≥ 0 ns | 1.434 |  |  | pass | `flow` | routed logic |
+| `logic_hold` | ≥ 0 ns | 0.0934 |  |  | pass | `flow` | routed logic |
+| `logic_route` | ≤ 0 violations | 0 |  |  | pass | `flow` | routed logic |
+| `loop_start_period` | -2 to 2 ps | -0.07 | -0.029 | 0.003 | pass | `loop` | extracted bank |
+| `pump_mismatch` | ≤ 4% | 2.15 | 2.06 | 2.511 | pass | `tb_cp` | schematic |
+| `pump_trim_step` | ≤ 0.5 LSB | 0.001781 | 0.01193 | 0.01242 | pass | `tb_cp` | schematic |
+| `window_high` | 1.275 to 1.325 V | 1.303 to 1.304 | 1.301 to 1.303 | 1.294 to 1.295 | pass | `tb_window` | schematic |
+| `window_low` | 0.475 to 0.525 V | 0.4986 to 0.4993 | 0.4981 to 0.4987 | 0.4955 to 0.4961 | pass | `tb_window` | schematic |
+| `window_hysteresis_high` | ≥ 10 mV | 18.74 | 19.08 | 17.63 | pass | `tb_window` | schematic |
+| `window_hysteresis_low` | ≥ 10 mV | 14.45 | 13.87 | 14.7 | pass | `tb_window` | schematic |
+| `tspc_toggle` | 1.99 to 2.01 ratio | 2 | 2 | 2 | pass | `tb_div2_tspc` | schematic |
+| `cml_divider_range` | 1.99 to 2.01 ratio | 2 | 2 | 2 | pass | `tb_div_range` | schematic |
+| `tspc_from_cml` | 1.99 to 2.01 ratio | 2 | 2 | 2 | pass | `tb_div_range` | schematic |
+| `outbuf_swing` | ≥ 300 mV | 580.4 | 565.5 | 536.9 | pass | `tb_outbuf` | schematic |
+| `preset_hold` | ≤ 5 mV | 0.001333 | 0.001273 | 0.001355 | pass | `r3_hold` | schematic |
+| `pump_offset` | -15 to 15 ps | -13.4 to 27.34 | -26.33 to 19.11 | -11.99 to 23.76 | open | `r7_offset` | extracted bank |
+| `step_convergence` | ≤ 0.3 MHz | 0.1544 | 0.1288 | 0.184 | pass | `r8_step` | extracted bank |
+| `count_sampling_margin` | ≥ 0 ns | 2.023 |  |  | pass | `flow` | routed logic |
+| `saved_parameters` | ≤ 1 ratio | 0.2604 | 0.2763 | 0.1656 | pass | `model` | model, extracted bank |
+| `gate_settling` | ≥ 0.97 ratio | 1.07 | 0.9876 | 1.082 | pass | `t1_step` | extracted bank |
+| `vctl_node` | 1.7 to 2.1 pF | 1.894 | 1.889 | 1.901 | pass | `tb_lpf` | extracted bank |
+| `code0_at_vp` | ≥ 4.068 GHz | 4.325 | 4.195 | 4.45 | pass | `vco` | extracted bank |
+| `code15_at_vp` | ≥ 0 MHz | 232.5 | 401.6 | 65.88 | pass | `vco` | extracted bank |
+| `gain_sign` | ≤ 0 MHz/V | -44.09 | -38.2 | -62.19 | pass | `vco` | extracted bank |
+| `tracking_residual` | ≤ 0.05 V | 0.0109 | 0.0256 | 0.002 | pass | `vco` | extracted bank |
+| `preset_leakage` | ≤ 1 nA | 0.03424 | 0.03753 | 0.03241 | pass | `tb_preset` | schematic |
+| `preset_leakage_low` | ≤ 1 nA | 0.02657 | 0.02675 | 0.02638 | pass | `tb_preset` | schematic |
+| `preset_settling` | ≤ 1 us | 0.304 | 0.4 | 0.168 | pass | `model` | model, extracted bank |
+| `preset_settling_transistors` | ≤ 1000 ns | 541.4 | 618.9 | 483.8 | pass | `tb_preset` | schematic |
+| `vco_start` | ≥ 0.9 ratio | 0.9797 | 0.9769 | 0.9927 | pass | `tb_vco_core` | extracted bank |
+| `window_high_ends` | 1.275 to 1.325 V | 1.294 to 1.301 | 1.294 to 1.303 | 1.294 to 1.3 | pass | `tb_window` | schematic |
+| `window_low_ends` | 0.475 to 0.525 V | 0.4949 to 0.4988 | 0.4944 to 0.4987 | 0.4955 to 0.4978 | pass | `tb_window` | schematic |
+| `window_hysteresis_low_ends` | ≥ 10 mV | 12.89 | 13.87 | 11.38 | pass | `tb_window` | schematic |
+| `pump_mismatch_ends` | ≤ 4% | 2.775 | 2.898 | 3.844 | pass | `tb_cp` | schematic |
+| `preset_leakage_low_supply` | ≤ 1 nA | 0.07145 | 0.03753 | 0.2746 | pass | `tb_preset` | schematic |
+| `switch_stress` | ≤ 1.95 V | 1.492 | 1.293 | 1.76 | pass | `switch_stress` | extracted bank |
+| `switch_trough` | ≥ 0 V | 0.1708 | 0.1693 | 0.1885 | pass | `switch_stress` | extracted bank |
+| `charge_linearity` | 0.9 to 1.1 ratio | 0.9678 to 1.024 | 0.9672 to 1.027 | 0.9632 to 1.023 | pass | `charge` | schematic |
+| `charge_slope` | 0.95 to 1.05 ratio | 1.017 to 1.024 | 1.013 to 1.017 | 1.023 to 1.026 | pass | `charge` | schematic |
 
-Both stretch rows hold with margin. The jitter is 0.47 ps under its 1.0 ps stretch limit at the worst corner, and the spur 21.6 dB under its -45 dBc stretch limit. Power with the bank as a schematic is 19.955 mW at tt (`make power-schematic` on commit be61f6c), within 0.01% of the extracted figure.
+Three rows are open. At ss the closed loop on transistors settles to 35.0 ps after 128 cycles, still falling toward about +32 ps, and the model differs from it by 21.1%, because the loop holds zero net charge at +24.1 ps of skew where the detector and pump deck gives -0.9 ps. The pump's static offset (`pump_offset`) reaches +27.3 ps at 0.45 V at tt against 15 ps, from the dummy buffers' systematic offset. signoff/pending gives each reason and doc/failures.rst the runs.
 
-The table above is the CI run on commit 9de7fb4. Since then the model delivers the charge a cycle measured on the detector and pump as the loop level wires them, and the loop bench holds the pump trim from the start of its run. Its own runs (`signoff sim signoff/yardclock.toml loop --corner X` on commits 6bab077, a549f21 and 445e0b8, extracted bank) gave an agreement of 14.5%, 7.3% and 6.9% at tt, ss and ff, with fitted gains of 0.86, 0.93 and 0.93 and settled errors of 16.0, 8.9 and 1.4 ps. Near lock the present detector and pump deliver 1.7 to 2.6 times their DC current per ps of skew, so with that slope as the pump current the model's bandwidth is 5.4 to 9.1 MHz over the corners (model benches on commit 445e0b8), and the bandwidth row is open until the detector's late output is a full-rail pulse. The loop runs searched band 7 at tt, band 3 at ss and band 11 at ff, with trim -5, -4 and -5.
+Both stretch rows hold. The jitter is 0.58 ps at tt, 0.42 ps inside its 1.0 ps stretch limit, and the spur -71.9 dBc at tt, 26.9 dB inside its -45 dBc stretch limit.
+
+The gate settling row bounds only the shortfall. The frequency change 10 ns after a 20 mV step overshoots its change after 300 ns by up to 22% (1.222 at ff and 0.7 V, 1.077 at tt, 0.988 at ss), so the oscillator's gain seen by the loop within its bandwidth is up to 22% above the tuning curve's at ff.
+
+The detector and pump deliver charge in proportion to the skew at their ports. Over -400 to +400 ps about the zero-charge skew the charge a cycle stays within 0.963 to 1.027 of the mean DC current times the skew, and near lock its slope is 1.013 to 1.026 times the DC current (`charge_linearity`, `charge_slope`, at -40 and 125 °C and both trims of the table). The model's tables of the same charge, taken at 4 ns a cycle, set the pump current of its linear loop, noise budget and hold runs.
 
 ## Bank
 
-The bank is drawn by layout/yc_bank.py with klayout.db. Each bit is one 5.36 µm MIM unit repeated (1, 2, 4 and 8 a side) with its nfet_01v8_lvt switch and bias resistors, and the varactor sections sit apart from the plates with their couplers and gate resistors. It covers 11 728 µm², and the extraction adds 922 fF of wiring capacitance (`signoff run signoff/bank.toml` in the same CI run, which also passed DRC in KLayout and Magic and LVS in netgen). The coil stays a pi model outside the drawn cell.
+The bank is drawn by layout/yc_bank.py with klayout.db. Each bit is one 5.36 µm MIM unit repeated (1, 2, 4 and 8 a side) with its nfet_01v8_lvt switch and bias resistors, and the varactor sections sit apart from the plates with their couplers and gate resistors. It covers 12 156 µm², and the extraction adds 924 fF of wiring capacitance (`signoff run signoff/bank.toml` in the same CI run, which also passed DRC in KLayout and Magic, LVS in netgen and the band step row, 23.28 fF at ff and 31.18 fF at ss against 23.1 to 33.0 fF). The coil stays a pi model outside the drawn cell.
 
 An off switch's channel nodes are held at vmid, 0.44 of vdd, through its bit's inverter and 10 kΩ bias resistors. vmid comes from two rows of res_high_po below the bits (25.7 and 20 µm, 41 µA at 1.8 V), which add 428 µm² to the drawing (12 156 µm² in `signoff run signoff/bank.toml` on commit d63051b, which passed DRC, LVS and the band step row with 27.17 / 31.18 / 23.28 fF at tt / ss / ff). About 0.9 of the tank's swing reaches these nodes, and with the nodes at vdd an off switch saw up to 2.75 V. The table gives the largest gate-drain or drain-source voltage of any off switch (`switch_stress`, at most 1.95 V) and the lowest channel voltage (`switch_trough`, at least 0 V), with code 0 at 0.4, 0.65, 0.9, 1.15 and 1.4 V, where the swing is largest. They come from `signoff sim signoff/yardclock.toml switch_stress --corner X --at temp=T` on commit d63051b, on the extracted bank, and the last column from the same bench on the bank as drawn before it.
 
@@ -94,24 +133,30 @@ The gate-drain voltage sets every figure, and the drain-source voltage stays at 
 
 ## Tuning
 
-At tt and 27 °C the bank spans 3.60 to 4.49 GHz over the window in steps of 33 to 51 MHz (extracted bank, `signoff sim signoff/yardclock.toml vco --corner tt --at temp=27` on commit ca12c51, which also drew the tuning curves below). The lock voltage of a code moves by S = 0.365 V from -40 to 125 °C, and the preset Vp(T) follows all but U = 0.009 V of it (0.994 V at -40 °C, 0.639 V at 125 °C). The gain at Vp is 414 MHz/V at -40 °C and 300 MHz/V at 125 °C at tt (these from the `vco` rows of the CI run, extracted bank), and the pump reference rises with temperature to follow it. After lock the sequencer sets the pump trim from where vctl sits against the gain comparators' levels, with the reset table below -5, between -4 and above -4 (signed codes).
+At tt and 27 °C the bank spans 3.60 to 4.49 GHz over the window in steps of 33 to 51 MHz (extracted bank, `signoff sim signoff/yardclock.toml vco --corner tt --at temp=27` on commit ca12c51, which also drew the tuning curves below). In the CI run on commit 15dc174 (`vco` at tt, extracted bank) the lock voltage of code 7 moves by S = 0.367 V from -40 to 125 °C, and the preset Vp(T) follows all but U = 0.011 V of it (0.994 V at -40 °C, 0.639 V at 125 °C). The gain at Vp is 414 MHz/V at -40 °C and 304 MHz/V at 125 °C, and the pump reference rises with temperature to follow it. After lock the sequencer sets the pump trim from where vctl sits against the gain comparators' levels, with the reset table below -5, between -5 and above -4 (signed codes), placed by `make placement` on the charge slope at every trim code so that the bandwidth stays nearest 3.16 MHz over the lock points of the hold runs.
 
 ![Tuning curves at tt](plots/tuning_curves_tt.png)
 
 ## Hold
 
-The hold run with the least window margin over the three corners is at ff, 4.1 GHz on code 9, searched at 125 °C, where vctl comes within 0.105 V of the window's lower end (model, from the hold runs that the model bench of the CI run on commit 9de7fb4 saved at ff, drawn by `python3 -m model.hold_plot`).
+The hold run with the least window margin over the three corners is at ff, 4.1 GHz on code 9, searched at 125 °C, where vctl comes within 0.097 V of the window's lower end (model, from the hold runs that the model bench of the CI run on commit 15dc174 saved at ff, drawn by `python3 -m model.hold_plot`).
 
 ![Hold run at ff](plots/hold_ff.png)
 
 ## Noise
 
-The phase noise below is a model estimate at tt from the model bench of the CI run on commit 9de7fb4, on the extracted bank, drawn by `python3 -m model.noise_plot`. The model bench takes the budget at one operating point a corner, the 4.0 GHz lock point of the hold run searched nearest the corner's temperature. The oscillator dominates inside the loop bandwidth and the filter resistor near it. The free-running oscillator is about 20 dB above the jitter budget's -118 dBc/Hz at 1 MHz, from the bias's flicker noise through the tail, and the loop suppresses it.
+The phase noise below is a model estimate at tt from the model bench of the CI run on commit 15dc174, on parameters measured with the extracted bank, drawn by `python3 -m model.noise_plot`. The model bench takes the budget at one operating point a corner, the 4.0 GHz lock point of the hold run searched nearest the corner's temperature (band 6 at 1.100 V and -40 °C at tt, trim -5). The oscillator dominates inside the loop bandwidth and the filter resistor near it. The free-running oscillator is -98.6 dBc/Hz at 1 MHz, about 20 dB above the jitter budget's -118 dBc/Hz, from the bias's flicker noise through the tail, and the loop suppresses it.
+
+| Offset | Free-running oscillator | Closed loop, all sources |
+|---|---|---|
+| 100 kHz | -68.6 dBc/Hz | -106.5 dBc/Hz |
+| 1 MHz | -98.6 dBc/Hz | -103.5 dBc/Hz |
+| 10 MHz | -128.5 dBc/Hz | -125.2 dBc/Hz |
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
 ## Lock
 
-The loop run starts in the searched band at the predicted lock voltage, with the pump held off for 64 ns and then released with the reference 300 ps late. In the tt run of the CI run on commit 9de7fb4 (extracted bank) the phase error settles at 15.6 ps after 128 reference cycles.
+The loop run starts in the searched band at the predicted lock voltage, with the pump held off for 64 ns and then released with the reference 300 ps late. In the tt run of the CI run on commit 15dc174 (extracted bank) the phase error is 14.7 ps after 128 reference cycles, trim -5 on band 7.
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
