@@ -701,3 +701,18 @@ Run helpers
 - ``ngspice -b`` exited with status 0 after a failed measure and kept going. The run
   helper therefore scans the log for error, failed-measure, time-step and singular
   matrix lines and raises on the first one.
+
+- A clean-clone CI run took 2738 s, and a run of ``make test`` after the detector and bank changes took
+  55 minutes. The command benches each started all their ngspice runs at once, so the model benches alone
+  held 24 runs on 8 cores, and the three closed-loop runs on transistors, which signoff starts only after the
+  oscillator, model, spur and buffer benches, ran at a third of a core for much of their 15 minutes. Every
+  run of the run helper now waits for one of the machine's cores through lock files shared by every bench
+  process, with the loop bench's runs first and the model's parameter runs last. The model's charge tables
+  step the skew every 4 ns, and the swapped trim legs are caught by the pump's trim step row from one DC
+  sweep a corner, where the bandwidth row ran the model bench at every corner again. The next clean-clone
+  run took 2573 s. Its spec group ends with the three loop runs, which start 6.5 to 7 minutes in, spend 5 to
+  7 minutes in the band search and probes and then about 15 minutes in the main run, and its faults take
+  8.4 minutes, because the doubled-sink fault reruns the spur bench at three corners two at a time.
+
+- With the runs waiting for cores, the model bench at tt and ss ran past its 15-minute limit in that run of
+  ``make test`` and gave no figures. Its limit is now 45 minutes, as the loop bench's is.
