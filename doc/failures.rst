@@ -76,9 +76,11 @@ Closed loop
   loop's zero net charge at +24.1 ps, where the detector and pump deck gives -0.9 ps at 0.9 V and the
   r7_offset deck at the lock point (0.765 V, trim -5) +8.5 ps. Holds of the loop deck at ss with the
   pump disabled, and with the preset, the window comparators or the pump taken off vctl in turn, all
-  moved 0.16 to 0.27 uA onto vctl and C1 from 100 to 450 ns, so part of the offset comes from the
-  oscillator and filter side of vctl. The source is not found yet, and lock_corners and model_agreement
-  (21.0% at ss) stay open.
+  moved 0.16 to 0.27 uA onto vctl and C1 from 100 to 450 ns. Without the pump the current stayed at
+  0.27 uA up to 1.45 us, so it is steady, and with yc_vco's vctl pin held by a source of its own the
+  filter's vctl moved less than 0.01 mV. The current therefore leaves the bank's varactor while the tank
+  runs, and both varactor gate nodes average about -0.1 mV through their 1 kohm bias resistors. Its cause
+  in the device model is not found yet, and lock_corners and model_agreement (21.1% at ss) stay open.
 
 Oscillator, coil and bank
 -------------------------
