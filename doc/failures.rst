@@ -78,9 +78,9 @@ Closed loop
   pump disabled, and with the preset, the window comparators or the pump taken off vctl in turn, all
   moved 0.16 to 0.27 uA onto vctl and C1 from 100 to 450 ns. Without the pump the current stayed at
   0.27 uA up to 1.45 us, so it is steady, and with yc_vco's vctl pin held by a source of its own the
-  filter's vctl moved less than 0.01 mV. The current therefore leaves the bank's varactor while the tank
-  runs, and both varactor gate nodes average about -0.1 mV through their 1 kohm bias resistors. Its cause
-  in the device model is not found yet, and lock_corners and model_agreement (21.1% at ss) stay open.
+  filter's vctl moved less than 0.01 mV. The current therefore leaves yc_vco's vctl pin, where only the
+  bank's varactor and wiring capacitance hang, while the tank runs. Its path in the varactor's device
+  model is not found yet, and lock_corners and model_agreement (21.1% at ss) stay open.
 
 Oscillator, coil and bank
 -------------------------
