@@ -52,7 +52,7 @@ Two rows of the specification are open, both at ss. The closed loop on transisto
 
 Both stretch rows hold with margin. The jitter is 0.58 ps at tt, 0.42 ps under its 1.0 ps stretch limit, and the spur -71.9 dBc at tt, 26.9 dB under its -45 dBc stretch limit. The drawn bank's own configuration, from `signoff run signoff/bank.toml` in the same CI run, passed DRC in KLayout and Magic, LVS in netgen and its band step row, with 12 156 µm² of area. In the same run the planted faults in the pump's trim legs, the logic's search direction and the pump's sink were caught by the trim step, logic bench and pump mismatch rows. The doubled pump sink no longer moves the spur row, so that entry is listed as open.
 
-`signoff run --release signoff/yardclock.toml` was run once, in the project's own folder on commit 9413e12 with the locked limits beside it, and took 2472 s. It ended SIGNOFF FAIL, because a release carries no open item. The lock comparison passed, and what stood open was the settled phase error at ss (35.0 ps against 25 ps), the model's agreement at ss (21.1% against 20%), the pump's static offset (+27.3 ps at 0.45 V and tt against 15 ps) and the doubled pump sink that the spur row does not catch. Each has its figure and reason in signoff/pending, and none of them has yet had the three recorded attempts that would let it stand at a release.
+`signoff run --release signoff/yardclock.toml` was run once, in the project's own folder on commit 9413e12 with the locked limits beside it, and took 2472 s. It ended SIGNOFF FAIL, because a release carries no open item. The lock comparison passed, and what stood open was the settled phase error at ss (35.0 ps against 25 ps), the model's agreement at ss (21.1% against 20%), the pump's static offset (+27.3 ps at 0.45 V and tt against 15 ps) and the doubled pump sink that the spur row does not catch. Each has its figure and reason in signoff/pending. The pump's offset has three recorded attempts in doc/failures.rst, and the two loop rows at ss and the fault have not had theirs yet.
 
 The logic's figures at each corner are in rtl/README.md. The crossings of the supply, temperature and process ranges that CI does not hold are in doc/crossings.rst, with the command that made each table.
 
