@@ -79,8 +79,12 @@ Closed loop
   moved 0.16 to 0.27 uA onto vctl and C1 from 100 to 450 ns. Without the pump the current stayed at
   0.27 uA up to 1.45 us, so it is steady, and with yc_vco's vctl pin held by a source of its own the
   filter's vctl moved less than 0.01 mV. The current therefore leaves yc_vco's vctl pin, where only the
-  bank's varactor and wiring capacitance hang, while the tank runs. Its path in the varactor's device
-  model is not found yet, and lock_corners and model_agreement (21.1% at ss) stay open.
+  bank's varactor and wiring capacitance hang, while the tank runs. One varactor section alone, its gate
+  driven by a 4 GHz sine of 0.8 V with source, drain and bulk held at 0.766 V, passes a DC current through
+  the kit's pfet_01v8 model of +1.06 uA at ss and 125 C, -1.03 uA at tt and 27 C and -5.58 uA at ff and
+  -40 C, and none without the swing. In the loop the 1 kohm gate resistors return it to vss and the pump
+  must cancel it, which moves the lock skew the way the loop runs showed at each corner. The loop model
+  does not hold this current yet, and lock_corners and model_agreement (21.1% at ss) stay open.
 
 Oscillator, coil and bank
 -------------------------

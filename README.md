@@ -48,7 +48,7 @@ The figures below come from one clean-clone CI run of `make test` on this machin
 | `logic_hold` | ≥ 0 ns | 0.0934 |  |  | pass | `flow` | routed logic |
 | `logic_route` | ≤ 0 violations | 0 |  |  | pass | `flow` | routed logic |
 
-Two rows of the specification are open, both at ss. The closed loop on transistors settles to 35.0 ps after 128 reference cycles and is still falling, toward about +32 ps, and the model, which settles toward the detector and pump's own zero-charge skew, differs from it by 21.1%. The filter's charge balance in the loop run puts its zero net charge at +24.1 ps of skew, against -0.9 ps for the detector and pump deck and +8.5 ps for the r7_offset deck at the same lock point. Part of the difference is a steady current of about 0.27 µA out of the bank's varactor onto vctl while the tank runs, found in holds of the loop deck with the pump off, whose cause in the device model is not traced yet. signoff/pending gives the figures, and doc/failures.rst the runs.
+Two rows of the specification are open, both at ss. The closed loop on transistors settles to 35.0 ps after 128 reference cycles and is still falling, toward about +32 ps, and the model, which settles toward the detector and pump's own zero-charge skew, differs from it by 21.1%. The filter's charge balance in the loop run puts its zero net charge at +24.1 ps of skew, against -0.9 ps for the detector and pump deck and +8.5 ps for the r7_offset deck at the same lock point. Part of the difference is a steady current of about 0.27 µA out of the bank's varactor onto vctl while the tank runs, found in holds of the loop deck with the pump off. The kit's pfet_01v8 model passes a DC current between gate and channel under a large gate swing (about 1 µA for one varactor section under a 0.8 V sine at 4 GHz, with its sign and size changing over the corners), and the loop model does not hold it yet. signoff/pending gives the figures, and doc/failures.rst the runs.
 
 Both stretch rows hold with margin. The jitter is 0.58 ps at tt, 0.42 ps under its 1.0 ps stretch limit, and the spur -71.9 dBc at tt, 26.9 dB under its -45 dBc stretch limit. The drawn bank's own configuration, from `signoff run signoff/bank.toml` in the same CI run, passed DRC in KLayout and Magic, LVS in netgen and its band step row, with 12 156 µm² of area. In the same run the planted faults in the pump's trim legs, the logic's search direction and the pump's sink were caught by the trim step, logic bench and pump mismatch rows. The doubled pump sink no longer moves the spur row, so that entry is listed as open.
 

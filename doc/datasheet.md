@@ -107,7 +107,7 @@ Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commi
 | `charge_linearity` | 0.9 to 1.1 ratio | 0.9678 to 1.024 | 0.9672 to 1.027 | 0.9632 to 1.023 | pass | `charge` | schematic |
 | `charge_slope` | 0.95 to 1.05 ratio | 1.017 to 1.024 | 1.013 to 1.017 | 1.023 to 1.026 | pass | `charge` | schematic |
 
-Three rows are open. At ss the closed loop on transistors settles to 35.0 ps after 128 cycles, still falling toward about +32 ps, and the model differs from it by 21.1%, because the loop holds zero net charge at +24.1 ps of skew where the detector and pump deck gives -0.9 ps. Part of that is a steady current of about 0.27 µA out of the bank's varactor onto vctl while the tank runs. The pump's static offset (`pump_offset`) reaches +27.3 ps at 0.45 V at tt against 15 ps, from the dummy buffers' systematic offset. signoff/pending gives each reason and doc/failures.rst the runs.
+Three rows are open. At ss the closed loop on transistors settles to 35.0 ps after 128 cycles, still falling toward about +32 ps, and the model differs from it by 21.1%, because the loop holds zero net charge at +24.1 ps of skew where the detector and pump deck gives -0.9 ps. Part of that is a steady current of about 0.27 µA out of the bank's varactor onto vctl while the tank runs, because the kit's pfet_01v8 model passes a DC current between gate and channel under the tank's swing. The pump's static offset (`pump_offset`) reaches +27.3 ps at 0.45 V at tt against 15 ps, from the dummy buffers' systematic offset. signoff/pending gives each reason and doc/failures.rst the runs.
 
 Both stretch rows hold. The jitter is 0.58 ps at tt, 0.42 ps inside its 1.0 ps stretch limit, and the spur -71.9 dBc at tt, 26.9 dB inside its -45 dBc stretch limit.
 
