@@ -350,8 +350,8 @@ def probe_start(folder, vdd, code, predicted, gate_start, sag, table, span=PROBE
     Each probe ends at HOLD with the feedback period and, where table is given, the gain
     comparators' outcome printed; the lock voltage is where the straight line through the two
     periods meets the reference period. Returns it with the period error that the line gives at the
-    prediction, the gain in Hz/V between the probes, and the outcome at the lock voltage (None
-    without a table).
+    prediction, the gain in Hz/V between the probes, the outcome at the lock voltage (None without a
+    table) and each probe's outcome.
     """
     voltages = (predicted - span, predicted + span)
 
@@ -364,8 +364,9 @@ def probe_start(folder, vdd, code, predicted, gate_start, sag, table, span=PROBE
     results = spicerun.side_by_side([(probe, (index, vctl)) for index, vctl in enumerate(voltages)])
     errors = [error for error, _ in results]
     vlock, error, gain = probe_crossing(voltages, errors, predicted)
-    outcome = None if table is None else probe_outcome(voltages, [outcome for _, outcome in results], vlock)
-    return vlock, error, gain, outcome
+    outcomes = [outcome for _, outcome in results]
+    outcome = None if table is None else probe_outcome(voltages, outcomes, vlock)
+    return vlock, error, gain, outcome, outcomes
 
 
 def start_outcome(folder, vdd, code, vstart, gate_start, sag, table, trim):
@@ -404,13 +405,20 @@ def probe_crossing(voltages, errors, predicted, period=PERIOD, target=F_TARGET):
     return vlock, errors[0] + (predicted - voltages[0]) * slope, -target / period * slope
 
 
-def check_outcome(probes, reading):
-    """Fail when the main run's comparators at HOLD read another outcome than the probes' that set its trim."""
+def check_outcome(table, trim, reading):
+    """Fail when the main run's comparators at HOLD read an outcome whose trim is not the one it ran with."""
     if not (math.isfinite(reading) and reading == round(reading) and 0 <= reading < len(hold.OUTCOMES)):
         raise RuntimeError(f"the main run read the gain comparators as {reading}, not one of 0, 1 and 2")
-    if int(reading) != probes:
-        raise RuntimeError(f"the main run's gain comparators read {hold.OUTCOMES[int(reading)]} at the hold, "
-                           f"but its trim was set for {hold.OUTCOMES[probes]}, the probes' reading")
+    outcome = hold.OUTCOMES[int(reading)]
+    if table[outcome] != trim:
+        raise RuntimeError(f"the main run's gain comparators read {outcome} at the hold, which sets trim "
+                           f"{table[outcome]}, but the run held trim {trim}")
+
+
+def shared_trim(table, outcomes):
+    """The trim that every outcome in outcomes sets, else None."""
+    trims = {table[hold.OUTCOMES[outcome]] for outcome in outcomes}
+    return trims.pop() if len(trims) == 1 else None
 
 
 def run_length():
@@ -544,21 +552,27 @@ def transistor_loop(folder, vdd, offset=0.0):
         print("loop: yc_pll has no gain comparators, so the pump runs at trim 0", flush=True)
 
     # Probe the hold in the loop deck itself, whose operating point can differ from the oscillator runs'
-    vlock, probe_error, probe_gain, outcome = probe_start(folder, vdd, code, predicted, gate_start, sag, table)
+    vlock, probe_error, probe_gain, outcome, outcomes = probe_start(folder, vdd, code, predicted, gate_start,
+                                                                   sag, table)
     vstart = vlock + offset
     print(f"loop: the hold runs {probe_error * 1e12:+.2f} ps a period off at {predicted:.4f} V and "
           f"{probe_gain / 1e6:.0f} MHz/V, so the lock voltage is {vlock:.4f} V and the run starts at "
           f"{vstart:.4f} V", flush=True)
 
-    # Set the trim for the whole run from the comparators at the run's own start
+    # Set the trim for the whole run, from a probe at the run's own start where the two probes' trims differ
     trim = 0
     if table is not None:
-        near = outcome
-        outcome = start_outcome(folder, vdd, code, vstart, gate_start, sag, table, table[hold.OUTCOMES[near]])
-        trim = table[hold.OUTCOMES[outcome]]
-        print(f"loop: the probes read the gain comparators as {hold.OUTCOMES[near]} near the lock voltage "
-              f"and {hold.OUTCOMES[outcome]} at the start, so the pump runs at trim {trim} from the start",
-              flush=True)
+        read = ", ".join(hold.OUTCOMES[value] for value in outcomes)
+        trim = shared_trim(table, outcomes)
+        if trim is not None:
+            print(f"loop: the probes read the gain comparators as {read}, which set the same trim, so the pump "
+                  f"runs at trim {trim} from the start", flush=True)
+        else:
+            outcome = start_outcome(folder, vdd, code, vstart, gate_start, sag, table,
+                                    table[hold.OUTCOMES[outcome]])
+            trim = table[hold.OUTCOMES[outcome]]
+            print(f"loop: the probes read the gain comparators as {read}, and a probe at the start reads "
+                  f"{hold.OUTCOMES[outcome]}, so the pump runs at trim {trim} from the start", flush=True)
 
     # Hold, release and settle in one run
     stop = run_length()
@@ -572,7 +586,7 @@ def transistor_loop(folder, vdd, offset=0.0):
     release = figures["release"]
     print(f"loop: released at {release * 1e9:.3f} ns with trim {trim}, run took {seconds:.0f} s", flush=True)
     if table is not None:
-        check_outcome(outcome, figures["outcome"])
+        check_outcome(table, trim, figures["outcome"])
 
     # Phase error at the detector's ports
     time, columns = waveform.read_wrdata(folder / "loop.txt", 6)

@@ -351,15 +351,26 @@ def test_probe_outcome_garbled_fails(outcomes):
         loop_bench.probe_outcome((0.985, 1.015), outcomes, 1.0)
 
 
-def test_main_run_must_read_the_probes_outcome():
-    loop_bench.check_outcome(1, 1.0)
-    with pytest.raises(RuntimeError, match="read above at the hold, but its trim was set for between"):
-        loop_bench.check_outcome(1, 2.0)
-    with pytest.raises(RuntimeError, match="read below at the hold, but its trim was set for above"):
-        loop_bench.check_outcome(2, 0.0)
+TABLE = {"below": -5, "between": -5, "above": -4}
+
+
+def test_main_run_must_read_an_outcome_of_its_trim():
+    loop_bench.check_outcome(TABLE, -5, 1.0)
+    loop_bench.check_outcome(TABLE, -5, 0.0)
+    loop_bench.check_outcome(TABLE, -4, 2.0)
+    with pytest.raises(RuntimeError, match="read above at the hold, which sets trim -4, but the run held trim -5"):
+        loop_bench.check_outcome(TABLE, -5, 2.0)
+    with pytest.raises(RuntimeError, match="read below at the hold, which sets trim -5, but the run held trim -4"):
+        loop_bench.check_outcome(TABLE, -4, 0.0)
     for reading in (float("nan"), 1.5, 3.0, -1.0):
         with pytest.raises(RuntimeError, match="not one of"):
-            loop_bench.check_outcome(1, reading)
+            loop_bench.check_outcome(TABLE, -5, reading)
+
+
+@pytest.mark.parametrize("outcomes, trim", [([0, 1], -5), ([1, 0], -5), ([1, 1], -5), ([2, 2], -4),
+                                            ([1, 2], None), ([2, 1], None), ([0, 2], None)])
+def test_shared_trim_of_the_probes(outcomes, trim):
+    assert loop_bench.shared_trim(TABLE, outcomes) == trim
 
 
 def test_trim_is_held_from_the_start(monkeypatch, tmp_path):
