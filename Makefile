@@ -4,7 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim test pytest signoff logic flow model cases placement hold-plot noise-plot layout bank-plot stress-sweep crossings power-schematic results clean
+# signoff holds twice as many benches as there are cores, so that the closed-loop benches start in its
+# first wave. Every ngspice run of a command bench still waits for a core in model/spicerun.py's pool.
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+
+.PHONY: setup sim test pytest signoff logic flow model cases placement hold-plot noise-plot layout bank-plot stress-sweep crossings power-schematic varactor-drift results clean
 
 # Python packages and the Debian tools that the targets use, where missing
 setup:
@@ -72,6 +76,13 @@ crossings: layout
 power-schematic: setup
 	$(SIGNOFF) sim signoff/yardclock.toml loop --corner tt --schematic
 
+# Charge drift of one varactor section under the tank's swing, against ngspice's reltol and time step
+varactor-drift: setup
+	mkdir -p build/varactor_drift
+	sed 's|@PDK_ROOT@|$(PDK_ROOT)|' benches/varactor_drift.sp > build/varactor_drift/varactor_drift.sp
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/varactor_drift/.spiceinit
+	cd build/varactor_drift && ngspice -b varactor_drift.sp | grep 'reltol'
+
 # Datasheet table of the last sign-off run
 results:
 	$(PYTHON) -m scripts.results signoff/yardclock.toml build/signoff/yardclock
@@ -85,8 +96,8 @@ pytest: setup
 signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \

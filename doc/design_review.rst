@@ -269,8 +269,9 @@ in ``signoff/pending`` or in the fix column as not built.
        the noise budget and the hold figures. The loop bench sets the trim from its start.
      - ``charge_linearity`` (0.9 to 1.1 at s0 -400 to +400 ps) and ``charge_slope`` (0.95 to 1.05) from
        the ``charge`` bench at every corner and both temperature ends, ``bandwidth`` and ``phase_margin``
-       at every lock point on the measured slope, and ``model_agreement`` from the ``loop`` bench, which
-       is open at ss (21.1%) with ``lock_corners`` (35.0 ps) in ``signoff/pending``.
+       at every lock point on the measured slope, and ``model_agreement`` and ``lock_corners`` from the
+       ``loop`` bench, whose deck runs at reltol 5e-5 because the default let the varactor's charge drift
+       onto vctl at each step.
    * - P2
      - The oscillator's tail takes the bias's flicker noise without a filter, so its 1/f3 corner is near
        250 MHz and the free-running oscillator is -98 to -104 dBc/Hz at 1 MHz.

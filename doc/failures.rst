@@ -79,12 +79,22 @@ Closed loop
   moved 0.16 to 0.27 uA onto vctl and C1 from 100 to 450 ns. Without the pump the current stayed at
   0.27 uA up to 1.45 us, so it is steady, and with yc_vco's vctl pin held by a source of its own the
   filter's vctl moved less than 0.01 mV. The current therefore leaves yc_vco's vctl pin, where only the
-  bank's varactor and wiring capacitance hang, while the tank runs. One varactor section alone, its gate
-  driven by a 4 GHz sine of 0.8 V with source, drain and bulk held at 0.766 V, passes a DC current through
-  the kit's pfet_01v8 model of +1.06 uA at ss and 125 C, -1.03 uA at tt and 27 C and -5.58 uA at ff and
-  -40 C, and none without the swing. In the loop the 1 kohm gate resistors return it to vss and the pump
-  must cancel it, which moves the lock skew the way the loop runs showed at each corner. The loop model
-  does not hold this current yet, and lock_corners and model_agreement (21.1% at ss) stay open.
+  bank's varactor and wiring capacitance hang, while the tank runs. The current is not in the device.
+  The kit's pfet_01v8 has gate tunnelling off (igcmod and igbmod 0) and a charge-based capacitance model,
+  so no DC path joins its gate to its channel. ``make varactor-drift`` drives one varactor section's gate
+  with a 4 GHz sine of 0.8 V at ss and 125 C and leaves its source, drain and bulk on a floating 100 pF
+  at 0.766 V. The 100 pF charged at a steady 0.25 uA at the loop's 5 ps step and the default reltol of
+  1e-3, 1.46 uA at a 1 ps step, and 0.11, 0.042 and 0.007 uA at 5 ps and reltol 1e-4, 5e-5 and 1e-5,
+  while a linear 1 pF in the varactor's place moved it by under 0.004 uA. Gear integration gave the same,
+  and abstol, vntol, chgtol and bypass did not move it. Each step's Newton solution stops within reltol
+  on the same side of the varactor's sharply bent charge, so the error adds up while the tank runs. The
+  source currents of the earlier single-section runs (+1.06 uA at ss, -1.03 uA at tt, -5.58 uA at ff)
+  were no DC current either, since a linear capacitor read -1.4 uA in the same averaged measure. The loop
+  deck now runs at reltol 5e-5 with the KLU solver. At ss (``signoff sim signoff/yardclock.toml loop
+  --corner ss``) the loop's zero net charge moved from +24.1 to +10.7 ps, near the +8.5 ps that r7_offset
+  gives at the lock point, the phase error after 128 cycles fell from 35.0 to 24.8 ps and the agreement
+  from 21.1 to 17.4%. In a 60 ns run of the loop deck at tt, reltol 5e-5 with KLU took 8% longer than
+  reltol 1e-3 with the default solver, and the main run at ss took 1300 s.
 
 Oscillator, coil and bank
 -------------------------

@@ -24,6 +24,7 @@ HOLD = 64e-9
 SETTLING_CYCLES = 112
 SETTLED_CYCLES = 16
 KICK = 14e-3
+RELTOL = 5e-5
 
 # ngspice falls back on a transient operating point when gmin and source stepping fail, as they do at
 # ff on the drawn bank. Its default 10 us in 100 ns steps ran for over 30 minutes on the oscillating
@@ -134,7 +135,10 @@ ikick xpll.tank_p xpll.tank_n pulse(0 {KICK:g} 0 10p 10p 40p 1)
 * operating point, and 10 Gohm to ground on every node and across every junction (under 0.2 nA each)
 * lets the operating point converge. Source stepping still ran out of iterations at ff for some
 * control voltages, and the transient fallback then ignores the .ic lines, so its limits are raised.
-.options method=trap rshunt=1e10 gmin=1e-10 itl1=1000 itl2=500
+* Each step's Newton solution stops within reltol on the same side of the varactor's sharply bent
+* charge, so the error adds up while the tank runs. At the default 1e-3 one varactor section charged
+* a floating vctl at 0.27 uA at ss, which the pump had to cancel, against 0.036 uA at 5e-5.
+.options method=trap rshunt=1e10 gmin=1e-10 itl1=1000 itl2=500 reltol={RELTOL:g} klu
 """
 
 
