@@ -4,10 +4,6 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# signoff holds twice as many benches as there are cores, so that the closed-loop benches start in its
-# first wave. Every ngspice run of a command bench still waits for a core in model/spicerun.py's pool.
-SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
-
 .PHONY: setup sim test pytest signoff logic flow model cases placement hold-plot noise-plot layout bank-plot stress-sweep crossings power-schematic varactor-drift results clean
 
 # Python packages and the Debian tools that the targets use, where missing
@@ -96,8 +92,8 @@ pytest: setup
 signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
-	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \

@@ -730,5 +730,12 @@ Run helpers
   7 minutes in the band search and probes and then about 15 minutes in the main run, and its faults take
   8.4 minutes, because the doubled-sink fault reruns the spur bench at three corners two at a time.
 
+- A clean-clone CI run with ``signoff run -j 16``, so that the three closed-loop benches started in
+  signoff's first wave, ended after 3105 s with no figures from the loop and model benches. Started at
+  once beside every other bench, the loop benches spent 8 to 10 minutes in the band search and probes,
+  their main runs got about 60% of a core while the deck benches' runs, which do not wait in the slot
+  pool, held 7 more cores, and all three ran past their 45-minute limit, as did the model benches at
+  their lower priority. signoff runs with its default core count again.
+
 - With the runs waiting for cores, the model bench at tt and ss ran past its 15-minute limit in that run of
   ``make test`` and gave no figures. Its limit is now 45 minutes, as the loop bench's is.
