@@ -737,5 +737,11 @@ Run helpers
   pool, held 7 more cores, and all three ran past their 45-minute limit, as did the model benches at
   their lower priority. signoff runs with its default core count again.
 
+- The next clean-clone CI run, on commit 36d21e1 with the default core count, gave the loop at tt and ss
+  the figures of their runs alone (19.8 and 24.8 ps, 11.5 and 17.4%), but each main run took 2334 s
+  against 1167 and 1300 s alone, because every core was busy while it ran, and the ff bench, whose band
+  search and probes took 9 minutes, ran past its 45-minute limit. The loop bench's limit is now 75
+  minutes. No clean-clone run has been made with it yet.
+
 - With the runs waiting for cores, the model bench at tt and ss ran past its 15-minute limit in that run of
   ``make test`` and gave no figures. Its limit is now 45 minutes, as the loop bench's is.

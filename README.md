@@ -48,11 +48,11 @@ The figures below come from one clean-clone CI run of `make test` on this machin
 | `logic_hold` | ≥ 0 ns | 0.0934 |  |  | pass | `flow` | routed logic |
 | `logic_route` | ≤ 0 violations | 0 |  |  | pass | `flow` | routed logic |
 
-Two rows of the specification are open, both at ss. The closed loop on transistors settles to 35.0 ps after 128 reference cycles and is still falling, toward about +32 ps, and the model, which settles toward the detector and pump's own zero-charge skew, differs from it by 21.1%. The filter's charge balance in the loop run puts its zero net charge at +24.1 ps of skew, against -0.9 ps for the detector and pump deck and +8.5 ps for the r7_offset deck at the same lock point. Part of the difference is a steady current of about 0.27 µA out of the bank's varactor onto vctl while the tank runs, found in holds of the loop deck with the pump off. The kit's pfet_01v8 model passes a DC current between gate and channel under a large gate swing (about 1 µA for one varactor section under a 0.8 V sine at 4 GHz, with its sign and size changing over the corners), and the loop model does not hold it yet. signoff/pending gives the figures, and doc/failures.rst the runs.
+Two rows of the table are open in that run, both at ss, and both are met since. The settled phase error at ss was 35.0 ps and the model's agreement 21.1%, because the loop deck ran at ngspice's default reltol of 1e-3, at which each step's Newton solution stops on the same side of the varactor's sharply bent charge under the tank's swing, so the varactor appeared to charge vctl at about 0.27 µA that the pump had to cancel. The kit's pfet_01v8 has no DC path between gate and channel, and `make varactor-drift` shows the drift falling with reltol (0.25 µA at 1e-3, 0.042 µA at 5e-5, 0.007 µA at 1e-5 for one section at a 5 ps step). The loop deck now runs at reltol 5e-5 with the KLU solver, and `signoff sim signoff/yardclock.toml loop --corner X` on commit 2371609 (extracted bank) gave a phase error of 19.8, 24.8 and 7.4 ps and an agreement of 11.5, 17.4 and 12.3% at tt, ss and ff. The CI run on commit 36d21e1 gave the same tt and ss figures, and its ff loop bench ran past its time limit, which is now longer (see CI below). With no leak left at tt (a hold with the pump off moved 0.004 µA), the loop there still settles toward about -20 ps where the detector and pump deck gives +5 ps, and that difference is not explained yet. signoff/pending gives the open items, and doc/failures.rst the runs.
 
 Both stretch rows hold with margin. The jitter is 0.58 ps at tt, 0.42 ps under its 1.0 ps stretch limit, and the spur -71.9 dBc at tt, 26.9 dB under its -45 dBc stretch limit. The drawn bank's own configuration, from `signoff run signoff/bank.toml` in the same CI run, passed DRC in KLayout and Magic, LVS in netgen and its band step row, with 12 156 µm² of area. In the same run the planted faults in the pump's trim legs, the logic's search direction and the pump's sink were caught by the trim step, logic bench and pump mismatch rows. The doubled pump sink no longer moves the spur row, so that entry is listed as open.
 
-`signoff run --release signoff/yardclock.toml` was run once, in the project's own folder on commit 9413e12 with the locked limits beside it, and took 2472 s. It ended SIGNOFF FAIL, because a release carries no open item. The lock comparison passed, and what stood open was the settled phase error at ss (35.0 ps against 25 ps), the model's agreement at ss (21.1% against 20%), the pump's static offset (+27.3 ps at 0.45 V and tt against 15 ps) and the doubled pump sink that the spur row does not catch. Each has its figure and reason in signoff/pending. The pump's offset has three recorded attempts in doc/failures.rst, and the two loop rows at ss and the fault have not had theirs yet.
+`signoff run --release signoff/yardclock.toml` was run once, in the project's own folder on commit 9413e12 with the locked limits beside it, and took 2472 s. It ended SIGNOFF FAIL, because a release carries no open item. The lock comparison passed, and what stood open was the settled phase error at ss (35.0 ps against 25 ps), the model's agreement at ss (21.1% against 20%), the pump's static offset (+27.3 ps at 0.45 V and tt against 15 ps) and the doubled pump sink that the spur row does not catch. Each has its figure and reason in signoff/pending. The pump's offset has three recorded attempts in doc/failures.rst, the two loop rows at ss are met since the loop deck's reltol was tightened, and the fault has no recorded attempt yet. No release run has been made since.
 
 The logic's figures at each corner are in rtl/README.md. The crossings of the supply, temperature and process ranges that CI does not hold are in doc/crossings.rst, with the command that made each table.
 
@@ -83,7 +83,7 @@ signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 15dc174, took 2573 s (42.9 minutes) on this machine with 8 cores, over the 30 minutes that CI aims at, and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 2017 s and its planted faults 506 s. The three closed-loop runs on transistors set the spec group's length: signoff starts them after the oscillator, model, spur and buffer benches, 6.5 to 7 minutes in, their band search and probes take 5 to 7 minutes more, and each main run then takes about 15 minutes of ngspice on one core. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder, the loop's runs first and the model's parameter runs last, so the benches never hold more runs than there are cores. The drawn bank's configuration passed in a few seconds.
+CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 15dc174, took 2573 s (42.9 minutes) on this machine with 8 cores, over the 30 minutes that CI aims at, and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 2017 s and its planted faults 506 s. The three closed-loop runs on transistors set the spec group's length: signoff starts them after the oscillator, model, spur and buffer benches, 6.5 to 7 minutes in, their band search and probes take 5 to 7 minutes more, and each main run then takes about 15 minutes of ngspice on one core. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder, the loop's runs first and the model's parameter runs last, so the benches never hold more runs than there are cores. The drawn bank's configuration passed in a few seconds. The loop deck's tighter reltol doubled the main run's time under a full machine: in the clean-clone run on commit 36d21e1 (3105 s of `make test` without an ff loop figure) each main run took 2334 s at tt and ss against 1167 to 1300 s alone, and the ff loop bench passed its 45-minute limit, now 75 minutes. A run with every bench started at once (`signoff run -j 16`) was slower still, and the spec group's work alone is about 25 minutes of all 8 cores, so CI does not meet its 30-minute aim. No clean-clone run has been made since the limit changed.
 
 ## Files
 

@@ -107,7 +107,7 @@ Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commi
 | `charge_linearity` | 0.9 to 1.1 ratio | 0.9678 to 1.024 | 0.9672 to 1.027 | 0.9632 to 1.023 | pass | `charge` | schematic |
 | `charge_slope` | 0.95 to 1.05 ratio | 1.017 to 1.024 | 1.013 to 1.017 | 1.023 to 1.026 | pass | `charge` | schematic |
 
-Three rows are open. At ss the closed loop on transistors settles to 35.0 ps after 128 cycles, still falling toward about +32 ps, and the model differs from it by 21.1%, because the loop holds zero net charge at +24.1 ps of skew where the detector and pump deck gives -0.9 ps. Part of that is a steady current of about 0.27 µA out of the bank's varactor onto vctl while the tank runs, because the kit's pfet_01v8 model passes a DC current between gate and channel under the tank's swing. The pump's static offset (`pump_offset`) reaches +27.3 ps at 0.45 V at tt against 15 ps, from the dummy buffers' systematic offset. signoff/pending gives each reason and doc/failures.rst the runs.
+In the CI run of the table the settled phase error at ss (35.0 ps) and the model's agreement at ss (21.1%) were open, because at ngspice's default reltol the varactor's charge drifted onto vctl at each step under the tank's swing (about 0.27 µA, `make varactor-drift`). With the loop deck at reltol 5e-5, `signoff sim signoff/yardclock.toml loop --corner X` on commit 2371609 (extracted bank) gave 19.8, 24.8 and 7.4 ps and 11.5, 17.4 and 12.3% at tt, ss and ff, so both rows are met. The pump's static offset (`pump_offset`) reaches +27.3 ps at 0.45 V at tt against 15 ps, from the dummy buffers' systematic offset. signoff/pending gives each reason and doc/failures.rst the runs.
 
 Both stretch rows hold. The jitter is 0.58 ps at tt, 0.42 ps inside its 1.0 ps stretch limit, and the spur -71.9 dBc at tt, 26.9 dB inside its -45 dBc stretch limit.
 
