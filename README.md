@@ -83,7 +83,7 @@ signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 15dc174, took 2573 s (42.9 minutes) on this machine with 8 cores, over the 30 minutes that CI aims at, and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 2017 s and its planted faults 506 s. The three closed-loop runs on transistors set the spec group's length: signoff starts them after the oscillator, model, spur and buffer benches, 6.5 to 7 minutes in, their band search and probes take 5 to 7 minutes more, and each main run then takes about 15 minutes of ngspice on one core. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder, the loop's runs first and the model's parameter runs last, so the benches never hold more runs than there are cores. The drawn bank's configuration passed in a few seconds. The loop deck's tighter reltol doubled the main run's time under a full machine: in the clean-clone run on commit 36d21e1 (3105 s of `make test` without an ff loop figure) each main run took 2334 s at tt and ss against 1167 to 1300 s alone, and the ff loop bench passed its 45-minute limit, now 75 minutes. A run with every bench started at once (`signoff run -j 16`) was slower still, and the spec group's work alone is about 25 minutes of all 8 cores, so CI does not meet its 30-minute aim. No clean-clone run has been made since the limit changed.
+CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 15dc174, took 2573 s (42.9 minutes) on this machine with 8 cores, over the 30 minutes that CI aims at, and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 2017 s and its planted faults 506 s. The three closed-loop runs on transistors set the spec group's length: signoff starts them after the oscillator, model, spur and buffer benches, 6.5 to 7 minutes in, their band search and probes take 5 to 7 minutes more, and each main run then takes about 15 minutes of ngspice on one core. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder, the loop's runs first and the model's parameter runs last, so the benches never hold more runs than there are cores. The drawn bank's configuration passed in a few seconds. The loop deck's tighter reltol doubled the main run's time under a full machine: in the clean-clone run on commit 36d21e1 (3901 s, SIGNOFF FAIL on the ff loop bench's time-out alone, with every other failure on the pending list) each main run took 2334 s at tt and ss against 1167 to 1300 s alone, and the ff loop bench passed its 45-minute limit, now 75 minutes. A run with every bench started at once (`signoff run -j 16`) was slower still, and the spec group's work alone is about 25 minutes of all 8 cores, so CI does not meet its 30-minute aim. No clean-clone run has been made since the limit changed.
 
 ## Files
 
