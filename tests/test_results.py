@@ -404,8 +404,18 @@ def test_worst_is_held_to_the_report(tmp_path, monkeypatch, capsys, figure, code
     assert ("the logs give 1 as the worst, report.json 0.5" in err) == bool(code)
 
 
-def test_real_run_excerpt(monkeypatch, capsys):
-    monkeypatch.chdir(CASES)
+def real_run(folder):
+    """The excerpt of a sign-off run in folder: its configuration, report and the bench logs of run_logs.json."""
+    shutil.copytree(CASES, folder)
+    for name, text in json.loads((CASES / "run_logs.json").read_text()).items():
+        path = folder / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return folder
+
+
+def test_real_run_excerpt(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(real_run(tmp_path / "case"))
     assert results.main(["yardclock.toml", "run"]) == 0
     assert capsys.readouterr().out == """\
 | Row | Limit | tt | ss | ff | Status | Bench |
@@ -422,7 +432,7 @@ SIGNOFF OPEN yardclock (not signed off): 0 passed; open: spec; not applicable: l
 
 
 def test_real_run_without_one_corner(tmp_path, monkeypatch, capsys):
-    shutil.copytree(CASES, tmp_path / "case")
+    real_run(tmp_path / "case")
     shutil.rmtree(tmp_path / "case" / "run" / "spec" / "r7_offset" / "ss")
     monkeypatch.chdir(tmp_path / "case")
     assert results.main(["yardclock.toml", "run"]) == 1
