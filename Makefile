@@ -76,8 +76,10 @@ power-schematic: setup
 varactor-drift: setup
 	mkdir -p build/varactor_drift
 	sed 's|@PDK_ROOT@|$(PDK_ROOT)|' benches/varactor_drift.sp > build/varactor_drift/varactor_drift.sp
-	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/varactor_drift/.spiceinit
-	cd build/varactor_drift && ngspice -b varactor_drift.sp | grep 'reltol'
+	$(PYTHON) -c "from model.spicerun import SPICEINIT; print(SPICEINIT, end='')" > build/varactor_drift/.spiceinit
+	cd build/varactor_drift && ngspice -b varactor_drift.sp > varactor_drift.log 2>&1
+	grep '^reltol' build/varactor_drift/varactor_drift.log
+	test "$$(grep -c '^reltol.*linear capacitor' build/varactor_drift/varactor_drift.log)" -eq 8
 
 # Datasheet table of the last sign-off run
 results:

@@ -1,19 +1,18 @@
 * Varactor charge drift against solver tolerance
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp 125
-.param cload=100p
 
-* One varactor section of yc_bank, its channel floating on cload
+* One varactor section of yc_bank, its channel floating on 100 pF
 * The gate swings as the tank drives it at ss and 125 C. A DC current from the channel would charge
-* cload steadily, and the kit's model has no DC path between gate and channel.
+* the 100 pF steadily, and the kit's model has no DC path between gate and channel.
 vg g 0 sin(0 0.8 4e9)
 xvp vs g vs vs sky130_fd_pr__pfet_01v8 w=199.92 l=0.5 nf=476 ad=28.99 as=29.11 pd=337.96 ps=339.38
-cs vs 0 {cload}
+cs vs 0 100p
 
 * Linear capacitor in the same place, which must not drift
 vgl gl 0 sin(0 0.8 4e9)
 cl vl gl 1p
-csl vl 0 {cload}
+csl vl 0 100p
 
 .ic v(vs)=0.766 v(vl)=0.766
 

@@ -137,7 +137,8 @@ ikick xpll.tank_p xpll.tank_n pulse(0 {KICK:g} 0 10p 10p 40p 1)
 * control voltages, and the transient fallback then ignores the .ic lines, so its limits are raised.
 * Each step's Newton solution stops within reltol on the same side of the varactor's sharply bent
 * charge, so the error adds up while the tank runs. At the default 1e-3 one varactor section charged
-* a floating vctl at 0.27 uA at ss, which the pump had to cancel, against 0.036 uA at 5e-5.
+* a floating 100 pF at 0.25 uA at ss, which the pump had to cancel, against 0.042 uA at 5e-5
+* (make varactor-drift).
 .options method=trap rshunt=1e10 gmin=1e-10 itl1=1000 itl2=500 reltol={RELTOL:g} klu
 """
 
