@@ -96,6 +96,45 @@ Closed loop
   from 21.1 to 17.4%. In a 60 ns run of the loop deck at tt, reltol 5e-5 with KLU took 8% longer than
   reltol 1e-3 with the default solver, and the main run at ss took 1300 s.
 
+- The transistor loop settles 26 ps below the detector and pump deck's zero net charge at tt, and 11 ps
+  above and 17 ps below it at ss and ff (CI run on commit 37c65b1, zero net charge from the filter's
+  charge balance: -21.0, +10.7 and -11.3 ps against the charge table's +5.4, -0.7 and +5.6 ps). Over the
+  last 80 cycles the transistor trajectory at tt runs a steady 30 to 33 ps below the model's. The pump's
+  bias is not the cause: in a 450 ns run of the tt loop deck with the pump on a yc_bias of its own the
+  trajectory moved by 0.3 ps at most. The tank's second harmonic is. The varactor's wells sit on vctl,
+  which holds only the varactor and 11 fF of filter capacitance before the 8.5 kohm resistor, so vctl
+  carries 119 mV peak to peak at 8 GHz while the tank runs (tt, hold). The pump switches at a fixed
+  phase of that ripple, because both detector inputs are locked to the tank through the divider, so
+  the charge that its switches share with out is not averaged away, whereas the detector and pump deck
+  holds out on 1 nF. In a scratch run of the whole tt loop with 1 kohm of res_high_po between the pump's
+  output and the varactor's wells and 1 pF of MIM on the pump's side, the error after 128 cycles was
+  +18.9 ps and still falling, against -19.8 ps without, so the ripple moves the loop's static skew by
+  about 40 ps. That network would also lower the phase margin, which is 61.5 degrees at worst against 55,
+  by about 10 degrees (estimated from the larger C2 and the new pole, not run in the model), so the filter
+  must be placed again around it before it can go into yc_pll. Until then the difference stands in signoff/pending.
+
+- The same isolation was then tried as the design would carry it, 1 kohm of res_high_po in yc_vco
+  between vctl and the varactor's wells and the filter's C2 raised from 11 fF to 0.5 pF, which a linear
+  estimate puts at 3.4 to 4.6 degrees of phase margin (``signoff sim signoff/yardclock.toml loop
+  --corner X`` on a scratch branch, extracted bank, the model's part not run because its gate-network
+  fit does not hold the new pole). After 128 cycles the error moved from -19.8 to +17.4 ps at tt, from
+  -6.8 to +1.5 ps at ff and from +22.4 to +23.8 ps at ss, so the transistor loop now ends within 8 ps
+  of the model's trajectory of the CI run on commit 456d683 at tt and 5 ps at ff, but at ss still 17 ps
+  above it. The settled phase
+  error rose at ss from 24.75 to 25.08 ps, outside lock_corners, and fell at tt from 19.8 to 19.6 ps and
+  at ff from 7.4 to 3.0 ps. The isolation was not kept, since it fails a met row, and the ss difference
+  has another cause that is not measured yet. It is not the varactor's numerical drift, because the
+  loop deck at reltol 1e-5, with trtol raised by the same factor, gave 19.79, 24.65 and 8.15 ps at tt, ss
+  and ff against 19.82, 24.75 and 7.42 ps at 5e-5.
+
+- The charge tables hold the pump's output on 1 nF, while in the loop it drives vctl with about 1.5 pF
+  before the filter resistor, so each pulse moves out by millivolts while the switches steer. In a
+  scratch run of the charge deck at trim -5 and the loop's lock voltage, with yc_lpf and 1.5 pF on out in
+  place of the 1 nF hold, the slope near the zero fell from 140.6 to 127.0 uA at tt, from 128.5 to
+  110.5 uA at ss and from 156.6 to 139.1 uA at ff, and the zero moved by -2.0 to -3.2 ps. The model's
+  pump current is therefore 11 to 16% above the loop's, which the fitted gain scale at ss (0.83) and ff
+  (0.88) agrees with in sign but not at tt (1.08). The tables are not measured on the loop's node yet.
+
 Oscillator, coil and bank
 -------------------------
 
@@ -745,3 +784,10 @@ Run helpers
 
 - With the runs waiting for cores, the model bench at tt and ss ran past its 15-minute limit in that run of
   ``make test`` and gave no figures. Its limit is now 45 minutes, as the loop bench's is.
+
+- At ff every oscillator run and probe of the loop bench failed through dynamic and true gmin stepping
+  before source stepping converged, which took about 8 s of a 13 s oscillator run and half of each
+  probe. With gmin stepping skipped (the deck's gminsteps option and optran's gmin flag) the ff runs took
+  half the time and gave the same figures, but in the next clean-clone run the tt probe, whose operating
+  point gmin stepping had found, failed through source stepping and fell back on the transient operating
+  point, so the loop bench failed there. The loop decks step gmin again.

@@ -540,8 +540,11 @@ def start_error():
     return value / 1e3
 
 
-def transistor_loop(folder, vdd, offset=0.0):
-    """Search, start point and the closed-loop run; returns the figures and the phase-error trajectory."""
+def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
+    """Search, start point and the closed-loop run; returns the figures and the phase-error trajectory.
+
+    trim_set, where given, is called with the pump trim once it is known, before the main run.
+    """
     print("loop: preset voltage", flush=True)
     vp = preset_voltage(folder, vdd)
     print(f"loop: Vp {vp:.4f} V", flush=True)
@@ -578,6 +581,9 @@ def transistor_loop(folder, vdd, offset=0.0):
             trim = table[hold.OUTCOMES[outcome]]
             print(f"loop: the probes read the gain comparators as {read}, and a probe at the start reads "
                   f"{hold.OUTCOMES[outcome]}, so the pump runs at trim {trim} from the start", flush=True)
+
+    if trim_set is not None:
+        trim_set(trim)
 
     # Hold, release and settle in one run
     stop = run_length()
@@ -705,14 +711,14 @@ def loop_charge_figures(parameters, record, trim, vctl, temperature, span=LOCK_S
     return figures, np.column_stack([skews, charges, table])
 
 
-def start_parameters(folder):
+def start_parameters(folder, trim):
     """Start the model's block runs in folder/model as a process of their own, logged in folder/model.log.
 
-    The charge runs go CHARGE_RUNS at a time, since the transistor loop's main run takes longer anyway.
+    The charge is measured at the loop's own trim alone, as the model bench measures every other.
     """
     with open(folder / "model.log", "w") as log:
         return subprocess.Popen([sys.executable, "-m", "model.params", str(folder / "model"),
-                                 str(folder / "parameters.json"), str(CHARGE_RUNS)],
+                                 str(folder / "parameters.json"), str(CHARGE_RUNS), str(trim)],
                                 cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
 
 
@@ -757,18 +763,25 @@ def main():
     # The closed-loop run is the longest of a sign-off run, so this bench's runs take free cores first
     spicerun.take_slots_first()
 
-    # Model parameters from the block runs, measured alongside the transistor runs, which do not need them
-    print("loop: model parameters from the block runs, alongside, logged in model.log", flush=True)
-    measuring = start_parameters(folder)
+    # Model parameters from the block runs at the loop's trim, measured alongside the main run
+    measuring = []
+
+    def trim_set(trim):
+        print(f"loop: model parameters at trim {trim} from the block runs, alongside, logged in model.log",
+              flush=True)
+        measuring.append(start_parameters(folder, trim))
 
     # Whole transistor deck
     try:
-        figures, errors, record = transistor_loop(folder, vdd, offset)
+        figures, errors, record = transistor_loop(folder, vdd, offset, trim_set)
     except BaseException:
-        measuring.kill()
-        measuring.wait()
+        for process in measuring:
+            process.kill()
+            process.wait()
         raise
-    parameters = finish_parameters(folder, measuring)
+    if len(measuring) != 1:
+        raise RuntimeError(f"the model's block runs were started {len(measuring)} times, not once")
+    parameters = finish_parameters(folder, measuring[0])
     for name in ("phase_error_ps", "power_mw", "period_error_ps"):
         print(f"{name} = {figures[name]:.3f}", flush=True)
 

@@ -1054,17 +1054,27 @@ def _block_runs(blocks, folder, vdd):
 
 
 def main(argv=None):
-    """python3 -m model.params FOLDER OUTPUT [RUNS]: measure the corner's blocks in FOLDER and save them to OUTPUT.
+    """python3 -m model.params FOLDER OUTPUT [RUNS [TRIM ...]]: measure the corner's blocks in FOLDER and save them to OUTPUT.
 
-    RUNS caps the charge runs at once.
+    RUNS caps the charge runs at once, and the charge is measured at each TRIM given, else at every
+    trim that the search and the trim table can set.
     """
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (2, 3) or (len(argv) == 3 and not (argv[2].isdigit() and int(argv[2]) > 0)):
-        print("usage: python3 -m model.params FOLDER OUTPUT [RUNS]", file=sys.stderr)
+    usage = "usage: python3 -m model.params FOLDER OUTPUT [RUNS [TRIM ...]]"
+    if len(argv) < 2 or (len(argv) >= 3 and not (argv[2].isdigit() and int(argv[2]) > 0)):
+        print(usage, file=sys.stderr)
+        return 2
+    try:
+        trims = [int(text) for text in argv[3:]] or None
+    except ValueError:
+        trims = []
+    if trims is not None and (not trims or len(set(trims)) != len(trims) or any(trim not in TRIMS for trim in trims)):
+        print(f"{usage}\nTRIM must be distinct codes of {TRIMS[0]} to {TRIMS[-1]}, not {' '.join(argv[3:])}",
+              file=sys.stderr)
         return 2
     spicerun.take_slots_last()
     try:
-        measure(argv[0], parallel=int(argv[2]) if len(argv) == 3 else None).save(argv[1])
+        measure(argv[0], trims=trims, parallel=int(argv[2]) if len(argv) >= 3 else None).save(argv[1])
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"model parameters failed: {error}", file=sys.stderr)
         return 1

@@ -576,3 +576,11 @@ def test_loop_charge_against_the_table():
     assert figures["loop_charge_slope_ua"] == pytest.approx(240, rel=1e-3)
     assert figures["loop_charge_share_far"] == pytest.approx(0.6, rel=1e-3)
     assert rows.shape == (8, 3)
+
+
+def test_block_runs_measure_the_charge_at_the_loop_trim(monkeypatch, tmp_path):
+    commands = []
+    monkeypatch.setattr(loop_bench.subprocess, "Popen", lambda command, **options: commands.append(command))
+    loop_bench.start_parameters(tmp_path, -5)
+    assert commands[0][2:] == ["model.params", str(tmp_path / "model"), str(tmp_path / "parameters.json"),
+                               str(loop_bench.CHARGE_RUNS), "-5"]

@@ -296,6 +296,25 @@ def test_command_needs_folder_and_output():
     assert params.main(["model", "parameters.json", "two"]) == 2
 
 
+@pytest.mark.parametrize("trims", [["8"], ["-9"], ["-5", "-5"], ["five"], ["-5", "1.5"]])
+def test_command_rejects_other_trims(trims):
+    assert params.main(["model", "parameters.json", "2", *trims]) == 2
+
+
+def test_command_measures_the_given_trims(tmp_path, monkeypatch):
+    taken = {}
+
+    def measure(folder, trims=None, parallel=None):
+        taken.update(trims=trims, parallel=parallel)
+        raise RuntimeError("stopped")
+
+    monkeypatch.setattr(params, "measure", measure)
+    assert params.main([str(tmp_path), str(tmp_path / "parameters.json"), "2", "-5", "3"]) == 1
+    assert taken == {"trims": [-5, 3], "parallel": 2}
+    assert params.main([str(tmp_path), str(tmp_path / "parameters.json"), "2"]) == 1
+    assert taken == {"trims": None, "parallel": 2}
+
+
 def test_command_without_corner_fails(tmp_path, monkeypatch):
     for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)

@@ -20,7 +20,7 @@ The band is searched with vctl held at a preset Vp(T) from a replica of the vara
 
 ## Results
 
-The figures below come from one clean-clone CI run of `make test` on this machine, on commit 15dc174, with an empty HOME (`.ci/run`, 2573 s). It ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), and the table was written from that run's folder by `make results` (scripts/results.py). Every bench that holds yc_bank simulated the bank's capacitance extraction, with the other blocks as schematics with junction areas and estimated wire loads, and the source column says "extracted bank" for these. The model's rows use parameters that its bench measured on the same netlists at the same corner. Each figure is the worst over the temperatures and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The rows of the specification are below, and doc/datasheet.md gives every row of the configuration.
+The figures below come from one clean-clone CI run of `make test` on this machine, on commit 456d683, with an empty HOME (`.ci/run`, 2070 s). It ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), and the table was written from that run's folder by `make results` (scripts/results.py). Every bench that holds yc_bank simulated the bank's capacitance extraction, with the other blocks as schematics with junction areas and estimated wire loads, and the source column says "extracted bank" for these. The model's rows use parameters that its bench measured on the same netlists at the same corner. Each figure is the worst over the temperatures and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The rows of the specification are below, and doc/datasheet.md gives every row of the configuration.
 
 | Row | Limit | tt | ss | ff | Status | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -38,9 +38,9 @@ The figures below come from one clean-clone CI run of `make test` on this machin
 | `hold_slips` | ≤ 0 slips | 0 | 0 | 0 | pass | `model` | model, extracted bank |
 | `lock_time` | ≤ 20 us | 14.4 | 14.4 | 14.4 | pass | `model` | model, extracted bank |
 | `duty` | 47 to 53% | 49.66 to 50.68 |  |  | pass | `buffer` | schematic |
-| `lock_typical` | ≤ 25 ps | 14.72 |  |  | pass | `loop` | extracted bank |
-| `lock_corners` | ≤ 25 ps | 14.72 | 35.02 | 2.027 | open | `loop` | extracted bank |
-| `model_agreement` | ≤ 20% | 9.63 | 21.15 | 14.17 | open | `loop` | extracted bank |
+| `lock_typical` | ≤ 25 ps | 19.82 |  |  | pass | `loop` | extracted bank |
+| `lock_corners` | ≤ 25 ps | 19.82 | 24.75 | 7.415 | pass | `loop` | extracted bank |
+| `model_agreement` | ≤ 20% | 11.46 | 17.35 | 12.26 | pass | `loop` | extracted bank |
 | `power` | ≤ 36 mW | 20.23 |  |  | pass | `loop` | extracted bank |
 | `logic_bench` | ≤ 0 failures | 0 |  |  | pass | `logic` | RTL in Icarus |
 | `logic_reset` | ≤ 0 outputs | 0 |  |  | pass | `logic` | RTL in Icarus |
@@ -48,11 +48,11 @@ The figures below come from one clean-clone CI run of `make test` on this machin
 | `logic_hold` | ≥ 0 ns | 0.0934 |  |  | pass | `flow` | routed logic |
 | `logic_route` | ≤ 0 violations | 0 |  |  | pass | `flow` | routed logic |
 
-Two rows of the table are open in that run, both at ss, and both are met since. The settled phase error at ss was 35.0 ps and the model's agreement 21.1%, because the loop deck ran at ngspice's default reltol of 1e-3, at which each step's Newton solution stops on the same side of the varactor's sharply bent charge under the tank's swing, so the varactor appeared to charge vctl at about 0.27 µA that the pump had to cancel. The kit's pfet_01v8 has no DC path between gate and channel, and `make varactor-drift` shows the drift falling with reltol (0.25 µA at 1e-3, 0.042 µA at 5e-5, 0.007 µA at 1e-5 for one section at a 5 ps step). The loop deck now runs at reltol 5e-5 with the KLU solver, and `signoff sim signoff/yardclock.toml loop --corner X` on commit 2371609 (extracted bank) gave a phase error of 19.8, 24.8 and 7.4 ps and an agreement of 11.5, 17.4 and 12.3% at tt, ss and ff. The CI run on commit 36d21e1 gave the same tt and ss figures, and its ff loop bench ran past its time limit, which is now longer (see CI below). With no leak left at tt (a hold with the pump off moved 0.004 µA), the loop there still settles toward about -20 ps where the detector and pump deck gives +5 ps, and that difference is not explained yet. signoff/pending gives the open items, and doc/failures.rst the runs.
+Every row of the specification is met at every corner in that run. The settled phase error at ss (24.75 ps against 25 ps) has the least margin. It was 35.0 ps while the loop deck ran at ngspice's default reltol of 1e-3, at which each step's Newton solution stops on the same side of the varactor's sharply bent charge under the tank's swing, so the varactor appeared to charge vctl at about 0.27 µA that the pump had to cancel. The kit's pfet_01v8 has no DC path between gate and channel, and `make varactor-drift` shows the drift falling with reltol (0.25 µA at 1e-3, 0.042 µA at 5e-5, 0.007 µA at 1e-5 for one section at a 5 ps step), so the loop deck runs at reltol 5e-5 with the KLU solver. The loop's figures are converged in reltol: `signoff sim signoff/yardclock.toml loop --corner X` with the deck at 1e-5, and ngspice's trtol raised by the same factor so that the step control stays as at the default, gave 19.79, 24.65 and 8.15 ps and 11.4, 17.3 and 12.6% at tt, ss and ff (scratch branch off commit 730b1d8, extracted bank). The transistor loop still settles away from the zero net charge of the detector and pump deck, 26 ps below it at tt, 11 ps above at ss and 17 ps below at ff. At tt and ff the cause is measured. The varactor's wells sit on vctl and put the tank's second harmonic on it (119 mV peak to peak at tt), at a fixed phase of the pump's switching. With 1 kohm between vctl and the wells and 0.5 pF more on the pump's side (scratch branch off commit 456d683, `signoff sim signoff/yardclock.toml loop --corner X`, extracted bank), the transistor loop ended within 8 ps of the CI run's model trajectory at tt and 5 ps at ff, but at ss it stayed 17 ps above and its settled error rose to 25.08 ps, outside the row, so that network is not in the design and the ss difference is still open. The model's charge tables also hold the pump's output on 1 nF, and on the loop's own node (the filter and 1.5 pF) the slope near lock is 10 to 14% lower at every corner (scratch runs of the charge deck at trim -5), which the tables do not carry yet. signoff/pending gives the open items, and doc/failures.rst the runs.
 
 Both stretch rows hold with margin. The jitter is 0.58 ps at tt, 0.42 ps under its 1.0 ps stretch limit, and the spur -71.9 dBc at tt, 26.9 dB under its -45 dBc stretch limit. The drawn bank's own configuration, from `signoff run signoff/bank.toml` in the same CI run, passed DRC in KLayout and Magic, LVS in netgen and its band step row, with 12 156 µm² of area. In the same run the planted faults in the pump's trim legs, the logic's search direction and the pump's sink were caught by the trim step, logic bench and pump mismatch rows. The doubled pump sink no longer moves the spur row, so that entry is listed as open.
 
-`signoff run --release signoff/yardclock.toml` was run once, in the project's own folder on commit 9413e12 with the locked limits beside it, and took 2472 s. It ended SIGNOFF FAIL, because a release carries no open item. The lock comparison passed, and what stood open was the settled phase error at ss (35.0 ps against 25 ps), the model's agreement at ss (21.1% against 20%), the pump's static offset (+27.3 ps at 0.45 V and tt against 15 ps) and the doubled pump sink that the spur row does not catch. Each has its figure and reason in signoff/pending. The pump's offset has three recorded attempts in doc/failures.rst, the two loop rows at ss are met since the loop deck's reltol was tightened, and the fault has no recorded attempt yet. No release run has been made since.
+`signoff run --release signoff/yardclock.toml` was last run in the project's own folder on commit 37c65b1, with the locked limits beside it, and took 1880 s. It ended SIGNOFF FAIL, because a release carries no open item. The lock comparison passed, every row of the specification was met at every corner with the figures of the table above, and what stood open was the pump's own static offset row (`pump_offset`, +27.3 ps at 0.45 V and tt against 15 ps) and the doubled pump sink that the spur row does not catch. Both have their figures and reasons in signoff/pending. The pump's offset has three recorded attempts in doc/failures.rst and the fault none yet. Commit 456d683 changes only the trims at which the loop bench measures its model parameters, and its CI run gave the same figures. The earlier release run, on commit 9413e12, had also left the loop's phase error and agreement at ss open.
 
 The logic's figures at each corner are in rtl/README.md. The crossings of the supply, temperature and process ranges that CI does not hold are in doc/crossings.rst, with the command that made each table.
 
@@ -83,7 +83,7 @@ signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 15dc174, took 2573 s (42.9 minutes) on this machine with 8 cores, over the 30 minutes that CI aims at, and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 2017 s and its planted faults 506 s. The three closed-loop runs on transistors set the spec group's length: signoff starts them after the oscillator, model, spur and buffer benches, 6.5 to 7 minutes in, their band search and probes take 5 to 7 minutes more, and each main run then takes about 15 minutes of ngspice on one core. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder, the loop's runs first and the model's parameter runs last, so the benches never hold more runs than there are cores. The drawn bank's configuration passed in a few seconds. The loop deck's tighter reltol doubled the main run's time under a full machine: in the clean-clone run on commit 36d21e1 (3901 s, SIGNOFF FAIL on the ff loop bench's time-out alone, with every other failure on the pending list) each main run took 2334 s at tt and ss against 1167 to 1300 s alone, and the ff loop bench passed its 45-minute limit, now 75 minutes. A run with every bench started at once (`signoff run -j 16`) was slower still, and the spec group's work alone is about 25 minutes of all 8 cores, so CI does not meet its 30-minute aim. No clean-clone run has been made since the limit changed.
+CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 456d683, took 2070 s (34.5 minutes) on this machine with 8 cores, over the 30 minutes that CI aims at, and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1653 s and its planted faults 379 s. The three closed-loop runs on transistors set the spec group's length. signoff starts them 4.5 minutes in, after the oscillator, model, spur and buffer benches, their band search and probes take 2 to 3 minutes at tt and ss and 5 minutes at ff, where every operating point fails through gmin stepping before source stepping converges, and each main run then takes 15.5 to 16.5 minutes of ngspice on one core. The faults take about 6 minutes, because the doubled-sink fault reruns the spur bench at three corners two at a time. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder, the loop's runs first and the model's parameter runs last, so the benches never hold more runs than there are cores. The whole run used 226 minutes of CPU time. The drawn bank's configuration passed in a few seconds. signoff/pending lists the 30-minute aim as open (`ci_wall_time`), with what sets the run's length. Later clean-clone runs on commits ae256c6 and 1e694c8, which change only documents and the pending list, ended the same way after 2000 s and 2191 s, the last run made. The model's bandwidth may not hold on transistors at its lowest lock point, because the charge tables' slope is 10 to 14% above the loop's (`charge_table_node` in signoff/pending).
 
 ## Files
 
@@ -107,14 +107,14 @@ The model bench (`model`) first measures the blocks at the corner through the sa
 
 The bench also compares its fresh parameters with the logic bench's saved ones (tests/cases/loop_CORNER.json) and prints the largest difference as a share of its tolerance (saved_parameters). The tolerances are in model/model_bench.py, and a case file that is missing or cannot be read fails the row. Run `make cases` to measure every corner and save the parameters again, and the cases then name the run and the commit that made them. `make placement` measures the charge at every trim code at each corner and prints the trim table that keeps the bandwidth nearest 3 MHz over every lock point of the hold runs.
 
-In the CI run on commit 15dc174, ngspice took 1068 s for the transistor loop's 1.1 µs at tt, with other runs beside it, and the model took 0.067 s for the same phase step, about 16 000 times faster (1062 s against 0.086 s at ss, 1091 s against 0.048 s at ff).
+In the CI run on commit 456d683, ngspice took 932 s for the transistor loop's 1.1 µs at tt, with other runs beside it, and the model took 0.081 s for the same phase step, about 11 000 times faster (932 s against 0.034 s at ss, 994 s against 0.052 s at ff).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 ![Hold run with the least window margin, ff](doc/plots/hold_ff.png)
 
 ## Loop run
 
-The loop bench measures the model's parameters at the corner in a process of its own, alongside the transistor runs, which do not need them. It finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step; the oscillator runs of each search step and of the start point run side by side, an ngspice session each, on one thread each. Two short runs of the loop deck itself then hold the pump off 15 mV either side of that prediction, and the run starts where the straight line through their feedback periods meets the reference period, because the whole deck's operating point can differ from the oscillator runs'. A third short run holds from that start, and its gain comparators give the outcome from which the trim is set as the sequencer would. The main run is that run continued, and it holds the trim from its start, because switching the trim bits leaves the pump's charge low for about 100 ns. The run fails if its own comparators read another outcome at the release. The loop bench's runs take free cores ahead of the other benches', since its main run is the longest of a sign-off run. A run whose operating point fell back on ngspice's transient fallback, which ignores the deck's .ic lines, fails. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 112 reference cycles and then the 16 that are judged. The phase error is the largest |t_fb - t_ref| at the detector's ports over those 16 cycles, and the agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step. The bench also reads the pump's charge a cycle in the running loop from the filter's charge balance and prints its slope and zero near lock beside the model table's at the same skews (loop_charge_slope_ua, table_charge_slope_ua), which no row judges.
+The loop bench finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step; the oscillator runs of each search step and of the start point run side by side, an ngspice session each, on one thread each. Two short runs of the loop deck itself then hold the pump off 15 mV either side of that prediction, and the run starts where the straight line through their feedback periods meets the reference period, because the whole deck's operating point can differ from the oscillator runs'. A third short run holds from that start, and its gain comparators give the outcome from which the trim is set as the sequencer would. Once the trim is known, the model's parameters are measured at the corner in a process of its own, alongside the main run, with the pump's charge at that trim alone. The main run is that run continued, and it holds the trim from its start, because switching the trim bits leaves the pump's charge low for about 100 ns. The run fails if its own comparators read another outcome at the release. The loop bench's runs take free cores ahead of the other benches', since its main run is the longest of a sign-off run. A run whose operating point fell back on ngspice's transient fallback, which ignores the deck's .ic lines, fails. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 112 reference cycles and then the 16 that are judged. The phase error is the largest |t_fb - t_ref| at the detector's ports over those 16 cycles, and the agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step. The bench also reads the pump's charge a cycle in the running loop from the filter's charge balance and prints its slope and zero near lock beside the model table's at the same skews (loop_charge_slope_ua, table_charge_slope_ua), which no row judges.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)

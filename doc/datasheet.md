@@ -1,6 +1,6 @@
 # yardclock datasheet
 
-yardclock multiplies a 125 MHz CMOS reference by 32 to give a 3.9 to 4.1 GHz differential CML clock. The band is chosen once at start-up from a 4-bit MIM bank, and a pfet_01v8 varactor tunes within the band over a 0.4 to 1.4 V control window, so that the loop holds one band code from -40 to 125 °C. The start-up logic searches the band, sets the pump trim from where the loop locked, and reports lock and drift. The figures here are from the clean-clone CI run on commit 15dc174 (`.ci/run`, which runs `make test`, 2573 s on 8 cores). Every bench that holds the bank simulated its capacitance extraction from layout/yc_bank.py, and the other blocks are schematics with junction areas and estimated wire loads. The model's figures use parameters that its bench measured on the same netlists at each corner.
+yardclock multiplies a 125 MHz CMOS reference by 32 to give a 3.9 to 4.1 GHz differential CML clock. The band is chosen once at start-up from a 4-bit MIM bank, and a pfet_01v8 varactor tunes within the band over a 0.4 to 1.4 V control window, so that the loop holds one band code from -40 to 125 °C. The start-up logic searches the band, sets the pump trim from where the loop locked, and reports lock and drift. The figures here are from the clean-clone CI run on commit 456d683 (`.ci/run`, which runs `make test`, 2070 s on 8 cores). Every bench that holds the bank simulated its capacitance extraction from layout/yc_bank.py, and the other blocks are schematics with junction areas and estimated wire loads. The model's figures use parameters that its bench measured on the same netlists at each corner.
 
 ## Operating conditions
 
@@ -43,7 +43,7 @@ The trim table's reset entries are -5 below the gain comparators' levels, -5 bet
 
 ## Results
 
-Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commit 15dc174, and the table was written from that run's folder by `make results`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each figure is the worst over the temperatures, supplies and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The model's hold runs ramp each corner's process from -40 to 125 °C and back, with a supply step from 1.71 to 1.89 V. "Extracted bank" means that the bench simulated the bank's extraction with every other block as a schematic, and "model, extracted bank" that the loop model ran on parameters measured that way. The rows from `coverage_low` to `logic_route` are the specification's, and the rest are the design's own.
+Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commit 456d683, and the table was written from that run's folder by `make results`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each figure is the worst over the temperatures, supplies and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The model's hold runs ramp each corner's process from -40 to 125 °C and back, with a supply step from 1.71 to 1.89 V. "Extracted bank" means that the bench simulated the bank's extraction with every other block as a schematic, and "model, extracted bank" that the loop model ran on parameters measured that way. The rows from `coverage_low` to `logic_route` are the specification's, and the rest are the design's own.
 
 | Row | Limit | tt | ss | ff | Status | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -61,16 +61,16 @@ Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commi
 | `hold_slips` | ≤ 0 slips | 0 | 0 | 0 | pass | `model` | model, extracted bank |
 | `lock_time` | ≤ 20 us | 14.4 | 14.4 | 14.4 | pass | `model` | model, extracted bank |
 | `duty` | 47 to 53% | 49.66 to 50.68 |  |  | pass | `buffer` | schematic |
-| `lock_typical` | ≤ 25 ps | 14.72 |  |  | pass | `loop` | extracted bank |
-| `lock_corners` | ≤ 25 ps | 14.72 | 35.02 | 2.027 | open | `loop` | extracted bank |
-| `model_agreement` | ≤ 20% | 9.63 | 21.15 | 14.17 | open | `loop` | extracted bank |
+| `lock_typical` | ≤ 25 ps | 19.82 |  |  | pass | `loop` | extracted bank |
+| `lock_corners` | ≤ 25 ps | 19.82 | 24.75 | 7.415 | pass | `loop` | extracted bank |
+| `model_agreement` | ≤ 20% | 11.46 | 17.35 | 12.26 | pass | `loop` | extracted bank |
 | `power` | ≤ 36 mW | 20.23 |  |  | pass | `loop` | extracted bank |
 | `logic_bench` | ≤ 0 failures | 0 |  |  | pass | `logic` | RTL in Icarus |
 | `logic_reset` | ≤ 0 outputs | 0 |  |  | pass | `logic` | RTL in Icarus |
 | `logic_setup` | ≥ 0 ns | 1.434 |  |  | pass | `flow` | routed logic |
 | `logic_hold` | ≥ 0 ns | 0.0934 |  |  | pass | `flow` | routed logic |
 | `logic_route` | ≤ 0 violations | 0 |  |  | pass | `flow` | routed logic |
-| `loop_start_period` | -2 to 2 ps | -0.07 | -0.029 | 0.003 | pass | `loop` | extracted bank |
+| `loop_start_period` | -2 to 2 ps | -0.025 | 0.079 | 0.063 | pass | `loop` | extracted bank |
 | `pump_mismatch` | ≤ 4% | 2.15 | 2.06 | 2.511 | pass | `tb_cp` | schematic |
 | `pump_trim_step` | ≤ 0.5 LSB | 0.001781 | 0.01193 | 0.01242 | pass | `tb_cp` | schematic |
 | `window_high` | 1.275 to 1.325 V | 1.303 to 1.304 | 1.301 to 1.303 | 1.294 to 1.295 | pass | `tb_window` | schematic |
@@ -107,7 +107,7 @@ Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commi
 | `charge_linearity` | 0.9 to 1.1 ratio | 0.9678 to 1.024 | 0.9672 to 1.027 | 0.9632 to 1.023 | pass | `charge` | schematic |
 | `charge_slope` | 0.95 to 1.05 ratio | 1.017 to 1.024 | 1.013 to 1.017 | 1.023 to 1.026 | pass | `charge` | schematic |
 
-In the CI run of the table the settled phase error at ss (35.0 ps) and the model's agreement at ss (21.1%) were open, because at ngspice's default reltol the varactor's charge drifted onto vctl at each step under the tank's swing (about 0.27 µA, `make varactor-drift`). With the loop deck at reltol 5e-5, `signoff sim signoff/yardclock.toml loop --corner X` on commit 2371609 (extracted bank) gave 19.8, 24.8 and 7.4 ps and 11.5, 17.4 and 12.3% at tt, ss and ff, so both rows are met. The pump's static offset (`pump_offset`) reaches +27.3 ps at 0.45 V at tt against 15 ps, from the dummy buffers' systematic offset. signoff/pending gives each reason and doc/failures.rst the runs.
+Every row is met at every corner except the pump's own static offset row (`pump_offset`), which reaches +27.3 ps at 0.45 V at tt against 15 ps, from the dummy buffers' systematic offset. The settled phase error at ss (24.75 ps against 25 ps) has the least margin. The transistor loop settles 26 ps below the detector and pump deck's zero net charge at tt, 11 ps above it at ss and 17 ps below it at ff. At tt and ff the varactor's wells cause it, because they put the tank's second harmonic on vctl (119 mV peak to peak at tt) at a fixed phase of the pump's switching, and at ss the cause is not measured yet. signoff/pending gives each reason and doc/failures.rst the runs.
 
 Both stretch rows hold. The jitter is 0.58 ps at tt, 0.42 ps inside its 1.0 ps stretch limit, and the spur -71.9 dBc at tt, 26.9 dB inside its -45 dBc stretch limit.
 
@@ -133,19 +133,19 @@ The gate-drain voltage sets every figure, and the drain-source voltage stays at 
 
 ## Tuning
 
-At tt and 27 °C the bank spans 3.60 to 4.49 GHz over the window in steps of 33 to 51 MHz (extracted bank, `signoff sim signoff/yardclock.toml vco --corner tt --at temp=27` on commit ca12c51, which also drew the tuning curves below). In the CI run on commit 15dc174 (`vco` at tt, extracted bank) the lock voltage of code 7 moves by S = 0.367 V from -40 to 125 °C, and the preset Vp(T) follows all but U = 0.011 V of it (0.994 V at -40 °C, 0.639 V at 125 °C). The gain at Vp is 414 MHz/V at -40 °C and 304 MHz/V at 125 °C, and the pump reference rises with temperature to follow it. After lock the sequencer sets the pump trim from where vctl sits against the gain comparators' levels, with the reset table below -5, between -5 and above -4 (signed codes), placed by `make placement` on the charge slope at every trim code so that the bandwidth stays nearest 3.16 MHz over the lock points of the hold runs.
+At tt and 27 °C the bank spans 3.60 to 4.49 GHz over the window in steps of 33 to 51 MHz (extracted bank, `signoff sim signoff/yardclock.toml vco --corner tt --at temp=27` on commit ca12c51, which also drew the tuning curves below). In the CI run on commit 456d683 (`vco` at tt, extracted bank) the lock voltage of code 7 moves by S = 0.367 V from -40 to 125 °C, and the preset Vp(T) follows all but U = 0.011 V of it (0.994 V at -40 °C, 0.639 V at 125 °C). The gain at Vp is 414 MHz/V at -40 °C and 304 MHz/V at 125 °C, and the pump reference rises with temperature to follow it. After lock the sequencer sets the pump trim from where vctl sits against the gain comparators' levels, with the reset table below -5, between -5 and above -4 (signed codes), placed by `make placement` on the charge slope at every trim code so that the bandwidth stays nearest 3.16 MHz over the lock points of the hold runs.
 
 ![Tuning curves at tt](plots/tuning_curves_tt.png)
 
 ## Hold
 
-The hold run with the least window margin over the three corners is at ff, 4.1 GHz on code 9, searched at 125 °C, where vctl comes within 0.097 V of the window's lower end (model, from the hold runs that the model bench of the CI run on commit 15dc174 saved at ff, drawn by `python3 -m model.hold_plot`).
+The hold run with the least window margin over the three corners is at ff, 4.1 GHz on code 9, searched at 125 °C, where vctl comes within 0.097 V of the window's lower end (model, from the hold runs that the model bench of the CI run on commit 456d683 saved at ff, drawn by `python3 -m model.hold_plot`).
 
 ![Hold run at ff](plots/hold_ff.png)
 
 ## Noise
 
-The phase noise below is a model estimate at tt from the model bench of the CI run on commit 15dc174, on parameters measured with the extracted bank, drawn by `python3 -m model.noise_plot`. The model bench takes the budget at one operating point a corner, the 4.0 GHz lock point of the hold run searched nearest the corner's temperature (band 6 at 1.100 V and -40 °C at tt, trim -5). The oscillator dominates inside the loop bandwidth and the filter resistor near it. The free-running oscillator is -98.6 dBc/Hz at 1 MHz, about 20 dB above the jitter budget's -118 dBc/Hz, from the bias's flicker noise through the tail, and the loop suppresses it.
+The phase noise below is a model estimate at tt from the model bench of the CI run on commit 456d683, on parameters measured with the extracted bank, drawn by `python3 -m model.noise_plot`. The model bench takes the budget at one operating point a corner, the 4.0 GHz lock point of the hold run searched nearest the corner's temperature (band 6 at 1.100 V and -40 °C at tt, trim -5). The oscillator dominates inside the loop bandwidth and the filter resistor near it. The free-running oscillator is -98.6 dBc/Hz at 1 MHz, about 20 dB above the jitter budget's -118 dBc/Hz, from the bias's flicker noise through the tail, and the loop suppresses it.
 
 | Offset | Free-running oscillator | Closed loop, all sources |
 |---|---|---|
@@ -157,6 +157,6 @@ The phase noise below is a model estimate at tt from the model bench of the CI r
 
 ## Lock
 
-The loop run starts in the searched band at the predicted lock voltage, with the pump held off for 64 ns and then released with the reference 300 ps late. In the tt run of the CI run on commit 15dc174 (extracted bank) the phase error is 14.7 ps after 128 reference cycles, trim -5 on band 7.
+The loop run starts in the searched band at the predicted lock voltage, with the pump held off for 64 ns and then released with the reference 300 ps late. In the tt run of the CI run on commit 456d683 (extracted bank) the phase error is 19.8 ps after 128 reference cycles, trim -5 on band 7.
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
