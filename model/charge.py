@@ -22,6 +22,14 @@ PULSE_SKEWS = FINE_SKEWS + WIDE_SKEWS
 ROW_OFFSETS = tuple(value * 1e-12 for value in (-400, -150, -50, 50, 150, 400))
 SLOPE_SPAN = 10e-12
 WIRE_LOAD = "4f"
+# The varactor's wells and the blocks on vctl, 0.85 to 1.95 pF over the window (the model's load run at tt).
+# At tt, -40 C and trim -5, 1.0 and 2.0 pF in its place moved the slope near lock by -1.3 and +0.7%.
+NODE_LOAD = "1.5p"
+# On the loop's node the skew near lock changes little from cycle to cycle, so each skew within
+# FINE_SPAN of zero runs twice and the second cycle counts: stepped once a cycle, the node's swing
+# from the cycle before took 1.4% off the slope at tt, -40 C and trim -5.
+REPEAT = {"held": 1, "loop": 2}
+FINE_SPAN = 30e-12
 
 def trim_bits(code):
     """t0..t3 of a signed 4-bit trim code, t3 weighing -8."""
@@ -63,13 +71,39 @@ def pulse_pwl(rises, high, vdd, edge):
     return ", ".join(f"{time:.6e}, {value:g}" for time, value in points)
 
 
+def node_lines(node, netlist_text, vctl):
+    """The pump's output node: vctl held on 1 nF, or the loop's own node, the filter and the node's load."""
+    if node == "held":
+        return f"""* vctl held on 1 nF through an ammeter
+* An ideal source on the pump's output stopped the transient on the switching edges.
+vam out hold 0
+chold hold 0 1n
+rhold hold set 10k
+vset set 0 {vctl}
+.ic v(hold)={vctl} v(out)={vctl}"""
+    if node == "loop":
+        loop_filter = instance("xlpf", "yc_lpf", subckt_ports(netlist_text, "yc_lpf"),
+                               dict(vctl="hold", vc1="vc1", vss="0"))
+        return f"""* vctl on the loop's own node through an ammeter, its mean held at vctl through 1 Mohm
+* The pump's own swing on the node takes its share of the charge: at tt, -40 C and trim -5 the slope
+* near lock was 127.3 uA with the output held on 1 nF and 121.9 uA here.
+vam out hold 0
+{loop_filter}
+cnode hold 0 {NODE_LOAD}
+rhold hold set 1meg
+vset set 0 {vctl}
+.ic v(hold)={vctl} v(out)={vctl} v(vc1)={vctl}"""
+    raise ValueError(f"the pump's output node is held or loop, not {node!r}")
+
+
 def charge_deck(header, netlist, vdd, trim, vctl, skews, record, temperature=None, max_step=MAX_STEP, warm=None,
-                period=PERIOD):
-    """Detector and pump wired as in yc_pll, vctl held, the fb source skew stepped from cycle to cycle.
+                period=PERIOD, node="held"):
+    """Detector and pump wired as in yc_pll, the fb source skew stepped from cycle to cycle.
 
     The reference comes through 50 ohm with 200 ps edges and fb through two inverters sized as the
     static divider's last stages, each with the loop level's wire loads, so that the skew at the
-    detector's ports is what the loop bench reads as its phase error.
+    detector's ports is what the loop bench reads as its phase error. The pump's output is held at
+    vctl, or drives the loop's own node (node_lines).
     """
     netlist_text = Path(netlist).read_text()
     bits = trim_bits(trim)
@@ -80,6 +114,7 @@ def charge_deck(header, netlist, vdd, trim, vctl, skews, record, temperature=Non
     pump = instance("xcp", "yc_cp", subckt_ports(netlist_text, "yc_cp"),
                     dict(vdd="vdd", vss="0", up="dn", upb="dnb", dn="up", dnb="upb", out="out",
                          ibias="ibias_cp", **{f"t{bit}": ("vdd" if bits[bit] else "0") for bit in range(4)}))
+    output = node_lines(node, netlist_text, vctl)
     bias = instance("xbias", "yc_bias", subckt_ports(netlist_text, "yc_bias"),
                     dict(vdd="vdd", vss="0", nbias="nbias", pbias="pbias", ibias_cp="ibias_cp",
                          ibias_pre="ibias_pre"))
@@ -117,13 +152,7 @@ cw_upb upb 0 {WIRE_LOAD}
 cw_dn dn 0 {WIRE_LOAD}
 cw_dnb dnb 0 {WIRE_LOAD}
 
-* vctl held on 1 nF through an ammeter
-* An ideal source on the pump's output stopped the transient on the switching edges.
-vam out hold 0
-chold hold 0 1n
-rhold hold set 10k
-vset set 0 {vctl}
-.ic v(hold)={vctl} v(out)={vctl}
+{output}
 
 .tran {STEP:.3e} {stop:.6e} 0 {max_step:.3e}
 .control
@@ -246,30 +275,44 @@ def linearity(skews, charges, current, offsets=ROW_OFFSETS, span=SLOPE_SPAN):
     return s0, ratios, slope(skews, charges, s0, span) / current
 
 
-def path_skew(header, netlist, folder, name, vdd, trim, vctl, temperature=None, period=PERIOD):
+def path_skew(header, netlist, folder, name, vdd, trim, vctl, temperature=None, period=PERIOD, node="held"):
     """Port skew at equal source times, from two cycles of the same deck."""
     folder = Path(folder)
     record = f"{name}.txt"
-    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, [0.0], record, temperature, warm=1, period=period),
-                 folder, name)
+    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, [0.0], record, temperature, warm=1, period=period,
+                             node=node), folder, name)
     time, (ref, fb, current, _, _) = waveform.read_wrdata(folder / record, 5)
     skews, _ = cycle_charges(time, ref, fb, current, vdd, 1, period=period, warm=1)
     return float(skews[-1])
 
 
-def run_charge(header, netlist, folder, name, vdd, trim, vctl, skews, temperature=None, period=PERIOD):
+def repeated(skews, repeat, span=FINE_SPAN):
+    """The skews in run order, each within span of zero repeat times, and the index of each one's last cycle."""
+    order, judged = [], []
+    for skew in skews:
+        order += [skew] * (repeat if abs(skew) <= span + 1e-15 else 1)
+        judged.append(len(order) - 1)
+    return order, judged
+
+
+def run_charge(header, netlist, folder, name, vdd, trim, vctl, skews, temperature=None, period=PERIOD,
+               node="held"):
     """Charge a cycle near the port skews asked for; returns (measured port skews, charges).
 
     A short run first finds the fb path's delay, so that the source skews land on the port skews.
     """
     folder = Path(folder)
-    offset = path_skew(header, netlist, folder, f"{name}_path", vdd, trim, vctl, temperature, period)
+    if node not in REPEAT:
+        raise ValueError(f"the pump's output node is held or loop, not {node!r}")
+    offset = path_skew(header, netlist, folder, f"{name}_path", vdd, trim, vctl, temperature, period, node)
     record = f"{name}.txt"
-    sources = [skew - offset for skew in skews]
-    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, sources, record, temperature, period=period),
-                 folder, name)
+    order, judged = repeated(skews, REPEAT[node])
+    sources = [skew - offset for skew in order]
+    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, sources, record, temperature, period=period,
+                             node=node), folder, name)
     time, (ref, fb, current, _, _) = waveform.read_wrdata(folder / record, 5)
-    return cycle_charges(time, ref, fb, current, vdd, len(sources), period=period)
+    port_skews, charges = cycle_charges(time, ref, fb, current, vdd, len(sources), period=period)
+    return port_skews[judged], charges[judged]
 
 
 def run_dc(header, netlist, folder, name, vdd, trim, vctl, temperature=None):

@@ -41,10 +41,9 @@ LOOP_DELAY = 5e-9
 ASSUMED_LEVELS = {"low": -0.1, "high": 0.15}
 ASSUMED_HYSTERESIS = 0.01
 CHARGE_VCTL = 0.9
-# The charge tables step the skew at 4 ns a cycle, not the reference's 8 ns, which takes a third of the
-# time. At ff, -40 C and trim -5 the zero skew moved 0.014 ps and the slope 0.05%, and the charge at
-# +-400 ps 0.65%; the charge_linearity row keeps the reference's own period.
-CHARGE_PERIOD = 4e-9
+# The charge tables step the skew at the reference's own period: on the loop's node a 4 ns cycle took
+# 2.4% off the slope at tt, -40 C and trim -5, since the node had less time to settle.
+CHARGE_PERIOD = 8e-9
 SEARCH_TRIM = 0
 CHARGE_POINTS = 5
 
@@ -842,7 +841,8 @@ def charge_trims(table=None):
 def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None):
     """Charge a cycle against port skew and the DC currents at every trim and both ends.
 
-    Every run wires the detector and pump as the loop level does, with vctl held at CHARGE_VCTL.
+    Every run wires the detector and pump as the loop level does, into the loop's own node with its
+    mean at CHARGE_VCTL, so that the slope is the loop's Icp.
     The runs go side by side, at most parallel at once where it is given.
     """
     charge = _charge_module()
@@ -852,7 +852,7 @@ def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None):
         for trim in trims:
             name = _name(f"charge_{trim + 8}", end)
             jobs.append((charge.run_charge, (header, netlist, folder, name, vdd, trim, CHARGE_VCTL, skews, end,
-                                             CHARGE_PERIOD)))
+                                             CHARGE_PERIOD, "loop")))
             jobs.append((charge.run_dc, (header, netlist, folder, f"dc_{name}", vdd, trim, CHARGE_VCTL, end)))
     print(f"model: charge a cycle at trims {list(trims)}, {len(skews)} skews, both ends", flush=True)
     if parallel is None:

@@ -1,10 +1,10 @@
 // Start-up logic constants
 package yc_pkg;
 
-  // Trim table reset values, one pump code per gain outcome, chosen from the loop
+  // Trim table reset values, one pump code per gain outcome, chosen by python3 -m model.hold from the
   // model's hold runs to keep the bandwidth near the middle of 2.5 to 4 MHz
   localparam logic signed [3:0] TRIM_BELOW = -4'sd5;
-  localparam logic signed [3:0] TRIM_BETWEEN = -4'sd5;
+  localparam logic signed [3:0] TRIM_BETWEEN = -4'sd4;
   localparam logic signed [3:0] TRIM_ABOVE = -4'sd4;
 
   // Sequencer timing in ref/2 cycles

@@ -139,10 +139,51 @@ def test_deck_and_cycles_follow_a_shorter_period(tmp_path):
     # A 4 ns deck places its edges 4 ns apart and stops half a period after the last
     spice = Path(__file__).resolve().parents[1] / "spice"
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join((spice / f"{cell}.spice").read_text() for cell in ("yc_pfd", "yc_cp", "yc_bias")))
+    netlist.write_text("".join((spice / f"{cell}.spice").read_text() for cell in ("yc_pfd", "yc_cp", "yc_bias", "yc_lpf")))
     deck = charge.charge_deck("/h.spice", netlist, 1.8, -5, 0.9, [0.0, 10e-12], "q.txt", period=4e-9)
     references, feedbacks = charge.source_edges([0.0, 10e-12], period=4e-9)
     assert np.diff(references) == pytest.approx([4e-9] * (len(references) - 1))
     assert feedbacks[-1] - references[-1] == pytest.approx(10e-12)
     stop = float(deck.split(".tran ")[1].split()[1])
     assert stop == pytest.approx(references[-1] + 2e-9 + charge.EDGE)
+
+
+def test_deck_drives_the_loop_filter_and_the_node_load(tmp_path):
+    # The pump's output goes through the ammeter onto the filter and the node's load, C1 starting at vctl
+    spice = Path(__file__).resolve().parents[1] / "spice"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((spice / f"{cell}.spice").read_text() for cell in ("yc_pfd", "yc_cp", "yc_bias", "yc_lpf")))
+    deck = charge.charge_deck("/h.spice", netlist, 1.8, -5, 0.7, [0.0], "q.txt", node="loop")
+    assert "xlpf hold vc1 0 yc_lpf" in deck
+    assert f"cnode hold 0 {charge.NODE_LOAD}" in deck
+    assert "vam out hold 0" in deck and " 1n\n" not in deck
+    assert ".ic v(hold)=0.7 v(out)=0.7 v(vc1)=0.7" in deck
+
+
+def test_deck_fails_without_the_filter(tmp_path):
+    spice = Path(__file__).resolve().parents[1] / "spice"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((spice / f"{cell}.spice").read_text() for cell in ("yc_pfd", "yc_cp", "yc_bias")))
+    with pytest.raises(ValueError, match="yc_lpf"):
+        charge.charge_deck("/h.spice", netlist, 1.8, -5, 0.9, [0.0], "q.txt", node="loop")
+
+
+def test_held_deck_keeps_vctl_on_1_nf_and_an_unknown_node_fails(tmp_path):
+    spice = Path(__file__).resolve().parents[1] / "spice"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((spice / f"{cell}.spice").read_text() for cell in ("yc_pfd", "yc_cp", "yc_bias")))
+    deck = charge.charge_deck("/h.spice", netlist, 1.8, -5, 0.9, [0.0], "q.txt")
+    assert "chold hold 0 1n" in deck and "yc_lpf" not in deck
+    with pytest.raises(ValueError, match="held or loop"):
+        charge.charge_deck("/h.spice", netlist, 1.8, -5, 0.9, [0.0], "q.txt", node="stiff")
+    with pytest.raises(ValueError, match="held or loop"):
+        charge.run_charge("/h.spice", netlist, tmp_path, "c", 1.8, -5, 0.9, [0.0], node="stiff")
+
+
+def test_repeated_runs_the_fine_skews_twice_and_judges_the_second():
+    assert charge.REPEAT == {"held": 1, "loop": 2}
+    order, judged = charge.repeated([-40e-12, 0.0, 30e-12, -30.5e-12, 100e-12], repeat=2, span=30e-12)
+    assert order == [-40e-12, 0.0, 0.0, 30e-12, 30e-12, -30.5e-12, 100e-12]
+    assert judged == [0, 2, 4, 5, 6]
+    order, judged = charge.repeated([5e-12, -5e-12], repeat=3, span=30e-12)
+    assert order == [5e-12] * 3 + [-5e-12] * 3 and judged == [2, 5]

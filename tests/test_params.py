@@ -426,8 +426,9 @@ def test_charge_trims_are_the_search_and_the_table():
 def fake_charge(monkeypatch, fail=None):
     from model import charge
 
-    def run_charge(header, netlist, folder, name, vdd, trim, vctl, skews, temperature=None, period=None):
-        assert period == params.CHARGE_PERIOD
+    def run_charge(header, netlist, folder, name, vdd, trim, vctl, skews, temperature=None, period=None, node=None):
+        # The model's tables come from the loop's own node at the reference's period
+        assert period == params.CHARGE_PERIOD == 8e-9 and node == "loop"
         if name == fail:
             raise RuntimeError(f"{name} failed")
         current = 100e-6 * (1 + 0.05 * trim) * (2 if temperature > 0 else 1)
