@@ -133,7 +133,31 @@ Closed loop
   place of the 1 nF hold, the slope near the zero fell from 140.6 to 127.0 uA at tt, from 128.5 to
   110.5 uA at ss and from 156.6 to 139.1 uA at ff, and the zero moved by -2.0 to -3.2 ps. The model's
   pump current is therefore 11 to 16% above the loop's, which the fitted gain scale at ss (0.83) and ff
-  (0.88) agrees with in sign but not at tt (1.08). The tables are not measured on the loop's node yet.
+  (0.88) agrees with in sign but not at tt (1.08).
+
+- Those scratch runs stepped the skew once a cycle from -30 to +30 ps, so they also carried the node's
+  history. Runs of the same deck at tt, -40 C, trim -5 and vctl 0.9 V (a scratch script that
+  swapped the charge deck's node) took it apart. With the output on 1 nF the slope was
+  127.3 uA whatever the order. On yc_lpf and 1.5 pF it was 120.7 uA stepped once a cycle, 119.4 uA with
+  the skews alternating about zero, 121.9 uA with each skew run twice and the second cycle judged, and
+  122.4 uA with each run six times, and 119.0 uA at a 4 ns period with each run twice. With 1.0 and
+  2.0 pF in place of 1.5 pF it was 120.3 and 122.8 uA. The dummy branch sits 6.2 mV below out at rest
+  and follows it only slowly: in the reset overlap the switches' charge lifts out by 7.5 mV at zero
+  skew on the loop's node (0.2 mV on 1 nF) while the dummy stays, and the charge that the steered
+  sources share with out then depends on the pulse. A cycle-stepped ramp adds the dummy's lag behind a
+  moving vctl, which in the loop appears only while vctl moves. The model's tables (model/params.py, charge
+  deck node "loop") now drive yc_lpf and 1.5 pF, hold their mean at vctl through 1 Mohm, run at the
+  reference's 8 ns period and run each skew within 30 ps twice. The slope near lock is then 0.94 to 0.98
+  of the DC current (model bench at tt), where it was 1.02 on 1 nF. With these tables the model bench
+  gave bandwidths of 2.52 to 3.32 MHz at tt, 2.76 to 3.57 MHz at ss and 2.55 to 3.04 MHz at ff on the
+  old trim table, the lowest at tt in the between group on trim -5. ``python3 -m model.hold`` on those three
+  parameter sets, whose charge is measured at trims -5, -4 and 0, then placed between at -4 (2.76 to
+  3.51 MHz) and kept below at -5 (2.55 to 3.57 MHz) and above at -4 (2.62 to 3.21 MHz). The trim's step
+  of 12.5 uA is about 9% of the current, and the below group alone spans a factor of 1.40, so no code
+  leaves more than 2% at its low end. The charge_linearity and charge_slope rows keep the output on
+  1 nF, as the detector and pump deck of the third design review holds vctl. On the loop's node the
+  charge at s0 - 400 ps is 0.89 of I (s - s0) at tt and -40 C, because a 400 ps pulse lifts the node by
+  about 35 mV before the filter resistor relieves it.
 
 Oscillator, coil and bank
 -------------------------
