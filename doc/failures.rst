@@ -159,6 +159,19 @@ Closed loop
   charge at s0 - 400 ps is 0.89 of I (s - s0) at tt and -40 C, because a 400 ps pulse lifts the node by
   about 35 mV before the filter resistor relieves it.
 
+- With those tables and trim table the loop bench (``signoff sim signoff/yardclock.toml loop --corner X``
+  on commit cc73f69, extracted bank) fitted the transistor loop's gain at 1.175, 0.933 and 0.934 times
+  the model's at tt, ss and ff, where the tables on 1 nF had given 1.08, 0.83 and 0.88, and
+  model_agreement became 17.5, 6.7 and 9.3%. ss now runs at trim -4 and settles at 23.22 ps. Beyond
+  60 ps of zero skew the loop's charge a cycle, from the filter's charge balance, is 1.039, 1.054 and
+  0.952 of the table's, so the tables hold the pump's large pulses within 5%. Near lock the loop's
+  own slope reads 144.3, 104.0 and 110.5 uA against the table's 128.7, 127.0 and 146.5 uA, but it is
+  fitted on the few cycles within 60 ps of zero, where the 8 GHz ripple on vctl moves each cycle's
+  charge. The fitted gain at tt rose as the tables fell, so the node's capacitance does not explain
+  the difference there. The ripple is the measured cause of the offset at tt and ff, but its share of
+  the gain is not measured. The difference stands in signoff/pending with the bandwidth that it would
+  leave at ff.
+
 Oscillator, coil and bank
 -------------------------
 

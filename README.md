@@ -16,7 +16,7 @@ The oscillator's frequency falls as vctl rises, because the varactor's wells sit
 
 ## Tuning plan
 
-The band is searched with vctl held at a preset Vp(T) from a replica of the varactor, so that the lock point keeps its place relative to the varactor's edge whatever the temperature at start-up. The loop then holds one code through the whole ramp. After lock the sequencer reads two comparators of vctl against levels from the same replica and sets the pump trim from a small table in the registers (below, between and above the levels: -5, -5 and -4), and the pump's reference rises with temperature to follow the fall of the oscillator's gain. doc/design_review.rst keeps the review cases that shaped this plan and the test of each.
+The band is searched with vctl held at a preset Vp(T) from a replica of the varactor, so that the lock point keeps its place relative to the varactor's edge whatever the temperature at start-up. The loop then holds one code through the whole ramp. After lock the sequencer reads two comparators of vctl against levels from the same replica and sets the pump trim from a small table in the registers (below, between and above the levels: -5, -4 and -4), and the pump's reference rises with temperature to follow the fall of the oscillator's gain. doc/design_review.rst keeps the review cases that shaped this plan and the test of each.
 
 ## Results
 
@@ -48,7 +48,7 @@ The figures below come from one clean-clone CI run of `make test` on this machin
 | `logic_hold` | ≥ 0 ns | 0.0934 |  |  | pass | `flow` | routed logic |
 | `logic_route` | ≤ 0 violations | 0 |  |  | pass | `flow` | routed logic |
 
-Every row of the specification is met at every corner in that run. The settled phase error at ss (24.75 ps against 25 ps) has the least margin. It was 35.0 ps while the loop deck ran at ngspice's default reltol of 1e-3, at which each step's Newton solution stops on the same side of the varactor's sharply bent charge under the tank's swing, so the varactor appeared to charge vctl at about 0.27 µA that the pump had to cancel. The kit's pfet_01v8 has no DC path between gate and channel, and `make varactor-drift` shows the drift falling with reltol (0.25 µA at 1e-3, 0.042 µA at 5e-5, 0.007 µA at 1e-5 for one section at a 5 ps step), so the loop deck runs at reltol 5e-5 with the KLU solver. The loop's figures are converged in reltol: `signoff sim signoff/yardclock.toml loop --corner X` with the deck at 1e-5, and ngspice's trtol raised by the same factor so that the step control stays as at the default, gave 19.79, 24.65 and 8.15 ps and 11.4, 17.3 and 12.6% at tt, ss and ff (scratch branch off commit 730b1d8, extracted bank). The transistor loop still settles away from the zero net charge of the detector and pump deck, 26 ps below it at tt, 11 ps above at ss and 17 ps below at ff. At tt and ff the cause is measured. The varactor's wells sit on vctl and put the tank's second harmonic on it (119 mV peak to peak at tt), at a fixed phase of the pump's switching. With 1 kohm between vctl and the wells and 0.5 pF more on the pump's side (scratch branch off commit 456d683, `signoff sim signoff/yardclock.toml loop --corner X`, extracted bank), the transistor loop ended within 8 ps of the CI run's model trajectory at tt and 5 ps at ff, but at ss it stayed 17 ps above and its settled error rose to 25.08 ps, outside the row, so that network is not in the design and the ss difference is still open. The model's charge tables also hold the pump's output on 1 nF, and on the loop's own node (the filter and 1.5 pF) the slope near lock is 10 to 14% lower at every corner (scratch runs of the charge deck at trim -5), which the tables do not carry yet. signoff/pending gives the open items, and doc/failures.rst the runs.
+Every row of the specification is met at every corner in that run. The settled phase error at ss (24.75 ps against 25 ps) has the least margin. It was 35.0 ps while the loop deck ran at ngspice's default reltol of 1e-3, at which each step's Newton solution stops on the same side of the varactor's sharply bent charge under the tank's swing, so the varactor appeared to charge vctl at about 0.27 µA that the pump had to cancel. The kit's pfet_01v8 has no DC path between gate and channel, and `make varactor-drift` shows the drift falling with reltol (0.25 µA at 1e-3, 0.042 µA at 5e-5, 0.007 µA at 1e-5 for one section at a 5 ps step), so the loop deck runs at reltol 5e-5 with the KLU solver. The loop's figures are converged in reltol: `signoff sim signoff/yardclock.toml loop --corner X` with the deck at 1e-5, and ngspice's trtol raised by the same factor so that the step control stays as at the default, gave 19.79, 24.65 and 8.15 ps and 11.4, 17.3 and 12.6% at tt, ss and ff (scratch branch off commit 730b1d8, extracted bank). The transistor loop still settles away from the zero net charge of the detector and pump deck, 26 ps below it at tt, 11 ps above at ss and 17 ps below at ff. At tt and ff the cause is measured. The varactor's wells sit on vctl and put the tank's second harmonic on it (119 mV peak to peak at tt), at a fixed phase of the pump's switching. With 1 kohm between vctl and the wells and 0.5 pF more on the pump's side (scratch branch off commit 456d683, `signoff sim signoff/yardclock.toml loop --corner X`, extracted bank), the transistor loop ended within 8 ps of the CI run's model trajectory at tt and 5 ps at ff, but at ss it stayed 17 ps above and its settled error rose to 25.08 ps, outside the row, so that network is not in the design and the ss difference is still open. The model's charge tables are measured on the loop's own node (the filter and 1.5 pF, each skew near lock run twice at the reference's period), where the slope near lock is 0.94 to 0.98 of the pump's DC current against 1.02 with the output held on 1 nF, and the trim table was placed again on them. The transistor loop's trajectory then fits the model's at 1.175, 0.933 and 0.934 times its loop gain at tt, ss and ff (`signoff sim signoff/yardclock.toml loop --corner X` on commit cc73f69, extracted bank). If those factors held at every lock point, the lowest bandwidth at ff would be about 2.38 MHz, so that end of the bandwidth row is not shown true of the transistors. signoff/pending gives the open items, and doc/failures.rst the runs.
 
 Both stretch rows hold with margin. The jitter is 0.58 ps at tt, 0.42 ps under its 1.0 ps stretch limit, and the spur -71.9 dBc at tt, 26.9 dB under its -45 dBc stretch limit. The drawn bank's own configuration, from `signoff run signoff/bank.toml` in the same CI run, passed DRC in KLayout and Magic, LVS in netgen and its band step row, with 12 156 µm² of area. In the same run the planted faults in the pump's trim legs, the logic's search direction and the pump's sink were caught by the trim step, logic bench and pump mismatch rows. The doubled pump sink no longer moves the spur row, so that entry is listed as open.
 

@@ -133,7 +133,7 @@ The gate-drain voltage sets every figure, and the drain-source voltage stays at 
 
 ## Tuning
 
-At tt and 27 °C the bank spans 3.60 to 4.49 GHz over the window in steps of 33 to 51 MHz (extracted bank, `signoff sim signoff/yardclock.toml vco --corner tt --at temp=27` on commit ca12c51, which also drew the tuning curves below). In the CI run on commit 456d683 (`vco` at tt, extracted bank) the lock voltage of code 7 moves by S = 0.367 V from -40 to 125 °C, and the preset Vp(T) follows all but U = 0.011 V of it (0.994 V at -40 °C, 0.639 V at 125 °C). The gain at Vp is 414 MHz/V at -40 °C and 304 MHz/V at 125 °C, and the pump reference rises with temperature to follow it. After lock the sequencer sets the pump trim from where vctl sits against the gain comparators' levels, with the reset table below -5, between -5 and above -4 (signed codes), placed by `make placement` on the charge slope at every trim code so that the bandwidth stays nearest 3.16 MHz over the lock points of the hold runs.
+At tt and 27 °C the bank spans 3.60 to 4.49 GHz over the window in steps of 33 to 51 MHz (extracted bank, `signoff sim signoff/yardclock.toml vco --corner tt --at temp=27` on commit ca12c51, which also drew the tuning curves below). In the CI run on commit 456d683 (`vco` at tt, extracted bank) the lock voltage of code 7 moves by S = 0.367 V from -40 to 125 °C, and the preset Vp(T) follows all but U = 0.011 V of it (0.994 V at -40 °C, 0.639 V at 125 °C). The gain at Vp is 414 MHz/V at -40 °C and 304 MHz/V at 125 °C, and the pump reference rises with temperature to follow it. After lock the sequencer sets the pump trim from where vctl sits against the gain comparators' levels, with the reset table below -5, between -4 and above -4 (signed codes), placed by `python3 -m model.hold` on the charge slope that the model benches at tt, ss and ff measured at trims -5, -4 and 0 on commit cc73f69 so that the bandwidth stays nearest 3.16 MHz over the lock points of the hold runs.
 
 ![Tuning curves at tt](plots/tuning_curves_tt.png)
 
