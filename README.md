@@ -20,39 +20,39 @@ The band is searched with vctl held at a preset Vp(T) from a replica of the vara
 
 ## Results
 
-The figures below come from one clean-clone CI run of `make test` on this machine, on commit 456d683, with an empty HOME (`.ci/run`, 2070 s). It ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), and the table was written from that run's folder by `make results` (scripts/results.py). Every bench that holds yc_bank simulated the bank's capacitance extraction, with the other blocks as schematics with junction areas and estimated wire loads, and the source column says "extracted bank" for these. The model's rows use parameters that its bench measured on the same netlists at the same corner. Each figure is the worst over the temperatures and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The rows of the specification are below, and doc/datasheet.md gives every row of the configuration.
+The figures below come from one clean-clone CI run of `make test` on this machine, on commit 5db3579, with an empty HOME (`.ci/run`, 2336 s). It ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), and the table was written from that run's folder by `make results` (scripts/results.py). Every bench that holds yc_bank simulated the bank's capacitance extraction, with the other blocks as schematics with junction areas and estimated wire loads, and the source column says "extracted bank" for these. The model's rows use parameters that its bench measured on the same netlists at the same corner. Each figure is the worst over the temperatures and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The rows of the specification are below, and doc/datasheet.md gives every row of the configuration.
 
 | Row | Limit | tt | ss | ff | Status | Bench | Source |
 |---|---|---|---|---|---|---|---|
 | `coverage_low` | ≤ 3.9 GHz | 3.611 | 3.448 | 3.767 | pass | `vco` | extracted bank |
 | `coverage_high` | ≥ 4.1 GHz | 4.399 | 4.277 | 4.515 | pass | `vco` | extracted bank |
 | `band_overlap` | ≥ 0.333 steps | 3.999 | 3.714 | 4.209 | pass | `vco` | extracted bank |
-| `bandwidth` | 2.5 to 4 MHz | 2.64 to 3.479 | 2.924 to 3.8 | 2.734 to 3.184 | pass | `model` | model, extracted bank |
-| `phase_margin` | ≥ 55 deg | 63.48 | 64.77 | 61.46 | pass | `model` | model, extracted bank |
-| `jitter` | ≤ 1.5 ps | 0.5755 | 0.4695 | 0.4335 | pass | `model` | model, extracted bank |
-| `jitter_stretch` | ≤ 1 ps (stretch) | 0.5755 | 0.4695 | 0.4335 | pass | `model` | model, extracted bank |
+| `bandwidth` | 2.5 to 4 MHz | 2.621 to 3.316 | 2.756 to 3.57 | 2.554 to 3.146 | pass | `model` | model, extracted bank |
+| `phase_margin` | ≥ 55 deg | 63.46 | 64.6 | 61.36 | pass | `model` | model, extracted bank |
+| `jitter` | ≤ 1.5 ps | 0.5607 | 0.4697 | 0.424 | pass | `model` | model, extracted bank |
+| `jitter_stretch` | ≤ 1 ps (stretch) | 0.5607 | 0.4697 | 0.424 | pass | `model` | model, extracted bank |
 | `spur` | ≤ -40 dBc | -71.85 | -73.59 | -72.74 | pass | `spur` | extracted bank |
 | `spur_stretch` | ≤ -45 dBc (stretch) | -71.85 | -73.59 | -72.74 | pass | `spur` | extracted bank |
-| `hold_vctl_low` | ≥ 0.4 V | 0.557 | 0.6181 | 0.4967 | pass | `model` | model, extracted bank |
+| `hold_vctl_low` | ≥ 0.4 V | 0.557 | 0.6181 | 0.4962 | pass | `model` | model, extracted bank |
 | `hold_vctl_high` | ≤ 1.4 V | 1.196 | 1.096 | 1.132 | pass | `model` | model, extracted bank |
 | `hold_slips` | ≤ 0 slips | 0 | 0 | 0 | pass | `model` | model, extracted bank |
 | `lock_time` | ≤ 20 us | 14.4 | 14.4 | 14.4 | pass | `model` | model, extracted bank |
 | `duty` | 47 to 53% | 49.66 to 50.68 |  |  | pass | `buffer` | schematic |
 | `lock_typical` | ≤ 25 ps | 19.82 |  |  | pass | `loop` | extracted bank |
-| `lock_corners` | ≤ 25 ps | 19.82 | 24.75 | 7.415 | pass | `loop` | extracted bank |
-| `model_agreement` | ≤ 20% | 11.46 | 17.35 | 12.26 | pass | `loop` | extracted bank |
+| `lock_corners` | ≤ 25 ps | 19.82 | 23.22 | 7.415 | pass | `loop` | extracted bank |
+| `model_agreement` | ≤ 20% | 17.52 | 6.743 | 9.271 | pass | `loop` | extracted bank |
 | `power` | ≤ 36 mW | 20.23 |  |  | pass | `loop` | extracted bank |
 | `logic_bench` | ≤ 0 failures | 0 |  |  | pass | `logic` | RTL in Icarus |
 | `logic_reset` | ≤ 0 outputs | 0 |  |  | pass | `logic` | RTL in Icarus |
-| `logic_setup` | ≥ 0 ns | 1.434 |  |  | pass | `flow` | routed logic |
-| `logic_hold` | ≥ 0 ns | 0.0934 |  |  | pass | `flow` | routed logic |
+| `logic_setup` | ≥ 0 ns | 1.476 |  |  | pass | `flow` | routed logic |
+| `logic_hold` | ≥ 0 ns | 0.1054 |  |  | pass | `flow` | routed logic |
 | `logic_route` | ≤ 0 violations | 0 |  |  | pass | `flow` | routed logic |
 
-Every row of the specification is met at every corner in that run. The settled phase error at ss (24.75 ps against 25 ps) has the least margin. It was 35.0 ps while the loop deck ran at ngspice's default reltol of 1e-3, at which each step's Newton solution stops on the same side of the varactor's sharply bent charge under the tank's swing, so the varactor appeared to charge vctl at about 0.27 µA that the pump had to cancel. The kit's pfet_01v8 has no DC path between gate and channel, and `make varactor-drift` shows the drift falling with reltol (0.25 µA at 1e-3, 0.042 µA at 5e-5, 0.007 µA at 1e-5 for one section at a 5 ps step), so the loop deck runs at reltol 5e-5 with the KLU solver. The loop's figures are converged in reltol: `signoff sim signoff/yardclock.toml loop --corner X` with the deck at 1e-5, and ngspice's trtol raised by the same factor so that the step control stays as at the default, gave 19.79, 24.65 and 8.15 ps and 11.4, 17.3 and 12.6% at tt, ss and ff (scratch branch off commit 730b1d8, extracted bank). The transistor loop still settles away from the zero net charge of the detector and pump deck, 26 ps below it at tt, 11 ps above at ss and 17 ps below at ff. At tt and ff the cause is measured. The varactor's wells sit on vctl and put the tank's second harmonic on it (119 mV peak to peak at tt), at a fixed phase of the pump's switching. With 1 kohm between vctl and the wells and 0.5 pF more on the pump's side (scratch branch off commit 456d683, `signoff sim signoff/yardclock.toml loop --corner X`, extracted bank), the transistor loop ended within 8 ps of the CI run's model trajectory at tt and 5 ps at ff, but at ss it stayed 17 ps above and its settled error rose to 25.08 ps, outside the row, so that network is not in the design and the ss difference is still open. The model's charge tables are measured on the loop's own node (the filter and 1.5 pF, each skew near lock run twice at the reference's period), where the slope near lock is 0.94 to 0.98 of the pump's DC current against 1.02 with the output held on 1 nF, and the trim table was placed again on them. The transistor loop's trajectory then fits the model's at 1.175, 0.933 and 0.934 times its loop gain at tt, ss and ff (`signoff sim signoff/yardclock.toml loop --corner X` on commit cc73f69, extracted bank). If those factors held at every lock point, the lowest bandwidth at ff would be about 2.38 MHz, so that end of the bandwidth row is not shown true of the transistors. signoff/pending gives the open items, and doc/failures.rst the runs.
+Every row of the specification is met at every corner in that run. The lowest bandwidth, 2.554 MHz at ff against 2.5 MHz, has the least margin, and the settled phase error at ss is 23.22 ps against 25 ps. That error was 35.0 ps while the loop deck ran at ngspice's default reltol of 1e-3, at which each step's Newton solution stops on the same side of the varactor's sharply bent charge under the tank's swing, so the varactor appeared to charge vctl at about 0.27 µA that the pump had to cancel. The kit's pfet_01v8 has no DC path between gate and channel, and `make varactor-drift` shows the drift falling with reltol (0.25 µA at 1e-3, 0.042 µA at 5e-5, 0.007 µA at 1e-5 for one section at a 5 ps step), so the loop deck runs at reltol 5e-5 with the KLU solver. The loop's figures are converged in reltol: `signoff sim signoff/yardclock.toml loop --corner X` with the deck at 1e-5, and ngspice's trtol raised by the same factor so that the step control stays as at the default, gave 19.79, 24.65 and 8.15 ps and 11.4, 17.3 and 12.6% at tt, ss and ff (scratch branch off commit 730b1d8, extracted bank). The transistor loop still settles away from the zero net charge of the model's charge table, 24 ps below it at tt, 15 ps above at ss and 14 ps below at ff. At tt and ff the cause is measured. The varactor's wells sit on vctl and put the tank's second harmonic on it (119 mV peak to peak at tt), at a fixed phase of the pump's switching. With 1 kohm between vctl and the wells and 0.5 pF more on the pump's side (scratch branch off commit 456d683, `signoff sim signoff/yardclock.toml loop --corner X`, extracted bank), the transistor loop ended within 8 ps of the CI run's model trajectory at tt and 5 ps at ff, but at ss it stayed 17 ps above and its settled error rose to 25.08 ps, outside the row, so that network is not in the design and the ss difference is still open. The model's charge tables are measured on the loop's own node (the filter and 1.5 pF, each skew near lock run twice at the reference's period), where the slope near lock is 0.93 to 0.98 of the pump's DC current over the corners against 1.01 to 1.03 with the output held on 1 nF, and the trim table was placed again on them. The transistor loop's trajectory then fits the model's at 1.175, 0.933 and 0.934 times its loop gain at tt, ss and ff (the CI run above, whose loop figures match those of `signoff sim signoff/yardclock.toml loop --corner X` on commit cc73f69). If those factors held at every lock point, the lowest bandwidth at ff would be about 2.38 MHz, so that end of the bandwidth row is not shown true of the transistors. signoff/pending gives the open items, and doc/failures.rst the runs.
 
-Both stretch rows hold with margin. The jitter is 0.58 ps at tt, 0.42 ps under its 1.0 ps stretch limit, and the spur -71.9 dBc at tt, 26.9 dB under its -45 dBc stretch limit. The drawn bank's own configuration, from `signoff run signoff/bank.toml` in the same CI run, passed DRC in KLayout and Magic, LVS in netgen and its band step row, with 12 156 µm² of area. In the same run the planted faults in the pump's trim legs, the logic's search direction and the pump's sink were caught by the trim step, logic bench and pump mismatch rows. The doubled pump sink no longer moves the spur row, so that entry is listed as open.
+Both stretch rows hold with margin. The jitter is 0.56 ps at tt, 0.44 ps under its 1.0 ps stretch limit, and the spur -71.9 dBc at tt, 26.9 dB under its -45 dBc stretch limit. The drawn bank's own configuration, from `signoff run signoff/bank.toml` in the same CI run, passed DRC in KLayout and Magic, LVS in netgen and its band step row, with 12 156 µm² of area. In the same run the planted faults in the pump's trim legs, the logic's search direction and the pump's sink were caught by the trim step, logic bench and pump mismatch rows. The doubled pump sink no longer moves the spur row, so that entry is listed as open.
 
-`signoff run --release signoff/yardclock.toml` was last run in the project's own folder on commit 37c65b1, with the locked limits beside it, and took 1880 s. It ended SIGNOFF FAIL, because a release carries no open item. The lock comparison passed, every row of the specification was met at every corner with the figures of the table above, and what stood open was the pump's own static offset row (`pump_offset`, +27.3 ps at 0.45 V and tt against 15 ps) and the doubled pump sink that the spur row does not catch. Both have their figures and reasons in signoff/pending. The pump's offset has three recorded attempts in doc/failures.rst and the fault none yet. Commit 456d683 changes only the trims at which the loop bench measures its model parameters, and its CI run gave the same figures. The earlier release run, on commit 9413e12, had also left the loop's phase error and agreement at ss open.
+RELEASE_PARAGRAPH
 
 The logic's figures at each corner are in rtl/README.md. The crossings of the supply, temperature and process ranges that CI does not hold are in doc/crossings.rst, with the command that made each table.
 
@@ -83,7 +83,7 @@ signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 456d683, took 2070 s (34.5 minutes) on this machine with 8 cores, over the 30 minutes that CI aims at, and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1653 s and its planted faults 379 s. The three closed-loop runs on transistors set the spec group's length. signoff starts them 4.5 minutes in, after the oscillator, model, spur and buffer benches, their band search and probes take 2 to 3 minutes at tt and ss and 5 minutes at ff, where every operating point fails through gmin stepping before source stepping converges, and each main run then takes 15.5 to 16.5 minutes of ngspice on one core. The faults take about 6 minutes, because the doubled-sink fault reruns the spur bench at three corners two at a time. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder, the loop's runs first and the model's parameter runs last, so the benches never hold more runs than there are cores. The whole run used 226 minutes of CPU time. The drawn bank's configuration passed in a few seconds. signoff/pending lists the 30-minute aim as open (`ci_wall_time`), with what sets the run's length. Later clean-clone runs on commits ae256c6 and 1e694c8, which change only documents and the pending list, ended the same way after 2000 s and 2191 s, the last run made. The model's bandwidth may not hold on transistors at its lowest lock point, because the charge tables' slope is 10 to 14% above the loop's (`charge_table_node` in signoff/pending).
+CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 5db3579, took 2336 s (38.9 minutes) on this machine with 8 cores, over the 30 minutes that CI aims at, and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1935 s and its planted faults 360 s. The three closed-loop runs on transistors and the charge bench set the spec group's length. signoff starts the loop runs 5.3 minutes in, after the oscillator, model, spur and buffer benches, their band search and probes take 3 to 6 minutes, longest at ff, where every operating point fails through gmin stepping before source stepping converges, and each main run then takes 15.6 to 17.2 minutes of ngspice on one core. The charge bench, last in the row order, started after the model benches ended and ran 4 minutes past the loop runs. The faults take about 6 minutes, because the doubled-sink fault reruns the spur bench at three corners two at a time. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder, the loop's runs first and the model's parameter runs last, so the benches never hold more runs than there are cores. The drawn bank's configuration passed in a few seconds. signoff/pending lists the 30-minute aim as open (`ci_wall_time`), with what sets the run's length. The run before the charge tables moved to the loop's node, on commit 1e694c8, took 2191 s.
 
 ## Files
 
@@ -103,11 +103,11 @@ CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow
 
 ## Model
 
-The model bench (`model`) first measures the blocks at the corner through the same netlists as the other benches: the bank at Vp(T) for every code, K(vctl) of the codes that a search can keep at 3.9, 4.0 and 4.1 GHz at -40 and 125 °C, the pump at every trim code and both temperature ends, the filter and the whole vctl node, the varactor's gate network, Vp(T) and its levels, and the comparators. It also measures the charge that the detector and pump deliver in a cycle against the skew at the detector's ports, wired as at the loop level, at trim 0 (the search's) and every code of the trim table, at both temperature ends and vctl 0.9 V. These charge runs step the skew every 4 ns, half the reference period, which cuts their time by two thirds and moved the slope by 0.05% in a run at ff and -40 °C. They go side by side with the others, and every run of the model's parameters waits for a free core behind the runs of the other benches. It then runs the loop one reference cycle at a time, and each detector pulse delivers the measured charge for its skew. The linear loop, the noise budget and the hold figures take the charge's slope at its zero as the pump current. With the sensed-reset detector that slope is 1.01 to 1.03 times the DC current at every corner and trim (`charge_slope`), where the earlier detector's runt output gave 1.7 to 2.3 times. The hold runs search the band at either temperature end, on every code that a count error of one can give, step the supply from 1.71 to 1.89 V and back, set the trim that the logic would set, and ramp from -40 to 125 °C and back. Bandwidth and phase margin are judged at every lock point that the hold runs visit. Lock time comes from the RTL in Icarus under cocotb, closed around the same model from reset to lock. The jitter is a Leeson estimate from simulated sensitivities and device noise (tank Q from the opened oscillator's phase slope, F and the 1/f³ corner fitted to .noise and 20 to 50 charge kicks), not a noise simulation.
+The model bench (`model`) first measures the blocks at the corner through the same netlists as the other benches: the bank at Vp(T) for every code, K(vctl) of the codes that a search can keep at 3.9, 4.0 and 4.1 GHz at -40 and 125 °C, the pump at every trim code and both temperature ends, the filter and the whole vctl node, the varactor's gate network, Vp(T) and its levels, and the comparators. It also measures the charge that the detector and pump deliver in a cycle against the skew at the detector's ports, wired as at the loop level, at trim 0 (the search's) and every code of the trim table, at both temperature ends and vctl 0.9 V. These charge runs drive the loop's own node (the filter and 1.5 pF for the varactor and the other blocks on vctl, its mean held at vctl through 1 Mohm) at the reference period, and each skew within 30 ps of zero runs for two cycles, of which the second counts. They go side by side with the others, and every run of the model's parameters waits for a free core behind the runs of the other benches. It then runs the loop one reference cycle at a time, and each detector pulse delivers the measured charge for its skew. The linear loop, the noise budget and the hold figures take the charge's slope at its zero as the pump current. With the sensed-reset detector and vctl held on 1 nF that slope is 1.01 to 1.03 times the DC current at every corner and trim (`charge_slope`), where the earlier detector's runt output gave 1.7 to 2.3 times. On the loop's node it is 0.93 to 0.98 times the DC current (the model benches of the CI run). The hold runs search the band at either temperature end, on every code that a count error of one can give, step the supply from 1.71 to 1.89 V and back, set the trim that the logic would set, and ramp from -40 to 125 °C and back. Bandwidth and phase margin are judged at every lock point that the hold runs visit. Lock time comes from the RTL in Icarus under cocotb, closed around the same model from reset to lock. The jitter is a Leeson estimate from simulated sensitivities and device noise (tank Q from the opened oscillator's phase slope, F and the 1/f³ corner fitted to .noise and 20 to 50 charge kicks), not a noise simulation.
 
 The bench also compares its fresh parameters with the logic bench's saved ones (tests/cases/loop_CORNER.json) and prints the largest difference as a share of its tolerance (saved_parameters). The tolerances are in model/model_bench.py, and a case file that is missing or cannot be read fails the row. Run `make cases` to measure every corner and save the parameters again, and the cases then name the run and the commit that made them. `make placement` measures the charge at every trim code at each corner and prints the trim table that keeps the bandwidth nearest 3 MHz over every lock point of the hold runs.
 
-In the CI run on commit 456d683, ngspice took 932 s for the transistor loop's 1.1 µs at tt, with other runs beside it, and the model took 0.081 s for the same phase step, about 11 000 times faster (932 s against 0.034 s at ss, 994 s against 0.052 s at ff).
+In the CI run on commit 5db3579, ngspice took 973 s for the transistor loop's 1.1 µs at tt, with other runs beside it, and the model took 0.077 s for the same phase step, about 12 600 times faster (938 s against 0.067 s at ss, 1033 s against 0.069 s at ff).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 ![Hold run with the least window margin, ff](doc/plots/hold_ff.png)
