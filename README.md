@@ -52,7 +52,7 @@ Every row of the specification is met at every corner in that run. The lowest ba
 
 Both stretch rows hold with margin. The jitter is 0.56 ps at tt, 0.44 ps under its 1.0 ps stretch limit, and the spur -71.9 dBc at tt, 26.9 dB under its -45 dBc stretch limit. The drawn bank's own configuration, from `signoff run signoff/bank.toml` in the same CI run, passed DRC in KLayout and Magic, LVS in netgen and its band step row, with 12 156 µm² of area. In the same run the planted faults in the pump's trim legs, the logic's search direction and the pump's sink were caught by the trim step, logic bench and pump mismatch rows. The doubled pump sink no longer moves the spur row, so that entry is listed as open.
 
-RELEASE_PARAGRAPH
+`signoff run --release signoff/yardclock.toml` was last run on commit 5db3579, in a clone with the locked limits beside it, and took 2291 s. It ended SIGNOFF FAIL, because a release carries no open item. The lock comparison passed, every row of the specification was met at every corner with the figures of the table above, and what stood open was the pump's own static offset row (`pump_offset`, +27.3 ps at 0.45 V and tt against 15 ps) and the doubled pump sink that the spur row does not catch. Both have their figures and reasons in signoff/pending. The pump's offset has three recorded attempts in doc/failures.rst and the fault none yet. The bandwidth row is met by the model, but the transistor loop's fitted gain would leave its low end at ff near 2.38 MHz (`loop_gain_scale` in signoff/pending).
 
 The logic's figures at each corner are in rtl/README.md. The crossings of the supply, temperature and process ranges that CI does not hold are in doc/crossings.rst, with the command that made each table.
 
