@@ -302,8 +302,6 @@ def run_charge(header, netlist, folder, name, vdd, trim, vctl, skews, temperatur
     A short run first finds the fb path's delay, so that the source skews land on the port skews.
     """
     folder = Path(folder)
-    if node not in REPEAT:
-        raise ValueError(f"the pump's output node is held or loop, not {node!r}")
     offset = path_skew(header, netlist, folder, f"{name}_path", vdd, trim, vctl, temperature, period, node)
     record = f"{name}.txt"
     order, judged = repeated(skews, REPEAT[node])

@@ -139,7 +139,7 @@ def test_deck_and_cycles_follow_a_shorter_period(tmp_path):
     # A 4 ns deck places its edges 4 ns apart and stops half a period after the last
     spice = Path(__file__).resolve().parents[1] / "spice"
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join((spice / f"{cell}.spice").read_text() for cell in ("yc_pfd", "yc_cp", "yc_bias", "yc_lpf")))
+    netlist.write_text("".join((spice / f"{cell}.spice").read_text() for cell in ("yc_pfd", "yc_cp", "yc_bias")))
     deck = charge.charge_deck("/h.spice", netlist, 1.8, -5, 0.9, [0.0, 10e-12], "q.txt", period=4e-9)
     references, feedbacks = charge.source_edges([0.0, 10e-12], period=4e-9)
     assert np.diff(references) == pytest.approx([4e-9] * (len(references) - 1))
