@@ -27,9 +27,11 @@ WIRE_LOAD = "4f"
 NODE_LOAD = "1.5p"
 # On the loop's node the skew near lock changes little from cycle to cycle, so each skew within
 # FINE_SPAN of zero runs twice and the second cycle counts: stepped once a cycle, the node's swing
-# from the cycle before took 1.4% off the slope at tt, -40 C and trim -5.
+# from the cycle before took 1.4% off the slope at tt, -40 C and trim -5. The span covers the slope's
+# 10 ps either side of the zero-charge skew (-3.6 to +3.1 ps in the loop benches' tables of the last
+# sign-off run), and no more, since the tables are the longest runs of a sign-off run.
 REPEAT = {"held": 1, "loop": 2}
-FINE_SPAN = 30e-12
+FINE_SPAN = 16e-12
 
 def trim_bits(code):
     """t0..t3 of a signed 4-bit trim code, t3 weighing -8."""
@@ -52,13 +54,17 @@ def row_skews():
 
 
 def source_edges(skews, period=PERIOD, first=FIRST_EDGE, warm=None):
-    """Reference edge times and fb source edge times, with warm cycles at zero skew first."""
+    """Reference edge times and fb source edge times, with warm cycles at the first skew first.
+
+    The warm cycles run at the first skew, because on the loop's node a jump from the warm skew to
+    the first one took eight cycles to settle and bent the table's slope near -25 ps.
+    """
     if not skews:
         raise ValueError("no skews to step through")
     if any(abs(skew) >= period / 4 for skew in skews):
         raise ValueError(f"skews must stay within a quarter period ({period / 4 * 1e12:.0f} ps)")
     warm = WARM_CYCLES if warm is None else warm
-    delays = [0.0] * warm + list(skews)
+    delays = [skews[0]] * warm + list(skews)
     references = first + period * np.arange(len(delays))
     return references, references + np.array(delays)
 

@@ -94,6 +94,16 @@ def trim_bits(code):
     return [int(code) >> bit & 1 for bit in range(4)]
 
 
+def gmin_steps(process=None):
+    """The options' tail that skips gmin stepping where it never finds the operating point.
+
+    At ff both gmin stepping methods failed on every loop deck, taking 7 s a run before source stepping
+    found the same operating point. At tt source stepping alone fell back on the transient operating point.
+    """
+    process = os.environ.get("SIGNOFF_PROCESS", "") if process is None else process
+    return " gminsteps=0" if process == "ff" else ""
+
+
 def level_netlist(vdd, reference, enable, bits=("b0", "b1", "b2", "b3"), trim=0):
     """The IP at its loop level with the bench's sources and next-stage loads, the pump trim held at trim."""
     header, netlist = spicerun.header_and_netlist()
@@ -139,7 +149,7 @@ ikick xpll.tank_p xpll.tank_n pulse(0 {KICK:g} 0 10p 10p 40p 1)
 * charge, so the error adds up while the tank runs. At the default 1e-3 one varactor section charged
 * a floating 100 pF at 0.25 uA at ss, which the pump had to cancel, against 0.042 uA at 5e-5
 * (make varactor-drift).
-.options method=trap rshunt=1e10 gmin=1e-10 itl1=1000 itl2=500 reltol={RELTOL:g} klu
+.options method=trap rshunt=1e10 gmin=1e-10 itl1=1000 itl2=500 reltol={RELTOL:g} klu{gmin_steps()}
 """
 
 

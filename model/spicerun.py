@@ -48,6 +48,10 @@ def header_and_netlist():
 FIRST, NORMAL, LAST = 2, 1, 0
 _LEVEL = {"process": NORMAL}
 
+# A slot holds its core for the whole run, and signoff runs the deck benches beside the slots, so
+# the lower levels also yield the processor itself to the closed loop's runs.
+NICENESS = {FIRST: 0, NORMAL: 5, LAST: 10}
+
 
 def take_slots_first():
     """Let every later run of this process take a free slot before the runs of other benches."""
@@ -165,11 +169,13 @@ def run(deck, folder, name):
 
     # Run ngspice
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    command = ["ngspice", "-b", deck_path.name, "-o", log_path.name]
+    niceness = NICENESS[_LEVEL["process"]]
+    if niceness:
+        command = ["nice", "-n", str(niceness)] + command
     try:
         with machine_slot():
-            result = subprocess.run(
-                ["ngspice", "-b", deck_path.name, "-o", log_path.name],
-                cwd=folder, env=environment, capture_output=True, text=True)
+            result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
     except OSError as error:
         raise RuntimeError(f"{folder}: ngspice could not start: {error}") from error
 

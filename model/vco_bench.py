@@ -24,7 +24,7 @@ RISES = 5
 KICK = 5e-3
 WINDOW_EDGE = 0.5e-9
 GROWTH_MIN = 0.95
-SESSIONS = 2  # sweeps run as this many ngspice sessions side by side
+SESSIONS = 4  # sweeps run as this many ngspice sessions side by side
 CTAP_START = 0.8
 F_BOTTOM = 3.9e9
 GAIN_OFFSETS = (-0.2, 0.0, 0.3)
@@ -362,7 +362,7 @@ def _with_neighbours(points):
 
 
 def measure_frequencies(folder, points, step=STEP, temperature=None, rows_out=None):
-    """Return {(code, vctl): Hz} at the settled state, run in one ngspice session."""
+    """Return {(code, vctl): Hz} at the settled state, run in up to SESSIONS ngspice sessions side by side."""
     points = [(int(code), float(vctl)) for code, vctl in points]
     if not points:
         raise ValueError("no points to measure")
@@ -422,7 +422,7 @@ def main():
 
     # Sweep every code over the window, and the band ends at Vp
     points = [(code, vctl) for code in CODES for vctl in GRID] + [(0, vp), (15, vp)]
-    print(f"vco: running {len(points)} points in one session", flush=True)
+    print(f"vco: running {len(points)} points in {SESSIONS} sessions side by side", flush=True)
     rows = []
     table = measure_frequencies(folder, points, STEP, rows_out=rows)
     write_table(folder / "vco_table.csv", rows)

@@ -23,7 +23,7 @@ def edge_train(time, edges, rise=50e-12):
 
 def record(skews, pulse_charge, warm=charge.WARM_CYCLES, first=charge.FIRST_EDGE):
     """ref, fb and the ammeter current for cycles whose pump takes pulse_charge(s) out of vctl."""
-    delays = [0.0] * warm + list(skews)
+    delays = [skews[0]] * warm + list(skews)
     refs = first + PERIOD * np.arange(len(delays))
     fbs = refs + np.array(delays)
     time = np.arange(0, refs[-1] + PERIOD / 2 + 1e-9, 1e-12)
@@ -121,7 +121,9 @@ def test_integrate_interpolates_the_ends():
 
 def test_source_edges_put_warm_cycles_first():
     refs, fbs = charge.source_edges([10e-12, -20e-12], warm=2)
-    assert list(fbs - refs) == pytest.approx([0, 0, 10e-12, -20e-12])
+    assert list(fbs - refs) == pytest.approx([10e-12, 10e-12, 10e-12, -20e-12])
+    refs, fbs = charge.source_edges([-20e-12, 10e-12], warm=1)
+    assert list(fbs - refs) == pytest.approx([-20e-12, -20e-12, 10e-12])
     with pytest.raises(ValueError):
         charge.source_edges([])
     with pytest.raises(ValueError):

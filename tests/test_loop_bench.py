@@ -584,3 +584,9 @@ def test_block_runs_measure_the_charge_at_the_loop_trim(monkeypatch, tmp_path):
     loop_bench.start_parameters(tmp_path, -5)
     assert commands[0][2:] == ["model.params", str(tmp_path / "model"), str(tmp_path / "parameters.json"),
                                str(loop_bench.CHARGE_RUNS), "-5"]
+
+
+def test_gmin_stepping_is_skipped_at_ff_only():
+    assert loop_bench.gmin_steps("ff") == " gminsteps=0"
+    assert loop_bench.gmin_steps("tt") == ""
+    assert loop_bench.gmin_steps("ss") == ""

@@ -22,6 +22,12 @@ def test_rc_delay_matches_time_constant(tmp_path):
     assert (tmp_path / ".spiceinit").read_text().splitlines()[0] == "set num_threads=1"
 
 
+def test_a_last_level_run_gives_the_same_delay(tmp_path, monkeypatch):
+    monkeypatch.setitem(spicerun._LEVEL, "process", spicerun.LAST)
+    log = spicerun.run(deck("run_rc"), tmp_path, "rc")
+    assert spicerun.measures(log, required=["delay_ps"])["delay_ps"] == pytest.approx(1e3 * math.log(2), rel=0.01)
+
+
 @pytest.mark.parametrize("name", ["rc_pairs.txt", "rc_single.txt"])
 def test_rc_waveform_agrees_with_measure(tmp_path, name):
     log = spicerun.run(deck("run_rc"), tmp_path, "rc")
