@@ -172,6 +172,29 @@ Closed loop
   the gain is not measured. The difference stands in signoff/pending with the bandwidth that it would
   leave at ff.
 
+- The gain difference was then taken apart on the records of the clean-clone CI run of commit 5db3579,
+  with scratch decks beside them and without rerunning the loop. K from the loop deck's probes is 0.979,
+  0.990 and 0.988 of the model's at the lock point, both sides divide by 32, and the filter's charge
+  balance in the loop record matches the model's R and C1 within 0.7%. The charge is where they part.
+  The tank's second harmonic rides on vctl at 40 to 56 mV (8 GHz, with 5 to 17 mV at 16 GHz) at a phase
+  fixed to the feedback edge, and with that ripple injected on vctl in the charge deck on the loop's
+  node the charge a cycle against skew becomes a staircase of plateaus 50 to 60 ps wide and steps of
+  250 to 320 uA, where the table without the ripple is a line at about the DC current. Given that
+  charge, swept from -320 to +80 ps, the model follows the transistor trajectories within 4.3, 3.1 and
+  2.0% of the step unscaled, and fits them at 0.958, 0.982 and 1.004, against 1.175, 0.933 and 0.934 on
+  the tables. The staircase also sets where the loop settles, so the offsets in vctl_ripple_offset and
+  the gain difference have the one cause. The ripple is not mended and the model's tables do not carry
+  it, so both stand in signoff/pending.
+
+- The same work found the tables' first fine skews off. The warm cycles ran at zero source skew, which
+  is +80 to +92 ps at the ports, and the fine sweep then started at once at -30 ps, so on the loop's
+  node the slope sagged to 83 to 95 uA between -28 and -22 ps and recovered only by -14 ps (116.7 uA
+  over 10 ps about -20 ps at tt and trim -5, against 131 to 133 uA from a run started at -49 ps). The
+  warm cycles now run at the first skew. The loop bench's own count of the charge a cycle uses the
+  model's node capacitance from its 2 MHz run with the oscillator at rest, which is 7 to 15% above what
+  charge steps injected into the running loop deck show. It moves the counted slope by 1.5 to 2% and
+  no row reads it, so it is left.
+
 Oscillator, coil and bank
 -------------------------
 

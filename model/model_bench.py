@@ -287,8 +287,8 @@ def main(argv=None):
         copy_cases()
         return 0
 
-    # The model's many short runs wait behind the block and loop benches, which take longer a run
-    spicerun.take_slots_last()
+    # The model bench holds one of signoff's bench places at each corner for as long as it runs, and the
+    # block benches queue for those places, so it runs at the block benches' level, below the loop's.
     return bench()
 
 

@@ -43,8 +43,9 @@ def header_and_netlist():
     return paths[0], paths[1]
 
 
-# Runs wait their turn in three levels: the closed-loop bench's chain first, then the block benches,
-# then the model's parameter runs, which are many and short and end long before the loop run does.
+# Runs wait their turn in three levels: the closed loop and the benches that signoff starts ahead of it
+# first, then the block and model benches, then the loop bench's own parameter runs, which end long
+# before its closed-loop run does.
 FIRST, NORMAL, LAST = 2, 1, 0
 _LEVEL = {"process": NORMAL}
 

@@ -413,6 +413,9 @@ def write_table(path, rows):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    # signoff starts the loop bench only after the benches of the rows before it, this one among them,
+    # so its runs take free cores first, as the loop's do
+    spicerun.take_slots_first()
     print(f"vco: corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, "
           f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C", flush=True)
 
