@@ -15,7 +15,12 @@ SOURCE_EDGE = 50e-12
 FIRST_EDGE = 4e-9
 WARM_CYCLES = 4
 STEP = 1e-12
-MAX_STEP = 4e-12
+# The time step is held by a tight reltol, not by a small maximum step. At tt, -40 C and trim -5, 20 ps
+# at 3e-6 read the slope within 0.2% and the zero within 0.07 ps of 4 ps at 1e-5, on the loop's node
+# and on 1 nF, in half to a third of the time of 4 ps at the default 1e-3. 20 ps at 1e-4 read the
+# slope 2.5% low.
+MAX_STEP = 20e-12
+RELTOL = 3e-6
 FINE_SKEWS = tuple(step * 1e-12 for step in range(-30, 31, 2))
 WIDE_SKEWS = tuple(sign * value * 1e-12 for value in (40, 60, 100, 150, 200, 300, 400) for sign in (-1, 1))
 PULSE_SKEWS = FINE_SKEWS + WIDE_SKEWS
@@ -160,6 +165,7 @@ cw_dnb dnb 0 {WIRE_LOAD}
 
 {output}
 
+.options reltol={RELTOL:g}
 .tran {STEP:.3e} {stop:.6e} 0 {max_step:.3e}
 .control
 set num_threads=1

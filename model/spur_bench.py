@@ -24,6 +24,10 @@ CHARGE_TOLERANCE = 0.2e-15
 RUN_CYCLES = 14
 FOURIER_CYCLES = 8
 STEP = 2e-12
+# A tight reltol holds the step near the pulses: at tt, 20 ps at 1e-5 gave the spur within 0.01 dB and
+# the lock skew within 0.05 ps of a fixed 2 ps step, in less than half the time.
+MAX_STEP = 20e-12
+RELTOL = 1e-5
 FIRST_EDGE = 4e-9
 RESAMPLE = 4000
 
@@ -176,12 +180,12 @@ def lock_deck(header, netlist, code, vlock, skew, cycles, wave=None):
         "xbank tank_p tank_n vctl b0 b1 b2 b3 vdd 0 yc_bank",
         "",
         f".ic v(vctl)={vlock:.6g} v(vc1)={vlock:.6g}",
-        ".options method=trap",
+        f".options method=trap reltol={RELTOL:g}",
         "",
         ".control",
         "set num_threads=1",
         "set numdgt=12",
-        f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+        f"tran {STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
         f"meas tran charge integ i(vam) from={charge_from:.6g} to={stop:.6g}",
         f"let charge_per_cycle = charge / {charge_cycles}",
         "print charge_per_cycle",
