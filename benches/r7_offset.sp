@@ -52,7 +52,10 @@ xbank tank_p tank_n vctl b0 b1 b2 b3 vdd 0 yc_bank
 .ic v(vctl)={vlock} v(vc1)={vlock}
 
 * Measure after 46 ns, since the varactor's gate network still moves charge on vctl before that
-.tran 2p 78n
+* A tight reltol holds the step near the pulses, with 20 ps between them: at tt the offsets moved by
+* 0.03 ps from a fixed 2 ps step, in 40% of the time.
+.options reltol=3e-6
+.tran 2p 78n 0 20p
 
 .control
 set num_threads=1
