@@ -1072,7 +1072,6 @@ def main(argv=None):
         print(f"{usage}\nTRIM must be distinct codes of {TRIMS[0]} to {TRIMS[-1]}, not {' '.join(argv[3:])}",
               file=sys.stderr)
         return 2
-    spicerun.take_slots_last()
     try:
         measure(argv[0], trims=trims, parallel=int(argv[2]) if len(argv) >= 3 else None).save(argv[1])
     except (RuntimeError, ValueError, KeyError, OSError) as error:

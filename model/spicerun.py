@@ -43,25 +43,19 @@ def header_and_netlist():
     return paths[0], paths[1]
 
 
-# Runs wait their turn in three levels: the closed loop and the benches that signoff starts ahead of it
-# first, then the block and model benches, then the loop bench's own parameter runs, which end long
-# before its closed-loop run does.
-FIRST, NORMAL, LAST = 2, 1, 0
+# Runs wait their turn in two levels: the closed loop and the benches that signoff starts ahead of it
+# first, then every other bench, the loop bench's own parameter runs among them.
+FIRST, NORMAL = 1, 0
 _LEVEL = {"process": NORMAL}
 
 # A slot holds its core for the whole run, and signoff runs the deck benches beside the slots, so
-# the lower levels also yield the processor itself to the closed loop's runs.
-NICENESS = {FIRST: 0, NORMAL: 5, LAST: 10}
+# the lower level also yields the processor itself to the closed loop's runs.
+NICENESS = {FIRST: 0, NORMAL: 5}
 
 
 def take_slots_first():
     """Let every later run of this process take a free slot before the runs of other benches."""
     _LEVEL["process"] = FIRST
-
-
-def take_slots_last():
-    """Let every later run of this process leave free slots to the runs of other benches."""
-    _LEVEL["process"] = LAST
 
 
 def _waiting_above(folder, level):

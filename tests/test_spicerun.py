@@ -22,8 +22,11 @@ def test_rc_delay_matches_time_constant(tmp_path):
     assert (tmp_path / ".spiceinit").read_text().splitlines()[0] == "set num_threads=1"
 
 
-def test_a_last_level_run_gives_the_same_delay(tmp_path, monkeypatch):
-    monkeypatch.setitem(spicerun._LEVEL, "process", spicerun.LAST)
+def test_a_run_at_either_level_gives_the_same_delay(tmp_path, monkeypatch):
+    monkeypatch.setitem(spicerun._LEVEL, "process", spicerun.FIRST)
+    log = spicerun.run(deck("run_rc"), tmp_path / "first", "rc")
+    assert spicerun.measures(log, required=["delay_ps"])["delay_ps"] == pytest.approx(1e3 * math.log(2), rel=0.01)
+    monkeypatch.setitem(spicerun._LEVEL, "process", spicerun.NORMAL)
     log = spicerun.run(deck("run_rc"), tmp_path, "rc")
     assert spicerun.measures(log, required=["delay_ps"])["delay_ps"] == pytest.approx(1e3 * math.log(2), rel=0.01)
 
@@ -181,8 +184,7 @@ def wait_for_marks(folder, count):
     raise AssertionError(f"fewer than {count} runs marked themselves as waiting")
 
 
-@pytest.mark.parametrize("levels", [(spicerun.FIRST, spicerun.NORMAL), (spicerun.NORMAL, spicerun.LAST),
-                                    (spicerun.FIRST, spicerun.LAST)])
+@pytest.mark.parametrize("levels", [(spicerun.FIRST, spicerun.NORMAL), (2, spicerun.NORMAL), (2, spicerun.FIRST)])
 @pytest.mark.parametrize("started", ["higher first", "lower first"])
 def test_machine_slot_leaves_a_free_slot_to_the_higher_level(tmp_path, levels, started):
     import threading
@@ -212,6 +214,6 @@ def test_machine_slot_leaves_a_free_slot_to_the_higher_level(tmp_path, levels, s
 
 def test_a_stale_mark_holds_nobody_back(tmp_path):
     (tmp_path / f"wait{spicerun.FIRST}-1-1").write_text("")
-    with spicerun.machine_slot(1, tmp_path, level=spicerun.LAST) as index:
+    with spicerun.machine_slot(1, tmp_path, level=spicerun.NORMAL) as index:
         assert index == 0
     assert not list(tmp_path.glob("wait*-*"))
