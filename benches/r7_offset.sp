@@ -52,8 +52,9 @@ xbank tank_p tank_n vctl b0 b1 b2 b3 vdd 0 yc_bank
 .ic v(vctl)={vlock} v(vc1)={vlock}
 
 * Measure after 46 ns, since the varactor's gate network still moves charge on vctl before that
-* A tight reltol holds the step near the pulses, with 20 ps between them: at tt the offsets moved by
-* 0.03 ps from a fixed 2 ps step, in 40% of the time.
+* A tight reltol holds the step near the pulses, with 20 ps between them. At tt the offsets moved by
+* 0.03 ps from a fixed 2 ps step at the default reltol, in 40% of the time, and at ss and 0.45 V the
+* default reltol read +19.1 ps where 1e-5 and 1e-6 both read +30.2 ps.
 .options reltol=3e-6
 .tran 2p 78n 0 20p
 

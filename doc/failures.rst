@@ -624,6 +624,12 @@ Detector, pump and filter
   command benches now set ``ng_nomodcheck`` as well. The charge bench at ss and ff moved by at most 0.003 in its
   ratios with the change.
 
+- That ss case at 0.45 V is set by the solver's tolerance more than by the model check. With a fixed 2 ps step the
+  r7_offset deck read +19.1 ps at the default reltol and +30.2 ps at 1e-5, and with a 20 ps maximum step it read
+  +30.2 ps at 3e-6 and at 1e-6, while the other voltages and corners moved by under 0.1 ps. The deck now runs at
+  3e-6 with a 20 ps maximum step, and pump_offset at ss reads +30.2 ps at 0.45 V. The charge decks went the same way
+  (20 ps at 3e-6, within 0.2% of 4 ps at 1e-5), and so did the spur bench's decks.
+
 Bias and preset
 ---------------
 
