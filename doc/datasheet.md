@@ -1,6 +1,6 @@
 # yardclock datasheet
 
-yardclock multiplies a 125 MHz CMOS reference by 32 to give a 3.9 to 4.1 GHz differential CML clock. The band is chosen once at start-up from a 4-bit MIM bank, and a pfet_01v8 varactor tunes within the band over a 0.4 to 1.4 V control window, so that the loop holds one band code from -40 to 125 °C. The start-up logic searches the band, sets the pump trim from where the loop locked, and reports lock and drift. The figures here are from the clean-clone CI run on commit 5db3579 (`.ci/run`, which runs `make test`, 2336 s on 8 cores). Every bench that holds the bank simulated its capacitance extraction from layout/yc_bank.py, and the other blocks are schematics with junction areas and estimated wire loads. The model's figures use parameters that its bench measured on the same netlists at each corner.
+yardclock multiplies a 125 MHz CMOS reference by 32 to give a 3.9 to 4.1 GHz differential CML clock. The band is chosen once at start-up from a 4-bit MIM bank, and a pfet_01v8 varactor tunes within the band over a 0.4 to 1.4 V control window, so that the loop holds one band code from -40 to 125 °C. The start-up logic searches the band, sets the pump trim from where the loop locked, and reports lock and drift. The figures here are from the clean-clone CI run on commit f98b8d3 (`.ci/run`, which runs `make test`, 1852 s on 8 cores). Every bench that holds the bank simulated its capacitance extraction from layout/yc_bank.py, and the other blocks are schematics with junction areas and estimated wire loads. The model's figures use parameters that its bench measured on the same netlists at each corner.
 
 ## Operating conditions
 
@@ -43,19 +43,19 @@ The trim table's reset entries are -5 below the gain comparators' levels, -4 bet
 
 ## Results
 
-Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commit 5db3579, and the table was written from that run's folder by `make results`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each figure is the worst over the temperatures, supplies and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The model's hold runs ramp each corner's process from -40 to 125 °C and back, with a supply step from 1.71 to 1.89 V. "Extracted bank" means that the bench simulated the bank's extraction with every other block as a schematic, and "model, extracted bank" that the loop model ran on parameters measured that way. The rows from `coverage_low` to `logic_route` are the specification's, and the rest are the design's own.
+Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commit f98b8d3, and the table was written from that run's folder by `make results`. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C). Each figure is the worst over the temperatures, supplies and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The model's hold runs ramp each corner's process from -40 to 125 °C and back, with a supply step from 1.71 to 1.89 V. "Extracted bank" means that the bench simulated the bank's extraction with every other block as a schematic, and "model, extracted bank" that the loop model ran on parameters measured that way. The rows from `coverage_low` to `logic_route` are the specification's, and the rest are the design's own.
 
 | Row | Limit | tt | ss | ff | Status | Bench | Source |
 |---|---|---|---|---|---|---|---|
 | `coverage_low` | ≤ 3.9 GHz | 3.611 | 3.448 | 3.767 | pass | `vco` | extracted bank |
 | `coverage_high` | ≥ 4.1 GHz | 4.399 | 4.277 | 4.515 | pass | `vco` | extracted bank |
 | `band_overlap` | ≥ 0.333 steps | 3.999 | 3.714 | 4.209 | pass | `vco` | extracted bank |
-| `bandwidth` | 2.5 to 4 MHz | 2.621 to 3.316 | 2.756 to 3.57 | 2.554 to 3.146 | pass | `model` | model, extracted bank |
-| `phase_margin` | ≥ 55 deg | 63.46 | 64.6 | 61.36 | pass | `model` | model, extracted bank |
-| `jitter` | ≤ 1.5 ps | 0.5607 | 0.4697 | 0.424 | pass | `model` | model, extracted bank |
-| `jitter_stretch` | ≤ 1 ps (stretch) | 0.5607 | 0.4697 | 0.424 | pass | `model` | model, extracted bank |
-| `spur` | ≤ -40 dBc | -71.85 | -73.59 | -72.74 | pass | `spur` | extracted bank |
-| `spur_stretch` | ≤ -45 dBc (stretch) | -71.85 | -73.59 | -72.74 | pass | `spur` | extracted bank |
+| `bandwidth` | 2.5 to 4 MHz | 2.627 to 3.323 | 2.795 to 3.625 | 2.55 to 3.14 | pass | `model` | model, extracted bank |
+| `phase_margin` | ≥ 55 deg | 63.46 | 64.5 | 61.35 | pass | `model` | model, extracted bank |
+| `jitter` | ≤ 1.5 ps | 0.5598 | 0.4664 | 0.4244 | pass | `model` | model, extracted bank |
+| `jitter_stretch` | ≤ 1 ps (stretch) | 0.5598 | 0.4664 | 0.4244 | pass | `model` | model, extracted bank |
+| `spur` | ≤ -40 dBc | -71.84 | -73.59 | -72.7 | pass | `spur` | extracted bank |
+| `spur_stretch` | ≤ -45 dBc (stretch) | -71.84 | -73.59 | -72.7 | pass | `spur` | extracted bank |
 | `hold_vctl_low` | ≥ 0.4 V | 0.557 | 0.6181 | 0.4962 | pass | `model` | model, extracted bank |
 | `hold_vctl_high` | ≤ 1.4 V | 1.196 | 1.096 | 1.132 | pass | `model` | model, extracted bank |
 | `hold_slips` | ≤ 0 slips | 0 | 0 | 0 | pass | `model` | model, extracted bank |
@@ -63,7 +63,7 @@ Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commi
 | `duty` | 47 to 53% | 49.66 to 50.68 |  |  | pass | `buffer` | schematic |
 | `lock_typical` | ≤ 25 ps | 19.82 |  |  | pass | `loop` | extracted bank |
 | `lock_corners` | ≤ 25 ps | 19.82 | 23.22 | 7.415 | pass | `loop` | extracted bank |
-| `model_agreement` | ≤ 20% | 17.52 | 6.743 | 9.271 | pass | `loop` | extracted bank |
+| `model_agreement` | ≤ 20% | 17.45 | 6.928 | 9.253 | pass | `loop` | extracted bank |
 | `power` | ≤ 36 mW | 20.23 |  |  | pass | `loop` | extracted bank |
 | `logic_bench` | ≤ 0 failures | 0 |  |  | pass | `logic` | RTL in Icarus |
 | `logic_reset` | ≤ 0 outputs | 0 |  |  | pass | `logic` | RTL in Icarus |
@@ -81,11 +81,11 @@ Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commi
 | `cml_divider_range` | 1.99 to 2.01 ratio | 2 | 2 | 2 | pass | `tb_div_range` | schematic |
 | `tspc_from_cml` | 1.99 to 2.01 ratio | 2 | 2 | 2 | pass | `tb_div_range` | schematic |
 | `outbuf_swing` | ≥ 300 mV | 580.4 | 565.5 | 536.9 | pass | `tb_outbuf` | schematic |
-| `preset_hold` | ≤ 5 mV | 0.001333 | 0.001273 | 0.001355 | pass | `r3_hold` | schematic |
-| `pump_offset` | -15 to 15 ps | -13.4 to 27.34 | -26.33 to 19.11 | -11.99 to 23.76 | open | `r7_offset` | extracted bank |
+| `preset_hold` | ≤ 5 mV | 0.001338 | 0.001284 | 0.001373 | pass | `r3_hold` | schematic |
+| `pump_offset` | -15 to 15 ps | -13.38 to 27.37 | -26.26 to 30.18 | -12.01 to 23.77 | open | `r7_offset` | extracted bank |
 | `step_convergence` | ≤ 0.3 MHz | 0.1544 | 0.1288 | 0.184 | pass | `r8_step` | extracted bank |
 | `count_sampling_margin` | ≥ 0 ns | 2.07 |  |  | pass | `flow` | routed logic |
-| `saved_parameters` | ≤ 1 ratio | 0 | 0 | 0 | pass | `model` | model, extracted bank |
+| `saved_parameters` | ≤ 1 ratio | 0.0802 | 0.4379 | 0.0684 | pass | `model` | model, extracted bank |
 | `gate_settling` | ≥ 0.97 ratio | 1.07 | 0.9876 | 1.082 | pass | `t1_step` | extracted bank |
 | `vctl_node` | 1.7 to 2.1 pF | 1.894 | 1.889 | 1.901 | pass | `tb_lpf` | extracted bank |
 | `code0_at_vp` | ≥ 4.068 GHz | 4.325 | 4.195 | 4.45 | pass | `vco` | extracted bank |
@@ -104,12 +104,12 @@ Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commi
 | `preset_leakage_low_supply` | ≤ 1 nA | 0.07145 | 0.03753 | 0.2746 | pass | `tb_preset` | schematic |
 | `switch_stress` | ≤ 1.95 V | 1.492 | 1.293 | 1.76 | pass | `switch_stress` | extracted bank |
 | `switch_trough` | ≥ 0 V | 0.1708 | 0.1693 | 0.1885 | pass | `switch_stress` | extracted bank |
-| `charge_linearity` | 0.9 to 1.1 ratio | 0.9678 to 1.024 | 0.9672 to 1.027 | 0.9632 to 1.023 | pass | `charge` | schematic |
-| `charge_slope` | 0.95 to 1.05 ratio | 1.017 to 1.024 | 1.013 to 1.017 | 1.023 to 1.026 | pass | `charge` | schematic |
+| `charge_linearity` | 0.9 to 1.1 ratio | 0.9667 to 1.024 | 0.9653 to 1.026 | 0.9632 to 1.023 | pass | `charge` | schematic |
+| `charge_slope` | 0.95 to 1.05 ratio | 1.017 to 1.025 | 1.015 to 1.02 | 1.022 to 1.024 | pass | `charge` | schematic |
 
-Every row is met at every corner except the pump's own static offset row (`pump_offset`), which reaches +27.3 ps at 0.45 V at tt against 15 ps, from the dummy buffers' systematic offset. The lowest bandwidth, 2.554 MHz at ff against 2.5 MHz, has the least margin, and the settled phase error at ss is 23.22 ps against 25 ps. The transistor loop settles 24 ps below the model's charge table's zero net charge at tt, 15 ps above it at ss and 14 ps below it at ff. At tt and ff the varactor's wells cause it, because they put the tank's second harmonic on vctl (119 mV peak to peak at tt) at a fixed phase of the pump's switching, and at ss the cause is not measured yet. The transistor loop's trajectory fits the model's at 1.175, 0.933 and 0.934 times its loop gain at tt, ss and ff. If those factors held at every lock point, the lowest bandwidth at ff would be about 2.38 MHz, so that end of the bandwidth row is not shown true of the transistors. signoff/pending gives each reason and doc/failures.rst the runs.
+Every row is met at every corner except the pump's own static offset row (`pump_offset`), which reaches +30.2 ps at 0.45 V at ss against 15 ps, from the dummy buffers' systematic offset. The lowest bandwidth, 2.55 MHz at ff against 2.5 MHz, has the least margin, and the settled phase error at ss is 23.22 ps against 25 ps. The transistor loop settles 24 ps below the model's charge table's zero net charge at tt, 15 ps above it at ss and 14 ps below it at ff. At tt and ff the varactor's wells cause it, because they put the tank's second harmonic on vctl (119 mV peak to peak at tt) at a fixed phase of the pump's switching, and at ss the cause is not measured yet. The transistor loop's trajectory fits the model's at 1.174, 0.931 and 0.934 times its loop gain at tt, ss and ff, because the same ripple makes the pump's charge a cycle a staircase in skew, which the model's tables, measured without it, do not carry. If those factors held at every lock point, the lowest bandwidth at ff would be about 2.38 MHz, so that end of the bandwidth row is not shown true of the transistors. signoff/pending gives each reason and doc/failures.rst the runs.
 
-Both stretch rows hold. The jitter is 0.56 ps at tt, 0.44 ps inside its 1.0 ps stretch limit, and the spur -71.9 dBc at tt, 26.9 dB inside its -45 dBc stretch limit.
+Both stretch rows hold. The jitter is 0.56 ps at tt, 0.44 ps inside its 1.0 ps stretch limit, and the spur -71.8 dBc at tt, 26.8 dB inside its -45 dBc stretch limit.
 
 The gate settling row bounds only the shortfall. The frequency change 10 ns after a 20 mV step overshoots its change after 300 ns by up to 22% (1.222 at ff and 0.7 V, 1.077 at tt, 0.988 at ss), so the oscillator's gain seen by the loop within its bandwidth is up to 22% above the tuning curve's at ff.
 
@@ -139,13 +139,13 @@ At tt and 27 °C the bank spans 3.60 to 4.49 GHz over the window in steps of 33 
 
 ## Hold
 
-The hold run with the least window margin over the three corners is at ff, 4.1 GHz on code 9, searched at 125 °C, where vctl comes within 0.096 V of the window's lower end (model, from the hold runs that the model bench of the CI run on commit 5db3579 saved at ff, drawn by `python3 -m model.hold_plot`).
+The hold run with the least window margin over the three corners is at ff, 4.1 GHz on code 9, searched at 125 °C, where vctl comes within 0.096 V of the window's lower end (model, from the hold runs that the model bench of the CI run on commit f98b8d3 saved at ff, drawn by `python3 -m model.hold_plot`).
 
 ![Hold run at ff](plots/hold_ff.png)
 
 ## Noise
 
-The phase noise below is a model estimate at tt from the model bench of the CI run on commit 5db3579, on parameters measured with the extracted bank, drawn by `python3 -m model.noise_plot`. The model bench takes the budget at one operating point a corner, the 4.0 GHz lock point of the hold run searched nearest the corner's temperature (band 6 at 1.100 V and -40 °C at tt, trim -4). The oscillator dominates inside the loop bandwidth and the filter resistor near it. The free-running oscillator is -98.6 dBc/Hz at 1 MHz, about 20 dB above the jitter budget's -118 dBc/Hz, from the bias's flicker noise through the tail, and the loop suppresses it.
+The phase noise below is a model estimate at tt from the model bench of the CI run on commit f98b8d3, on parameters measured with the extracted bank, drawn by `python3 -m model.noise_plot`. The model bench takes the budget at one operating point a corner, the 4.0 GHz lock point of the hold run searched nearest the corner's temperature (band 6 at 1.100 V and -40 °C at tt, trim -4). The oscillator dominates inside the loop bandwidth and the filter resistor near it. The free-running oscillator is -98.6 dBc/Hz at 1 MHz, about 20 dB above the jitter budget's -118 dBc/Hz, from the bias's flicker noise through the tail, and the loop suppresses it.
 
 | Offset | Free-running oscillator | Closed loop, all sources |
 |---|---|---|
@@ -157,6 +157,6 @@ The phase noise below is a model estimate at tt from the model bench of the CI r
 
 ## Lock
 
-The loop run starts in the searched band at the predicted lock voltage, with the pump held off for 64 ns and then released with the reference 300 ps late. In the tt run of the CI run on commit 5db3579 (extracted bank) the phase error is 19.8 ps after 128 reference cycles, trim -5 on band 7.
+The loop run starts in the searched band at the predicted lock voltage, with the pump held off for 64 ns and then released with the reference 300 ps late. In the tt run of the CI run on commit f98b8d3 (extracted bank) the phase error is 19.8 ps after 128 reference cycles, trim -5 on band 7.
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
