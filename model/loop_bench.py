@@ -99,6 +99,8 @@ def gmin_steps(process=None):
 
     At ff both gmin stepping methods failed on every loop deck, taking 7 s a run before source stepping
     found the same operating point. At tt source stepping alone fell back on the transient operating point.
+    The option takes effect in the oscillator runs of the band search and the start, whose logs show no
+    gmin stepping, but the probes and the main run still step gmin.
     """
     process = os.environ.get("SIGNOFF_PROCESS", "") if process is None else process
     return " gminsteps=0" if process == "ff" else ""
