@@ -20,7 +20,7 @@ The band is searched with vctl held at a preset Vp(T) from a replica of the vara
 
 ## Results
 
-The figures below come from one clean-clone CI run of `make test` on this machine, on commit f98b8d3, with an empty HOME (`.ci/run`, 1852 s). It ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), and the table was written from that run's folder by `make results` (scripts/results.py). Every bench that holds yc_bank simulated the bank's capacitance extraction, with the other blocks as schematics with junction areas and estimated wire loads, and the source column says "extracted bank" for these. The model's rows use parameters that its bench measured on the same netlists at the same corner. Each figure is the worst over the temperatures and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The rows of the specification are below, and doc/datasheet.md gives every row of the configuration.
+The figures below come from one clean-clone CI run of `make test` on this machine, on commit 7f73dc5, with an empty HOME (`.ci/run`, 1951 s). It ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), and the table was written from that run's folder by `make results` (scripts/results.py). Every bench that holds yc_bank simulated the bank's capacitance extraction, with the other blocks as schematics with junction areas and estimated wire loads, and the source column says "extracted bank" for these. The model's rows use parameters that its bench measured on the same netlists at the same corner. Each figure is the worst over the temperatures and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The rows of the specification are below, and doc/datasheet.md gives every row of the configuration.
 
 | Row | Limit | tt | ss | ff | Status | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit f98b8d3, took 1852 s (30.9 minutes) on this machine with 8 cores, just over the 30 minutes that CI aims at, and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1660 s and its planted faults 153 s. signoff starts the benches in the order of their rows, so the loop runs start after the oscillator, model, spur and buffer benches, 3.7 minutes in. Their band search and probes then take 3 to 5 minutes and each main run 14 to 15 minutes of ngspice on one core, and the block benches, which get few cores while the loop runs, end 4 minutes after them. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder. The loop's runs and those of the benches that signoff starts ahead of it take free cores first, and every other run yields at a niceness of 5, so the benches never hold more runs than there are cores. The charge, spur, R3 and R7 decks hold their time step by a tight reltol with a 20 ps maximum step, which reads their figures as a small fixed step does in a third to a half of the time. The drawn bank's configuration passed in a few seconds. signoff/pending lists the 30-minute aim as open (`ci_wall_time`). The run before these changes, on commit 5db3579, took 2336 s.
+CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 7f73dc5, took 1951 s (32.5 minutes) on this machine with 8 cores, over the 30 minutes that CI aims at, and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1724 s and its planted faults 182 s. The run on commit f98b8d3, before the charge bench took cores first, took 1852 s (spec group 1660 s, faults 153 s). signoff starts the benches in the order of their rows, so the loop runs start after the oscillator, model, spur and buffer benches, about 4 minutes in. Their band search and probes then take 3 to 5 minutes and each main run 13 to 16 minutes of ngspice on one core, and the block benches, which get few cores while the loop runs, end 4 minutes after them. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder. The loop's runs and those of the benches that signoff starts ahead of it take free cores first, and every other run yields at a niceness of 5, so the benches never hold more runs than there are cores. The charge, spur, R3 and R7 decks hold their time step by a tight reltol with a 20 ps maximum step, which reads their figures as a small fixed step does in a third to a half of the time. The drawn bank's configuration passed in a few seconds. signoff/pending lists the 30-minute aim as open (`ci_wall_time`). The run before these changes, on commit 5db3579, took 2336 s.
 
 ## Files
 
@@ -107,7 +107,7 @@ The model bench (`model`) first measures the blocks at the corner through the sa
 
 The bench also compares its fresh parameters with the logic bench's saved ones (tests/cases/loop_CORNER.json) and prints the largest difference as a share of its tolerance (saved_parameters). The tolerances are in model/model_bench.py, and a case file that is missing or cannot be read fails the row. Run `make cases` to measure every corner and save the parameters again, and the cases then name the run and the commit that made them. `make placement` measures the charge at every trim code at each corner and prints the trim table that keeps the bandwidth nearest 3 MHz over every lock point of the hold runs.
 
-In the CI run on commit f98b8d3, ngspice took 899 s for the transistor loop's 1.1 µs at tt, with other runs beside it, and the model took 0.038 s for the same phase step, about 24 000 times faster (842 s against 0.069 s at ss, 915 s against 0.077 s at ff).
+In the CI run on commit 7f73dc5, ngspice took 846 s for the transistor loop's 1.1 µs at tt, with other runs beside it, and the model took 0.074 s for the same phase step, about 11 000 times faster (799 s against 0.054 s at ss, 950 s against 0.039 s at ff).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 ![Hold run with the least window margin, ff](doc/plots/hold_ff.png)
