@@ -11,9 +11,6 @@ VCTL = 0.9
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    # signoff holds the block benches behind this one's six runs while the loop runs, so it takes free
-    # cores first, ahead of the model's parameter runs
-    spicerun.take_slots_first()
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     header, netlist = spicerun.header_and_netlist()

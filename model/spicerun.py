@@ -43,9 +43,8 @@ def header_and_netlist():
     return paths[0], paths[1]
 
 
-# Runs wait their turn in two levels: the closed loop, the benches that signoff starts ahead of it and
-# the charge bench, which the other block benches queue behind, first, then every other bench, the
-# model's parameter runs among them.
+# Runs wait their turn in two levels: the closed loop and the benches that signoff starts ahead of it
+# first, then every other bench, the loop bench's own parameter runs among them.
 FIRST, NORMAL = 1, 0
 _LEVEL = {"process": NORMAL}
 

@@ -83,7 +83,7 @@ signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 7f73dc5, took 1951 s (32.5 minutes) on this machine with 8 cores, over the 30 minutes that CI aims at, and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1724 s and its planted faults 182 s. The run on commit f98b8d3, before the charge bench took cores first, took 1852 s (spec group 1660 s, faults 153 s). signoff starts the benches in the order of their rows, so the loop runs start after the oscillator, model, spur and buffer benches, about 4 minutes in. Their band search and probes then take 3 to 5 minutes and each main run 13 to 16 minutes of ngspice on one core, and the block benches, which get few cores while the loop runs, end 4 minutes after them. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder. The loop's runs and those of the benches that signoff starts ahead of it take free cores first, and every other run yields at a niceness of 5, so the benches never hold more runs than there are cores. The charge, spur, R3 and R7 decks hold their time step by a tight reltol with a 20 ps maximum step, which reads their figures as a small fixed step does in a third to a half of the time. The drawn bank's configuration passed in a few seconds. signoff/pending lists the 30-minute aim as open (`ci_wall_time`). The run before these changes, on commit 5db3579, took 2336 s.
+CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 7f73dc5, took 1951 s (32.5 minutes) on this machine with 8 cores, over the 30 minutes that CI aims at, and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1724 s and its planted faults 182 s. The run on commit f98b8d3, before the charge bench took cores first, took 1852 s (spec group 1660 s, faults 153 s), so that change is taken back and the code is again that of commit f98b8d3 apart from comments. signoff starts the benches in the order of their rows, so the loop runs start after the oscillator, model, spur and buffer benches, about 4 minutes in. Their band search and probes then take 3 to 5 minutes and each main run 13 to 16 minutes of ngspice on one core, and the block benches, which get few cores while the loop runs, end 4 minutes after them. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder. The loop's runs and those of the benches that signoff starts ahead of it take free cores first, and every other run yields at a niceness of 5, so the benches never hold more runs than there are cores. The charge, spur, R3 and R7 decks hold their time step by a tight reltol with a 20 ps maximum step, which reads their figures as a small fixed step does in a third to a half of the time. The drawn bank's configuration passed in a few seconds. signoff/pending lists the 30-minute aim as open (`ci_wall_time`). The run before these changes, on commit 5db3579, took 2336 s.
 
 ## Files
 
