@@ -715,6 +715,15 @@ Output buffer and window comparator
 Loop model and noise budget
 ---------------------------
 
+- The project's runs shared the cores in three levels, with the model's parameter runs last. The model
+  bench then waited for cores for 25 minutes at each corner while it held one of signoff's bench places,
+  and the block benches queued behind it ended 4 minutes after the loop runs (clean-clone CI on commit
+  5db3579). With the model bench raised to the block benches' level and the loop bench's own parameter
+  runs left last, those runs starved instead, and the ss loop waited for them after its 690 s main run
+  (a trial run on commit 9ce9d97). Both now run at the block benches' level, below the loop and the
+  benches that signoff starts ahead of it, and every run below the loop's level runs at niceness 5. The
+  next clean-clone run, on commit f98b8d3, took 1852 s against 2336 s.
+
 - A feedback edge that landed exactly on a reference edge was skipped by a rounding tolerance in the
   model's cycle, which sent vctl from 0.82 to 0.18 V in an ff hold without counting a slip. The logic
   bench found it. The next edge is now the next whole cycle of the oscillator's phase, with no
