@@ -720,7 +720,7 @@ Loop model and noise budget
   and the block benches queued behind it ended 4 minutes after the loop runs (clean-clone CI on commit
   5db3579). With the model bench raised to the block benches' level and the loop bench's own parameter
   runs left last, those runs starved instead, and the ss loop waited for them after its 690 s main run
-  (a trial run on commit 9ce9d97). Both now run at the block benches' level, below the loop and the
+  (clean-clone run on commit ca0079b). Both now run at the block benches' level, below the loop and the
   benches that signoff starts ahead of it, and every run below the loop's level runs at niceness 5. The
   next clean-clone run, on commit f98b8d3, took 1852 s against 2336 s.
 
