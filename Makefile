@@ -95,7 +95,8 @@ signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  /usr/bin/time -f "signoff run $$config: CPU time %U s user and %S s system, wall time %e s" \
+	    $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model import spicerun
 from tb import closed_loop, plant
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,6 +101,7 @@ def main():
 
     print(f"failures = {len(failed)}")
     print(f"unknown_outputs = {unknown}")
+    spicerun.print_cpu(ngspice=False)
     return 0
 
 

@@ -739,7 +739,10 @@ def finish_parameters(folder, process):
     if process.wait() != 0:
         lines = (folder / "model.log").read_text(errors="replace").strip().splitlines() or ["no output"]
         raise RuntimeError(f"the model's block runs exited with {process.returncode}: {lines[-1]}")
-    return params.LoopParameters.load(folder / "parameters.json")
+    parameters = params.LoopParameters.load(folder / "parameters.json")
+    used = spicerun.measures(folder / "model.log", required=["ngspice_runs", "ngspice_cpu_s"])
+    spicerun.add_cpu(used["ngspice_runs"], used["ngspice_cpu_s"])
+    return parameters
 
 
 def model_comparison(parameters, errors, band, vlock, temperature, offset=0.0, trim=0):
@@ -819,8 +822,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError, KeyError, ImportError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spicerun.bench_main("loop bench", main, (RuntimeError, ValueError, KeyError, ImportError, OSError)))

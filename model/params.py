@@ -1077,6 +1077,7 @@ def main(argv=None):
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"model parameters failed: {error}", file=sys.stderr)
         return 1
+    spicerun.print_cpu()
     return 0
 
 

@@ -50,8 +50,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError) as error:
-        print(f"r8: failed: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    sys.exit(spicerun.bench_main("r8", main))

@@ -5,6 +5,7 @@ import fcntl
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -145,6 +146,64 @@ def _offending_line(text):
     return None
 
 
+# CPU time of this process's ngspice runs, printed by each command bench as figures that no row judges
+CPU_RECORD = "ngspice_cpu.csv"
+_CPU = {"runs": 0, "seconds": 0.0}
+_CPU_LOCK = threading.Lock()
+
+
+def run_counted(command, folder, environment=None):
+    """(exit code, stdout, stderr, user s, system s) of one command, its times from the kernel's wait4."""
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(command, cwd=folder, env=environment, stdout=out, stderr=err, text=True)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        return process.returncode, out.read(), err.read(), usage.ru_utime, usage.ru_stime
+
+
+def count_cpu(folder, name, user, system):
+    """Add one run's CPU time to this process's total and to folder's record of runs."""
+    if not (math.isfinite(user) and math.isfinite(system) and user >= 0 and system >= 0):
+        raise ValueError(f"{name}: CPU times {user} and {system} s are not times")
+    with _CPU_LOCK:
+        _CPU["runs"] += 1
+        _CPU["seconds"] += user + system
+        with open(Path(folder) / CPU_RECORD, "a") as record:
+            record.write(f"{name},{user:.3f},{system:.3f}\n")
+
+
+def add_cpu(runs, seconds):
+    """Count the ngspice runs of a child bench process, read from its printed figures."""
+    if int(runs) != runs or runs < 0 or not (math.isfinite(seconds) and seconds >= 0):
+        raise ValueError(f"{runs} runs and {seconds} s are no count of runs and CPU time")
+    with _CPU_LOCK:
+        _CPU["runs"] += int(runs)
+        _CPU["seconds"] += seconds
+
+
+def cpu_lines(ngspice=True):
+    """Figure lines of this process's CPU time: its ngspice runs', and its own with all its children's."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    with _CPU_LOCK:
+        lines = [f"ngspice_runs = {_CPU['runs']}", f"ngspice_cpu_s = {_CPU['seconds']:.1f}"] if ngspice else []
+    return lines + [f"cpu_s = {total:.1f}"]
+
+
+def print_cpu(ngspice=True):
+    """Print the CPU figures, which no row judges, so that two versions of a bench compare by CPU time."""
+    for line in cpu_lines(ngspice):
+        print(line, flush=True)
+
+
 def run(deck, folder, name):
     """Write folder/name.sp, run ngspice in batch mode and return the log path."""
     folder = Path(folder)
@@ -170,16 +229,17 @@ def run(deck, folder, name):
         command = ["nice", "-n", str(niceness)] + command
     try:
         with machine_slot():
-            result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
+            returncode, stdout, stderr, user, system = run_counted(command, folder, environment)
     except OSError as error:
         raise RuntimeError(f"{folder}: ngspice could not start: {error}") from error
+    count_cpu(folder, name, user, system)
 
     # Check exit and log
     log = log_path.read_text(errors="replace") if log_path.is_file() else ""
-    offending = _offending_line(log) or _offending_line(result.stderr) or _offending_line(result.stdout)
-    if result.returncode != 0:
-        detail = offending or (result.stderr.strip().splitlines() or ["no message"])[-1]
-        raise RuntimeError(f"{folder}: ngspice exited with {result.returncode} on {name}.sp: {detail}")
+    offending = _offending_line(log) or _offending_line(stderr) or _offending_line(stdout)
+    if returncode != 0:
+        detail = offending or (stderr.strip().splitlines() or ["no message"])[-1]
+        raise RuntimeError(f"{folder}: ngspice exited with {returncode} on {name}.sp: {detail}")
     if not log_path.is_file():
         raise RuntimeError(f"{folder}: ngspice wrote no log for {name}.sp")
     if offending:
@@ -225,7 +285,9 @@ def measures(log, required=()):
 def bench_main(name, main, errors=(RuntimeError, ValueError, KeyError, OSError)):
     """Exit status of a command bench's main, with an expected failure printed as one line."""
     try:
-        return main()
+        status = main()
     except errors as error:
         print(f"{name}: failed: {error}", file=sys.stderr, flush=True)
         return 1
+    print_cpu()
+    return status

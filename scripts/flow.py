@@ -10,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+from model import spicerun
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "yc_logic.sdc"
@@ -294,6 +296,7 @@ def main():
     print(f"setup_slack_ns = {worst['setup']:.4f}")
     print(f"hold_slack_ns = {worst['hold']:.4f}")
     print(f"route_violations = {violations}")
+    spicerun.print_cpu(ngspice=False)
     return 0
 
 

@@ -1,5 +1,7 @@
 # Loop bench measurement tests
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -590,3 +592,22 @@ def test_gmin_stepping_is_skipped_at_ff_only():
     assert loop_bench.gmin_steps("ff") == " gminsteps=0"
     assert loop_bench.gmin_steps("tt") == ""
     assert loop_bench.gmin_steps("ss") == ""
+
+
+def test_block_runs_add_their_ngspice_time(tmp_path, monkeypatch):
+    import shutil
+    import subprocess
+    import sys
+    from model import spicerun
+    shutil.copy(Path(__file__).parent / "cases" / "loop_tt.json", tmp_path / "parameters.json")
+    monkeypatch.setattr(spicerun, "_CPU", {"runs": 2, "seconds": 1.0})
+    (tmp_path / "model.log").write_text("model: done\nngspice_runs = 40\nngspice_cpu_s = 812.5\ncpu_s = 830.0\n")
+    process = subprocess.Popen([sys.executable, "-c", "pass"])
+    assert loop_bench.finish_parameters(tmp_path, process).corner == "tt"
+    assert spicerun._CPU == {"runs": 42, "seconds": 813.5}
+
+    # A log without the figures fails
+    (tmp_path / "model.log").write_text("model: done\ncpu_s = 830.0\n")
+    process = subprocess.Popen([sys.executable, "-c", "pass"])
+    with pytest.raises(RuntimeError, match="missing measures: ngspice_runs, ngspice_cpu_s"):
+        loop_bench.finish_parameters(tmp_path, process)

@@ -1,5 +1,6 @@
 # Run helper tests
 import math
+import sys
 from pathlib import Path
 
 import pytest
@@ -217,3 +218,52 @@ def test_a_stale_mark_holds_nobody_back(tmp_path):
     with spicerun.machine_slot(1, tmp_path, level=spicerun.NORMAL) as index:
         assert index == 0
     assert not list(tmp_path.glob("wait*-*"))
+
+
+# CPU time of the runs
+
+def test_a_busy_child_counts_its_own_cpu_time(tmp_path):
+    busy = "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass\nprint('done')"
+    code, out, err, user, system = spicerun.run_counted([sys.executable, "-c", busy], tmp_path)
+    assert code == 0 and out.strip() == "done" and err == ""
+    assert 0.4 <= user + system < 0.6
+
+
+def test_an_idle_child_counts_no_cpu_time(tmp_path):
+    code, *_, user, system = spicerun.run_counted([sys.executable, "-c", "import time; time.sleep(0.4)"], tmp_path)
+    assert code == 0 and user + system < 0.2
+
+
+def test_exit_code_and_error_output_come_back(tmp_path):
+    code, out, err, *_ = spicerun.run_counted(
+        [sys.executable, "-c", "import sys; sys.stderr.write('bad'); sys.exit(3)"], tmp_path)
+    assert code == 3 and err == "bad"
+
+
+def test_runs_add_to_the_record_and_the_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicerun, "_CPU", {"runs": 0, "seconds": 0.0})
+    spicerun.count_cpu(tmp_path, "first", 1.5, 0.25)
+    spicerun.count_cpu(tmp_path, "second", 0.5, 0.0)
+    spicerun.add_cpu(3, 10.0)
+    assert (tmp_path / spicerun.CPU_RECORD).read_text() == "first,1.500,0.250\nsecond,0.500,0.000\n"
+    lines = spicerun.cpu_lines()
+    assert lines[:2] == ["ngspice_runs = 5", "ngspice_cpu_s = 12.2"]
+    assert lines[2].startswith("cpu_s = ") and spicerun.cpu_lines(ngspice=False) == lines[2:]
+
+
+def test_an_ngspice_run_is_counted(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicerun, "_CPU", {"runs": 0, "seconds": 0.0})
+    spicerun.run(deck("run_rc"), tmp_path, "rc")
+    assert spicerun._CPU["runs"] == 1 and spicerun._CPU["seconds"] > 0
+    assert (tmp_path / spicerun.CPU_RECORD).read_text().startswith("rc,")
+
+
+@pytest.mark.parametrize("runs, seconds", [(-1, 1.0), (1.5, 1.0), (1, float("nan")), (1, -2.0)])
+def test_garbled_child_figures_fail(runs, seconds):
+    with pytest.raises(ValueError, match="no count"):
+        spicerun.add_cpu(runs, seconds)
+
+
+def test_garbled_run_times_fail(tmp_path):
+    with pytest.raises(ValueError, match="not times"):
+        spicerun.count_cpu(tmp_path, "rc", float("nan"), 0.0)
