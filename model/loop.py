@@ -24,7 +24,7 @@ class Loop:
     deliver the detector and pump's static offset.
     """
 
-    def __init__(self, parameters, temperature, f_ref, vdd=1.8, vctl=None):
+    def __init__(self, parameters, temperature, f_ref, vdd=1.8, vctl=None, band=None):
         self.parameters = parameters
         self.temperature = float(temperature)
         self.vdd = float(vdd)
@@ -47,7 +47,7 @@ class Loop:
         self.frequency_offset = 0.0
         self.fb_edges = []
         self.phase_error = 0.0
-        self.band = None
+        self.band = None if band is None else int(band)
         self._table_key = None
         self._update_key = None
         self._threshold_key = None
@@ -269,9 +269,8 @@ def phase_step(parameters, band, vctl, temperature, step_s, cycles, trim=0, gain
         raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
     if not math.isfinite(step_s) or abs(step_s) >= 0.5 / F_REF:
         raise ValueError(f"step {step_s!r} s must lie within half a reference period")
-    loop = Loop(parameters, temperature, F_REF, vdd=parameters.vdd, vctl=vctl + start_offset_v)
+    loop = Loop(parameters, temperature, F_REF, vdd=parameters.vdd, vctl=vctl + start_offset_v, band=band)
     loop.gain_scale = float(gain_scale)
-    loop.band = int(band)
     loop._update(int(trim))
     loop.frequency_offset = DIVIDE * F_REF - float(loop._frequency(np.array([vctl]))[0])
     rate = float(loop._frequency(np.array([vctl + start_offset_v]))[0]) / DIVIDE

@@ -44,7 +44,6 @@ LOCK_SPAN = 60e-12
 RIPPLE_SPAN = 2e-9
 START_ERROR = "LOOP_START_ERROR_MV"
 TRIM_PACKAGE = ROOT / "rtl" / "yc_pkg.sv"
-CHARGE_RUNS = 2
 
 
 def subckt_ports(path, cell):
@@ -555,7 +554,7 @@ def start_error():
 def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
     """Search, start point and the closed-loop run; returns the figures and the phase-error trajectory.
 
-    trim_set, where given, is called with the pump trim once it is known, before the main run.
+    trim_set, where given, is called with the band and the pump trim once both are known, before the main run.
     """
     print("loop: preset voltage", flush=True)
     vp = preset_voltage(folder, vdd)
@@ -595,7 +594,7 @@ def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
                   f"{hold.OUTCOMES[outcome]}, so the pump runs at trim {trim} from the start", flush=True)
 
     if trim_set is not None:
-        trim_set(trim)
+        trim_set(code, trim)
 
     # Hold, release and settle in one run
     stop = run_length()
@@ -723,14 +722,15 @@ def loop_charge_figures(parameters, record, trim, vctl, temperature, span=LOCK_S
     return figures, np.column_stack([skews, charges, table])
 
 
-def start_parameters(folder, trim):
+def start_parameters(folder, band, trim):
     """Start the model's block runs in folder/model as a process of their own, logged in folder/model.log.
 
-    The charge is measured at the loop's own trim alone, as the model bench measures every other.
+    They measure what the phase step uses, at the corner's own temperature: the static blocks, the
+    band's tuning curve and the charge at the loop's trim.
     """
     with open(folder / "model.log", "w") as log:
-        return subprocess.Popen([sys.executable, "-m", "model.params", str(folder / "model"),
-                                 str(folder / "parameters.json"), str(CHARGE_RUNS), str(trim)],
+        return subprocess.Popen([sys.executable, "-m", "model.params", "--step", str(folder / "model"),
+                                 str(folder / "parameters.json"), str(band), str(trim)],
                                 cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
 
 
@@ -781,10 +781,10 @@ def main():
     # Model parameters from the block runs at the loop's trim, measured alongside the main run
     measuring = []
 
-    def trim_set(trim):
-        print(f"loop: model parameters at trim {trim} from the block runs, alongside, logged in model.log",
-              flush=True)
-        measuring.append(start_parameters(folder, trim))
+    def trim_set(band, trim):
+        print(f"loop: model parameters of band {band} at trim {trim} from the block runs, alongside, "
+              "logged in model.log", flush=True)
+        measuring.append(start_parameters(folder, band, trim))
 
     # Whole transistor deck
     try:

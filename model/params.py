@@ -46,6 +46,7 @@ CHARGE_VCTL = 0.9
 CHARGE_PERIOD = 8e-9
 SEARCH_TRIM = 0
 CHARGE_POINTS = 5
+SINGLE_TEMPERATURE_SPAN = 0.5
 
 
 # Search rules shared with the logic
@@ -132,14 +133,16 @@ class LoopParameters:
         shape = (len(self.pump.get("temperatures", [])), len(TRIMS), len(PUMP_VOLTAGES))
         for table in ("source_a", "sink_a"):
             values = np.asarray(self.pump[table], dtype=float)
-            if shape[0] < 2 or values.shape != shape or not np.all(values > 0):
-                raise ValueError(f"pump {table} must be positive, at 2 or more temperatures, "
+            if shape[0] < 1 or values.shape != shape or not np.all(values > 0):
+                raise ValueError(f"pump {table} must be positive, at 1 or more temperatures, "
                                  f"{len(TRIMS)} trims by {len(PUMP_VOLTAGES)} voltages")
-        for entry in self.bank["frequency_hz"]:
+        for entry in ([] if self.bank is None else self.bank["frequency_hz"]):
             if len(entry) != len(CODES) or not all(1e9 < value < 1e10 for value in entry):
                 raise ValueError("the bank table needs an oscillation for every code")
         if not self.curves:
             raise ValueError("no tuning curve")
+        if len(self.curve_temperatures) not in (1, 2):
+            raise ValueError(f"tuning curves at {self.curve_temperatures} C, not at one or two temperatures")
         for curve in self.curves:
             vctl = np.asarray(curve["vctl"], dtype=float)
             if vctl.size < 3 or np.any(np.diff(vctl) <= 0) or len(curve["frequency_hz"]) != vctl.size:
@@ -199,9 +202,19 @@ class LoopParameters:
 
     # Bank and tuning curves
 
+    @property
+    def curve_temperatures(self):
+        """The temperatures at which the tuning curves were measured, rising."""
+        return sorted({float(curve["temperature"]) for curve in self.curves})
+
+    def _bank(self):
+        if self.bank is None:
+            raise ValueError(f"the {self.source} measured no bank table")
+        return self.bank
+
     def band_frequencies(self, temperature):
         """Frequency of every code at Vp(T), linear in temperature between the ends."""
-        table = np.asarray(self.bank["frequency_hz"], dtype=float)
+        table = np.asarray(self._bank()["frequency_hz"], dtype=float)
         return [float(_line(self.bank["temperatures"], table[:, code], temperature)) for code in CODES]
 
     def _curve(self, code, end):
@@ -228,9 +241,10 @@ class LoopParameters:
         nearest = min(measured, key=lambda curve: abs(curve["code"] - code))
         vctl = np.asarray(nearest["vctl"], dtype=float)
         frequency = np.asarray(nearest["frequency_hz"], dtype=float)
-        index = self.bank["temperatures"].index(end)
+        bank = self._bank()
+        index = bank["temperatures"].index(end)
         reference = float(PchipInterpolator(vctl, frequency)(self.preset_voltage(end)))
-        offset = self.bank["frequency_hz"][index][code] ** -2 - reference ** -2
+        offset = bank["frequency_hz"][index][code] ** -2 - reference ** -2
         return vctl, (frequency ** -2 + offset) ** -0.5
 
     def _end_frequency(self, code, end, vctl):
@@ -248,7 +262,12 @@ class LoopParameters:
         Between the ends the curves are blended at equal distance from Vp(T), because the
         preset follows the varactor's edge and a plain blend at fixed vctl would smear it.
         """
-        low, high = self.bank["temperatures"]
+        ends = self.curve_temperatures
+        if len(ends) == 1:
+            _check_single(ends[0], temperature)
+            frequency = self._end_frequency(code, ends[0], vctl)
+            return frequency if vdd is None else frequency + self.supply_shift(temperature, vdd)
+        low, high = ends
         share = (temperature - low) / (high - low)
         preset = self.preset_voltage(temperature)
         cold = self._end_frequency(code, low, np.asarray(vctl) - preset + self.preset_voltage(low))
@@ -259,7 +278,11 @@ class LoopParameters:
         return frequency
 
     def supply_shift(self, temperature, vdd):
-        """Frequency change in Hz from the corner's supply to vdd."""
+        """Frequency change in Hz from the corner's supply to vdd; a set without a supply table holds the corner's."""
+        if self.supply is None:
+            if vdd != self.vdd:
+                raise ValueError(f"the {self.source} measured no supply pushing, so it holds {self.vdd} V only")
+            return 0.0
         return float(_line(self.supply["temperatures"], self.supply["hz_per_v"], temperature) * (vdd - self.vdd))
 
     def gain(self, code, vctl, temperature, step=5e-3):
@@ -374,10 +397,19 @@ class LoopParameters:
                 _blend(self.node, "tau_s", vctl, temperature, self.preset_voltage))
 
 
+def _check_single(measured, temperature):
+    """Fail where a table measured at one temperature is asked for at another."""
+    if abs(temperature - measured) > SINGLE_TEMPERATURE_SPAN:
+        raise ValueError(f"a table measured at {measured:g} C alone cannot give {temperature:g} C")
+
+
 def _line(xs, ys, x):
-    """Piecewise-linear through (xs, ys), extended linearly beyond the ends."""
+    """Piecewise-linear through (xs, ys), extended linearly beyond the ends; one point holds at its own x."""
     xs = np.asarray(xs, dtype=float)
     ys = np.asarray(ys, dtype=float)
+    if xs.size == 1:
+        _check_single(float(xs[0]), x)
+        return float(ys[0])
     if x <= xs[0]:
         return ys[0] + (ys[1] - ys[0]) / (xs[1] - xs[0]) * (x - xs[0])
     if x >= xs[-1]:
@@ -387,6 +419,9 @@ def _line(xs, ys, x):
 
 def _blend(table, name, vctl, temperature, preset_voltage):
     """Value of table[name] at vctl, blended between the ends at equal distance from Vp."""
+    if len(table["temperatures"]) == 1:
+        _check_single(table["temperatures"][0], temperature)
+        return float(np.interp(vctl, table["vctl"], table[name][0]))
     low, high = table["temperatures"]
     share = min(max((temperature - low) / (high - low), 0.0), 1.0)
     preset = preset_voltage(temperature)
@@ -407,8 +442,10 @@ def check_charge(table):
     if missing:
         raise ValueError(f"the charge table lacks {', '.join(missing)}")
     temperatures, trims = table["temperatures"], table["trims"]
-    if not (isinstance(temperatures, list) and len(temperatures) == 2 and temperatures[0] < temperatures[1]):
-        raise ValueError(f"the charge table needs two rising temperatures, not {temperatures!r}")
+    if not (isinstance(temperatures, list) and len(temperatures) in (1, 2) and
+            all(isinstance(value, (int, float)) for value in temperatures) and temperatures == sorted(set(temperatures))):
+        raise ValueError(f"the charge table needs one or two rising temperatures, not {temperatures!r}")
+    count = len(temperatures)
     if not (isinstance(trims, list) and trims and len(set(trims)) == len(trims)
             and all(isinstance(trim, int) and trim in TRIMS for trim in trims)):
         raise ValueError(f"the charge table's trims {trims!r} must be distinct codes of {TRIMS[0]} to {TRIMS[-1]}")
@@ -420,12 +457,12 @@ def check_charge(table):
             values = np.asarray(table[name], dtype=float)
         except (TypeError, ValueError):
             values = np.array([])
-        if values.shape != (2, len(trims)) or not np.all(np.isfinite(values) & (values > 0)):
-            raise ValueError(f"the charge table's {name} must be positive, 2 temperatures by {len(trims)} trims")
+        if values.shape != (count, len(trims)) or not np.all(np.isfinite(values) & (values > 0)):
+            raise ValueError(f"the charge table's {name} must be positive, {count} temperatures by {len(trims)} trims")
     for name in ("skew_s", "charge_c"):
         rows = table[name]
-        if not (isinstance(rows, list) and len(rows) == 2 and all(len(row) == len(trims) for row in rows)):
-            raise ValueError(f"the charge table's {name} must be 2 temperatures by {len(trims)} trims")
+        if not (isinstance(rows, list) and len(rows) == count and all(len(row) == len(trims) for row in rows)):
+            raise ValueError(f"the charge table's {name} must be {count} temperatures by {len(trims)} trims")
     for end, temperature in enumerate(temperatures):
         for column, trim in enumerate(trims):
             where = f"the charge of trim {trim} at {temperature:g} C"
@@ -664,8 +701,8 @@ def window_run(blocks, folder, vdd, preset):
     return window
 
 
-def pump_run(blocks, folder):
-    """Source and sink currents at every trim code, a few control voltages and both temperature ends."""
+def pump_run(blocks, folder, ends=ENDS):
+    """Source and sink currents at every trim code, a few control voltages and each temperature of ends."""
     lines = blocks.top("pump currents") + [
         "xpreload ibias_pre ibias_pre 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         ".param t0=0 t1=0 t2=0 t3=0 up=0 dn=0",
@@ -678,7 +715,7 @@ def pump_run(blocks, folder):
     step = PUMP_VOLTAGES[1] - PUMP_VOLTAGES[0]
 
     # Set the temperature after every reset, which would otherwise restore the header's
-    for end_index, end in enumerate(ENDS):
+    for end_index, end in enumerate(ends):
         for trim in TRIMS:
             bits = trim & 0xF
             for kind, up, dn in (("source", 1, 0), ("sink", 0, 1)):
@@ -690,8 +727,8 @@ def pump_run(blocks, folder):
                     lines += [f"let {name} = i(vout)[{index}]", f"print {name}"]
     lines += ["quit", ".endc", ".end"]
     figures = spicerun.measures(spicerun.run("\n".join(lines), folder, "pump"))
-    pump = {"temperatures": list(ENDS), "trims": list(TRIMS), "vctl": list(PUMP_VOLTAGES), "source_a": [], "sink_a": []}
-    for end_index, end in enumerate(ENDS):
+    pump = {"temperatures": list(ends), "trims": list(TRIMS), "vctl": list(PUMP_VOLTAGES), "source_a": [], "sink_a": []}
+    for end_index, end in enumerate(ends):
         sources, sinks = [], []
         for trim in TRIMS:
             source, sink = [], []
@@ -741,22 +778,22 @@ def fit_filter(frequency, admittance):
     return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2)}
 
 
-def filter_run(blocks, folder):
-    """R, C1 and C2 at the corner, and R at both temperature ends for the hold runs."""
+def filter_run(blocks, folder, ends=True):
+    """R, C1 and C2 at the corner and, where ends is set, R at both temperature ends for the hold runs."""
     lines = blocks.top("filter admittance")[:4] + [
         "vin vctl 0 dc 0.9 ac 1", blocks.loop_filter(),
         ".control", "set num_threads=1", "set wr_singlescale", "ac dec 10 1e4 1e9",
         "wrdata filter.txt real(-i(vin)) imag(-i(vin))"]
 
     # Set the temperature after every reset, which would otherwise restore the header's
-    for index, end in enumerate(ENDS):
+    for index, end in enumerate(ENDS if ends else ()):
         lines += ["reset", f"option temp={end:g}", "ac dec 10 1e4 1e9",
                   f"wrdata filter_{index}.txt real(-i(vin)) imag(-i(vin))"]
     lines += ["quit", ".endc", ".end"]
     spicerun.run("\n".join(lines), folder, "filter")
     frequency, (real, imaginary) = _columns(Path(folder) / "filter.txt", 2)
     loop_filter = fit_filter(frequency, real + 1j * imaginary)
-    for index, name in enumerate(("r_cold_ohm", "r_hot_ohm")):
+    for index, name in enumerate(("r_cold_ohm", "r_hot_ohm") if ends else ()):
         frequency, (real, imaginary) = _columns(Path(folder) / f"filter_{index}.txt", 2)
         loop_filter[name] = fit_filter(frequency, real + 1j * imaginary)["r_ohm"]
     return loop_filter
@@ -797,14 +834,14 @@ def fit_gate(frequency, transfer, top_hz=GATE_FIT_TOP):
     return float(alpha), float(tau)
 
 
-def load_run(blocks, folder, preset):
+def load_run(blocks, folder, preset, ends=ENDS):
     """Capacitance on vctl at the crossover, and the gate network, with every block on vctl but the filter."""
     levels = blocks.level_sources(preset, 27.0) if blocks.gains and not blocks.levels else []
     lines = blocks.top("vctl node load") + [
         blocks.vco(8), blocks.pump(), blocks.preset("0"), blocks.window(), *blocks.logic_loads(), *levels,
         "vctl vctl 0 dc 0.9 ac 1",
         ".control", "set num_threads=1", "set wr_singlescale"]
-    for end_index, end in enumerate(ENDS):
+    for end_index, end in enumerate(ends):
         lines.append(f"option temp={end:g}")
         for index, vctl in enumerate(LOAD_GRID):
             lines += [f"alter vctl dc={vctl:g}", "ac dec 10 1e5 1e10",
@@ -812,9 +849,9 @@ def load_run(blocks, folder, preset):
                       f"real(v({vco_bench.GATES[0]})) imag(v({vco_bench.GATES[0]}))"]
     lines += ["quit", ".endc", ".end"]
     spicerun.run("\n".join(lines), folder, "load")
-    load = {"temperatures": list(ENDS), "vctl": list(LOAD_GRID), "capacitance_f": [], "alpha": [], "tau_s": [],
+    load = {"temperatures": list(ends), "vctl": list(LOAD_GRID), "capacitance_f": [], "alpha": [], "tau_s": [],
             "wire_f": _wire_load(), "frequency_hz": LOAD_FREQUENCY}
-    for end_index in range(len(ENDS)):
+    for end_index in range(len(ends)):
         capacitance, alphas, taus = [], [], []
         for index in range(len(LOAD_GRID)):
             frequency, (real, imaginary, gate_real, gate_imaginary) = _columns(
@@ -838,8 +875,8 @@ def charge_trims(table=None):
     return sorted({SEARCH_TRIM, *table})
 
 
-def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None):
-    """Charge a cycle against port skew and the DC currents at every trim and both ends.
+def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None, ends=ENDS):
+    """Charge a cycle against port skew and the DC currents at every trim and each temperature of ends.
 
     Every run wires the detector and pump as the loop level does, into the loop's own node with its
     mean at CHARGE_VCTL, so that the slope is the loop's Icp.
@@ -848,22 +885,23 @@ def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None):
     charge = _charge_module()
     skews = charge.PULSE_SKEWS if skews is None else skews
     jobs = []
-    for end in ENDS:
+    for end in ends:
         for trim in trims:
             name = _name(f"charge_{trim + 8}", end)
             jobs.append((charge.run_charge, (header, netlist, folder, name, vdd, trim, CHARGE_VCTL, skews, end,
                                              CHARGE_PERIOD, "loop")))
             jobs.append((charge.run_dc, (header, netlist, folder, f"dc_{name}", vdd, trim, CHARGE_VCTL, end)))
-    print(f"model: charge a cycle at trims {list(trims)}, {len(skews)} skews, both ends", flush=True)
+    print(f"model: charge a cycle at trims {list(trims)}, {len(skews)} skews, at {', '.join(f'{end:g}' for end in ends)} C",
+          flush=True)
     if parallel is None:
         results = iter(spicerun.side_by_side(jobs))
     else:
         with ThreadPoolExecutor(max_workers=parallel) as pool:
             futures = [pool.submit(function, *arguments) for function, arguments in jobs]
             results = iter([future.result() for future in futures])
-    table = {"temperatures": list(ENDS), "trims": list(trims), "vctl": CHARGE_VCTL,
+    table = {"temperatures": list(ends), "trims": list(trims), "vctl": CHARGE_VCTL,
              "skew_s": [], "charge_c": [], "source_a": [], "sink_a": []}
-    for end in ENDS:
+    for end in ends:
         rows = {"skew_s": [], "charge_c": [], "source_a": [], "sink_a": []}
         for trim in trims:
             (port_skews, charges), (source, sink) = next(results), next(results)
@@ -1029,6 +1067,63 @@ def measure(folder, trims=None, parallel=None):
     return parameters
 
 
+def measure_step(folder, band, trim):
+    """The parameters of a phase step on band at trim, measured at the corner's own temperature.
+
+    The loop bench compares its transistor run with the model on this set, so it measures the
+    static blocks, one tuning curve and one charge table at the temperature that the run is at,
+    and no bank table or supply pushing, which a phase step does not use.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = spicerun.header_and_netlist()
+    blocks = Blocks(header, netlist)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not (math.isfinite(vdd) and math.isfinite(temperature)):
+        raise RuntimeError("SIGNOFF_VDD and SIGNOFF_TEMP must name the corner")
+    if band not in CODES or trim not in TRIMS:
+        raise ValueError(f"band {band} and trim {trim} must be codes of 0 to 15 and {TRIMS[0]} to {TRIMS[-1]}")
+
+    # Run the charge deck beside the block runs
+    ends = (temperature,)
+    charge, (preset, window, pump, loop_filter, load, curves) = spicerun.side_by_side([
+        (charge_run, (header, netlist, folder, vdd, [trim], None, None, ends)),
+        (_step_runs, (blocks, folder, vdd, band, temperature)),
+    ])
+
+    # Gather the parameter set
+    source = f"loop bench's step parameters at corner {corner} ({vdd:g} V, {temperature:g} C) in {folder.resolve()}"
+    parameters = LoopParameters(source=source, corner=corner, vdd=vdd, temperature=temperature, preset=preset,
+                                bank=None, curves=curves, supply=None, pump=pump, filter=loop_filter,
+                                node=load, window=window, charge=charge)
+    parameters.check()
+    return parameters
+
+
+def _step_runs(blocks, folder, vdd, band, temperature):
+    """Preset, window, pump, filter and vctl node at one temperature, and the tuning curve of band."""
+    print(f"model: preset, then window, pump, filter, vctl load and code {band}'s curve at {temperature:g} C",
+          flush=True)
+    ends = (temperature,)
+    preset = preset_run(blocks, folder)
+    window, pump, loop_filter, load = spicerun.side_by_side([
+        (window_run, (blocks, folder, vdd, preset)),
+        (pump_run, (blocks, folder, ends)),
+        (filter_run, (blocks, folder, False)),
+        (load_run, (blocks, folder, preset, ends)),
+    ])
+
+    # Curve at the preset and its offsets
+    vp = float(_line(preset["temperatures"], preset["voltage"], temperature))
+    points = [(band, round(vp + offset, 6)) for offset in (0.0,) + CURVE_OFFSETS]
+    rows = oscillator_rows(folder, points, temperature, _name(f"curve_{band}", temperature))
+    vctl, frequency = _settled(rows, band)
+    curves = [{"code": band, "temperature": temperature, "vctl": vctl.tolist(), "frequency_hz": frequency.tolist()}]
+    return preset, window, pump, loop_filter, load, curves
+
+
 def _block_runs(blocks, folder, vdd):
     """Preset, window, pump, filter, vctl node and oscillator runs."""
 
@@ -1053,13 +1148,35 @@ def _block_runs(blocks, folder, vdd):
     return preset, window, pump, loop_filter, load, curves, bank, supply
 
 
+def step_main(argv):
+    """python3 -m model.params --step FOLDER OUTPUT BAND TRIM: a phase step's parameters at the corner's temperature."""
+    usage = "usage: python3 -m model.params --step FOLDER OUTPUT BAND TRIM"
+    try:
+        folder, output, band, trim = argv[0], argv[1], int(argv[2]), int(argv[3])
+    except (IndexError, ValueError):
+        print(usage, file=sys.stderr)
+        return 2
+    if len(argv) != 4 or band not in CODES or trim not in TRIMS:
+        print(f"{usage}\nBAND must be a code of 0 to 15 and TRIM one of {TRIMS[0]} to {TRIMS[-1]}", file=sys.stderr)
+        return 2
+    try:
+        measure_step(folder, band, trim).save(output)
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"model parameters failed: {error}", file=sys.stderr)
+        return 1
+    spicerun.print_cpu()
+    return 0
+
+
 def main(argv=None):
     """python3 -m model.params FOLDER OUTPUT [RUNS [TRIM ...]]: measure the corner's blocks in FOLDER and save them to OUTPUT.
 
     RUNS caps the charge runs at once, and the charge is measured at each TRIM given, else at every
-    trim that the search and the trim table can set.
+    trim that the search and the trim table can set. With --step first, see step_main.
     """
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--step"]:
+        return step_main(argv[1:])
     usage = "usage: python3 -m model.params FOLDER OUTPUT [RUNS [TRIM ...]]"
     if len(argv) < 2 or (len(argv) >= 3 and not (argv[2].isdigit() and int(argv[2]) > 0)):
         print(usage, file=sys.stderr)

@@ -205,7 +205,7 @@ def test_save_and_load(tmp_path):
     (lambda data: data.update(source=""), "source"),
     (lambda data: data["filter"].update(r_ohm=-1.0), "r_ohm"),
     (lambda data: data["pump"]["sink_a"][0][3].__setitem__(1, 0.0), "sink_a"),
-    (lambda data: data["pump"].pop("temperatures"), "2 or more temperatures"),
+    (lambda data: data["pump"].pop("temperatures"), "1 or more temperatures"),
     (lambda data: data["curves"][0]["vctl"].reverse(), "garbled"),
 ])
 def test_garbled_file_fails(tmp_path, change, message):
@@ -458,3 +458,86 @@ def test_charge_run_fails_with_a_failed_run(monkeypatch, tmp_path):
     fake_charge(monkeypatch, fail="charge_4_p125c")
     with pytest.raises(RuntimeError, match="charge_4_p125c failed"):
         params.charge_run("header", "netlist", tmp_path, 1.8, [-4, 0])
+
+
+# Parameters measured at one temperature
+
+def single_end(parameters, end_index, band=8):
+    """The set at one end of parameters only, with the band's curve and no bank or supply table."""
+    end = params.ENDS[end_index]
+    data = parameters.__dict__
+    charge = {key: ([value[end_index]] if key in ("skew_s", "charge_c", "source_a", "sink_a") else value)
+              for key, value in data["charge"].items()}
+    charge["temperatures"] = [end]
+    node = dict(data["node"], temperatures=[end], capacitance_f=[data["node"]["capacitance_f"][end_index]],
+                alpha=[data["node"]["alpha"][end_index]], tau_s=[data["node"]["tau_s"][end_index]])
+    pump = dict(data["pump"], temperatures=[end], source_a=[data["pump"]["source_a"][end_index]],
+                sink_a=[data["pump"]["sink_a"][end_index]])
+    curves = [curve for curve in data["curves"] if curve["code"] == band and curve["temperature"] == end]
+    return params.LoopParameters(source="one end of the synthetic loop", corner="ss", vdd=1.8, temperature=end,
+                                 preset=data["preset"], bank=None, curves=curves, supply=None, pump=pump,
+                                 filter=data["filter"], node=node, window=data["window"], charge=charge)
+
+
+@pytest.mark.parametrize("end_index", [0, 1])
+def test_a_single_end_gives_what_both_ends_give_there(end_index):
+    from model import loop
+    both = synthetic(gain=-300e6, drift=1e-3, charge_gain=1.2, charge_offset=3e-12, mismatch=0.02)
+    both.check()
+    one = single_end(both, end_index, band=7)
+    one.check()
+    end = params.ENDS[end_index]
+    assert one.frequency(7, 0.8, end, 1.8) == pytest.approx(both.frequency(7, 0.8, end, 1.8), rel=1e-12)
+    assert one.pulse_charge(-5, -40e-12, 0.8, end) == pytest.approx(both.pulse_charge(-5, -40e-12, 0.8, end))
+    assert one.slope(-5, 0.8, end) == pytest.approx(both.slope(-5, 0.8, end))
+    assert one.pump_currents(3, 1.1, end) == pytest.approx(both.pump_currents(3, 1.1, end))
+    step_one = loop.phase_step(one, 7, 0.85, end, 300e-12, 40, trim=-5)
+    step_both = loop.phase_step(both, 7, 0.85, end, 300e-12, 40, trim=-5)
+    assert np.allclose(step_one, step_both, rtol=0, atol=1e-15)
+
+
+def test_a_single_end_fails_at_another_temperature_or_supply():
+    one = single_end(synthetic(gain=-300e6), 1, band=7)
+    with pytest.raises(ValueError, match="125 C alone cannot give 27 C"):
+        one.pulse_charge(-5, 10e-12, 0.9, 27.0)
+    with pytest.raises(ValueError, match="125 C alone cannot give -40 C"):
+        one.frequency(7, 0.9, -40.0)
+    with pytest.raises(ValueError, match="no supply pushing"):
+        one.frequency(7, 0.9, 125.0, 1.71)
+    with pytest.raises(ValueError, match="no bank table"):
+        one.band_frequencies(125.0)
+    with pytest.raises(ValueError, match="no bank table"):
+        one.frequency(8, 0.9, 125.0)
+
+
+def test_a_charge_table_at_three_temperatures_fails():
+    table = dict(synthetic().charge)
+    table["temperatures"] = [-40.0, 27.0, 125.0]
+    with pytest.raises(ValueError, match="one or two rising temperatures"):
+        params.check_charge(table)
+
+
+@pytest.mark.parametrize("arguments", [[], ["model", "p.json", "7"], ["model", "p.json", "16", "-5"],
+                                       ["model", "p.json", "7", "-9"], ["model", "p.json", "seven", "-5"],
+                                       ["model", "p.json", "7", "-5", "3"]])
+def test_step_command_rejects_other_bands_and_trims(arguments):
+    assert params.main(["--step", *arguments]) == 2
+
+
+def test_step_command_measures_its_band_and_trim(tmp_path, monkeypatch):
+    taken = {}
+
+    def measure_step(folder, band, trim):
+        taken.update(band=band, trim=trim)
+        raise RuntimeError("stopped")
+
+    monkeypatch.setattr(params, "measure_step", measure_step)
+    assert params.main(["--step", str(tmp_path), str(tmp_path / "p.json"), "7", "-5"]) == 1
+    assert taken == {"band": 7, "trim": -5}
+
+
+def test_step_command_without_corner_fails(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert params.main(["--step", str(tmp_path / "model"), str(tmp_path / "p.json"), "7", "-5"]) == 1
+    assert not (tmp_path / "p.json").exists()
