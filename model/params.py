@@ -1067,12 +1067,25 @@ def measure(folder, trims=None, parallel=None):
     return parameters
 
 
+def step_ends(temperature):
+    """The temperature ends whose tables the model bench's parameters use at temperature.
+
+    At an end the other end's tables carry no weight, so that end alone is measured; between
+    them the model interpolates, so both are.
+    """
+    for end in ENDS:
+        if abs(temperature - end) <= SINGLE_TEMPERATURE_SPAN:
+            return (end,)
+    return ENDS
+
+
 def measure_step(folder, band, trim):
-    """The parameters of a phase step on band at trim, measured at the corner's own temperature.
+    """The parameters of a phase step on band at trim, as the model bench's parameters give them at the corner.
 
     The loop bench compares its transistor run with the model on this set, so it measures the
-    static blocks, one tuning curve and one charge table at the temperature that the run is at,
-    and no bank table or supply pushing, which a phase step does not use.
+    static blocks, one tuning curve and one charge table at each temperature end that the model
+    uses at the run's temperature (step_ends), and no bank table or supply pushing, which a phase
+    step does not use.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1086,11 +1099,11 @@ def measure_step(folder, band, trim):
     if band not in CODES or trim not in TRIMS:
         raise ValueError(f"band {band} and trim {trim} must be codes of 0 to 15 and {TRIMS[0]} to {TRIMS[-1]}")
 
-    # Run the charge deck beside the block runs
-    ends = (temperature,)
+    # Run the charge decks beside the block runs
+    ends = step_ends(temperature)
     charge, (preset, window, pump, loop_filter, load, curves) = spicerun.side_by_side([
         (charge_run, (header, netlist, folder, vdd, [trim], None, None, ends)),
-        (_step_runs, (blocks, folder, vdd, band, temperature)),
+        (_step_runs, (blocks, folder, vdd, band, ends)),
     ])
 
     # Gather the parameter set
@@ -1102,25 +1115,28 @@ def measure_step(folder, band, trim):
     return parameters
 
 
-def _step_runs(blocks, folder, vdd, band, temperature):
-    """Preset, window, pump, filter and vctl node at one temperature, and the tuning curve of band."""
-    print(f"model: preset, then window, pump, filter, vctl load and code {band}'s curve at {temperature:g} C",
-          flush=True)
-    ends = (temperature,)
+def _step_runs(blocks, folder, vdd, band, ends):
+    """Preset, window, pump, filter and vctl node at the ends, and the tuning curve of band at each."""
+    print(f"model: preset, then window, pump, filter, vctl load and code {band}'s curve at "
+          f"{', '.join(f'{end:g}' for end in ends)} C", flush=True)
     preset = preset_run(blocks, folder)
     window, pump, loop_filter, load = spicerun.side_by_side([
         (window_run, (blocks, folder, vdd, preset)),
         (pump_run, (blocks, folder, ends)),
-        (filter_run, (blocks, folder, False)),
+        (filter_run, (blocks, folder, len(ends) > 1)),
         (load_run, (blocks, folder, preset, ends)),
     ])
 
-    # Curve at the preset and its offsets
-    vp = float(_line(preset["temperatures"], preset["voltage"], temperature))
-    points = [(band, round(vp + offset, 6)) for offset in (0.0,) + CURVE_OFFSETS]
-    rows = oscillator_rows(folder, points, temperature, _name(f"curve_{band}", temperature))
-    vctl, frequency = _settled(rows, band)
-    curves = [{"code": band, "temperature": temperature, "vctl": vctl.tolist(), "frequency_hz": frequency.tolist()}]
+    # Curve at the preset and its offsets, as the model bench runs it
+    jobs = []
+    for end in ends:
+        vp = float(_line(preset["temperatures"], preset["voltage"], end))
+        points = [(band, round(vp + offset, 6)) for offset in (0.0,) + CURVE_OFFSETS]
+        jobs.append((oscillator_rows, (folder, points, end, _name(f"curve_{band}", end))))
+    curves = []
+    for end, rows in zip(ends, spicerun.side_by_side(jobs)):
+        vctl, frequency = _settled(rows, band)
+        curves.append({"code": band, "temperature": end, "vctl": vctl.tolist(), "frequency_hz": frequency.tolist()})
     return preset, window, pump, loop_filter, load, curves
 
 

@@ -541,3 +541,10 @@ def test_step_command_without_corner_fails(tmp_path, monkeypatch):
         monkeypatch.delenv(name, raising=False)
     assert params.main(["--step", str(tmp_path / "model"), str(tmp_path / "p.json"), "7", "-5"]) == 1
     assert not (tmp_path / "p.json").exists()
+
+
+def test_the_step_is_measured_at_the_ends_that_the_model_uses():
+    assert params.step_ends(125.0) == (125.0,)
+    assert params.step_ends(-40.0) == (-40.0,)
+    assert params.step_ends(27.0) == params.ENDS
+    assert params.step_ends(124.0) == params.ENDS
