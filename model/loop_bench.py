@@ -1,7 +1,9 @@
 """Closed loop on transistors"""
 
+import contextlib
 import math
 import os
+import signal
 import subprocess
 import sys
 import time as clock
@@ -38,7 +40,6 @@ OSCILLATOR_RISES = 8
 SEARCH_OFFSET = 0.05
 COARSE_GRID = (0.3, 0.6, 0.9, 1.2, 1.5)
 FINE_SPAN = 0.03
-PROBE_SPAN = 0.015
 GAIN_RANGE = (0.25, 4.0)
 LOCK_SPAN = 60e-12
 RIPPLE_SPAN = 2e-9
@@ -218,16 +219,19 @@ def settled_frequency(rows, at):
 
 
 def searched_band(folder, vdd, vp):
-    """The code that the band search keeps: the highest code still fast at Vp, from code 8 down by halves."""
+    """The code that the band search keeps, the highest code still fast at Vp from code 8 down by halves,
+    and the runs of every trial code {code: rows}."""
     code = 0
+    trials = {}
     for bit in (8, 4, 2, 1):
         trial = code | bit
         rows = run_oscillator(folder, vdd, [(trial, vp), (trial, vp + SEARCH_OFFSET)], f"search_{trial}")
+        trials[trial] = rows
         frequency = settled_frequency(rows, vp)
         print(f"loop: search code {trial} runs at {frequency / 1e9:.4f} GHz at Vp", flush=True)
         if frequency >= F_TARGET:
             code = trial
-    return code
+    return code, trials
 
 
 def line_crossing(voltages, frequencies, target):
@@ -245,16 +249,41 @@ def start_sag(points, rows):
     return float(np.mean([vctl - row[0] for (_, vctl), row in zip(points, rows)]))
 
 
-def start_point(folder, vdd, code, target=F_TARGET):
+def first_guess(rows, target=F_TARGET):
+    """The crossing of target on the straight line through two oscillator runs, each placed at its
+    settled control voltage, and the gate offset there from the runs' mean vctl."""
+    if len(rows) != 2:
+        raise ValueError(f"a first guess needs 2 runs, got {len(rows)}")
+    placed = [vctl - offset for vctl, offset, _ in rows]
+    guess = line_crossing(placed, [frequency for *_, frequency in rows], target)
+    kick = float(np.interp(guess, *zip(*sorted((row[0], row[1]) for row in rows))))
+    return guess, kick
+
+
+def start_point(folder, vdd, code, search=None, target=F_TARGET):
     """The settled lock voltage of code at target, the gate voltage that starts the gates settled,
     the sag that the tank's start leaves on vctl, and the gain in Hz/V between the fine runs.
 
-    A coarse grid finds the crossing, and two runs FINE_SPAN either side place it, because the
-    gain changes several times over across the window.
+    The search's own two runs of code, at Vp and SEARCH_OFFSET above, give a first guess where
+    search holds them: the code kept runs at or above target at Vp and its neighbour below it, so
+    its lock voltage lies within about a band step of Vp. (At tt, ss and ff in a clean-clone run the
+    line through them fell 0.8, 0.4 and 2.8 mV from the fine runs' crossing, and a grid from 0.3
+    to 1.5 V 2.7, 5.5 and 8.7 mV.) Code 0, which no search step tries, takes the coarse grid. Two runs
+    FINE_SPAN either side of the guess then place the crossing, because the gain changes several
+    times over across the window.
     """
-    rows = run_oscillator(folder, vdd, [(code, vctl) for vctl in COARSE_GRID], "start_coarse")
-    coarse = vco_bench.crossing_voltage(*vco_bench.settled_curve(rows), target)
-    kick = float(np.interp(coarse, *zip(*sorted((row[0], row[1]) for row in rows))))
+    guess = None
+    if search is not None and code in search:
+        guess, kick = first_guess(search[code], target)
+        if not COARSE_GRID[0] <= guess <= COARSE_GRID[-1]:
+            print(f"loop: the search's runs of code {code} put the crossing at {guess:.4f} V, outside "
+                  f"{COARSE_GRID[0]} to {COARSE_GRID[-1]} V, so a coarse grid places it", flush=True)
+            guess = None
+    if guess is None:
+        rows = run_oscillator(folder, vdd, [(code, vctl) for vctl in COARSE_GRID], "start_coarse")
+        guess = vco_bench.crossing_voltage(*vco_bench.settled_curve(rows), target)
+        kick = float(np.interp(guess, *zip(*sorted((row[0], row[1]) for row in rows))))
+    coarse = guess
 
     # Refine next to the crossing
     # Start the gates against the offset that the tank's start leaves on them, so that the fine
@@ -265,7 +294,7 @@ def start_point(folder, vdd, code, target=F_TARGET):
     vctl = line_crossing(placed, [frequency for *_, frequency in fine], target)
     if abs(vctl - coarse) > 2 * FINE_SPAN:
         raise ValueError(f"the fine runs put the lock voltage at {vctl:.4f} V, "
-                         f"too far from the coarse {coarse:.4f} V")
+                         f"too far from the first guess {coarse:.4f} V")
     gain = (fine[1][2] - fine[0][2]) / (placed[1] - placed[0])
     return vctl, -kick - float(np.mean([offset for _, offset, _ in fine])), start_sag(points, fine), gain
 
@@ -283,19 +312,16 @@ def comparator_reading(vdd):
     ])
 
 
-def probe_outcome(voltages, outcomes, vlock):
-    """The gain outcome that the trim follows: the probes' common reading, else that of the probe nearer vlock.
+def retrim_lines(table, trim):
+    """Control lines that stop the run at HOLD, with retrim printed, where the comparators set another trim.
 
-    Probes that disagree straddle a comparator level, and the main run's own reading then decides
-    whether the choice held.
+    No lines where there is no trim table.
     """
-    if len(voltages) != len(outcomes) or not outcomes:
-        raise ValueError(f"{len(voltages)} probe voltages and {len(outcomes)} outcomes do not pair up")
-    for outcome in outcomes:
-        if outcome not in range(len(hold.OUTCOMES)):
-            raise ValueError(f"a probe read the gain comparators as {outcome!r}, not one of 0, 1 and 2")
-    nearest = min(range(len(voltages)), key=lambda index: abs(voltages[index] - vlock))
-    return outcomes[nearest]
+    if table is None:
+        return ""
+    reading = " + ".join(f"({table[name]})*(outcome eq {index})" for index, name in enumerate(hold.OUTCOMES))
+    return "\n".join([f"let trim_read = {reading}", f"if trim_read ne {trim}", "let retrim = trim_read",
+                      "print retrim", "quit", "end"])
 
 
 def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0, probe=False, trim=0):
@@ -306,7 +332,8 @@ def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0, 
     and, where table is given, the gain comparators, and places the reference and the pump enable
     so that the pump is released half a cycle before a feedback edge and the reference arrives LATE
     after it. The run then resumes, so the oscillator is never restarted. A probe ends at HOLD with
-    the feedback period printed.
+    the feedback period printed, and a run whose comparators set another trim than its own ends
+    there with that trim printed as retrim.
     """
     bits = ["vdd" if code >> index & 1 else "0" for index in range(4)]
     half = vdd / 2
@@ -345,7 +372,7 @@ print anchor release reference_delay hold_period
 {"" if table is None else comparator_reading(vdd)}
 let trim_code = {trim}
 print trim_code
-{"quit" if probe else ""}
+{"quit" if probe else retrim_lines(table, trim)}
 
 * release the pump and start the reference
 alter @vref[pulse] = [ 0 {vdd} $&reference_delay {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e} ]
@@ -360,43 +387,27 @@ quit
 """
 
 
-def probe_start(folder, vdd, code, predicted, gate_start, sag, table, span=PROBE_SPAN):
-    """The lock voltage from two holds in the loop deck itself, PROBE_SPAN either side of the prediction.
+def probe_start(folder, vdd, code, predicted, gate_start, sag, table, gain):
+    """The lock voltage from one hold in the loop deck itself at the prediction.
 
-    Each probe ends at HOLD with the feedback period and, where table is given, the gain
-    comparators' outcome printed; the lock voltage is where the straight line through the two
-    periods meets the reference period. Returns it with the period error that the line gives at the
-    prediction, the gain in Hz/V between the probes, the outcome at the lock voltage (None without a
-    table) and each probe's outcome.
+    The probe ends at HOLD with the feedback period and, where table is given, the gain
+    comparators' outcome printed. The deck's operating point shifts the oscillator runs' curve but
+    hardly tilts it (the gains of two probes 30 mV apart and of the fine runs agreed within 3% at
+    every corner), so the fine runs' gain moves the prediction to the lock voltage. Returns it with
+    the period error at the prediction and the outcome there (None without a table).
     """
-    voltages = (predicted - span, predicted + span)
-
-    def probe(index, vctl):
-        deck = loop_deck(vdd, code, vctl, gate_start, HOLD + PERIOD, f"probe_{index}.txt", table, sag, probe=True)
-        log = held_start(spicerun.run(deck, folder, f"probe_{index}"))
-        figures = spicerun.measures(log, required=["hold_period"] + ([] if table is None else ["outcome"]))
-        return figures["hold_period"] - PERIOD, None if table is None else int(round(figures["outcome"]))
-
-    results = spicerun.side_by_side([(probe, (index, vctl)) for index, vctl in enumerate(voltages)])
-    errors = [error for error, _ in results]
-    vlock, error, gain = probe_crossing(voltages, errors, predicted)
-    outcomes = [outcome for _, outcome in results]
-    outcome = None if table is None else probe_outcome(voltages, outcomes, vlock)
-    return vlock, error, gain, outcome, outcomes
+    deck = loop_deck(vdd, code, predicted, gate_start, HOLD + PERIOD, "probe.txt", table, sag, probe=True)
+    log = held_start(spicerun.run(deck, folder, "probe"))
+    figures = spicerun.measures(log, required=["hold_period"] + ([] if table is None else ["outcome"]))
+    error = figures["hold_period"] - PERIOD
+    outcome = None if table is None else read_outcome(figures["outcome"], "probe")
+    return probe_lock(predicted, error, gain), error, outcome
 
 
-def start_outcome(folder, vdd, code, vstart, gate_start, sag, table, trim):
-    """The gain comparators' outcome at HOLD from a probe at the main run's own start.
-
-    The main run is this probe continued, so the two read alike; the two probes either side of the
-    lock voltage can straddle a comparator level that the start lies beyond.
-    """
-    deck = loop_deck(vdd, code, vstart, gate_start, HOLD + PERIOD, "probe_start.txt", table, sag,
-                     probe=True, trim=trim)
-    log = held_start(spicerun.run(deck, folder, "probe_start"))
-    reading = spicerun.measures(log, required=["outcome"])["outcome"]
+def read_outcome(reading, run):
+    """The gain comparators' outcome 0, 1 or 2 from a run's printed reading."""
     if not (math.isfinite(reading) and reading == round(reading) and 0 <= reading < len(hold.OUTCOMES)):
-        raise RuntimeError(f"the start probe read the gain comparators as {reading}, not one of 0, 1 and 2")
+        raise RuntimeError(f"the {run} read the gain comparators as {reading}, not one of 0, 1 and 2")
     return int(reading)
 
 
@@ -409,16 +420,16 @@ def held_start(log):
     return log
 
 
-def probe_crossing(voltages, errors, predicted, period=PERIOD, target=F_TARGET):
-    """(lock voltage, period error at predicted, gain in Hz/V) from two probes' period errors."""
-    if not all(math.isfinite(error) and abs(error) < period / 2 for error in errors):
-        raise ValueError(f"the probes' period errors {errors} are not periods near {period:.3e} s")
-    vlock = line_crossing(voltages, errors, 0.0)
-    if not voltages[0] - 2 * FINE_SPAN <= vlock <= voltages[1] + 2 * FINE_SPAN:
-        raise ValueError(f"the probes put the lock voltage at {vlock:.4f} V, too far from "
-                         f"{voltages[0]:.4f} to {voltages[1]:.4f} V")
-    slope = (errors[1] - errors[0]) / (voltages[1] - voltages[0])
-    return vlock, errors[0] + (predicted - voltages[0]) * slope, -target / period * slope
+def probe_lock(predicted, error, gain, period=PERIOD, target=F_TARGET):
+    """The control voltage at which a probe's feedback period error at predicted goes to zero, at gain in Hz/V."""
+    if not (math.isfinite(error) and abs(error) < period / 2):
+        raise ValueError(f"the probe's period error {error} s is not a period near {period:.3e} s")
+    if not (math.isfinite(gain) and gain != 0):
+        raise ValueError(f"the gain {gain} Hz/V sets no slope")
+    vlock = predicted + target * error / (period * gain)
+    if abs(vlock - predicted) > 2 * FINE_SPAN:
+        raise ValueError(f"the probe puts the lock voltage at {vlock:.4f} V, too far from {predicted:.4f} V")
+    return vlock
 
 
 def check_outcome(table, trim, reading):
@@ -429,12 +440,6 @@ def check_outcome(table, trim, reading):
     if table[outcome] != trim:
         raise RuntimeError(f"the main run's gain comparators read {outcome} at the hold, which sets trim "
                            f"{table[outcome]}, but the run held trim {trim}")
-
-
-def shared_trim(table, outcomes):
-    """The trim that every outcome in outcomes sets, else None."""
-    trims = {table[hold.OUTCOMES[outcome]] for outcome in outcomes}
-    return trims.pop() if len(trims) == 1 else None
 
 
 def run_length():
@@ -551,6 +556,38 @@ def start_error():
     return value / 1e3
 
 
+def main_run(folder, vdd, code, vstart, gate_start, stop, table, sag, trim, trim_set=None):
+    """The closed-loop run at trim, and once more from the start where its comparators set another trim.
+
+    The run stops at HOLD where its own comparators read another trim than the probe's, which can
+    happen where the start lies beyond a comparator's level from the prediction; it then runs again
+    with that trim held from the start. trim_set, where given, is called with the band and each
+    trim that a run starts with. Returns the run's figures and its trim.
+    """
+    for attempt in range(2):
+        if trim_set is not None:
+            trim_set(code, trim)
+        deck = loop_deck(vdd, code, vstart, gate_start, stop, "loop.txt", table, sag, trim=trim)
+        log = held_start(spicerun.run(deck, folder, "loop"))
+        figures = spicerun.measures(log)
+        if "retrim" not in figures:
+            break
+        if attempt:
+            raise RuntimeError(f"the main run at trim {trim} read trim {figures['retrim']:g} at the hold again")
+        if figures["retrim"] not in table.values():
+            raise RuntimeError(f"the main run read trim {figures['retrim']:g}, which the trim table does not hold")
+        print(f"loop: the main run's comparators set trim {figures['retrim']:g} at the hold, not {trim}, so it "
+              "runs again with that trim from the start", flush=True)
+        trim = int(figures["retrim"])
+    missing = [name for name in ["release", "i_vdd_avg"] + ([] if table is None else ["outcome"])
+               if name not in figures]
+    if missing:
+        raise RuntimeError(f"{log}: missing measures: {', '.join(missing)}")
+    if table is not None:
+        check_outcome(table, trim, figures["outcome"])
+    return figures, trim
+
+
 def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
     """Search, start point and the closed-loop run; returns the figures and the phase-error trajectory.
 
@@ -559,8 +596,8 @@ def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
     print("loop: preset voltage", flush=True)
     vp = preset_voltage(folder, vdd)
     print(f"loop: Vp {vp:.4f} V", flush=True)
-    code = searched_band(folder, vdd, vp)
-    predicted, gate_start, sag, gain = start_point(folder, vdd, code)
+    code, search = searched_band(folder, vdd, vp)
+    predicted, gate_start, sag, gain = start_point(folder, vdd, code, search)
     print(f"loop: band {code}, predicted lock voltage {predicted:.4f} V at {gain / 1e6:.0f} MHz/V, "
           f"gates started at {gate_start * 1e3:.1f} mV, vctl {sag * 1e3:.1f} mV above", flush=True)
 
@@ -571,44 +608,27 @@ def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
         print("loop: yc_pll has no gain comparators, so the pump runs at trim 0", flush=True)
 
     # Probe the hold in the loop deck itself, whose operating point can differ from the oscillator runs'
-    vlock, probe_error, probe_gain, outcome, outcomes = probe_start(folder, vdd, code, predicted, gate_start,
-                                                                   sag, table)
+    vlock, probe_error, outcome = probe_start(folder, vdd, code, predicted, gate_start, sag, table, gain)
     vstart = vlock + offset
-    print(f"loop: the hold runs {probe_error * 1e12:+.2f} ps a period off at {predicted:.4f} V and "
-          f"{probe_gain / 1e6:.0f} MHz/V, so the lock voltage is {vlock:.4f} V and the run starts at "
-          f"{vstart:.4f} V", flush=True)
+    print(f"loop: the hold runs {probe_error * 1e12:+.2f} ps a period off at {predicted:.4f} V, so at "
+          f"{gain / 1e6:.0f} MHz/V the lock voltage is {vlock:.4f} V and the run starts at {vstart:.4f} V", flush=True)
 
-    # Set the trim for the whole run, from a probe at the run's own start where the two probes' trims differ
+    # Set the trim for the whole run from the probe's comparators
     trim = 0
     if table is not None:
-        read = ", ".join(hold.OUTCOMES[value] for value in outcomes)
-        trim = shared_trim(table, outcomes)
-        if trim is not None:
-            print(f"loop: the probes read the gain comparators as {read}, which set the same trim, so the pump "
-                  f"runs at trim {trim} from the start", flush=True)
-        else:
-            outcome = start_outcome(folder, vdd, code, vstart, gate_start, sag, table,
-                                    table[hold.OUTCOMES[outcome]])
-            trim = table[hold.OUTCOMES[outcome]]
-            print(f"loop: the probes read the gain comparators as {read}, and a probe at the start reads "
-                  f"{hold.OUTCOMES[outcome]}, so the pump runs at trim {trim} from the start", flush=True)
-
-    if trim_set is not None:
-        trim_set(code, trim)
+        trim = table[hold.OUTCOMES[outcome]]
+        print(f"loop: the probe reads the gain comparators as {hold.OUTCOMES[outcome]}, so the pump runs at "
+              f"trim {trim} from the start", flush=True)
 
     # Hold, release and settle in one run
     stop = run_length()
     print(f"loop: closed-loop run of {stop * 1e9:.0f} ns, the pump held off for the first "
           f"{HOLD * 1e9:.0f} ns", flush=True)
     began = clock.perf_counter()
-    deck = loop_deck(vdd, code, vstart, gate_start, stop, "loop.txt", table, sag, trim=trim)
-    log = held_start(spicerun.run(deck, folder, "loop"))
+    figures, trim = main_run(folder, vdd, code, vstart, gate_start, stop, table, sag, trim, trim_set)
     seconds = clock.perf_counter() - began
-    figures = spicerun.measures(log, required=["release", "i_vdd_avg"] + ([] if table is None else ["outcome"]))
     release = figures["release"]
     print(f"loop: released at {release * 1e9:.3f} ns with trim {trim}, run took {seconds:.0f} s", flush=True)
-    if table is not None:
-        check_outcome(table, trim, figures["outcome"])
 
     # Phase error at the detector's ports
     time, columns = waveform.read_wrdata(folder / "loop.txt", 6)
@@ -631,7 +651,6 @@ def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
         "vp_v": vp,
         "vlock_predicted_v": predicted,
         "probe_period_error_ps": probe_error * 1e12,
-        "probe_gain_mhz_per_v": probe_gain / 1e6,
         "start_gain_mhz_per_v": gain / 1e6,
         "vlock_v": vlock,
         "vstart_v": vstart,
@@ -731,7 +750,17 @@ def start_parameters(folder, band, trim):
     with open(folder / "model.log", "w") as log:
         return subprocess.Popen([sys.executable, "-m", "model.params", "--step", str(folder / "model"),
                                  str(folder / "parameters.json"), str(band), str(trim)],
-                                cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+                                cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
+
+
+def stop_parameters(process):
+    """Stop block runs that start_parameters began, with their ngspice runs, which share its process group.
+
+    The CPU time of a stopped run is not counted in the bench's figures.
+    """
+    with contextlib.suppress(ProcessLookupError):
+        os.killpg(process.pid, signal.SIGKILL)
+    process.wait()
 
 
 def finish_parameters(folder, process):
@@ -782,6 +811,9 @@ def main():
     measuring = []
 
     def trim_set(band, trim):
+        for process in measuring:
+            stop_parameters(process)
+        measuring.clear()
         print(f"loop: model parameters of band {band} at trim {trim} from the block runs, alongside, "
               "logged in model.log", flush=True)
         measuring.append(start_parameters(folder, band, trim))
@@ -791,8 +823,7 @@ def main():
         figures, errors, record = transistor_loop(folder, vdd, offset, trim_set)
     except BaseException:
         for process in measuring:
-            process.kill()
-            process.wait()
+            stop_parameters(process)
         raise
     if len(measuring) != 1:
         raise RuntimeError(f"the model's block runs were started {len(measuring)} times, not once")

@@ -338,21 +338,6 @@ def test_comparator_reading_counts_the_asserted_comparators():
     assert "avg v(gain_low) from=5.600000e-08 to=6.400000e-08" in text
 
 
-@pytest.mark.parametrize("voltages", [(0.985, 1.015), (1.015, 0.985)])
-def test_probe_outcome_follows_the_nearer_probe(voltages):
-    # The lower probe reads below and the upper between, whichever is given first
-    outcomes = [0 if voltage < 1.0 else 1 for voltage in voltages]
-    assert loop_bench.probe_outcome(voltages, outcomes, 0.990) == 0
-    assert loop_bench.probe_outcome(voltages, outcomes, 1.012) == 1
-    assert loop_bench.probe_outcome(voltages, [2, 2], 1.0) == 2
-
-
-@pytest.mark.parametrize("outcomes", [[0], [0, 3], [None, 1], []])
-def test_probe_outcome_garbled_fails(outcomes):
-    with pytest.raises(ValueError):
-        loop_bench.probe_outcome((0.985, 1.015), outcomes, 1.0)
-
-
 TABLE = {"below": -5, "between": -5, "above": -4}
 
 
@@ -367,12 +352,6 @@ def test_main_run_must_read_an_outcome_of_its_trim():
     for reading in (float("nan"), 1.5, 3.0, -1.0):
         with pytest.raises(RuntimeError, match="not one of"):
             loop_bench.check_outcome(TABLE, -5, reading)
-
-
-@pytest.mark.parametrize("outcomes, trim", [([0, 1], -5), ([1, 0], -5), ([1, 1], -5), ([2, 2], -4),
-                                            ([1, 2], None), ([2, 1], None), ([0, 2], None)])
-def test_shared_trim_of_the_probes(outcomes, trim):
-    assert loop_bench.shared_trim(TABLE, outcomes) == trim
 
 
 def test_trim_is_held_from_the_start(monkeypatch, tmp_path):
@@ -434,26 +413,120 @@ def test_block_runs_without_parameter_file_fail(tmp_path):
         loop_bench.finish_parameters(tmp_path, process)
 
 
-def test_probes_place_the_lock_between_them():
-    # 7.2 ps slow at 1.0035 V falling by 0.3 ps a mV (about 150 MHz/V): lock 24 mV lower
-    vlock, error, gain = loop_bench.probe_crossing((0.9885, 1.0185), (2.7e-12, 11.7e-12), 1.0035)
-    assert vlock == pytest.approx(0.9795, abs=1e-6)
-    assert error == pytest.approx(7.2e-12, rel=1e-6)
-    assert gain == pytest.approx(-150e6, rel=1e-6)
+def test_probe_moves_the_prediction_to_the_lock():
+    # 2.52 ps short at 0.8481 V and -360 MHz/V runs 1.26 MHz fast, so the lock lies 3.5 mV higher
+    assert loop_bench.probe_lock(0.8481, -2.52e-12, -360e6) == pytest.approx(0.8481 + 0.0035, abs=1e-6)
+    # A slow hold moves it lower, and a positive gain turns the direction
+    assert loop_bench.probe_lock(0.8481, 2.52e-12, -360e6) == pytest.approx(0.8481 - 0.0035, abs=1e-6)
+    assert loop_bench.probe_lock(0.8481, 2.52e-12, 360e6) == pytest.approx(0.8481 + 0.0035, abs=1e-6)
+    # Twice the gain halves the move
+    assert loop_bench.probe_lock(0.8481, -2.52e-12, -720e6) == pytest.approx(0.8481 + 0.00175, abs=1e-6)
 
 
-def test_probe_order_and_sign():
-    # A fast hold moves the lock up, whichever probe is given first
-    up, _, _ = loop_bench.probe_crossing((0.9885, 1.0185), (-11.7e-12, -2.7e-12), 1.0035)
-    assert up == pytest.approx(1.0275, abs=1e-6)
-    swapped, _, _ = loop_bench.probe_crossing((1.0185, 0.9885), (-2.7e-12, -11.7e-12), 1.0035)
-    assert swapped == pytest.approx(up, abs=1e-9)
-
-
-@pytest.mark.parametrize("errors", [(float("nan"), 1e-12), (1e-12, 1e-12), (5e-9, 1e-12), (10e-12, 11e-12)])
-def test_probes_that_place_nothing_fail(errors):
+@pytest.mark.parametrize("error, gain", [(float("nan"), -360e6), (5e-9, -360e6), (-2.5e-12, 0.0),
+                                         (-2.5e-12, float("inf")), (-60e-12, -360e6)])
+def test_probe_that_places_nothing_fails(error, gain):
     with pytest.raises(ValueError):
-        loop_bench.probe_crossing((0.9885, 1.0185), errors, 1.0035)
+        loop_bench.probe_lock(0.8481, error, gain)
+
+
+def retrim_run(tmp_path, outcome, trim):
+    """A real ngspice control block that sets outcome and runs the retrim lines of TABLE at trim."""
+    from model import spicerun
+    deck = "\n".join(["* retrim check", "r1 a 0 1k", "v1 a 0 1", ".control", f"let outcome = {outcome}",
+                      loop_bench.retrim_lines(TABLE, trim), "let went_on = 1", "print went_on", "quit", ".endc",
+                      ".end"])
+    return spicerun.measures(spicerun.run(deck, tmp_path, f"retrim_{outcome}_{trim + 8}"))
+
+
+@pytest.mark.parametrize("outcome, trim, retrim", [(0, -5, None), (1, -5, None), (2, -5, -4), (2, -4, None),
+                                                   (0, -4, -5), (1, -4, -5)])
+def test_a_run_stops_at_the_hold_where_its_comparators_set_another_trim(tmp_path, outcome, trim, retrim):
+    figures = retrim_run(tmp_path, outcome, trim)
+    if retrim is None:
+        assert "retrim" not in figures and figures["went_on"] == 1
+    else:
+        assert figures["retrim"] == retrim and "went_on" not in figures
+
+
+def test_no_retrim_without_a_table():
+    assert loop_bench.retrim_lines(None, 0) == ""
+
+
+def logs_of(tmp_path, texts):
+    """A stand-in for spicerun.run that returns logs with the given texts in turn, and the tracked trims."""
+    runs = []
+
+    def run(deck, folder, name):
+        path = tmp_path / f"{name}_{len(runs)}.log"
+        path.write_text(texts[len(runs)])
+        runs.append(deck)
+        return path
+
+    return run, runs
+
+
+DONE = "release = 6.8e-08\ni_vdd_avg = -0.011\noutcome = {outcome}\n"
+
+
+def test_main_run_runs_again_at_the_trim_that_its_comparators_set(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    run, runs = logs_of(tmp_path, ["release = 6.8e-08\noutcome = 2\nretrim = -4\n", DONE.format(outcome=2)])
+    monkeypatch.setattr(loop_bench.spicerun, "run", run)
+    started = []
+    figures, trim = loop_bench.main_run(tmp_path, 1.8, 6, 0.95, 0.0, 80e-9, TABLE, 0.0, -5,
+                                        lambda band, trim: started.append((band, trim)))
+    assert trim == -4 and started == [(6, -5), (6, -4)] and len(runs) == 2
+    assert "vt2 t2 0 1.8" in runs[1] and "vt2 t2 0 0" in runs[0]
+    assert figures["i_vdd_avg"] == -0.011
+
+    # A run that agrees with its trim goes once
+    run, runs = logs_of(tmp_path, [DONE.format(outcome=0)])
+    monkeypatch.setattr(loop_bench.spicerun, "run", run)
+    assert loop_bench.main_run(tmp_path, 1.8, 6, 0.95, 0.0, 80e-9, TABLE, 0.0, -5)[1] == -5 and len(runs) == 1
+
+
+@pytest.mark.parametrize("texts, message", [
+    (["retrim = -4\n", "retrim = -5\n"], "read trim -5 at the hold again"),
+    (["retrim = 3\n"], "does not hold"),
+    (["release = 6.8e-08\noutcome = 0\n"], "missing measures: i_vdd_avg"),
+])
+def test_main_run_that_cannot_settle_its_trim_fails(tmp_path, monkeypatch, texts, message):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    run, _ = logs_of(tmp_path, texts)
+    monkeypatch.setattr(loop_bench.spicerun, "run", run)
+    with pytest.raises(RuntimeError, match=message):
+        loop_bench.main_run(tmp_path, 1.8, 6, 0.95, 0.0, 80e-9, TABLE, 0.0, -5)
+
+
+def test_stopped_block_runs_take_their_children_with_them(tmp_path):
+    import os
+    import subprocess
+    import sys
+    import time
+    child = tmp_path / "child.pid"
+    script = (f"import subprocess, sys, time\np = subprocess.Popen([sys.executable, '-c', 'import time; time.sleep(60)'])\n"
+              f"open({str(child)!r}, 'w').write(str(p.pid))\ntime.sleep(60)\n")
+    process = subprocess.Popen([sys.executable, "-c", script], start_new_session=True)
+    for _ in range(100):
+        if child.is_file() and child.read_text():
+            break
+        time.sleep(0.05)
+    grandchild = int(child.read_text())
+    loop_bench.stop_parameters(process)
+    assert process.returncode is not None
+    for _ in range(100):
+        try:
+            os.kill(grandchild, 0)
+        except ProcessLookupError:
+            break
+        time.sleep(0.05)
+    else:
+        pytest.fail("the block runs' child outlived them")
 
 
 def test_probe_deck_ends_at_the_hold(monkeypatch, tmp_path):
@@ -611,3 +684,34 @@ def test_block_runs_add_their_ngspice_time(tmp_path, monkeypatch):
     process = subprocess.Popen([sys.executable, "-c", "pass"])
     with pytest.raises(RuntimeError, match="missing measures: ngspice_runs, ngspice_cpu_s"):
         loop_bench.finish_parameters(tmp_path, process)
+
+
+def test_first_guess_extends_the_line_through_two_runs():
+    # Runs at 0.80 and 0.85 V with gates 20 and 30 mV high read 4.010 and 3.990 GHz: settled at 0.78 and 0.82 V
+    rows = [(0.80, 0.02, 4.010e9), (0.85, 0.03, 3.990e9)]
+    guess, kick = loop_bench.first_guess(rows, 3.98e9)
+    assert guess == pytest.approx(0.84, abs=1e-9)
+    assert kick == pytest.approx(0.028)
+    assert loop_bench.first_guess(rows[::-1], 3.98e9)[0] == pytest.approx(0.84, abs=1e-9)
+    assert loop_bench.first_guess(rows, 4.0e9)[0] == pytest.approx(0.80, abs=1e-9)
+    with pytest.raises(ValueError):
+        loop_bench.first_guess(rows[:1])
+    with pytest.raises(ValueError, match="no slope"):
+        loop_bench.first_guess([(0.80, 0.0, 4.0e9), (0.85, 0.0, 4.0e9)])
+
+
+def test_start_point_takes_the_search_runs_and_else_a_grid(monkeypatch, tmp_path):
+    asked = []
+
+    def run_oscillator(folder, vdd, points, name, gate_start=0.0):
+        asked.append(name)
+        # A straight curve of 4.0 GHz at 0.85 V falling 400 MHz/V, gates settled
+        return [(vctl, 0.0, 4.0e9 - 400e6 * (vctl - 0.85)) for _, vctl in points]
+
+    monkeypatch.setattr(loop_bench, "run_oscillator", run_oscillator)
+    search = {7: [(0.80, 0.0, 4.02e9), (0.85, 0.0, 4.0e9)]}
+    vctl, _, _, gain = loop_bench.start_point(tmp_path, 1.8, 7, search)
+    assert asked == ["start_fine"] and vctl == pytest.approx(0.85) and gain == pytest.approx(-400e6)
+    asked.clear()
+    assert loop_bench.start_point(tmp_path, 1.8, 0, search)[0] == pytest.approx(0.85)
+    assert asked == ["start_coarse", "start_fine"]
