@@ -328,3 +328,62 @@ in ``signoff/pending`` or in the fix column as not built.
        the run and commit that made them.
      - ``saved_parameters``: the model bench compares its fresh parameters with the saved case of its
        corner over eleven quantities, each within a stated tolerance.
+
+Review of the sign-off run on a second machine
+----------------------------------------------
+
+The sign-off was run as CI runs it, in a clean clone on a second machine of the same kind, and the loop's
+records of that run were read with short copies of the loop, R7 and bank decks. Q2 is repaired here. Q1,
+Q3, Q4 and Q5 are taken by the work on the control node and the pump, and until then they stand in
+``signoff/pending`` or in the fix column as not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - vctl carries 79 to 111 mV peak to peak at 8 GHz in the loop runs, in phase with the feedback edge,
+       because yc_lpf's C2 is 11 fF and the varactor's capacitance goes to the tank, not to ground. The
+       loop settles where this ripple's charge balances, 11 to 21 ps from the model's zero.
+     - High
+     - Not built yet: a real C2 of MIM at the pump's output and about 1 kohm of res_high_po to the
+       varactor's wells, both in yc_lpf.
+     - Not built yet: a row on the 2f0 and 4f0 ripple at the pump's output and a row on the loop's fitted
+       gain (``signoff/pending``).
+   * - Q2
+     - The sign-off took 4425 s on the second machine and lost every model row to the model bench's
+       45-minute time-out, because the time-outs were 1.5 to 2 times this machine's own run and the run
+       spent about 225 core-minutes.
+     - High
+     - The loop rows come first, so the loop runs start at once. The loop bench runs one probe at its
+       predicted lock voltage and measures its model parameters at its own band, trim and temperature
+       ends. The charge, oscillator and block decks drop the points and time steps that no figure reads.
+       Every bench's time-out is at least three times its time in the last clean-clone run.
+     - The clean-clone CI runs on eight and on four cores given in the README, with every row valued.
+   * - Q3
+     - r7_offset misses 15 ps at every corner (up to 30.2 ps at ss and 0.45 V), because the two output
+       switch pairs have drivers of different topology and on-time, and the dummy node stands off out.
+     - High
+     - Not built yet: drivers of one topology for both pairs and a replica that matches the currents at
+       vctl, then a shorter reset.
+     - ``pump_offset`` at every corner (``signoff/pending``), and a row on the switches' on-time
+       difference when built.
+   * - Q4
+     - At ss the error was still falling by 2.7 ps between cycles 97 to 112 and 113 to 128, because the
+       filter's zero sits five times below the crossover, and the model's charge table holds only 0.9 V.
+     - Medium
+     - Not built yet: the settled error judged after the step's tail has decayed, and the charge tables
+       measured at the lock voltage or at three voltages.
+     - Not built yet: lock_typical and lock_corners on the settled window (``signoff/pending``).
+   * - Q5
+     - An off bank unit settles through a PMOS whose gate sits below its threshold, so bit 3 took 20 us
+       at ss and -40 C, against the search's 0.25 us a code.
+     - Medium
+     - Not built yet: an off-level driver that is fully on.
+     - Not built yet: a row on each bit's channel nodes after a switch with the tank running
+       (``signoff/pending``).
