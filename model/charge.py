@@ -13,23 +13,41 @@ PERIOD = 1 / F_REF
 EDGE = 200e-12
 SOURCE_EDGE = 50e-12
 FIRST_EDGE = 4e-9
-WARM_CYCLES = 4
+# The run starts from the operating point, and the charge a cycle then took 8 cycles to settle: at
+# tt, -40 C and trim -5 on the loop's node the first cycle read 2.4% and the sixth 0.5% less than the
+# ninth onward. The sweep below the fine grid warms up for one cycle only, since it holds no slope
+# (on 1 nF it moved the row's ratio at s0 - 50 ps by 0.005).
+WARM_CYCLES = 8
+LOW_WARM_CYCLES = 1
 STEP = 1e-12
 # The time step is held by a tight reltol, not by a small maximum step. At tt, -40 C and trim -5, 20 ps
 # at 3e-6 read the slope within 0.2% and the zero within 0.07 ps of 4 ps at 1e-5, on the loop's node
-# and on 1 nF, in half to a third of the time of 4 ps at the default 1e-3. 20 ps at 1e-4 read the
-# slope 2.5% low.
-MAX_STEP = 20e-12
+# and on 1 nF. 400 ps then read the slope 0.02% lower in three quarters of the time of 20 ps, while
+# reltol 1e-5 read it 0.38% and 3e-5 0.9% low.
+MAX_STEP = 400e-12
 RELTOL = 3e-6
-FINE_SKEWS = tuple(step * 1e-12 for step in range(-30, 31, 2))
-WIDE_SKEWS = tuple(sign * value * 1e-12 for value in (40, 60, 100, 150, 200, 300, 400) for sign in (-1, 1))
-PULSE_SKEWS = FINE_SKEWS + WIDE_SKEWS
-ROW_OFFSETS = tuple(value * 1e-12 for value in (-400, -150, -50, 50, 150, 400))
+
+# Skews about the zero-charge skew s0
+# Every skew below is planned about an estimate of s0 from a short run (locate), so that the slope's
+# 10 ps either side of s0 and the row's points need no margin for s0's spread over corners and trims.
 SLOPE_SPAN = 10e-12
+FINE_SKEWS = tuple(step * 1e-12 for step in range(-12, 13, 2))
+# The row's outer points are read 10 ps further out, so that s0 - 400 ps and s0 + 400 ps stay inside
+# the run when s0 lands a little off its estimate. The charge is straight there to 0.01% of I (s - s0).
+ROW_OFFSETS = tuple(value * 1e-12 for value in (-400, -150, -50, 50, 150, 400))
+ROW_SKEWS = tuple(value * 1e-12 for value in (-410, -150, -50, 50, 150, 410))
 WIRE_LOAD = "4f"
 # The varactor's wells and the blocks on vctl, 0.85 to 1.95 pF over the window (the model's load run at tt).
 # At tt, -40 C and trim -5, 1.0 and 2.0 pF in its place moved the slope near lock by -1.3 and +0.7%.
 NODE_LOAD = "1.5p"
+# On the loop's node the table keeps its fixed grid about zero in one rising sweep. Planned about s0,
+# with the wide skews below the fine grid in a sweep of their own, it read the slope 1.2% lower at tt,
+# -40 C and trim -5, and run after the wide skews 3.9% higher: the node remembers the wide skews' charge
+# for tens of cycles, so the fine grid must follow them at the same distance as here.
+TABLE_FINE_SKEWS = tuple(step * 1e-12 for step in range(-30, 31, 2))
+TABLE_WIDE_SKEWS = tuple(sign * value * 1e-12 for value in (40, 60, 100, 150, 200, 300, 400) for sign in (-1, 1))
+PULSE_SKEWS = TABLE_FINE_SKEWS + TABLE_WIDE_SKEWS
+TABLE_WARM_CYCLES = 4
 # On the loop's node the skew near lock changes little from cycle to cycle, so each skew within
 # FINE_SPAN of zero runs twice and the second cycle counts: stepped once a cycle, the node's swing
 # from the cycle before took 1.4% off the slope at tt, -40 C and trim -5. The span covers the slope's
@@ -37,6 +55,9 @@ NODE_LOAD = "1.5p"
 # sign-off run), and no more, since the tables are the longest runs of a sign-off run.
 REPEAT = {"held": 1, "loop": 2}
 FINE_SPAN = 16e-12
+# The locating run's source skews. The fb path adds 80 to 116 ps over the corners, so both port
+# skews fall within 40 ps of s0, where the charge is straight.
+LOCATE_SOURCES = (-100e-12, -100e-12, -80e-12)
 
 def trim_bits(code):
     """t0..t3 of a signed 4-bit trim code, t3 weighing -8."""
@@ -46,16 +67,8 @@ def trim_bits(code):
 
 
 def row_skews():
-    """Port skews for the row: the fine grid and each row point with neighbours 10, 20 and 30 ps off.
-
-    The zero-charge skew s0 is only known after the run, within a few tens of ps, so each row point
-    s0 + offset is read by interpolation between measured neighbours.
-    """
-    skews = set(round(value * 1e12) for value in FINE_SKEWS)
-    for offset in ROW_OFFSETS:
-        for shift in (-30, -20, -10, 0, 10, 20, 30):
-            skews.add(round(offset * 1e12) + shift)
-    return tuple(sorted(value * 1e-12 for value in skews))
+    """Skews about s0 for the row: the fine grid and the row's points."""
+    return tuple(sorted(FINE_SKEWS + ROW_SKEWS))
 
 
 def source_edges(skews, period=PERIOD, first=FIRST_EDGE, warm=None):
@@ -307,22 +320,105 @@ def repeated(skews, repeat, span=FINE_SPAN):
     return order, judged
 
 
-def run_charge(header, netlist, folder, name, vdd, trim, vctl, skews, temperature=None, period=PERIOD,
-               node="held"):
-    """Charge a cycle near the port skews asked for; returns (measured port skews, charges).
+def run_table(header, netlist, folder, name, vdd, trim, vctl, skews, temperature=None, period=PERIOD,
+              node="loop"):
+    """Charge a cycle near the port skews asked for, in one rising sweep; returns (measured port skews, charges).
 
     A short run first finds the fb path's delay, so that the source skews land on the port skews.
     """
     folder = Path(folder)
     offset = path_skew(header, netlist, folder, f"{name}_path", vdd, trim, vctl, temperature, period, node)
     record = f"{name}.txt"
-    order, judged = repeated(skews, REPEAT[node])
+    order, judged = repeated(sorted(skews), REPEAT[node])
     sources = [skew - offset for skew in order]
-    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, sources, record, temperature, period=period,
+    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, sources, record, temperature, warm=TABLE_WARM_CYCLES,
+                             period=period, node=node), folder, name)
+    time, (ref, fb, current, _, _) = waveform.read_wrdata(folder / record, 5)
+    port_skews, charges = cycle_charges(time, ref, fb, current, vdd, len(sources), period=period,
+                                        warm=TABLE_WARM_CYCLES)
+    return port_skews[judged], charges[judged]
+
+
+def secant_zero(skews, charges):
+    """Skew where the line through two (skew, charge) points crosses zero charge."""
+    skews, charges = np.asarray(skews, dtype=float), np.asarray(charges, dtype=float)
+    if skews.shape != (2,) or charges.shape != (2,) or not np.all(np.isfinite(skews) & np.isfinite(charges)):
+        raise ValueError(f"two finite points are needed, not skews {skews!r} and charges {charges!r}")
+    rise = (charges[1] - charges[0]) / (skews[1] - skews[0]) if skews[1] != skews[0] else math.nan
+    if not rise > 0:
+        raise ValueError(f"the charge does not rise with the skew between {skews[0] * 1e12:.1f} and "
+                         f"{skews[1] * 1e12:.1f} ps")
+    return float(skews[1] - charges[1] / rise)
+
+
+def locate(header, netlist, folder, name, vdd, trim, vctl, temperature=None, period=PERIOD, node="held"):
+    """(fb path offset, estimated s0) from a short run of the same deck.
+
+    The offset is the port skew less the source skew, and s0 comes from the line through the two
+    judged cycles. The first cycle warms the node up and is not judged.
+    """
+    folder = Path(folder)
+    record = f"{name}.txt"
+    sources = list(LOCATE_SOURCES)
+    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, sources, record, temperature, warm=0, period=period,
                              node=node), folder, name)
     time, (ref, fb, current, _, _) = waveform.read_wrdata(folder / record, 5)
-    port_skews, charges = cycle_charges(time, ref, fb, current, vdd, len(sources), period=period)
-    return port_skews[judged], charges[judged]
+    skews, charges = cycle_charges(time, ref, fb, current, vdd, len(sources), period=period, warm=0)
+    return float(skews[-1] - sources[-1]), secant_zero(skews[1:], charges[1:])
+
+
+def covers(skews, zero, span=SLOPE_SPAN):
+    """True where measured skews lie within a step of s0 - span and of s0 + span, and none between is missing."""
+    step = FINE_SKEWS[1] - FINE_SKEWS[0]
+    skews = np.sort(np.asarray(skews, dtype=float))
+    near = skews[np.abs(skews - zero) <= span + step]
+    return (near.size > 1 and near[0] <= zero - span + 0.1 * step and near[-1] >= zero + span - 0.1 * step
+            and np.all(np.diff(near) <= 1.5 * step))
+
+
+def sweeps(skews):
+    """The skews in two sweeps outward from the fine grid: up from its first skew, and down from below it."""
+    low = FINE_SKEWS[0] - 1e-15
+    return [sorted(skew for skew in skews if skew >= low), sorted((skew for skew in skews if skew < low), reverse=True)]
+
+
+def run_charge(header, netlist, folder, name, vdd, trim, vctl, skews, temperature=None, period=PERIOD,
+               node="held"):
+    """Charge a cycle at skews about s0; returns (measured port skews, charges) in rising skew.
+
+    A short run first finds the fb path's delay and estimates s0 (locate), so that the source skews
+    land on s0 plus the skews asked for. Where s0 lands too far from its estimate for the fine grid
+    to hold the slope's span, the runs are repeated once about the s0 they measured. On the loop's
+    node the skews are port skews in one rising sweep instead (run_table).
+    """
+    if node == "loop":
+        return run_table(header, netlist, folder, name, vdd, trim, vctl, skews, temperature, period, node)
+    folder = Path(folder)
+    offset, estimate = locate(header, netlist, folder, f"{name}_path", vdd, trim, vctl, temperature, period, node)
+    for attempt in range(2):
+        port_skews, charges = [], []
+        for index, sweep in enumerate(sweeps(skews)):
+            if not sweep:
+                continue
+            record = f"{name}{'_low' if index else ''}{'_again' if attempt else ''}.txt"
+            warm = LOW_WARM_CYCLES if index else WARM_CYCLES
+            sources = [estimate + skew - offset for skew in sweep]
+            spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, sources, record, temperature, warm=warm,
+                                     period=period, node=node), folder, Path(record).stem)
+            time, (ref, fb, current, _, _) = waveform.read_wrdata(folder / record, 5)
+            measured, cycle = cycle_charges(time, ref, fb, current, vdd, len(sources), period=period, warm=warm)
+            port_skews += list(measured)
+            charges += list(cycle)
+        order = np.argsort(port_skews)
+        port_skews, charges = np.asarray(port_skews)[order], np.asarray(charges)[order]
+        zero = zero_skew(port_skews, charges)
+        print(f"charge: {name}: s0 {zero * 1e12:+.2f} ps, {(zero - estimate) * 1e12:+.2f} ps from its estimate",
+              flush=True)
+        if covers(port_skews, zero):
+            return port_skews, charges
+        estimate = zero
+    raise RuntimeError(f"{name}: the skews run do not hold {SLOPE_SPAN * 1e12:.0f} ps either side of "
+                       f"s0 {zero * 1e12:+.2f} ps")
 
 
 def run_dc(header, netlist, folder, name, vdd, trim, vctl, temperature=None):

@@ -1,5 +1,6 @@
 """Charge per cycle measurements"""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -182,6 +183,73 @@ def test_held_deck_keeps_vctl_on_1_nf_and_an_unknown_node_fails(tmp_path):
         charge.run_charge("/h.spice", netlist, tmp_path, "c", 1.8, -5, 0.9, [0.0], node="stiff")
 
 
+def test_sweeps_run_outward_from_the_fine_grid():
+    up, down = charge.sweeps([100e-12, -12e-12, -400e-12, 0.0, -24e-12])
+    assert up == [-12e-12, 0.0, 100e-12] and down == [-24e-12, -400e-12]
+    assert charge.sweeps([0.0, 2e-12]) == [[0.0, 2e-12], []]
+
+
+def test_secant_zero_of_two_points():
+    assert charge.secant_zero([-10e-12, 20e-12], [-150e-6 * 13e-12, 150e-6 * 17e-12]) == pytest.approx(3e-12, abs=1e-16)
+    with pytest.raises(ValueError, match="does not rise"):
+        charge.secant_zero([-10e-12, 20e-12], [1e-15, -1e-15])
+    with pytest.raises(ValueError, match="two finite"):
+        charge.secant_zero([-10e-12, 20e-12], [1e-15, math.nan])
+    with pytest.raises(ValueError, match="two finite"):
+        charge.secant_zero([0.0], [1e-15])
+
+
+def test_covers_needs_the_slope_span_on_both_sides():
+    skews = np.array(charge.FINE_SKEWS) + 3e-12
+    assert charge.covers(skews, 3e-12) and charge.covers(skews, 4.5e-12)
+    assert not charge.covers(skews, 6e-12) and not charge.covers(skews, -0.5e-12)
+    assert not charge.covers(np.delete(skews, 4), 3e-12)
+    assert not charge.covers(skews + 1e-9, 3e-12)
+
+
+def fake_runs(monkeypatch, offset, pulse_charge):
+    """Decks whose fb path adds offset to the source skew and whose pump takes pulse_charge(s); returns the runs' sources."""
+    runs = []
+
+    def deck(header, netlist, vdd, trim, vctl, sources, record_name, temperature=None, warm=None, period=PERIOD,
+             node="held"):
+        return list(sources), charge.WARM_CYCLES if warm is None else warm
+
+    def run(made, folder, name):
+        sources, warm = made
+        runs.append(sources)
+        time, ref, fb, current = record([source + offset for source in sources], pulse_charge, warm=warm)
+        runs_records[0] = (time, (ref, fb, current, 0 * time, 0 * time))
+
+    runs_records = [None]
+    monkeypatch.setattr(charge, "charge_deck", deck)
+    monkeypatch.setattr(charge.spicerun, "run", run)
+    monkeypatch.setattr(charge.waveform, "read_wrdata", lambda path, count: runs_records[0])
+    return runs
+
+
+def test_run_charge_places_the_skews_about_s0(monkeypatch, tmp_path):
+    print("charge: run_charge on a pump with s0 at +3 ps behind a 100 ps fb path")
+    runs = fake_runs(monkeypatch, 100e-12, lambda s: 150e-6 * (s - 3e-12))
+    skews, charges = charge.run_charge("/h.spice", "/n.spice", tmp_path, "c", 1.8, -5, 0.9, charge.row_skews())
+    assert len(runs) == 3 and runs[0] == list(charge.LOCATE_SOURCES)
+    assert runs[2] == pytest.approx([skew + 3e-12 - 100e-12 for skew in (-50e-12, -150e-12, -410e-12)], abs=0.05e-12)
+    assert skews == pytest.approx(np.array(charge.row_skews()) + 3e-12, abs=0.05e-12)
+    assert charges == pytest.approx(150e-6 * (skews - 3e-12), rel=0.01, abs=1e-18)
+
+
+def test_run_charge_runs_the_table_in_one_rising_sweep_on_the_loop_node(monkeypatch, tmp_path):
+    print("charge: run_charge on the loop's node with a 90 ps fb path")
+    runs = fake_runs(monkeypatch, 90e-12, lambda s: 150e-6 * (s + 2e-12))
+    skews, charges = charge.run_charge("/h.spice", "/n.spice", tmp_path, "c", 1.8, -5, 0.9, charge.PULSE_SKEWS,
+                                       node="loop")
+    assert len(runs) == 2 and runs[0] == [0.0]
+    order, _ = charge.repeated(sorted(charge.PULSE_SKEWS), 2)
+    assert runs[1] == pytest.approx([skew - 90e-12 for skew in order], abs=0.05e-12)
+    assert skews == pytest.approx(sorted(charge.PULSE_SKEWS), abs=0.05e-12)
+    assert charges == pytest.approx(150e-6 * (skews + 2e-12), rel=0.01, abs=1e-18)
+
+
 def test_repeated_runs_the_fine_skews_twice_and_judges_the_second():
     assert charge.REPEAT == {"held": 1, "loop": 2}
     order, judged = charge.repeated([-40e-12, 0.0, 30e-12, -30.5e-12, 100e-12], repeat=2, span=30e-12)
@@ -189,3 +257,23 @@ def test_repeated_runs_the_fine_skews_twice_and_judges_the_second():
     assert judged == [0, 2, 4, 5, 6]
     order, judged = charge.repeated([5e-12, -5e-12], repeat=3, span=30e-12)
     assert order == [5e-12] * 3 + [-5e-12] * 3 and judged == [2, 5]
+
+
+def test_run_charge_runs_again_about_a_far_s0(monkeypatch, tmp_path):
+    print("charge: run_charge with s0 measured 5 ps off its estimate")
+    runs = fake_runs(monkeypatch, 100e-12, lambda s: 150e-6 * (s - 3e-12))
+    monkeypatch.setattr(charge, "locate", lambda *arguments: (100e-12, 8e-12))
+    skews, _ = charge.run_charge("/h.spice", "/n.spice", tmp_path, "c", 1.8, -5, 0.9, charge.row_skews())
+    assert len(runs) == 4
+    assert runs[2][0] - runs[0][0] == pytest.approx(-5e-12, abs=0.05e-12)
+    assert skews == pytest.approx(np.array(charge.row_skews()) + 3e-12, abs=0.05e-12)
+
+
+def test_run_charge_fails_when_s0_stays_out_of_reach(monkeypatch, tmp_path):
+    # An s0 that moves 30 ps from each run to the next is never held, and the run fails
+    fake_runs(monkeypatch, 100e-12, lambda s: 150e-6 * (s - 3e-12))
+    monkeypatch.setattr(charge, "locate", lambda *arguments: (100e-12, 30e-12))
+    zeros = iter([60e-12, 90e-12])
+    monkeypatch.setattr(charge, "zero_skew", lambda skews, charges: next(zeros))
+    with pytest.raises(RuntimeError, match="do not hold 10 ps"):
+        charge.run_charge("/h.spice", "/n.spice", tmp_path, "c", 1.8, -5, 0.9, charge.row_skews())
