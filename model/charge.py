@@ -22,9 +22,10 @@ LOW_WARM_CYCLES = 1
 STEP = 1e-12
 # The time step is held by a tight reltol, not by a small maximum step. At tt, -40 C and trim -5, 20 ps
 # at 3e-6 read the slope within 0.2% and the zero within 0.07 ps of 4 ps at 1e-5, on the loop's node
-# and on 1 nF. 400 ps then read the slope 0.02% lower in three quarters of the time of 20 ps, while
-# reltol 1e-5 read it 0.38% and 3e-5 0.9% low.
+# and on 1 nF. On 1 nF, 400 ps and the skews about s0 read the slope 0.18% and s0 0.05 ps higher than
+# 20 ps and the old grid. The loop's node keeps 20 ps, since 400 ps read its slope 1.6% higher.
 MAX_STEP = 400e-12
+TABLE_MAX_STEP = 20e-12
 RELTOL = 3e-6
 
 # Skews about the zero-charge skew s0
@@ -304,8 +305,8 @@ def path_skew(header, netlist, folder, name, vdd, trim, vctl, temperature=None, 
     """Port skew at equal source times, from two cycles of the same deck."""
     folder = Path(folder)
     record = f"{name}.txt"
-    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, [0.0], record, temperature, warm=1, period=period,
-                             node=node), folder, name)
+    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, [0.0], record, temperature, TABLE_MAX_STEP, 1, period,
+                             node), folder, name)
     time, (ref, fb, current, _, _) = waveform.read_wrdata(folder / record, 5)
     skews, _ = cycle_charges(time, ref, fb, current, vdd, 1, period=period, warm=1)
     return float(skews[-1])
@@ -331,8 +332,8 @@ def run_table(header, netlist, folder, name, vdd, trim, vctl, skews, temperature
     record = f"{name}.txt"
     order, judged = repeated(sorted(skews), REPEAT[node])
     sources = [skew - offset for skew in order]
-    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, sources, record, temperature, warm=TABLE_WARM_CYCLES,
-                             period=period, node=node), folder, name)
+    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, sources, record, temperature, TABLE_MAX_STEP,
+                             TABLE_WARM_CYCLES, period, node), folder, name)
     time, (ref, fb, current, _, _) = waveform.read_wrdata(folder / record, 5)
     port_skews, charges = cycle_charges(time, ref, fb, current, vdd, len(sources), period=period,
                                         warm=TABLE_WARM_CYCLES)

@@ -207,21 +207,27 @@ def test_covers_needs_the_slope_span_on_both_sides():
     assert not charge.covers(skews + 1e-9, 3e-12)
 
 
+class Runs(list):
+    """Source skews of each run, with the maximum time steps of the runs in steps."""
+
+
 def fake_runs(monkeypatch, offset, pulse_charge):
     """Decks whose fb path adds offset to the source skew and whose pump takes pulse_charge(s); returns the runs' sources."""
-    runs = []
+    runs = Runs()
 
-    def deck(header, netlist, vdd, trim, vctl, sources, record_name, temperature=None, warm=None, period=PERIOD,
-             node="held"):
-        return list(sources), charge.WARM_CYCLES if warm is None else warm
+    def deck(header, netlist, vdd, trim, vctl, sources, record_name, temperature=None, max_step=charge.MAX_STEP,
+             warm=None, period=PERIOD, node="held"):
+        return list(sources), charge.WARM_CYCLES if warm is None else warm, max_step
 
     def run(made, folder, name):
-        sources, warm = made
+        sources, warm, max_step = made
         runs.append(sources)
+        steps.append(max_step)
         time, ref, fb, current = record([source + offset for source in sources], pulse_charge, warm=warm)
         runs_records[0] = (time, (ref, fb, current, 0 * time, 0 * time))
 
     runs_records = [None]
+    steps = runs.steps = []
     monkeypatch.setattr(charge, "charge_deck", deck)
     monkeypatch.setattr(charge.spicerun, "run", run)
     monkeypatch.setattr(charge.waveform, "read_wrdata", lambda path, count: runs_records[0])
@@ -232,7 +238,7 @@ def test_run_charge_places_the_skews_about_s0(monkeypatch, tmp_path):
     print("charge: run_charge on a pump with s0 at +3 ps behind a 100 ps fb path")
     runs = fake_runs(monkeypatch, 100e-12, lambda s: 150e-6 * (s - 3e-12))
     skews, charges = charge.run_charge("/h.spice", "/n.spice", tmp_path, "c", 1.8, -5, 0.9, charge.row_skews())
-    assert len(runs) == 3 and runs[0] == list(charge.LOCATE_SOURCES)
+    assert len(runs) == 3 and runs[0] == list(charge.LOCATE_SOURCES) and runs.steps == [charge.MAX_STEP] * 3
     assert runs[2] == pytest.approx([skew + 3e-12 - 100e-12 for skew in (-50e-12, -150e-12, -410e-12)], abs=0.05e-12)
     assert skews == pytest.approx(np.array(charge.row_skews()) + 3e-12, abs=0.05e-12)
     assert charges == pytest.approx(150e-6 * (skews - 3e-12), rel=0.01, abs=1e-18)
@@ -243,7 +249,7 @@ def test_run_charge_runs_the_table_in_one_rising_sweep_on_the_loop_node(monkeypa
     runs = fake_runs(monkeypatch, 90e-12, lambda s: 150e-6 * (s + 2e-12))
     skews, charges = charge.run_charge("/h.spice", "/n.spice", tmp_path, "c", 1.8, -5, 0.9, charge.PULSE_SKEWS,
                                        node="loop")
-    assert len(runs) == 2 and runs[0] == [0.0]
+    assert len(runs) == 2 and runs[0] == [0.0] and runs.steps == [charge.TABLE_MAX_STEP] * 2
     order, _ = charge.repeated(sorted(charge.PULSE_SKEWS), 2)
     assert runs[1] == pytest.approx([skew - 90e-12 for skew in order], abs=0.05e-12)
     assert skews == pytest.approx(sorted(charge.PULSE_SKEWS), abs=0.05e-12)
