@@ -15,8 +15,8 @@ SOURCE_EDGE = 50e-12
 FIRST_EDGE = 4e-9
 # The run starts from the operating point, and the charge a cycle then took 8 cycles to settle: at
 # tt, -40 C and trim -5 on the loop's node the first cycle read 2.4% and the sixth 0.5% less than the
-# ninth onward. The sweep below the fine grid warms up for one cycle only, since it holds no slope
-# (on 1 nF it moved the row's ratio at s0 - 50 ps by 0.005).
+# ninth onward. The sweep below the fine grid warms up for one cycle only, since it holds no slope.
+# At tt and -40 C the row's ratio at s0 - 50 ps then read 0.0045 higher than with the old grid.
 WARM_CYCLES = 8
 LOW_WARM_CYCLES = 1
 STEP = 1e-12
@@ -59,6 +59,7 @@ FINE_SPAN = 16e-12
 # The locating run's source skews. The fb path adds 80 to 116 ps over the corners, so both port
 # skews fall within 40 ps of s0, where the charge is straight.
 LOCATE_SOURCES = (-100e-12, -100e-12, -80e-12)
+
 
 def trim_bits(code):
     """t0..t3 of a signed 4-bit trim code, t3 weighing -8."""
