@@ -23,7 +23,8 @@ STEP = 1e-12
 # The time step is held by a tight reltol, not by a small maximum step. At tt, -40 C and trim -5, 20 ps
 # at 3e-6 read the slope within 0.2% and the zero within 0.07 ps of 4 ps at 1e-5, on the loop's node
 # and on 1 nF. On 1 nF, 400 ps and the skews about s0 read the slope 0.18% and s0 0.05 ps higher than
-# 20 ps and the old grid. The loop's node keeps 20 ps, since 400 ps read its slope 1.6% higher.
+# 20 ps and the old grid. The loop's node keeps 20 ps, since 400 ps and the skews about s0 read its
+# slope 0.9 to 1.2% lower.
 MAX_STEP = 400e-12
 TABLE_MAX_STEP = 20e-12
 RELTOL = 3e-6
@@ -41,10 +42,9 @@ WIRE_LOAD = "4f"
 # The varactor's wells and the blocks on vctl, 0.85 to 1.95 pF over the window (the model's load run at tt).
 # At tt, -40 C and trim -5, 1.0 and 2.0 pF in its place moved the slope near lock by -1.3 and +0.7%.
 NODE_LOAD = "1.5p"
-# On the loop's node the table keeps its fixed grid about zero in one rising sweep. Planned about s0,
-# with the wide skews below the fine grid in a sweep of their own, it read the slope 1.2% lower at tt,
-# -40 C and trim -5, and run after the wide skews 3.9% higher: the node remembers the wide skews' charge
-# for tens of cycles, so the fine grid must follow them at the same distance as here.
+# On the loop's node the table keeps its fixed grid about zero, the fine grid first and the wide skews
+# after it. Run after the wide skews below zero, the fine grid read the slope 3.9% higher at tt, -40 C
+# and trim -5, since the node remembers their charge for tens of cycles.
 TABLE_FINE_SKEWS = tuple(step * 1e-12 for step in range(-30, 31, 2))
 TABLE_WIDE_SKEWS = tuple(sign * value * 1e-12 for value in (40, 60, 100, 150, 200, 300, 400) for sign in (-1, 1))
 PULSE_SKEWS = TABLE_FINE_SKEWS + TABLE_WIDE_SKEWS
@@ -324,14 +324,14 @@ def repeated(skews, repeat, span=FINE_SPAN):
 
 def run_table(header, netlist, folder, name, vdd, trim, vctl, skews, temperature=None, period=PERIOD,
               node="loop"):
-    """Charge a cycle near the port skews asked for, in one rising sweep; returns (measured port skews, charges).
+    """Charge a cycle near the port skews asked for, in their order; returns (measured port skews, charges).
 
     A short run first finds the fb path's delay, so that the source skews land on the port skews.
     """
     folder = Path(folder)
     offset = path_skew(header, netlist, folder, f"{name}_path", vdd, trim, vctl, temperature, period, node)
     record = f"{name}.txt"
-    order, judged = repeated(sorted(skews), REPEAT[node])
+    order, judged = repeated(skews, REPEAT[node])
     sources = [skew - offset for skew in order]
     spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, sources, record, temperature, TABLE_MAX_STEP,
                              TABLE_WARM_CYCLES, period, node), folder, name)
@@ -391,7 +391,7 @@ def run_charge(header, netlist, folder, name, vdd, trim, vctl, skews, temperatur
     A short run first finds the fb path's delay and estimates s0 (locate), so that the source skews
     land on s0 plus the skews asked for. Where s0 lands too far from its estimate for the fine grid
     to hold the slope's span, the runs are repeated once about the s0 they measured. On the loop's
-    node the skews are port skews in one rising sweep instead (run_table).
+    node the skews are port skews run in their order instead (run_table).
     """
     if node == "loop":
         return run_table(header, netlist, folder, name, vdd, trim, vctl, skews, temperature, period, node)

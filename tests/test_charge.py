@@ -244,15 +244,15 @@ def test_run_charge_places_the_skews_about_s0(monkeypatch, tmp_path):
     assert charges == pytest.approx(150e-6 * (skews - 3e-12), rel=0.01, abs=1e-18)
 
 
-def test_run_charge_runs_the_table_in_one_rising_sweep_on_the_loop_node(monkeypatch, tmp_path):
+def test_run_charge_runs_the_table_in_its_order_on_the_loop_node(monkeypatch, tmp_path):
     print("charge: run_charge on the loop's node with a 90 ps fb path")
     runs = fake_runs(monkeypatch, 90e-12, lambda s: 150e-6 * (s + 2e-12))
     skews, charges = charge.run_charge("/h.spice", "/n.spice", tmp_path, "c", 1.8, -5, 0.9, charge.PULSE_SKEWS,
                                        node="loop")
     assert len(runs) == 2 and runs[0] == [0.0] and runs.steps == [charge.TABLE_MAX_STEP] * 2
-    order, _ = charge.repeated(sorted(charge.PULSE_SKEWS), 2)
+    order, _ = charge.repeated(charge.PULSE_SKEWS, 2)
     assert runs[1] == pytest.approx([skew - 90e-12 for skew in order], abs=0.05e-12)
-    assert skews == pytest.approx(sorted(charge.PULSE_SKEWS), abs=0.05e-12)
+    assert skews == pytest.approx(charge.PULSE_SKEWS, abs=0.05e-12)
     assert charges == pytest.approx(150e-6 * (skews + 2e-12), rel=0.01, abs=1e-18)
 
 
