@@ -12,14 +12,25 @@ VCTL = 0.9
 STEPS = ((5e-12, "5ps"), (2e-12, "2ps"), (1e-12, "1ps"), (0.5e-12, "0p5ps"))
 
 
-def frequency_at_step(folder, step):
-    """Raw frequency of one run, so that the same start and window serve every step."""
-    header, netlist = spicerun.header_and_netlist()
-    deck = vco_bench.sweep_deck(header, netlist, [(CODE, VCTL)], step)
-    name = f"step_{step * 1e12:g}ps".replace(".", "p")
-    log = spicerun.run(deck, folder, name)
-    rows = vco_bench.parse_points(spicerun.measures(log), [(CODE, VCTL)])
-    return rows[0][2]
+def steps_deck(header, netlist, steps=STEPS):
+    """One ngspice session that runs the same point at each maximum step, from the same start and window."""
+    lines = ["* oscillator time step"] + vco_bench.oscillator_lines(header, netlist) + [
+        "vctl vctl 0 {vctl_v}",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+    ]
+    for index, (step, label) in enumerate(steps):
+        lines += vco_bench.point_lines(index, CODE, VCTL, step)
+        lines.append(f"echo step {label} done")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def frequencies_at_steps(figures, steps=STEPS):
+    """{label: Hz} of each run, in the order of steps."""
+    rows = vco_bench.parse_points(figures, [(CODE, VCTL)] * len(steps))
+    return {label: row[2] for (_, label), row in zip(steps, rows)}
 
 
 def convergence(frequencies):
@@ -37,12 +48,14 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"r8: code {CODE} at {VCTL} V, corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}", flush=True)
 
-    # Run each maximum step
-    frequencies = {}
-    for step, label in STEPS:
-        print(f"r8: running at a {step * 1e12:g} ps maximum step", flush=True)
-        frequencies[label] = frequency_at_step(folder, step)
-        print(f"f_step{label}_ghz = {frequencies[label] / 1e9:.7f}", flush=True)
+    # Run every maximum step in one session
+    # Each run loaded the kit's models for about 1 s of the 9 s that the four took at tt.
+    header, netlist = spicerun.header_and_netlist()
+    print(f"r8: running at {', '.join(f'{step * 1e12:g}' for step, _ in STEPS)} ps maximum steps", flush=True)
+    log = spicerun.run(steps_deck(header, netlist), folder, "steps")
+    frequencies = frequencies_at_steps(spicerun.measures(log))
+    for label, frequency in frequencies.items():
+        print(f"f_step{label}_ghz = {frequency / 1e9:.7f}", flush=True)
 
     # Compare the two finest
     print(f"converge_mhz = {convergence(frequencies) / 1e6:.4f}")

@@ -49,3 +49,36 @@ def test_missing_run_fails(label):
 def test_garbled_frequency_fails(value):
     with pytest.raises(ValueError):
         r8_bench.convergence(runs(3.9653e9, value))
+
+
+# One session for every step
+
+def test_deck_runs_every_step_from_the_same_start():
+    deck = r8_bench.steps_deck("/h.spice", "/n.spice")
+    assert deck.count("\nreset\n") == len(r8_bench.STEPS)
+    for step, _ in r8_bench.STEPS:
+        assert f"tran {step:.6g} 4.3e-09 0 {step:.6g}" in deck
+    assert deck.count(".ic v(xvco.ctap)=") == 1
+
+
+def point(index, frequency):
+    return {f"f_{index}": frequency, f"amp_{index}": 0.55, f"cm_{index}": 0.72, f"gate_{index}": -0.03,
+            f"grow_{index}": 1.006}
+
+
+def test_frequencies_follow_the_order_of_the_steps():
+    figures = {}
+    for index, frequency in enumerate((3.9249e9, 3.9291e9, 3.9297e9, 3.9299e9)):
+        figures.update(point(index, frequency))
+    frequencies = r8_bench.frequencies_at_steps(figures)
+    assert list(frequencies) == ["5ps", "2ps", "1ps", "0p5ps"]
+    assert frequencies["5ps"] == 3.9249e9 and frequencies["0p5ps"] == 3.9299e9
+    assert r8_bench.convergence(frequencies) == pytest.approx(0.2e6, rel=1e-6)
+
+
+def test_missing_step_in_the_log_fails():
+    figures = {}
+    for index in range(3):
+        figures.update(point(index, 3.93e9))
+    with pytest.raises(RuntimeError, match="f_3"):
+        r8_bench.frequencies_at_steps(figures)
