@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from model import spicerun, vco_bench
+from model import spicerun, t1_bench
 
 # Run code 0 only, across the window. The tt sweep (make stress-sweep) gave the largest swing of
 # every vctl at code 0, where every switch is off and the tank runs fastest. The varactor's loss
@@ -14,8 +14,10 @@ from model import spicerun, vco_bench
 CASES = tuple((0, vctl) for vctl in (0.4, 0.65, 0.9, 1.15, 1.4))
 SWEEP_CODES = tuple(range(15))
 SWEEP_VCTL = (0.4, 0.65, 0.9, 1.15, 1.4)
-STEP = 1.25e-12
-STOP = 20e-9
+# From the probed tail level, at tt and 125 C, 10 ns at a 5 ps step read every case within 0.7 mV of
+# 10 ns at 1.25 ps, and within 2 mV of the same run carried on to 100 ns.
+STEP = 5e-12
+STOP = 10e-9
 SPAN = 2e-9
 SETTLED = 0.03
 BANK = "xvco.xbank"
@@ -33,8 +35,13 @@ def case_lines(index, code, vctl, step=STEP, stop=STOP, span=SPAN):
     start, middle = stop - span, stop / 2
     window = f"from={start:.6g} to={stop:.6g}"
     lines = [f"alterparam bit{bit}={code >> bit & 1}" for bit in range(4)]
+    lines.append(f"alterparam vctl_v={vctl:.6g}")
+    # Start from the tail's running level. From the fixed start the tank's common mode steps at
+    # start-up, the off channels follow it through their couplers and recover only slowly. At tt,
+    # bit 3's channel sat 120 mV low at -40 C and still rose 1 mV in 10 ns at 140 ns, and at 125 C the
+    # stress read 29 mV above its value at 100 ns. From the running level both stayed within 1.5 mV.
+    lines += t1_bench.probe_lines(f"c{index}_ctap")
     lines += [
-        f"alterparam vctl_v={vctl:.6g}",
         "reset",
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         f"meas tran swing pp v(tank_p) {window}",
@@ -63,7 +70,7 @@ def case_lines(index, code, vctl, step=STEP, stop=STOP, span=SPAN):
 
 def stress_deck(header, netlist, cases, temperature=None):
     """One ngspice session that runs every case in turn."""
-    lines = ["* bank switch stress"] + vco_bench.oscillator_lines(header, netlist, temperature) + [
+    lines = ["* bank switch stress"] + t1_bench.started_lines(header, netlist, temperature) + [
         "vctl vctl 0 {vctl_v}",
         ".control",
         "set num_threads=1",
@@ -104,6 +111,7 @@ def check_case(figures, index, code, vctl):
     missing = [name for name in names if name not in figures]
     if missing:
         raise RuntimeError(f"code {code} at {vctl} V: no {', '.join(missing)} in the log")
+    t1_bench.check_start(figures, f"c{index}_ctap")
     frequency, amplitude, settle = (figures[name] for name in names)
     if not 1e9 < frequency < 10e9:
         raise RuntimeError(f"code {code} at {vctl} V: {frequency:.4g} Hz is no oscillation")

@@ -92,19 +92,28 @@ def test_garbled_extremes_fail():
 # Settled oscillation
 
 def test_check_case_known_answer():
-    figures = {"c1_f": 4.3e9, "c1_amp": 0.7, "c1_settle": 1.01}
+    figures = {"c1_f": 4.3e9, "c1_amp": 0.7, "c1_settle": 1.01, "c1_ctap": 0.85}
     assert stress_bench.check_case(figures, 1, 0, 0.9) == (4.3e9, 0.7)
+
+
+@pytest.mark.parametrize("start", [None, 0.1, 1.7])
+def test_case_without_a_running_tail_start_fails(start):
+    figures = {"c0_f": 4.3e9, "c0_amp": 0.7, "c0_settle": 1.0}
+    if start is not None:
+        figures["c0_ctap"] = start
+    with pytest.raises(RuntimeError, match="c0_ctap"):
+        stress_bench.check_case(figures, 0, 0, 0.9)
 
 
 @pytest.mark.parametrize("settle", [1.05, 0.9])
 def test_unsettled_swing_fails(settle):
-    figures = {"c0_f": 4.3e9, "c0_amp": 0.7, "c0_settle": settle}
+    figures = {"c0_f": 4.3e9, "c0_amp": 0.7, "c0_settle": settle, "c0_ctap": 0.85}
     with pytest.raises(RuntimeError, match="not settled"):
         stress_bench.check_case(figures, 0, 0, 0.9)
 
 
 def test_no_oscillation_fails():
-    figures = {"c0_f": 2e11, "c0_amp": 0.01, "c0_settle": 1.0}
+    figures = {"c0_f": 2e11, "c0_amp": 0.01, "c0_settle": 1.0, "c0_ctap": 0.85}
     with pytest.raises(RuntimeError, match="no oscillation"):
         stress_bench.check_case(figures, 0, 0, 0.9)
 
@@ -142,8 +151,16 @@ def test_deck_measures_only_off_bits():
 
 def test_deck_runs_every_case():
     deck = stress_bench.stress_deck("/h.spice", "/n.spice", [(0, 0.4), (0, 1.4)])
-    assert deck.count("\ntran ") == 2
+    assert deck.count(f"\ntran {stress_bench.STEP:.6g} ") == 2
     assert "alterparam vctl_v=1.4" in deck
+
+
+def test_each_case_starts_from_its_probed_tail_level():
+    lines = stress_bench.case_lines(2, 0, 1.15)
+    probe = lines.index("alterparam ctap_start=$&c2_ctap")
+    # The probe runs at the case's own bits and control voltage, and ahead of the case's run
+    assert lines.index("alterparam vctl_v=1.15") < lines.index("alterparam ctap_start=0.8") < probe
+    assert probe < lines.index(f"tran {stress_bench.STEP:.6g} {stress_bench.STOP:.6g} 0 {stress_bench.STEP:.6g}")
 
 
 def test_bench_without_netlist_fails(monkeypatch, tmp_path):
