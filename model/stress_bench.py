@@ -14,8 +14,8 @@ from model import spicerun, t1_bench
 CASES = tuple((0, vctl) for vctl in (0.4, 0.65, 0.9, 1.15, 1.4))
 SWEEP_CODES = tuple(range(15))
 SWEEP_VCTL = (0.4, 0.65, 0.9, 1.15, 1.4)
-# From the probed tail level, at tt and 125 C, 10 ns at a 5 ps step read every case within 0.7 mV of
-# 10 ns at 1.25 ps, and within 2 mV of the same run carried on to 100 ns.
+# From the probed tail level, 10 ns at a 5 ps step read every case within 0.7 mV of 10 ns at 1.25 ps,
+# at tt and at ff, 125 C.
 STEP = 5e-12
 STOP = 10e-9
 SPAN = 2e-9
@@ -37,9 +37,11 @@ def case_lines(index, code, vctl, step=STEP, stop=STOP, span=SPAN):
     lines = [f"alterparam bit{bit}={code >> bit & 1}" for bit in range(4)]
     lines.append(f"alterparam vctl_v={vctl:.6g}")
     # Start from the tail's running level. From the fixed start the tank's common mode steps at
-    # start-up, the off channels follow it through their couplers and recover only slowly. At tt,
-    # bit 3's channel sat 120 mV low at -40 C and still rose 1 mV in 10 ns at 140 ns, and at 125 C the
-    # stress read 29 mV above its value at 100 ns. From the running level both stayed within 1.5 mV.
+    # start-up, and the off channels follow it through their couplers and recover only slowly. At tt
+    # and -40 C bit 3's trough read 127 mV low at 20 ns and had made up only 83 mV of it after 1 us,
+    # while bit 0 came within 2 mV of its level from the running start. At ff and 125 C the fixed
+    # start read the stress 88 mV and the trough 85 mV above the 10 ns read from the running level,
+    # which in turn stood 7 mV above its own value at 150 ns.
     lines += t1_bench.probe_lines(f"c{index}_ctap")
     lines += [
         "reset",
