@@ -40,9 +40,11 @@ def started_lines(header, netlist, temperature=None):
 def probe_lines(name, settle=PROBE_SETTLE, step=PROBE_STEP, rises=RISES):
     """Control lines that find the tail node's running level from a short run and start the next run there.
 
-    The start at CTAP_START is 50 to 80 mV off the running level, and the oscillator then takes about
-    100 ns to settle. At tt and 1.2 V the frequency rose 260 kHz between 15 and 300 ns after the step,
-    against 55 kHz from the running level, and the ratio read 1.070 against 1.006.
+    The running level lies up to 160 mV from CTAP_START (0.725 V at tt, 0.69 V at ff, 0.96 V at ff
+    and 125 C), and from the fixed start the oscillator drifts for well over 100 ns. At tt and 1.2 V
+    the frequency rose 260 kHz between 15 and 300 ns after the step, against 55 kHz from the running
+    level, and the ratio read 1.070 against 1.006. At ff and 0.7 V this bench reads 1.083, where the
+    fixed start at 2.5 ps read 1.222.
     """
     return [
         f"alterparam ctap_start={vco_bench.CTAP_START}",
