@@ -13,12 +13,11 @@ CODE = 7
 BIASES = (0.7, 1.2)
 STEP_V = 20e-3
 # At tt and 1.2 V, 5 ps read the ratio 0.0026 below 2.5 ps (1.0034 against 1.0060) and took 0.6 of
-# the CPU time; 6.25 ps read it 0.0068 below. At ss, where the tail runs near CTAP_START, this bench
-# read 0.9882 against 0.9876 at 2.5 ps, a 40 ns start and the fixed tail start.
+# the CPU time; 6.25 ps read it 0.0068 below. At ss and 1.2 V, 5 ps read it as 2.5 ps did (0.9913).
 TIME_STEP = 5e-12
-# From the running tail level the frequency still rose 24 kHz between 20 and 37 ns, which moves the
-# base and late windows alike. A step at 25 ns read the ratio 0.0011 above a step at 40 ns.
-START = 25e-9
+# A step at 25 ns read the ratio 0.0011 higher at tt and 0.0023 higher at ss and 1.2 V, since the
+# frequency still drifts by some kHz there.
+START = 40e-9
 EARLY = 10e-9
 LATE = 300e-9
 RISES = 9

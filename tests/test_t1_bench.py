@@ -36,7 +36,7 @@ def test_worst_ratio_of_nothing_fails():
 
 def test_deck_steps_once_from_the_probed_tail_level():
     deck = t1_bench.step_deck("/h.spice", "/n.spice", 0.7, "wave.txt")
-    assert "pwl(0 0.7 2.500000e-08 0.7 2.510000e-08 0.72)" in deck
+    assert "pwl(0 0.7 4.000000e-08 0.7 4.010000e-08 0.72)" in deck
     assert ".ic v(xvco.ctap)={ctap_start}" in deck
     assert deck.count("\nreset\n") == 2
     # The probe sets the start of the stepped run
