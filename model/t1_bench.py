@@ -42,7 +42,7 @@ def probe_lines(name, settle=PROBE_SETTLE, step=PROBE_STEP, rises=RISES):
     The running level lies up to 160 mV from CTAP_START (0.725 V at tt, 0.69 V at ff, 0.96 V at ff
     and 125 C), and from the fixed start the oscillator drifts for well over 100 ns. At tt and 1.2 V
     the frequency rose 260 kHz between 15 and 300 ns after the step, against 55 kHz from the running
-    level, and the ratio read 1.070 against 1.006. At ff and 0.7 V this bench reads 1.083, where the
+    level, and the ratio read 1.070 against 1.006. At ff and 0.7 V this bench reads 1.072, where the
     fixed start at 2.5 ps read 1.222.
     """
     return [
