@@ -15,18 +15,27 @@ PERIOD = 1.0 / F_REF
 F_TARGET = 4.0e9
 SEARCH_CODES = tuple(range(16))
 SEARCH_GRID = (0.75, 1.05)
+LOCK_CENTRE = 0.9
+# At tt and ss the bank steps by 39 to 47 MHz a code near 4 GHz
+BAND_STEP = 42e6
+# The code search only picks the code and centres the gain runs, which keep the bench's own step. At tt
+# 2.5 ps moved the lock voltage by 0.1 mV and K by 0.07% from 1.25 ps.
+SEARCH_STEP = 2.5e-12
 GAIN_HALF_SPAN = 0.1
 SEARCH_SKEWS = (-30e-12, 30e-12)
 SEARCH_CYCLES = 5
 SEARCH_ITERATIONS = 8
 SKEW_LIMIT = 3.5e-9
 CHARGE_TOLERANCE = 0.2e-15
-RUN_CYCLES = 14
-FOURIER_CYCLES = 8
+# The ripple is read over the last three cycles of the search run that meets the tolerance, the cycles its
+# charge covers. At tt, ss and ff this read within 0.02 dB of the last eight cycles of a 14-cycle run.
+FOURIER_CYCLES = 3
 STEP = 2e-12
 # A tight reltol holds the step near the pulses: at tt, 20 ps at 1e-5 gave the spur within 0.01 dB and
-# the lock skew within 0.05 ps of a fixed 2 ps step, in less than half the time.
-MAX_STEP = 20e-12
+# the lock skew within 0.05 ps of a fixed 2 ps step, in less than half the time. Between the pulses the
+# step then runs at its limit, and at tt 100 ps moved the charge by 0.005 fC and the lock skew by 0.02 ps
+# from 20 ps, in 40% fewer points. A reltol of 1e-4 moved the charge by 0.36 fC.
+MAX_STEP = 100e-12
 RELTOL = 1e-5
 FIRST_EDGE = 4e-9
 RESAMPLE = 4000
@@ -203,11 +212,75 @@ def net_charge(folder, name, code, vlock, skew, cycles, wave=None):
     return spicerun.measures(log, "charge_per_cycle")["charge_per_cycle"]
 
 
+def excess_at_centre(voltages, frequencies, target=F_TARGET, centre=LOCK_CENTRE):
+    """Frequency above target at centre on the line through two runs of one code, and the line's slope."""
+    (v0, v1), (f0, f1) = voltages, frequencies
+    if v0 == v1 or not all(math.isfinite(value) for value in (v0, v1, f0, f1)):
+        raise ValueError(f"runs of {f0:.6g} Hz at {v0} V and {f1:.6g} Hz at {v1} V give no line")
+    slope = (f1 - f0) / (v1 - v0)
+    return f0 + slope * (centre - v0) - target, slope
+
+
+def next_code_index(excesses, low, high, band_step=BAND_STEP):
+    """Index of the next code to run, strictly between the bracket's ends low and high.
+
+    excesses maps each index run so far to its frequency above target at the centre voltage, which falls
+    along the codes. After one run the search steps by that excess over a nominal band step, and after
+    that it goes where the line through the two runs nearest target puts it.
+    """
+    if not excesses or high - low < 2:
+        raise ValueError(f"no code left between indices {low} and {high}")
+    if len(excesses) == 1:
+        ((index, excess),) = excesses.items()
+        guess = index + excess / band_step
+    else:
+        first, second = sorted(excesses, key=lambda index: abs(excesses[index]))[:2]
+        span = excesses[second] - excesses[first]
+        guess = (low + high) / 2 if span == 0 else first - excesses[first] * (second - first) / span
+    return int(min(max(round(guess), low + 1), high - 1))
+
+
+def search_code(measure, codes=SEARCH_CODES, grid=SEARCH_GRID, target=F_TARGET, centre=LOCK_CENTRE):
+    """Table of the codes run on grid, the code whose lock voltage lies nearest centre and that voltage.
+
+    A lower code runs faster, so the lock voltage moves one way along the codes and the nearest code is one
+    of the two that straddle centre: the last code that runs above target at centre and the first that
+    does not. The search runs both of them, so lock_code picks from its table what it would pick from every
+    code's. measure takes [(code, vctl)] and returns {(code, vctl): Hz}.
+    """
+    table = {}
+    excesses = {}
+    signs = set()
+    low, high = -1, len(codes)
+    index = (low + high) // 2
+    while True:
+        code = codes[index]
+        table.update(measure([(code, vctl) for vctl in grid]))
+        excess, slope = excess_at_centre(grid, [table[(code, vctl)] for vctl in grid], target, centre)
+        signs.add(slope > 0)
+        if len(signs) > 1 or slope == 0:
+            raise RuntimeError(f"the oscillator's gain is flat or changes sign between codes, at code {code}")
+        excesses[index] = excess
+        if excess > 0:
+            low = index
+        else:
+            high = index
+        if high - low < 2:
+            break
+        index = next_code_index(excesses, low, high)
+    code, guess = vco_bench.lock_code(table, target, centre)
+    return table, code, guess
+
+
 def oscillator_lock(folder):
     """Code, lock voltage and gain at 4 GHz, from the oscillator's own runs."""
-    table = vco_bench.measure_frequencies(folder, [(code, vctl) for code in SEARCH_CODES
-                                                   for vctl in SEARCH_GRID])
-    code, guess = vco_bench.lock_code(table, F_TARGET)
+    def measure(points):
+        table = vco_bench.measure_frequencies(folder, points, step=SEARCH_STEP)
+        print("spur: " + ", ".join(f"code {code} at {vctl:.2f} V runs at {table[(code, vctl)] / 1e9:.4f} GHz"
+                                   for code, vctl in points), flush=True)
+        return table
+
+    _, code, guess = search_code(measure)
     voltages = (guess - GAIN_HALF_SPAN, guess + GAIN_HALF_SPAN)
     local = vco_bench.measure_frequencies(folder, [(code, vctl) for vctl in voltages])
     frequencies = [local[(code, vctl)] for vctl in voltages]
@@ -232,10 +305,14 @@ def main():
 
     # Search the skew that leaves no net charge
     # The first pair runs side by side, so each run takes its number from one counter and prints in one write.
+    # Every run keeps its waveform, and the run that the search ends on is the judged one.
     numbers = itertools.count()
+    runs = {}
 
     def measure(skew):
-        charge = net_charge(folder, f"search{next(numbers)}", code, vlock, skew, SEARCH_CYCLES)
+        name = f"search{next(numbers)}"
+        charge = net_charge(folder, name, code, vlock, skew, SEARCH_CYCLES, wave=f"{name}.txt")
+        runs[skew] = (charge, folder / f"{name}.txt")
         print(f"spur: skew {skew * 1e12:.2f} ps gives {charge * 1e15:.3f} fC a cycle\n", end="", flush=True)
         return charge
 
@@ -249,10 +326,9 @@ def main():
         print("spur_dbc = nan")
         return 0
 
-    # Settle at that skew and take the ripple
-    print(f"spur: running {RUN_CYCLES} cycles at {skew * 1e12:.2f} ps", flush=True)
-    wave = folder / "vctl.txt"
-    residual = net_charge(folder, "lock", code, vlock, skew, RUN_CYCLES, wave=wave.name)
+    # Take the ripple of the judged run
+    residual, wave = runs[skew]
+    print(f"spur: ripple of the run at {skew * 1e12:.2f} ps, from {wave.name}", flush=True)
     time, (vctl,) = waveform.read_wrdata(wave, 1)
     amplitude = ripple_amplitude(time, vctl, F_REF, FOURIER_CYCLES)
     print(f"offset_ps = {skew * 1e12:.3f}")

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from model import spur_bench, waveform
+from model import spur_bench, vco_bench, waveform
 
 F_REF = 125e6
 GAIN = 245e6
@@ -170,3 +170,90 @@ def test_search_with_the_wrong_sign_fails():
     with pytest.raises(RuntimeError) as caught:
         spur_bench.find_lock_skew(linear_charge(0.0, slope=0.2e-3))
     assert not isinstance(caught.value, spur_bench.NoLockPoint)
+
+
+# Code search on oscillator tables with known lock points
+
+def oscillator(zero, gain=-350e6, band_step=42e6):
+    """Frequency in Hz of code at vctl, for a bank whose lock voltage is 0.9 V at the fractional code zero."""
+    return lambda code, vctl: 4e9 - band_step * (code - zero) + gain * (vctl - 0.9)
+
+
+def counted(frequency):
+    runs = []
+
+    def measure(points):
+        runs.append(points)
+        return {point: frequency(*point) for point in points}
+    return measure, runs
+
+
+def test_excess_at_centre_known_line():
+    excess, slope = spur_bench.excess_at_centre((0.75, 1.05), (4.1e9, 4.1e9 - 105e6))
+    assert slope == pytest.approx(-350e6)
+    assert excess == pytest.approx(47.5e6)
+
+
+@pytest.mark.parametrize("voltages, frequencies", [
+    ((0.75, 0.75), (4.1e9, 4.0e9)),
+    ((0.75, 1.05), (4.1e9, math.nan)),
+])
+def test_excess_at_centre_without_a_line_fails(voltages, frequencies):
+    with pytest.raises(ValueError):
+        spur_bench.excess_at_centre(voltages, frequencies)
+
+
+def test_next_code_steps_by_the_band_step_after_one_run():
+    assert spur_bench.next_code_index({7: 84e6}, 7, 16) == 9
+    assert spur_bench.next_code_index({7: -84e6}, -1, 7) == 5
+    # A first run near target still moves to a neighbour
+    assert spur_bench.next_code_index({7: 1e6}, 7, 16) == 8
+
+
+def test_next_code_follows_the_line_through_two_runs():
+    # 40 MHz a code, target crossed at code 4.6
+    assert spur_bench.next_code_index({7: -96e6, 6: -56e6}, -1, 6) == 5
+    assert spur_bench.next_code_index({7: -96e6, 6: -56e6, 5: -16e6}, -1, 5) == 4
+
+
+def test_next_code_stays_inside_the_bracket():
+    assert spur_bench.next_code_index({7: 500e6}, 7, 9) == 8
+    with pytest.raises(ValueError):
+        spur_bench.next_code_index({7: 1e6}, 7, 8)
+
+
+@pytest.mark.parametrize("gain", [-350e6, 250e6])
+@pytest.mark.parametrize("zero", [0.2, 2.7, 6.4, 7.0, 7.45, 11.1, 14.8])
+def test_code_search_picks_what_every_code_would(zero, gain):
+    frequency = oscillator(zero, gain)
+    full = {(code, vctl): frequency(code, vctl) for code in range(16) for vctl in spur_bench.SEARCH_GRID}
+    measure, runs = counted(frequency)
+    _, code, guess = spur_bench.search_code(measure)
+    assert (code, guess) == vco_bench.lock_code(full, spur_bench.F_TARGET)
+    assert code == round(zero)
+    assert len(runs) <= 4
+
+
+def test_code_search_on_an_uneven_bank_picks_what_every_code_would():
+    steps = [0, 30e6, 61e6, 95e6, 140e6, 170e6, 215e6, 250e6, 300e6, 331e6, 380e6, 420e6, 455e6, 505e6, 540e6, 590e6]
+
+    def frequency(code, vctl):
+        return 4.2e9 - steps[code] - 300e6 * (vctl - 0.9) + 200e6 * (vctl - 0.9) ** 2
+    full = {(code, vctl): frequency(code, vctl) for code in range(16) for vctl in spur_bench.SEARCH_GRID}
+    measure, _ = counted(frequency)
+    assert spur_bench.search_code(measure)[1:] == vco_bench.lock_code(full, spur_bench.F_TARGET)
+
+
+def test_code_search_with_a_gain_that_changes_sign_fails():
+    def frequency(code, vctl):
+        gain = -350e6 if code >= 7 else 350e6
+        return 4e9 - 42e6 * (code - 3.2) + gain * (vctl - 0.9)
+    measure, _ = counted(frequency)
+    with pytest.raises(RuntimeError):
+        spur_bench.search_code(measure)
+
+
+def test_code_search_with_no_code_at_target_fails():
+    measure, _ = counted(oscillator(-20.0))
+    with pytest.raises(ValueError):
+        spur_bench.search_code(measure)
