@@ -30,13 +30,20 @@ NOISE_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9)
 OPEN_SWEEP = (3.0e9, 5.5e9, 1001)
 
 # Pump and detector
+# Both edges start at 2 ns and the overlap pulse ends near 2.47 ns. At tt a 3 ps step limit and 3 ns held
+# the pulse within 0.02% and the gate's slope unchanged against a 2 ps limit and 4 ns.
 F_REF = 125e6
+PUMP_STOP = 3e-9
+PUMP_MAX_STEP = 3e-12
 CP_HOLD_V = 0.9
 REF_EDGE = 200e-12
 SOURCE_OHMS = 50
 
 # Divider chain
+# Below the step limit ngspice's own error control sets the step. At tt an 8 ps limit gave the chain's
+# jitter within 0.1% of a 2 ps limit and every stage's slope within 3.5%, in half the time.
 DIVIDER_STOP = 16e-9
+DIVIDER_STEP = 8e-12
 DIVIDER_STAGES = (
     ("yc_div2_cml", "out", "cml_out"),
     ("yc_div2_tspc", "out", "tspc_out"),
@@ -343,7 +350,7 @@ def pump_deck(header, netlist, temperature, trim, hold_v):
         ".control",
         "set num_threads=1",
         "set numdgt=10",
-        "tran 2p 4n 0 2p",
+        f"tran 2p {PUMP_STOP:g} 0 {PUMP_MAX_STEP:g}",
         "meas tran up_rise when v(xpfd.upn)=0.9 fall=1",
         "meas tran up_fall when v(xpfd.upn)=0.9 rise=1",
         "meas tran gate_high when v(xpfd.refn)=1.1 fall=1",
@@ -425,7 +432,7 @@ def divider_deck(header, netlist, temperature, stages):
         ".control",
         "set num_threads=1",
         "set numdgt=10",
-        f"tran 2p {DIVIDER_STOP:g} 0 2p",
+        f"tran {DIVIDER_STEP:g} {DIVIDER_STOP:g} 0 {DIVIDER_STEP:g}",
     ]
     for index, (_, _, node) in enumerate(DIVIDER_STAGES[:len(stages)]):
         for edge in ("rise", "fall"):

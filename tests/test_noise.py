@@ -474,6 +474,15 @@ def test_pump_deck_sets_the_signed_trim(trim, bits):
     assert "".join("1" if levels[f"vt{bit}"] == "{1*vdd}" else "0" for bit in range(4)) == bits
 
 
+def test_pump_run_covers_the_overlap_pulse():
+    # The edges start at 2 ns and the pulse ends near 2.47 ns, so the run must reach past 2.6 ns
+    deck = noise_decks.pump_deck("header.spice", "cells.spice", 27.0, 0, 0.9)
+    (tran,) = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
+    assert float(tran[2]) > 2.6e-9
+    assert float(tran[4]) <= 3e-12
+    assert deck.index("meas tran up_fall") > deck.index("tran 2p")
+
+
 def test_pair_split_into_repeated_instances():
     text = "\n".join([
         ".subckt yc_vco_core vdd vss ctap tank_p tank_n pbias",
