@@ -18,9 +18,6 @@ SEARCH_GRID = (0.75, 1.05)
 LOCK_CENTRE = 0.9
 # At tt and ss the bank steps by 39 to 47 MHz a code near 4 GHz
 BAND_STEP = 42e6
-# The code search only picks the code and centres the gain runs, which keep the bench's own step. At tt
-# 2.5 ps moved the lock voltage by 0.1 mV and K by 0.07% from 1.25 ps.
-SEARCH_STEP = 2.5e-12
 GAIN_HALF_SPAN = 0.1
 SEARCH_SKEWS = (-30e-12, 30e-12)
 SEARCH_CYCLES = 5
@@ -275,7 +272,7 @@ def search_code(measure, codes=SEARCH_CODES, grid=SEARCH_GRID, target=F_TARGET, 
 def oscillator_lock(folder):
     """Code, lock voltage and gain at 4 GHz, from the oscillator's own runs."""
     def measure(points):
-        table = vco_bench.measure_frequencies(folder, points, step=SEARCH_STEP)
+        table = vco_bench.measure_frequencies(folder, points)
         print("spur: " + ", ".join(f"code {code} at {vctl:.2f} V runs at {table[(code, vctl)] / 1e9:.4f} GHz"
                                    for code, vctl in points), flush=True)
         return table
