@@ -20,18 +20,19 @@ LOCK_CENTRE = 0.9
 BAND_STEP = 42e6
 GAIN_HALF_SPAN = 0.1
 SEARCH_SKEWS = (-30e-12, 30e-12)
-SEARCH_CYCLES = 5
+SEARCH_CYCLES = 4
 SEARCH_ITERATIONS = 8
 SKEW_LIMIT = 3.5e-9
 CHARGE_TOLERANCE = 0.2e-15
-# The ripple is read over the last three cycles of the search run that meets the tolerance, the cycles its
-# charge covers. At tt, ss and ff this read within 0.02 dB of the last eight cycles of a 14-cycle run.
-FOURIER_CYCLES = 3
+# The ripple is read over the last two cycles of the search run that meets the tolerance, the cycles its
+# charge covers. At tt, ss and ff this read within 0.02 dB of the last eight cycles of a 14-cycle run, and
+# at tt four cycles moved the charge by 0.02 fC from five.
+FOURIER_CYCLES = 2
 STEP = 2e-12
 # A tight reltol holds the step near the pulses: at tt, 20 ps at 1e-5 gave the spur within 0.01 dB and
 # the lock skew within 0.05 ps of a fixed 2 ps step, in less than half the time. Between the pulses the
-# step then runs at its limit, and at tt 100 ps moved the charge by 0.005 fC and the lock skew by 0.02 ps
-# from 20 ps, in 40% fewer points. A reltol of 1e-4 moved the charge by 0.36 fC.
+# step then runs at its limit, and 100 ps moved the charge by 0.005 fC at tt and 0.07 fC at ss from 20 ps,
+# in 40% fewer points. A reltol of 1e-4 moved the charge by 0.36 fC at tt.
 MAX_STEP = 100e-12
 RELTOL = 1e-5
 FIRST_EDGE = 4e-9
