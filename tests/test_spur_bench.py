@@ -257,3 +257,16 @@ def test_code_search_with_no_code_at_target_fails():
     measure, _ = counted(oscillator(-20.0))
     with pytest.raises(ValueError):
         spur_bench.search_code(measure)
+
+
+# Judged run
+
+def test_ripple_window_lies_inside_the_charge_window():
+    deck = spur_bench.lock_deck("header.spice", "cells.spice", 7, 0.85, 7e-12, spur_bench.SEARCH_CYCLES, "w.txt")
+    (tran,) = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
+    (charge,) = [line for line in deck.splitlines() if line.startswith("meas tran charge")]
+    stop = float(tran[2])
+    start = float(charge.split("from=")[1].split()[0])
+    assert stop == pytest.approx(spur_bench.FIRST_EDGE + (spur_bench.SEARCH_CYCLES - 0.5) / F_REF)
+    assert stop - spur_bench.FOURIER_CYCLES / F_REF >= start - 1e-15
+    assert "wrdata w.txt v(vctl)" in deck
