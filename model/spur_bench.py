@@ -16,7 +16,8 @@ F_TARGET = 4.0e9
 SEARCH_CODES = tuple(range(16))
 SEARCH_GRID = (0.75, 1.05)
 LOCK_CENTRE = 0.9
-# At tt and ss the bank steps by 39 to 47 MHz a code near 4 GHz
+# The bank stepped by 37 to 47 MHz a code at tt, ss and ff. The step only aims the code search's second
+# run, so a wrong value costs runs and never changes the code picked.
 BAND_STEP = 42e6
 GAIN_HALF_SPAN = 0.1
 SEARCH_SKEWS = (-30e-12, 30e-12)
