@@ -26,8 +26,12 @@ STEP = 1e-12
 # 20 ps and the old grid. The loop's node keeps 20 ps, since 400 ps and the skews about s0 read its
 # slope 0.9 to 1.2% lower.
 MAX_STEP = 400e-12
-TABLE_MAX_STEP = 20e-12
 RELTOL = 3e-6
+# The loop node's tables run at 1e-5 and 100 ps, in half the time of 3e-6 and 20 ps. Against those, the
+# slope moved by +0.01% at tt, -40 C and trim -5, by -0.22% at ff, -40 C and trim 0 and by -0.25% at ss,
+# 125 C and trim -4, and the zero by +0.04 ps at each.
+TABLE_MAX_STEP = 100e-12
+TABLE_RELTOL = 1e-5
 
 # Skews about the zero-charge skew s0
 # Every skew below is planned about an estimate of s0 from a short run (locate), so that the slope's
@@ -123,7 +127,7 @@ vset set 0 {vctl}
 
 
 def charge_deck(header, netlist, vdd, trim, vctl, skews, record, temperature=None, max_step=MAX_STEP, warm=None,
-                period=PERIOD, node="held"):
+                period=PERIOD, node="held", reltol=RELTOL):
     """Detector and pump wired as in yc_pll, the fb source skew stepped from cycle to cycle.
 
     The reference comes through 50 ohm with 200 ps edges and fb through two inverters sized as the
@@ -180,7 +184,7 @@ cw_dnb dnb 0 {WIRE_LOAD}
 
 {output}
 
-.options reltol={RELTOL:g}
+.options reltol={reltol:g}
 .tran {STEP:.3e} {stop:.6e} 0 {max_step:.3e}
 .control
 set num_threads=1
@@ -307,7 +311,7 @@ def path_skew(header, netlist, folder, name, vdd, trim, vctl, temperature=None, 
     folder = Path(folder)
     record = f"{name}.txt"
     spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, [0.0], record, temperature, TABLE_MAX_STEP, 1, period,
-                             node), folder, name)
+                             node, TABLE_RELTOL), folder, name)
     time, (ref, fb, current, _, _) = waveform.read_wrdata(folder / record, 5)
     skews, _ = cycle_charges(time, ref, fb, current, vdd, 1, period=period, warm=1)
     return float(skews[-1])
@@ -334,7 +338,7 @@ def run_table(header, netlist, folder, name, vdd, trim, vctl, skews, temperature
     order, judged = repeated(skews, REPEAT[node])
     sources = [skew - offset for skew in order]
     spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, sources, record, temperature, TABLE_MAX_STEP,
-                             TABLE_WARM_CYCLES, period, node), folder, name)
+                             TABLE_WARM_CYCLES, period, node, TABLE_RELTOL), folder, name)
     time, (ref, fb, current, _, _) = waveform.read_wrdata(folder / record, 5)
     port_skews, charges = cycle_charges(time, ref, fb, current, vdd, len(sources), period=period,
                                         warm=TABLE_WARM_CYCLES)

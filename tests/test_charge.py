@@ -216,18 +216,20 @@ def fake_runs(monkeypatch, offset, pulse_charge):
     runs = Runs()
 
     def deck(header, netlist, vdd, trim, vctl, sources, record_name, temperature=None, max_step=charge.MAX_STEP,
-             warm=None, period=PERIOD, node="held"):
-        return list(sources), charge.WARM_CYCLES if warm is None else warm, max_step
+             warm=None, period=PERIOD, node="held", reltol=charge.RELTOL):
+        return list(sources), charge.WARM_CYCLES if warm is None else warm, max_step, reltol
 
     def run(made, folder, name):
-        sources, warm, max_step = made
+        sources, warm, max_step, reltol = made
         runs.append(sources)
+        runs.reltols.append(reltol)
         steps.append(max_step)
         time, ref, fb, current = record([source + offset for source in sources], pulse_charge, warm=warm)
         runs_records[0] = (time, (ref, fb, current, 0 * time, 0 * time))
 
     runs_records = [None]
     steps = runs.steps = []
+    runs.reltols = []
     monkeypatch.setattr(charge, "charge_deck", deck)
     monkeypatch.setattr(charge.spicerun, "run", run)
     monkeypatch.setattr(charge.waveform, "read_wrdata", lambda path, count: runs_records[0])
@@ -239,6 +241,7 @@ def test_run_charge_places_the_skews_about_s0(monkeypatch, tmp_path):
     runs = fake_runs(monkeypatch, 100e-12, lambda s: 150e-6 * (s - 3e-12))
     skews, charges = charge.run_charge("/h.spice", "/n.spice", tmp_path, "c", 1.8, -5, 0.9, charge.row_skews())
     assert len(runs) == 3 and runs[0] == list(charge.LOCATE_SOURCES) and runs.steps == [charge.MAX_STEP] * 3
+    assert runs.reltols == [charge.RELTOL] * 3
     assert runs[2] == pytest.approx([skew + 3e-12 - 100e-12 for skew in (-50e-12, -150e-12, -410e-12)], abs=0.05e-12)
     assert skews == pytest.approx(np.array(charge.row_skews()) + 3e-12, abs=0.05e-12)
     assert charges == pytest.approx(150e-6 * (skews - 3e-12), rel=0.01, abs=1e-18)
@@ -250,6 +253,7 @@ def test_run_charge_runs_the_table_in_its_order_on_the_loop_node(monkeypatch, tm
     skews, charges = charge.run_charge("/h.spice", "/n.spice", tmp_path, "c", 1.8, -5, 0.9, charge.PULSE_SKEWS,
                                        node="loop")
     assert len(runs) == 2 and runs[0] == [0.0] and runs.steps == [charge.TABLE_MAX_STEP] * 2
+    assert runs.reltols == [charge.TABLE_RELTOL] * 2
     order, _ = charge.repeated(charge.PULSE_SKEWS, 2)
     assert runs[1] == pytest.approx([skew - 90e-12 for skew in order], abs=0.05e-12)
     assert skews == pytest.approx(charge.PULSE_SKEWS, abs=0.05e-12)
@@ -283,3 +287,13 @@ def test_run_charge_fails_when_s0_stays_out_of_reach(monkeypatch, tmp_path):
     monkeypatch.setattr(charge, "zero_skew", lambda skews, charges: next(zeros))
     with pytest.raises(RuntimeError, match="do not hold 10 ps"):
         charge.run_charge("/h.spice", "/n.spice", tmp_path, "c", 1.8, -5, 0.9, charge.row_skews())
+
+
+def test_deck_takes_the_reltol_asked_for(tmp_path):
+    print("charge: the deck's reltol follows its argument")
+    spice = Path(__file__).resolve().parents[1] / "spice"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((spice / f"{cell}.spice").read_text() for cell in ("yc_pfd", "yc_cp", "yc_bias", "yc_lpf")))
+    assert ".options reltol=3e-06" in charge.charge_deck("/h.spice", netlist, 1.8, -5, 0.9, [0.0], "q.txt")
+    assert ".options reltol=1e-05" in charge.charge_deck("/h.spice", netlist, 1.8, -5, 0.9, [0.0], "q.txt",
+                                                         node="loop", reltol=charge.TABLE_RELTOL)
