@@ -34,9 +34,9 @@ xlpf vctl vc1 0 yc_lpf
 xpre0 vdd 0 preset vp vp1 ipre0 level_low0 level_high0 yc_preset
 xlpf0 vp vp1 0 yc_lpf
 
-* A tight reltol with 20 ps between edges read the same hold error as a fixed 5 ps step at tt, in 60% of the time
-.options reltol=3e-6
-.tran 5p 400n 0 20p
+* At tt reltol 1e-4 with 400 ps between edges read 1.28 uV against 1.34 uV at reltol 3e-6 and 20 ps, in 40% of the time
+.options reltol=1e-4
+.tran 5p 400n 0 400p
 
 * Measure the deviation from the preset level over 50 reference cycles
 .meas tran vp_v avg v(vp) from=0 to=400n

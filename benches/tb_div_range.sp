@@ -57,7 +57,8 @@ xc3 vdd_cml vdd_rest div2_3 div4_3 range_chain fin={f3}
 xc4 vdd_cml vdd_rest div2_4 div4_4 range_chain fin={f4}
 xc5 vdd_cml vdd_rest div2_5 div4_5 range_chain fin={f5}
 
-.tran 1p 29n 0 3p
+* At tt and -40 C a 10 ps step moved every ratio by under 1e-4 from a 3 ps one, in half the time.
+.tran 1p 29n 0 10p
 
 * Ratios over 40 CML and 20 TSPC periods after 4 ns of start-up, 80 input cycles each
 * One dropped or extra edge moves a ratio by at least 0.025, and a chain that stops leaves a measure empty.
