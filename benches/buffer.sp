@@ -24,7 +24,8 @@ xdut vdd 0 inp inn outp outn nbias yc_outbuf
 cpadp outp 0 100f
 cpadn outn 0 100f
 
-.tran 0.5p 12n 0 0.5p
+* a 2 ps step read the duty within 0.005% of a 0.5 ps one at tt, sample 12 (the highest), in a third of the time
+.tran 2p 12n 0 2p
 
 * time outp - outn crossings over the last 12 whole cycles
 .meas tran tr1 when v(outp)=v(outn) rise=1 td=8n
