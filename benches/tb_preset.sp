@@ -35,7 +35,8 @@ vctl14 vctl14 0 1.4
 venoff enoffp 0 0
 renoff enoffp enoff 50
 
-.tran 1n 7u 0 2n
+* At tt a 5 ns step read the settling within 3.3 ns of a 2 ns one, and the leakage within 0.01%
+.tran 1n 7u 0 5n
 
 .control
 run
