@@ -925,13 +925,13 @@ def _settled(rows, code):
 def oscillator_rows(folder, points, temperature, name, supply=None):
     """Raw (point, row) pairs of one oscillator session, row as vco_bench.parse_points gives it."""
     header, netlist = spicerun.header_and_netlist()
-    deck = vco_bench.sweep_deck(header, netlist, points, vco_bench.STEP, temperature)
+    deck = vco_bench.sweep_deck(header, netlist, points, vco_bench.TUNING_STEP, temperature, tuning=True)
     if supply is not None:
         if "vdd vdd 0 {vdd}" not in deck:
             raise RuntimeError("the oscillator deck has changed, so the supply cannot be set")
         deck = deck.replace("vdd vdd 0 {vdd}", f"vdd vdd 0 {supply:g}")
     log = spicerun.run(deck, folder, name)
-    return list(zip(points, vco_bench.parse_points(spicerun.measures(log), points)))
+    return list(zip(points, vco_bench.parse_points(spicerun.measures(log), points, vco_bench.TUNING_STEP)))
 
 
 def _name(kind, temperature, supply=None):
