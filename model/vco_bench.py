@@ -138,31 +138,21 @@ def sweep_deck(header, netlist, points, step, temperature=None, tuning=False):
     left, so that the gates sit near their settled level when the frequency is read. A first run of
     the first point, read by nothing else, sets the start of the next.
     """
+    if tuning and not points:
+        raise ValueError("a sweep needs at least one point")
+    kick, ctap = (TUNING_KICK, "{ctap_v}") if tuning else (KICK, CTAP_START)
+    lines = ["* oscillator sweep"] + oscillator_lines(header, netlist, temperature, kick, ctap)
+    if tuning:
+        lines.append(f".param ctap_v={CTAP_START}")
+    lines += ["vctl vctl 0 {vctl_v}", ".control", "set num_threads=1", "set numdgt=12"]
     if not tuning:
-        lines = ["* oscillator sweep"] + oscillator_lines(header, netlist, temperature) + [
-            "vctl vctl 0 {vctl_v}",
-            ".control",
-            "set num_threads=1",
-            "set numdgt=12",
-        ]
         for index, (code, vctl) in enumerate(points):
             lines += point_lines(index, code, vctl, step)
             lines.append(f"echo point {index} of {len(points)} done")
-        lines += ["quit", ".endc", ".end", ""]
-        return "\n".join(lines)
-
-    if not points:
-        raise ValueError("a sweep needs at least one point")
+        return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
     # Move each start by the gate offset of the run before
-    lines = ["* oscillator sweep"] + oscillator_lines(header, netlist, temperature, TUNING_KICK, "{ctap_v}") + [
-        f".param ctap_v={CTAP_START}",
-        "vctl vctl 0 {vctl_v}",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
-        f"let ctap_start = {CTAP_START}",
-    ]
+    lines.append(f"let ctap_start = {CTAP_START}")
     previous = "pilot"
     lines += point_lines(previous, *points[0], step, TUNING_TIMING, counted=True)
     for index, (code, vctl) in enumerate(points):
@@ -171,8 +161,7 @@ def sweep_deck(header, netlist, points, step, temperature=None, tuning=False):
         lines += point_lines(index, code, vctl, step, TUNING_TIMING, counted=True)
         lines.append(f"echo point {index} of {len(points)} done")
         previous = index
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
 def unwarped(frequency, step):
@@ -394,7 +383,7 @@ def preset_levels(folder, temperature=None):
 
 
 def split_points(points, sessions=SESSIONS):
-    """The points in up to `sessions` runs of at least SESSION_POINTS each, in order."""
+    """The points in order, in up to `sessions` parts of SESSION_POINTS or more where there are enough."""
     count = max(1, min(sessions, len(points) // SESSION_POINTS))
     size = -(-len(points) // count)
     return [points[start:start + size] for start in range(0, len(points), size)]
@@ -463,9 +452,9 @@ def lock_voltage(folder, code, f_target_hz, step=STEP, temperature=None, grid=DR
         return found
 
     # Read the crossing again between two close runs
-    name = None if temperature is None else f"lock_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
+    name = "lock" if temperature is None else f"lock_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
     near = [(code, round(found - half, 6)), (code, round(found + half, 6))]
-    table = measure_frequencies(folder, near, step, temperature, tuning=tuning, name=name or "lock")
+    table = measure_frequencies(folder, near, step, temperature, tuning=tuning, name=name)
     voltages = [vctl for _, vctl in near]
     return crossing_voltage(voltages, [table[point] for point in near], f_target_hz)
 
