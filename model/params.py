@@ -925,7 +925,7 @@ def _settled(rows, code):
 def oscillator_rows(folder, points, temperature, name, supply=None):
     """Raw (point, row) pairs of one oscillator session, row as vco_bench.parse_points gives it."""
     header, netlist = spicerun.header_and_netlist()
-    deck = vco_bench.sweep_deck(header, netlist, points, vco_bench.TUNING_STEP, temperature, tuning=True)
+    deck = vco_bench.sweep_deck(header, netlist, points, vco_bench.TUNING_STEP, temperature)
     if supply is not None:
         if "vdd vdd 0 {vdd}" not in deck:
             raise RuntimeError("the oscillator deck has changed, so the supply cannot be set")

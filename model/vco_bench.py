@@ -16,12 +16,14 @@ GRID = (0.4, 0.5, 0.75, 1.05, 1.3, 1.4)
 WINDOW = (0.4, 1.4)
 GAIN_SPAN = (0.45, 1.35)
 DRIFT_GRID = (0.3, 0.6, 0.9, 1.2, 1.5)
-# A chord across 0.3 V of the curved tuning curve put the lock voltage 9 mV high at tt, -40 C and
-# code 7, so two runs this far either side of the first crossing read it again.
-LOCK_HALF = 0.05
 DRIFT_TEMPS = (-40.0, 125.0)
 F_TARGET = 4.0e9
 STEP = 1.25e-12
+# Trapezoidal integration reads an LC tank slow by (2 pi f h)^2 / 12, 5.3 MHz at 4 GHz and 5 ps, and
+# unwarped takes that out. Single periods then scatter by 0.08 MHz at 5 ps, about 2.5 fs an edge, so
+# 4 periods read within 0.03 MHz. At tt, 27 C, code 8 and 0.9 V the settled frequency read 0.05 MHz
+# below the 1.25 ps run and 0.04 MHz below the 2.5 ps run over the same periods.
+TUNING_STEP = 5e-12
 STOP = 4.3e-9
 SETTLE = 2.8e-9
 RISES = 5
@@ -29,8 +31,8 @@ KICK = 5e-3
 WINDOW_EDGE = 0.5e-9
 GROWTH_MIN = 0.95
 SESSIONS = 4  # sweeps run as this many ngspice sessions side by side
-# Each session spends about 0.8 s of CPU reading the models, as long as two tuning runs, so short
-# sweeps are not split further than this.
+# Each session spends about 0.8 s of CPU reading the models, more than a 5 ps run, so short sweeps
+# are not split further than this.
 SESSION_POINTS = 12
 CTAP_START = 0.8
 F_BOTTOM = 3.9e9
@@ -38,29 +40,9 @@ GAIN_OFFSETS = (-0.2, 0.0, 0.3)
 GAIN_HALF = 0.025
 GATES = ("xvco.xbank.var_p", "xvco.xbank.var_n")
 
-# Tuning runs
-# Trapezoidal integration reads an LC tank slow by (2 pi f h)^2 / 12, 5.3 MHz at 4 GHz and 5 ps, and
-# unwarped takes that out. At tt, 27 C, code 8 and 0.9 V the 5 ps run then read within 0.01 MHz of a
-# 2.5 ps run over twice the periods, and at -40 C on code 7 within 0.13 MHz over the same periods.
-TUNING_STEP = 5e-12
-# The larger kick starts the tank nearer its running swing. A 1.6 ns start then read code 7 at
-# -40 C and 1.0 V 1.9 MHz above a run settled for 12 ns, and within 0.3 MHz at 125 C.
-TUNING_KICK = 20e-3
-# The first rise after 1.6 ns and three periods more fit before 2.8 ns down to 3.3 GHz. Single
-# periods read between 5 ps samples scattered by 0.08 MHz, about 2.5 fs an edge, so three periods
-# read within 0.03 MHz.
-TUNING_TIMING = (1.6e-9, 2.8e-9, 4)
-# Gate offset per volt of centre-tap start above the settled common mode, 0.47 to 0.49 at tt,
-# -40 C and code 15. The fixed start of 0.8 V left -74 mV on the gates there, and the settled
-# curve, extrapolated to 0.4 V, then read K 70 MHz/V steeper than a run settled for 12 ns.
-GATE_COUPLING = 0.5
 
-
-def oscillator_lines(header, netlist, temperature=None, kick=KICK, ctap=CTAP_START):
-    """Deck lines up to .control: yc_vco with its bias, divider and buffer loads, kicked at t = 0.
-
-    ctap is the centre tap's start, a voltage or a parameter in braces.
-    """
+def oscillator_lines(header, netlist, temperature=None):
+    """Deck lines up to .control: yc_vco with its bias, divider and buffer loads, kicked at t = 0."""
     # A later .temp overrides the header's own, where .options temp= does not.
     options = None if temperature is None else f".temp {temperature:g}"
     lines = [
@@ -90,24 +72,22 @@ def oscillator_lines(header, netlist, temperature=None, kick=KICK, ctap=CTAP_STA
         "",
         "* Start near the running common mode and kick the tank once, below its running amplitude.",
         "* A differential .ic would put a large DC current into the coil at t = 0.",
-        f".ic v(xvco.ctap)={ctap}",
-        f"ikick tank_p tank_n pulse(0 {kick:g} 0 10p 10p 40p 1)",
+        f".ic v(xvco.ctap)={CTAP_START}",
+        f"ikick tank_p tank_n pulse(0 {KICK:g} 0 10p 10p 40p 1)",
         ".options method=trap",
         "",
     ]
     return [line for line in lines if line is not None]
 
 
-def point_lines(index, code, vctl, step, timing=(SETTLE, STOP, RISES), prefix="", counted=False):
+def point_lines(index, code, vctl, step, timing=(SETTLE, STOP, RISES), prefix=""):
     """Control lines that run one (code, vctl) point and print its frequency, swing growth, level and gate offset.
 
     prefix is the path of the oscillator's level in the deck (xvco sits under it), and timing
-    is (settle, stop, rises) of the run. With counted set, the gate offset is averaged over the
-    counted periods alone, where the frequency is read.
+    is (settle, stop, rises) of the run.
     """
     settle, stop, rises = timing
     tank_p, tank_n = f"v({prefix}tank_p)", f"v({prefix}tank_n)"
-    gate_window = "from=$&t_first to=$&t_last" if counted else f"from={settle:.6g} to={stop:.6g}"
     lines = [f"alterparam bit{bit}={code >> bit & 1}" for bit in range(4)]
     lines += [
         f"alterparam vctl_v={vctl:.6g}",
@@ -119,8 +99,8 @@ def point_lines(index, code, vctl, step, timing=(SETTLE, STOP, RISES), prefix=""
         f"meas tran swing_early pp {tank_p} from={settle:.6g} to={settle + WINDOW_EDGE:.6g}",
         f"meas tran swing_late pp {tank_p} from={stop - WINDOW_EDGE:.6g} to={stop:.6g}",
         f"meas tran level avg {tank_p} from={settle:.6g} to={stop:.6g}",
-        f"meas tran gate_p avg v({prefix}{GATES[0]}) {gate_window}",
-        f"meas tran gate_n avg v({prefix}{GATES[1]}) {gate_window}",
+        f"meas tran gate_p avg v({prefix}{GATES[0]}) from={settle:.6g} to={stop:.6g}",
+        f"meas tran gate_n avg v({prefix}{GATES[1]}) from={settle:.6g} to={stop:.6g}",
         f"let f_{index} = {rises - 1}/(t_last-t_first)",
         f"let amp_{index} = swing/2",
         f"let cm_{index} = level",
@@ -131,37 +111,19 @@ def point_lines(index, code, vctl, step, timing=(SETTLE, STOP, RISES), prefix=""
     return lines
 
 
-def sweep_deck(header, netlist, points, step, temperature=None, tuning=False):
-    """One ngspice session that runs every (code, vctl) point in turn.
-
-    In tuning runs each point moves the centre tap's start by the gate offset that the run before it
-    left, so that the gates sit near their settled level when the frequency is read. A first run of
-    the first point, read by nothing else, sets the start of the next.
-    """
-    if tuning and not points:
-        raise ValueError("a sweep needs at least one point")
-    kick, ctap = (TUNING_KICK, "{ctap_v}") if tuning else (KICK, CTAP_START)
-    lines = ["* oscillator sweep"] + oscillator_lines(header, netlist, temperature, kick, ctap)
-    if tuning:
-        lines.append(f".param ctap_v={CTAP_START}")
-    lines += ["vctl vctl 0 {vctl_v}", ".control", "set num_threads=1", "set numdgt=12"]
-    if not tuning:
-        for index, (code, vctl) in enumerate(points):
-            lines += point_lines(index, code, vctl, step)
-            lines.append(f"echo point {index} of {len(points)} done")
-        return "\n".join(lines + ["quit", ".endc", ".end", ""])
-
-    # Move each start by the gate offset of the run before
-    lines.append(f"let ctap_start = {CTAP_START}")
-    previous = "pilot"
-    lines += point_lines(previous, *points[0], step, TUNING_TIMING, counted=True)
+def sweep_deck(header, netlist, points, step, temperature=None):
+    """One ngspice session that runs every (code, vctl) point in turn."""
+    lines = ["* oscillator sweep"] + oscillator_lines(header, netlist, temperature) + [
+        "vctl vctl 0 {vctl_v}",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+    ]
     for index, (code, vctl) in enumerate(points):
-        lines += [f"let ctap_start = ctap_start + gate_{previous}/{GATE_COUPLING}",
-                  "alterparam ctap_v=$&ctap_start"]
-        lines += point_lines(index, code, vctl, step, TUNING_TIMING, counted=True)
+        lines += point_lines(index, code, vctl, step)
         lines.append(f"echo point {index} of {len(points)} done")
-        previous = index
-    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def unwarped(frequency, step):
@@ -389,14 +351,14 @@ def split_points(points, sessions=SESSIONS):
     return [points[start:start + size] for start in range(0, len(points), size)]
 
 
-def _simulate(folder, points, step, temperature, name, sessions=SESSIONS, tuning=False):
+def _simulate(folder, points, step, temperature, name, sessions=SESSIONS, unwarp=False):
     """Rows of the points, split in up to `sessions` ngspice sessions side by side (name_0, name_1, ...)."""
     header, netlist = spicerun.header_and_netlist()
     parts = split_points(points, sessions)
 
     def one(part, part_name):
-        log = spicerun.run(sweep_deck(header, netlist, part, step, temperature, tuning), folder, part_name)
-        return parse_points(spicerun.measures(log), part, step if tuning else None)
+        log = spicerun.run(sweep_deck(header, netlist, part, step, temperature), folder, part_name)
+        return parse_points(spicerun.measures(log), part, step if unwarp else None)
 
     names = [name] if len(parts) == 1 else [f"{name}_{index}" for index in range(len(parts))]
     return [row for rows in spicerun.side_by_side(list(zip([one] * len(parts), zip(parts, names))))
@@ -425,7 +387,7 @@ def _with_neighbours(points):
     return extra
 
 
-def measure_frequencies(folder, points, step=STEP, temperature=None, rows_out=None, tuning=False, name=None):
+def measure_frequencies(folder, points, step=STEP, temperature=None, rows_out=None, unwarp=False, name=None):
     """Return {(code, vctl): Hz} at the settled state, run in up to SESSIONS ngspice sessions side by side."""
     points = [(int(code), float(vctl)) for code, vctl in points]
     if not points:
@@ -433,30 +395,18 @@ def measure_frequencies(folder, points, step=STEP, temperature=None, rows_out=No
     extra = _with_neighbours(points)
     if name is None:
         name = "sweep" if temperature is None else f"sweep_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
-    rows = _simulate(Path(folder), points + extra, step, temperature, name, tuning=tuning)
+    rows = _simulate(Path(folder), points + extra, step, temperature, name, unwarp=unwarp)
     table = _settled_table(points, rows, extra)
     if rows_out is not None:
         rows_out.extend(zip(points + extra, rows))
     return table
 
 
-def lock_voltage(folder, code, f_target_hz, step=STEP, temperature=None, grid=DRIFT_GRID, tuning=False, half=None):
-    """Return the settled control voltage at which code runs at f_target_hz.
-
-    Given half, the crossing on the grid is read again from two runs half a span either side of it.
-    """
-    table = measure_frequencies(folder, [(code, vctl) for vctl in grid], step, temperature, tuning=tuning)
+def lock_voltage(folder, code, f_target_hz, step=STEP, temperature=None, grid=DRIFT_GRID, unwarp=False):
+    """Return the settled control voltage at which code runs at f_target_hz."""
+    table = measure_frequencies(folder, [(code, vctl) for vctl in grid], step, temperature, unwarp=unwarp)
     voltages = sorted(vctl for entry, vctl in table if entry == code)
-    found = crossing_voltage(voltages, [table[(code, vctl)] for vctl in voltages], f_target_hz)
-    if half is None:
-        return found
-
-    # Read the crossing again between two close runs
-    name = "lock" if temperature is None else f"lock_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
-    near = [(code, round(found - half, 6)), (code, round(found + half, 6))]
-    table = measure_frequencies(folder, near, step, temperature, tuning=tuning, name=name)
-    voltages = [vctl for _, vctl in near]
-    return crossing_voltage(voltages, [table[point] for point in near], f_target_hz)
+    return crossing_voltage(voltages, [table[(code, vctl)] for vctl in voltages], f_target_hz)
 
 
 def _curve(table, code):
@@ -504,7 +454,7 @@ def main():
     points = [(code, vctl) for code in CODES for vctl in GRID] + [(0, vp), (15, vp)]
     print(f"vco: running {len(points)} points in {SESSIONS} sessions side by side", flush=True)
     rows = []
-    table = measure_frequencies(folder, points, TUNING_STEP, rows_out=rows, tuning=True)
+    table = measure_frequencies(folder, points, TUNING_STEP, rows_out=rows, unwarp=True)
     write_table(folder / "vco_table.csv", rows)
     grid = {key: value for key, value in table.items() if key[1] in GRID}
 
@@ -547,7 +497,7 @@ def main():
     print(f"vco: the search keeps code {searched} at Vp", flush=True)
     centres = [round(vp + offset, 6) for offset in GAIN_OFFSETS]
     near = [(searched, round(centre + sign * GAIN_HALF, 6)) for centre in centres for sign in (-1, 1)]
-    near_table = measure_frequencies(folder, near, TUNING_STEP, tuning=True, name="near")
+    near_table = measure_frequencies(folder, near, TUNING_STEP, unwarp=True, name="near")
     gains = [local_gain(near_table, searched, centre) for centre in centres]
     print(f"search_code = {searched}")
     for name, gain in zip(("k_below", "k_at_vp", "k_above"), gains):
@@ -561,14 +511,14 @@ def main():
     print(f"vco: code {here_code} locks at {here_vctl:.4f} V here", flush=True)
     nearby = [code for code in CODES if abs(code - here_code) <= 2]
     room = measure_frequencies(folder, [(code, vctl) for code in nearby for vctl in (0.75, 1.05)],
-                               TUNING_STEP, temperature=27.0, tuning=True)
+                               TUNING_STEP, temperature=27.0, unwarp=True)
     code, room_vctl = lock_code(room)
     print(f"vco: code {code} locks at {room_vctl:.4f} V at 27 C", flush=True)
 
     # Lock voltage and Vp at both temperature ends
     ends, presets = {}, {}
     for end in DRIFT_TEMPS:
-        ends[end] = lock_voltage(folder, code, F_TARGET, TUNING_STEP, temperature=end, tuning=True, half=LOCK_HALF)
+        ends[end] = lock_voltage(folder, code, F_TARGET, TUNING_STEP, temperature=end, unwarp=True)
         presets[end] = preset_levels(folder, end)[0]
         print(f"vco: code {code} locks at {ends[end]:.4f} V at {end:g} C, Vp {presets[end]:.4f} V", flush=True)
     cold, hot = DRIFT_TEMPS

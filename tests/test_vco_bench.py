@@ -234,44 +234,6 @@ def test_deck_sets_temperature_after_the_header_and_the_step():
     assert "alterparam bit0=1" in deck and "alterparam bit2=1" in deck and "alterparam bit1=0" in deck
 
 
-def test_tuning_deck_kicks_harder_and_reads_the_gates_over_the_counted_periods():
-    deck = vco_bench.sweep_deck("/h.spice", "/n.spice", [(8, 0.9)], 5e-12, tuning=True)
-    assert "ikick tank_p tank_n pulse(0 0.02 0 10p 10p 40p 1)" in deck
-    assert "tran 5e-12 2.8e-09 0 5e-12" in deck
-    assert "meas tran t_last when v(tank_p)=v(tank_n) rise=4 td=1.6e-09" in deck
-    assert "meas tran gate_p avg v(xvco.xbank.var_p) from=$&t_first to=$&t_last" in deck
-    assert "let f_0 = 3/(t_last-t_first)" in deck
-
-
-def test_tuning_deck_moves_each_start_by_the_last_gate_offset():
-    deck = vco_bench.sweep_deck("/h.spice", "/n.spice", [(8, 0.9), (8, 1.0)], 5e-12, tuning=True)
-    lines = deck.splitlines()
-    assert ".ic v(xvco.ctap)={ctap_v}" in lines and ".param ctap_v=0.8" in lines
-    first = lines.index("let ctap_start = ctap_start + gate_pilot/0.5")
-    second = lines.index("let ctap_start = ctap_start + gate_0/0.5")
-    assert lines.index("let gate_pilot = (gate_p+gate_n)/2") < first < lines.index("let f_0 = 3/(t_last-t_first)")
-    assert lines[first + 1] == "alterparam ctap_v=$&ctap_start"
-    assert lines.index("let f_0 = 3/(t_last-t_first)") < second < lines.index("let f_1 = 3/(t_last-t_first)")
-
-
-def test_empty_tuning_sweep_fails():
-    with pytest.raises(ValueError, match="at least one point"):
-        vco_bench.sweep_deck("/h.spice", "/n.spice", [], 5e-12, tuning=True)
-
-
-def test_default_deck_keeps_its_kick_and_gate_window():
-    deck = vco_bench.sweep_deck("/h.spice", "/n.spice", [(8, 0.9)], 1.25e-12)
-    assert "ikick tank_p tank_n pulse(0 0.005 0 10p 10p 40p 1)" in deck
-    assert "meas tran gate_n avg v(xvco.xbank.var_n) from=2.8e-09 to=4.3e-09" in deck
-    assert "$&" not in deck
-
-
-def test_oscillator_lines_keep_the_small_kick_and_fixed_start():
-    lines = vco_bench.oscillator_lines("/h.spice", "/n.spice")
-    assert "ikick tank_p tank_n pulse(0 0.005 0 10p 10p 40p 1)" in lines
-    assert ".ic v(xvco.ctap)=0.8" in lines
-
-
 def test_short_sweeps_stay_in_one_session():
     print("splitting 98, 25, 12 and 6 points")
     sizes = {count: [len(part) for part in vco_bench.split_points(list(range(count)), 4)]
@@ -378,38 +340,18 @@ def test_preset_deck_reads_both_levels():
     assert "print vp_v level_low_v level_high_v" in deck
 
 
-# Lock voltage
-
-def curved_frequency(vctl):
-    """A band that falls through 4 GHz at 1.0 V with K -400 MHz/V, steepening as the real bands do."""
-    return 4.0e9 - 400e6 * (vctl - 1.0) - 150e6 * (vctl - 1.0) ** 2
-
-
-def fake_measure(calls):
-    def measure(folder, points, step, temperature=None, rows_out=None, tuning=False, name=None):
-        calls.append([vctl for _, vctl in points])
-        return {(code, vctl): curved_frequency(vctl) for code, vctl in points}
-    return measure
-
-
-def test_lock_voltage_reads_the_crossing_again_near_it(monkeypatch):
-    print("finding the 4 GHz crossing of a curved band, coarse and refined")
-    calls = []
-    monkeypatch.setattr(vco_bench, "measure_frequencies", fake_measure(calls))
-    coarse = vco_bench.lock_voltage("/tmp", 7, 4.0e9, 5e-12, temperature=-40.0, tuning=True)
-    fine = vco_bench.lock_voltage("/tmp", 7, 4.0e9, 5e-12, temperature=-40.0, tuning=True, half=0.05)
-    assert calls[0] == list(vco_bench.DRIFT_GRID)
-    assert calls[-1] == [pytest.approx(coarse - 0.05), pytest.approx(coarse + 0.05)]
-    # The chord from 0.9 to 1.2 V crosses at 0.9928 V, the close runs at 0.9991 V
-    assert coarse == pytest.approx(0.9928, abs=2e-4)
-    assert fine == pytest.approx(1.0, abs=1.5e-3)
-
-
-def test_lock_voltage_outside_the_close_runs_fails(monkeypatch):
-    def measure(folder, points, step, temperature=None, rows_out=None, tuning=False, name=None):
-        if len(points) == 2:
-            return {point: 4.2e9 for point in points}
-        return {(code, vctl): curved_frequency(vctl) for code, vctl in points}
-    monkeypatch.setattr(vco_bench, "measure_frequencies", measure)
-    with pytest.raises(ValueError, match="outside"):
-        vco_bench.lock_voltage("/tmp", 7, 4.0e9, 5e-12, temperature=125.0, tuning=True, half=0.05)
+def test_sweep_unwarps_only_when_asked(monkeypatch, tmp_path):
+    print("running a faked 5 ps sweep with and without the warp removed")
+    figures = {"f_0": 4.0e9, "amp_0": 0.5, "cm_0": 0.7, "gate_0": -0.06, "grow_0": 1.01,
+               "f_1": 3.9e9, "amp_1": 0.5, "cm_1": 0.7, "gate_1": -0.06, "grow_1": 1.01}
+    decks = []
+    monkeypatch.setattr(spicerun, "header_and_netlist", lambda: ("/h.spice", "/n.spice"))
+    monkeypatch.setattr(spicerun, "run", lambda deck, folder, name: decks.append(deck) or tmp_path / "x.log")
+    monkeypatch.setattr(spicerun, "measures", lambda log: figures)
+    points = [(8, 0.9), (8, 1.0)]
+    raw = vco_bench._simulate(tmp_path, points, 5e-12, None, "sweep")
+    fixed = vco_bench._simulate(tmp_path, points, 5e-12, None, "sweep", unwarp=True)
+    assert [row[2] for row in raw] == [4.0e9, 3.9e9]
+    assert fixed[0][2] == pytest.approx(4.005272e9, rel=2e-7)
+    assert fixed[1][2] - 3.9e9 == pytest.approx((4.005272e9 - 4.0e9) * (3.9 / 4.0) ** 3, rel=0.01)
+    assert all("tran 5e-12 4.3e-09 0 5e-12" in deck for deck in decks) and len(decks) == 2
