@@ -1,6 +1,7 @@
 """Oscillator tuning bench"""
 
 import csv
+import math
 import os
 import sys
 from pathlib import Path
@@ -18,6 +19,11 @@ DRIFT_GRID = (0.3, 0.6, 0.9, 1.2, 1.5)
 DRIFT_TEMPS = (-40.0, 125.0)
 F_TARGET = 4.0e9
 STEP = 1.25e-12
+# Trapezoidal integration reads an LC tank slow by (2 pi f h)^2 / 12, 5.3 MHz at 4 GHz and 5 ps, and
+# unwarped takes that out. Single periods then scatter by 0.08 MHz at 5 ps, about 2.5 fs an edge, so
+# 4 periods read within 0.03 MHz. At tt, 27 C, code 8 and 0.9 V the settled frequency read 0.05 MHz
+# below the 1.25 ps run and 0.04 MHz below the 2.5 ps run over the same periods.
+TUNING_STEP = 5e-12
 STOP = 4.3e-9
 SETTLE = 2.8e-9
 RISES = 5
@@ -25,6 +31,9 @@ KICK = 5e-3
 WINDOW_EDGE = 0.5e-9
 GROWTH_MIN = 0.95
 SESSIONS = 4  # sweeps run as this many ngspice sessions side by side
+# Each session spends about 0.8 s of CPU reading the models, more than a 5 ps run, so short sweeps
+# are not split further than this.
+SESSION_POINTS = 12
 CTAP_START = 0.8
 F_BOTTOM = 3.9e9
 GAIN_OFFSETS = (-0.2, 0.0, 0.3)
@@ -117,11 +126,20 @@ def sweep_deck(header, netlist, points, step, temperature=None):
     return "\n".join(lines)
 
 
-def parse_points(figures, points):
+def unwarped(frequency, step):
+    """The tank frequency that trapezoidal integration at a fixed step reads as `frequency`."""
+    angle = math.pi * frequency * step
+    if not 0 < angle < 0.5:
+        raise ValueError(f"a {step * 1e12:g} ps step is too coarse for {frequency / 1e9:.4g} GHz")
+    return frequency * math.tan(angle) / angle
+
+
+def parse_points(figures, points, step=None):
     """Return [(vctl, gate offset, f, amplitude, common mode)] for each point, in order.
 
     The kick starts the tank below its running amplitude, so a swing that shrinks by more than a
     settling overshoot over the run is a ring-down, and its frequency is not the oscillator's.
+    Given the run's fixed step, f is freed of the trapezoidal warp.
     """
     rows = []
     for index, (code, vctl) in enumerate(points):
@@ -135,6 +153,8 @@ def parse_points(figures, points):
         if figures[names[4]] < GROWTH_MIN:
             raise RuntimeError(f"code {code} at {vctl} V: the swing falls to {figures[names[4]]:.3f} of its "
                                "early value, so the oscillator does not sustain")
+        if step is not None:
+            frequency = unwarped(frequency, step)
         rows.append((vctl, figures[names[3]], frequency, figures[names[1]], figures[names[2]]))
     return rows
 
@@ -324,15 +344,21 @@ def preset_levels(folder, temperature=None):
     return figures["vp_v"], figures["level_low_v"], figures["level_high_v"]
 
 
-def _simulate(folder, points, step, temperature, name, sessions=SESSIONS):
+def split_points(points, sessions=SESSIONS):
+    """The points in order, in up to `sessions` parts of SESSION_POINTS or more where there are enough."""
+    count = max(1, min(sessions, len(points) // SESSION_POINTS))
+    size = -(-len(points) // count)
+    return [points[start:start + size] for start in range(0, len(points), size)]
+
+
+def _simulate(folder, points, step, temperature, name, sessions=SESSIONS, unwarp=False):
     """Rows of the points, split in up to `sessions` ngspice sessions side by side (name_0, name_1, ...)."""
     header, netlist = spicerun.header_and_netlist()
-    size = -(-len(points) // sessions)
-    parts = [points[start:start + size] for start in range(0, len(points), size)]
+    parts = split_points(points, sessions)
 
     def one(part, part_name):
         log = spicerun.run(sweep_deck(header, netlist, part, step, temperature), folder, part_name)
-        return parse_points(spicerun.measures(log), part)
+        return parse_points(spicerun.measures(log), part, step if unwarp else None)
 
     names = [name] if len(parts) == 1 else [f"{name}_{index}" for index in range(len(parts))]
     return [row for rows in spicerun.side_by_side(list(zip([one] * len(parts), zip(parts, names))))
@@ -361,23 +387,24 @@ def _with_neighbours(points):
     return extra
 
 
-def measure_frequencies(folder, points, step=STEP, temperature=None, rows_out=None):
+def measure_frequencies(folder, points, step=STEP, temperature=None, rows_out=None, unwarp=False, name=None):
     """Return {(code, vctl): Hz} at the settled state, run in up to SESSIONS ngspice sessions side by side."""
     points = [(int(code), float(vctl)) for code, vctl in points]
     if not points:
         raise ValueError("no points to measure")
     extra = _with_neighbours(points)
-    name = "sweep" if temperature is None else f"sweep_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
-    rows = _simulate(Path(folder), points + extra, step, temperature, name)
+    if name is None:
+        name = "sweep" if temperature is None else f"sweep_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
+    rows = _simulate(Path(folder), points + extra, step, temperature, name, unwarp=unwarp)
     table = _settled_table(points, rows, extra)
     if rows_out is not None:
         rows_out.extend(zip(points + extra, rows))
     return table
 
 
-def lock_voltage(folder, code, f_target_hz, step=STEP, temperature=None, grid=DRIFT_GRID):
+def lock_voltage(folder, code, f_target_hz, step=STEP, temperature=None, grid=DRIFT_GRID, unwarp=False):
     """Return the settled control voltage at which code runs at f_target_hz."""
-    table = measure_frequencies(folder, [(code, vctl) for vctl in grid], step, temperature)
+    table = measure_frequencies(folder, [(code, vctl) for vctl in grid], step, temperature, unwarp=unwarp)
     voltages = sorted(vctl for entry, vctl in table if entry == code)
     return crossing_voltage(voltages, [table[(code, vctl)] for vctl in voltages], f_target_hz)
 
@@ -427,7 +454,7 @@ def main():
     points = [(code, vctl) for code in CODES for vctl in GRID] + [(0, vp), (15, vp)]
     print(f"vco: running {len(points)} points in {SESSIONS} sessions side by side", flush=True)
     rows = []
-    table = measure_frequencies(folder, points, STEP, rows_out=rows)
+    table = measure_frequencies(folder, points, TUNING_STEP, rows_out=rows, unwarp=True)
     write_table(folder / "vco_table.csv", rows)
     grid = {key: value for key, value in table.items() if key[1] in GRID}
 
@@ -470,7 +497,7 @@ def main():
     print(f"vco: the search keeps code {searched} at Vp", flush=True)
     centres = [round(vp + offset, 6) for offset in GAIN_OFFSETS]
     near = [(searched, round(centre + sign * GAIN_HALF, 6)) for centre in centres for sign in (-1, 1)]
-    near_table = measure_frequencies(folder, near, STEP)
+    near_table = measure_frequencies(folder, near, TUNING_STEP, unwarp=True, name="near")
     gains = [local_gain(near_table, searched, centre) for centre in centres]
     print(f"search_code = {searched}")
     for name, gain in zip(("k_below", "k_at_vp", "k_above"), gains):
@@ -484,14 +511,14 @@ def main():
     print(f"vco: code {here_code} locks at {here_vctl:.4f} V here", flush=True)
     nearby = [code for code in CODES if abs(code - here_code) <= 2]
     room = measure_frequencies(folder, [(code, vctl) for code in nearby for vctl in (0.75, 1.05)],
-                               STEP, temperature=27.0)
+                               TUNING_STEP, temperature=27.0, unwarp=True)
     code, room_vctl = lock_code(room)
     print(f"vco: code {code} locks at {room_vctl:.4f} V at 27 C", flush=True)
 
     # Lock voltage and Vp at both temperature ends
     ends, presets = {}, {}
     for end in DRIFT_TEMPS:
-        ends[end] = lock_voltage(folder, code, F_TARGET, STEP, temperature=end)
+        ends[end] = lock_voltage(folder, code, F_TARGET, TUNING_STEP, temperature=end, unwarp=True)
         presets[end] = preset_levels(folder, end)[0]
         print(f"vco: code {code} locks at {ends[end]:.4f} V at {end:g} C, Vp {presets[end]:.4f} V", flush=True)
     cold, hot = DRIFT_TEMPS

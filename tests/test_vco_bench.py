@@ -194,6 +194,26 @@ def test_parse_points_rejects_a_ring_down():
         vco_bench.parse_points(figures, [(15, 1.4)])
 
 
+def test_unwarped_known_answer():
+    # tan(x)/x at x = pi * 4 GHz * 5 ps = 0.0628 is 1.001318
+    assert vco_bench.unwarped(4.0e9, 5e-12) == pytest.approx(4.005272e9, rel=2e-7)
+    half = vco_bench.unwarped(4.0e9, 2.5e-12) - 4.0e9
+    assert half == pytest.approx((vco_bench.unwarped(4.0e9, 5e-12) - 4.0e9) / 4, rel=0.01)
+
+
+@pytest.mark.parametrize("frequency, step", [(4.0e9, 50e-12), (0.0, 5e-12), (-4.0e9, 5e-12)])
+def test_unwarped_rejects_a_coarse_step_or_no_frequency(frequency, step):
+    with pytest.raises(ValueError):
+        vco_bench.unwarped(frequency, step)
+
+
+def test_parse_points_unwarps_only_with_a_step():
+    figures = {"f_0": 4.0e9, "amp_0": 0.5, "cm_0": 0.9, "gate_0": -0.03, "grow_0": 1.01}
+    assert vco_bench.parse_points(figures, [(8, 0.9)])[0][2] == 4.0e9
+    row = vco_bench.parse_points(figures, [(8, 0.9)], 5e-12)[0]
+    assert row == (0.9, -0.03, pytest.approx(4.005272e9, rel=2e-7), 0.5, 0.9)
+
+
 def test_parse_points_accepts_a_growing_swing():
     figures = {"f_0": 3.7e9, "amp_0": 0.1, "cm_0": 0.9, "gate_0": 0.0, "grow_0": 1.3}
     assert vco_bench.parse_points(figures, [(15, 1.4)])[0][2] == 3.7e9
@@ -212,6 +232,14 @@ def test_deck_sets_temperature_after_the_header_and_the_step():
     assert lines.index('.include "/h.spice"') < lines.index(".temp 125") < lines.index('.include "/n.spice"')
     assert "tran 1.25e-12 4.3e-09 0 1.25e-12" in deck
     assert "alterparam bit0=1" in deck and "alterparam bit2=1" in deck and "alterparam bit1=0" in deck
+
+
+def test_short_sweeps_stay_in_one_session():
+    print("splitting 98, 25, 12 and 6 points")
+    sizes = {count: [len(part) for part in vco_bench.split_points(list(range(count)), 4)]
+             for count in (98, 25, 12, 6)}
+    assert sizes == {98: [25, 25, 25, 23], 25: [13, 12], 12: [12], 6: [6]}
+    assert sum(vco_bench.split_points(list(range(98)), 4), []) == list(range(98))
 
 
 def test_deck_without_temperature_keeps_the_header():
@@ -310,3 +338,20 @@ def test_preset_deck_reads_both_levels():
     assert ".temp -40" in deck
     assert "level_low level_high yc_preset" in deck
     assert "print vp_v level_low_v level_high_v" in deck
+
+
+def test_sweep_unwarps_only_when_asked(monkeypatch, tmp_path):
+    print("running a faked 5 ps sweep with and without the warp removed")
+    figures = {"f_0": 4.0e9, "amp_0": 0.5, "cm_0": 0.7, "gate_0": -0.06, "grow_0": 1.01,
+               "f_1": 3.9e9, "amp_1": 0.5, "cm_1": 0.7, "gate_1": -0.06, "grow_1": 1.01}
+    decks = []
+    monkeypatch.setattr(spicerun, "header_and_netlist", lambda: ("/h.spice", "/n.spice"))
+    monkeypatch.setattr(spicerun, "run", lambda deck, folder, name: decks.append(deck) or tmp_path / "x.log")
+    monkeypatch.setattr(spicerun, "measures", lambda log: figures)
+    points = [(8, 0.9), (8, 1.0)]
+    raw = vco_bench._simulate(tmp_path, points, 5e-12, None, "sweep")
+    fixed = vco_bench._simulate(tmp_path, points, 5e-12, None, "sweep", unwarp=True)
+    assert [row[2] for row in raw] == [4.0e9, 3.9e9]
+    assert fixed[0][2] == pytest.approx(4.005272e9, rel=2e-7)
+    assert fixed[1][2] - 3.9e9 == pytest.approx((4.005272e9 - 4.0e9) * (3.9 / 4.0) ** 3, rel=0.01)
+    assert all("tran 5e-12 4.3e-09 0 5e-12" in deck for deck in decks) and len(decks) == 2
