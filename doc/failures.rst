@@ -866,3 +866,85 @@ Run helpers
   half the time and gave the same figures, but in the next clean-clone run the tt probe, whose operating
   point gmin stepping had found, failed through source stepping and fell back on the transient operating
   point, so the loop bench failed there. The loop decks step gmin again.
+
+- A clean-clone CI run on a second machine of this kind, on commit 70a8c7b, took 4425 s and ended
+  SIGNOFF FAIL, because the model bench ran past its 45 minutes at every corner. The sign-off spent
+  13 526 s of CPU on this machine in a clean-clone run of the same commit (1845 s of wall time), so a
+  machine two or three times slower had no room. Every command bench now prints the CPU time of its
+  ngspice runs, and CI prints that of each ``signoff run``, so that a change is judged by CPU time.
+
+- The loop bench's own model runs measured the pump's charge at every trim and both temperature ends,
+  about 350 s of CPU a corner. They now measure the band and trim that the loop runs, at the ends that
+  the model uses at the corner: 125 °C at ss and -40 °C at ff, where the model reads the corner's own
+  end, and both ends at tt, where it interpolates to 27 °C. The agreement figures of a clean-clone run
+  came out the same (tt 17.45%, ss 6.93%, ff 9.25%) in 120 s at ss and ff and 240 s at tt. Measured
+  at 27 °C itself, the tt model's K is -355 MHz/V against the -368 MHz/V interpolated between the
+  ends, and its agreement is 20.5% at a fitted gain of 1.205, so the interpolation hides 3.5% of K at tt.
+  The bench keeps the model's own interpolation, since the agreement row judges the model that the
+  other rows use.
+
+- The loop bench ran two probes 15 mV either side of its prediction and a third at the line's crossing,
+  83 to 148 s of CPU a corner. One probe at the prediction now places the start, with the fine runs'
+  gain, and its comparators set the trim. Where the main run's own comparators read another trim at the
+  release, it stops there and runs once more with that trim. At ss the probe took 49 s and the loop's
+  figures stayed within their scatter (23.06 ps and 7.25% against 24.75 ps and 6.93%).
+
+- A 7.5 ps maximum step in the loop deck took 21% less CPU in the main run at ss (692 against 871 s),
+  but the trapezoidal rule's frequency warp grew from about 5 to 11 MHz, so the lock voltage moved by
+  14 mV and the probe's comparators read below instead of between, which set trim -5 instead of -4. The
+  deck keeps its 5 ps step.
+
+- The main run cannot be shortened. At ss the error rose to +44 ps 40 cycles after the 300 ps step and
+  then fell by about 0.3 ps a cycle, from +43 to +21 ps over the last 80 cycles, toward about +16 ps.
+  That tail is the slow mode of the filter's zero, with a time constant of about 48 cycles, so fewer
+  cycles would judge more of the tail and not the settled error.
+
+- The model's charge tables on the loop's node took about 98 s each, six a corner. Run at reltol 1e-5
+  with a 100 ps maximum step instead of 3e-6 and 20 ps, they took half the time, and the slope moved by
+  +0.01% at tt, -40 °C and trim -5, -0.22% at ff, -40 °C and trim 0 and -0.25% at ss, 125 °C and trim
+  -4, with the zero 0.04 ps later at each. Running each fine skew for one cycle instead of two saved
+  another quarter, but took 1.2% off the slope at ss, 125 °C and trim -4, so the node's swing from the
+  cycle before still matters and the repeats stay. A 400 ps step moved the slope on the loop's node by
+  0.9 to 1.6% with the grid in other orders, and the table's order stays as it was, the fine grid first,
+  because run after the wide skews below zero the fine grid read the slope 3.9% higher.
+
+- The charge bench's 16 decks measured 69 skews each, most of them neighbours of the row's points read
+  for interpolation. A three-cycle run now estimates the zero-charge skew within 0.2 ps, and the decks
+  place the fine grid and the row's points about it, 19 skews, at a 400 ps maximum step on the held node.
+  The bench took 465 s of CPU instead of 1336 s, with every ratio within 0.0045 of before.
+
+- The oscillator's tuning sweeps ran at a 1.25 ps step. At 5 ps with the trapezoidal warp,
+  (2 pi f h)^2 / 12, taken out in the bench, the frequencies read 0.2 to 0.5 MHz higher, most of which
+  the 1.25 ps runs had read too low, and the vco bench took 460 s instead of 1116 s. A larger kick, a
+  shorter settling and a start that follows the gate offset were faster still, but moved the gain
+  reading near 0.4 V by 60 MHz/V at tt and -40 °C and put it above zero at ss and -40 °C, so they were
+  not kept. signoff/pending lists the gain sign of settled runs as open.
+
+- The gate settling and switch stress runs started the tail node at a fixed 0.8 V, 50 to 160 mV off its
+  running level, and the switches' channel nodes then recovered for about 80 ns. They now start from
+  the level that a short probe run finds. The gate settling ratio at tt fell from 1.070 to 1.003 and at
+  ff from 1.082 to 1.015, because most of the old figure was the drift from the fixed start (260 kHz
+  from 15 to 300 ns at tt and 1.2 V against 55 kHz now), and the switch stress read at 10 ns moved by
+  up to 89 mV at ff. The three benches took 287 s instead of about 700 s.
+
+- The flow took 320 s of CPU with one thread against 295 s with three, because pin access alone takes
+  107 s in global routing and 81 s again in detailed routing. The flow keeps three threads.
+
+- In the block decks, a looser window comparator ramp halved tb_window's time but moved hyst_hi at ff
+  and 1.89 V from 17.91 to 14.93 mV, and a 20 or 40 ns step moved hyst_lo by 0.4 to 1 mV, against
+  1.4 mV of margin at ff and 125 °C. The r7_offset deck moved by 0.04 to 0.96 ps under every looser
+  step or tolerance tried. Both decks are unchanged.
+
+- ngspice's device bypass took 20% off a 30 ns piece of the loop deck at ss, where each time point needs
+  3.9 Newton iterations at reltol 5e-5, and the whole loop bench at ss took 818 s of CPU instead of
+  1151 s. But the settled error rose from 23.06 to 31.65 ps, over the 25 ps of lock_corners, and the
+  zero of the loop's charge a cycle moved from +11.1 to +22.5 ps, so bypass adds to the varactor's
+  charge error that the tight reltol holds down. A larger abstol or vntol saved 2 to 7% more on top of
+  bypass. Bypass in r7_offset moved the offset by 0.16 ps, and in tb_window the high hysteresis by
+  0.5 mV, and reltol 1e-5 in r7_offset saved 4%, so none of these is kept.
+
+- After these changes a clean-clone CI run on commit 4743e5a took 7669 s of CPU (7617 s in ``signoff run
+  signoff/yardclock.toml``) and 1327 s of wall time on eight cores, against 13 526 s and 1829 s on commit
+  70a8c7b. The loop bench's three main runs take 2459 s of it and the model bench's 18 charge tables
+  about 1040 s, and neither can be cut further without moving a figure, so the sign-off spends 57% of
+  its earlier CPU time and not half. signoff/pending lists that aim as open.

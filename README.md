@@ -114,7 +114,7 @@ In the CI run on commit 7f73dc5, ngspice took 846 s for the transistor loop's 1.
 
 ## Loop run
 
-The loop bench finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step; the oscillator runs of each search step and of the start point run side by side, an ngspice session each, on one thread each. Two short runs of the loop deck itself then hold the pump off 15 mV either side of that prediction, and the run starts where the straight line through their feedback periods meets the reference period, because the whole deck's operating point can differ from the oscillator runs'. A third short run holds from that start, and its gain comparators give the outcome from which the trim is set as the sequencer would. Once the trim is known, the model's parameters are measured at the corner in a process of its own, alongside the main run, with the pump's charge at that trim alone. The main run is that run continued, and it holds the trim from its start, because switching the trim bits leaves the pump's charge low for about 100 ns. The run fails if its own comparators read another outcome at the release. The loop bench's runs take free cores ahead of the other benches', since its main run is the longest of a sign-off run. A run whose operating point fell back on ngspice's transient fallback, which ignores the deck's .ic lines, fails. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 112 reference cycles and then the 16 that are judged. The phase error is the largest |t_fb - t_ref| at the detector's ports over those 16 cycles, and the agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step. The bench also reads the pump's charge a cycle in the running loop from the filter's charge balance and prints its slope and zero near lock beside the model table's at the same skews (loop_charge_slope_ua, table_charge_slope_ua), which no row judges.
+The loop bench finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step. The search's own two runs of the kept code give a first guess, and two runs 30 mV either side of it place the crossing. The oscillator runs of each step run side by side, an ngspice session each, on one thread each. One short run of the loop deck itself then holds the pump off at the prediction, and its feedback period, at the gain of the two fine runs, moves the start to the lock voltage, because the whole deck's operating point can differ from the oscillator runs'. Its gain comparators give the outcome from which the trim is set as the sequencer would. Once the trim is known, the model's parameters are measured in a process of its own, alongside the main run, at that band and trim and at the temperature ends that the model uses at the corner (125 °C at ss, -40 °C at ff, both at tt). The main run holds the trim from its start, because switching the trim bits leaves the pump's charge low for about 100 ns. Where its own comparators read another outcome at the release, it stops there and runs once more from the start with that trim, and the parameter runs start again at it. The loop bench's runs take free cores ahead of the other benches', since its main run is the longest of a sign-off run. A run whose operating point fell back on ngspice's transient fallback, which ignores the deck's .ic lines, fails. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 112 reference cycles and then the 16 that are judged. The phase error is the largest |t_fb - t_ref| at the detector's ports over those 16 cycles, and the agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step. The bench also reads the pump's charge a cycle in the running loop from the filter's charge balance and prints its slope and zero near lock beside the model table's at the same skews (loop_charge_slope_ua, table_charge_slope_ua), which no row judges.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
