@@ -1031,6 +1031,17 @@ def near_codes(bank_rows):
 
 # Whole measurement
 
+def _corner():
+    """(header, netlist, blocks, corner, vdd, temperature) of the corner that signoff runs the bench at."""
+    header, netlist = spicerun.header_and_netlist()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not (math.isfinite(vdd) and math.isfinite(temperature)):
+        raise RuntimeError("SIGNOFF_VDD and SIGNOFF_TEMP must name the corner")
+    return header, netlist, Blocks(header, netlist), corner, vdd, temperature
+
+
 def measure(folder, trims=None, parallel=None):
     """Run the block decks at the corner in folder and return its LoopParameters.
 
@@ -1040,13 +1051,7 @@ def measure(folder, trims=None, parallel=None):
     trims = charge_trims() if trims is None else sorted(trims)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = spicerun.header_and_netlist()
-    blocks = Blocks(header, netlist)
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    if not (math.isfinite(vdd) and math.isfinite(temperature)):
-        raise RuntimeError("SIGNOFF_VDD and SIGNOFF_TEMP must name the corner")
+    header, netlist, blocks, corner, vdd, temperature = _corner()
 
     # Run the charge decks beside the block runs
     charge, (preset, window, pump, loop_filter, load, curves, bank, supply) = spicerun.side_by_side([
@@ -1089,13 +1094,7 @@ def measure_step(folder, band, trim):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = spicerun.header_and_netlist()
-    blocks = Blocks(header, netlist)
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    if not (math.isfinite(vdd) and math.isfinite(temperature)):
-        raise RuntimeError("SIGNOFF_VDD and SIGNOFF_TEMP must name the corner")
+    header, netlist, blocks, corner, vdd, temperature = _corner()
     if band not in CODES or trim not in TRIMS:
         raise ValueError(f"band {band} and trim {trim} must be codes of 0 to 15 and {TRIMS[0]} to {TRIMS[-1]}")
 
