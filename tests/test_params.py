@@ -1,5 +1,6 @@
 # Tests of the loop parameter fits and tables
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -548,3 +549,22 @@ def test_the_step_is_measured_at_the_ends_that_the_model_uses():
     assert params.step_ends(-40.0) == (-40.0,)
     assert params.step_ends(27.0) == params.ENDS
     assert params.step_ends(124.0) == params.ENDS
+
+
+def test_corner_needs_its_supply_and_temperature(monkeypatch, tmp_path):
+    print("params: the parameter benches fail without the corner's supply and temperature")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    spice = Path(__file__).resolve().parents[1] / "spice"
+    netlist.write_text("".join((spice / f"{cell}.spice").read_text()
+                               for cell in ("yc_bias", "yc_cp", "yc_lpf", "yc_preset", "yc_window")))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    _, _, _, corner, vdd, temperature = params._corner()
+    assert (corner, vdd, temperature) == ("ss", 1.71, 125.0)
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(RuntimeError, match="must name the corner"):
+        params._corner()
