@@ -901,8 +901,12 @@ Run helpers
 
 - The model's charge tables on the loop's node took about 98 s each, six a corner. Run at reltol 1e-5
   with a 100 ps maximum step instead of 3e-6 and 20 ps, they took half the time, and the slope moved by
-  +0.01% at tt, -40 °C and trim -5, -0.22% at ff, -40 °C and trim 0 and -0.25% at ss, 125 °C and trim
-  -4, with the zero 0.04 ps later at each. Running each fine skew for one cycle instead of two saved
+  +0.01% at tt, -40 °C and trim -5, -0.22% at ff, -40 °C and trim 0, -0.25% at ss, 125 °C and trim -4
+  and +0.95% at ss, -40 °C and trim -4, with the zero 0.04 ps or less away. The last of these raised
+  saved_parameters at ss from 0.44 to 0.76, because the saved case already stood 1.3% from the fresh
+  slope there. The change is kept for its 500 s of CPU, since the 3% tolerance of the saved slope and
+  the 20% of model_agreement are far wider, but it is the largest move of any figure in this work.
+  Running each fine skew for one cycle instead of two saved
   another quarter, but took 1.2% off the slope at ss, 125 °C and trim -4, so the node's swing from the
   cycle before still matters and the repeats stay. A 400 ps step moved the slope on the loop's node by
   0.9 to 1.6% with the grid in other orders, and the table's order stays as it was, the fine grid first,
@@ -947,4 +951,6 @@ Run helpers
   signoff/yardclock.toml``) and 1327 s of wall time on eight cores, against 13 526 s and 1829 s on commit
   70a8c7b. The loop bench's three main runs take 2459 s of it and the model bench's 18 charge tables
   about 1040 s, and neither can be cut further without moving a figure, so the sign-off spends 57% of
-  its earlier CPU time and not half. signoff/pending lists that aim as open.
+  its earlier CPU time and not half. The run on commit d86e146, with the same benches, took 7997 s of
+  CPU and 1280 s of wall time, and 2061 s on four cores with every row valued. signoff/pending lists
+  the aim as open.

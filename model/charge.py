@@ -28,8 +28,8 @@ STEP = 1e-12
 MAX_STEP = 400e-12
 RELTOL = 3e-6
 # The loop node's tables run at 1e-5 and 100 ps, in half the time of 3e-6 and 20 ps. Against those, the
-# slope moved by +0.01% at tt, -40 C and trim -5, by -0.22% at ff, -40 C and trim 0 and by -0.25% at ss,
-# 125 C and trim -4, and the zero by +0.04 ps at each.
+# slope moved by +0.01% at tt, -40 C and trim -5, by -0.22% at ff, -40 C and trim 0, by -0.25% at ss,
+# 125 C and trim -4 and by +0.95% at ss, -40 C and trim -4, and the zero by 0.04 ps or less.
 TABLE_MAX_STEP = 100e-12
 TABLE_RELTOL = 1e-5
 

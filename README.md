@@ -20,37 +20,37 @@ The band is searched with vctl held at a preset Vp(T) from a replica of the vara
 
 ## Results
 
-The figures below come from one clean-clone CI run of `make test` on this machine, on commit 7f73dc5, with an empty HOME (`.ci/run`, 1951 s). It ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), and the table was written from that run's folder by `make results` (scripts/results.py). Every bench that holds yc_bank simulated the bank's capacitance extraction, with the other blocks as schematics with junction areas and estimated wire loads, and the source column says "extracted bank" for these. The model's rows use parameters that its bench measured on the same netlists at the same corner. Each figure is the worst over the temperatures and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The rows of the specification are below, and doc/datasheet.md gives every row of the configuration.
+The figures below come from one clean-clone CI run of `make test` on this machine, on commit d86e146, with an empty HOME (`.ci/run`, 1280 s). It ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), and the table was written from that run's folder by `make results` (scripts/results.py). Every bench that holds yc_bank simulated the bank's capacitance extraction, with the other blocks as schematics with junction areas and estimated wire loads, and the source column says "extracted bank" for these. The model's rows use parameters that its bench measured on the same netlists at the same corner. Each figure is the worst over the temperatures and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The rows of the specification are below, and doc/datasheet.md gives every row of the configuration.
 
 | Row | Limit | tt | ss | ff | Status | Bench | Source |
 |---|---|---|---|---|---|---|---|
+| `lock_typical` | ≤ 25 ps | 19.82 |  |  | pass | `loop` | extracted bank |
+| `lock_corners` | ≤ 25 ps | 19.82 | 23.05 | 7.133 | pass | `loop` | extracted bank |
+| `model_agreement` | ≤ 20% | 17.61 | 7.186 | 10.03 | pass | `loop` | extracted bank |
+| `power` | ≤ 36 mW | 20.23 |  |  | pass | `loop` | extracted bank |
 | `coverage_low` | ≤ 3.9 GHz | 3.611 | 3.448 | 3.767 | pass | `vco` | extracted bank |
-| `coverage_high` | ≥ 4.1 GHz | 4.399 | 4.277 | 4.515 | pass | `vco` | extracted bank |
-| `band_overlap` | ≥ 0.333 steps | 3.999 | 3.714 | 4.209 | pass | `vco` | extracted bank |
-| `bandwidth` | 2.5 to 4 MHz | 2.627 to 3.323 | 2.795 to 3.625 | 2.55 to 3.14 | pass | `model` | model, extracted bank |
-| `phase_margin` | ≥ 55 deg | 63.46 | 64.5 | 61.35 | pass | `model` | model, extracted bank |
-| `jitter` | ≤ 1.5 ps | 0.5598 | 0.4664 | 0.4244 | pass | `model` | model, extracted bank |
-| `jitter_stretch` | ≤ 1 ps (stretch) | 0.5598 | 0.4664 | 0.4244 | pass | `model` | model, extracted bank |
-| `spur` | ≤ -40 dBc | -71.84 | -73.59 | -72.7 | pass | `spur` | extracted bank |
-| `spur_stretch` | ≤ -45 dBc (stretch) | -71.84 | -73.59 | -72.7 | pass | `spur` | extracted bank |
-| `hold_vctl_low` | ≥ 0.4 V | 0.557 | 0.6181 | 0.4962 | pass | `model` | model, extracted bank |
-| `hold_vctl_high` | ≤ 1.4 V | 1.196 | 1.096 | 1.132 | pass | `model` | model, extracted bank |
+| `coverage_high` | ≥ 4.1 GHz | 4.399 | 4.277 | 4.516 | pass | `vco` | extracted bank |
+| `band_overlap` | ≥ 0.333 steps | 3.999 | 3.716 | 4.214 | pass | `vco` | extracted bank |
+| `bandwidth` | 2.5 to 4 MHz | 2.61 to 3.324 | 2.824 to 3.669 | 2.547 to 3.131 | pass | `model` | model, extracted bank |
+| `phase_margin` | ≥ 55 deg | 63.45 | 64.41 | 61.32 | pass | `model` | model, extracted bank |
+| `jitter` | ≤ 1.5 ps | 0.5602 | 0.4677 | 0.4255 | pass | `model` | model, extracted bank |
+| `jitter_stretch` | ≤ 1 ps (stretch) | 0.5602 | 0.4677 | 0.4255 | pass | `model` | model, extracted bank |
+| `spur` | ≤ -40 dBc | -71.85 | -73.61 | -72.73 | pass | `spur` | extracted bank |
+| `spur_stretch` | ≤ -45 dBc (stretch) | -71.85 | -73.61 | -72.73 | pass | `spur` | extracted bank |
+| `hold_vctl_low` | ≥ 0.4 V | 0.5581 | 0.6191 | 0.498 | pass | `model` | model, extracted bank |
+| `hold_vctl_high` | ≤ 1.4 V | 1.197 | 1.097 | 1.133 | pass | `model` | model, extracted bank |
 | `hold_slips` | ≤ 0 slips | 0 | 0 | 0 | pass | `model` | model, extracted bank |
 | `lock_time` | ≤ 20 us | 14.4 | 14.4 | 14.4 | pass | `model` | model, extracted bank |
-| `duty` | 47 to 53% | 49.66 to 50.68 |  |  | pass | `buffer` | schematic |
-| `lock_typical` | ≤ 25 ps | 19.82 |  |  | pass | `loop` | extracted bank |
-| `lock_corners` | ≤ 25 ps | 19.82 | 23.22 | 7.415 | pass | `loop` | extracted bank |
-| `model_agreement` | ≤ 20% | 17.45 | 6.928 | 9.253 | pass | `loop` | extracted bank |
-| `power` | ≤ 36 mW | 20.23 |  |  | pass | `loop` | extracted bank |
+| `duty` | 47 to 53% | 49.65 to 50.68 |  |  | pass | `buffer` | schematic |
 | `logic_bench` | ≤ 0 failures | 0 |  |  | pass | `logic` | RTL in Icarus |
 | `logic_reset` | ≤ 0 outputs | 0 |  |  | pass | `logic` | RTL in Icarus |
 | `logic_setup` | ≥ 0 ns | 1.476 |  |  | pass | `flow` | routed logic |
 | `logic_hold` | ≥ 0 ns | 0.1054 |  |  | pass | `flow` | routed logic |
 | `logic_route` | ≤ 0 violations | 0 |  |  | pass | `flow` | routed logic |
 
-Every row of the specification is met at every corner in that run. The lowest bandwidth, 2.55 MHz at ff against 2.5 MHz, has the least margin, and the settled phase error at ss is 23.22 ps against 25 ps. That error was 35.0 ps while the loop deck ran at ngspice's default reltol of 1e-3, at which each step's Newton solution stops on the same side of the varactor's sharply bent charge under the tank's swing, so the varactor appeared to charge vctl at about 0.27 µA that the pump had to cancel. The kit's pfet_01v8 has no DC path between gate and channel, and `make varactor-drift` shows the drift falling with reltol (0.25 µA at 1e-3, 0.042 µA at 5e-5, 0.007 µA at 1e-5 for one section at a 5 ps step), so the loop deck runs at reltol 5e-5 with the KLU solver. The loop's figures are converged in reltol: `signoff sim signoff/yardclock.toml loop --corner X` with the deck at 1e-5, and ngspice's trtol raised by the same factor so that the step control stays as at the default, gave 19.79, 24.65 and 8.15 ps and 11.4, 17.3 and 12.6% at tt, ss and ff (scratch branch off commit 730b1d8, extracted bank). The transistor loop still settles away from the zero net charge of the model's charge table, 24 ps below it at tt, 15 ps above at ss and 14 ps below at ff. At tt and ff the cause is measured. The varactor's wells sit on vctl and put the tank's second harmonic on it (119 mV peak to peak at tt), at a fixed phase of the pump's switching. With 1 kohm between vctl and the wells and 0.5 pF more on the pump's side (scratch branch off commit 456d683, `signoff sim signoff/yardclock.toml loop --corner X`, extracted bank), the transistor loop ended within 8 ps of the CI run's model trajectory at tt and 5 ps at ff, but at ss it stayed 17 ps above and its settled error rose to 25.08 ps, outside the row, so that network is not in the design and the ss difference is still open. The model's charge tables are measured on the loop's own node (the filter and 1.5 pF, each skew within 16 ps of zero run twice at the reference's period), where the slope near lock is 0.93 to 0.98 of the pump's DC current over the corners against 1.01 to 1.03 with the output held on 1 nF, and the trim table was placed again on them. The transistor loop's trajectory then fits the model's at 1.174, 0.931 and 0.934 times its loop gain at tt, ss and ff (the CI run above). The cause is measured: the tank's second harmonic on vctl turns the pump's charge a cycle into a staircase in skew, and with that ripple injected in the charge deck the model follows the transistor trajectories within 2 to 4% at a fitted gain of 0.96 to 1.00 (scratch decks on the records of the CI run on commit 5db3579). The model's tables do not carry the ripple, and if the fitted factors held at every lock point, the lowest bandwidth at ff would be about 2.38 MHz, so that end of the bandwidth row is not shown true of the transistors. signoff/pending gives the open items, and doc/failures.rst the runs.
+Every row of the specification is met at every corner in that run. The lowest bandwidth, 2.55 MHz at ff against 2.5 MHz, has the least margin, and the settled phase error at ss is 23.05 ps against 25 ps. That error was 35.0 ps while the loop deck ran at ngspice's default reltol of 1e-3, at which each step's Newton solution stops on the same side of the varactor's sharply bent charge under the tank's swing, so the varactor appeared to charge vctl at about 0.27 µA that the pump had to cancel. The kit's pfet_01v8 has no DC path between gate and channel, and `make varactor-drift` shows the drift falling with reltol (0.25 µA at 1e-3, 0.042 µA at 5e-5, 0.007 µA at 1e-5 for one section at a 5 ps step), so the loop deck runs at reltol 5e-5 with the KLU solver. The loop's figures are converged in reltol: `signoff sim signoff/yardclock.toml loop --corner X` with the deck at 1e-5, and ngspice's trtol raised by the same factor so that the step control stays as at the default, gave 19.79, 24.65 and 8.15 ps and 11.4, 17.3 and 12.6% at tt, ss and ff (scratch branch off commit 730b1d8, extracted bank). The transistor loop still settles away from the zero net charge of the model's charge table, 24 ps below it at tt, 15 ps above at ss and 14 ps below at ff. At tt and ff the cause is measured. The varactor's wells sit on vctl and put the tank's second harmonic on it (119 mV peak to peak at tt), at a fixed phase of the pump's switching. With 1 kohm between vctl and the wells and 0.5 pF more on the pump's side (scratch branch off commit 456d683, `signoff sim signoff/yardclock.toml loop --corner X`, extracted bank), the transistor loop ended within 8 ps of the CI run's model trajectory at tt and 5 ps at ff, but at ss it stayed 17 ps above and its settled error rose to 25.08 ps, outside the row, so that network is not in the design and the ss difference is still open. The model's charge tables are measured on the loop's own node (the filter and 1.5 pF, each skew within 16 ps of zero run twice at the reference's period), where the slope near lock is 0.93 to 0.98 of the pump's DC current over the corners against 1.01 to 1.03 with the output held on 1 nF, and the trim table was placed again on them. The transistor loop's trajectory then fits the model's at 1.176, 0.928 and 0.926 times its loop gain at tt, ss and ff (the CI run above). The cause is measured: the tank's second harmonic on vctl turns the pump's charge a cycle into a staircase in skew, and with that ripple injected in the charge deck the model follows the transistor trajectories within 2 to 4% at a fitted gain of 0.96 to 1.00 (scratch decks on the records of the CI run on commit 5db3579). The model's tables do not carry the ripple, and if the fitted factors held at every lock point, the lowest bandwidth at ff would be about 2.38 MHz, so that end of the bandwidth row is not shown true of the transistors. signoff/pending gives the open items, and doc/failures.rst the runs.
 
-Both stretch rows hold with margin. The jitter is 0.56 ps at tt, 0.44 ps under its 1.0 ps stretch limit, and the spur -71.8 dBc at tt, 26.8 dB under its -45 dBc stretch limit. The drawn bank's own configuration, from `signoff run signoff/bank.toml` in the same CI run, passed DRC in KLayout and Magic, LVS in netgen and its band step row, with 12 156 µm² of area. In the same run the planted faults in the pump's trim legs, the logic's search direction and the pump's sink were caught by the trim step, logic bench and pump mismatch rows. The doubled pump sink no longer moves the spur row, so that entry is listed as open.
+Both stretch rows hold with margin. The jitter is 0.56 ps at tt, 0.44 ps under its 1.0 ps stretch limit, and the spur -71.85 dBc at tt, 26.85 dB under its -45 dBc stretch limit. The drawn bank's own configuration, from `signoff run signoff/bank.toml` in the same CI run, passed DRC in KLayout and Magic, LVS in netgen and its band step row, with 12 156 µm² of area. In the same run the planted faults in the pump's trim legs, the logic's search direction and the pump's sink were caught by the trim step, logic bench and pump mismatch rows. The doubled pump sink no longer moves the spur row, so that entry is listed as open.
 
 `signoff run --release signoff/yardclock.toml` was last run on commit 5db3579, in a clone with the locked limits beside it, and took 2291 s. It ended SIGNOFF FAIL, because a release carries no open item. The lock comparison passed, every row of the specification was met at every corner with the figures of the table above, and what stood open was the pump's own static offset row (`pump_offset`, +27.3 ps at 0.45 V and tt against 15 ps) and the doubled pump sink that the spur row does not catch. Both have their figures and reasons in signoff/pending. The pump's offset has three recorded attempts in doc/failures.rst and the fault none yet. The bandwidth row is met by the model, but the transistor loop's fitted gain would leave its low end at ff near 2.38 MHz (`loop_gain_scale` in signoff/pending).
 
@@ -83,7 +83,17 @@ signoff sim signoff/yardclock.toml model --corner ss
 signoff sim signoff/yardclock.toml vco --corner ff --at temp=125
 ```
 
-CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. The last clean-clone run with an empty HOME, on commit 7f73dc5, took 1951 s (32.5 minutes) on this machine with 8 cores, over the 30 minutes that CI aims at, and ended SIGNOFF OPEN, with everything that failed on the pending list. Its spec group took 1724 s and its planted faults 182 s. The run on commit f98b8d3, before the charge bench took cores first, took 1852 s (spec group 1660 s, faults 153 s), so that change is taken back and the code is again that of commit f98b8d3 apart from comments. signoff starts the benches in the order of their rows, so the loop runs start after the oscillator, model, spur and buffer benches, about 4 minutes in. Their band search and probes then take 3 to 5 minutes and each main run 13 to 16 minutes of ngspice on one core, and the block benches, which get few cores while the loop runs, end 4 minutes after them. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder. The loop's runs and those of the benches that signoff starts ahead of it take free cores first, and every other run yields at a niceness of 5, so the benches never hold more runs than there are cores. The charge, spur, R3 and R7 decks hold their time step by a tight reltol with a 20 ps maximum step, which reads their figures as a small fixed step does in a third to a half of the time. The drawn bank's configuration passed in a few seconds. signoff/pending lists the 30-minute aim as open (`ci_wall_time`). The run before these changes, on commit 5db3579, took 2336 s.
+CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow scripts must already be installed, and the flow bench fails without them. `make test` prints the CPU and wall time of each `signoff run`, and every command bench prints the CPU time of its ngspice runs (`ngspice_cpu_s`) and its own (`cpu_s`) at the end of its log. Judge a change by these CPU times, because the wall time follows the machine's load. The clean-clone runs with an empty HOME gave these figures.
+
+| Run | Commit | Cores | CPU time | Wall time | Verdict |
+|---|---|---|---|---|---|
+| Before the sign-off was cut down | 70a8c7b | 8 | 13 526 s | 1829 s | SIGNOFF OPEN |
+| `.ci/run` | d86e146 | 8 | 7997 s | 1280 s | SIGNOFF OPEN |
+| `taskset -c 0-3 bash .ci/run` | 2a90cbd | 4 | 7827 s | 2061 s | SIGNOFF OPEN |
+
+The eight-core run is within the 30 minutes that CI aims at. The four-core run stands in for a slower machine. Every row had a value in it and no bench ran out of time. Its longest benches were the loop at ff (19.4 minutes) and the model at tt (14.1 minutes), against time-outs of 75 and 60 minutes, and its benches are those of commit d86e146. Each bench's `minutes` in signoff/yardclock.toml is at least three times its longest time in the eight-core run on commit 4743e5a, whose benches are also those of d86e146, and the comment beside it gives both figures. The CPU time is 59% of the earlier figure, against the half that the sign-off aims at, so signoff/pending lists that aim as open (`ci_cpu_time`) and doc/failures.rst gives the attempts. The loop bench's three main runs take about 2460 s of it and the model bench's 18 charge tables about 1040 s.
+
+signoff starts the benches in the order of their rows, and the closed-loop rows come first, so the three loop runs start at once. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder. The loop's runs take free cores first and every other run yields at a niceness of 5, so the benches never hold more runs than there are cores. The charge bench's decks on 1 nF step at up to 400 ps and the model's charge tables at up to 100 ps at reltol 1e-5, the spur bench steps at up to 100 ps, R3 runs at reltol 1e-4 with a 400 ps maximum step, and R7 keeps reltol 3e-6 with a 20 ps maximum step. The tuning sweeps run at a 5 ps step with the trapezoidal rule's frequency warp taken out. The drawn bank's configuration passes in a few seconds.
 
 ## Files
 
@@ -103,7 +113,7 @@ CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow
 
 ## Model
 
-The model bench (`model`) first measures the blocks at the corner through the same netlists as the other benches: the bank at Vp(T) for every code, K(vctl) of the codes that a search can keep at 3.9, 4.0 and 4.1 GHz at -40 and 125 °C, the pump at every trim code and both temperature ends, the filter and the whole vctl node, the varactor's gate network, Vp(T) and its levels, and the comparators. It also measures the charge that the detector and pump deliver in a cycle against the skew at the detector's ports, wired as at the loop level, at trim 0 (the search's) and every code of the trim table, at both temperature ends and vctl 0.9 V. These charge runs drive the loop's own node (the filter and 1.5 pF for the varactor and the other blocks on vctl, its mean held at vctl through 1 Mohm) at the reference period, and each skew within 30 ps of zero runs for two cycles, of which the second counts. They go side by side with the others, and every run of the model's parameters waits for a free core behind the runs of the other benches. It then runs the loop one reference cycle at a time, and each detector pulse delivers the measured charge for its skew. The linear loop, the noise budget and the hold figures take the charge's slope at its zero as the pump current. With the sensed-reset detector and vctl held on 1 nF that slope is 1.01 to 1.03 times the DC current at every corner and trim (`charge_slope`), where the earlier detector's runt output gave 1.7 to 2.3 times. On the loop's node it is 0.93 to 0.98 times the DC current (the model benches of the CI run). The hold runs search the band at either temperature end, on every code that a count error of one can give, step the supply from 1.71 to 1.89 V and back, set the trim that the logic would set, and ramp from -40 to 125 °C and back. Bandwidth and phase margin are judged at every lock point that the hold runs visit. Lock time comes from the RTL in Icarus under cocotb, closed around the same model from reset to lock. The jitter is a Leeson estimate from simulated sensitivities and device noise (tank Q from the opened oscillator's phase slope, F and the 1/f³ corner fitted to .noise and 20 to 50 charge kicks), not a noise simulation.
+The model bench (`model`) first measures the blocks at the corner through the same netlists as the other benches: the bank at Vp(T) for every code, K(vctl) of the codes that a search can keep at 3.9, 4.0 and 4.1 GHz at -40 and 125 °C, the pump at every trim code and both temperature ends, the filter and the whole vctl node, the varactor's gate network, Vp(T) and its levels, and the comparators. It also measures the charge that the detector and pump deliver in a cycle against the skew at the detector's ports, wired as at the loop level, at trim 0 (the search's) and every code of the trim table, at both temperature ends and vctl 0.9 V. These charge runs drive the loop's own node (the filter and 1.5 pF for the varactor and the other blocks on vctl, its mean held at vctl through 1 Mohm) at the reference period, and each skew within 16 ps of zero runs for two cycles, of which the second counts. These tables run at reltol 1e-5 with a 100 ps maximum step, which reads the slope within 1% of 3e-6 and 20 ps in half the time. They go side by side with the others, and every run of the model's parameters waits for a free core behind the runs of the other benches. It then runs the loop one reference cycle at a time, and each detector pulse delivers the measured charge for its skew. The linear loop, the noise budget and the hold figures take the charge's slope at its zero as the pump current. With the sensed-reset detector and vctl held on 1 nF that slope is 1.01 to 1.03 times the DC current at every corner and trim (`charge_slope`), where the earlier detector's runt output gave 1.7 to 2.3 times. On the loop's node it is 0.93 to 0.98 times the DC current (the model benches of the CI run). The hold runs search the band at either temperature end, on every code that a count error of one can give, step the supply from 1.71 to 1.89 V and back, set the trim that the logic would set, and ramp from -40 to 125 °C and back. Bandwidth and phase margin are judged at every lock point that the hold runs visit. Lock time comes from the RTL in Icarus under cocotb, closed around the same model from reset to lock. The jitter is a Leeson estimate from simulated sensitivities and device noise (tank Q from the opened oscillator's phase slope, F and the 1/f³ corner fitted to .noise and 20 to 50 charge kicks), not a noise simulation.
 
 The bench also compares its fresh parameters with the logic bench's saved ones (tests/cases/loop_CORNER.json) and prints the largest difference as a share of its tolerance (saved_parameters). The tolerances are in model/model_bench.py, and a case file that is missing or cannot be read fails the row. Run `make cases` to measure every corner and save the parameters again, and the cases then name the run and the commit that made them. `make placement` measures the charge at every trim code at each corner and prints the trim table that keeps the bandwidth nearest 3 MHz over every lock point of the hold runs.
 
