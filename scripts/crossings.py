@@ -260,7 +260,19 @@ def crossing_table(corner, verdicts):
     return lines + [""]
 
 
-def write_document(corners, verdicts, minutes, path=DOCUMENT):
+def source_commit():
+    """The checkout's commit, marked dirty where files differ from it, so that the tables name their run."""
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
+                                capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise RuntimeError(f"git could not name the checkout's commit: {error}") from None
+    if result.returncode != 0 or not result.stdout.strip():
+        raise RuntimeError(f"git could not name the checkout's commit: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def write_document(corners, verdicts, minutes, commit, path=DOCUMENT):
     """Put the tables between the markers of the document, leaving the rest."""
     document = ROOT / path
     text = document.read_text()
@@ -268,7 +280,7 @@ def write_document(corners, verdicts, minutes, path=DOCUMENT):
         raise ValueError(f"{path} lacks the markers {BEGIN!r} and {END!r}")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    body = ["", f"The tables were written by ``make crossings`` in {minutes:.0f} minutes "
+    body = ["", f"The tables were written by ``make crossings`` on commit {commit} in {minutes:.0f} minutes "
             f"of wall time, {PARALLEL} runs at a time.", ""]
     for corner in corners:
         body += crossing_table(corner, verdicts)
@@ -277,13 +289,14 @@ def write_document(corners, verdicts, minutes, path=DOCUMENT):
 
 def main():
     start = time.monotonic()
+    commit = source_commit()
     corners, benches = crossing_setup()
     rows = project_rows()
     print(f"crossings: {len(benches)} benches at {', '.join(corners)} and {REFERENCE}", flush=True)
 
     verdicts = run_all(corners, benches, rows)
     minutes = (time.monotonic() - start) / 60
-    write_document(corners, verdicts, minutes)
+    write_document(corners, verdicts, minutes, commit)
 
     failed = [verdict for verdict in verdicts if not verdict.passed]
     for verdict in failed:

@@ -154,7 +154,22 @@ def test_document_without_markers_fails(tmp_path, monkeypatch):
     (tmp_path / "doc.rst").write_text("Crossings\n=========\n")
     monkeypatch.setattr(crossings, "ROOT", tmp_path)
     with pytest.raises(ValueError):
-        crossings.write_document(["ss_cold"], [], 1.0, path="doc.rst")
+        crossings.write_document(["ss_cold"], [], 1.0, "abc1234", path="doc.rst")
+
+
+def test_document_names_the_commit_of_its_run(tmp_path, monkeypatch):
+    print("crossings: the tables name the commit that made them")
+    (tmp_path / "doc.rst").write_text(f"Crossings\n{crossings.BEGIN}\nstale table\n{crossings.END}\nafter\n")
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    crossings.write_document(["ss_cold"], [], 12.0, "abc1234", path="doc.rst")
+    text = (tmp_path / "doc.rst").read_text()
+    assert "on commit abc1234 in 12 minutes" in text and "stale table" not in text and text.endswith("after\n")
+
+
+def test_source_commit_names_this_checkout():
+    print("crossings: the checkout's commit is read from git")
+    commit = crossings.source_commit()
+    assert len(commit.split("-")[0]) >= 7
 
 
 # Run and tabulate
