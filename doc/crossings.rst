@@ -72,7 +72,7 @@ Results
 
 .. crossing tables begin
 
-The tables were written by ``make crossings`` in 12 minutes of wall time, 3 runs at a time.
+The tables were written by ``make crossings`` on commit c1a517a in 7 minutes of wall time, 3 runs at a time.
 
 .. list-table:: ss_cold
    :header-rows: 1
@@ -83,19 +83,19 @@ The tables were written by ``make crossings`` in 12 minutes of wall time, 3 runs
      - Verdict
    * - tb_pfd
      - reset_ps 414.33, inphase_up_ps 309.12, skew_ps -1.5064
-     - works (45 s)
+     - works (47 s)
    * - tb_cp
      - cp_mismatch_pct 2.898, cp_trim_dnl_lsb 0.019927
-     - meets its rows (28 s)
+     - meets its rows (7 s)
    * - tb_lpf
      - vctl_node_pf 1.8965
-     - meets its rows (extracted yc_bank; 5 s)
+     - meets its rows (extracted yc_bank; 6 s)
    * - tb_preset
-     - leak_14_na 0.00218, leak_04_na 0.00182, settle_ns 472.38
-     - meets its rows (4 s)
+     - leak_14_na 0.00218, leak_04_na 0.00182, settle_ns 472.22
+     - meets its rows (3 s)
    * - tb_vco_core
-     - sustain_ratio 0.97688
-     - meets its rows (extracted yc_bank; 11 s)
+     - sustain_ratio 0.97681
+     - meets its rows (extracted yc_bank; 10 s)
    * - tb_coil
      - l_nh 1.2137, q 12.001
      - works (1 s)
@@ -104,34 +104,34 @@ The tables were written by ``make crossings`` in 12 minutes of wall time, 3 runs
      - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2.0002, duty_pct 52.351, i_ma 0.58682
-     - works (5 s)
+     - works (7 s)
    * - tb_div2_tspc
      - ratio 2.0008
-     - meets its rows (6 s)
+     - meets its rows (8 s)
    * - tb_div8
      - ratio 8, rise_ps 59.671
-     - works (9 s)
+     - works (10 s)
    * - tb_div_range
      - cml_ratio 2.0001, tspc_ratio 2.0003
-     - meets its rows (45 s)
+     - meets its rows (23 s)
    * - tb_bias
      - i_cp_ua 15.193, i_pre_ua 9.4231, startup_us 1.1986
      - works (1 s)
    * - tb_outbuf
      - swing_mv 494.7
-     - meets its rows (4 s)
+     - meets its rows (3 s)
    * - tb_window
      - th_hi_v 1.2944, th_lo_v 0.49444, hyst_hi_mv 17.422, hyst_lo_mv 15.223
-     - meets its rows (24 s)
+     - meets its rows (23 s)
    * - buffer
-     - duty_pct 49.973
-     - meets its rows (4 s)
+     - duty_pct 49.972
+     - meets its rows (2 s)
    * - charge
-     - charge_ratio 0.9672, charge_slope_ratio 1.0154
-     - meets its rows (174 s)
+     - charge_ratio 0.9674, charge_slope_ratio 1.0225
+     - meets its rows (47 s)
    * - switch_stress
-     - switch_stress_v 1.0692, switch_trough_v 0.1693
-     - meets its rows (extracted yc_bank; 31 s)
+     - switch_stress_v 1.2152, switch_trough_v 0.3095
+     - meets its rows (extracted yc_bank; 12 s)
 
 .. list-table:: ff_hot_low
    :header-rows: 1
@@ -142,55 +142,55 @@ The tables were written by ``make crossings`` in 12 minutes of wall time, 3 runs
      - Verdict
    * - tb_pfd
      - reset_ps 311.11, inphase_up_ps 260.44, skew_ps -1.2671
-     - works (46 s)
+     - works (48 s)
    * - tb_cp
      - cp_mismatch_pct 3.4789, cp_trim_dnl_lsb 0.0076297
-     - meets its rows (17 s)
+     - meets its rows (3 s)
    * - tb_lpf
      - vctl_node_pf 1.9
-     - meets its rows (extracted yc_bank; 3 s)
+     - meets its rows (extracted yc_bank; 4 s)
    * - tb_preset
-     - leak_14_na 0.27458, leak_04_na 0.026737, settle_ns 465.89
-     - meets its rows (3 s)
+     - leak_14_na 0.27458, leak_04_na 0.026737, settle_ns 467.08
+     - meets its rows (2 s)
    * - tb_vco_core
-     - sustain_ratio 1.0017
-     - meets its rows (extracted yc_bank; 11 s)
+     - sustain_ratio 1.0019
+     - meets its rows (extracted yc_bank; 9 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
    * - tb_bank
      - lsb_ff 23.117, bank_span_ff 357.7, varactor_span_ff 149.46
-     - works (extracted yc_bank; 2 s)
+     - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2.0001, duty_pct 51.279, i_ma 1.2586
-     - works (5 s)
+     - works (6 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (6 s)
+     - meets its rows (8 s)
    * - tb_div8
      - ratio 8, rise_ps 59.395
-     - works (9 s)
+     - works (10 s)
    * - tb_div_range
      - cml_ratio 2.0001, tspc_ratio 2
-     - meets its rows (51 s)
+     - meets its rows (29 s)
    * - tb_bias
      - i_cp_ua 25.818, i_pre_ua 11.253, startup_us 1.0488
      - works (1 s)
    * - tb_outbuf
      - swing_mv 525.55
-     - meets its rows (5 s)
+     - meets its rows (4 s)
    * - tb_window
      - th_hi_v 1.296, th_lo_v 0.49689, hyst_hi_mv 17.946, hyst_lo_mv 11.38
-     - meets its rows (23 s)
+     - meets its rows (22 s)
    * - buffer
-     - duty_pct 49.986
-     - meets its rows (4 s)
+     - duty_pct 49.985
+     - meets its rows (2 s)
    * - charge
-     - charge_ratio 0.9611, charge_slope_ratio 1.021
-     - meets its rows (132 s)
+     - charge_ratio 0.9622, charge_slope_ratio 1.0216
+     - meets its rows (41 s)
    * - switch_stress
-     - switch_stress_v 1.5545, switch_trough_v 0.1547
-     - meets its rows (extracted yc_bank; 31 s)
+     - switch_stress_v 1.501, switch_trough_v 0.1121
+     - meets its rows (extracted yc_bank; 12 s)
 
 .. list-table:: ff_hot
    :header-rows: 1
@@ -201,55 +201,55 @@ The tables were written by ``make crossings`` in 12 minutes of wall time, 3 runs
      - Verdict
    * - tb_pfd
      - reset_ps 274.6, inphase_up_ps 229, skew_ps -1.0337
-     - works (43 s)
+     - works (64 s)
    * - tb_cp
      - cp_mismatch_pct 3.8436, cp_trim_dnl_lsb 0.0076247
-     - meets its rows (18 s)
+     - meets its rows (3 s)
    * - tb_lpf
      - vctl_node_pf 1.8992
-     - meets its rows (extracted yc_bank; 3 s)
+     - meets its rows (extracted yc_bank; 4 s)
    * - tb_preset
-     - leak_14_na 0.032411, leak_04_na 0.026377, settle_ns 483.82
-     - meets its rows (3 s)
+     - leak_14_na 0.032411, leak_04_na 0.026377, settle_ns 484.55
+     - meets its rows (2 s)
    * - tb_vco_core
      - sustain_ratio 1.003
-     - meets its rows (extracted yc_bank; 11 s)
+     - meets its rows (extracted yc_bank; 10 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
    * - tb_bank
      - lsb_ff 23.168, bank_span_ff 358.46, varactor_span_ff 149.46
-     - works (extracted yc_bank; 3 s)
+     - works (extracted yc_bank; 4 s)
    * - tb_div2_cml
      - ratio 2.0001, duty_pct 51.563, i_ma 1.5309
-     - works (4 s)
+     - works (6 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (6 s)
+     - meets its rows (7 s)
    * - tb_div8
      - ratio 8, rise_ps 53.368
-     - works (9 s)
+     - works (12 s)
    * - tb_div_range
-     - cml_ratio 2, tspc_ratio 2
-     - meets its rows (51 s)
+     - cml_ratio 2.0001, tspc_ratio 2
+     - meets its rows (22 s)
    * - tb_bias
      - i_cp_ua 28.466, i_pre_ua 11.514, startup_us 1.052
-     - works (2 s)
+     - works (1 s)
    * - tb_outbuf
      - swing_mv 545.4
-     - meets its rows (3 s)
+     - meets its rows (5 s)
    * - tb_window
      - th_hi_v 1.296, th_lo_v 0.49689, hyst_hi_mv 17.946, hyst_lo_mv 11.38
-     - meets its rows (19 s)
+     - meets its rows (21 s)
    * - buffer
      - duty_pct 49.986
-     - meets its rows (5 s)
+     - meets its rows (3 s)
    * - charge
-     - charge_ratio 0.9632, charge_slope_ratio 1.0265
-     - meets its rows (123 s)
+     - charge_ratio 0.9645, charge_slope_ratio 1.024
+     - meets its rows (46 s)
    * - switch_stress
-     - switch_stress_v 1.7598, switch_trough_v 0.1947
-     - meets its rows (extracted yc_bank; 34 s)
+     - switch_stress_v 1.6715, switch_trough_v 0.125
+     - meets its rows (extracted yc_bank; 14 s)
 
 .. list-table:: ss_low_rc
    :header-rows: 1
@@ -260,55 +260,55 @@ The tables were written by ``make crossings`` in 12 minutes of wall time, 3 runs
      - Verdict
    * - tb_pfd
      - reset_ps 411.99, inphase_up_ps 335.88, skew_ps -1.5761
-     - works (44 s)
+     - works (68 s)
    * - tb_cp
      - cp_mismatch_pct 3.8656, cp_trim_dnl_lsb 0.01061
-     - meets its rows (27 s)
+     - meets its rows (6 s)
    * - tb_lpf
      - vctl_node_pf 1.8848
-     - meets its rows (extracted yc_bank; 3 s)
+     - meets its rows (extracted yc_bank; 4 s)
    * - tb_preset
-     - leak_14_na 0.037481, leak_04_na 0.026752, settle_ns 292.02
-     - meets its rows (3 s)
+     - leak_14_na 0.037481, leak_04_na 0.026752, settle_ns 292
+     - meets its rows (2 s)
    * - tb_vco_core
      - sustain_ratio 1.0044
-     - meets its rows (extracted yc_bank; 11 s)
+     - meets its rows (extracted yc_bank; 8 s)
    * - tb_coil
      - l_nh 1.2137, q 10.001
      - works (1 s)
    * - tb_bank
      - lsb_ff 22.768, bank_span_ff 352.89, varactor_span_ff 155.51
-     - works (extracted yc_bank; 2 s)
+     - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2.0001, duty_pct 52.948, i_ma 1.0481
-     - works (5 s)
+     - works (6 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (6 s)
+     - meets its rows (9 s)
    * - tb_div8
      - ratio 8, rise_ps 71.504
-     - works (12 s)
+     - works (13 s)
    * - tb_div_range
      - cml_ratio 2, tspc_ratio 2
-     - meets its rows (50 s)
+     - meets its rows (20 s)
    * - tb_bias
      - i_cp_ua 25.436, i_pre_ua 12.111, startup_us 1.0455
-     - works (1 s)
+     - works (2 s)
    * - tb_outbuf
      - swing_mv 480.42
-     - meets its rows (3 s)
+     - meets its rows (4 s)
    * - tb_window
      - th_hi_v 1.2978, th_lo_v 0.49728, hyst_hi_mv 17.568, hyst_lo_mv 12.55
-     - meets its rows (22 s)
+     - meets its rows (24 s)
    * - buffer
-     - duty_pct 49.988
-     - meets its rows (5 s)
+     - duty_pct 49.989
+     - meets its rows (3 s)
    * - charge
-     - charge_ratio 0.9714, charge_slope_ratio 1.0116
-     - meets its rows (130 s)
+     - charge_ratio 0.9719, charge_slope_ratio 1.0193
+     - meets its rows (45 s)
    * - switch_stress
-     - switch_stress_v 1.5814, switch_trough_v 0.1708
-     - meets its rows (extracted yc_bank; 39 s)
+     - switch_stress_v 1.4971, switch_trough_v 0.1092
+     - meets its rows (extracted yc_bank; 13 s)
 
 .. list-table:: ff_high_rc
    :header-rows: 1
@@ -319,55 +319,55 @@ The tables were written by ``make crossings`` in 12 minutes of wall time, 3 runs
      - Verdict
    * - tb_pfd
      - reset_ps 255.09, inphase_up_ps 191.59, skew_ps -0.93139
-     - works (44 s)
+     - works (61 s)
    * - tb_cp
      - cp_mismatch_pct 2.518, cp_trim_dnl_lsb 0.014931
-     - meets its rows (34 s)
+     - meets its rows (8 s)
    * - tb_lpf
      - vctl_node_pf 1.9056
-     - meets its rows (extracted yc_bank; 4 s)
+     - meets its rows (extracted yc_bank; 7 s)
    * - tb_preset
-     - leak_14_na 0.0018199, leak_04_na 0.00218, settle_ns 455.01
+     - leak_14_na 0.0018199, leak_04_na 0.00218, settle_ns 456.01
      - meets its rows (3 s)
    * - tb_vco_core
-     - sustain_ratio 0.96472
-     - meets its rows (extracted yc_bank; 13 s)
+     - sustain_ratio 0.96486
+     - meets its rows (extracted yc_bank; 9 s)
    * - tb_coil
      - l_nh 1.2137, q 12.001
      - works (1 s)
    * - tb_bank
      - lsb_ff 31.94, bank_span_ff 491.13, varactor_span_ff 201.65
-     - works (extracted yc_bank; 2 s)
+     - works (extracted yc_bank; 3 s)
    * - tb_div2_cml
      - ratio 2, duty_pct 49.664, i_ma 0.69054
      - works (6 s)
    * - tb_div2_tspc
      - ratio 2
-     - meets its rows (7 s)
+     - meets its rows (8 s)
    * - tb_div8
      - ratio 8, rise_ps 45.476
      - works (10 s)
    * - tb_div_range
      - cml_ratio 2, tspc_ratio 2
-     - meets its rows (43 s)
+     - meets its rows (22 s)
    * - tb_bias
      - i_cp_ua 14.926, i_pre_ua 8.6388, startup_us 1.0143
-     - works (1 s)
+     - works (2 s)
    * - tb_outbuf
      - swing_mv 477.48
-     - meets its rows (3 s)
+     - meets its rows (4 s)
    * - tb_window
      - th_hi_v 1.2931, th_lo_v 0.49483, hyst_hi_mv 18.763, hyst_lo_mv 15.9
-     - meets its rows (23 s)
+     - meets its rows (22 s)
    * - buffer
-     - duty_pct 49.971
-     - meets its rows (5 s)
+     - duty_pct 49.972
+     - meets its rows (3 s)
    * - charge
-     - charge_ratio 1.0277, charge_slope_ratio 1.0313
-     - meets its rows (147 s)
+     - charge_ratio 1.0286, charge_slope_ratio 1.0292
+     - meets its rows (50 s)
    * - switch_stress
-     - switch_stress_v 1.1377, switch_trough_v 0.2247
-     - meets its rows (extracted yc_bank; 37 s)
+     - switch_stress_v 1.2807, switch_trough_v 0.4013
+     - meets its rows (extracted yc_bank; 12 s)
 
 .. crossing tables end
 
