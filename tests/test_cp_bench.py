@@ -1,10 +1,10 @@
 """Pump bench's mismatch and trim step measures"""
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_run import printed_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "tb_cp.sp"
@@ -43,18 +43,8 @@ def run(folder, extra):
     options, section = control()
     lines = ["* pump measures on ideal pumps", STAND_IN.format(unit=UNIT, extra=extra)]
     lines += options + [section, ".end", ""]
-    (folder / "pump.sp").write_text("\n".join(lines))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "pump.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if "cp_mismatch_pct" not in figures or "cp_trim_dnl_lsb" not in figures:
-        raise RuntimeError(f"ngspice printed no pump figure:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return figures
+    figures = printed_figures(folder, "pump.sp", lines, ["cp_mismatch_pct", "cp_trim_dnl_lsb"])
+    return {name: float(value) for name, value in figures.items()}
 
 
 def test_ideal_pumps(tmp_path):

@@ -1,10 +1,10 @@
 """Divider range bench's ratio measures"""
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_run import printed_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "tb_div_range.sp"
@@ -63,18 +63,7 @@ def run(folder, chains):
         lines += [f"vcml{number} div2_{number} 0 pwl({pwl(cml)})", f"rcml{number} div2_{number} 0 1k",
                   f"vtspc{number} div4_{number} 0 pwl({pwl(tspc)})", f"rtspc{number} div4_{number} 0 1k"]
     lines += analysis + measures + [".end", ""]
-    (folder / "ratios.sp").write_text("\n".join(lines))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "ratios.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s+=\s+(\S+)", line)
-        if match:
-            figures[match.group(1)] = match.group(2)
-    if "cml_ratio" not in figures or "tspc_ratio" not in figures:
-        raise RuntimeError(f"ngspice printed no ratio:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return figures
+    return printed_figures(folder, "ratios.sp", lines, ["cml_ratio", "tspc_ratio"])
 
 
 def ratios(figures):
