@@ -381,6 +381,21 @@ Drawn bank
   The tt sweep on the same commit again put the largest stress at code 0 (1.367 V at 0.9 V) and the lowest
   channel voltage there too (0.200 V at 0.4 V).
 
+- An off bank unit settled to its level through a pfet_01v8 that sourced from vmid (0.75 to 0.79 V) with its
+  gate at 0 V, below its threshold (design review Q5). The ``bank_settling`` bench switches every bit on and
+  then off with the tank running. On the bank as drawn on commit 03c5564 it read no value at tt, because the
+  channel nodes were still moving 0.32 us after the bits switched off, by 34.7 mV over the last 30 ns at
+  -40 °C and by 3.0 mV at 125 °C (``signoff sim signoff/yardclock.toml bank_settling --corner tt``,
+  extracted bank). Each off node is now passed from vmid by an nfet_01v8_lvt whose gate is the bit's
+  complement, so it sits about 1 V above vmid (3.9 kohm at ss and -40 °C, where a pfet_01v8_lvt of
+  0.35 um with its gate at 0 V still gave 43 kohm). A pull-down nfet on the bit keeps the on level.
+
+- With the pass devices in place and vmid still taken from the 41 uA divider, every bit took nearly the
+  same time, 0.167 us at ss and -40 °C and 0.130 us at tt and -40 °C on the schematic bank, because the
+  whole bank recharges through the divider's 10.8 kohm. The divider's resistors were widened from 0.35 to
+  0.70 um (82 uA, 5.4 kohm), which gave 0.102 us at ss and -40 °C and 0.061 us at ff and 125 °C on the
+  same netlists.
+
 - The model now takes the charge a cycle from block runs of the detector and pump as the loop level wires
   them (model/charge.py), at trim 0 and every code of the trim table, at -40 and 125 C and vctl 0.9 V,
   and the loop bench holds the trim from its start. `signoff sim signoff/yardclock.toml loop --corner X`

@@ -81,17 +81,23 @@ GATE_RES_W = 1.41
 GATE_RES_L = 3.0
 FIXED = 16.86
 
+# Off-level pass device and pull-down, beside the inverter
+PASS_W = 1.0
+PASS_X = 0.6
+PULL_W = 0.42
+
 # Trunks on met1 at the bank's centre, east of the switches
-TRUNKS = {"vmid": 1.95, "b3": 2.45, "b2": 2.95, "b1": 3.45, "b0": 3.95, "vss": 4.45}
+TRUNKS = {"vmid": 1.95, "vdd": 2.4, "b3": 2.85, "b2": 3.3, "b1": 3.75, "b0": 4.2, "vss": 4.65}
 TRUNK_W = 0.3
 
 # Off-level divider, two res_high_po rows below the bands, heads at the vmid trunk
-LEVEL_W = 0.35
+LEVEL_W = 0.7
 LEVEL_TOP_L = 25.7  # vmid at 0.44 of vdd, as in the schematic
 LEVEL_BOTTOM_L = 20.0
 LEVEL_ROWS = (-3.6, -5.8)
 LEVEL_X = 1.5
 LEVEL_VSS_Y = -7.0
+LEVEL_VDD_Y = -2.75
 
 
 def snap(value):
@@ -270,7 +276,7 @@ def switch_cell(layout, bit):
 def inverter(sheet, x0, yc, trunks):
     """Minimum inverter with a horizontal gate: nfet to the west, pfet to the east.
 
-    x0 is the nfet's west edge and yc the gate centre line.  Returns the off node's met1 box,
+    x0 is the nfet's west edge and yc the gate centre line.  Returns the output's met1 box,
     the gate pad's x range and the nfet's ptap.
     """
     n_x1, n_x2 = x0, x0 + 0.42
@@ -309,12 +315,17 @@ def inverter(sheet, x0, yc, trunks):
     ptap(sheet, *ptap_box)
     sheet.box(LI, x1, y1 - 0.68, x2, middle + 0.085)
 
-    # Tie the pfet source to the ntap and lift it for vmid
+    # Tie the pfet source to the ntap and take it down to a met2 hop over the vmid trunk
     x1, x2, middle = strips["p", "source"]
     sheet.box(LI, x1, middle - 0.085, tap_x2, middle + 0.085)
     sheet.box(LI, tap_x1, y1, tap_x2, y2)
     sheet.cuts(MCON, x1 + 0.06, middle - 0.085, x2 - 0.06, middle + 0.085, 0.17, 0.19)
-    sheet.box(MET1, x1, middle - 0.145, trunks["vmid"] + TRUNK_W / 2, middle + 0.145)
+    hop_y1, hop_y2 = yc - 1.5, yc - 1.24
+    sheet.box(MET1, x1, hop_y1, x2, middle + 0.145)
+    sheet.box(MET2, x1, hop_y1, trunks["vdd"] + 0.2, hop_y2)
+    sheet.cuts(VIA1, x1 + 0.085, hop_y1 + 0.055, x2 - 0.085, hop_y2 - 0.055, 0.15, 0.17)
+    vdd = trunks["vdd"]
+    sheet.cuts(VIA1, vdd - 0.075, hop_y1 + 0.055, vdd + 0.075, hop_y2 - 0.055, 0.15, 0.17)
 
     # Join both drains on met1
     nx1, nx2, middle = strips["n", "drain"]
@@ -323,6 +334,62 @@ def inverter(sheet, x0, yc, trunks):
     sheet.cuts(MCON, px1 + 0.06, middle - 0.085, px2 - 0.06, middle + 0.085, 0.17, 0.19)
     sheet.box(MET1, nx1 - 0.06, middle - 0.145, px2 + 0.06, middle + 0.145)
     return (nx1 - 0.06, middle - 0.145, px2 + 0.06, middle + 0.145), (pad_x1, pad_x2), ptap_box
+
+
+def off_switches(sheet, pad, drain, yr, off):
+    """Pull-down west of the inverter's gate pad and lvt pass device east of its well.
+
+    pad is the inverter's gate pad (x1, x2), drain its joined drains' met1 box and off the off
+    node's met2 rows. Returns the pull-down's ptap.
+    """
+    off_y1, off_y2 = off
+
+    # Pull-down on the inverter's own gate
+    x1, x2 = pad[0] - 0.25 - PULL_W, pad[0] - 0.25
+    y1, y2 = yr - 0.405, yr + 0.405
+    sheet.box(DIFF, x1, y1, x2, y2)
+    sheet.box(NSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    sheet.box(POLY, x1 - 0.13, yr - 0.075, pad[0], yr + 0.075)
+    source, top = device_contacts(sheet, x1, x2, yr)
+    ptap_box = (x1 - 0.1, y1 - 0.68, x2 + 0.1, y1 - 0.27)
+    ptap(sheet, *ptap_box)
+    sheet.box(LI, x1, y1 - 0.68, x2, source + 0.085)
+    sheet.cuts(MCON, x1 + 0.06, top - 0.085, x2 - 0.06, top + 0.085, 0.17, 0.19)
+    sheet.box(MET1, x1, top - 0.145, x2, off_y2)
+    sheet.cuts(VIA1, x1 + 0.085, off_y1, x2 - 0.085, off_y2, 0.15, 0.17)
+
+    # Pass device from vmid, its gate on the inverter's output
+    x1, x2 = PASS_X, PASS_X + PASS_W
+    sheet.box(DIFF, x1, y1, x2, y2)
+    sheet.box(NSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    sheet.box(LVTN, x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+    pad_x1, pad_x2 = x1 - 0.6, x1 - 0.27
+    sheet.box(POLY, pad_x1, yr - 0.075, x2 + 0.13, yr + 0.075)
+    sheet.box(POLY, pad_x1, yr - 0.165, pad_x2, yr + 0.165)
+    sheet.box(LICON, pad_x1 + 0.08, yr - 0.085, pad_x2 - 0.08, yr + 0.085)
+    sheet.box(NPC, pad_x1 - 0.1, yr - 0.265, pad_x2 + 0.1, yr + 0.265)
+    sheet.box(LI, pad_x1, yr - 0.085, pad_x2, yr + 0.085)
+    stack(sheet, "li", "m1", pad_x1 - 0.03, yr - 0.145, pad_x2 + 0.03, yr + 0.145)
+    sheet.box(MET1, drain[2], drain[1], pad_x2 + 0.03, drain[3])
+    source, top = device_contacts(sheet, x1, x2, yr)
+    sheet.cuts(MCON, x1 + 0.06, source - 0.085, x2 - 0.06, source + 0.085, 0.17, 0.19)
+    sheet.box(MET1, x1, source - 0.145, TRUNKS["vmid"] + TRUNK_W / 2, source + 0.145)
+    sheet.cuts(MCON, x1 + 0.06, top - 0.085, x2 - 0.06, top + 0.085, 0.17, 0.19)
+    sheet.box(MET1, x1, top - 0.145, x2, top + 0.145)
+    sheet.box(MET1, x2 - 0.5, top - 0.145, x2, off_y2)
+    sheet.cuts(VIA1, x2 - 0.5 + 0.085, off_y1, x2 - 0.085, off_y2, 0.15, 0.17)
+    return ptap_box
+
+
+def device_contacts(sheet, x1, x2, yc):
+    """licon rows and li strips of a single nfet with its gate along x at yc; returns the source and drain y."""
+    rows = []
+    for s1, s2 in ((yc - 0.405, yc - 0.075), (yc + 0.075, yc + 0.405)):
+        middle = (s1 + s2) / 2
+        sheet.cuts(LICON, x1 + 0.08, middle - 0.085, x2 - 0.08, middle + 0.085, 0.17, 0.17)
+        sheet.box(LI, x1, middle - 0.085, x2, middle + 0.085)
+        rows.append(middle)
+    return rows
 
 
 def level_divider(sheet):
@@ -341,9 +408,17 @@ def level_divider(sheet):
         sheet.box(MET1, near[1] - 0.5, yc - half, vmid + TRUNK_W / 2, yc + half)
         far_heads.append((far, yc))
 
-    # Label vdd on the upper far head, and return the lower one to vss below the rows
+    # Label vdd on the upper far head and carry it to its trunk on met2
     (x1, x2), yc = far_heads[0]
     sheet.label("m1", "vdd", x1 + 0.03, yc - half, x2 - 0.03, yc + half)
+    vdd_y1, vdd_y2 = LEVEL_VDD_Y - 0.13, LEVEL_VDD_Y + 0.13
+    vdd = TRUNKS["vdd"]
+    sheet.box(MET1, x1 + 0.03, yc, x1 + 0.6, vdd_y2)
+    sheet.box(MET2, x1 + 0.03, vdd_y1, vdd + 0.2, vdd_y2)
+    sheet.cuts(VIA1, x1 + 0.115, vdd_y1 + 0.055, x1 + 0.515, vdd_y2 - 0.055, 0.15, 0.17)
+    sheet.cuts(VIA1, vdd - 0.075, vdd_y1 + 0.055, vdd + 0.075, vdd_y2 - 0.055, 0.15, 0.17)
+
+    # Return the lower far head to vss below the rows
     (x1, x2), yc = far_heads[1]
     vss_y1, vss_y2 = LEVEL_VSS_Y - 0.15, LEVEL_VSS_Y + 0.15
     sheet.box(MET1, x1 + 0.03, vss_y1, x1 + 0.6, yc + half)
@@ -391,18 +466,16 @@ def bit_band(layout, sheet, top, bit, yb, planes):
         sheet.box(MET1, x1 + 0.03, yr - 0.125, x1 + 0.6, off_y2)
         sheet.cuts(VIA1, x1 + 0.03 + 0.085, off_y1, x1 + 0.6 - 0.085, off_y2, 0.15, 0.17)
 
-    # Inverter between the inner heads, west of the trunks
-    drain, pad, ptap_box = inverter(sheet, -2.6, yr, TRUNKS)
-    x1, y1, x2, y2 = drain
-    sheet.box(MET1, x2 - 0.32, y1, x2, off_y2 + 0.05)
-    sheet.cuts(VIA1, x2 - 0.32 + 0.085, off_y1, x2 - 0.085, off_y2, 0.15, 0.17)
+    # Inverter between the inner heads, west of the trunks, with the off switches beside it
+    drain, pad, ptap_box = inverter(sheet, -3.0, yr, TRUNKS)
+    pull_tap = off_switches(sheet, pad, drain, yr, (off_y1, off_y2))
 
-    # Inverter source to the vss trunk on met2
-    x1, y1, x2, y2 = ptap_box
+    # Both nfet sources to the vss trunk on met2
     vss = TRUNKS["vss"]
-    stack(sheet, "li", "m1", x1, y1, x2, y2)
-    sheet.box(MET2, x1, yr - 1.05, vss + TRUNK_W / 2, yr - 0.7)
-    sheet.cuts(VIA1, x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, 0.15, 0.17)
+    for x1, y1, x2, y2 in (ptap_box, pull_tap):
+        stack(sheet, "li", "m1", x1, y1, x2, y2)
+        sheet.cuts(VIA1, x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, 0.15, 0.17)
+    sheet.box(MET2, pull_tap[0], yr - 1.05, vss + TRUNK_W / 2, yr - 0.7)
     sheet.cuts(VIA1, vss - 0.075, yr - 0.95, vss + 0.075, yr - 0.8, 0.15, 0.17)
 
     # Inverter gate to its trunk on met2, below the off node
@@ -567,9 +640,9 @@ def build(path):
     trunk_bottom = band_bottom - 2.0
     for name, x in TRUNKS.items():
         end = bits_top + 0.6 if name == "vss" else bits_top
-        start = {"vmid": LEVEL_ROWS[1] - 0.125, "vss": divider_bottom}.get(name, trunk_bottom)
+        start = {"vmid": LEVEL_ROWS[1] - 0.125, "vdd": LEVEL_VDD_Y - 0.3, "vss": divider_bottom}.get(name, trunk_bottom)
         sheet.box(MET1, x - TRUNK_W / 2, start, x + TRUNK_W / 2, end)
-        if name != "vmid":
+        if name not in ("vmid", "vdd"):
             sheet.label("m1", name, x - TRUNK_W / 2, trunk_bottom, x + TRUNK_W / 2, trunk_bottom + 0.6)
     inner = CAPM_INNER - 0.1
     bits_far = max(abs(x) for box in planes["tank_p"] for x in (box[0], box[2])) + 0.3
