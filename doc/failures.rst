@@ -387,14 +387,26 @@ Drawn bank
   channel nodes were still moving 0.32 us after the bits switched off, by 34.7 mV over the last 30 ns at
   -40 °C and by 3.0 mV at 125 °C (``signoff sim signoff/yardclock.toml bank_settling --corner tt``,
   extracted bank). Each off node is now passed from vmid by an nfet_01v8_lvt whose gate is the bit's
-  complement, so it sits about 1 V above vmid (3.9 kohm at ss and -40 °C, where a pfet_01v8_lvt of
+  complement, so its gate sits about 1 V above vmid (3.9 kohm at ss and -40 °C, where a pfet_01v8_lvt of
   0.35 um with its gate at 0 V still gave 43 kohm). A pull-down nfet on the bit keeps the on level.
 
 - With the pass devices in place and vmid still taken from the 41 uA divider, every bit took nearly the
   same time, 0.167 us at ss and -40 °C and 0.130 us at tt and -40 °C on the schematic bank, because the
   whole bank recharges through the divider's 10.8 kohm. The divider's resistors were widened from 0.35 to
   0.70 um (82 uA, 5.4 kohm), which gave 0.102 us at ss and -40 °C and 0.061 us at ff and 125 °C on the
-  same netlists.
+  same netlists. On the extracted bank of commit a6955c2 the row reads the figures below, each the slowest
+  channel node (bit 3 after the switch-off every time). The switch stress rows on the same commit read
+  1.672 V at worst and a lowest channel voltage of 0.127 V (ff, 125 °C), against 1.672 and 0.125 V for
+  the bank of commit 03c5564 from the same bench at ff and 125 °C, and tb_bank's smallest band step
+  at ff moved from 23.275 to 23.225 fF against 23.1 fF.
+
+  ======  ==============  ===============
+  Corner  -40 °C (us)     125 °C (us)
+  ======  ==============  ===============
+  tt      0.0831          0.0917
+  ss      0.1094          0.1209
+  ff      0.0630          0.0684
+  ======  ==============  ===============
 
 - The model now takes the charge a cycle from block runs of the detector and pump as the loop level wires
   them (model/charge.py), at trim 0 and every code of the trim table, at -40 and 125 C and vctl 0.9 V,
