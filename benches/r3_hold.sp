@@ -28,11 +28,16 @@ ren enp en 50
 xpfd vdd 0 ref fb en up upb dn dnb yc_pfd
 xcp vdd 0 dn dnb up upb vctl icp 0 0 0 0 yc_cp
 xpre vdd 0 preset vctl vc1 ipre level_low level_high yc_preset
-xlpf vctl vc1 0 yc_lpf
+xlpf vctl vc1 vwell 0 yc_lpf
+
+* Stand in for the varactor on the wells, with no tank running
+* Without it R3 would carry no current and the pump's pulses would land on C2 alone.
+cwell vwell 0 1.9p
 
 * Repeat the preset and filter with no pump, as the reference level
 xpre0 vdd 0 preset vp vp1 ipre0 level_low0 level_high0 yc_preset
-xlpf0 vp vp1 0 yc_lpf
+xlpf0 vp vp1 vpwell 0 yc_lpf
+cwell0 vpwell 0 1.9p
 
 * At tt reltol 1e-4 with 400 ps between edges read 1.28 uV against 1.34 uV at reltol 3e-6 and 20 ps, in 40% of the time
 .options reltol=1e-4

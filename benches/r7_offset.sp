@@ -37,7 +37,7 @@ ven en 0 {vdd}
 xpfd vdd 0 ref fb en up upb dn dnb yc_pfd
 xcp vdd 0 dn dnb up upb out icp t0 t1 t2 t3 yc_cp
 vam out vctl 0
-xlpf vctl vc1 0 yc_lpf
+xlpf vctl vc1 vwell 0 yc_lpf
 
 * Load vctl with the bank's varactor, the tank held at its common mode
 * The filter's own C2 is only 0.12 pF, so without the varactor each pulse would swing vctl by tenths of a volt.
@@ -47,7 +47,7 @@ vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 {vdd}
-xbank tank_p tank_n vctl b0 b1 b2 b3 vdd 0 yc_bank
+xbank tank_p tank_n vwell b0 b1 b2 b3 vdd 0 yc_bank
 
 .ic v(vctl)={vlock} v(vc1)={vlock}
 

@@ -20,7 +20,7 @@ vup1 up1 0 {vdd}
 vdn1 dn1 0 0
 xcp1 vdd 0 up1 dn1 dn1 up1 o1 icp1 t0 t1 t2 t3 yc_cp
 vam1 out o1 0
-xlpf vctl vc1 0 yc_lpf
+xlpf vctl vc1 vwell 0 yc_lpf $ wells open, since the pump's DC currents see no varactor
 vam0 out vctl 0
 
 * Hold dn on in the second pump

@@ -9,25 +9,34 @@
 .param vctl_v=1.4
 
 * Drive the filter alone with a test current, held at 0.9 V through 1 Gohm
-xlpf vctl vc1 0 yc_lpf
+* The wells' port is left open, so that R3 carries no current and the sweep sees R, C1 and C2 alone.
+xlpf vctl vc1 open 0 yc_lpf
 itest 0 vctl dc 0 ac 1
 vhold hold 0 0.9
 rhold hold vctl 1g
+
+* Drive R3 from the wells' port with the other two ports held
+xlpf3 r3_vctl r3_vc1 r3_well 0 yc_lpf
+vr3_vctl r3_vctl 0 0.9
+vr3_vc1 r3_vc1 0 0.9
+vr3_well r3_well 0 dc 0.9 ac 1
 
 * Bias for the loads on the second node
 vsup vdd 0 {vdd}
 xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias
 
-* Load a second node as vctl is loaded in yc_pll, filter aside
+* Load a second node as vctl is loaded in yc_pll, the varactor behind R3
 * The oscillator is not running, so the tank sits at its operating point and the gates at vss.
+* The source on C1 carries the zero resistor's current, which is real and leaves the node's capacitance alone.
 vload node 0 dc {vctl_v} ac 1
+xlpf2 node node_c1 well 0 yc_lpf
 xcore vdd 0 ctap tank_p tank_n pbias yc_vco_core
 xcoil tank_p tank_n ctap 0 yc_coil
-xbank tank_p tank_n node 0 0 0 vdd vdd 0 yc_bank
+xbank tank_p tank_n well 0 0 0 vdd vdd 0 yc_bank
 cw_tank_p tank_p 0 15f
 cw_tank_n tank_n 0 15f
 cw_ctap ctap 0 10f
-cw_vco node 0 10f
+cw_vco well 0 10f
 cw_pll node 0 25f
 xpreset vdd 0 0 node node_c1 ibias_pre level_low level_high yc_preset
 vload_c1 node_c1 0 dc {vctl_v}
@@ -57,7 +66,10 @@ let c1_pf = -1e12 / (w[60] * imag(zs))
 let fz_mhz = 1e3 / (2 * pi * r_kohm * c1_pf)
 let fp_mhz = fz_mhz * (c1_pf + c2_pf) / c2_pf
 print f_check_mhz r_kohm c1_pf c2_pf fz_mhz fp_mhz
-set c2_keep = $&c2_pf
+
+* Read R3 at 1 MHz from the wells' port
+let r3_kohm = 1e-3 / real(-i(vr3_well)[60])
+print r3_kohm
 
 * Load at the bottom and middle of the window, at 2 MHz
 alterparam vctl_v=0.5
@@ -75,9 +87,14 @@ print load_0p9_pf
 alterparam vctl_v=1.4
 reset
 ac lin 1 2e6 2e6
-let load_1p4_pf = -1e12 * imag(i(vload)) / (2 * pi * 2e6)
-let vctl_node_pf = load_1p4_pf + $c2_keep
-print load_1p4_pf vctl_node_pf
+let vctl_node_pf = -1e12 * imag(i(vload)) / (2 * pi * 2e6)
+print vctl_node_pf
+
+* Pole of the wells behind R3, at the top
+ac dec 20 1e6 1e10
+meas ac well_pole_hz when vm(well)=0.7071 fall=1
+let well_pole_mhz = well_pole_hz / 1e6
+print well_pole_mhz
 .endc
 
 .end

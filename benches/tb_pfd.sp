@@ -25,14 +25,14 @@ xbias1 vdd 0 nbias1 pbias1 icp1 ipre1 yc_bias
 xpre1 ipre1 ipre1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpfd1 vdd 0 ref fb en up1 upb1 dn1 dnb1 yc_pfd
 xcp1 vdd 0 dn1 dnb1 up1 upb1 vctl1 icp1 0 0 0 0 yc_cp
-xlpf1 vctl1 vc1_1 0 yc_lpf
+xlpf1 vctl1 vc1_1 vwell1 0 yc_lpf $ wells open, since 52 ns of pulses move vctl by millivolts either way
 
 * Repeat with the inputs in phase
 xbias2 vdd 0 nbias2 pbias2 icp2 ipre2 yc_bias
 xpre2 ipre2 ipre2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpfd2 vdd 0 ref fb0 en up2 upb2 dn2 dnb2 yc_pfd
 xcp2 vdd 0 dn2 dnb2 up2 upb2 vctl2 icp2 0 0 0 0 yc_cp
-xlpf2 vctl2 vc1_2 0 yc_lpf
+xlpf2 vctl2 vc1_2 vwell2 0 yc_lpf
 
 .ic v(vctl1)=0.9 v(vc1_1)=0.9 v(vctl2)=0.9 v(vc1_2)=0.9
 .tran 2p 52n

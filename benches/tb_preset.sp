@@ -11,8 +11,8 @@ vsup vdd 0 {vdd}
 xbias vdd 0 nbias pbias icp ipre yc_bias
 xcpd icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdut vdd 0 en vctl vc1 ipre level_low level_high yc_preset
-xlpf vctl vc1 0 yc_lpf
-xosc vctl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, the oscillator's share of vctl
+xlpf vctl vc1 vwell 0 yc_lpf
+xosc vwell 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, the varactor on the wells' port as in yc_pll
 
 * Enable from the sequencer, released at 5 us
 ven enp 0 pulse(0 {vdd} 1u 200p 200p 4u 20u)

@@ -113,16 +113,17 @@ vset set 0 {vctl}
 .ic v(hold)={vctl} v(out)={vctl}"""
     if node == "loop":
         loop_filter = instance("xlpf", "yc_lpf", subckt_ports(netlist_text, "yc_lpf"),
-                               dict(vctl="hold", vc1="vc1", vss="0"))
+                               dict(vctl="hold", vc1="vc1", vwell="well", vss="0"))
         return f"""* vctl on the loop's own node through an ammeter, its mean held at vctl through 1 Mohm
 * The pump's own swing on the node takes its share of the charge: at tt, -40 C and trim -5 the slope
 * near lock was 127.3 uA with the output held on 1 nF and 121.9 uA here.
 vam out hold 0
 {loop_filter}
-cnode hold 0 {NODE_LOAD}
+* The node's load stands for the varactor, so it hangs on the wells behind R3.
+cnode well 0 {NODE_LOAD}
 rhold hold set 1meg
 vset set 0 {vctl}
-.ic v(hold)={vctl} v(out)={vctl} v(vc1)={vctl}"""
+.ic v(hold)={vctl} v(out)={vctl} v(vc1)={vctl} v(well)={vctl}"""
     raise ValueError(f"the pump's output node is held or loop, not {node!r}")
 
 

@@ -112,7 +112,7 @@ def hold_run(parameters, target, start, band, table):
 
     # Supply step and back, then the ramp
     def point(label):
-        run.points.append(LockPoint(label, band, run.trim, loop.vctl - loop.gate, loop.temperature, loop.vdd))
+        run.points.append(LockPoint(label, band, run.trim, loop.well - loop.gate, loop.temperature, loop.vdd))
 
     _hold(loop, SETTLE_CYCLES, run, band)
     point("released")

@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy.linalg import expm
 
 from model import waveform
 from model.params import DIVIDE, F_REF
@@ -36,6 +37,7 @@ class Loop:
         # Filter, gates and oscillator phase
         self.vctl = start
         self.middle = start
+        self.well = start
         self.gate = 0.0
         self.phase = 0.0
         self.time = 0.0
@@ -81,7 +83,14 @@ class Loop:
         self._update_key = key
         self.c1 = parameters.filter["c1_f"]
         self.r = parameters.resistance(self.temperature)
-        self.c2 = parameters.node_capacitance(self.vctl, self.temperature)
+        self.c2 = parameters.pump_capacitance(self.vctl, self.temperature)
+        self.cw = parameters.well_capacitance(self.vctl, self.temperature)
+        self.r3 = parameters.well_resistance()
+
+        # Without R3 the wells are part of vctl
+        self.wells = self.r3 > 0 and self.cw > 0
+        if not self.wells:
+            self.c2 += self.cw
         self.alpha, self.tau = parameters.gate_network(self.vctl, self.temperature)
         self.preset_conductance = parameters.preset_conductance(self.temperature)
         self.source, self.sink = parameters.pump_currents(trim, self.vctl, self.temperature)
@@ -106,57 +115,58 @@ class Loop:
     # Closed-form segments
 
     def _segment(self, times, current, preset_voltage):
-        """(vctl, middle, gate) at times after now, with a constant pump current and the preset on or off."""
-        c1, c2, r = self.c1, self.c2, self.r
-        v2, v1, g0 = self.vctl, self.middle, self.gate
-        if preset_voltage is None:
-            total = c1 + c2
-            lag = r * c1 * c2 / total
-            charge = c1 * v1 + c2 * v2
-            settled = current * lag / c2
-            start = v2 - v1
-            decay = np.exp(-times / lag)
-            difference = settled + (start - settled) * decay
-            charge_now = charge + current * times
-            vctl = (charge_now + c1 * difference) / total
-            middle = (charge_now - c2 * difference) / total
-            rates = [(current / total, 0.0), (-c1 * (start - settled) / (lag * total), -1 / lag)]
-        else:
-            # The preset drives vctl and, through its own switch, C1
-            conductance = self.preset_conductance
-            capacitance = np.array([c2, c1])
-            network = conductance + np.array([[1 / r, -1 / r], [-1 / r, 1 / r]])
-            matrix = -network / capacitance[:, None]
-            drive = (conductance @ np.array([preset_voltage, preset_voltage]) + np.array([current, 0.0])) / capacitance
-            steady = -np.linalg.solve(matrix, drive)
-            values, vectors = np.linalg.eig(matrix)
-            weights = np.linalg.solve(vectors, np.array([v2, v1]) - steady)
-            terms = vectors * weights
-            exponentials = np.exp(np.outer(times, values.real))
-            vctl = steady[0] + exponentials @ terms[0]
-            middle = steady[1] + exponentials @ terms[1]
-            rates = [(terms[0][index] * values[index].real, values[index].real) for index in range(2)]
+        """(vctl, middle, well, gate) at times after now, with a constant pump current and the preset on or off.
 
-        # Gates follow alpha of every change in vctl and return with tau
-        gate = g0 * np.exp(-times / self.tau) if self.tau > 0 else np.zeros_like(times)
-        if self.alpha > 0 and self.tau > 0:
-            for amplitude, rate in rates:
-                if rate == 0.0:
-                    gate = gate + self.alpha * amplitude * self.tau * (1 - np.exp(-times / self.tau))
-                    continue
-                denominator = rate + 1 / self.tau
-                if abs(denominator) < 1e-6 / self.tau:
-                    gate = gate + self.alpha * amplitude * times * np.exp(-times / self.tau)
-                else:
-                    gate = gate + self.alpha * amplitude / denominator * (np.exp(rate * times) - np.exp(-times / self.tau))
-        return vctl, middle, gate
+        The nodes vctl, C1 and, with R3, the wells, and the gates' offset form one linear system,
+        which is stepped exactly through the matrix exponential. The gates follow alpha of every
+        change on the wells and return with tau.
+        """
+        nodes = 3 if self.wells else 2
+        network = np.zeros((nodes, nodes))
+        network[:2, :2] += np.array([[1, -1], [-1, 1]]) / self.r
+        capacitance = np.array([self.c2, self.c1, self.cw][:nodes])
+        drive = np.zeros(nodes)
+        drive[0] = current
+        if self.wells:
+            network[np.ix_([0, 2], [0, 2])] += np.array([[1, -1], [-1, 1]]) / self.r3
+
+        # The preset drives vctl and, through its own switch, C1
+        if preset_voltage is not None:
+            network[:2, :2] += self.preset_conductance
+            drive[:2] += self.preset_conductance @ np.array([preset_voltage, preset_voltage])
+
+        # Augment with the gates and a constant
+        size = nodes + 2
+        matrix = np.zeros((size, size))
+        matrix[:nodes, :nodes] = -network / capacitance[:, None]
+        matrix[:nodes, -1] = drive / capacitance
+        tracked = nodes - 1 if self.wells else 0
+        if self.tau > 0:
+            matrix[nodes] = self.alpha * matrix[tracked]
+            matrix[nodes, nodes] = -1 / self.tau
+        start = np.array([self.vctl, self.middle, self.well][:nodes] + [self.gate if self.tau > 0 else 0.0, 1.0])
+
+        # Step a uniform grid by one exponential, any other times one by one
+        times = np.asarray(times, dtype=float)
+        steps = np.diff(times)
+        if times.size > 1 and times[0] == 0 and np.allclose(steps, steps[0], rtol=1e-9, atol=0):
+            transition = expm(matrix * steps[0])
+            states = [start]
+            for _ in steps:
+                states.append(transition @ states[-1])
+            states = np.array(states)
+        else:
+            states = np.array([expm(matrix * time) @ start for time in times])
+        vctl, middle = states[:, 0], states[:, 1]
+        well = states[:, 2] if self.wells else vctl
+        return vctl, middle, well, states[:, nodes]
 
     def _advance(self, duration, current, preset_voltage, target):
         """Run up to duration; stop early where the phase reaches target. Returns the time run."""
         steps = max(2, int(math.ceil(duration / SUBSTEP)))
         times = np.linspace(0.0, duration, steps + 1)
-        vctl, middle, gate = self._segment(times, current, preset_voltage)
-        frequency = self._frequency(vctl - gate) / DIVIDE
+        vctl, middle, well, gate = self._segment(times, current, preset_voltage)
+        frequency = self._frequency(well - gate) / DIVIDE
         phase = self.phase + np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(times))])
         run = duration
         if phase[-1] >= target:
@@ -165,15 +175,16 @@ class Loop:
             rate = frequency[index - 1]
             run = times[index - 1] + (target - phase[index - 1]) / rate
             run = min(max(run, 0.0), duration)
-            vctl, middle, gate = self._segment(np.array([run]), current, preset_voltage)
+            vctl, middle, well, gate = self._segment(np.array([run]), current, preset_voltage)
             end_phase = target
         else:
-            vctl, middle, gate = vctl[-1:], middle[-1:], gate[-1:]
+            vctl, middle, well, gate = vctl[-1:], middle[-1:], well[-1:], gate[-1:]
             end_phase = phase[-1]
 
         # Keep vctl within the rails the pump can reach
         self.vctl = float(min(max(vctl[-1], 0.0), self.vdd))
         self.middle = float(middle[-1])
+        self.well = self.vctl if not self.wells else float(well[-1])
         self.gate = float(gate[-1])
         self.phase = float(end_phase)
         self.time += run
@@ -191,7 +202,11 @@ class Loop:
         measured = self.parameters.pulse_charge(self.trim, skew, self.vctl, self.temperature)
         step = -self.gain_scale * (measured - delivered) / self.c2
         self.vctl = float(min(max(self.vctl + step, 0.0), self.vdd))
-        self.gate += self.alpha * step
+
+        # The wells behind R3 take no step, so neither do the gates
+        if not self.wells:
+            self.well = self.vctl
+            self.gate += self.alpha * step
 
     # One reference cycle
 
@@ -252,7 +267,7 @@ class Loop:
         if candidates:
             nearest = min(candidates, key=lambda edge: abs(edge - start))
             self.phase_error = nearest - start
-        self.frequency = float(self._frequency(np.array([self.vctl - self.gate]))[0])
+        self.frequency = float(self._frequency(np.array([self.well - self.gate]))[0])
         self._compare()
         return edges
 

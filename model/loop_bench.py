@@ -34,6 +34,7 @@ RELTOL = 5e-5
 OPTRAN = "optran 1 1 1 1n 100n 0"
 GATES = tuple(f"xpll.{gate}" for gate in vco_bench.GATES)
 FILTER_NODE = "xpll.vc1"
+WELL_NODE = "xpll.vwell"
 OSCILLATOR_STOP = 5.2e-9
 OSCILLATOR_SETTLE = 3e-9
 OSCILLATOR_RISES = 8
@@ -43,6 +44,9 @@ FINE_SPAN = 0.03
 GAIN_RANGE = (0.25, 4.0)
 LOCK_SPAN = 60e-12
 RIPPLE_SPAN = 2e-9
+RIPPLE_HARMONICS = (2, 4)
+RIPPLE_BAND = F_REF / 2
+RIPPLE_GRID = 2.5e-12
 START_ERROR = "LOOP_START_ERROR_MV"
 TRIM_PACKAGE = ROOT / "rtl" / "yc_pkg.sv"
 
@@ -65,7 +69,7 @@ vdd vdd 0 {vdd}
 xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias
 xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 {preset}
-xlpf vctl vc1 0 yc_lpf
+xlpf vctl vc1 vwell 0 yc_lpf
 .control
 set num_threads=1
 op
@@ -347,7 +351,7 @@ def loop_deck(vdd, code, vstart, gate_start, stop, record, table=None, sag=0.0, 
 * start draws from vctl settle. The gates and vctl start against the offsets that the oscillator
 * runs measured, because vctl recovers through the filter resistor over tens of ns.
 .ic v(xpll.vctl)={vstart + sag:.5f} v({FILTER_NODE})={vstart:.5f} {gates}
-.save v(ref) v(fb) v(xpll.vctl) i(vdd) v({GATES[0]}) v({GATES[1]}) v({FILTER_NODE}){"" if table is None else " v(gain_low) v(gain_high)"}
+.save v(ref) v(fb) v(xpll.vctl) i(vdd) v({GATES[0]}) v({GATES[1]}) v({FILTER_NODE}) v({WELL_NODE}){"" if table is None else " v(gain_low) v(gain_high)"}
 .tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
 .control
 set num_threads=1
@@ -380,7 +384,7 @@ alter @ven[pwl] = [ 0 0 $&release 0 $&release_end {vdd} ]
 resume
 
 meas tran i_vdd_avg avg i(vdd) from={stop - SETTLED_CYCLES * PERIOD:.6e} to={stop:.6e}
-wrdata {record} v(ref) v(fb) v(xpll.vctl) v({GATES[0]}) v({GATES[1]}) v({FILTER_NODE})
+wrdata {record} v(ref) v(fb) v(xpll.vctl) v({GATES[0]}) v({GATES[1]}) v({FILTER_NODE}) v({WELL_NODE})
 quit
 .endc
 .end
@@ -464,6 +468,53 @@ def mean_before(time, values, end, span=PERIOD):
                          f"not {(end - span) * 1e9:.3f} to {end * 1e9:.3f} ns")
     grid = np.linspace(end - span, end, 401)
     return float(np.mean(np.interp(grid, time, values)))
+
+
+def judged_span(ref_edges, cycles=SETTLED_CYCLES):
+    """(start, end) of the cycles whose phase errors are judged, the last cycles reference periods."""
+    edges = np.sort(np.asarray(ref_edges, dtype=float).ravel())
+    if edges.size < cycles + 1:
+        raise ValueError(f"only {edges.size} reference edges after release, {cycles + 1} needed")
+    return float(edges[-cycles - 1]), float(edges[-1])
+
+
+def tank_ripple(time, values, start, end, f0=F_TARGET, harmonics=RIPPLE_HARMONICS, band=RIPPLE_BAND,
+                grid=RIPPLE_GRID):
+    """Peak-to-peak of the content within band of each harmonic of f0, between start and end.
+
+    The record is resampled on a uniform grid and its linear trend removed, so that the loop's own
+    settling and the pump's steps once a reference period stay outside the bands.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2 or not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("the ripple needs a finite record of matching times and values")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("the record's times run backwards")
+    if not (end > start and time[0] <= start and end <= time[-1]):
+        raise ValueError(f"the record covers {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
+                         f"not {start * 1e9:.3f} to {end * 1e9:.3f} ns")
+    top = max(harmonics) * f0 + band
+    if grid * 2 * top >= 1:
+        raise ValueError(f"a {grid * 1e12:.2f} ps grid cannot hold {top / 1e9:.2f} GHz")
+    steps = np.diff(time[(time >= start) & (time <= end)])
+    if steps.size == 0 or np.max(steps) * 4 * top > 1:
+        raise ValueError(f"the record's steps are too coarse for {top / 1e9:.2f} GHz")
+
+    # Resample and detrend
+    count = int(round((end - start) / grid))
+    points = np.linspace(start, end, count, endpoint=False)
+    sampled = np.interp(points, time, values)
+    sampled = sampled - np.polyval(np.polyfit(points - start, sampled, 1), points - start)
+
+    # Keep the bands and rebuild the waveform
+    spectrum = np.fft.rfft(sampled)
+    frequency = np.fft.rfftfreq(count, (end - start) / count)
+    keep = np.zeros(frequency.shape, dtype=bool)
+    for harmonic in harmonics:
+        keep |= np.abs(frequency - harmonic * f0) <= band
+    rebuilt = np.fft.irfft(np.where(keep, spectrum, 0), count)
+    return float(np.ptp(rebuilt))
 
 
 def settled_errors(ref_edges, fb_edges, late=LATE, cycles=SETTLED_CYCLES):
@@ -631,7 +682,7 @@ def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
     print(f"loop: released at {release * 1e9:.3f} ns with trim {trim}, run took {seconds:.0f} s", flush=True)
 
     # Phase error at the detector's ports
-    time, columns = waveform.read_wrdata(folder / "loop.txt", 6)
+    time, columns = waveform.read_wrdata(folder / "loop.txt", 7)
     if time[-1] < stop - 2 * STEP:
         raise RuntimeError(f"{folder}: the loop run ended at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     ref_edges = waveform.crossings(time, columns[0], 0.5 * vdd)
@@ -643,6 +694,14 @@ def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
     vctl = np.array([mean_before(time, columns[2], edge) for edge in ref_edges])
     np.savetxt(folder / "trajectory.csv", np.column_stack([ref_edges, errors, vctl]),
                delimiter=",", header="t_ref_s,phase_error_s,vctl_v", comments="")
+
+    # Tank harmonics on the pump's output and on the wells over the judged cycles
+    start, end = judged_span(ref_edges)
+    ripple = tank_ripple(time, columns[2], start, end)
+    well_ripple = tank_ripple(time, columns[6], start, end)
+    print(f"loop: vctl carries {ripple * 1e3:.2f} mV and the wells {well_ripple * 1e3:.1f} mV peak to peak "
+          f"at {' and '.join(f'{harmonic}f0' for harmonic in RIPPLE_HARMONICS)} over "
+          f"{start * 1e9:.1f} to {end * 1e9:.1f} ns", flush=True)
     record = {"time": time, "vctl": columns[2], "vc1": columns[5], "ref_edges": ref_edges, "fb_edges": fb_edges}
 
     figures = {
@@ -661,6 +720,8 @@ def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
         "vctl_end_v": vctl[-1],
         "initial_error_ps": errors[0] * 1e12,
         "phase_error_ps": worst * 1e12,
+        "vctl_ripple_mv": ripple * 1e3,
+        "well_ripple_mv": well_ripple * 1e3,
         "power_mw": supply_power(figures["i_vdd_avg"], vdd) * 1e3,
         "ngspice_step_s": seconds,
     }

@@ -241,6 +241,8 @@ def bench():
     print(f"filter_r_kohm = {parameters.filter['r_ohm'] / 1e3:.3f}")
     print(f"filter_c1_pf = {parameters.filter['c1_f'] * 1e12:.3f}")
     print(f"filter_c2_pf = {parameters.filter['c2_f'] * 1e12:.4f}")
+    if "r3_ohm" in parameters.filter:
+        print(f"filter_r3_kohm = {parameters.filter['r3_ohm'] / 1e3:.4f}")
     print(f"preset_settle_us = {preset_settling(parameters) * 1e6:.3f}")
     for trim in parameters.charge["trims"]:
         for end in parameters.charge["temperatures"]:

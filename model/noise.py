@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import netlist, spicerun, waveform
+from model import linear, netlist, spicerun, waveform
 from model import noise_decks as decks
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -299,11 +299,10 @@ def cyclostationary_terms(sensitivity, white, flicker):
 # Loop transfer
 
 def loop_gain(offsets, icp_a, kvco_hz_per_v, r_ohm, c1_f, c2_f, divide=32, delay_s=5e-9,
-              alpha=0.0, tau_s=0.0):
-    """Open-loop gain G(j 2 pi f) of the charge-pump loop, with the varactor gate doublet."""
+              alpha=0.0, tau_s=0.0, r3_ohm=0.0, cw_f=0.0):
+    """Open-loop gain G(j 2 pi f) of the charge-pump loop, with R3 to the wells and the varactor gate doublet."""
     s = 2j * np.pi * np.asarray(offsets, dtype=float)
-    filter_impedance = (1 + s * r_ohm * c1_f) / (
-        s * (c1_f + c2_f) * (1 + s * r_ohm * c1_f * c2_f / (c1_f + c2_f)))
+    filter_impedance = 1 / (s * linear.well_capacitance_ratio(offsets, r_ohm, c1_f, c2_f, r3_ohm, cw_f))
     doublet = (1 + s * tau_s * (1 - alpha)) / (1 + s * tau_s)
     return icp_a * filter_impedance * kvco_hz_per_v * doublet * np.exp(-s * delay_s) / (divide * s)
 
@@ -314,7 +313,8 @@ def _loop_values(parameters, band, vctl, temperature, trim):
     values = {}
     for name, default in (("f_ref_hz", None), ("icp_a", None), ("kvco_hz_per_v", None), ("r_ohm", None),
                           ("c1_f", None), ("c2_f", None), ("alpha", None), ("tau_s", None),
-                          ("divide", 32), ("delay_s", 5e-9), ("reset_pulse_s", 0.0)):
+                          ("divide", 32), ("delay_s", 5e-9), ("reset_pulse_s", 0.0), ("r3_ohm", 0.0),
+                          ("cw_f", 0.0)):
         if isinstance(source, dict):
             value = source.get(name, default)
         else:
@@ -322,7 +322,8 @@ def _loop_values(parameters, band, vctl, temperature, trim):
         if value is None:
             raise KeyError(f"loop parameters lack {name}")
         value = float(value)
-        if not math.isfinite(value) or (value <= 0 and name not in ("alpha", "tau_s", "delay_s", "reset_pulse_s")):
+        if not math.isfinite(value) or value < 0 or (
+                value == 0 and name not in ("alpha", "tau_s", "delay_s", "reset_pulse_s", "r3_ohm", "cw_f")):
             raise ValueError(f"loop parameter {name} = {value} is not usable")
         values[name] = value
     values["kvco_hz_per_v"] = abs(values["kvco_hz_per_v"])
@@ -338,16 +339,22 @@ def closed_loop(offsets, loop, sources):
     the detector).
     """
     offsets = np.asarray(offsets, dtype=float)
+    r3, well = loop.get("r3_ohm", 0.0), loop.get("cw_f", 0.0)
     gain = loop_gain(offsets, loop["icp_a"], loop["kvco_hz_per_v"], loop["r_ohm"], loop["c1_f"], loop["c2_f"],
-                     loop["divide"], loop["delay_s"], loop["alpha"], loop["tau_s"])
+                     loop["divide"], loop["delay_s"], loop["alpha"], loop["tau_s"], r3, well)
     s = 2j * np.pi * offsets
     high_pass = np.abs(1 / (1 + gain)) ** 2
     low_pass = np.abs(gain / (1 + gain)) ** 2
     doublet = (1 + s * loop["tau_s"] * (1 - loop["alpha"])) / (1 + s * loop["tau_s"])
     tuning = np.abs(2 * np.pi * loop["kvco_hz_per_v"] * doublet / s) ** 2
     r, c1, c2 = loop["r_ohm"], loop["c1_f"], loop["c2_f"]
-    filter_impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
-    resistor_share = np.abs(c1 / (c1 + c2 + s * r * c1 * c2)) ** 2
+    filter_impedance = 1 / (s * linear.well_capacitance_ratio(offsets, r, c1, c2, r3, well))
+
+    # Each resistor's series noise reaches the wells through the rest of the network
+    branch = s * c1 / (1 + s * r * c1)
+    beside = s * c2 + s * well / (1 + s * r3 * well)
+    resistor_share = np.abs(branch / (branch + beside) / (1 + s * r3 * well)) ** 2
+    well_share = np.abs(1 / (1 + s * well * (r3 + 1 / (s * c2 + branch)))) ** 2
     carrier = loop["divide"] * loop["f_ref_hz"]
 
     # Each of the two varactor gates moves half of K, and their noise is independent
@@ -357,6 +364,7 @@ def closed_loop(offsets, loop, sources):
         "pump": sources["pump"] * np.abs(filter_impedance) ** 2 * tuning * high_pass,
         "filter_resistor": sources["filter"] * resistor_share * tuning * high_pass,
         "gate_resistors": sources["gates"] * gate_tuning * high_pass,
+        "well_resistor": sources.get("well", np.zeros(offsets.shape)) * well_share * tuning * high_pass,
         "reference_path": sources["reference"] * (2 * np.pi * carrier) ** 2 * low_pass,
         "divider": sources["divider"] * (2 * np.pi * carrier) ** 2 * low_pass,
     }
@@ -649,6 +657,7 @@ def budget(folder, parameters, band, vctl, temperature, trim):
         # noise scales with the duty and the slow flicker with its square
         "pump": duty * pump["white"] + duty ** 2 * pump["flicker"] / offsets,
         "filter": np.full(offsets.shape, 4 * BOLTZMANN * kelvin * loop["r_ohm"]),
+        "well": np.full(offsets.shape, 4 * BOLTZMANN * kelvin * loop["r3_ohm"]),
         "gates": np.exp(np.interp(np.log(offsets), np.log(gate_frequency), np.log(gate_density))),
         # Both detector inputs carry the same gate
         "reference": np.full(offsets.shape, 2 * edge),

@@ -20,6 +20,7 @@ LABELS = {
     "pump": "charge pump",
     "filter_resistor": "filter resistor",
     "gate_resistors": "varactor gate resistors",
+    "well_resistor": "well resistor R3",
     "reference_path": "detector inputs and source",
     "divider": "dividers",
 }

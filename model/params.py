@@ -30,6 +30,8 @@ LOAD_GRID = (0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35, 1.5)
 LOAD_FREQUENCY = 2e6
 GATE_FIT_TOP = 2e8
 GATE_FIT_ERROR = 0.2
+WELL_FIT_TOP = 1e7
+WELL_FIT_ERROR = 0.01
 SUPPLIES = (1.71, 1.89)
 TEST_CURRENT = 10e-6
 RAMP = (0.3, 1.5)
@@ -377,10 +379,24 @@ class LoopParameters:
             return self.filter["r_ohm"]
         return float(_line(list(ENDS), [self.filter["r_cold_ohm"], self.filter["r_hot_ohm"]], temperature))
 
-    def node_capacitance(self, vctl, temperature):
-        """C2 of the filter plus everything else on vctl at the loop's crossover."""
+    def pump_capacitance(self, vctl, temperature):
+        """C2 of the filter plus the pump, preset, window and wire on vctl, the varactor's wells left out."""
         load = _blend(self.node, "capacitance_f", vctl, temperature, self.preset_voltage)
         return self.filter["c2_f"] + load + self.node["wire_f"]
+
+    def well_capacitance(self, vctl, temperature):
+        """The oscillator's load on the wells behind R3, zero where the varactor sits on vctl itself."""
+        if "well_capacitance_f" not in self.node:
+            return 0.0
+        return _blend(self.node, "well_capacitance_f", vctl, temperature, self.preset_voltage)
+
+    def well_resistance(self):
+        """R3 between vctl and the varactor's wells, zero where the filter has none."""
+        return self.filter.get("r3_ohm", 0.0)
+
+    def node_capacitance(self, vctl, temperature):
+        """Everything on vctl at the loop's crossover, the wells behind R3 included."""
+        return self.pump_capacitance(vctl, temperature) + self.well_capacitance(vctl, temperature)
 
     def noise_inputs(self, band, vctl, temperature, trim):
         """The linear loop's inputs at one operating point, in SI units."""
@@ -388,7 +404,8 @@ class LoopParameters:
         return {"f_ref_hz": F_REF, "icp_a": self.slope(trim, vctl, temperature),
                 "kvco_hz_per_v": abs(self.gain(band, vctl, temperature)),
                 "r_ohm": self.resistance(temperature), "c1_f": self.filter["c1_f"],
-                "c2_f": self.node_capacitance(vctl, temperature), "alpha": alpha, "tau_s": tau,
+                "c2_f": self.pump_capacitance(vctl, temperature), "alpha": alpha, "tau_s": tau,
+                "r3_ohm": self.well_resistance(), "cw_f": self.well_capacitance(vctl, temperature),
                 "divide": DIVIDE, "delay_s": LOOP_DELAY}
 
     def gate_network(self, vctl, temperature):
@@ -538,8 +555,9 @@ class Blocks:
                            level_low="level_low", level_high="level_high")
         return instance("xpreset", "yc_preset", self.ports["yc_preset"], connections)
 
-    def loop_filter(self):
-        return instance("xlpf", "yc_lpf", self.ports["yc_lpf"], dict(vctl="vctl", vc1="vc1", vss="0"))
+    def loop_filter(self, prefix=""):
+        connections = {port: f"{prefix}{port}" for port in ("vctl", "vc1", "vwell")}
+        return instance(f"x{prefix}lpf", "yc_lpf", self.ports["yc_lpf"], dict(connections, vss="0"))
 
     def window(self):
         connections = dict(vdd="vdd", vss="0", vctl="vctl", hi="hi", lo="lo", nbias="nbias",
@@ -554,8 +572,8 @@ class Blocks:
                            ibias="ibias_cp", **trim)
         return instance("xcp", "yc_cp", self.ports["yc_cp"], connections)
 
-    def vco(self, code):
-        connections = dict(vdd="vdd", vss="0", vctl="vctl", pbias="pbias", tank_p="tank_p", tank_n="tank_n",
+    def vco(self, code, control="vctl"):
+        connections = dict(vdd="vdd", vss="0", vctl=control, pbias="pbias", tank_p="tank_p", tank_n="tank_n",
                            **{f"b{bit}": ("vdd" if code >> bit & 1 else "0") for bit in range(4)})
         return instance("xvco", "yc_vco", self.ports["yc_vco"], connections)
 
@@ -778,12 +796,39 @@ def fit_filter(frequency, admittance):
     return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2)}
 
 
+def fit_well_resistor(frequency, admittance, top_hz=WELL_FIT_TOP):
+    """R3 from the admittance at the wells' port with vctl and C1 held, up to top_hz.
+
+    The port sees R3 and its own small capacitance, so the real part of the impedance must stay flat.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.shape != admittance.shape or not np.all(np.isfinite(admittance)) or np.any(admittance == 0):
+        raise ValueError("the well resistor fit needs finite, nonzero admittance points")
+    keep = frequency <= top_hz
+    if np.count_nonzero(keep) < 3:
+        raise ValueError(f"only {np.count_nonzero(keep)} well admittance points up to {top_hz:.3g} Hz")
+    resistance = (1 / admittance[keep]).real
+    middle = float(np.median(resistance))
+    if not middle > 0 or np.ptp(resistance) > WELL_FIT_ERROR * middle:
+        raise ValueError(f"the wells' port does not look like a resistor ({np.min(resistance):.4g} to "
+                         f"{np.max(resistance):.4g} ohm)")
+    return middle
+
+
 def filter_run(blocks, folder, ends=True):
-    """R, C1 and C2 at the corner and, where ends is set, R at both temperature ends for the hold runs."""
-    lines = blocks.top("filter admittance")[:4] + [
-        "vin vctl 0 dc 0.9 ac 1", blocks.loop_filter(),
-        ".control", "set num_threads=1", "set wr_singlescale", "ac dec 10 1e4 1e9",
-        "wrdata filter.txt real(-i(vin)) imag(-i(vin))"]
+    """R, C1, C2 and R3 at the corner and, where ends is set, R at both temperature ends for the hold runs.
+
+    The first copy is driven at vctl with its wells open, and the second at the wells with vctl and C1 held.
+    """
+    wells = "vwell" in blocks.ports["yc_lpf"]
+    lines = blocks.top("filter admittance")[:4] + ["vin vctl 0 dc 0.9 ac 1", blocks.loop_filter()]
+    if wells:
+        lines += [blocks.loop_filter("r3"), "vr3_vctl r3vctl 0 dc 0.9", "vr3_vc1 r3vc1 0 dc 0.9",
+                  "vr3_well r3vwell 0 dc 0.9 ac 1"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "ac dec 10 1e4 1e9",
+              "wrdata filter.txt real(-i(vin)) imag(-i(vin))"
+              + (" real(-i(vr3_well)) imag(-i(vr3_well))" if wells else "")]
 
     # Set the temperature after every reset, which would otherwise restore the header's
     for index, end in enumerate(ENDS if ends else ()):
@@ -791,8 +836,10 @@ def filter_run(blocks, folder, ends=True):
                   f"wrdata filter_{index}.txt real(-i(vin)) imag(-i(vin))"]
     lines += ["quit", ".endc", ".end"]
     spicerun.run("\n".join(lines), folder, "filter")
-    frequency, (real, imaginary) = _columns(Path(folder) / "filter.txt", 2)
-    loop_filter = fit_filter(frequency, real + 1j * imaginary)
+    frequency, columns = _columns(Path(folder) / "filter.txt", 4 if wells else 2)
+    loop_filter = fit_filter(frequency, columns[0] + 1j * columns[1])
+    if wells:
+        loop_filter["r3_ohm"] = fit_well_resistor(frequency, columns[2] + 1j * columns[3])
     for index, name in enumerate(("r_cold_ohm", "r_hot_ohm") if ends else ()):
         frequency, (real, imaginary) = _columns(Path(folder) / f"filter_{index}.txt", 2)
         loop_filter[name] = fit_filter(frequency, real + 1j * imaginary)["r_ohm"]
@@ -835,35 +882,49 @@ def fit_gate(frequency, transfer, top_hz=GATE_FIT_TOP):
 
 
 def load_run(blocks, folder, preset, ends=ENDS):
-    """Capacitance on vctl at the crossover, and the gate network, with every block on vctl but the filter."""
+    """Capacitance on vctl and on the wells at the crossover, and the gate network, with every block but the filter.
+
+    Where the filter has a wells port, the oscillator hangs on a source of its own at the same voltage,
+    so that the two loads are read apart in one sweep.
+    """
+    wells = "vwell" in blocks.ports["yc_lpf"]
     levels = blocks.level_sources(preset, 27.0) if blocks.gains and not blocks.levels else []
+    control = "vwell" if wells else "vctl"
     lines = blocks.top("vctl node load") + [
-        blocks.vco(8), blocks.pump(), blocks.preset("0"), blocks.window(), *blocks.logic_loads(), *levels,
-        "vctl vctl 0 dc 0.9 ac 1",
+        blocks.vco(8, control), blocks.pump(), blocks.preset("0"), blocks.window(), *blocks.logic_loads(), *levels,
+        "vctl vctl 0 dc 0.9 ac 1"] + (["vwell vwell 0 dc 0.9 ac 1"] if wells else []) + [
         ".control", "set num_threads=1", "set wr_singlescale"]
     for end_index, end in enumerate(ends):
         lines.append(f"option temp={end:g}")
         for index, vctl in enumerate(LOAD_GRID):
-            lines += [f"alter vctl dc={vctl:g}", "ac dec 10 1e5 1e10",
-                      f"wrdata load_{end_index}_{index}.txt real(-i(vctl)) imag(-i(vctl)) "
-                      f"real(v({vco_bench.GATES[0]})) imag(v({vco_bench.GATES[0]}))"]
+            lines += [f"alter vctl dc={vctl:g}"] + ([f"alter vwell dc={vctl:g}"] if wells else []) + [
+                "ac dec 10 1e5 1e10",
+                f"wrdata load_{end_index}_{index}.txt real(-i(vctl)) imag(-i(vctl)) "
+                f"real(v({vco_bench.GATES[0]})) imag(v({vco_bench.GATES[0]}))"
+                + (" real(-i(vwell)) imag(-i(vwell))" if wells else "")]
     lines += ["quit", ".endc", ".end"]
     spicerun.run("\n".join(lines), folder, "load")
     load = {"temperatures": list(ends), "vctl": list(LOAD_GRID), "capacitance_f": [], "alpha": [], "tau_s": [],
             "wire_f": _wire_load(), "frequency_hz": LOAD_FREQUENCY}
+    if wells:
+        load["well_capacitance_f"] = []
     for end_index in range(len(ends)):
-        capacitance, alphas, taus = [], [], []
+        capacitance, well, alphas, taus = [], [], [], []
         for index in range(len(LOAD_GRID)):
-            frequency, (real, imaginary, gate_real, gate_imaginary) = _columns(
-                Path(folder) / f"load_{end_index}_{index}.txt", 4)
-            admittance = np.interp(LOAD_FREQUENCY, frequency, imaginary)
+            frequency, columns = _columns(Path(folder) / f"load_{end_index}_{index}.txt", 6 if wells else 4)
+            admittance = np.interp(LOAD_FREQUENCY, frequency, columns[1])
             capacitance.append(float(admittance / (2 * np.pi * LOAD_FREQUENCY)))
-            alpha, tau = fit_gate(frequency, gate_real + 1j * gate_imaginary)
+            if wells:
+                admittance = np.interp(LOAD_FREQUENCY, frequency, columns[5])
+                well.append(float(admittance / (2 * np.pi * LOAD_FREQUENCY)))
+            alpha, tau = fit_gate(frequency, columns[2] + 1j * columns[3])
             alphas.append(alpha)
             taus.append(tau)
         load["capacitance_f"].append(capacitance)
         load["alpha"].append(alphas)
         load["tau_s"].append(taus)
+        if wells:
+            load["well_capacitance_f"].append(well)
     return load
 
 

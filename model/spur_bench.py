@@ -151,7 +151,7 @@ def find_lock_skew(measure, skews=SEARCH_SKEWS, limit=SKEW_LIMIT, tolerance=CHAR
 
 
 def lock_deck(header, netlist, code, vlock, skew, cycles, wave=None):
-    """Detector, pump and filter held near lock, with the bank's varactor on vctl."""
+    """Detector, pump and filter held near lock, with the bank's varactor behind the filter's R3."""
     # Measure whole cycles between pulses, after the first two
     stop = FIRST_EDGE + (cycles - 0.5) * PERIOD
     charge_from = FIRST_EDGE + 1.5 * PERIOD
@@ -177,17 +177,17 @@ def lock_deck(header, netlist, code, vlock, skew, cycles, wave=None):
         "xpfd vdd 0 ref fb en up upb dn dnb yc_pfd",
         "xcp vdd 0 dn dnb up upb out icp 0 0 0 0 yc_cp",
         "vam out vctl 0",
-        "xlpf vctl vc1 0 yc_lpf",
+        "xlpf vctl vc1 vwell 0 yc_lpf",
         "",
-        "* bank at the tank's common mode, so that its varactor loads vctl",
+        "* bank at the tank's common mode, its varactor on the filter's wells port as in yc_pll",
         "vtp tank_p 0 0.8",
         "vtn tank_n 0 0.8",
     ]
     lines += [f"vb{bit} b{bit} 0 {{{code >> bit & 1}*vdd}}" for bit in range(4)]
     lines += [
-        "xbank tank_p tank_n vctl b0 b1 b2 b3 vdd 0 yc_bank",
+        "xbank tank_p tank_n vwell b0 b1 b2 b3 vdd 0 yc_bank",
         "",
-        f".ic v(vctl)={vlock:.6g} v(vc1)={vlock:.6g}",
+        f".ic v(vctl)={vlock:.6g} v(vc1)={vlock:.6g} v(vwell)={vlock:.6g}",
         f".options method=trap reltol={RELTOL:g}",
         "",
         ".control",
@@ -198,8 +198,9 @@ def lock_deck(header, netlist, code, vlock, skew, cycles, wave=None):
         f"let charge_per_cycle = charge / {charge_cycles}",
         "print charge_per_cycle",
     ]
+    # Record the wells, which tune the oscillator from behind R3
     if wave is not None:
-        lines.append(f"wrdata {wave} v(vctl)")
+        lines.append(f"wrdata {wave} v(vwell)")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

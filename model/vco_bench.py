@@ -319,7 +319,7 @@ def preset_deck(header, netlist, temperature=None):
         "xbias vdd 0 nbias pbias ibias_cp ibias_pre yc_bias",
         "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xpreset vdd 0 vdd vctl vc1 ibias_pre level_low level_high yc_preset",
-        "xlpf vctl vc1 0 yc_lpf",
+        "xlpf vctl vc1 vwell 0 yc_lpf",
         ".control",
         "set num_threads=1",
         "op",

@@ -11,11 +11,11 @@ xpfd vdd vss ref_in fb pump_en up upb dn dnb yc_pfd
 xcp vdd vss dn dnb up upb vctl ibias_cp t0 t1 t2 t3 yc_cp
 
 * filter and preset
-xlpf vctl vc1 vss yc_lpf
+xlpf vctl vc1 vwell vss yc_lpf
 xpreset vdd vss preset vctl vc1 ibias_pre level_low level_high yc_preset
 
 * oscillator with coil and bank
-xvco vdd vss vctl b0 b1 b2 b3 pbias tank_p tank_n yc_vco
+xvco vdd vss vwell b0 b1 b2 b3 pbias tank_p tank_n yc_vco
 
 * feedback divider, 32 in all
 xdiv2 vdd vss tank_p tank_n div2 nbias yc_div2_cml

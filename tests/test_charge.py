@@ -157,10 +157,10 @@ def test_deck_drives_the_loop_filter_and_the_node_load(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join((spice / f"{cell}.spice").read_text() for cell in ("yc_pfd", "yc_cp", "yc_bias", "yc_lpf")))
     deck = charge.charge_deck("/h.spice", netlist, 1.8, -5, 0.7, [0.0], "q.txt", node="loop")
-    assert "xlpf hold vc1 0 yc_lpf" in deck
-    assert f"cnode hold 0 {charge.NODE_LOAD}" in deck
+    assert "xlpf hold vc1 well 0 yc_lpf" in deck
+    assert f"cnode well 0 {charge.NODE_LOAD}" in deck
     assert "vam out hold 0" in deck and " 1n\n" not in deck
-    assert ".ic v(hold)=0.7 v(out)=0.7 v(vc1)=0.7" in deck
+    assert ".ic v(hold)=0.7 v(out)=0.7 v(vc1)=0.7 v(well)=0.7" in deck
 
 
 def test_deck_fails_without_the_filter(tmp_path):

@@ -269,4 +269,4 @@ def test_ripple_window_lies_inside_the_charge_window():
     start = float(charge.split("from=")[1].split()[0])
     assert stop == pytest.approx(spur_bench.FIRST_EDGE + (spur_bench.SEARCH_CYCLES - 0.5) / F_REF)
     assert stop - spur_bench.FOURIER_CYCLES / F_REF >= start - 1e-15
-    assert "wrdata w.txt v(vctl)" in deck
+    assert "wrdata w.txt v(vwell)" in deck
