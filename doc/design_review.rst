@@ -351,10 +351,12 @@ Q3, Q4 and Q5 are taken by the work on the control node and the pump, and until 
        because yc_lpf's C2 is 11 fF and the varactor's capacitance goes to the tank, not to ground. The
        loop settles where this ripple's charge balances, 11 to 21 ps from the model's zero.
      - High
-     - Not built yet: a real C2 of MIM at the pump's output and about 1 kohm of res_high_po to the
-       varactor's wells, both in yc_lpf.
-     - Not built yet: a row on the 2f0 and 4f0 ripple at the pump's output and a row on the loop's fitted
-       gain (``signoff/pending``).
+     - yc_lpf has a wells port. C2 is 0.5 pF of MIM at the pump's output, R3 is 1 kohm of res_high_po
+       from there to the varactor's wells, and C1 rose from 45 to 55 pF to win back the margin. The
+       model carries R3 and the wells' capacitance in its linear loop, its time step and its noise.
+     - ``vctl_ripple`` (at most 10 mV peak to peak at 2f0 and 4f0 on vctl over the judged cycles) and
+       ``loop_gain_fit`` (the fitted gain within 0.9 to 1.1) in the loop bench, and ``bandwidth`` and
+       ``phase_margin`` with the third pole.
    * - Q2
      - The sign-off took 4425 s on the second machine and lost every model row to the model bench's
        45-minute time-out, because the time-outs were 1.5 to 2 times this machine's own run and the run

@@ -12,7 +12,7 @@ yardclock is a 4.0 GHz integer-N charge-pump PLL for the forwarded clock of a di
                                      └── logic on ref/2: band search, gain trim, lock detector, drift monitor, registers
 ```
 
-The oscillator's frequency falls as vctl rises, because the varactor's wells sit on vctl. The loop level therefore wires the detector's up output to the pump's dn input.
+The oscillator's frequency falls as vctl rises, because the varactor's wells follow vctl through the filter's R3. The loop level therefore wires the detector's up output to the pump's dn input.
 
 ## Tuning plan
 
