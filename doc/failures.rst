@@ -127,6 +127,18 @@ Closed loop
   loop deck at reltol 1e-5, with trtol raised by the same factor, gave 19.79, 24.65 and 8.15 ps at tt, ss
   and ff against 19.82, 24.75 and 7.42 ps at 5e-5.
 
+- The isolation then went into yc_lpf, with C2 of 0.5 pF of MIM at the pump's output, R3 of 1 kohm of
+  res_high_po to the wells and C1 raised from 45 to 55 pF for the margin. In the loop bench on commit
+  a7c9546 (``signoff sim signoff/yardclock.toml loop --corner X``, schematic bank) vctl carries 3.95 mV at
+  tt and 2.17 mV at ss at 2f0 and 4f0, the fitted gain is 1.060 and 1.010, the agreement 6.3 and 6.1%
+  and the settled error 20.62 and 23.40 ps. The model bench at tt on the same commit missed the
+  bandwidth row. Its lowest lock points (3.9 GHz from 125 C on code 10, vctl 0.56 V at 1.71 and 1.89 V)
+  read 2.47 to 2.49 MHz against 2.5 MHz, and the phase margin is 62.4 degrees at worst. The charge
+  table, now measured with the node's 1.5 pF behind R3, gives a slope near lock up to 10% below the
+  previous case, while the loop's own charge slope is 134.6 µA against the table's 121.8 µA at tt. On
+  that run's parameters a 4% larger R would put the lowest tt bandwidth at 2.58 MHz (the hold points
+  recomputed in a scratch script), but ss and ff were not run with it, so R is unchanged.
+
 - The charge tables hold the pump's output on 1 nF, while in the loop it drives vctl with about 1.5 pF
   before the filter resistor, so each pulse moves out by millivolts while the switches steer. In a
   scratch run of the charge deck at trim -5 and the loop's lock voltage, with yc_lpf and 1.5 pF on out in

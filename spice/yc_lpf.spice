@@ -39,6 +39,6 @@ xc1u30 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Hold the pump's output against the tank
 * The varactor's wells follow the tank's common mode at 2f0, so the varactor must never count as C2.
 xc2 vctl vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF is 40 ohm at 8 GHz against R3's 1 kohm, which divides the wells' 2f0 swing by 25 at vctl
-xr3 vctl vwell vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ 1 kohm puts the wells' pole near 80 MHz with their 1.9 pF, 25 times above the crossover
+xr3 vctl vwell vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ 1 kohm puts the wells' pole near 80 MHz with their 1.9 pF, over 20 times the highest crossover
 
 .ends yc_lpf
