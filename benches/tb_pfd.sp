@@ -25,7 +25,7 @@ xbias1 vdd 0 nbias1 pbias1 icp1 ipre1 yc_bias
 xpre1 ipre1 ipre1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpfd1 vdd 0 ref fb en up1 upb1 dn1 dnb1 yc_pfd
 xcp1 vdd 0 dn1 dnb1 up1 upb1 vctl1 icp1 0 0 0 0 yc_cp
-xlpf1 vctl1 vc1_1 vwell1 0 yc_lpf $ wells open, since 52 ns of pulses move vctl by millivolts either way
+xlpf1 vctl1 vc1_1 vwell1 0 yc_lpf $ wells open, since only the detector's pulse widths are read here
 
 * Repeat with the inputs in phase
 xbias2 vdd 0 nbias2 pbias2 icp2 ipre2 yc_bias
