@@ -131,7 +131,8 @@ Closed loop
   res_high_po to the wells and C1 raised from 45 to 55 pF for the margin. In the loop bench on commit
   a7c9546 (``signoff sim signoff/yardclock.toml loop --corner X``, schematic bank) vctl carries 3.95 mV at
   tt and 2.17 mV at ss at 2f0 and 4f0, the fitted gain is 1.060 and 1.010, the agreement 6.3 and 6.1%
-  and the settled error 20.62 and 23.40 ps. The model bench at tt on the same commit missed the
+  and the settled error 20.62 and 23.40 ps. At ff on commit c6e9217 the same figures are 4.59 mV, 0.959,
+  4.1% and 6.76 ps. The model bench at tt on the same commit missed the
   bandwidth row. Its lowest lock points (3.9 GHz from 125 C on code 10, vctl 0.56 V at 1.71 and 1.89 V)
   read 2.47 to 2.49 MHz against 2.5 MHz, and the phase margin is 62.4 degrees at worst. The charge
   table, now measured with the node's 1.5 pF behind R3, gives a slope near lock up to 10% below the
