@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from model import hold, params, spicerun, vco_bench, waveform
+from model import charge, hold, params, spicerun, vco_bench, waveform
 from model.params import instance
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,6 +44,10 @@ GAIN_RANGE = (0.25, 4.0)
 LOCK_SPAN = 60e-12
 RIPPLE_SPAN = 2e-9
 START_ERROR = "LOOP_START_ERROR_MV"
+# The judged cycles start where the model's own trajectory has come within TAIL_LIMIT of its settled
+# error, which a model run MODEL_SETTLE_RUNS times the transistor run's length gives.
+TAIL_LIMIT = 1e-12
+MODEL_SETTLE_RUNS = 5
 TRIM_PACKAGE = ROOT / "rtl" / "yc_pkg.sv"
 
 
@@ -297,6 +301,63 @@ def start_point(folder, vdd, code, search=None, target=F_TARGET):
                          f"too far from the first guess {coarse:.4f} V")
     gain = (fine[1][2] - fine[0][2]) / (placed[1] - placed[0])
     return vctl, -kick - float(np.mean([offset for _, offset, _ in fine])), start_sag(points, fine), gain
+
+
+def quiet_start(gain, current, r_ohm, c1_f, c2_f, step=LATE, target=F_TARGET, period=PERIOD):
+    """The start offset of vctl and C1 in V at which a phase step excites no slow mode of the linear loop.
+
+    gain is the oscillator's signed gain in Hz/V and current the pump's in A. The loop is taken as
+    the averaged pump into R, C1 and C2, with the phase error t_fb - t_ref as its third state. The
+    filter's zero lies about five times below the crossover, so the slow mode decays over hundreds of
+    ns. The hold leaves vctl and C1 at one voltage, so a single offset must cancel that mode's share
+    of the step.
+    """
+    values = (gain, current, r_ohm, c1_f, c2_f, step)
+    if not all(math.isfinite(value) for value in values) or gain == 0:
+        raise ValueError(f"the quiet start needs finite figures and a gain, not {values}")
+    if not (current > 0 and r_ohm > 0 and c1_f > 0 and c2_f > 0):
+        raise ValueError(f"the pump current {current} A, R {r_ohm} ohm, C1 {c1_f} F and C2 {c2_f} F must be positive")
+    slope = gain / target
+    pump = math.copysign(current / period, slope)
+    system = np.array([
+        [0.0, 0.0, -slope],
+        [0.0, -1 / (r_ohm * c1_f), 1 / (r_ohm * c1_f)],
+        [pump / c2_f, 1 / (r_ohm * c2_f), -1 / (r_ohm * c2_f)],
+    ])
+    poles, modes = np.linalg.eig(system)
+    if not np.all(poles.real < 0):
+        raise ValueError(f"the linear loop is not stable (poles {poles})")
+
+    # Null the slowest mode's weight in the start state (-step, offset, offset)
+    weights = np.linalg.inv(modes)[int(np.argmin(np.abs(poles.real)))]
+    offset = weights[0] * step / (weights[1] + weights[2])
+    if abs(offset.imag) > 1e-6 * abs(offset):
+        raise ValueError(f"the slowest mode is not real (poles {poles})")
+    return float(offset.real)
+
+
+def judged_window(model, settled, cycles=SETTLED_CYCLES, limit=TAIL_LIMIT):
+    """First edge of the judged cycles, after which the model's trajectory stays within limit of settled.
+
+    Fails where fewer than cycles edges are left after that point.
+    """
+    tail = np.asarray(model, dtype=float) - settled
+    if tail.ndim != 1 or not np.all(np.isfinite(tail)):
+        raise ValueError("the model trajectory must be a list of finite errors")
+    beyond = np.nonzero(np.abs(tail) > limit)[0]
+    start = int(beyond[-1]) + 1 if beyond.size else 0
+    if start + cycles > tail.size:
+        raise ValueError(f"the model's tail is {tail[-cycles] * 1e12:+.2f} ps at edge {tail.size - cycles}, so "
+                         f"fewer than {cycles} of {tail.size} edges are settled within {limit * 1e12:g} ps")
+    return start
+
+
+def window_error(errors, start, cycles=SETTLED_CYCLES):
+    """Largest |t_fb - t_ref| over cycles edges from start."""
+    errors = np.asarray(errors, dtype=float)
+    if start < 0 or start + cycles > errors.size:
+        raise ValueError(f"edges {start} to {start + cycles - 1} lie outside the {errors.size} edges")
+    return float(np.max(np.abs(errors[start:start + cycles])))
 
 
 def comparator_reading(vdd):
@@ -608,10 +669,15 @@ def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
         print("loop: yc_pll has no gain comparators, so the pump runs at trim 0", flush=True)
 
     # Probe the hold in the loop deck itself, whose operating point can differ from the oscillator runs'
-    vlock, probe_error, outcome = probe_start(folder, vdd, code, predicted, gate_start, sag, table, gain)
-    vstart = vlock + offset
+    # The filter and the pump's DC current at every trim of the table run beside it, for the quiet start.
+    header, netlist = spicerun.header_and_netlist()
+    trims = sorted(set(table.values())) if table is not None else [0]
+    jobs = [(probe_start, (folder, vdd, code, predicted, gate_start, sag, table, gain)),
+            (params.filter_run, (params.Blocks(header, netlist), folder, False))]
+    jobs += [(charge.run_dc, (header, netlist, folder, f"start_dc_{trim + 8}", vdd, trim, predicted)) for trim in trims]
+    (vlock, probe_error, outcome), loop_filter, *currents = spicerun.side_by_side(jobs)
     print(f"loop: the hold runs {probe_error * 1e12:+.2f} ps a period off at {predicted:.4f} V, so at "
-          f"{gain / 1e6:.0f} MHz/V the lock voltage is {vlock:.4f} V and the run starts at {vstart:.4f} V", flush=True)
+          f"{gain / 1e6:.0f} MHz/V the lock voltage is {vlock:.4f} V", flush=True)
 
     # Set the trim for the whole run from the probe's comparators
     trim = 0
@@ -620,12 +686,24 @@ def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
         print(f"loop: the probe reads the gain comparators as {hold.OUTCOMES[outcome]}, so the pump runs at "
               f"trim {trim} from the start", flush=True)
 
+    # Start where the step leaves the slow mode alone
+    # C2 takes the wells and blocks on vctl as the charge tables' node does, which moves the offset little.
+    current = float(np.mean(currents[trims.index(trim)]))
+    node = loop_filter["c2_f"] + float(charge.NODE_LOAD.rstrip("p")) * 1e-12
+    quiet = quiet_start(gain, current, loop_filter["r_ohm"], loop_filter["c1_f"], node)
+    vstart = vlock + quiet + offset
+    print(f"loop: R {loop_filter['r_ohm'] / 1e3:.2f} kohm, C1 {loop_filter['c1_f'] * 1e12:.2f} pF and "
+          f"{current * 1e6:.1f} uA put the quiet start {quiet * 1e3:+.2f} mV off lock, so the run starts at "
+          f"{vstart:.4f} V", flush=True)
+
     # Hold, release and settle in one run
     stop = run_length()
     print(f"loop: closed-loop run of {stop * 1e9:.0f} ns, the pump held off for the first "
           f"{HOLD * 1e9:.0f} ns", flush=True)
     began = clock.perf_counter()
-    figures, trim = main_run(folder, vdd, code, vstart, gate_start, stop, table, sag, trim, trim_set)
+    # Measure the model's charge table at the lock voltage
+    measure = None if trim_set is None else (lambda band, trim: trim_set(band, trim, vlock))
+    figures, trim = main_run(folder, vdd, code, vstart, gate_start, stop, table, sag, trim, measure)
     seconds = clock.perf_counter() - began
     release = figures["release"]
     print(f"loop: released at {release * 1e9:.3f} ns with trim {trim}, run took {seconds:.0f} s", flush=True)
@@ -655,12 +733,14 @@ def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
         "vlock_v": vlock,
         "vstart_v": vstart,
         "start_error_mv": offset * 1e3,
+        "quiet_start_mv": quiet * 1e3,
+        "start_current_ua": current * 1e6,
         "release_ns": release * 1e9,
         "period_error_ps": fb_error * 1e12,
         "gate_release_mv": gate_release * 1e3,
         "vctl_end_v": vctl[-1],
         "initial_error_ps": errors[0] * 1e12,
-        "phase_error_ps": worst * 1e12,
+        "last_cycles_error_ps": worst * 1e12,
         "power_mw": supply_power(figures["i_vdd_avg"], vdd) * 1e3,
         "ngspice_step_s": seconds,
     }
@@ -741,15 +821,15 @@ def loop_charge_figures(parameters, record, trim, vctl, temperature, span=LOCK_S
     return figures, np.column_stack([skews, charges, table])
 
 
-def start_parameters(folder, band, trim):
+def start_parameters(folder, band, trim, vctl=params.CHARGE_VCTL):
     """Start the model's block runs in folder/model as a process of their own, logged in folder/model.log.
 
     They measure what the phase step uses, at the corner's own temperature: the static blocks, the
-    band's tuning curve and the charge at the loop's trim.
+    band's tuning curve and the charge at the loop's trim and lock voltage vctl.
     """
     with open(folder / "model.log", "w") as log:
         return subprocess.Popen([sys.executable, "-m", "model.params", "--step", str(folder / "model"),
-                                 str(folder / "parameters.json"), str(band), str(trim)],
+                                 str(folder / "parameters.json"), str(band), str(trim), f"{vctl:.4f}"],
                                 cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
 
 
@@ -787,6 +867,11 @@ def model_comparison(parameters, errors, band, vlock, temperature, offset=0.0, t
     model = trajectory(simulate(1.0), "model")
     seconds = clock.perf_counter() - began
 
+    # Find the model's settled error and the judged cycles
+    settled = float(np.mean(loop.phase_step(parameters, band, vlock, temperature, LATE, MODEL_SETTLE_RUNS * errors.size,
+                                            trim=trim, start_offset_v=offset)[-SETTLED_CYCLES:]))
+    start = judged_window(model, settled)
+
     # Fit the gain and compare
     scale = fit_gain_scale(errors, simulate)
     fitted = trajectory(simulate(scale), "fitted model")
@@ -795,6 +880,10 @@ def model_comparison(parameters, errors, band, vlock, temperature, offset=0.0, t
         "gain_scale": scale,
         "agreement_pct": agreement(errors, model, scale),
         "model_step_s": seconds,
+        "model_settled_ps": settled * 1e12,
+        "judged_first_cycle": start,
+        "model_tail_ps": (model[start] - settled) * 1e12,
+        "model_tail_end_ps": (model[-1] - settled) * 1e12,
     }, np.column_stack([errors, model, fitted])
 
 
@@ -810,13 +899,13 @@ def main():
     # Model parameters from the block runs at the loop's trim, measured alongside the main run
     measuring = []
 
-    def trim_set(band, trim):
+    def trim_set(band, trim, vctl):
         for process in measuring:
             stop_parameters(process)
         measuring.clear()
-        print(f"loop: model parameters of band {band} at trim {trim} from the block runs, alongside, "
-              "logged in model.log", flush=True)
-        measuring.append(start_parameters(folder, band, trim))
+        print(f"loop: model parameters of band {band} at trim {trim}, charge at {vctl:.4f} V, from the block "
+              "runs alongside, logged in model.log", flush=True)
+        measuring.append(start_parameters(folder, band, trim, vctl))
 
     # Whole transistor deck
     try:
@@ -828,15 +917,26 @@ def main():
     if len(measuring) != 1:
         raise RuntimeError(f"the model's block runs were started {len(measuring)} times, not once")
     parameters = finish_parameters(folder, measuring[0])
-    for name in ("phase_error_ps", "power_mw", "period_error_ps"):
+    for name in ("power_mw", "period_error_ps"):
         print(f"{name} = {figures[name]:.3f}", flush=True)
 
     # Model on the same step
     print("loop: model phase step and gain fit", flush=True)
     comparison, table = model_comparison(parameters, errors, figures["band"], figures["vlock_v"],
-                                         temperature, offset, figures["trim"])
+                                         temperature, figures["vstart_v"] - figures["vlock_v"], figures["trim"])
     np.savetxt(folder / "comparison.csv", table, delimiter=",",
                header="transistor_s,model_s,model_fitted_s", comments="")
+
+    # Judge the settled cycles
+    start = comparison["judged_first_cycle"]
+    figures["phase_error_ps"] = window_error(errors, start) * 1e12
+    figures["window_mean_ps"] = float(np.mean(errors[start:start + SETTLED_CYCLES])) * 1e12
+    figures["last_cycles_mean_ps"] = float(np.mean(errors[-SETTLED_CYCLES:])) * 1e12
+    print(f"loop: the model's tail is {comparison['model_tail_ps']:+.2f} ps at edge {start} and "
+          f"{comparison['model_tail_end_ps']:+.2f} ps at the last, so edges {start} to {start + SETTLED_CYCLES - 1} "
+          f"are judged (mean {figures['window_mean_ps']:+.2f} ps, the last {SETTLED_CYCLES} "
+          f"{figures['last_cycles_mean_ps']:+.2f} ps)", flush=True)
+    print(f"phase_error_ps = {figures['phase_error_ps']:.3f}", flush=True)
 
     # Pump's charge in the running loop against the model's table, which no row judges
     try:

@@ -875,11 +875,11 @@ def charge_trims(table=None):
     return sorted({SEARCH_TRIM, *table})
 
 
-def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None, ends=ENDS):
+def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None, ends=ENDS, vctl=CHARGE_VCTL):
     """Charge a cycle against port skew and the DC currents at every trim and each temperature of ends.
 
     Every run wires the detector and pump as the loop level does, into the loop's own node with its
-    mean at CHARGE_VCTL, so that the slope is the loop's Icp.
+    mean at vctl, so that the slope is the loop's Icp.
     The runs go side by side, at most parallel at once where it is given.
     """
     charge = _charge_module()
@@ -888,18 +888,18 @@ def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None, e
     for end in ends:
         for trim in trims:
             name = _name(f"charge_{trim + 8}", end)
-            jobs.append((charge.run_charge, (header, netlist, folder, name, vdd, trim, CHARGE_VCTL, skews, end,
+            jobs.append((charge.run_charge, (header, netlist, folder, name, vdd, trim, vctl, skews, end,
                                              CHARGE_PERIOD, "loop")))
-            jobs.append((charge.run_dc, (header, netlist, folder, f"dc_{name}", vdd, trim, CHARGE_VCTL, end)))
-    print(f"model: charge a cycle at trims {list(trims)}, {len(skews)} skews, at {', '.join(f'{end:g}' for end in ends)} C",
-          flush=True)
+            jobs.append((charge.run_dc, (header, netlist, folder, f"dc_{name}", vdd, trim, vctl, end)))
+    print(f"model: charge a cycle at trims {list(trims)}, {len(skews)} skews, vctl {vctl:.4f} V, at "
+          f"{', '.join(f'{end:g}' for end in ends)} C", flush=True)
     if parallel is None:
         results = iter(spicerun.side_by_side(jobs))
     else:
         with ThreadPoolExecutor(max_workers=parallel) as pool:
             futures = [pool.submit(function, *arguments) for function, arguments in jobs]
             results = iter([future.result() for future in futures])
-    table = {"temperatures": list(ends), "trims": list(trims), "vctl": CHARGE_VCTL,
+    table = {"temperatures": list(ends), "trims": list(trims), "vctl": float(vctl),
              "skew_s": [], "charge_c": [], "source_a": [], "sink_a": []}
     for end in ends:
         rows = {"skew_s": [], "charge_c": [], "source_a": [], "sink_a": []}
@@ -1084,13 +1084,13 @@ def step_ends(temperature):
     return ENDS
 
 
-def measure_step(folder, band, trim):
+def measure_step(folder, band, trim, vctl=CHARGE_VCTL):
     """The parameters of a phase step on band at trim, as the model bench's parameters give them at the corner.
 
     The loop bench compares its transistor run with the model on this set, so it measures the
-    static blocks, one tuning curve and one charge table at each temperature end that the model
-    uses at the run's temperature (step_ends), and no bank table or supply pushing, which a phase
-    step does not use.
+    static blocks, one tuning curve and one charge table at vctl at each temperature end that the
+    model uses at the run's temperature (step_ends), and no bank table or supply pushing, which a
+    phase step does not use.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1101,7 +1101,7 @@ def measure_step(folder, band, trim):
     # Run the charge decks beside the block runs
     ends = step_ends(temperature)
     charge, (preset, window, pump, loop_filter, load, curves) = spicerun.side_by_side([
-        (charge_run, (header, netlist, folder, vdd, [trim], None, None, ends)),
+        (charge_run, (header, netlist, folder, vdd, [trim], None, None, ends, vctl)),
         (_step_runs, (blocks, folder, vdd, band, ends)),
     ])
 
@@ -1164,18 +1164,21 @@ def _block_runs(blocks, folder, vdd):
 
 
 def step_main(argv):
-    """python3 -m model.params --step FOLDER OUTPUT BAND TRIM: a phase step's parameters at the corner's temperature."""
-    usage = "usage: python3 -m model.params --step FOLDER OUTPUT BAND TRIM"
+    """python3 -m model.params --step FOLDER OUTPUT BAND TRIM [VCTL]: a phase step's parameters at the
+    corner's temperature, the charge table at VCTL (default CHARGE_VCTL)."""
+    usage = "usage: python3 -m model.params --step FOLDER OUTPUT BAND TRIM [VCTL]"
     try:
         folder, output, band, trim = argv[0], argv[1], int(argv[2]), int(argv[3])
+        vctl = float(argv[4]) if len(argv) > 4 else CHARGE_VCTL
     except (IndexError, ValueError):
         print(usage, file=sys.stderr)
         return 2
-    if len(argv) != 4 or band not in CODES or trim not in TRIMS:
-        print(f"{usage}\nBAND must be a code of 0 to 15 and TRIM one of {TRIMS[0]} to {TRIMS[-1]}", file=sys.stderr)
+    if len(argv) > 5 or band not in CODES or trim not in TRIMS or not 0.3 <= vctl <= 1.5:
+        print(f"{usage}\nBAND must be a code of 0 to 15, TRIM one of {TRIMS[0]} to {TRIMS[-1]} and VCTL "
+              "within 0.3 to 1.5 V", file=sys.stderr)
         return 2
     try:
-        measure_step(folder, band, trim).save(output)
+        measure_step(folder, band, trim, vctl).save(output)
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"model parameters failed: {error}", file=sys.stderr)
         return 1

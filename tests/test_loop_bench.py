@@ -656,9 +656,9 @@ def test_loop_charge_against_the_table():
 def test_block_runs_measure_the_step_at_the_loop_band_and_trim(monkeypatch, tmp_path):
     commands = []
     monkeypatch.setattr(loop_bench.subprocess, "Popen", lambda command, **options: commands.append(command))
-    loop_bench.start_parameters(tmp_path, 7, -5)
+    loop_bench.start_parameters(tmp_path, 7, -5, 0.8123)
     assert commands[0][2:] == ["model.params", "--step", str(tmp_path / "model"), str(tmp_path / "parameters.json"),
-                               "7", "-5"]
+                               "7", "-5", "0.8123"]
 
 
 def test_gmin_stepping_is_skipped_at_ff_only():

@@ -528,13 +528,20 @@ def test_step_command_rejects_other_bands_and_trims(arguments):
 def test_step_command_measures_its_band_and_trim(tmp_path, monkeypatch):
     taken = {}
 
-    def measure_step(folder, band, trim):
-        taken.update(band=band, trim=trim)
+    def measure_step(folder, band, trim, vctl):
+        taken.update(band=band, trim=trim, vctl=vctl)
         raise RuntimeError("stopped")
 
     monkeypatch.setattr(params, "measure_step", measure_step)
     assert params.main(["--step", str(tmp_path), str(tmp_path / "p.json"), "7", "-5"]) == 1
-    assert taken == {"band": 7, "trim": -5}
+    assert taken == {"band": 7, "trim": -5, "vctl": params.CHARGE_VCTL}
+    assert params.main(["--step", str(tmp_path), str(tmp_path / "p.json"), "7", "-5", "0.62"]) == 1
+    assert taken["vctl"] == 0.62
+
+
+@pytest.mark.parametrize("vctl", ["0.1", "1.7", "high"])
+def test_step_command_rejects_a_lock_voltage_off_the_window(tmp_path, vctl):
+    assert params.main(["--step", str(tmp_path), str(tmp_path / "p.json"), "7", "-5", vctl]) == 2
 
 
 def test_step_command_without_corner_fails(tmp_path, monkeypatch):
