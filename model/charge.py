@@ -52,6 +52,8 @@ NODE_LOAD = "1.5p"
 TABLE_FINE_SKEWS = tuple(step * 1e-12 for step in range(-30, 31, 2))
 TABLE_WIDE_SKEWS = tuple(sign * value * 1e-12 for value in (40, 60, 100, 150, 200, 300, 400) for sign in (-1, 1))
 PULSE_SKEWS = TABLE_FINE_SKEWS + TABLE_WIDE_SKEWS
+# The slope alone, at the window's ends, takes a coarser grid that still holds 10 ps either side of s0
+SLOPE_SKEWS = tuple(step * 1e-12 for step in range(-14, 15, 4))
 TABLE_WARM_CYCLES = 4
 # On the loop's node the skew near lock changes little from cycle to cycle, so each skew within
 # FINE_SPAN of zero runs twice and the second cycle counts: stepped once a cycle, the node's swing
@@ -304,6 +306,13 @@ def linearity(skews, charges, current, offsets=ROW_OFFSETS, span=SLOPE_SPAN):
     s0 = zero_skew(skews, charges)
     ratios = [charge_at(skews, charges, s0 + offset) / (current * offset) for offset in offsets]
     return s0, ratios, slope(skews, charges, s0, span) / current
+
+
+def window_ratio(skews, charges, middle):
+    """Slope near s0 of one run over the slope middle measured at the window's middle."""
+    if not (math.isfinite(middle) and middle > 0):
+        raise ValueError(f"the slope at the middle {middle!r} A must be positive")
+    return slope(skews, charges, zero_skew(skews, charges)) / middle
 
 
 def path_skew(header, netlist, folder, name, vdd, trim, vctl, temperature=None, period=PERIOD, node="held"):

@@ -7,6 +7,8 @@ from pathlib import Path
 from model import charge, hold, spicerun
 
 VCTL = 0.9
+# The lock point moves over the window while the trim stays, so the slope is also read at its ends
+WINDOW_ENDS = (0.45, 1.35)
 
 
 def main():
@@ -24,7 +26,14 @@ def main():
     for trim in trims:
         jobs.append((charge.run_dc, (header, netlist, folder, f"dc_{trim + 8}", vdd, trim, VCTL)))
         jobs.append((charge.run_charge, (header, netlist, folder, f"charge_{trim + 8}", vdd, trim, VCTL, skews)))
+
+    # Only the slope's skews at the window's ends
+    for trim in trims:
+        for vctl in WINDOW_ENDS:
+            jobs.append((charge.run_charge, (header, netlist, folder, f"slope_{trim + 8}_{vctl * 100:.0f}", vdd,
+                                             trim, vctl, charge.FINE_SKEWS)))
     results = spicerun.side_by_side(jobs)
+    ends = iter(results[2 * len(trims):])
 
     # Judge each trim
     for index, trim in enumerate(trims):
@@ -40,6 +49,13 @@ def main():
             print(f"charge_ratio = {ratio:.4f}")
         print(f"charge_slope_ratio = {slope_ratio:.4f}")
         print(f"charge_zero_skew_ps = {s0 * 1e12:.3f}", flush=True)
+
+        # Slope at the window's ends against 0.9 V
+        middle = charge.slope(port_skews, charges, s0)
+        for vctl in WINDOW_ENDS:
+            ratio = charge.window_ratio(*next(ends), middle)
+            print(f"charge: trim {trim}: slope near lock at {vctl} V is {ratio:.4f} of that at {VCTL} V")
+            print(f"charge_slope_window_ratio = {ratio:.4f}", flush=True)
     return 0
 
 

@@ -46,6 +46,9 @@ CHARGE_VCTL = 0.9
 CHARGE_PERIOD = 8e-9
 SEARCH_TRIM = 0
 CHARGE_POINTS = 5
+# The trims of the trim table also get the slope near lock at the window's ends, where the hold can
+# take vctl while the trim stays. The DC current's ratio overstated the slope at 0.45 V.
+SLOPE_VOLTAGES = (0.45, 1.35)
 SINGLE_TEMPERATURE_SPAN = 0.5
 
 
@@ -318,7 +321,17 @@ class LoopParameters:
         return trims.index(trim)
 
     def _charge_ratio(self, trim, vctl, temperature):
-        """DC current at vctl over that at the charge table's vctl, from the pump table."""
+        """Charge slope near lock at vctl over that at the charge table's vctl.
+
+        Where the table holds the trim's slopes at several control voltages they are interpolated,
+        flat beyond them; otherwise the pump's DC currents give the ratio.
+        """
+        slopes = self.charge.get("slopes")
+        if slopes is not None and trim in slopes["trims"]:
+            column = slopes["trims"].index(trim)
+            ratios = [float(np.interp(vctl, slopes["vctl"], row[column]) /
+                            np.interp(self.charge["vctl"], slopes["vctl"], row[column])) for row in slopes["slope_a"]]
+            return float(_line(self.charge["temperatures"], ratios, temperature))
         here = sum(self.pump_currents(trim, vctl, temperature))
         table = sum(self.pump_currents(trim, self.charge["vctl"], temperature))
         return here / table
@@ -477,6 +490,27 @@ def check_charge(table):
             zero = charge.zero_skew(skews, charges)
             if not charge.slope(skews, charges, zero) > 0:
                 raise ValueError(f"{where} does not rise through its zero at {zero * 1e12:.1f} ps")
+    if "slopes" in table:
+        check_slopes(table["slopes"], count, trims, vctl)
+
+
+def check_slopes(slopes, count, trims, vctl):
+    """Raise on slopes near lock that are garbled, miss the table's vctl or hold a trim the table lacks."""
+    if not isinstance(slopes, dict) or any(key not in slopes for key in ("vctl", "trims", "slope_a")):
+        raise ValueError("the charge table's slopes need vctl, trims and slope_a")
+    voltages, slope_trims = slopes["vctl"], slopes["trims"]
+    if not (isinstance(voltages, list) and len(voltages) >= 2 and voltages == sorted(set(voltages))
+            and vctl in voltages):
+        raise ValueError(f"the slopes' control voltages {voltages!r} must rise and hold the table's {vctl}")
+    if not (isinstance(slope_trims, list) and slope_trims and set(slope_trims) <= set(trims)):
+        raise ValueError(f"the slopes' trims {slope_trims!r} must be trims of the table")
+    try:
+        values = np.asarray(slopes["slope_a"], dtype=float)
+    except (TypeError, ValueError):
+        values = np.array([])
+    if values.shape != (count, len(slope_trims), len(voltages)) or not np.all(np.isfinite(values) & (values > 0)):
+        raise ValueError(f"the slopes must be positive, {count} temperatures by {len(slope_trims)} trims by "
+                         f"{len(voltages)} voltages")
 
 
 def _charge_module():
@@ -875,12 +909,14 @@ def charge_trims(table=None):
     return sorted({SEARCH_TRIM, *table})
 
 
-def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None, ends=ENDS, vctl=CHARGE_VCTL):
+def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None, ends=ENDS, vctl=CHARGE_VCTL,
+               slope_trims=()):
     """Charge a cycle against port skew and the DC currents at every trim and each temperature of ends.
 
     Every run wires the detector and pump as the loop level does, into the loop's own node with its
     mean at vctl, so that the slope is the loop's Icp.
-    The runs go side by side, at most parallel at once where it is given.
+    The runs go side by side, at most parallel at once where it is given. Each trim of slope_trims
+    also gets its slope near lock at SLOPE_VOLTAGES, from short runs of the slope's skews only.
     """
     charge = _charge_module()
     skews = charge.PULSE_SKEWS if skews is None else skews
@@ -891,13 +927,20 @@ def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None, e
             jobs.append((charge.run_charge, (header, netlist, folder, name, vdd, trim, vctl, skews, end,
                                              CHARGE_PERIOD, "loop")))
             jobs.append((charge.run_dc, (header, netlist, folder, f"dc_{name}", vdd, trim, vctl, end)))
+    slope_jobs = []
+    for end in ends:
+        for trim in slope_trims:
+            for voltage in SLOPE_VOLTAGES:
+                name = _name(f"slope_{trim + 8}_{voltage * 100:.0f}", end)
+                slope_jobs.append((charge.run_charge, (header, netlist, folder, name, vdd, trim, voltage,
+                                                       charge.SLOPE_SKEWS, end, CHARGE_PERIOD, "loop")))
     print(f"model: charge a cycle at trims {list(trims)}, {len(skews)} skews, vctl {vctl:.4f} V, at "
           f"{', '.join(f'{end:g}' for end in ends)} C", flush=True)
     if parallel is None:
-        results = iter(spicerun.side_by_side(jobs))
+        results = iter(spicerun.side_by_side(jobs + slope_jobs))
     else:
         with ThreadPoolExecutor(max_workers=parallel) as pool:
-            futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+            futures = [pool.submit(function, *arguments) for function, arguments in jobs + slope_jobs]
             results = iter([future.result() for future in futures])
     table = {"temperatures": list(ends), "trims": list(trims), "vctl": float(vctl),
              "skew_s": [], "charge_c": [], "source_a": [], "sink_a": []}
@@ -912,6 +955,23 @@ def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None, e
             rows["sink_a"].append(float(sink))
         for key, row in rows.items():
             table[key].append(row)
+
+    # Slopes near lock at the window's ends, with the table's own at vctl between them
+    if slope_trims:
+        table["slopes"] = {"vctl": sorted(SLOPE_VOLTAGES + (float(vctl),)), "trims": list(slope_trims), "slope_a": []}
+        for end_index, end in enumerate(ends):
+            rows = []
+            for trim in slope_trims:
+                column = table["trims"].index(trim)
+                skews, charges = table["skew_s"][end_index][column], table["charge_c"][end_index][column]
+                slopes = {float(vctl): charge.slope(skews, charges, charge.zero_skew(skews, charges))}
+                for voltage in SLOPE_VOLTAGES:
+                    skews, charges = next(results)
+                    slopes[voltage] = charge.slope(skews, charges, charge.zero_skew(skews, charges))
+                    print(f"model: trim {trim} at {end:g} C: charge slope {slopes[voltage] * 1e6:.1f} uA near lock "
+                          f"at {voltage} V", flush=True)
+                rows.append([slopes[voltage] for voltage in table["slopes"]["vctl"]])
+            table["slopes"]["slope_a"].append(rows)
     check_charge(table)
     return table
 
@@ -1055,7 +1115,8 @@ def measure(folder, trims=None, parallel=None):
 
     # Run the charge decks beside the block runs
     charge, (preset, window, pump, loop_filter, load, curves, bank, supply) = spicerun.side_by_side([
-        (charge_run, (header, netlist, folder, vdd, trims, None, parallel)),
+        (charge_run, (header, netlist, folder, vdd, trims, None, parallel, ENDS, CHARGE_VCTL,
+                      sorted(set(trim_table.read_trim_table()) & set(trims)))),
         (_block_runs, (blocks, folder, vdd)),
     ])
 

@@ -297,3 +297,23 @@ def test_deck_takes_the_reltol_asked_for(tmp_path):
     assert ".options reltol=3e-06" in charge.charge_deck("/h.spice", netlist, 1.8, -5, 0.9, [0.0], "q.txt")
     assert ".options reltol=1e-05" in charge.charge_deck("/h.spice", netlist, 1.8, -5, 0.9, [0.0], "q.txt",
                                                          node="loop", reltol=charge.TABLE_RELTOL)
+
+
+def test_window_ratio_is_the_end_slope_over_the_middle():
+    skews = np.arange(-12, 13, 2) * 1e-12
+    steep = 150e-6 * (skews - 3e-12)
+    assert charge.window_ratio(skews, steep, 120e-6) == pytest.approx(1.25)
+    assert charge.window_ratio(skews, 120e-6 * (skews + 2e-12), 150e-6) == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("middle", [0.0, -120e-6, float("nan")])
+def test_window_ratio_needs_a_positive_middle(middle):
+    skews = np.arange(-12, 13, 2) * 1e-12
+    with pytest.raises(ValueError):
+        charge.window_ratio(skews, 150e-6 * skews + 1e-18, middle)
+
+
+def test_window_ratio_without_a_zero_fails():
+    skews = np.arange(-12, 13, 2) * 1e-12
+    with pytest.raises(ValueError):
+        charge.window_ratio(skews, 150e-6 * (skews + 40e-12), 150e-6)

@@ -1,5 +1,6 @@
 # Loop bench measurement tests
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -715,3 +716,61 @@ def test_start_point_takes_the_search_runs_and_else_a_grid(monkeypatch, tmp_path
     asked.clear()
     assert loop_bench.start_point(tmp_path, 1.8, 0, search)[0] == pytest.approx(0.85)
     assert asked == ["start_coarse", "start_fine"]
+
+
+# Quiet start and judged window
+
+def slow_root_offset(gain, current, r_ohm, c1_f, step=loop_bench.LATE):
+    """The second-order loop's offset that nulls its slow root, in vctl."""
+    slope = abs(gain) / loop_bench.F_TARGET
+    a = slope * r_ohm * current / loop_bench.PERIOD
+    b = slope * current / (loop_bench.PERIOD * c1_f)
+    slow = (-a + math.sqrt(a * a - 4 * b)) / 2
+    return math.copysign(-slow * step / slope, gain)
+
+
+@pytest.mark.parametrize("gain", [-360e6, 360e6, -720e6])
+def test_quiet_start_matches_the_second_order_loop(gain):
+    expected = slow_root_offset(gain, 150e-6, 8.5e3, 45e-12)
+    offset = loop_bench.quiet_start(gain, 150e-6, 8.5e3, 45e-12, 1e-16)
+    assert offset == pytest.approx(expected, rel=2e-3)
+    assert math.copysign(1, offset) == math.copysign(1, gain)
+
+
+def test_quiet_start_follows_the_step_and_the_zero():
+    base = loop_bench.quiet_start(-360e6, 150e-6, 8.5e3, 45e-12, 1.5e-12)
+    assert loop_bench.quiet_start(-360e6, 150e-6, 8.5e3, 45e-12, 1.5e-12, step=600e-12) == pytest.approx(2 * base)
+    assert abs(loop_bench.quiet_start(-360e6, 150e-6, 17e3, 45e-12, 1.5e-12)) < 0.7 * abs(base)
+
+
+@pytest.mark.parametrize("figures", [(0.0, 150e-6, 8.5e3, 45e-12, 1.5e-12), (-360e6, -150e-6, 8.5e3, 45e-12, 1.5e-12),
+                                     (-360e6, 150e-6, math.nan, 45e-12, 1.5e-12), (-360e6, 150e-6, 8.5e3, 0.0, 1.5e-12)])
+def test_quiet_start_rejects_garbled_figures(figures):
+    with pytest.raises(ValueError):
+        loop_bench.quiet_start(*figures)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_judged_window_starts_after_the_tail(sign):
+    edges = np.arange(60)
+    model = 3e-12 + sign * 10e-12 * np.exp(-edges / 10) * np.cos(edges)
+    start = loop_bench.judged_window(model, 3e-12, cycles=16)
+    tail = np.abs(model - 3e-12)
+    assert tail[start - 1] > 1e-12 and np.all(tail[start:] <= 1e-12)
+    assert 15 <= start <= 24
+
+
+def test_judged_window_settled_from_the_start_and_too_late():
+    assert loop_bench.judged_window(np.full(20, 2e-12), 2.5e-12, cycles=16) == 0
+    with pytest.raises(ValueError, match="settled"):
+        loop_bench.judged_window(np.r_[np.full(10, 5e-12), np.zeros(10)], 0.0, cycles=16)
+    with pytest.raises(ValueError):
+        loop_bench.judged_window(np.r_[np.zeros(19), np.nan], 0.0, cycles=16)
+
+
+def test_window_error_takes_the_worst_inside_the_window_only():
+    errors = np.array([-300, 50, 4, -9, 7, 80]) * 1e-12
+    assert loop_bench.window_error(errors, 2, cycles=3) == pytest.approx(9e-12)
+    assert loop_bench.window_error(-errors[::-1], 1, cycles=3) == pytest.approx(9e-12)
+    with pytest.raises(ValueError):
+        loop_bench.window_error(errors, 4, cycles=3)

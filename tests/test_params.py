@@ -575,3 +575,46 @@ def test_corner_needs_its_supply_and_temperature(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(RuntimeError, match="must name the corner"):
         params._corner()
+
+
+# Charge slopes near lock across the window
+
+def with_slopes(parameters, rows, trims=(-5,), voltages=(0.45, 0.9, 1.35)):
+    count = len(parameters.charge["temperatures"])
+    parameters.charge["slopes"] = {"vctl": list(voltages), "trims": list(trims), "slope_a": [rows] * count}
+    return parameters
+
+
+@pytest.mark.parametrize("rows, low, high", [([[100e-6, 150e-6, 160e-6]], 2 / 3, 16 / 15),
+                                             ([[160e-6, 150e-6, 100e-6]], 16 / 15, 2 / 3)])
+def test_slope_follows_the_measured_slopes_across_the_window(rows, low, high):
+    parameters = with_slopes(synthetic(), rows)
+    parameters.check()
+    middle = parameters.slope(-5, 0.9, 27.0)
+    assert parameters.slope(-5, 0.45, 27.0) / middle == pytest.approx(low)
+    assert parameters.slope(-5, 1.35, 27.0) / middle == pytest.approx(high)
+    assert parameters.slope(-5, 0.675, 27.0) / middle == pytest.approx((1 + low) / 2)
+    assert parameters.slope(-5, 0.3, 27.0) / middle == pytest.approx(low)
+    assert parameters.pulse_charge(-5, 200e-12, 0.45, 27.0) / parameters.pulse_charge(-5, 200e-12, 0.9, 27.0) == \
+        pytest.approx(low)
+
+
+def test_trim_without_slopes_keeps_the_dc_ratio():
+    plain = synthetic()
+    parameters = with_slopes(synthetic(), [[100e-6, 150e-6, 160e-6]])
+    assert parameters.slope(-4, 0.45, 27.0) == pytest.approx(plain.slope(-4, 0.45, 27.0))
+
+
+@pytest.mark.parametrize("change", [
+    lambda slopes: slopes.update(vctl=[0.45, 1.35, 1.5]),
+    lambda slopes: slopes.update(vctl=[1.35, 0.9, 0.45]),
+    lambda slopes: slopes.update(trims=[9]),
+    lambda slopes: slopes.update(slope_a=[[[100e-6, -150e-6, 160e-6]]] * 2),
+    lambda slopes: slopes.update(slope_a=[[[100e-6, 150e-6]]] * 2),
+    lambda slopes: slopes.pop("slope_a"),
+])
+def test_garbled_slopes_fail(change):
+    parameters = with_slopes(synthetic(), [[100e-6, 150e-6, 160e-6]])
+    change(parameters.charge["slopes"])
+    with pytest.raises(ValueError):
+        parameters.check()
