@@ -249,6 +249,15 @@ def bench():
             print(f"model: trim {trim} at {end:g} C: charge slope {slope * 1e6:.1f} uA at the zero-charge skew "
                   f"{parameters.zero_skew(trim, end) * 1e12:+.2f} ps, {slope / (0.5 * (source + sink)):.2f} "
                   f"times the DC current", flush=True)
+    slopes = parameters.charge.get("slopes")
+    for trim in [] if slopes is None else slopes["trims"]:
+        for end in parameters.charge["temperatures"]:
+            ratios = [parameters.slope(trim, vctl, end) / parameters.slope(trim, parameters.charge["vctl"], end)
+                      for vctl in slopes["vctl"]]
+            print(f"model: trim {trim} at {end:g} C: charge slope near lock at "
+                  f"{', '.join(f'{vctl:g}' for vctl in slopes['vctl'])} V is "
+                  f"{', '.join(f'{ratio:.3f}' for ratio in ratios)} of that at {parameters.charge['vctl']:g} V",
+                  flush=True)
 
     # Logic bench's saved parameters against these
     saved_parameters(parameters)
