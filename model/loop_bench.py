@@ -48,6 +48,7 @@ START_ERROR = "LOOP_START_ERROR_MV"
 # error, which a model run MODEL_SETTLE_RUNS times the transistor run's length gives.
 TAIL_LIMIT = 1e-12
 MODEL_SETTLE_RUNS = 5
+SETTLED_AIM = 12e-12
 TRIM_PACKAGE = ROOT / "rtl" / "yc_pkg.sv"
 
 
@@ -517,6 +518,14 @@ def period_error(fb_edges, release, period=PERIOD):
     return float(edges[-1] - edges[-2] - period)
 
 
+def planned_period_error(gain, offset, target=F_TARGET, period=PERIOD):
+    """Feedback period less the reference period that a start offset in V plans at gain in Hz/V."""
+    frequency = target + gain * offset
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"a start {offset * 1e3:.1f} mV off at {gain / 1e6:.0f} MHz/V leaves no oscillator frequency")
+    return target * period / frequency - period
+
+
 def mean_before(time, values, end, span=PERIOD):
     """Mean of a waveform over the span that ends at end, weighted by time."""
     time = np.asarray(time, dtype=float)
@@ -715,6 +724,7 @@ def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
     ref_edges = waveform.crossings(time, columns[0], 0.5 * vdd)
     fb_edges = waveform.crossings(time, columns[1], 0.5 * vdd)
     fb_error = period_error(fb_edges, release)
+    planned = planned_period_error(gain, quiet)
     gate_release = mean_before(time, 0.5 * (columns[3] + columns[4]), release)
     ref_edges = ref_edges[ref_edges > release]
     errors, worst = settled_errors(ref_edges, fb_edges)
@@ -736,7 +746,9 @@ def transistor_loop(folder, vdd, offset=0.0, trim_set=None):
         "quiet_start_mv": quiet * 1e3,
         "start_current_ua": current * 1e6,
         "release_ns": release * 1e9,
-        "period_error_ps": fb_error * 1e12,
+        "fb_period_error_ps": fb_error * 1e12,
+        "planned_period_error_ps": planned * 1e12,
+        "period_error_ps": (fb_error - planned) * 1e12,
         "gate_release_mv": gate_release * 1e3,
         "vctl_end_v": vctl[-1],
         "initial_error_ps": errors[0] * 1e12,
@@ -936,6 +948,8 @@ def main():
           f"{comparison['model_tail_end_ps']:+.2f} ps at the last, so edges {start} to {start + SETTLED_CYCLES - 1} "
           f"are judged (mean {figures['window_mean_ps']:+.2f} ps, the last {SETTLED_CYCLES} "
           f"{figures['last_cycles_mean_ps']:+.2f} ps)", flush=True)
+    aim = "within" if figures["phase_error_ps"] <= SETTLED_AIM * 1e12 else "outside"
+    print(f"loop: settled error {figures['phase_error_ps']:.2f} ps, {aim} the {SETTLED_AIM * 1e12:.0f} ps aim", flush=True)
     print(f"phase_error_ps = {figures['phase_error_ps']:.3f}", flush=True)
 
     # Pump's charge in the running loop against the model's table, which no row judges

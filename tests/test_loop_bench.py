@@ -774,3 +774,14 @@ def test_window_error_takes_the_worst_inside_the_window_only():
     assert loop_bench.window_error(-errors[::-1], 1, cycles=3) == pytest.approx(9e-12)
     with pytest.raises(ValueError):
         loop_bench.window_error(errors, 4, cycles=3)
+
+
+@pytest.mark.parametrize("gain, offset, expected", [(-360e6, -11.734e-3, -8.44e-12), (-360e6, 11.734e-3, 8.46e-12),
+                                                    (360e6, -11.734e-3, 8.46e-12), (-360e6, 0.0, 0.0)])
+def test_planned_period_error_follows_the_start_offset(gain, offset, expected):
+    assert loop_bench.planned_period_error(gain, offset) == pytest.approx(expected, abs=0.02e-12)
+
+
+def test_planned_period_error_without_a_frequency_fails():
+    with pytest.raises(ValueError):
+        loop_bench.planned_period_error(-4e9, 1.0)

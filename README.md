@@ -113,7 +113,7 @@ signoff starts the benches in the order of their rows, and the closed-loop rows 
 
 ## Model
 
-The model bench (`model`) first measures the blocks at the corner through the same netlists as the other benches: the bank at Vp(T) for every code, K(vctl) of the codes that a search can keep at 3.9, 4.0 and 4.1 GHz at -40 and 125 °C, the pump at every trim code and both temperature ends, the filter and the whole vctl node, the varactor's gate network, Vp(T) and its levels, and the comparators. It also measures the charge that the detector and pump deliver in a cycle against the skew at the detector's ports, wired as at the loop level, at trim 0 (the search's) and every code of the trim table, at both temperature ends and vctl 0.9 V. These charge runs drive the loop's own node (the filter and 1.5 pF for the varactor and the other blocks on vctl, its mean held at vctl through 1 Mohm) at the reference period, and each skew within 16 ps of zero runs for two cycles, of which the second counts. These tables run at reltol 1e-5 with a 100 ps maximum step, which reads the slope within 1% of 3e-6 and 20 ps in half the time. They go side by side with the others, and every run of the model's parameters waits for a free core behind the runs of the other benches. It then runs the loop one reference cycle at a time, and each detector pulse delivers the measured charge for its skew. The linear loop, the noise budget and the hold figures take the charge's slope at its zero as the pump current. With the sensed-reset detector and vctl held on 1 nF that slope is 1.01 to 1.03 times the DC current at every corner and trim (`charge_slope`), where the earlier detector's runt output gave 1.7 to 2.3 times. On the loop's node it is 0.93 to 0.98 times the DC current (the model benches of the CI run). The hold runs search the band at either temperature end, on every code that a count error of one can give, step the supply from 1.71 to 1.89 V and back, set the trim that the logic would set, and ramp from -40 to 125 °C and back. Bandwidth and phase margin are judged at every lock point that the hold runs visit. Lock time comes from the RTL in Icarus under cocotb, closed around the same model from reset to lock. The jitter is a Leeson estimate from simulated sensitivities and device noise (tank Q from the opened oscillator's phase slope, F and the 1/f³ corner fitted to .noise and 20 to 50 charge kicks), not a noise simulation.
+The model bench (`model`) first measures the blocks at the corner through the same netlists as the other benches: the bank at Vp(T) for every code, K(vctl) of the codes that a search can keep at 3.9, 4.0 and 4.1 GHz at -40 and 125 °C, the pump at every trim code and both temperature ends, the filter and the whole vctl node, the varactor's gate network, Vp(T) and its levels, and the comparators. It also measures the charge that the detector and pump deliver in a cycle against the skew at the detector's ports, wired as at the loop level, at trim 0 (the search's) and every code of the trim table, at both temperature ends and vctl 0.9 V. For the codes of the trim table it also measures the slope near lock at 0.45 and 1.35 V, from short runs of the skews within 14 ps of zero only, and the model interpolates the slope between the three voltages. The loop bench's own table is measured at its lock voltage. These charge runs drive the loop's own node (the filter and 1.5 pF for the varactor and the other blocks on vctl, its mean held at vctl through 1 Mohm) at the reference period, and each skew within 16 ps of zero runs for two cycles, of which the second counts. These tables run at reltol 1e-5 with a 100 ps maximum step, which reads the slope within 1% of 3e-6 and 20 ps in half the time. They go side by side with the others, and every run of the model's parameters waits for a free core behind the runs of the other benches. It then runs the loop one reference cycle at a time, and each detector pulse delivers the measured charge for its skew. The linear loop, the noise budget and the hold figures take the charge's slope at its zero as the pump current. With the sensed-reset detector and vctl held on 1 nF that slope is 1.01 to 1.03 times the DC current at every corner and trim (`charge_slope`), where the earlier detector's runt output gave 1.7 to 2.3 times. On the loop's node it is 0.93 to 0.98 times the DC current (the model benches of the CI run). The hold runs search the band at either temperature end, on every code that a count error of one can give, step the supply from 1.71 to 1.89 V and back, set the trim that the logic would set, and ramp from -40 to 125 °C and back. Bandwidth and phase margin are judged at every lock point that the hold runs visit. Lock time comes from the RTL in Icarus under cocotb, closed around the same model from reset to lock. The jitter is a Leeson estimate from simulated sensitivities and device noise (tank Q from the opened oscillator's phase slope, F and the 1/f³ corner fitted to .noise and 20 to 50 charge kicks), not a noise simulation.
 
 The bench also compares its fresh parameters with the logic bench's saved ones (tests/cases/loop_CORNER.json) and prints the largest difference as a share of its tolerance (saved_parameters). The tolerances are in model/model_bench.py, and a case file that is missing or cannot be read fails the row. Run `make cases` to measure every corner and save the parameters again, and the cases then name the run and the commit that made them. `make placement` measures the charge at every trim code at each corner and prints the trim table that keeps the bandwidth nearest 3 MHz over every lock point of the hold runs.
 
@@ -124,7 +124,7 @@ In the CI run on commit 7f73dc5, ngspice took 846 s for the transistor loop's 1.
 
 ## Loop run
 
-The loop bench finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step. The search's own two runs of the kept code give a first guess, and two runs 30 mV either side of it place the crossing. The oscillator runs of each step run side by side, an ngspice session each, on one thread each. One short run of the loop deck itself then holds the pump off at the prediction, and its feedback period, at the gain of the two fine runs, moves the start to the lock voltage, because the whole deck's operating point can differ from the oscillator runs'. Its gain comparators give the outcome from which the trim is set as the sequencer would. Once the trim is known, the model's parameters are measured in a process of its own, alongside the main run, at that band and trim and at the temperature ends that the model uses at the corner (125 °C at ss, -40 °C at ff, both at tt). The main run holds the trim from its start, because switching the trim bits leaves the pump's charge low for about 100 ns. Where its own comparators read another outcome at the release, it stops there and runs once more from the start with that trim, and the parameter runs start again at it. The loop bench's runs take free cores ahead of the other benches', since its main run is the longest of a sign-off run. A run whose operating point fell back on ngspice's transient fallback, which ignores the deck's .ic lines, fails. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 112 reference cycles and then the 16 that are judged. The phase error is the largest |t_fb - t_ref| at the detector's ports over those 16 cycles, and the agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step. The bench also reads the pump's charge a cycle in the running loop from the filter's charge balance and prints its slope and zero near lock beside the model table's at the same skews (loop_charge_slope_ua, table_charge_slope_ua), which no row judges.
+The loop bench finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step. The search's own two runs of the kept code give a first guess, and two runs 30 mV either side of it place the crossing. The oscillator runs of each step run side by side, an ngspice session each, on one thread each. One short run of the loop deck itself then holds the pump off at the prediction, and its feedback period, at the gain of the two fine runs, moves the start to the lock voltage, because the whole deck's operating point can differ from the oscillator runs'. Its gain comparators give the outcome from which the trim is set as the sequencer would. Once the trim is known, the model's parameters are measured in a process of its own, alongside the main run, at that band and trim and at the temperature ends that the model uses at the corner (125 °C at ss, -40 °C at ff, both at tt). The main run holds the trim from its start, because switching the trim bits leaves the pump's charge low for about 100 ns. Where its own comparators read another outcome at the release, it stops there and runs once more from the start with that trim, and the parameter runs start again at it. The loop bench's runs take free cores ahead of the other benches', since its main run is the longest of a sign-off run. A run whose operating point fell back on ngspice's transient fallback, which ignores the deck's .ic lines, fails. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 112 reference cycles and then 16 more. The filter's zero sits about five times below the crossover, so a step that starts at the lock voltage leaves a slow tail of several ps at the run's end. The run therefore starts vctl and C1 off the lock voltage by the amount at which the 300 ps step puts no weight on the linear loop's slowest mode, from the filter's R and C1 and the pump's DC current at the trim (each run beside the probe) and the start point's gain. The phase error is the largest |t_fb - t_ref| at the detector's ports over the first 16 cycles after which the model's own trajectory on the same start stays within 1 ps of its settled error, and the bench fails where fewer than 16 such cycles are left. The agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step. The bench also reads the pump's charge a cycle in the running loop from the filter's charge balance and prints its slope and zero near lock beside the model table's at the same skews (loop_charge_slope_ua, table_charge_slope_ua), which no row judges.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
