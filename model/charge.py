@@ -52,7 +52,8 @@ NODE_LOAD = "1.5p"
 TABLE_FINE_SKEWS = tuple(step * 1e-12 for step in range(-30, 31, 2))
 TABLE_WIDE_SKEWS = tuple(sign * value * 1e-12 for value in (40, 60, 100, 150, 200, 300, 400) for sign in (-1, 1))
 PULSE_SKEWS = TABLE_FINE_SKEWS + TABLE_WIDE_SKEWS
-# The slope alone, at the window's ends, takes a coarser grid that still holds 10 ps either side of s0
+# The slope alone, at the window's ends, takes a coarser grid about s0's estimate that still holds
+# 10 ps either side of s0 where the estimate is within 4 ps
 SLOPE_SKEWS = tuple(step * 1e-12 for step in range(-14, 15, 4))
 TABLE_WARM_CYCLES = 4
 # On the loop's node the skew near lock changes little from cycle to cycle, so each skew within
@@ -352,6 +353,34 @@ def run_table(header, netlist, folder, name, vdd, trim, vctl, skews, temperature
     port_skews, charges = cycle_charges(time, ref, fb, current, vdd, len(sources), period=period,
                                         warm=TABLE_WARM_CYCLES)
     return port_skews[judged], charges[judged]
+
+
+def run_slope(header, netlist, folder, name, vdd, trim, vctl, temperature=None, period=PERIOD, node="loop"):
+    """Charge a cycle at SLOPE_SKEWS about an estimate of s0, for the slope near lock alone.
+
+    Away from 0.9 V the pump's own offset puts s0 tens of ps off zero, so a short run first
+    estimates it (locate). Returns (measured port skews, charges) in rising skew.
+    """
+    folder = Path(folder)
+    offset, estimate = locate(header, netlist, folder, f"{name}_path", vdd, trim, vctl, temperature, period, node)
+    order, judged = repeated([estimate + skew for skew in SLOPE_SKEWS], REPEAT[node], span=math.inf)
+    sources = [skew - offset for skew in order]
+    record = f"{name}.txt"
+    spicerun.run(charge_deck(header, netlist, vdd, trim, vctl, sources, record, temperature, TABLE_MAX_STEP,
+                             TABLE_WARM_CYCLES, period, node, TABLE_RELTOL), folder, name)
+    time, (ref, fb, current, _, _) = waveform.read_wrdata(folder / record, 5)
+    port_skews, charges = cycle_charges(time, ref, fb, current, vdd, len(sources), period=period,
+                                        warm=TABLE_WARM_CYCLES)
+    port_skews, charges = port_skews[judged], charges[judged]
+    order = np.argsort(port_skews)
+    port_skews, charges = port_skews[order], charges[order]
+    zero = zero_skew(port_skews, charges)
+    if not (port_skews[0] <= zero - SLOPE_SPAN + 2e-12 and port_skews[-1] >= zero + SLOPE_SPAN - 2e-12):
+        raise RuntimeError(f"{name}: the skews run ({port_skews[0] * 1e12:+.1f} to {port_skews[-1] * 1e12:+.1f} ps) "
+                           f"do not hold {SLOPE_SPAN * 1e12:.0f} ps either side of s0 {zero * 1e12:+.2f} ps")
+    print(f"charge: {name}: s0 {zero * 1e12:+.2f} ps, {(zero - estimate) * 1e12:+.2f} ps from its estimate",
+          flush=True)
+    return port_skews, charges
 
 
 def secant_zero(skews, charges):

@@ -932,8 +932,8 @@ def charge_run(header, netlist, folder, vdd, trims, skews=None, parallel=None, e
         for trim in slope_trims:
             for voltage in SLOPE_VOLTAGES:
                 name = _name(f"slope_{trim + 8}_{voltage * 100:.0f}", end)
-                slope_jobs.append((charge.run_charge, (header, netlist, folder, name, vdd, trim, voltage,
-                                                       charge.SLOPE_SKEWS, end, CHARGE_PERIOD, "loop")))
+                slope_jobs.append((charge.run_slope, (header, netlist, folder, name, vdd, trim, voltage, end,
+                                                      CHARGE_PERIOD, "loop")))
     print(f"model: charge a cycle at trims {list(trims)}, {len(skews)} skews, vctl {vctl:.4f} V, at "
           f"{', '.join(f'{end:g}' for end in ends)} C", flush=True)
     if parallel is None:

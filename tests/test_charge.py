@@ -317,3 +317,21 @@ def test_window_ratio_without_a_zero_fails():
     skews = np.arange(-12, 13, 2) * 1e-12
     with pytest.raises(ValueError):
         charge.window_ratio(skews, 150e-6 * (skews + 40e-12), 150e-6)
+
+
+@pytest.mark.parametrize("zero", [45e-12, -30e-12])
+def test_run_slope_places_its_skews_about_a_far_s0(monkeypatch, tmp_path, zero):
+    print(f"charge: run_slope on the loop's node with s0 at {zero * 1e12:+.0f} ps behind a 90 ps fb path")
+    runs = fake_runs(monkeypatch, 90e-12, lambda s: 130e-6 * (s - zero))
+    skews, charges = charge.run_slope("/h.spice", "/n.spice", tmp_path, "s", 1.8, -5, 0.45)
+    assert len(runs) == 2 and runs[0] == list(charge.LOCATE_SOURCES)
+    assert runs.reltols[1] == charge.TABLE_RELTOL and len(runs[1]) == 2 * len(charge.SLOPE_SKEWS)
+    assert skews == pytest.approx(np.array(charge.SLOPE_SKEWS) + zero, abs=1e-12)
+    assert charge.slope(skews, charges, zero) == pytest.approx(130e-6, rel=0.01)
+
+
+def test_run_slope_fails_when_its_skews_miss_s0(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, 90e-12, lambda s: 130e-6 * (s - 8e-12))
+    monkeypatch.setattr(charge, "locate", lambda *arguments: (90e-12, 0.0))
+    with pytest.raises(RuntimeError, match="do not hold 10 ps"):
+        charge.run_slope("/h.spice", "/n.spice", tmp_path, "s", 1.8, -5, 0.45)
