@@ -377,9 +377,12 @@ Q3, Q4 and Q5 are taken by the work on the control node and the pump, and until 
      - At ss the error was still falling by 2.7 ps between cycles 97 to 112 and 113 to 128, because the
        filter's zero sits five times below the crossover, and the model's charge table holds only 0.9 V.
      - Medium
-     - Not built yet: the settled error judged after the step's tail has decayed, and the charge tables
-       measured at the lock voltage or at three voltages.
-     - Not built yet: lock_typical and lock_corners on the settled window (``signoff/pending``).
+     - The loop run starts vctl and C1 where the 300 ps step leaves the linear loop's slow mode alone,
+       and the error is judged on the first 16 cycles after which the model's trajectory stays within
+       1 ps of its settled error. The loop bench measures the model's charge table at its lock voltage,
+       and the model bench adds the slope near lock at 0.45 and 1.35 V for the trims of the trim table.
+     - lock_typical, lock_corners and model_agreement on the settled cycles, ``charge_slope_window``, and
+       bandwidth and phase_margin at every lock point on the interpolated slope.
    * - Q5
      - An off bank unit settles through a PMOS whose gate sits below its threshold, so bit 3 took 20 us
        at ss and -40 C, against the search's 0.25 us a code.

@@ -195,6 +195,63 @@ Closed loop
   charge steps injected into the running loop deck show. It moves the counted slope by 1.5 to 2% and
   no row reads it, so it is left.
 
+- The settled error was judged on the last 16 of 128 cycles while the step's slow tail was still
+  decaying, because the filter's zero (about 416 kHz) sits five times below the crossover. At ss the
+  mean error fell from +24.8 to +22.1 ps between the last two groups of 16 cycles, and the model's own
+  trajectory ended 7 to 10 ps above its settled error. A longer run did not fit the CPU budget. The run
+  now starts vctl and C1 off the lock voltage by the amount at which the 300 ps step puts no weight on
+  the linear loop's slowest mode, from the filter's R and C1 and the pump's DC current (both run beside
+  the probe) and the start point's gain, and the judged cycles are the first 16 after which the model's
+  trajectory on the same start stays within 1 ps of its settled error. On the saved tt case the model's
+  tail at cycle 96 fell from +9.8 to +0.3 ps, and with the offset worked out for 7% less or 17% more
+  pump current it stayed within 0.8 ps there.
+
+- With that start (``signoff sim signoff/yardclock.toml loop --corner X``, commit faea48e at tt and
+  c5bd6af at ss, extracted bank) the runs gave:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Quiet start
+       - Judged cycles
+       - Model tail
+       - Mean error, judged
+       - Mean error, last 16
+       - phase_error_ps
+       - agreement_pct
+       - gain_scale
+     * - tt
+       - -11.73 mV
+       - 67 to 82
+       - -0.97 ps
+       - -24.47 ps
+       - -22.53 ps
+       - 24.94
+       - 9.61
+       - 0.952
+     * - ss
+       - -7.85 mV
+       - 78 to 93
+       - +0.99 ps
+       - +13.48 ps
+       - +13.70 ps
+       - 13.60
+       - 5.62
+       - 0.944
+
+  Against the CI run on commit d86e146 (19.82 and 23.05 ps) the tail had hidden 5 ps of the error at
+  tt and added 9 ps at ss. At ss the transistor loop is flat from the judged cycles to the end. At tt it
+  still moves by 2 ps, because the transistor settles 27 ps away from the model's zero (-22.5 against
+  +4.8 ps), so the offset, which assumes the model's end point, cancels the slow mode's share of a
+  step about 8% too large. The settled error still misses the 12 ps aim at both corners, because of the
+  static offsets of vctl_ripple_offset and pump_offset.
+
+- The first run with the quiet start failed loop_start_period at tt (-8.44 ps against 2 ps), because
+  the oscillator now starts 4.2 MHz off on purpose. The row now takes the feedback period less the
+  reference period and less the period error that the offset plans at the start point's gain, which
+  was -8.44 ps at tt and -5.43 ps at ss. What is left was 0.00 and +0.11 ps.
+
 Oscillator, coil and bank
 -------------------------
 
