@@ -687,6 +687,15 @@ Detector, pump and filter
   3e-6 with a 20 ps maximum step, and pump_offset at ss reads +30.2 ps at 0.45 V. The charge decks went the same way
   (20 ps at 3e-6, within 0.2% of 4 ps at 1e-5), and so did the spur bench's decks.
 
+- The trim is set once at lock, and the hold then moves vctl by up to 0.37 V, while the model's charge
+  table held 0.9 V only and followed other control voltages with the pump's DC current. r7 gives a slope
+  of 143 to 146 uA at 0.45 V against 168 to 207 uA at 0.9 V. The charge bench now also reads the slope
+  near lock at 0.45 and 1.35 V, from runs of the fine skews about each one's own zero-charge skew, and
+  ``charge_slope_window`` judges them against 0.9 V. At tt and -40 °C (``signoff sim
+  signoff/yardclock.toml charge --corner tt --at temp=-40``, commit 88ceb6b) the ratio was 0.9601 and
+  1.0068 at trim -5 and 0.9642 and 1.0043 at trim -4, with the zero-charge skew at +53.0 and +50.9 ps at
+  0.45 V and -17.4 and -16.6 ps at 1.35 V. The four window runs took 125 s of the bench's 215 s of CPU.
+
 Bias and preset
 ---------------
 
@@ -1011,3 +1020,10 @@ Run helpers
   its earlier CPU time and not half. The run on commit d86e146, with the same benches, took 7997 s of
   CPU and 1280 s of wall time, and 2061 s on four cores with every row valued. signoff/pending lists
   the aim as open.
+
+- The slope near lock at 0.45 and 1.35 V costs CPU that the aim above does not have. In the model bench
+  at tt (commit 88ceb6b) the eight slope runs, each a three-cycle run that places it and 16 cycles of
+  eight skews run twice, took 174 s beside 348 s for the six tables. In the charge bench at tt and
+  -40 °C the four window runs took 125 s beside 90 s for the rest. A coarser grid, a single repeat or
+  one temperature end for the ratio would cost less, but none of them has been run against these
+  figures.
