@@ -790,6 +790,16 @@ Loop model and noise budget
   benches that signoff starts ahead of it, and every run below the loop's level runs at niceness 5. The
   next clean-clone run, on commit f98b8d3, took 1852 s against 2336 s.
 
+- The model followed the charge slope away from 0.9 V with the pump's DC current, which changes little
+  over the window. With the slope measured near lock at 0.45 and 1.35 V on the loop's node and
+  interpolated (``signoff sim signoff/yardclock.toml model --corner tt``, commit 88ceb6b), it is 0.89 to
+  0.92 of the 0.9 V slope at 0.45 V and 0.94 to 0.96 at 1.35 V, lower than the held node's 0.96 and
+  1.00 to 1.01 in the charge bench. The lowest bandwidth at tt fell to 2.463 MHz against 2.5 MHz, at the
+  3.9 GHz lock points of code 10 near 0.56 V at 125 °C and trim -5. Three of the lock points fell below
+  the row, the rest reached up to 3.300 MHz, and the phase margin ran from 63.41 to 67.07°. The trim
+  table was placed on the 0.9 V tables and is not placed again yet, so the bandwidth row stands in
+  signoff/pending.
+
 - A feedback edge that landed exactly on a reference edge was skipped by a rounding tolerance in the
   model's cycle, which sent vctl from 0.82 to 0.18 V in an ff hold without counting a slip. The logic
   bench found it. The next edge is now the next whole cycle of the oscillator's phase, with no
