@@ -247,6 +247,12 @@ Closed loop
   step about 8% too large. The settled error still misses the 12 ps aim at both corners, because of the
   static offsets of vctl_ripple_offset and pump_offset.
 
+- At ff (commit 052bca9) the loop bench stopped before its main run, because the linear loop's two slow
+  poles form a complex pair there (-6.68 ± 2.07j per us at -367 MHz/V and trim -5), which no real
+  offset nulls. The bench now takes the real part of the complex null. On the saved ff case, band 10 at
+  1.086 V, the model's tail then stays within 1 ps only from cycle 114, two cycles too late for 16
+  judged cycles, so the ff loop is expected to fail at the judged window. It was not run again.
+
 - The first run with the quiet start failed loop_start_period at tt (-8.44 ps against 2 ps), because
   the oscillator now starts 4.2 MHz off on purpose. The row now takes the feedback period less the
   reference period and less the period error that the offset plans at the start point's gain, which

@@ -330,11 +330,11 @@ def quiet_start(gain, current, r_ohm, c1_f, c2_f, step=LATE, target=F_TARGET, pe
         raise ValueError(f"the linear loop is not stable (poles {poles})")
 
     # Null the slowest mode's weight in the start state (-step, offset, offset)
+    # Where the slowest poles are a complex pair, as at ff, no real offset nulls them, and the real part
+    # of the complex null is taken. On the saved ff case the model's tail then stays within 1 ps only
+    # from cycle 114, two cycles too late for the judged cycles.
     weights = np.linalg.inv(modes)[int(np.argmin(np.abs(poles.real)))]
-    offset = weights[0] * step / (weights[1] + weights[2])
-    if abs(offset.imag) > 1e-6 * abs(offset):
-        raise ValueError(f"the slowest mode is not real (poles {poles})")
-    return float(offset.real)
+    return float(np.real(weights[0] * step / (weights[1] + weights[2])))
 
 
 def judged_window(model, settled, cycles=SETTLED_CYCLES, limit=TAIL_LIMIT):

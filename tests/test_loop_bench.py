@@ -785,3 +785,9 @@ def test_planned_period_error_follows_the_start_offset(gain, offset, expected):
 def test_planned_period_error_without_a_frequency_fails():
     with pytest.raises(ValueError):
         loop_bench.planned_period_error(-4e9, 1.0)
+
+
+def test_quiet_start_takes_the_real_part_for_a_complex_pair():
+    # Half the pump current of the ff lock point puts the two slow poles on a complex pair
+    offset = loop_bench.quiet_start(-358e6, 75e-6, 7.6e3, 43e-12, 1.5e-12)
+    assert math.isfinite(offset) and -40e-3 < offset < 0
