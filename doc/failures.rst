@@ -208,6 +208,69 @@ Closed loop
   charge steps injected into the running loop deck show. It moves the counted slope by 1.5 to 2% and
   no row reads it, so it is left.
 
+- The settled error was judged on the last 16 of 128 cycles while the step's slow tail was still
+  decaying, because the filter's zero (about 416 kHz) sits five times below the crossover. At ss the
+  mean error fell from +24.8 to +22.1 ps between the last two groups of 16 cycles, and the model's own
+  trajectory ended 7 to 10 ps above its settled error. A longer run did not fit the CPU budget. The run
+  now starts vctl and C1 off the lock voltage by the amount at which the 300 ps step puts no weight on
+  the linear loop's slowest mode, from the filter's R and C1 and the pump's DC current (both run beside
+  the probe) and the start point's gain, and the judged cycles are the first 16 after which the model's
+  trajectory on the same start stays within 1 ps of its settled error. On the saved tt case the model's
+  tail at cycle 96 fell from +9.8 to +0.3 ps, and with the offset worked out for 7% less or 17% more
+  pump current it stayed within 0.8 ps there.
+
+- With that start (``signoff sim signoff/yardclock.toml loop --corner X``, commit faea48e at tt and
+  c5bd6af at ss, extracted bank) the runs gave:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Quiet start
+       - Judged cycles
+       - Model tail
+       - Mean error, judged
+       - Mean error, last 16
+       - phase_error_ps
+       - agreement_pct
+       - gain_scale
+     * - tt
+       - -11.73 mV
+       - 67 to 82
+       - -0.97 ps
+       - -24.47 ps
+       - -22.53 ps
+       - 24.94
+       - 9.61
+       - 0.952
+     * - ss
+       - -7.85 mV
+       - 78 to 93
+       - +0.99 ps
+       - +13.48 ps
+       - +13.70 ps
+       - 13.60
+       - 5.62
+       - 0.944
+
+  Against the CI run on commit d86e146 (19.82 and 23.05 ps) the tail had hidden 5 ps of the error at
+  tt and added 9 ps at ss. At ss the transistor loop is flat from the judged cycles to the end. At tt it
+  still moves by 2 ps, because the transistor settles 27 ps away from the model's zero (-22.5 against
+  +4.8 ps), so the offset, which assumes the model's end point, cancels the slow mode's share of a
+  step about 8% too large. The settled error still misses the 12 ps aim at both corners, because of the
+  static offsets of vctl_ripple_offset and pump_offset.
+
+- At ff (commit 052bca9) the loop bench stopped before its main run, because the linear loop's two slow
+  poles form a complex pair there (-6.68 ± 2.07j per us at -367 MHz/V and trim -5), which no real
+  offset nulls. The bench now takes the real part of the complex null. On the saved ff case, band 10 at
+  1.086 V, the model's tail then stays within 1 ps only from cycle 114, two cycles too late for 16
+  judged cycles, so the ff loop is expected to fail at the judged window. It was not run again.
+
+- The first run with the quiet start failed loop_start_period at tt (-8.44 ps against 2 ps), because
+  the oscillator now starts 4.2 MHz off on purpose. The row now takes the feedback period less the
+  reference period and less the period error that the offset plans at the start point's gain, which
+  was -8.44 ps at tt and -5.43 ps at ss. What is left was 0.00 and +0.11 ps.
+
 Oscillator, coil and bank
 -------------------------
 
@@ -670,6 +733,15 @@ Detector, pump and filter
   3e-6 with a 20 ps maximum step, and pump_offset at ss reads +30.2 ps at 0.45 V. The charge decks went the same way
   (20 ps at 3e-6, within 0.2% of 4 ps at 1e-5), and so did the spur bench's decks.
 
+- The trim is set once at lock, and the hold then moves vctl by up to 0.37 V, while the model's charge
+  table held 0.9 V only and followed other control voltages with the pump's DC current. r7 gives a slope
+  of 143 to 146 uA at 0.45 V against 168 to 207 uA at 0.9 V. The charge bench now also reads the slope
+  near lock at 0.45 and 1.35 V, from runs of the fine skews about each one's own zero-charge skew, and
+  ``charge_slope_window`` judges them against 0.9 V. At tt and -40 °C (``signoff sim
+  signoff/yardclock.toml charge --corner tt --at temp=-40``, commit 88ceb6b) the ratio was 0.9601 and
+  1.0068 at trim -5 and 0.9642 and 1.0043 at trim -4, with the zero-charge skew at +53.0 and +50.9 ps at
+  0.45 V and -17.4 and -16.6 ps at 1.35 V. The four window runs took 125 s of the bench's 215 s of CPU.
+
 Bias and preset
 ---------------
 
@@ -763,6 +835,16 @@ Loop model and noise budget
   (clean-clone run on commit ca0079b). Both now run at the block benches' level, below the loop and the
   benches that signoff starts ahead of it, and every run below the loop's level runs at niceness 5. The
   next clean-clone run, on commit f98b8d3, took 1852 s against 2336 s.
+
+- The model followed the charge slope away from 0.9 V with the pump's DC current, which changes little
+  over the window. With the slope measured near lock at 0.45 and 1.35 V on the loop's node and
+  interpolated (``signoff sim signoff/yardclock.toml model --corner tt``, commit 88ceb6b), it is 0.89 to
+  0.92 of the 0.9 V slope at 0.45 V and 0.94 to 0.96 at 1.35 V, lower than the held node's 0.96 and
+  1.00 to 1.01 in the charge bench. The lowest bandwidth at tt fell to 2.463 MHz against 2.5 MHz, at the
+  3.9 GHz lock points of code 10 near 0.56 V at 125 °C and trim -5. Three of the lock points fell below
+  the row, the rest reached up to 3.300 MHz, and the phase margin ran from 63.41 to 67.07°. The trim
+  table was placed on the 0.9 V tables and is not placed again yet, so the bandwidth row stands in
+  signoff/pending.
 
 - A feedback edge that landed exactly on a reference edge was skipped by a rounding tolerance in the
   model's cycle, which sent vctl from 0.82 to 0.18 V in an ff hold without counting a slip. The logic
@@ -994,3 +1076,10 @@ Run helpers
   its earlier CPU time and not half. The run on commit d86e146, with the same benches, took 7997 s of
   CPU and 1280 s of wall time, and 2061 s on four cores with every row valued. signoff/pending lists
   the aim as open.
+
+- The slope near lock at 0.45 and 1.35 V costs CPU that the aim above does not have. In the model bench
+  at tt (commit 88ceb6b) the eight slope runs, each a three-cycle run that places it and 16 cycles of
+  eight skews run twice, took 174 s beside 348 s for the six tables. In the charge bench at tt and
+  -40 °C the four window runs took 125 s beside 90 s for the rest. A coarser grid, a single repeat or
+  one temperature end for the ratio would cost less, but none of them has been run against these
+  figures.
