@@ -74,6 +74,12 @@ foreach vl 0.45 0.9 1.35
   set qlow = "$&qa"
   let porta = (fba - refa) * 1e12
   set skewlow = "$&porta"
+  meas tran upona when v(xcp.gu)=$&half fall=1 td=73n
+  meas tran upoffa when v(xcp.gu)=$&half rise=1 td=73n
+  meas tran dnona when v(xcp.gd)=$&half rise=1 td=73n
+  meas tran dnoffa when v(xcp.gd)=$&half fall=1 td=73n
+  let ona = (upoffa - upona - dnoffa + dnona) * 1e12
+  set onlow = "$&ona"
   alterparam skew=30p
   reset
   run
@@ -84,6 +90,12 @@ foreach vl 0.45 0.9 1.35
   set qhigh = "$&qb"
   let portb = (fbb - refb) * 1e12
   set skewhigh = "$&portb"
+  meas tran uponb when v(xcp.gu)=$&half fall=1 td=73n
+  meas tran upoffb when v(xcp.gu)=$&half rise=1 td=73n
+  meas tran dnonb when v(xcp.gd)=$&half rise=1 td=73n
+  meas tran dnoffb when v(xcp.gd)=$&half fall=1 td=73n
+  let onb = (upoffb - uponb - dnoffb + dnonb) * 1e12
+  set onhigh = "$&onb"
 
   * Interpolate the zero crossing in port skew
   let offset = $skewlow + ($skewhigh - $skewlow) * $qlow / ($qlow - $qhigh)
@@ -92,6 +104,12 @@ foreach vl 0.45 0.9 1.35
   echo "r7_offset: locked offset at vctl $vl V"
   echo "offset_ps = $&offset"
   echo "port skew $skewlow ps, $vl V: $&charge_fc fC a cycle, slope $&slope fC/ps"
+
+  * Interpolate the switches' on-time difference at zero port skew
+  * Each on-time is read where the pump's out switch gate crosses half the supply, source less sink.
+  let onskew = $onlow + ($onhigh - $onlow) * (0 - $skewlow) / ($skewhigh - $skewlow)
+  echo "on-time difference $onlow ps at $skewlow ps, $onhigh ps at $skewhigh ps"
+  echo "switch_on_skew_ps = $&onskew"
 end
 .endc
 
