@@ -630,6 +630,50 @@ Detector, pump and filter
   3e-6 with a 20 ps maximum step, and pump_offset at ss reads +30.2 ps at 0.45 V. The charge decks went the same way
   (20 ps at 3e-6, within 0.2% of 4 ps at 1e-5), and so did the spur bench's decks.
 
+- The offset's causes were then taken apart (design review, Q3). A replica with its own source and sink units and a
+  two-pair amplifier now sets pg so that the replica's node sits at out, which took the worst mismatch in tb_cp from
+  2.15 to 0.57% at tt (1.12% at ss, 0.45% at ff, 0.83 / 1.58 / 0.74% at the temperature ends). The amplifier draws its
+  correction from the pg diode, and 4 pF on the replica's node keeps that loop's crossover below the pole of pg. A
+  50 mV step on out settles in about 0.7 us with 4 mV of overshoot (scratch deck at tt and ff).
+
+- The switch drivers were first rebuilt as cross-coupled NAND latches for both pairs, the PMOS pair's inverters
+  after its latch and the NMOS pair's before it. With the NMOS latch's stacks at 6 um r7_offset at tt gave
+  -22.6 / -22.5 / -29.7 ps, with the source's out switch on 17.9 / 12.7 / 6.7 ps shorter than the sink's (gates at
+  half the supply). Stacks at 9 um gave -20.8 / -19.5 / -28.1 ps and -8.1 / -4.4 / +1.1 ps. Stacks at 12 um
+  with the latch's pull-ups at 3 um, or with the PMOS pair's inverters at 12 / 6 um, gave -35.5 and -38.0 ps at
+  1.35 V. With the stacks at 12 um `signoff sim signoff/yardclock.toml r7_offset --corner X` on commit ee5de1c gave
+  the figures below (schematic, extracted bank).
+
+  ======  ==================================  =====================================
+  Corner  pump_offset at 0.45 / 0.9 / 1.35 V  switch_on_skew at 0.45 / 0.9 / 1.35 V
+  ======  ==================================  =====================================
+  tt      -13.8 / -11.9 / -20.9 ps            +2.5 / +5.1 / +10.2 ps
+  ss      -9.6 / -9.9 / -26.6 ps              +8.9 / +12.3 / +17.9 ps
+  ff      -15.9 / -6.1 / -19.5 ps             +0.3 / +0.3 / +5.7 ps
+  ======  ==================================  =====================================
+
+  The on-time difference at half the supply followed the charge only loosely, about 0.55 ps of offset for each ps
+  of on-time. At 1.35 V and tt, dummy forced to out by an ideal source moved the offset from -22.0 to -9.7 ps, so
+  the dummy buffers' systematic offset still carries about 12 ps there. These drivers also failed the charge rows
+  (`signoff sim signoff/yardclock.toml charge --corner tt --at temp=-40` on commit ee5de1c: slope near lock 1.149
+  and 1.150, ratios up to 1.179), so they were taken out.
+
+- The former NOR and NAND drivers with the replica (commit 369d522) give the figures below from the same command.
+  The charge rows are met at tt (slope 1.018 to 1.019 at -40 C and 1.024 to 1.025 at 125 C, ratios 0.973 to 1.020).
+
+  ======  ==================================  =====================================
+  Corner  pump_offset at 0.45 / 0.9 / 1.35 V  switch_on_skew at 0.45 / 0.9 / 1.35 V
+  ======  ==================================  =====================================
+  tt      +4.6 / +7.2 / -6.6 ps               +15.7 / +23.6 / +35.3 ps
+  ss      +5.2 / +3.1 / -18.4 ps              +8.3 / +19.5 / +34.2 ps
+  ff      +4.0 / +61.5 / -4.4 ps              +17.8 / +16.6 / +31.5 ps
+  ======  ==================================  =====================================
+
+  pump_offset is met at tt and at 0.45 V everywhere. At ss and 1.35 V it misses by 3.4 ps. At ff and 0.9 V the
+  charge a cycle falls by only 0.067 fC per ps between the two skews, against 0.15 to 0.21 fC per ps at the other
+  points, so the zero crossing lands at +61.5 ps. The cause of that point was not found. switch_on_skew is not met
+  with these drivers.
+
 Bias and preset
 ---------------
 
