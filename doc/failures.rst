@@ -659,7 +659,7 @@ Detector, pump and filter
   and 1.150, ratios up to 1.179), so they were taken out.
 
 - The former NOR and NAND drivers with the replica (commit 369d522) give the figures below from the same command.
-  The charge rows are met at tt (slope 1.018 to 1.019 at -40 C and 1.024 to 1.025 at 125 C, ratios 0.973 to 1.020).
+  The charge rows are met at tt and ss at both temperature ends (slope 1.018 to 1.025, ratios 0.973 to 1.024).
 
   ======  ==================================  =====================================
   Corner  pump_offset at 0.45 / 0.9 / 1.35 V  switch_on_skew at 0.45 / 0.9 / 1.35 V
@@ -671,8 +671,10 @@ Detector, pump and filter
 
   pump_offset is met at tt and at 0.45 V everywhere. At ss and 1.35 V it misses by 3.4 ps. At ff and 0.9 V the
   charge a cycle falls by only 0.067 fC per ps between the two skews, against 0.15 to 0.21 fC per ps at the other
-  points, so the zero crossing lands at +61.5 ps. The cause of that point was not found. switch_on_skew is not met
-  with these drivers.
+  points, so the zero crossing lands at +61.5 ps. The same deck with the last two cycles only gave the same figure,
+  so vctl had settled. A 100 kohm and 1 pF filter on the amplifier's out input moved it only to +47.5 ps, so the
+  amplifier's direct path from out is not the main cause (scratch copies at ff). switch_on_skew is not met with
+  these drivers.
 
 Bias and preset
 ---------------
