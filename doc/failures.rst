@@ -659,7 +659,7 @@ Detector, pump and filter
   and 1.150, ratios up to 1.179), so they were taken out.
 
 - The former NOR and NAND drivers with the replica (commit 369d522) give the figures below from the same command.
-  The charge rows are met at tt and ss at both temperature ends (slope 1.018 to 1.025, ratios 0.973 to 1.024).
+  The charge rows are met at tt, ss and ff at both temperature ends (slope 1.018 to 1.025, ratios 0.967 to 1.024).
 
   ======  ==================================  =====================================
   Corner  pump_offset at 0.45 / 0.9 / 1.35 V  switch_on_skew at 0.45 / 0.9 / 1.35 V
