@@ -84,8 +84,19 @@ def test_judged_span_is_the_last_cycles():
 
 
 def test_judged_span_needs_one_more_edge_than_cycles():
-    with pytest.raises(ValueError, match="17 needed"):
+    with pytest.raises(ValueError, match="edges after release"):
         loop_bench.judged_span(PERIOD * np.arange(16), cycles=16)
+
+
+def test_judged_span_follows_the_first_judged_edge():
+    edges = PERIOD * (3 + np.arange(40))
+    start, end = loop_bench.judged_span(edges, first=10, cycles=16)
+    assert start == pytest.approx(edges[9])
+    assert end == pytest.approx(edges[25])
+    with pytest.raises(ValueError, match="edges after release"):
+        loop_bench.judged_span(edges, first=30, cycles=16)
+    with pytest.raises(ValueError, match="edges after release"):
+        loop_bench.judged_span(edges, first=0, cycles=16)
 
 
 def test_loop_deck_records_the_wells(monkeypatch, tmp_path):
