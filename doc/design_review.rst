@@ -333,9 +333,9 @@ Review of the sign-off run on a second machine
 ----------------------------------------------
 
 The sign-off was run as CI runs it, in a clean clone on a second machine of the same kind, and the loop's
-records of that run were read with short copies of the loop, R7 and bank decks. Q2 is repaired here. Q1,
-Q3, Q4 and Q5 are taken by the work on the control node and the pump, and until then they stand in
-``signoff/pending`` or in the fix column as not built.
+records of that run were read with short copies of the loop, R7 and bank decks. Q1, Q2, Q4 and Q5 are
+built, and their rows name what still stands open in ``signoff/pending``. Q3 has two recorded attempts that
+are not in the design.
 
 .. list-table::
    :header-rows: 1
@@ -371,10 +371,11 @@ Q3, Q4 and Q5 are taken by the work on the control node and the pump, and until 
      - r7_offset misses 15 ps at every corner (up to 30.2 ps at ss and 0.45 V), because the two output
        switch pairs have drivers of different topology and on-time, and the dummy node stands off out.
      - High
-     - Not built yet: drivers of one topology for both pairs and a replica that matches the currents at
-       vctl, then a shorter reset.
-     - ``pump_offset`` at every corner (``signoff/pending``), and a row on the switches' on-time
-       difference when built.
+     - Not built yet. NAND latches for both pairs put the charge slope near lock at 1.15, and a current
+       replica left an offset at ff and 0.9 V that is not understood, so the pump keeps its former drivers
+       and the reset is not shortened (design failures, "Detector, pump and filter").
+     - ``pump_offset`` at every corner and ``switch_on_skew`` (the on-time of the source's out switch
+       less the sink's at zero skew, within 5 ps), both in ``signoff/pending``.
    * - Q4
      - At ss the error was still falling by 2.7 ps between cycles 97 to 112 and 113 to 128, because the
        filter's zero sits five times below the crossover, and the model's charge table holds only 0.9 V.
@@ -389,6 +390,8 @@ Q3, Q4 and Q5 are taken by the work on the control node and the pump, and until 
      - An off bank unit settles through a PMOS whose gate sits below its threshold, so bit 3 took 20 us
        at ss and -40 C, against the search's 0.25 us a code.
      - Medium
-     - Not built yet: an off-level driver that is fully on.
-     - Not built yet: a row on each bit's channel nodes after a switch with the tank running
-       (``signoff/pending``).
+     - Each unit's off level is passed from vmid by an nfet_01v8_lvt whose gate an inverter on vdd drives
+       high while the bit is off, and the vmid divider's resistors are twice as wide, so the whole bank
+       recharges through 5.4 kohm. The drawn bank follows, and its own configuration passes.
+     - ``bank_switch_settling``: every bit switched on and off with the tank running, at both
+       temperature ends, the channel nodes within 10 mV of their level in at most 0.25 us.
