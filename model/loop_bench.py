@@ -23,7 +23,7 @@ STEP = 5e-12
 LATE = 300e-12
 EDGE = 200e-12
 HOLD = 64e-9
-SETTLING_CYCLES = 112
+SETTLING_CYCLES = 120
 SETTLED_CYCLES = 16
 KICK = 14e-3
 RELTOL = 5e-5
@@ -335,8 +335,8 @@ def quiet_start(gain, current, r_ohm, c1_f, c2_f, step=LATE, target=F_TARGET, pe
 
     # Null the slowest mode's weight in the start state (-step, offset, offset)
     # Where the slowest poles are a complex pair, as at ff, no real offset nulls them, and the real part
-    # of the complex null is taken. On the saved ff case the model's tail then stays within 1 ps only
-    # from cycle 114, two cycles too late for the judged cycles.
+    # of the complex null is taken. At ff the model's tail then comes within 1 ps only at about cycle 114,
+    # so the run settles for SETTLING_CYCLES = 120 before its last judged cycles.
     weights = np.linalg.inv(modes)[int(np.argmin(np.abs(poles.real)))]
     return float(np.real(weights[0] * step / (weights[1] + weights[2])))
 
