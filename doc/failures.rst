@@ -271,6 +271,23 @@ Closed loop
   reference period and less the period error that the offset plans at the start point's gain, which
   was -8.44 ps at tt and -5.43 ps at ss. What is left was 0.00 and +0.11 ps.
 
+- With C2 and R3 in yc_lpf, the quiet start and the bank's new off level together, the clean-clone CI
+  run on commit a29b856 gave 11.14 ps at tt (cycles 63 to 78, model tail -0.99 ps) and 11.41 ps at ss
+  (cycles 56 to 71, +0.99 ps), with 14.96 and 5.49% of model agreement and fitted gains of 1.150 and
+  1.055. Its ff run stopped at the judged window, because the model's tail was +1.06 ps at edge 114 of
+  130, as the saved case had foretold. The run now settles for 120 cycles before the judged ones, which
+  costs about 6% more of the loop's CPU time. The transistor error still rises after the judged cycles
+  at both corners (to 12.23 and 14.96 ps over the last 16), because the transistor loop's charge balance
+  crosses zero 13 and 17 ps away from the model's table (``settled_error_aim`` and
+  ``loop_charge_offset`` in signoff/pending).
+
+- In the same run the bandwidth fell to 2.24 MHz at tt and 2.04 MHz at ff at the 3.9 GHz lock points
+  from 125 C, because both changes lower the model's charge slope there: the table measured behind R3
+  reads about 10% below the running loop's own slope (120.2 against 133.8 uA at tt), and the slope at
+  0.45 V is 0.92 to 0.94 of that at 0.9 V. The trim table was placed on the former tables, and the spread
+  from 2.04 MHz at ff to 3.55 MHz at ss is wider than the row's 1.6 to 1, so a new placement alone cannot
+  meet the row. The charge deck's node comes first.
+
 Oscillator, coil and bank
 -------------------------
 
