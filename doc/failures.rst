@@ -284,9 +284,9 @@ Closed loop
 - In the same run the bandwidth fell to 2.24 MHz at tt and 2.04 MHz at ff at the 3.9 GHz lock points
   from 125 C, because both changes lower the model's charge slope there: the table measured behind R3
   reads about 10% below the running loop's own slope (120.2 against 133.8 uA at tt), and the slope at
-  0.45 V is 0.92 to 0.94 of that at 0.9 V. The trim table was placed on the former tables, and the spread
-  from 2.04 MHz at ff to 3.55 MHz at ss is wider than the row's 1.6 to 1, so a new placement alone cannot
-  meet the row. The charge deck's node comes first.
+  0.45 V is 0.92 to 0.94 of that at 0.9 V. The trim table was placed on the former tables and has not
+  been placed again. The spread from 2.04 MHz at ff to 3.55 MHz at ss is wider than the row's 1.6 to 1,
+  and the charge deck's node, which reads 10% below the loop, is to be settled before a new placement.
 
 Oscillator, coil and bank
 -------------------------
