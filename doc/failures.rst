@@ -281,8 +281,8 @@ Closed loop
   crosses zero 13 and 17 ps away from the model's table (``settled_error_aim`` and
   ``loop_charge_offset`` in signoff/pending).
 
-- In the same run the bandwidth fell to 2.24 MHz at tt and 2.04 MHz at ff at the 3.9 GHz lock points
-  from 125 C, because both changes lower the model's charge slope there: the table measured behind R3
+- In the same run the bandwidth fell to 2.24 MHz at tt and 2.04 MHz at ff at the lock points near vctl
+  0.5 V at 125 C, because both changes lower the model's charge slope there: the table measured behind R3
   reads about 10% below the running loop's own slope (120.2 against 133.8 uA at tt), and the slope at
   0.45 V is 0.92 to 0.94 of that at 0.9 V. The trim table was placed on the former tables and has not
   been placed again. The spread from 2.04 MHz at ff to 3.55 MHz at ss is wider than the row's 1.6 to 1,

@@ -39,7 +39,7 @@ def lock_transient(trajectory, out):
     plt.close(figure)
 
 
-def tuning_curves(table, out):
+def tuning_curves(table, out, where="tt, 27 C"):
     curves = {}
     with open(table, newline="") as stream:
         for row in csv.DictReader(stream):
@@ -57,7 +57,7 @@ def tuning_curves(table, out):
     axes.axhspan(3.9, 4.1, color="gray", alpha=0.15)
     axes.set_xlabel("vctl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning curves by band code, extracted bank, tt, 27 C")
+    axes.set_title(f"Tuning curves by band code, extracted bank, {where}")
     axes.legend(title="code", ncol=4, fontsize=7)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()

@@ -20,25 +20,25 @@ The band is searched with vctl held at a preset Vp(T) from a replica of the vara
 
 ## Results
 
-The figures below come from one clean-clone CI run of `make test` on this machine, on commit d86e146, with an empty HOME (`.ci/run`, 1280 s). It ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), and the table was written from that run's folder by `make results` (scripts/results.py). Every bench that holds yc_bank simulated the bank's capacitance extraction, with the other blocks as schematics with junction areas and estimated wire loads, and the source column says "extracted bank" for these. The model's rows use parameters that its bench measured on the same netlists at the same corner. Each figure is the worst over the temperatures and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The rows of the specification are below, and doc/datasheet.md gives every row of the configuration.
+The figures below come from one clean-clone CI run of `make test` on this machine, on commit 517ffd1, with an empty HOME (`.ci/run`, 1559 s). It ran `signoff run signoff/yardclock.toml` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C), and the table was written from that run's folder by `make results` (scripts/results.py). Every bench that holds yc_bank simulated the bank's capacitance extraction, with the other blocks as schematics with junction areas and estimated wire loads, and the source column says "extracted bank" for these. The model's rows use parameters that its bench measured on the same netlists at the same corner. Each figure is the worst over the temperatures and operating points that its row names, and a range where the row has two bounds. A blank cell is a corner that the row does not run. The rows of the specification are below, and doc/datasheet.md gives every row of the configuration.
 
 | Row | Limit | tt | ss | ff | Status | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| `lock_typical` | ≤ 25 ps | 19.82 |  |  | pass | `loop` | extracted bank |
-| `lock_corners` | ≤ 25 ps | 19.82 | 23.05 | 7.133 | pass | `loop` | extracted bank |
-| `model_agreement` | ≤ 20% | 17.61 | 7.186 | 10.03 | pass | `loop` | extracted bank |
-| `power` | ≤ 36 mW | 20.23 |  |  | pass | `loop` | extracted bank |
+| `lock_typical` | ≤ 25 ps | 11.14 |  |  | pass | `loop` | extracted bank |
+| `lock_corners` | ≤ 25 ps | 11.14 | 11.41 | 1.907 | pass | `loop` | extracted bank |
+| `model_agreement` | ≤ 20% | 14.93 | 5.459 | 5.021 | pass | `loop` | extracted bank |
+| `power` | ≤ 36 mW | 20.3 |  |  | pass | `loop` | extracted bank |
 | `coverage_low` | ≤ 3.9 GHz | 3.611 | 3.448 | 3.767 | pass | `vco` | extracted bank |
-| `coverage_high` | ≥ 4.1 GHz | 4.399 | 4.277 | 4.516 | pass | `vco` | extracted bank |
-| `band_overlap` | ≥ 0.333 steps | 3.999 | 3.716 | 4.214 | pass | `vco` | extracted bank |
-| `bandwidth` | 2.5 to 4 MHz | 2.61 to 3.324 | 2.824 to 3.669 | 2.547 to 3.131 | pass | `model` | model, extracted bank |
-| `phase_margin` | ≥ 55 deg | 63.45 | 64.41 | 61.32 | pass | `model` | model, extracted bank |
-| `jitter` | ≤ 1.5 ps | 0.5602 | 0.4677 | 0.4255 | pass | `model` | model, extracted bank |
-| `jitter_stretch` | ≤ 1 ps (stretch) | 0.5602 | 0.4677 | 0.4255 | pass | `model` | model, extracted bank |
-| `spur` | ≤ -40 dBc | -71.85 | -73.61 | -72.73 | pass | `spur` | extracted bank |
-| `spur_stretch` | ≤ -45 dBc (stretch) | -71.85 | -73.61 | -72.73 | pass | `spur` | extracted bank |
-| `hold_vctl_low` | ≥ 0.4 V | 0.5581 | 0.6191 | 0.498 | pass | `model` | model, extracted bank |
-| `hold_vctl_high` | ≤ 1.4 V | 1.197 | 1.097 | 1.133 | pass | `model` | model, extracted bank |
+| `coverage_high` | ≥ 4.1 GHz | 4.398 | 4.277 | 4.515 | pass | `vco` | extracted bank |
+| `band_overlap` | ≥ 0.333 steps | 4.002 | 3.699 | 4.223 | pass | `vco` | extracted bank |
+| `bandwidth` | 2.5 to 4 MHz | 2.242 to 3.194 | 2.599 to 3.554 | 2.04 to 2.794 | open | `model` | model, extracted bank |
+| `phase_margin` | ≥ 55 deg | 62.68 | 62.18 | 61.24 | pass | `model` | model, extracted bank |
+| `jitter` | ≤ 1.5 ps | 0.6281 | 0.5221 | 0.4759 | pass | `model` | model, extracted bank |
+| `jitter_stretch` | ≤ 1 ps (stretch) | 0.6281 | 0.5221 | 0.4759 | pass | `model` | model, extracted bank |
+| `spur` | ≤ -40 dBc | -74.82 | -77.4 | -75.56 | pass | `spur` | extracted bank |
+| `spur_stretch` | ≤ -45 dBc (stretch) | -74.82 | -77.4 | -75.56 | pass | `spur` | extracted bank |
+| `hold_vctl_low` | ≥ 0.4 V | 0.5571 | 0.6178 | 0.496 | pass | `model` | model, extracted bank |
+| `hold_vctl_high` | ≤ 1.4 V | 1.208 | 1.107 | 1.145 | pass | `model` | model, extracted bank |
 | `hold_slips` | ≤ 0 slips | 0 | 0 | 0 | pass | `model` | model, extracted bank |
 | `lock_time` | ≤ 20 us | 14.4 | 14.4 | 14.4 | pass | `model` | model, extracted bank |
 | `duty` | 47 to 53% | 49.65 to 50.68 |  |  | pass | `buffer` | schematic |
@@ -48,11 +48,13 @@ The figures below come from one clean-clone CI run of `make test` on this machin
 | `logic_hold` | ≥ 0 ns | 0.1054 |  |  | pass | `flow` | routed logic |
 | `logic_route` | ≤ 0 violations | 0 |  |  | pass | `flow` | routed logic |
 
-Every row of the specification is met at every corner in that run. The lowest bandwidth, 2.55 MHz at ff against 2.5 MHz, has the least margin, and the settled phase error at ss is 23.05 ps against 25 ps. That error was 35.0 ps while the loop deck ran at ngspice's default reltol of 1e-3, at which each step's Newton solution stops on the same side of the varactor's sharply bent charge under the tank's swing, so the varactor appeared to charge vctl at about 0.27 µA that the pump had to cancel. The kit's pfet_01v8 has no DC path between gate and channel, and `make varactor-drift` shows the drift falling with reltol (0.25 µA at 1e-3, 0.042 µA at 5e-5, 0.007 µA at 1e-5 for one section at a 5 ps step), so the loop deck runs at reltol 5e-5 with the KLU solver. The loop's figures are converged in reltol: `signoff sim signoff/yardclock.toml loop --corner X` with the deck at 1e-5, and ngspice's trtol raised by the same factor so that the step control stays as at the default, gave 19.79, 24.65 and 8.15 ps and 11.4, 17.3 and 12.6% at tt, ss and ff (scratch branch off commit 730b1d8, extracted bank). The transistor loop still settles away from the zero net charge of the model's charge table, 24 ps below it at tt, 15 ps above at ss and 14 ps below at ff. At tt and ff the cause is measured. The varactor's wells sit on vctl and put the tank's second harmonic on it (119 mV peak to peak at tt), at a fixed phase of the pump's switching. With 1 kohm between vctl and the wells and 0.5 pF more on the pump's side (scratch branch off commit 456d683, `signoff sim signoff/yardclock.toml loop --corner X`, extracted bank), the transistor loop ended within 8 ps of the CI run's model trajectory at tt and 5 ps at ff, but at ss it stayed 17 ps above and its settled error rose to 25.08 ps, outside the row, so that network is not in the design and the ss difference is still open. The model's charge tables are measured on the loop's own node (the filter and 1.5 pF, each skew within 16 ps of zero run twice at the reference's period), where the slope near lock is 0.93 to 0.98 of the pump's DC current over the corners against 1.01 to 1.03 with the output held on 1 nF, and the trim table was placed again on them. The transistor loop's trajectory then fits the model's at 1.176, 0.928 and 0.926 times its loop gain at tt, ss and ff (the CI run above). The cause is measured: the tank's second harmonic on vctl turns the pump's charge a cycle into a staircase in skew, and with that ripple injected in the charge deck the model follows the transistor trajectories within 2 to 4% at a fitted gain of 0.96 to 1.00 (scratch decks on the records of the CI run on commit 5db3579). The model's tables do not carry the ripple, and if the fitted factors held at every lock point, the lowest bandwidth at ff would be about 2.38 MHz, so that end of the bandwidth row is not shown true of the transistors. signoff/pending gives the open items, and doc/failures.rst the runs.
+The run ended SIGNOFF OPEN. Every row of the specification is met at every corner except the bandwidth, which the model puts at 2.04 to 2.79 MHz at ff and 2.24 to 3.19 MHz at tt against 2.5 MHz. The lowest lock points sit near vctl 0.5 V at 125 °C (2.04 MHz at ff on code 9 at 4.1 GHz, 2.24 MHz at tt on code 10 at 3.9 GHz), and at ff the lock points near 1 V at -40 °C also fall to 2.4 MHz. Two changes of the control node lowered it there. The model's charge tables are now measured at the lock voltage on the node that the pump sees behind R3, and they read up to 10% below the running transistor loop's own charge slope near lock (120.2 against 133.8 µA at tt). The slope near lock at 0.45 V is also 0.92 to 0.94 of its value at 0.9 V at 125 °C (`charge_slope_window`, open). The trim table was placed on the former tables and has not been placed again. The transistor loop's trajectory fits the model's at 1.149, 1.055 and 1.050 times its gain at tt, ss and ff (`loop_gain_fit`, open at tt), which points the same way, so the low end of the bandwidth row is set by the model's table rather than shown of the transistors.
 
-Both stretch rows hold with margin. The jitter is 0.56 ps at tt, 0.44 ps under its 1.0 ps stretch limit, and the spur -71.85 dBc at tt, 26.85 dB under its -45 dBc stretch limit. The drawn bank's own configuration, from `signoff run signoff/bank.toml` in the same CI run, passed DRC in KLayout and Magic, LVS in netgen and its band step row, with 12 156 µm² of area. In the same run the planted faults in the pump's trim legs, the logic's search direction and the pump's sink were caught by the trim step, logic bench and pump mismatch rows. The doubled pump sink no longer moves the spur row, so that entry is listed as open.
+The loop's filter has a real C2 of 0.5 pF at the pump's output and 1 kΩ of res_high_po (R3) to the varactor's wells, so the tank's second harmonic no longer reaches the pump: vctl carries 4.02, 2.18 and 4.55 mV at 2f0 and 4f0 at tt, ss and ff (`vctl_ripple`, at most 10 mV), against 79 to 111 mV with the former 11 fF. The loop run starts C1 where the 300 ps step leaves the loop's slow mode alone, and the settled error is judged on the 16 cycles after the model's tail has decayed within 1 ps: 11.14, 11.41 and 1.91 ps at tt, ss and ff. The transistor loop's mean error still moves to 12.33 ps at tt and 15.18 ps at ss over the run's last 16 cycles, because its charge balance crosses zero 13 to 17 ps away from the model's table there. The pump's own static offset (`pump_offset`, up to 26.1 ps at ss) and the difference of its switches' on-times (`switch_on_skew`, 8.6 to 35.1 ps against 5 ps) are open, with two recorded attempts on the drivers in doc/failures.rst. signoff/pending gives every open item with its figure.
 
-`signoff run --release signoff/yardclock.toml` was last run on commit 5db3579, in a clone with the locked limits beside it, and took 2291 s. It ended SIGNOFF FAIL, because a release carries no open item. The lock comparison passed, every row of the specification was met at every corner with the figures of the table above, and what stood open was the pump's own static offset row (`pump_offset`, +27.3 ps at 0.45 V and tt against 15 ps) and the doubled pump sink that the spur row does not catch. Both have their figures and reasons in signoff/pending. The pump's offset has three recorded attempts in doc/failures.rst and the fault none yet. The bandwidth row is met by the model, but the transistor loop's fitted gain would leave its low end at ff near 2.38 MHz (`loop_gain_scale` in signoff/pending).
+Both stretch rows hold with margin. The jitter is 0.63 ps at tt, 0.37 ps under its 1.0 ps stretch limit, and the spur -74.82 dBc at tt, 29.82 dB under its -45 dBc stretch limit. After every bit switches on or off with the tank running, the bank's channel nodes come within 10 mV of their level in at most 0.121 µs (`bank_switch_settling`, ss at 125 °C), against the band search's 0.25 µs a code. The drawn bank's own configuration, from `signoff run signoff/bank.toml` in the same CI run, passed DRC in KLayout and Magic, LVS in netgen and its band step row. In the same run the planted faults in the pump's trim legs, the logic's search direction and the pump's sink were caught by the trim step, logic bench and pump mismatch rows. The doubled pump sink does not move the spur row, so that entry is listed as open.
+
+`signoff run --release signoff/yardclock.toml` was last run on commit 5db3579, before the control node was rebuilt, and ended SIGNOFF FAIL, because a release carries no open item.
 
 The logic's figures at each corner are in rtl/README.md. The crossings of the supply, temperature and process ranges that CI does not hold are in doc/crossings.rst, with the command that made each table.
 
@@ -90,8 +92,10 @@ CI (`.ci/run`) runs scripts/setup.sh and then `make test`. OpenROAD and its flow
 | Before the sign-off was cut down | 70a8c7b | 8 | 13 526 s | 1829 s | SIGNOFF OPEN |
 | `.ci/run` | d86e146 | 8 | 7997 s | 1280 s | SIGNOFF OPEN |
 | `taskset -c 0-3 bash .ci/run` | 2a90cbd | 4 | 7827 s | 2061 s | SIGNOFF OPEN |
+| `.ci/run` | 03c5564 | 8 | 7823 s | 1258 s | SIGNOFF OPEN |
+| `.ci/run`, control node rebuilt | 517ffd1 | 8 | 11 284 s | 1559 s | SIGNOFF OPEN |
 
-The eight-core run is within the 30 minutes that CI aims at. The four-core run stands in for a slower machine. Every row had a value in it and no bench ran out of time. Its longest benches were the loop at ff (19.4 minutes) and the model at tt (14.1 minutes), against time-outs of 75 and 60 minutes, and its benches are those of commit d86e146. Each bench's `minutes` in signoff/yardclock.toml is at least three times its longest time in the eight-core run on commit 4743e5a, whose benches are also those of d86e146, and the comment beside it gives both figures. The CPU time is 59% of the earlier figure, against the half that the sign-off aims at, so signoff/pending lists that aim as open (`ci_cpu_time`) and doc/failures.rst gives the attempts. The loop bench's three main runs take about 2460 s of it and the model bench's 18 charge tables about 1040 s.
+Every eight-core run is within the 30 minutes that CI aims at. The four-core run stands in for a slower machine, and every row had a value in it and no bench ran out of time. It ran the benches of commit d86e146 and has not been repeated since the control node was rebuilt. Each bench's `minutes` in signoff/yardclock.toml is at least three times its longest time in the eight-core run on commit 517ffd1, and the comment beside it gives both figures. Its longest benches were the loop at ff (22.5 minutes) and the model at tt (17.5 minutes), against time-outs of 75 and 60 minutes. The rebuilt control node brought the CPU time back up to 83% of the figure before the cut, against the half that the sign-off aims at, so signoff/pending lists that aim as open (`ci_cpu_time`) and doc/failures.rst gives the attempts. Of the 11 284 s, the ngspice runs of the loop bench take about 3770 s, those of the model bench about 2270 s (the slopes near lock at 0.45 and 1.35 V among them), the charge bench's six runs about 1460 s and the bank's settling runs about 445 s.
 
 signoff starts the benches in the order of their rows, and the closed-loop rows come first, so the three loop runs start at once. Every ngspice run of the project's command benches waits for one of the machine's cores through lock files in the system's temporary folder. The loop's runs take free cores first and every other run yields at a niceness of 5, so the benches never hold more runs than there are cores. The charge bench's decks on 1 nF step at up to 400 ps and the model's charge tables at up to 100 ps at reltol 1e-5, the spur bench steps at up to 100 ps, R3 runs at reltol 1e-4 with a 400 ps maximum step, and R7 keeps reltol 3e-6 with a 20 ps maximum step. The tuning sweeps run at a 5 ps step with the trapezoidal rule's frequency warp taken out. The drawn bank's configuration passes in a few seconds.
 
@@ -113,18 +117,18 @@ signoff starts the benches in the order of their rows, and the closed-loop rows 
 
 ## Model
 
-The model bench (`model`) first measures the blocks at the corner through the same netlists as the other benches: the bank at Vp(T) for every code, K(vctl) of the codes that a search can keep at 3.9, 4.0 and 4.1 GHz at -40 and 125 °C, the pump at every trim code and both temperature ends, the filter and the whole vctl node, the varactor's gate network, Vp(T) and its levels, and the comparators. It also measures the charge that the detector and pump deliver in a cycle against the skew at the detector's ports, wired as at the loop level, at trim 0 (the search's) and every code of the trim table, at both temperature ends and vctl 0.9 V. For the codes of the trim table it also measures the slope near lock at 0.45 and 1.35 V, from short runs of eight skews within 14 ps of each one's estimated zero-charge skew, and the model interpolates the slope between the three voltages. The loop bench's own table is measured at its lock voltage. These charge runs drive the loop's own node (the filter and 1.5 pF for the varactor and the other blocks on vctl, its mean held at vctl through 1 Mohm) at the reference period, and each skew within 16 ps of zero runs for two cycles, of which the second counts. These tables run at reltol 1e-5 with a 100 ps maximum step, which reads the slope within 1% of 3e-6 and 20 ps in half the time. They go side by side with the others, and every run of the model's parameters waits for a free core behind the runs of the other benches. It then runs the loop one reference cycle at a time, and each detector pulse delivers the measured charge for its skew. The linear loop, the noise budget and the hold figures take the charge's slope at its zero as the pump current. With the sensed-reset detector and vctl held on 1 nF that slope is 1.01 to 1.03 times the DC current at every corner and trim (`charge_slope`), where the earlier detector's runt output gave 1.7 to 2.3 times. On the loop's node it is 0.93 to 0.98 times the DC current (the model benches of the CI run). The hold runs search the band at either temperature end, on every code that a count error of one can give, step the supply from 1.71 to 1.89 V and back, set the trim that the logic would set, and ramp from -40 to 125 °C and back. Bandwidth and phase margin are judged at every lock point that the hold runs visit. Lock time comes from the RTL in Icarus under cocotb, closed around the same model from reset to lock. The jitter is a Leeson estimate from simulated sensitivities and device noise (tank Q from the opened oscillator's phase slope, F and the 1/f³ corner fitted to .noise and 20 to 50 charge kicks), not a noise simulation.
+The model bench (`model`) first measures the blocks at the corner through the same netlists as the other benches: the bank at Vp(T) for every code, K(vctl) of the codes that a search can keep at 3.9, 4.0 and 4.1 GHz at -40 and 125 °C, the pump at every trim code and both temperature ends, the filter and the whole vctl node, the varactor's gate network, Vp(T) and its levels, and the comparators. It also measures the charge that the detector and pump deliver in a cycle against the skew at the detector's ports, wired as at the loop level, at trim 0 (the search's) and every code of the trim table, at both temperature ends and vctl 0.9 V. For the codes of the trim table it also measures the slope near lock at 0.45 and 1.35 V, from short runs of eight skews within 14 ps of each one's estimated zero-charge skew, and the model interpolates the slope between the three voltages. The loop bench's own table is measured at its lock voltage. These charge runs drive the loop's own node (the filter and 1.5 pF for the varactor and the other blocks on vctl, its mean held at vctl through 1 Mohm) at the reference period, and each skew within 16 ps of zero runs for two cycles, of which the second counts. These tables run at reltol 1e-5 with a 100 ps maximum step, which reads the slope within 1% of 3e-6 and 20 ps in half the time. They go side by side with the others, and every run of the model's parameters waits for a free core behind the runs of the other benches. It then runs the loop one reference cycle at a time, and each detector pulse delivers the measured charge for its skew. The linear loop, the noise budget and the hold figures take the charge's slope at its zero as the pump current. With the sensed-reset detector and vctl held on 1 nF that slope is 1.01 to 1.03 times the DC current at every corner and trim (`charge_slope`), where the earlier detector's runt output gave 1.7 to 2.3 times. On the loop's node behind R3 the table's slope near lock reads up to 10% below the running transistor loop's own slope (120.2 against 133.8 µA at tt in the CI run on commit 517ffd1), which signoff/pending lists as open. The hold runs search the band at either temperature end, on every code that a count error of one can give, step the supply from 1.71 to 1.89 V and back, set the trim that the logic would set, and ramp from -40 to 125 °C and back. Bandwidth and phase margin are judged at every lock point that the hold runs visit. Lock time comes from the RTL in Icarus under cocotb, closed around the same model from reset to lock. The jitter is a Leeson estimate from simulated sensitivities and device noise (tank Q from the opened oscillator's phase slope, F and the 1/f³ corner fitted to .noise and 20 to 50 charge kicks), not a noise simulation.
 
 The bench also compares its fresh parameters with the logic bench's saved ones (tests/cases/loop_CORNER.json) and prints the largest difference as a share of its tolerance (saved_parameters). The tolerances are in model/model_bench.py, and a case file that is missing or cannot be read fails the row. Run `make cases` to measure every corner and save the parameters again, and the cases then name the run and the commit that made them. `make placement` measures the charge at every trim code at each corner and prints the trim table that keeps the bandwidth nearest 3 MHz over every lock point of the hold runs.
 
-In the CI run on commit 7f73dc5, ngspice took 846 s for the transistor loop's 1.1 µs at tt, with other runs beside it, and the model took 0.074 s for the same phase step, about 11 000 times faster (799 s against 0.054 s at ss, 950 s against 0.039 s at ff).
+In the CI run on commit 517ffd1, ngspice took 1079 s for the transistor loop's 1.17 µs at tt, with other runs beside it, and the model took 0.16 s for the same phase step, about 7000 times faster (856 s against 0.097 s at ss, 1191 s against 0.100 s at ff).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 ![Hold run with the least window margin, ff](doc/plots/hold_ff.png)
 
 ## Loop run
 
-The loop bench finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step. The search's own two runs of the kept code give a first guess, and two runs 30 mV either side of it place the crossing. The oscillator runs of each step run side by side, an ngspice session each, on one thread each. One short run of the loop deck itself then holds the pump off at the prediction, and its feedback period, at the gain of the two fine runs, moves the start to the lock voltage, because the whole deck's operating point can differ from the oscillator runs'. Its gain comparators give the outcome from which the trim is set as the sequencer would. Once the trim is known, the model's parameters are measured in a process of its own, alongside the main run, at that band and trim and at the temperature ends that the model uses at the corner (125 °C at ss, -40 °C at ff, both at tt). The main run holds the trim from its start, because switching the trim bits leaves the pump's charge low for about 100 ns. Where its own comparators read another outcome at the release, it stops there and runs once more from the start with that trim, and the parameter runs start again at it. The loop bench's runs take free cores ahead of the other benches', since its main run is the longest of a sign-off run. A run whose operating point fell back on ngspice's transient fallback, which ignores the deck's .ic lines, fails. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 112 reference cycles and then 16 more. The filter's zero sits about five times below the crossover, so a step that starts at the lock voltage leaves a slow tail of several ps at the run's end. The run therefore starts vctl and C1 off the lock voltage by the amount at which the 300 ps step puts no weight on the linear loop's slowest mode, from the filter's R and C1 and the pump's DC current at the trim (each run beside the probe) and the start point's gain. The phase error is the largest |t_fb - t_ref| at the detector's ports over the first 16 cycles after which the model's own trajectory on the same start stays within 1 ps of its settled error, and the bench fails where fewer than 16 such cycles are left. The agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step. The bench also reads the pump's charge a cycle in the running loop from the filter's charge balance and prints its slope and zero near lock beside the model table's at the same skews (loop_charge_slope_ua, table_charge_slope_ua), which no row judges.
+The loop bench finds Vp, runs the band search on the oscillator's own level netlist at Vp, and predicts the lock voltage of the chosen code at 4.0 GHz with the loop's 5 ps step. The search's own two runs of the kept code give a first guess, and two runs 30 mV either side of it place the crossing. The oscillator runs of each step run side by side, an ngspice session each, on one thread each. One short run of the loop deck itself then holds the pump off at the prediction, and its feedback period, at the gain of the two fine runs, moves the start to the lock voltage, because the whole deck's operating point can differ from the oscillator runs'. Its gain comparators give the outcome from which the trim is set as the sequencer would. Once the trim is known, the model's parameters are measured in a process of its own, alongside the main run, at that band and trim and at the temperature ends that the model uses at the corner (125 °C at ss, -40 °C at ff, both at tt). The main run holds the trim from its start, because switching the trim bits leaves the pump's charge low for about 100 ns. Where its own comparators read another outcome at the release, it stops there and runs once more from the start with that trim, and the parameter runs start again at it. The loop bench's runs take free cores ahead of the other benches', since its main run is the longest of a sign-off run. A run whose operating point fell back on ngspice's transient fallback, which ignores the deck's .ic lines, fails. It then simulates the whole IP on transistors. The pump is held off for 64 ns while the tank and the varactor gates settle, and the pump is released with the reference 300 ps late, placed from the running feedback phase so that the oscillator is never restarted. The run lasts 120 reference cycles and then 16 more. The filter's zero sits about five times below the crossover, so a step that starts at the lock voltage leaves a slow tail of several ps at the run's end. The run therefore starts vctl and C1 off the lock voltage by the amount at which the 300 ps step puts no weight on the linear loop's slowest mode, from the filter's R and C1 and the pump's DC current at the trim (each run beside the probe) and the start point's gain. The phase error is the largest |t_fb - t_ref| at the detector's ports over the first 16 cycles after which the model's own trajectory on the same start stays within 1 ps of its settled error, and the bench fails where fewer than 16 such cycles are left. The agreement is the larger of the difference between the transistor and model trajectories and the difference of the model's loop gain fitted to the transistor trajectory, as a share of the step. The bench also reads the pump's charge a cycle in the running loop from the filter's charge balance and prints its slope and zero near lock beside the model table's at the same skews (loop_charge_slope_ua, table_charge_slope_ua), which no row judges.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
