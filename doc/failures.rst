@@ -282,11 +282,13 @@ Closed loop
   ``loop_charge_offset`` in signoff/pending).
 
 - In the same run the bandwidth fell to 2.24 MHz at tt and 2.04 MHz at ff at the lock points near vctl
-  0.5 V at 125 C, because both changes lower the model's charge slope there: the table measured behind R3
-  reads about 10% below the running loop's own slope (120.2 against 133.8 uA at tt), and the slope at
-  0.45 V is 0.92 to 0.94 of that at 0.9 V. The trim table was placed on the former tables and has not
-  been placed again. The spread from 2.04 MHz at ff to 3.55 MHz at ss is wider than the row's 1.6 to 1,
-  and the charge deck's node, which reads 10% below the loop, is to be settled before a new placement.
+  0.5 V at 125 C. Both changes lower the model's charge slope there: the table measured behind R3 reads
+  9 to 10% below the running loop's own slope at tt and ss (120.2 against 133.8 uA at tt), and the slope
+  at 0.45 V is 0.92 to 0.94 of that at 0.9 V. At ff the next clean-clone run (commit 517ffd1) found the
+  table only 3% below the loop (129.0 against 133.0 uA), so the table does not explain the ff figure.
+  The trim table was placed on the former tables and has not been placed again. The spread from 2.04 MHz
+  at ff to 3.55 MHz at ss is wider than the row's 1.6 to 1, and the charge deck's node is to be settled
+  before a new placement.
 
 Oscillator, coil and bank
 -------------------------

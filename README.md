@@ -48,7 +48,7 @@ The figures below come from one clean-clone CI run of `make test` on this machin
 | `logic_hold` | ≥ 0 ns | 0.1054 |  |  | pass | `flow` | routed logic |
 | `logic_route` | ≤ 0 violations | 0 |  |  | pass | `flow` | routed logic |
 
-The run ended SIGNOFF OPEN. Every row of the specification is met at every corner except the bandwidth, which the model puts at 2.04 to 2.79 MHz at ff and 2.24 to 3.19 MHz at tt against 2.5 MHz. The lowest lock points sit near vctl 0.5 V at 125 °C (2.04 MHz at ff on code 9 at 4.1 GHz, 2.24 MHz at tt on code 10 at 3.9 GHz), and at ff the lock points near 1 V at -40 °C also fall to 2.4 MHz. Two changes of the control node lowered it there. The model's charge tables are now measured at the lock voltage on the node that the pump sees behind R3, and they read up to 10% below the running transistor loop's own charge slope near lock (120.2 against 133.8 µA at tt). The slope near lock at 0.45 V is also 0.92 to 0.94 of its value at 0.9 V at 125 °C (`charge_slope_window`, open). The trim table was placed on the former tables and has not been placed again. The transistor loop's trajectory fits the model's at 1.149, 1.055 and 1.050 times its gain at tt, ss and ff (`loop_gain_fit`, open at tt), which points the same way, so the low end of the bandwidth row is set by the model's table rather than shown of the transistors.
+The run ended SIGNOFF OPEN. Every row of the specification is met at every corner except the bandwidth, which the model puts at 2.04 to 2.79 MHz at ff and 2.24 to 3.19 MHz at tt against 2.5 MHz. The lowest lock points sit near vctl 0.5 V at 125 °C (2.04 MHz at ff on code 9 at 4.1 GHz, 2.24 MHz at tt on code 10 at 3.9 GHz), and at ff the lock points near 1 V at -40 °C also fall to 2.4 MHz. Two changes of the control node lowered it there. The model's charge tables are now measured at the lock voltage on the node that the pump sees behind R3, and at tt and ss they read 8 to 10% below the running transistor loop's own charge slope near lock (120.2 against 133.8 µA at tt, 121.8 against 133.0 µA at ss), but at ff only 3% below (129.0 against 133.0 µA). The slope near lock at 0.45 V is also 0.92 to 0.94 of its value at 0.9 V at 125 °C (`charge_slope_window`, open). The trim table was placed on the former tables and has not been placed again. The transistor loop's trajectory fits the model's at 1.149, 1.055 and 1.050 times its gain at tt, ss and ff (`loop_gain_fit`, open at tt). At tt the table's low reading explains part of the bandwidth's low end, and at ff it does not, so the row is open on the model and on the transistors alike.
 
 The loop's filter has a real C2 of 0.5 pF at the pump's output and 1 kΩ of res_high_po (R3) to the varactor's wells, so the tank's second harmonic no longer reaches the pump: vctl carries 4.02, 2.18 and 4.55 mV at 2f0 and 4f0 at tt, ss and ff (`vctl_ripple`, at most 10 mV), against 79 to 111 mV with the former 11 fF. The loop run starts C1 where the 300 ps step leaves the loop's slow mode alone, and the settled error is judged on the 16 cycles after the model's tail has decayed within 1 ps: 11.14, 11.41 and 1.91 ps at tt, ss and ff. The transistor loop's mean error still moves to 12.33 ps at tt and 15.18 ps at ss over the run's last 16 cycles, because its charge balance crosses zero 13 to 17 ps away from the model's table there. The pump's own static offset (`pump_offset`, up to 26.1 ps at ss) and the difference of its switches' on-times (`switch_on_skew`, 8.6 to 35.1 ps against 5 ps) are open, with two recorded attempts on the drivers in doc/failures.rst. signoff/pending gives every open item with its figure.
 

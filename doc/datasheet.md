@@ -112,7 +112,7 @@ Every figure is from the CI run of `signoff run signoff/yardclock.toml` on commi
 | `switch_trough` | ≥ 0 V | 0.2082 | 0.2564 | 0.1269 | pass | `switch_stress` | extracted bank |
 | `bank_switch_settling` | ≤ 0.25 us | 0.0917 | 0.1209 | 0.0684 | pass | `bank_settling` | extracted bank |
 
-The run ended SIGNOFF OPEN. The rows not met are the bandwidth (2.04 to 2.79 MHz at ff and 2.24 to 3.19 MHz at tt against 2.5 to 4 MHz), the loop's fitted gain at tt (1.149 against 1.1), the charge slope across the window at 125 °C (0.921 at ff and 0.943 at tt against 0.95), the pump's static offset (up to 26.1 ps at ss against 15 ps) and the difference of the pump switches' on-times (8.6 to 35.1 ps against 5 ps). The model's charge table, measured at the lock voltage on the node that the pump sees behind R3, reads up to 10% below the running transistor loop's own slope near lock (120.2 against 133.8 µA at tt), and the trim table was placed on the former tables, so the low end of the bandwidth row is set by the model's table. signoff/pending gives each open row with its figure and reason.
+The run ended SIGNOFF OPEN. The rows not met are the bandwidth (2.04 to 2.79 MHz at ff and 2.24 to 3.19 MHz at tt against 2.5 to 4 MHz), the loop's fitted gain at tt (1.149 against 1.1), the charge slope across the window at 125 °C (0.921 at ff and 0.943 at tt against 0.95), the pump's static offset (up to 26.1 ps at ss against 15 ps) and the difference of the pump switches' on-times (8.6 to 35.1 ps against 5 ps). The model's charge table, measured at the lock voltage on the node that the pump sees behind R3, reads 8 to 10% below the running transistor loop's own slope near lock at tt and ss (120.2 against 133.8 µA at tt) and 3% below at ff, and the trim table was placed on the former tables. signoff/pending gives each open row with its figure and reason.
 
 The filter's C2 of 0.5 pF at the pump's output and R3 of 1 kΩ to the varactor's wells keep the tank's second harmonic off the pump's output (4.02, 2.18 and 4.55 mV at 2f0 and 4f0 at tt, ss and ff, `vctl_ripple`). The settled phase error is 11.14, 11.41 and 1.91 ps on the 16 cycles after the model's tail has decayed within 1 ps, and the transistor loop's mean error moves to 12.33 ps at tt and 15.18 ps at ss over the run's last 16 cycles.
 
